@@ -1,0 +1,1 @@
+"""fundq-slice benches and measurements."""
