@@ -1,0 +1,129 @@
+"""Eye at the slicer input"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+UI = 1 / 12e9
+PHASE_STEP = 0.5e-12
+MIN_UIS = 16
+
+
+class EyeError(ValueError):
+    pass
+
+
+@dataclass
+class Eye:
+    height_mv: float
+    width_ui: float
+    phase_ps: float
+    latency: int
+    delay_ps: float
+    profile_delay: np.ndarray
+    profile_height: np.ndarray
+
+
+def measure_eye(t, v, bits, window, latencies, ui=UI, origin=0.0, step=PHASE_STEP):
+    """Eye of a differential waveform (v(inp) - v(vref)) against the bits sent.
+
+    Bit n of `bits` is launched in the UI starting at origin + n * ui. The UIs
+    of the waveform that lie wholly inside `window` are labelled, for latency L,
+    with the bit sent L UIs earlier, for every L from the lowest to the highest
+    of `latencies`. At each phase of a grid no coarser than `step`, the height
+    is the lowest 1 minus the highest 0. The eye is taken at the latency and
+    phase with the largest height, and its width is the run of delay
+    L * ui + phase around that point where the height stays above zero. The run
+    is followed into the neighbouring latencies, so an eye that straddles the
+    UI boundary is measured whole.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    bits = np.asarray(bits)
+    latencies = sorted(set(int(latency) for latency in latencies))
+
+    # inputs
+    if t.ndim != 1 or t.shape != v.shape:
+        raise EyeError(f"time and voltage differ in shape ({t.shape} and {v.shape})")
+    if len(t) < 2:
+        raise EyeError("waveform has fewer than two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise EyeError("waveform holds NaN or infinite values")
+    if np.any(np.diff(t) < 0):
+        raise EyeError("time runs backwards")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise EyeError("bits must be 0 or 1")
+    if not latencies:
+        raise EyeError("no latency to try")
+    if not ui > 0 or not step > 0:
+        raise EyeError("UI and phase step must be positive")
+    start, stop = window
+    if not stop > start:
+        raise EyeError(f"empty window {start:.4g} to {stop:.4g} s")
+    if start < t[0] or stop > t[-1]:
+        raise EyeError(f"window {start:.4g} to {stop:.4g} s reaches outside the waveform "
+                       f"({t[0]:.4g} to {t[-1]:.4g} s)")
+
+    # UIs inside the window, each labelled at every latency tried and its neighbours
+    first = math.ceil((start - origin) / ui - 1e-9)
+    last = math.floor((stop - origin) / ui + 1e-9) - 1
+    count = last - first + 1
+    if count < MIN_UIS:
+        raise EyeError(f"window holds {max(count, 0)} whole UIs, at least {MIN_UIS} are needed")
+    scanned = list(range(latencies[0] - 1, latencies[-1] + 2))
+    if first - scanned[-1] < 0 or last - scanned[0] >= len(bits):
+        raise EyeError(f"too few bits: UIs {first} to {last} at latencies {scanned[0]} to "
+                       f"{scanned[-1]} need bits {first - scanned[-1]} to {last - scanned[0]}, "
+                       f"and {len(bits)} were sent")
+
+    # waveform on a phase grid in every UI
+    phases = np.arange(math.ceil(ui / step - 1e-9)) * (ui / math.ceil(ui / step - 1e-9))
+    index = np.arange(first, last + 1)
+    samples = np.interp(origin + index[:, None] * ui + phases[None, :], t, v)
+
+    # height against phase for each latency
+    heights = np.empty((len(scanned), len(phases)))
+    for row, latency in enumerate(scanned):
+        labels = bits[index - latency]
+        if labels.all() or not labels.any():
+            raise EyeError(f"bits at latency {latency} are all {int(labels[0])}")
+        heights[row] = samples[labels == 1].min(axis=0) - samples[labels == 0].max(axis=0)
+    delay = (np.array(scanned)[:, None] * ui + phases[None, :]).ravel()
+    height = heights.ravel()
+
+    # best point among the latencies asked for, middle of a flat top
+    inner = np.zeros(len(height), dtype=bool)
+    inner[len(phases):-len(phases)] = True
+    best_value = height[inner].max()
+    top = np.flatnonzero(inner & (height >= best_value - 1e-6))
+    breaks = np.flatnonzero(np.diff(top) != 1)
+    run_end = top[breaks[0]] if len(breaks) else top[-1]
+    best = (top[0] + run_end) // 2
+    latency = scanned[best // len(phases)]
+    phase = phases[best % len(phases)]
+
+    width = _width(delay, height, best) / ui if best_value > 0 else 0.0
+    return Eye(height_mv=float(best_value * 1e3), width_ui=float(min(width, 1.0)),
+               phase_ps=float(phase * 1e12), latency=int(latency), delay_ps=float(delay[best] * 1e12),
+               profile_delay=delay, profile_height=height)
+
+
+def _width(delay, height, best):
+    """Length of the open run around `best`, edges found by linear interpolation."""
+    open_ = height > 0
+    low = best
+    while low > 0 and open_[low - 1]:
+        low -= 1
+    high = best
+    while high < len(height) - 1 and open_[high + 1]:
+        high += 1
+    left = delay[low]
+    if low > 0:
+        left = delay[low - 1] + (delay[low] - delay[low - 1]) * (
+            -height[low - 1] / (height[low] - height[low - 1]))
+    right = delay[high]
+    if high < len(height) - 1:
+        right = delay[high] + (delay[high + 1] - delay[high]) * (
+            height[high] / (height[high] - height[high + 1]))
+    return right - left
