@@ -1,0 +1,109 @@
+# Serializers
+
+The transmit serializer takes the bytes d[7:0] of the RTL 16:8 stage at 1.5 GHz and turns them into one 12 Gb/s stream in two transistor stages. ser2to1 turns each byte into two 4-bit words at 3 GHz on the bench clock ck (ckb its complement), and ser4to1 sends the four bits of each word in turn on the quarter-rate phases ph0, ph90, ph180 and ph270. A second ser4to1 makes the post-cursor stream, which is the main stream one UI later. The DQS transmitter uses the same two cells with the pattern 1010.
+
+## Clocks
+
+ck rises with ph0. Counting UI from a ph0 rising edge, ph90 rises at UI 1, ph180 at UI 2 and ph270 at UI 3, and each phase is high for two UI. ser2to1 changes its q outputs just after every ck edge, that is after UI 0 and UI 4 of each 8-UI ck cycle. Every cell buffers its own clocks with two inverters, so every clock port presents one small inverter to its driver.
+
+## ser2to1
+
+All eight bits are captured on the falling edge of ck, four UI after the rising edge that launches the byte, so the byte has four UI of setup and four UI of hold. d4 to d7 then pass a pass-gate latch that is open while ck is high and holds them through the following ck low phase. The output mux shows the first half while ck is high and the second half while ck is low.
+
+| port | direction | use |
+|---|---|---|
+| d0 to d7 | in | byte from the 16:8 stage, launched on the ck rising edge |
+| ck, ckb | in | 1.5 GHz clock and its complement |
+| q0 to q3 | out | 4-bit word at 3 GHz |
+| vdd, vss | supply | |
+
+The routing from d to q is crossed so that the stream leaves in byte-bit order:
+
+| ck phase | q0 | q1 | q2 | q3 |
+|---|---|---|---|---|
+| high | d2 | d3 | d0 | d1 |
+| low | d6 | d7 | d4 | d5 |
+
+The flip-flops and the latch have no keepers. Each storage node holds for half a 1.5 GHz cycle at most, so the cell needs a running ck.
+
+## ser4to1
+
+q0 and q1 are retimed on ph270 and q2 and q3 on ph90, so each input settles at least one UI before its window. Window j sends qj. It opens when phase j rises and closes when phase j-1 falls (ph0 for window 0 means ph0 opens it and ph270 closes it). Each window is a tri-state inverter with two clock devices and one data device in series on each side, and the four share one node that an inverter buffers to dout. The node under each opening clock device is preset from the data by a minimum device, so that the charge that it shares with the mux node at the window edge does not depend on earlier bits.
+
+| port | direction | use |
+|---|---|---|
+| q0 to q3 | in | word from ser2to1 (or rotated, for the post stream) |
+| ph0, ph90, ph180, ph270 | in | quarter-rate phases at 3 GHz |
+| dout | out | 12 Gb/s stream, loaded by the pre-driver |
+| q1r | out | q1 after its ph270 retiming, for the post-cursor instance |
+| vdd, vss | supply | |
+
+## Post-cursor instance
+
+The post ser4to1 must send the bit that the main one sent one UI earlier. You wire it as follows:
+
+| post input | connected to |
+|---|---|
+| q0 | ser2to1 q3 |
+| q1 | ser2to1 q0 |
+| q2 | main q1r |
+| q3 | ser2to1 q2 |
+
+The plain rotation would put ser2to1 q1 on the post q2 input. That input is captured on ph90 at UI 5, after ser2to1 has moved to the next word at UI 4, so it would carry q1 of the wrong word. main q1r holds q1 from its ph270 capture at UI 3 until UI 7, across the word change.
+
+## Bit order
+
+fundq/bitorder.py holds the mapping. bytes_for_stream gives the bytes for a stream in time order, and latency_ui gives the latency. Bit 0 of each byte leaves first, so the serial order is the bit order of the 16-bit logic word (word bit 0 first) when the 16:8 stage sends bits 0 to 7 as the first byte. The slot counts UI from the ck rising edge that launches the byte.
+
+| byte bit | ck phase | ser2to1 q | ser4to1 window | UI slot |
+|---|---|---|---|---|
+| d0 | high | q2 | 2 | 10 |
+| d1 | high | q3 | 3 | 11 |
+| d2 | high | q0 | 0 | 12 |
+| d3 | high | q1 | 1 | 13 |
+| d4 | low | q2 | 2 | 14 |
+| d5 | low | q3 | 3 | 15 |
+| d6 | low | q0 | 0 | 16 |
+| d7 | low | q1 | 1 | 17 |
+
+dout crosses about 0.4 to 0.65 UI after the phase edge that opens the window (see ser_latency_ui below), and the post output follows the main one by one UI.
+
+## Testbench
+
+benches/ser.sp drives ser2to1 and both ser4to1 instances from bench clocks and PWL bytes through kit INVx2 cells, with 15 ps source edges. Each output is loaded with three kit INVx2 inputs. The pattern is 64 bits of PRBS7 from the all-ones seed after two zero bytes. The bench samples both outputs at mid-UI, times every main and post crossing against the 83.33 ps grid that the first rising edge sets, and integrates the current of the serializers' own supply over the 64 bits. Run it with
+
+    python3 -m fundq.spice benches/ser.sp --corner tt --dir build/runs/ser-tt
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ser_errors (of 64) | 0 | 0 | 0 |
+| post_errors (of 65) | 0 | 0 | 0 |
+| ser_dcd_ps | 0.41 | 4.63 | 1.01 |
+| ser_jitter_pp_ps | 2.61 | 8.18 | 2.76 |
+| post_jitter_pp_ps | 2.63 | 8.55 | 2.87 |
+| post_skew_ps | 0.14 | 0.18 | 0.13 |
+| ser_latency_ui | 10.50 | 10.65 | 10.41 |
+| ser_energy_pj_per_bit | 0.0062 | 0.0052 | 0.0078 |
+
+The energy covers ser2to1, both ser4to1 and their own clock buffers, but not the bench drivers. With the behavioural twins (`--behavioural ser2to1,ser4to1`) the same bench gives no errors on either output, 0.12 ps p-p of jitter and a latency of 10.10 UI, and the twins draw no supply current.
+
+Each input presents the following charge-based capacitance at tt (swing 0.7 V, flops open):
+
+| input | fF |
+|---|---|
+| ser2to1 d0 to d7 | 0.36 |
+| ser2to1 ck, ckb | 0.23 |
+| ser4to1 q0 to q3 | 0.38 |
+| ser4to1 phases | 0.23 | Each run takes about 2.7 minutes of CPU time.
+
+The target of 4 ps p-p for DCD and data jitter is met at tt and ff and missed at ss, where the bench gives 8.2 ps p-p with 4.6 ps of DCD. At ss the rising and falling crossings of dout each still spread by about 3 ps, with the bit two UI before the edge, because the mux node has not quite settled within one UI. The mux phases also move by about 1 ps p-p with the data, through the gates of the window devices.
+
+## Design notes
+
+The first mux had the clock devices next to the shared node and the data device at the rail, with no preset. At tt it sent every bit correctly but gave 9 ps p-p of jitter. The crossings moved with the bits two and three UI earlier, because the node between the two clock devices of an idle window held the level of the mux node from its last window and shared that charge with the mux node when the window opened. Moving the data device next to the mux node cut idle windows off but added the internal nodes of four windows to the mux node, which slowed it and still left 9 ps. A minimum device on each of those nodes, driven by the window's own data, fixed it by presetting the node to the level that the window will drive. At tt the jitter fell to 2.6 ps p-p and the DCD to 0.4 ps.
+
+A first attempt at the ss jitter widened the window devices to 5 fins and the NMOS of the output inverter to 6 fins. At ss the jitter fell to 6.2 ps p-p with 3.7 ps of DCD, but at tt and ff the DCD rose to 4.5 ps, so the change was taken back. Stiffer mux phase buffers (6 fins) and a 7-fin output NMOS on top of that made ss worse (8.5 ps p-p, 6.2 ps of DCD). The ss target stays open.
+
+The first bench drove its nets through kit BUFx2 cells. On this machine a BUFx2 with a light load stalls ngspice's transient at the first few femtoseconds, so the bench now uses INVx2 drivers fed with complemented sources.
+
+The first behavioural twins used conditional B-source expressions and stalled the transient at their edges. Smooth tanh levels fixed them.
