@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SEED ?= 3
 
-.PHONY: all setup lane blocks budget channel test signoff sim-lane sim-blocks cases clean
+.PHONY: all setup lane blocks budget channel test signoff sim-lane sim-blocks cases clean delay-sweep
 
 all: test
 
@@ -40,3 +40,6 @@ sim-blocks:
 
 clean:
 	rm -rf build
+
+delay-sweep:
+	$(PYTHON) -m fundq.spice benches/delay_line.sp --corner $(CORNER)
