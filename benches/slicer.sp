@@ -234,27 +234,34 @@ echo "fig trim_pos_mv = $&trim_pos_mv"
 echo "fig trim_neg_mv = $&trim_neg_mv"
 let order = (trip_m31 lt trip_m16) and (trip_m16 lt trip_zero) and (trip_zero lt trip_p16) and (trip_p16 lt trip_p31)
 echo "fig trim_monotonic = $&order"
-* input capacitance at 6 GHz in precharge, on a small circuit of its own
-* The clock is held low because a latch that has decided gives no operating point here.
+* input capacitance in precharge, from the current of a 20 mV ramp on a circuit of its own
+* The clock is held low, and the run starts at zero because this circuit has no operating point at ff either.
 let vref_c = 0.7*vdd_c
+let vref_up = vref_c + 20e-3
 circbyline slicer input capacitance
 circbyline .include header.spice
 circbyline .include cells.spice
 circbyline .include kitcells.spice
-circbyline Vdd vdd 0 dc $&vdd_c
-circbyline Vpad pad 0 dc $&vref_c ac 1
-circbyline Vcal padc 0 dc $&vref_c ac 1
-circbyline Vref ref 0 dc $&vref_c ac 1
+circbyline Vdd vdd 0 pwl(0 0 50p $&vdd_c)
+circbyline Vpad pad 0 pwl(0 $&vref_c 300p $&vref_c 400p $&vref_up)
+circbyline Vcal padc 0 pwl(0 $&vref_c 500p $&vref_c 600p $&vref_up)
+circbyline Vref ref 0 pwl(0 $&vref_c 700p $&vref_c 800p $&vref_up)
 circbyline Xlo 0 vdd lo TIELOx1_ASAP7_75t_R
 circbyline Xhi 0 vdd hi TIEHIx1_ASAP7_75t_R
 circbyline Xnormal pad ref lo lo lo lo lo lo lo lo q1 qb1 vdd 0 slicer
 circbyline Xcal padc ref lo lo lo lo lo lo lo hi q2 qb2 vdd 0 slicer
 circbyline .end
-op
-ac lin 1 6e9 6e9
-let cin_pad = -imag(i(vpad))/(2*pi*6e9)*1e15
-let cin_pad_cal = -imag(i(vcal))/(2*pi*6e9)*1e15
-let cin_ref_two = -imag(i(vref))/(2*pi*6e9)*1e15
+tran 1p 0.82n 0 1p uic
+let ipad = 1
+let ical = 1
+let iref = 1
+meas tran ipad avg i(vpad) from=320p to=390p
+meas tran ical avg i(vcal) from=520p to=590p
+meas tran iref avg i(vref) from=720p to=790p
+let slope = 20e-3/100e-12
+let cin_pad = -ipad/slope*1e15
+let cin_pad_cal = -ical/slope*1e15
+let cin_ref_two = -iref/slope*1e15
 echo "fig cin_pad_ff = $&cin_pad"
 echo "fig cin_pad_cal_ff = $&cin_pad_cal"
 echo "fig cin_ref_two_slicers_ff = $&cin_ref_two"

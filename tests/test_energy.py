@@ -1,8 +1,7 @@
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
+from conftest import run_ngspice
 
 from fundq.energy import (EnergyError, Supply, delivered_energy_pj, energy_pj_per_bit,
                           total_pj_per_bit)
@@ -86,12 +85,7 @@ def test_bad_input():
 
 @pytest.fixture(scope="module")
 def supplies(tmp_path_factory):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    folder = tmp_path_factory.mktemp("energy")
-    (folder / "supplies.sp").write_text(DECK)
-    done = subprocess.run(["ngspice", "-b", "supplies.sp"], cwd=folder, capture_output=True,
-                          text=True, timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
+    folder = run_ngspice(tmp_path_factory.mktemp("energy"), "supplies.sp", DECK)
     return read_raw(folder / "supplies.raw", ["v(vdd)", "i(vdd)", "v(vddq)", "i(vddq)",
                                               "v(neg)", "i(vneg)"])
 

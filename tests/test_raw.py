@@ -1,8 +1,7 @@
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
+from conftest import run_ngspice
 
 from fundq.raw import RawError, crossings, interpolate, read_raw
 
@@ -28,12 +27,7 @@ write ac.raw v(a)
 @pytest.fixture(scope="module")
 def files(tmp_path_factory):
     # ngspice must be there: a missing simulator fails the test
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    folder = tmp_path_factory.mktemp("raw")
-    (folder / "rc.sp").write_text(DECK)
-    done = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, capture_output=True,
-                          text=True, timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
+    folder = run_ngspice(tmp_path_factory.mktemp("raw"), "rc.sp", DECK)
     for name in ("tran.raw", "tran_ascii.raw", "ac.raw"):
         assert (folder / name).is_file(), f"ngspice wrote no {name}"
     return folder

@@ -28,8 +28,8 @@ Rstate state vss 1g
 * outputs about 35 ps after the clock
 Bq qr vss V = 'v(vdd,vss)*0.5*(1 + tanh((v(state) - 0.5)/0.05))'
 Bqb qbr vss V = 'v(vdd,vss)*0.5*(1 - tanh((v(state) - 0.5)/0.05))'
-Rq qr q 4k
-Rqb qbr qb 4k
+Rq qr q 6k
+Rqb qbr qb 6k
 Cq q vss 8f
 Cqb qb vss 8f
 .ends slicer

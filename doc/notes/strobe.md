@@ -60,6 +60,6 @@ Delay line at tt, from the sweep with an operating point for each code (117 of t
 | out to outb skew | 1.25 ps |
 | difference of rising and falling delay | 3.4 ps |
 
-At ss and ff only codes 0, 8 and 64 were run. The mean step from code 0 to 64 is 3.1 ps at ss and 1.23 ps at ff, so the range at ff is expected near 156 ps, short of the 170 ps aim. The rising and falling delays differ by 8.6 ps at code 64 at ss, and the skew at ss is 1.9 ps.
+At ss and ff only codes 0, 8 and 64 were run in this bench. The mean step from code 0 to 64 is 3.1 ps at ss and 1.23 ps at ff. The rising and falling delays differ by 8.6 ps at code 64 at ss, and the skew at ss is 1.9 ps. The blocks bench sweeps every 16th code and code 127 at every corner, and measured a range of 251 ps at tt, 399 ps at ss and 158 ps at ff (`signoff sim signoff/fundq.toml blocks`), short of the 170 ps aim at ff.
 
-dqs_rx has only its behavioural twin, and benches/dqs_rx.sp has not been run. div8 and demux8 are netlisted as transistors but benches/rxdig.sp has not passed with either version.
+dqs_rx is described in its own note. benches/rxdig.sp has not passed with either version of div8 and demux8. The transistor div8 and demux8 were first shown to work in the lane's timing pass at tt, where ck8 toggled and both words changed about 0.9 ns after each rising ck8 edge.
