@@ -21,3 +21,7 @@ In the first run the receiving driver enabled pull-up legs 4 to 6 instead of 0 t
 ## Eye latency range
 
 The eye measurement was first asked to try latencies up to 16 UI, which reach before the first bit sent for a window that starts 12 UI after it. The range is now 0 to 7 UI, which covers the pre-driver, driver, pads and the 218 ps of channel delay.
+
+## Aggressor offsets one bit off
+
+The aggressor sources are placed by the fractional phase of the victim's transmit pad crossings, taken in the timing pass, so they are edge-aligned with the victim. The whole-UI latency from dout to the pad (1 UI at tt, found afterwards by measuring the eye at the transmit pad of the tt timing pass) is not taken out. Each aggressor therefore reaches the far end one bit ahead of its place, and the lane runs the neighbours at offsets of 43 and 86 bits instead of 42 and 85. The fix is to delay the aggressor streams by the measured whole-UI latency. It is listed in `signoff/pending` until it is made and the lane is rerun.
