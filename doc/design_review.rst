@@ -28,12 +28,12 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - Two neighbours at -25 dB take about 60 mV of a 273 mV main cursor at ss, leaving 93 mV against the 100 mV row.
      - high
      - Post-cursor tap of 0 to 2 legs fed by a second ser4to1, chosen by the budget script.
-     - ``fundq/budget.py`` eye estimates at ss; row eye_height_ss (pending)
+     - ``fundq/budget.py`` eye estimates at ss (146 mV with the tap); rows eye_height_ss and eye_width_ss on the lane at ss (159 mV, 0.79 UI)
    * - 4
      - Aggressors on the victim's own sequence make the bench easier (236 mV against 146 mV).
      - medium
      - Aggressors edge-aligned with the victim, PRBS7 at offsets of 42 and 85 bits, in ``tests/cases``.
-     - lane bench; ``tests/test_prbs.py`` checks the offsets
+     - lane bench; ``tests/test_prbs.py`` checks the offsets. The lane still runs the aggressors one bit off these offsets (listed in ``signoff/pending``)
    * - 5
      - A statistical model eye and the lane eye measure different things, 38 % apart.
      - medium
@@ -63,7 +63,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - demux8 shifting on the edge that clocks div8 can swap bit pairs.
      - high
      - demux8 loads its word on the strobe edge opposite its shift edge. One bit-order table serves every block.
-     - ``benches/rxdig.sp``; lane errors at tt; bit order in ``doc/bit_order.rst``
+     - rows prbs_errors and prbs_bits on the lane at every corner (0 errors in 265 bits); bit order in ``doc/bit_order.rst``. ``benches/rxdig.sp`` has not passed yet
    * - 11
      - Deskew finds two or three error-free runs, and a midpoint of first and last passing codes lands on a crossing.
      - high
@@ -83,7 +83,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - On shared supplies the whole strobe path lands on one bit, 2.27 pJ/bit.
      - high
      - The strobe path has supply sources of its own, divided by 16. dqs_rx drives 16 delay lines over an RC wire.
-     - lane energy (``benches/lane.sp``, ``fundq/energy.py`` and ``tests/test_energy.py``)
+     - row energy_tt on the lane (0.364 pJ/bit at tt, of which 0.039 pJ is the strobe path's sixteenth); ``fundq/energy.py`` and ``tests/test_energy.py``
    * - 15
      - A ZQ time-out that never expires hangs the logic bench.
      - medium
@@ -98,7 +98,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - 120 ps of range at ff cannot hold a whole eye for every starting phase, because a run touching either end of the sweep is rejected.
      - high
      - The delay line aims at one UI plus the widest run, 170 ps at ff.
-     - ``benches/delay_line.sp`` at ff (range printed by the blocks bench)
+     - still open: the blocks bench measures 158 ps at ff (listed in ``signoff/pending``)
    * - R3
      - An open ZQ reference saturates the search at code 0 but never times out, so a bench accepting the saturation flag passes with the time-out missed.
      - high
@@ -108,7 +108,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - The post serializer's q2 wired to raw q1 is captured after the word change, so slot 6 repeats the wrong bit and the eye at ss loses up to 90 mV.
      - high
      - The post serializer's q2 takes the main serializer's q1 after its ph270 retiming.
-     - ``benches/ser.sp`` (post_errors across word changes); lane with the tap
+     - ``benches/ser.sp`` (post_errors 0 of 65 at tt, ss and ff, across word changes); the lane with the tap
    * - R5
      - The last word before idle is stranded in demux8 when DQS parks, since the strobe edges that would load it never come.
      - medium

@@ -53,6 +53,15 @@ Every figure below comes from ngspice on the kit's models (schematic, with estim
 | serializer errors, main and post, 64 bits | 0, 0 | 0, 0 | 0, 0 | `benches/ser.sp` |
 | serializer jitter p-p | 2.6 ps | 8.2 ps | 2.8 ps | `benches/ser.sp` |
 | dqs_rx duty-cycle distortion | 0.18 ps | 0.58 ps | 0.38 ps | `benches/dqs_rx.sp` |
+| PRBS7 errors / bits compared | 0 / 265 | 0 / 265 | 0 / 265 | lane bench under `signoff run` on a clean clone, 344 bits sent, 17 words checked |
+| eye at the slicer input, height | 177 mV | 159 mV | 190 mV | same run, 288 UI after a 3.5 ns lead-in |
+| eye at the slicer input, width | 0.80 UI | 0.79 UI | 0.80 UI | same run |
+| energy per bit, with termination and 1/16 of the strobe path | 0.364 pJ | 0.324 pJ | 0.417 pJ | same run |
+| strobe delay code chosen by the timing pass | 6 | 3 | 46 | same run, 5 ns timing pass at code 0 |
+
+The energy at tt splits into 0.035 pJ for the serializers and pre-driver, 0.065 pJ for the driver, 0.204 pJ for the termination, 0.021 pJ for the receiver's slicers, delay line, div8 and demux8, and 0.039 pJ for one sixteenth of the strobe path. The lane runs with the tap of 1 leg, the leg codes of the leg search and the reference code 32, which is the ladder's tap nearest 0.7 VDDQ by design (the DAC bench puts 0.7 VDDQ between codes 31 and 32). The slicer trims stay at 0, because the lane has no mismatch draw yet. The aggressors run one bit away from their intended offsets (see `doc/notes/lane.md`).
+
+Before the whole lane ran on transistors, the same bench ran at tt with the behavioural twins of vref_dac and dqs_rx and every other block as transistors (`fundq.bench.run_lane` outside signoff): 0 errors in 281 bits compared, 177 mV and 0.80 UI at the slicer input, 0.365 pJ/bit.
 
 
 ## What you need
