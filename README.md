@@ -4,7 +4,7 @@ fundq-slice is the DQ slice of a 12 Gb/s-per-pin point-to-point memory interface
 
 The driver is the heart of the design. Every pull-down and pull-up leg carries a diode-connected device across its triode device, behind the leg's own data switch, so the leg's impedance stays flat over 0.2 to 0.8 VDDQ while a disabled leg draws nothing. The same legs, four pull-ups at a time, are the on-die termination at the receiving end.
 
-This release holds the first lane: one DQ bit and its strobe path, every block of the data path as hand-written transistor SPICE, carrying PRBS7 at 12 Gb/s through pads and the channel at the typical corner. The logic, the real-number model and the training sequences are not built yet (see `signoff/pending`).
+This release holds the first lane: one DQ bit and its strobe path, every block of the data path as hand-written transistor SPICE, carrying PRBS7 at 12 Gb/s through pads and the channel at the typical, slow and fast corners. The logic, the real-number model and the training sequences are not built yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -77,7 +77,7 @@ Before the whole lane ran on transistors, the same bench ran at tt with the beha
 | `make lane CORNER=tt` | the block sweeps, then the transistor lane: prints errors, bits compared, the eye at the slicer input and the energy per bit |
 | `make blocks CORNER=tt` | the block sweeps alone: channel loss and crosstalk, the tap, the driver codes, the delay line |
 | `make test` | the tests of the measurements, the channel script and the bit order (CI runs this) |
-| `make budget CORNER=ss` | the channel's pulse check and the eye estimates with each tap (model) |
+| `make budget CORNER=ss` | the channel's pulse check and the eye estimates with each tap (model); it writes the plot `doc/channel_loss.png` |
 | `make delay-sweep CORNER=ss` | the full 128-code delay-line sweep, about 40 minutes of CPU at tt |
 | `signoff sim signoff/fundq.toml lane --corner tt` | one bench at one corner under signoff |
 
