@@ -43,3 +43,6 @@ clean:
 
 delay-sweep:
 	$(PYTHON) -m fundq.spice benches/delay_line.sp --corner $(CORNER)
+
+eyes:
+	$(PYTHON) -m fundq.plots build/runs/lane.$(CORNER)/counted --out doc/eye_$(CORNER).png --corner $(CORNER)

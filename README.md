@@ -61,6 +61,10 @@ Every figure below comes from ngspice on the kit's models (schematic, with estim
 
 The energy at tt splits into 0.035 pJ for the serializers and pre-driver, 0.065 pJ for the driver, 0.204 pJ for the termination, 0.021 pJ for the receiver's slicers, delay line, div8 and demux8, and 0.039 pJ for one sixteenth of the strobe path. The lane runs with the tap of 1 leg, the leg codes of the leg search and the reference code 32, which is the ladder's tap nearest 0.7 VDDQ by design (the DAC bench puts 0.7 VDDQ between codes 31 and 32). The slicer trims stay at 0, because the lane has no mismatch draw yet. The aggressors run one bit away from their intended offsets (see `doc/notes/lane.md`).
 
+![eye at ss](doc/eye_ss.png)
+
+The eyes at tt and ss (`doc/eye_tt.png`, `doc/eye_ss.png`) are v(pad) - v(vref) of the counted runs above, folded on the eye centre by `python3 -m fundq.plots RUN --out FILE`, which writes them.
+
 Before the whole lane ran on transistors, the same bench ran at tt with the behavioural twins of vref_dac and dqs_rx and every other block as transistors (`fundq.bench.run_lane` outside signoff): 0 errors in 281 bits compared, 177 mV and 0.80 UI at the slicer input, 0.365 pJ/bit.
 
 
