@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SEED ?= 3
 
-.PHONY: all setup lane blocks budget channel test signoff sim-lane sim-blocks cases clean delay-sweep
+.PHONY: all setup lane blocks budget channel test signoff sim-lane sim-blocks cases clean delay-sweep eyes
 
 all: test
 
