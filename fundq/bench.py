@@ -2,12 +2,13 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from fundq import energy, eye, lane, prbs, raw, spice
+from fundq import cases, energy, eye, lane, prbs, raw, spice
 from fundq.spice import ROOT, SimulationError, log
 
 CASES = ROOT / "tests" / "cases"
@@ -19,15 +20,6 @@ LEAD_IN_NS = 3.5
 TIMING_NS = 5.0
 TIMING_WINDOW_NS = (2.0, 4.8)
 WORD_SAMPLE = 50e-12
-
-
-def read_bits(name):
-    path = CASES / name
-    bits = [int(line) for line in path.read_text().splitlines()
-            if line.strip() and not line.startswith("#")]
-    if not bits or any(b not in (0, 1) for b in bits):
-        raise SystemExit(f"{path}: not a bit sequence")
-    return bits
 
 
 def repeat(bits, count):
@@ -42,9 +34,9 @@ def emit(name, value):
 
 
 def victim_and_aggressors(count):
-    victim = read_bits("prbs7_victim.txt")
-    aggressor42 = read_bits("prbs7_aggressor42.txt")
-    aggressor85 = read_bits("prbs7_aggressor85.txt")
+    victim = cases.read_case(CASES / "prbs7_victim.txt")
+    aggressor42 = cases.read_case(CASES / "prbs7_aggressor42.txt")
+    aggressor85 = cases.read_case(CASES / "prbs7_aggressor85.txt")
     return repeat(victim, count), repeat(aggressor42, count), repeat(aggressor85, count)
 
 
@@ -179,7 +171,7 @@ def lane_bits(timing):
 
 # block sweeps
 
-DELAY_ROW = __import__("re").compile(r"^code\s+(\d+)\s+rise\s+(\S+)")
+DELAY_ROW = re.compile(r"^code\s+(\d+)\s+rise\s+(\S+)")
 
 
 def sweep_delay(corner, folder, behavioural=(), stride=1):

@@ -1,6 +1,6 @@
 """Lane deck: stimulus, codes and strobe wire for benches/lane.sp"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from fundq import bitorder
@@ -32,7 +32,6 @@ class Timing:
     t_en_div: float = 2e-9
     t_stop: float = 30e-9
     agg_phase: float = 0.0
-    behavioural: tuple = field(default_factory=tuple)
 
 
 def bits_of(value, width):
