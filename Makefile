@@ -4,7 +4,8 @@ PYTHON ?= python3
 CORNER ?= tt
 SEED ?= 3
 
-.PHONY: all setup lane blocks budget channel test signoff sim-lane sim-blocks cases clean delay-sweep eyes
+.PHONY: all setup lane blocks delay offset logic reset train budget channel test signoff \
+	sim-lane sim-blocks cases clean eyes crossed
 
 all: test
 
@@ -17,11 +18,29 @@ lane: setup
 blocks: setup
 	$(PYTHON) -m fundq.bench blocks --corner $(CORNER)
 
+delay: setup
+	$(PYTHON) -m fundq.delay --corner $(CORNER)
+
+offset: setup
+	$(PYTHON) -m fundq.offset --corner $(CORNER)
+
+logic: setup
+	$(PYTHON) -m fundq.model logic
+
+reset: setup
+	$(PYTHON) -m fundq.reset
+
+train: setup
+	$(PYTHON) -m fundq.model train --seed $(SEED)
+
 budget: setup
 	$(PYTHON) -m fundq.budget --corner $(CORNER)
 
 channel: setup
 	$(PYTHON) -m fundq.channel --corner $(CORNER)
+
+crossed: setup
+	$(PYTHON) -m fundq.crossed
 
 cases:
 	$(PYTHON) -m fundq.cases
@@ -40,9 +59,6 @@ sim-blocks:
 
 clean:
 	rm -rf build
-
-delay-sweep:
-	$(PYTHON) -m fundq.spice benches/delay_line.sp --corner $(CORNER)
 
 eyes:
 	$(PYTHON) -m fundq.plots build/runs/lane.$(CORNER)/counted --out doc/eye_$(CORNER).png --corner $(CORNER)

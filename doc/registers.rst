@@ -1,0 +1,183 @@
+Logic registers and sequences
+=============================
+
+The logic of the slice (``rtl/``) runs on the 750 MHz word clock ``clk_i``. It holds the register block, one PRBS7 generator and checker per DQ bit, the 16:8 serializers on ``clk_fast_i``, one strobe FIFO per bit from that bit's ``ck8`` into the word clock, and the sequencers for ZQ calibration, offset calibration, deskew and idle and wake. You drive it through a plain register port: ``reg_we_i`` writes ``reg_wdata_i`` to ``reg_addr_i`` on a rising edge of ``clk_i``, and ``reg_rdata_o`` shows the register at ``reg_addr_i`` without a clock.
+
+A cold start is a write of ``train_start`` to CTRL, a wait until STATUS ``busy`` falls, a check of ``train_done``, ``cal_fail``, ``timeout`` and ``deskew_fail``, and a write of ``traffic_en``. Every wait of the sequencers has a time-out from a register, and a sequence that runs into one sets ``timeout``.
+
+Register map
+------------
+
+Addresses are word addresses. Fields not listed read 0 and ignore writes. Cycles are cycles of ``clk_i`` (1.333 ns), and the time registers hold 16 bits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 10 10 56
+
+   * - address
+     - name
+     - bits
+     - reset
+     - function
+   * - 0x00
+     - CTRL
+     - [0] [1] [2] [3] [5:4]
+     - 0
+     - ``train_start``, ``idle_req`` and ``wake_req`` start their sequence and clear themselves (they read 0). ``traffic_en`` sends PRBS7 on every DQ bit after training and counts its errors in ERR_COUNT. ``tap`` is the post-cursor tap in legs (``tap_o``).
+   * - 0x01
+     - STATUS (RO)
+     - [9:0]
+     - 0
+     - [0] busy (training), [1] train_done, [2] cal_fail, [3] timeout, [4] zq_sat, [5] extra_edge, [6] idle, [7] wake_done, [8] deskew_fail, [9] checker_locked (all 16 checkers).
+   * - 0x02
+     - ZQ_CODES
+     - [5:0] [13:8]
+     - 32, 32
+     - Pull-up and pull-down leg codes (``code_pu_o``, ``code_pd_o``). ZQ calibration writes them. You can write a forced code, which holds until the next training.
+   * - 0x03
+     - VREF_CODE (RO)
+     - [5:0]
+     - 32
+     - The Vref code, read from the Vref table at the current ZQ codes (``vref_code_o``).
+   * - 0x04
+     - ZQ_STEP_WAIT
+     - [15:0]
+     - 38
+     - Cycles between a replica code change and the comparator sample (50 ns). It must cover the replica's settling and the two-flop synchroniser on ``zq_cmp_i``.
+   * - 0x05
+     - ZQ_TIMEOUT
+     - [15:0]
+     - 15000
+     - Cycles from the start of ZQ calibration to its time-out (20 µs).
+   * - 0x06
+     - OFFSET_WORDS
+     - [15:0]
+     - 64
+     - Words counted per comparator and step of offset calibration.
+   * - 0x07
+     - DESKEW_WORDS
+     - [15:0]
+     - 32
+     - Words checked per bit at each delay code.
+   * - 0x08
+     - SETTLE_WAIT
+     - [15:0]
+     - 4
+     - Cycles after a trim write, a delay code write with its div8 restart, or ``dqs_rx`` enable at wake, before words are used.
+   * - 0x09
+     - WAKE_TIMEOUT
+     - [15:0]
+     - 60
+     - Cycles from ``wake_req`` to the time-out of the wake (80 ns).
+   * - 0x0A
+     - TRAIN_TIMEOUT
+     - [15:0]
+     - 45000
+     - Cycles from ``train_start`` to the time-out of the training (60 µs).
+   * - 0x0B
+     - ERR_COUNT (RO)
+     - [31:0]
+     - 0
+     - PRBS7 bit errors of all 16 bits since ``traffic_en`` was last set, saturating.
+   * - 0x0C
+     - TRAIN_CYCLES (RO)
+     - [31:0]
+     - 0
+     - Cycles of the last training, counted from the cycle after the CTRL write.
+   * - 0x0D
+     - WAKE_CYCLES (RO)
+     - [31:0]
+     - 0
+     - Cycles from the cycle after the ``wake_req`` write to the cycle in which the last bit delivered its first error-free word.
+   * - 0x0E
+     - MIN_RUN
+     - [6:0]
+     - 20
+     - Shortest error-free run of delay codes that counts as 0.5 UI. The logic takes the width from this register only, so you write it from the delay table of the corner.
+   * - 0x0F
+     - FLUSH_WORDS
+     - [7:0]
+     - 8
+     - Filler words sent with DQS running before DQS parks at idle, and words waited after that before the gate closes.
+   * - 0x10 + b
+     - BIT_b
+     - [6:0] [12:8] [21:16] [22] [31:24]
+     - 0
+     - Delay code of bit b (``delay_code_o[b]``, writable for a forced code), latency slip in bits (0 to 15), deskew run width in codes (saturates at 63), run found, and the whole latency in bits. Deskew writes all five.
+   * - 0x20 + b
+     - TRIM_b
+     - [6:0] [14:8]
+     - 0
+     - Even and odd slicer trims of bit b (``trim_o[b][0]``, ``trim_o[b][1]``), sign in bit 6, writable.
+   * - 0x30
+     - ZQ_TRIM
+     - [6:0]
+     - 0
+     - Trim of the ZQ comparator (``zq_trim_o``), writable.
+   * - 0x31 to 0x40
+     - VREF_TABLE_i
+     - [5:0]
+     - 32
+     - The Vref table, entry i = 4 pu[5:4] + pd[5:4].
+
+The Vref table
+--------------
+
+The Vref code is read from a 16-entry table indexed by the two upper bits of the pull-up code and the two upper bits of the pull-down code, so the code follows the corner that the calibrated codes show. Every entry resets to 32, the ladder tap nearest 0.7 VDDQ. You write the table from the characterisation of the corner (the DAC's output against code and the low level of the driver against the termination at each pair of code ranges). The lookup has no register of its own, so ``vref_code_o`` changes in the same cycle as the codes.
+
+Training
+--------
+
+Training runs ZQ calibration, then offset calibration, then deskew. It stops at the first step that fails, and TRAIN_TIMEOUT stops it wherever it is.
+
+ZQ calibration drives ``zq_phase_o``, ``zq_code_o`` and ``zq_swap_o`` and reads ``zq_cmp_i`` through a two-flop synchroniser. In phase 0 the pull-up replica is searched against the 240 Ω reference. A high node means that the pull-up is too strong, so the trial bit is dropped. In phase 1 the pull-down replica is searched against the pull-up replica at the calibrated pull-up code, which is written to ZQ_CODES at the end of phase 0 and so is on ``code_pu_o``. There a high node means that the pull-down is too weak, so the bit is kept. Each phase makes one 6-step binary search with the comparator straight (code a) and one with its inputs swapped (code b), reading ``zq_cmp_i`` XOR ``zq_swap_o``, and takes (a + b + 1) >> 1. A result of 0 or 63 sets ``zq_sat`` and repeats the two searches of that phase. When ZQ_TIMEOUT expires first, ``cal_fail`` and ``timeout`` are both set and training ends, so an open reference (code 0 in every search) ends with all three flags.
+
+Offset calibration turns off the DQ legs and the DQ termination (``dq_drive_en_o`` and ``dq_odt_en_o`` low), keeps DQS toggling, enables ``dqs_rx_en_o`` and ``dqs_gate_o``, restarts every div8 and closes every cal switch (``cal_o``). It then searches all 32 slicers and the ZQ comparator at once. Step 0 reads the ones rate at trim 0 and sets the sign to 0 when the rate is above one half. Steps 1 to 6 try magnitude bits 5 to 0 and keep a bit when the rate stays on the side of step 0. Each step waits SETTLE_WAIT cycles and then counts OFFSET_WORDS words of each bit (8 decisions of each slicer a word) and OFFSET_WORDS samples of ``zq_cmp_i`` (one a cycle). SETTLE_WAIT must cover the receive path from the slicer to the checker, about four words, because words counted before that carry the previous trial trim.
+
+Deskew sends PRBS7 on every bit and sweeps the delay code of all bits together from 0 to 127. At each code it holds ``div_en_o`` low for 2 cycles, raises it, holds the FIFOs in restart for SETTLE_WAIT cycles, seeds every checker from its first fresh word and checks DESKEW_WORDS words. A code passes for a bit when both the even and the odd slicer are error-free. The result of a bit is the centre of its widest run of passing codes that starts after code 0 and ends before code 127 (the lower of the two middle codes when the width is even). ``deskew_fail`` is set when a bit has no such run of at least MIN_RUN codes. Deskew then writes every bit's own code, restarts div8 once more, seeds the checkers, checks DESKEW_WORDS more words and measures the latency there, so the slip belongs to the final code's own restart. Errors in that check also set ``deskew_fail``.
+
+Bit order and latency
+---------------------
+
+Bit b of the slice sends PRBS7 (x^7 + x^6 + 1, seed 0x7F) started 8 b bits into the common sequence, word bit 0 first. The checker of a bit seeds its state from bits 0 to 6 of a received word. After that its state steps one word every cycle, like the generator's, so a word that comes late is an error and never a new lock. A seed of seven zeros is no PRBS7 state (a stuck-low input), and every bit compared after it counts as an error. Once trained, the checkers are never seeded again.
+
+The latency L is the number of bits between the generator's word and the word checked in the same cycle. It is found by stepping a copy of the checker's state one bit a cycle until it meets the generator's state, which gives L modulo 127. The logic reads L in the window 64 to 190 bits, which covers the path from the generator through the serializers, the channel, demux8 and the FIFO. The slip is L modulo 16, the bit of the transmitted word at which each received word starts, counted back from its end. A div8 restart moves it in steps of 2.
+
+ERR_COUNT counts only words whose bits all left the transmitter as PRBS7, found by delaying the transmit flag by L.
+
+Idle and wake
+-------------
+
+After training the link is active: DQS toggles, every div8 runs, and DQ sends PRBS7 when ``traffic_en`` is set and filler words (all ones) when it is not. An ``idle_req`` sends FLUSH_WORDS filler words with DQS toggling, so the slicers, demux8 and the FIFOs are flushed. DQS then parks on a word boundary (``dqs_byte_o`` 0x00, DQS low and DQSB high). After FLUSH_WORDS more cycles the gate closes, ``dqs_rx_en_o`` and ``dq_drive_en_o`` fall, the FIFOs are held in restart and ``idle`` is set. The codes, the trims and the checkers' states are held, and ``div_en_o`` stays high, so every div8 keeps its count and is not restarted at wake.
+
+A ``wake_req`` enables ``dqs_rx`` and DQ with DQS still parked. After SETTLE_WAIT cycles the gate opens on the parked strobe, DQS starts toggling on a word boundary with PRBS7 on DQ, and the FIFOs restart. The wake ends when every bit has delivered one word that is error-free at the stored latency, which sets ``wake_done`` and fixes WAKE_CYCLES. A word that is error-free only at L - 2 or L + 2 bits (one strobe cycle) shows an extra strobe edge and sets ``extra_edge``. WAKE_TIMEOUT ends a wake that has not finished, sets ``timeout`` and leaves the link running, and you then train again.
+
+Port use
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - port
+     - use
+   * - ``tx_byte_o[b]``
+     - On ``clk_fast_i``. Byte w[7:0] is launched on the fast edge in the middle of the word and w[15:8] on the next edge, which is shared with ``clk_i``.
+   * - ``dqs_byte_o``
+     - 0x55 while DQS toggles, 0x00 while it is parked.
+   * - ``div_en_o[b]``
+     - Low for 2 cycles at each div8 restart. It also holds the FIFO write side of bit b in reset, because ``ck8_i[b]`` does not run then.
+   * - ``ck8_i[b]``, ``rx_word_i[b]``
+     - The word is taken on every rising edge of ``ck8_i[b]``.
+   * - ``rx_valid_o[b]``
+     - High in each cycle in which the FIFO of bit b hands a word to the checker (debug).
+
+Hazards
+-------
+
+A FIFO starts reading once it holds two words and then reads every cycle, so its latency is set when it starts. The latency is the same at every start while the phase of ``ck8`` against ``clk_i`` stays where it was, which holds at wake because div8 is not restarted. A ``ck8`` phase within the synchroniser's resolution window of a ``clk_i`` edge can start one word later, and the wake then times out instead of finishing.
+
+Verification
+------------
+
+The unit testbenches in ``tb/unit`` run in Icarus from ``tests/test_rtl_units.py``: the generator against ``fundq/prbs.py`` (64 words of bits 0 and 3), the checker with 1 even and 3 odd errors, a known latency of 37 bits, the stream 2 bits early and late and a stuck-low input, ZQ calibration with offsets of both signs in both phases and with an open reference, offset calibration on 33 comparators whose trip points take both signs and both ends of the range, and the FIFO between unrelated clocks and across a restart. ``python3 -m fundq.reset`` runs the reset test in ``tb/reset``, and ``tests/test_reset.py`` shows that it counts an unreset register. ``tb/unit/loopback_tb.sv`` closes the logic around a simple digital model of the strobe path for a whole training, traffic, idle and wake. It is a bring-up aid with a coarse model, not the logic bench.

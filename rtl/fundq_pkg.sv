@@ -1,0 +1,154 @@
+// fundq logic package
+
+package fundq_pkg;
+
+  // slice widths
+  localparam int NBITS      = 16;
+  localparam int WORD_BITS  = 16;
+  localparam int CODE_BITS  = 6;
+  localparam int DELAY_BITS = 7;
+  localparam int TRIM_BITS  = 7;
+  localparam int TIME_BITS  = 16;
+
+  localparam logic [DELAY_BITS-1:0] DELAY_CODE_LAST = 7'd127;
+  localparam logic [CODE_BITS-1:0]  CODE_MAX        = 6'd63;
+
+  // register addresses
+  localparam logic [7:0] ADDR_CTRL          = 8'h00;
+  localparam logic [7:0] ADDR_STATUS        = 8'h01;
+  localparam logic [7:0] ADDR_ZQ_CODES      = 8'h02;
+  localparam logic [7:0] ADDR_VREF_CODE     = 8'h03;
+  localparam logic [7:0] ADDR_ZQ_STEP_WAIT  = 8'h04;
+  localparam logic [7:0] ADDR_ZQ_TIMEOUT    = 8'h05;
+  localparam logic [7:0] ADDR_OFFSET_WORDS  = 8'h06;
+  localparam logic [7:0] ADDR_DESKEW_WORDS  = 8'h07;
+  localparam logic [7:0] ADDR_SETTLE_WAIT   = 8'h08;
+  localparam logic [7:0] ADDR_WAKE_TIMEOUT  = 8'h09;
+  localparam logic [7:0] ADDR_TRAIN_TIMEOUT = 8'h0A;
+  localparam logic [7:0] ADDR_ERR_COUNT     = 8'h0B;
+  localparam logic [7:0] ADDR_TRAIN_CYCLES  = 8'h0C;
+  localparam logic [7:0] ADDR_WAKE_CYCLES   = 8'h0D;
+  localparam logic [7:0] ADDR_MIN_RUN       = 8'h0E;
+  localparam logic [7:0] ADDR_FLUSH_WORDS   = 8'h0F;
+  localparam logic [7:0] ADDR_BIT_BASE      = 8'h10;
+  localparam logic [7:0] ADDR_TRIM_BASE     = 8'h20;
+  localparam logic [7:0] ADDR_ZQ_TRIM       = 8'h30;
+  localparam logic [7:0] ADDR_VREF_TABLE    = 8'h31;
+  localparam int         VREF_TABLE_SIZE    = 16;
+
+  // CTRL and STATUS bits
+  localparam int CTRL_TRAIN_START = 0;
+  localparam int CTRL_IDLE_REQ    = 1;
+  localparam int CTRL_WAKE_REQ    = 2;
+  localparam int CTRL_TRAFFIC_EN  = 3;
+
+  localparam int STATUS_BUSY           = 0;
+  localparam int STATUS_TRAIN_DONE     = 1;
+  localparam int STATUS_CAL_FAIL       = 2;
+  localparam int STATUS_TIMEOUT        = 3;
+  localparam int STATUS_ZQ_SAT         = 4;
+  localparam int STATUS_EXTRA_EDGE     = 5;
+  localparam int STATUS_IDLE           = 6;
+  localparam int STATUS_WAKE_DONE      = 7;
+  localparam int STATUS_DESKEW_FAIL    = 8;
+  localparam int STATUS_CHECKER_LOCKED = 9;
+  localparam int STATUS_BITS           = 10;
+
+  // reset values
+  localparam logic [TIME_BITS-1:0] ZQ_STEP_WAIT_RESET  = 16'd38;
+  localparam logic [TIME_BITS-1:0] ZQ_TIMEOUT_RESET    = 16'd15000;
+  localparam logic [TIME_BITS-1:0] OFFSET_WORDS_RESET  = 16'd64;
+  localparam logic [TIME_BITS-1:0] DESKEW_WORDS_RESET  = 16'd32;
+  localparam logic [TIME_BITS-1:0] SETTLE_WAIT_RESET   = 16'd4;
+  localparam logic [TIME_BITS-1:0] WAKE_TIMEOUT_RESET  = 16'd60;
+  localparam logic [TIME_BITS-1:0] TRAIN_TIMEOUT_RESET = 16'd45000;
+  localparam logic [DELAY_BITS-1:0] MIN_RUN_RESET      = 7'd20;
+  localparam logic [7:0]           FLUSH_WORDS_RESET   = 8'd8;
+  localparam logic [CODE_BITS-1:0] ZQ_CODE_RESET       = 6'd32;
+  localparam logic [CODE_BITS-1:0] VREF_CODE_RESET     = 6'd32;
+
+  // fixed sequencing constants
+  localparam int DIV_RESTART_CYCLES = 2;
+  localparam int FIFO_DEPTH         = 8;
+  localparam int FIFO_START_WORDS   = 2;
+  localparam int LATENCY_MIN_BITS   = 64;
+  localparam int LATENCY_BITS       = 8;
+
+  // PRBS7, x^7 + x^6 + 1
+  localparam int                    PRBS_PERIOD = 127;
+  localparam logic [6:0]            PRBS_SEED   = 7'h7F;
+  localparam logic [WORD_BITS-1:0]  FILLER_WORD = 16'hFFFF;
+  localparam logic [WORD_BITS-1:0]  DQS_WORD    = 16'h5555;
+
+  // A state holds the next seven bits in time order, bit 0 first.
+  function automatic logic [6:0] prbs7_step(logic [6:0] state);
+    return {state[1] ^ state[0], state[6:1]};
+  endfunction
+
+  function automatic logic [6:0] prbs7_back(logic [6:0] state);
+    return {state[5:0], state[6] ^ state[0]};
+  endfunction
+
+  function automatic logic [6:0] prbs7_advance(logic [6:0] state, int unsigned count);
+    logic [6:0] next;
+    next = state;
+    for (int unsigned k = 0; k < count; k++) begin
+      next = prbs7_step(next);
+    end
+    return next;
+  endfunction
+
+  function automatic logic [WORD_BITS-1:0] prbs7_word(logic [6:0] state);
+    logic [WORD_BITS-1:0] word;
+    word[6:0] = state;
+    for (int k = 7; k < WORD_BITS; k++) begin
+      word[k] = word[k-6] ^ word[k-7];
+    end
+    return word;
+  endfunction
+
+  // Bit b of the slice starts 8 b bits into the common sequence.
+  function automatic logic [6:0] prbs7_lane_seed(int unsigned lane);
+    return prbs7_advance(PRBS_SEED, 8 * lane);
+  endfunction
+
+  function automatic logic [3:0] popcount8(logic [7:0] bits);
+    logic [3:0] count;
+    count = '0;
+    for (int k = 0; k < 8; k++) begin
+      count = count + {3'b000, bits[k]};
+    end
+    return count;
+  endfunction
+
+  function automatic logic [7:0] even_bits(logic [WORD_BITS-1:0] word);
+    logic [7:0] bits;
+    for (int k = 0; k < 8; k++) begin
+      bits[k] = word[2*k];
+    end
+    return bits;
+  endfunction
+
+  function automatic logic [7:0] odd_bits(logic [WORD_BITS-1:0] word);
+    logic [7:0] bits;
+    for (int k = 0; k < 8; k++) begin
+      bits[k] = word[2*k+1];
+    end
+    return bits;
+  endfunction
+
+  // binary to Gray and back
+  function automatic logic [3:0] gray_encode(logic [3:0] value);
+    return value ^ (value >> 1);
+  endfunction
+
+  function automatic logic [3:0] gray_decode(logic [3:0] gray);
+    logic [3:0] value;
+    value[3] = gray[3];
+    for (int k = 2; k >= 0; k--) begin
+      value[k] = value[k+1] ^ gray[k];
+    end
+    return value;
+  endfunction
+
+endpackage

@@ -1,0 +1,318 @@
+// register block
+
+module fundq_regs import fundq_pkg::*; (
+  input  logic                                  clk_i,
+  input  logic                                  rst_ni,
+
+  // bus
+  input  logic                                  reg_we_i,
+  input  logic [7:0]                            reg_addr_i,
+  input  logic [31:0]                           reg_wdata_i,
+  output logic [31:0]                           reg_rdata_o,
+
+  // control
+  output logic                                  train_start_o,
+  output logic                                  idle_req_o,
+  output logic                                  wake_req_o,
+  output logic                                  traffic_en_o,
+  output logic [1:0]                            tap_o,
+  output logic [TIME_BITS-1:0]                  zq_step_wait_o,
+  output logic [TIME_BITS-1:0]                  zq_timeout_o,
+  output logic [TIME_BITS-1:0]                  offset_words_o,
+  output logic [TIME_BITS-1:0]                  deskew_words_o,
+  output logic [TIME_BITS-1:0]                  settle_wait_o,
+  output logic [TIME_BITS-1:0]                  wake_timeout_o,
+  output logic [TIME_BITS-1:0]                  train_timeout_o,
+  output logic [DELAY_BITS-1:0]                 min_run_o,
+  output logic [7:0]                            flush_words_o,
+
+  // codes
+  output logic [CODE_BITS-1:0]                  code_pu_o,
+  output logic [CODE_BITS-1:0]                  code_pd_o,
+  output logic [CODE_BITS-1:0]                  vref_code_o,
+  output logic [NBITS-1:0][DELAY_BITS-1:0]      delay_code_o,
+  output logic [NBITS-1:0][1:0][TRIM_BITS-1:0]  trim_o,
+  output logic [TRIM_BITS-1:0]                  zq_trim_o,
+
+  // results written by the sequencers
+  input  logic                                  pu_we_i,
+  input  logic                                  pd_we_i,
+  input  logic [CODE_BITS-1:0]                  zq_result_i,
+  input  logic                                  trim_we_i,
+  input  logic [NBITS-1:0][1:0][TRIM_BITS-1:0]  trim_i,
+  input  logic [TRIM_BITS-1:0]                  zq_trim_i,
+  input  logic                                  deskew_we_i,
+  input  logic [NBITS-1:0][DELAY_BITS-1:0]      delay_code_i,
+  input  logic [NBITS-1:0][5:0]                 width_i,
+  input  logic [NBITS-1:0]                      run_found_i,
+  input  logic [NBITS-1:0][LATENCY_BITS-1:0]    latency_i,
+
+  // read only
+  input  logic [STATUS_BITS-1:0]                status_i,
+  input  logic [31:0]                           err_count_i,
+  input  logic [31:0]                           train_cycles_i,
+  input  logic [31:0]                           wake_cycles_i
+);
+
+  logic [2:0]                              pulse_q, pulse_d;
+  logic                                    traffic_q, traffic_d;
+  logic [1:0]                              tap_q, tap_d;
+  logic [CODE_BITS-1:0]                    pu_q, pu_d;
+  logic [CODE_BITS-1:0]                    pd_q, pd_d;
+  logic [TIME_BITS-1:0]                    zq_step_wait_q, zq_step_wait_d;
+  logic [TIME_BITS-1:0]                    zq_timeout_q, zq_timeout_d;
+  logic [TIME_BITS-1:0]                    offset_words_q, offset_words_d;
+  logic [TIME_BITS-1:0]                    deskew_words_q, deskew_words_d;
+  logic [TIME_BITS-1:0]                    settle_wait_q, settle_wait_d;
+  logic [TIME_BITS-1:0]                    wake_timeout_q, wake_timeout_d;
+  logic [TIME_BITS-1:0]                    train_timeout_q, train_timeout_d;
+  logic [DELAY_BITS-1:0]                   min_run_q, min_run_d;
+  logic [7:0]                              flush_words_q, flush_words_d;
+  logic [TRIM_BITS-1:0]                    zq_trim_q, zq_trim_d;
+
+  // decode the slot of an indexed register
+  logic       bit_hit;
+  logic       trim_hit;
+  logic       vref_hit;
+  logic [3:0] slot;
+  logic [3:0] vref_offset;
+
+  assign slot        = reg_addr_i[3:0];
+  assign vref_offset = 4'(reg_addr_i - ADDR_VREF_TABLE);
+  assign bit_hit     = reg_addr_i[7:4] == ADDR_BIT_BASE[7:4];
+  assign trim_hit    = reg_addr_i[7:4] == ADDR_TRIM_BASE[7:4];
+  assign vref_hit    = reg_addr_i >= ADDR_VREF_TABLE
+                    && reg_addr_i < ADDR_VREF_TABLE + 8'(VREF_TABLE_SIZE);
+
+  // writes from the bus, then results from the sequencers
+  always_comb begin
+    pulse_d         = '0;
+    traffic_d       = traffic_q;
+    tap_d           = tap_q;
+    pu_d            = pu_q;
+    pd_d            = pd_q;
+    zq_step_wait_d  = zq_step_wait_q;
+    zq_timeout_d    = zq_timeout_q;
+    offset_words_d  = offset_words_q;
+    deskew_words_d  = deskew_words_q;
+    settle_wait_d   = settle_wait_q;
+    wake_timeout_d  = wake_timeout_q;
+    train_timeout_d = train_timeout_q;
+    min_run_d       = min_run_q;
+    flush_words_d   = flush_words_q;
+    zq_trim_d       = zq_trim_q;
+
+    if (reg_we_i) begin
+      unique case (reg_addr_i)
+        ADDR_CTRL: begin
+          pulse_d   = reg_wdata_i[CTRL_WAKE_REQ:CTRL_TRAIN_START];
+          traffic_d = reg_wdata_i[CTRL_TRAFFIC_EN];
+          tap_d     = reg_wdata_i[5:4];
+        end
+        ADDR_ZQ_CODES: begin
+          pu_d = reg_wdata_i[5:0];
+          pd_d = reg_wdata_i[13:8];
+        end
+        ADDR_ZQ_STEP_WAIT:  zq_step_wait_d  = reg_wdata_i[TIME_BITS-1:0];
+        ADDR_ZQ_TIMEOUT:    zq_timeout_d    = reg_wdata_i[TIME_BITS-1:0];
+        ADDR_OFFSET_WORDS:  offset_words_d  = reg_wdata_i[TIME_BITS-1:0];
+        ADDR_DESKEW_WORDS:  deskew_words_d  = reg_wdata_i[TIME_BITS-1:0];
+        ADDR_SETTLE_WAIT:   settle_wait_d   = reg_wdata_i[TIME_BITS-1:0];
+        ADDR_WAKE_TIMEOUT:  wake_timeout_d  = reg_wdata_i[TIME_BITS-1:0];
+        ADDR_TRAIN_TIMEOUT: train_timeout_d = reg_wdata_i[TIME_BITS-1:0];
+        ADDR_MIN_RUN:       min_run_d       = reg_wdata_i[DELAY_BITS-1:0];
+        ADDR_FLUSH_WORDS:   flush_words_d   = reg_wdata_i[7:0];
+        ADDR_ZQ_TRIM:       zq_trim_d       = reg_wdata_i[TRIM_BITS-1:0];
+        default: ;
+      endcase
+    end
+
+    if (pu_we_i) begin
+      pu_d = zq_result_i;
+    end
+    if (pd_we_i) begin
+      pd_d = zq_result_i;
+    end
+    if (trim_we_i) begin
+      zq_trim_d = zq_trim_i;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      pulse_q         <= '0;
+      traffic_q       <= 1'b0;
+      tap_q           <= '0;
+      pu_q            <= ZQ_CODE_RESET;
+      pd_q            <= ZQ_CODE_RESET;
+      zq_step_wait_q  <= ZQ_STEP_WAIT_RESET;
+      zq_timeout_q    <= ZQ_TIMEOUT_RESET;
+      offset_words_q  <= OFFSET_WORDS_RESET;
+      deskew_words_q  <= DESKEW_WORDS_RESET;
+      settle_wait_q   <= SETTLE_WAIT_RESET;
+      wake_timeout_q  <= WAKE_TIMEOUT_RESET;
+      train_timeout_q <= TRAIN_TIMEOUT_RESET;
+      min_run_q       <= MIN_RUN_RESET;
+      flush_words_q   <= FLUSH_WORDS_RESET;
+      zq_trim_q       <= '0;
+    end else begin
+      pulse_q         <= pulse_d;
+      traffic_q       <= traffic_d;
+      tap_q           <= tap_d;
+      pu_q            <= pu_d;
+      pd_q            <= pd_d;
+      zq_step_wait_q  <= zq_step_wait_d;
+      zq_timeout_q    <= zq_timeout_d;
+      offset_words_q  <= offset_words_d;
+      deskew_words_q  <= deskew_words_d;
+      settle_wait_q   <= settle_wait_d;
+      wake_timeout_q  <= wake_timeout_d;
+      train_timeout_q <= train_timeout_d;
+      min_run_q       <= min_run_d;
+      flush_words_q   <= flush_words_d;
+      zq_trim_q       <= zq_trim_d;
+    end
+  end
+
+  // per-bit delay, deskew result and trims
+  logic [NBITS-1:0][31:0] bit_rdata;
+  logic [NBITS-1:0][31:0] trim_rdata;
+
+  for (genvar b = 0; b < NBITS; b++) begin : g_bit
+    logic                    bit_we;
+    logic                    trim_we;
+    logic [DELAY_BITS-1:0]   delay_q, delay_d;
+    logic [5:0]              width_q, width_d;
+    logic                    found_q, found_d;
+    logic [LATENCY_BITS-1:0] latency_q, latency_d;
+    logic [TRIM_BITS-1:0]    even_q, even_d;
+    logic [TRIM_BITS-1:0]    odd_q, odd_d;
+
+    assign bit_we  = reg_we_i && reg_addr_i == ADDR_BIT_BASE + 8'(b);
+    assign trim_we = reg_we_i && reg_addr_i == ADDR_TRIM_BASE + 8'(b);
+
+    always_comb begin
+      delay_d   = bit_we ? reg_wdata_i[DELAY_BITS-1:0] : delay_q;
+      width_d   = width_q;
+      found_d   = found_q;
+      latency_d = latency_q;
+      even_d    = trim_we ? reg_wdata_i[6:0] : even_q;
+      odd_d     = trim_we ? reg_wdata_i[14:8] : odd_q;
+      if (deskew_we_i) begin
+        delay_d   = delay_code_i[b];
+        width_d   = width_i[b];
+        found_d   = run_found_i[b];
+        latency_d = latency_i[b];
+      end
+      if (trim_we_i) begin
+        even_d = trim_i[b][0];
+        odd_d  = trim_i[b][1];
+      end
+    end
+
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+      if (!rst_ni) begin
+        delay_q   <= '0;
+        width_q   <= '0;
+        found_q   <= 1'b0;
+        latency_q <= '0;
+        even_q    <= '0;
+        odd_q     <= '0;
+      end else begin
+        delay_q   <= delay_d;
+        width_q   <= width_d;
+        found_q   <= found_d;
+        latency_q <= latency_d;
+        even_q    <= even_d;
+        odd_q     <= odd_d;
+      end
+    end
+
+    // the slip is the latency modulo one word
+    assign bit_rdata[b]  = {latency_q, 1'b0, found_q, width_q, 3'd0, 1'b0,
+                            latency_q[3:0], 1'b0, delay_q};
+    assign trim_rdata[b] = {17'd0, odd_q, 1'b0, even_q};
+    assign delay_code_o[b] = delay_q;
+    assign trim_o[b][0]    = even_q;
+    assign trim_o[b][1]    = odd_q;
+  end
+
+  // Vref table
+  logic [VREF_TABLE_SIZE-1:0][CODE_BITS-1:0] vref_table;
+
+  for (genvar k = 0; k < VREF_TABLE_SIZE; k++) begin : g_vref
+    logic                 entry_we;
+    logic [CODE_BITS-1:0] entry_q;
+
+    assign entry_we = reg_we_i && reg_addr_i == ADDR_VREF_TABLE + 8'(k);
+
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+      if (!rst_ni) begin
+        entry_q <= VREF_CODE_RESET;
+      end else if (entry_we) begin
+        entry_q <= reg_wdata_i[CODE_BITS-1:0];
+      end
+    end
+
+    assign vref_table[k] = entry_q;
+  end
+
+  // The Vref code follows the two upper bits of each ZQ code.
+  logic [3:0] vref_index;
+  assign vref_index = {pu_q[5:4], pd_q[5:4]};
+
+  // read
+  always_comb begin
+    reg_rdata_o = '0;
+    unique case (reg_addr_i)
+      ADDR_CTRL:          reg_rdata_o = {26'd0, tap_q, traffic_q, 3'b000};
+      ADDR_STATUS:        reg_rdata_o = 32'(status_i);
+      ADDR_ZQ_CODES:      reg_rdata_o = {18'd0, pd_q, 2'b00, pu_q};
+      ADDR_VREF_CODE:     reg_rdata_o = 32'(vref_table[vref_index]);
+      ADDR_ZQ_STEP_WAIT:  reg_rdata_o = 32'(zq_step_wait_q);
+      ADDR_ZQ_TIMEOUT:    reg_rdata_o = 32'(zq_timeout_q);
+      ADDR_OFFSET_WORDS:  reg_rdata_o = 32'(offset_words_q);
+      ADDR_DESKEW_WORDS:  reg_rdata_o = 32'(deskew_words_q);
+      ADDR_SETTLE_WAIT:   reg_rdata_o = 32'(settle_wait_q);
+      ADDR_WAKE_TIMEOUT:  reg_rdata_o = 32'(wake_timeout_q);
+      ADDR_TRAIN_TIMEOUT: reg_rdata_o = 32'(train_timeout_q);
+      ADDR_ERR_COUNT:     reg_rdata_o = err_count_i;
+      ADDR_TRAIN_CYCLES:  reg_rdata_o = train_cycles_i;
+      ADDR_WAKE_CYCLES:   reg_rdata_o = wake_cycles_i;
+      ADDR_MIN_RUN:       reg_rdata_o = 32'(min_run_q);
+      ADDR_FLUSH_WORDS:   reg_rdata_o = 32'(flush_words_q);
+      ADDR_ZQ_TRIM:       reg_rdata_o = 32'(zq_trim_q);
+      default: begin
+        if (bit_hit) begin
+          reg_rdata_o = bit_rdata[slot];
+        end
+        if (trim_hit) begin
+          reg_rdata_o = trim_rdata[slot];
+        end
+        if (vref_hit) begin
+          reg_rdata_o = 32'(vref_table[vref_offset]);
+        end
+      end
+    endcase
+  end
+
+  assign train_start_o   = pulse_q[CTRL_TRAIN_START];
+  assign idle_req_o      = pulse_q[CTRL_IDLE_REQ];
+  assign wake_req_o      = pulse_q[CTRL_WAKE_REQ];
+  assign traffic_en_o    = traffic_q;
+  assign tap_o           = tap_q;
+  assign zq_step_wait_o  = zq_step_wait_q;
+  assign zq_timeout_o    = zq_timeout_q;
+  assign offset_words_o  = offset_words_q;
+  assign deskew_words_o  = deskew_words_q;
+  assign settle_wait_o   = settle_wait_q;
+  assign wake_timeout_o  = wake_timeout_q;
+  assign train_timeout_o = train_timeout_q;
+  assign min_run_o       = min_run_q;
+  assign flush_words_o   = flush_words_q;
+  assign code_pu_o       = pu_q;
+  assign code_pd_o       = pd_q;
+  assign vref_code_o     = vref_table[vref_index];
+  assign zq_trim_o       = zq_trim_q;
+
+endmodule

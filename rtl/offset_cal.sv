@@ -1,0 +1,170 @@
+// slicer and ZQ comparator offset calibration
+
+module offset_cal import fundq_pkg::*; (
+  input  logic                                  clk_i,
+  input  logic                                  rst_ni,
+  input  logic                                  start_i,
+  input  logic                                  abort_i,
+  input  logic [TIME_BITS-1:0]                  words_i,
+  input  logic [TIME_BITS-1:0]                  settle_i,
+
+  input  logic [NBITS-1:0]                      rx_valid_i,
+  input  logic [NBITS-1:0][WORD_BITS-1:0]       rx_word_i,
+  input  logic                                  zq_cmp_i,
+
+  output logic [NBITS-1:0][1:0][TRIM_BITS-1:0]  trim_o,
+  output logic [TRIM_BITS-1:0]                  zq_trim_o,
+  output logic                                  done_o
+);
+
+  // comparators 0 to 2 NBITS - 1 are the slicers, the last one the ZQ comparator
+  localparam int NCMP      = 2 * NBITS + 1;
+  localparam int ZQ        = 2 * NBITS;
+  localparam int DIFF_BITS = TIME_BITS + 5;
+
+  typedef enum logic [1:0] {OFS_IDLE, OFS_SETTLE, OFS_COUNT, OFS_DECIDE} ofs_state_e;
+
+  ofs_state_e                       state_q, state_d;
+  logic [2:0]                       step_q, step_d;
+  logic [TIME_BITS-1:0]             wait_q, wait_d;
+  logic [NCMP-1:0]                  sign_q, sign_d;
+  logic [NCMP-1:0][5:0]             mag_q, mag_d;
+  logic [NCMP-1:0][DIFF_BITS-1:0]   diff_q, diff_d;
+  logic [NCMP-1:0][TIME_BITS-1:0]   count_q, count_d;
+  logic                             done_q, done_d;
+
+  // Step 0 reads the sign at trim 0; steps 1 to 6 try magnitude bits 5 to 0.
+  logic [5:0] trial_bit;
+  assign trial_bit = (state_q == OFS_IDLE || step_q == '0) ? 6'd0 : 6'(6'd1 << (3'd6 - step_q));
+
+  // decisions and their ones-minus-zeros balance this word
+  logic [NCMP-1:0]                  valid;
+  logic [NCMP-1:0][DIFF_BITS-1:0]   balance;
+
+  for (genvar b = 0; b < NBITS; b++) begin : g_balance
+    assign valid[2*b]     = rx_valid_i[b];
+    assign valid[2*b+1]   = rx_valid_i[b];
+    assign balance[2*b]   = DIFF_BITS'({popcount8(even_bits(rx_word_i[b])), 1'b0}) - DIFF_BITS'(8);
+    assign balance[2*b+1] = DIFF_BITS'({popcount8(odd_bits(rx_word_i[b])), 1'b0}) - DIFF_BITS'(8);
+  end
+  assign valid[ZQ]   = 1'b1;
+  assign balance[ZQ] = zq_cmp_i ? DIFF_BITS'(1) : '1;
+
+  logic [NCMP-1:0] ones;
+  for (genvar c = 0; c < NCMP; c++) begin : g_ones
+    assign ones[c] = !diff_q[c][DIFF_BITS-1] && diff_q[c] != '0;
+  end
+
+  logic all_counted;
+  always_comb begin
+    all_counted = 1'b1;
+    for (int c = 0; c < NCMP; c++) begin
+      if (count_q[c] < words_i) begin
+        all_counted = 1'b0;
+      end
+    end
+  end
+
+  always_comb begin
+    state_d = state_q;
+    step_d  = step_q;
+    wait_d  = wait_q;
+    sign_d  = sign_q;
+    mag_d   = mag_q;
+    diff_d  = diff_q;
+    count_d = count_q;
+    done_d  = 1'b0;
+
+    unique case (state_q)
+      OFS_IDLE: begin
+        if (start_i) begin
+          state_d = OFS_SETTLE;
+          step_d  = '0;
+          wait_d  = '0;
+          sign_d  = '0;
+          mag_d   = '0;
+        end
+      end
+
+      // skip the words still in the receive path from the last trim
+      OFS_SETTLE: begin
+        wait_d  = wait_q + 1'b1;
+        diff_d  = '0;
+        count_d = '0;
+        if (wait_q >= settle_i) begin
+          state_d = OFS_COUNT;
+        end
+      end
+
+      OFS_COUNT: begin
+        for (int c = 0; c < NCMP; c++) begin
+          if (valid[c] && count_q[c] < words_i) begin
+            diff_d[c]  = diff_q[c] + balance[c];
+            count_d[c] = count_q[c] + 1'b1;
+          end
+        end
+        if (all_counted) begin
+          state_d = OFS_DECIDE;
+        end
+      end
+
+      // more ones than zeros means the trip point is still below zero
+      OFS_DECIDE: begin
+        for (int c = 0; c < NCMP; c++) begin
+          if (step_q == '0) begin
+            sign_d[c] = !ones[c];
+          end else if (ones[c] == !sign_q[c]) begin
+            mag_d[c] = mag_q[c] | trial_bit;
+          end
+        end
+        wait_d = '0;
+        if (step_q == 3'd6) begin
+          state_d = OFS_IDLE;
+          done_d  = 1'b1;
+        end else begin
+          step_d  = step_q + 1'b1;
+          state_d = OFS_SETTLE;
+        end
+      end
+
+      default: state_d = OFS_IDLE;
+    endcase
+
+    if (abort_i) begin
+      state_d = OFS_IDLE;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q <= OFS_IDLE;
+      step_q  <= '0;
+      wait_q  <= '0;
+      sign_q  <= '0;
+      mag_q   <= '0;
+      diff_q  <= '0;
+      count_q <= '0;
+      done_q  <= 1'b0;
+    end else begin
+      state_q <= state_d;
+      step_q  <= step_d;
+      wait_q  <= wait_d;
+      sign_q  <= sign_d;
+      mag_q   <= mag_d;
+      diff_q  <= diff_d;
+      count_q <= count_d;
+      done_q  <= done_d;
+    end
+  end
+
+  // trims on trial, then the result once done
+  for (genvar b = 0; b < NBITS; b++) begin : g_trim
+    assign trim_o[b][0] = {sign_q[2*b], mag_q[2*b] | trial_bit};
+    assign trim_o[b][1] = {sign_q[2*b+1], mag_q[2*b+1] | trial_bit};
+  end
+  assign zq_trim_o = {sign_q[ZQ], mag_q[ZQ] | trial_bit};
+
+  // done once the last decision is in the trims
+  assign done_o = done_q;
+
+endmodule

@@ -1,0 +1,191 @@
+// idle and wake sequencer
+
+module wake_seq import fundq_pkg::*; (
+  input  logic                 clk_i,
+  input  logic                 rst_ni,
+  input  logic                 enable_i,
+  input  logic                 idle_req_i,
+  input  logic                 wake_req_i,
+  input  logic [7:0]           flush_words_i,
+  input  logic [TIME_BITS-1:0] settle_i,
+  input  logic [TIME_BITS-1:0] timeout_i,
+
+  // per-bit word checks at the stored latency and two bits off it
+  input  logic [NBITS-1:0]     clean_i,
+  input  logic [NBITS-1:0]     shifted_i,
+
+  output logic                 active_o,
+  output logic                 waking_o,
+  output logic                 idle_o,
+  output logic                 dqs_toggle_o,
+  output logic                 dq_drive_en_o,
+  output logic                 dqs_rx_en_o,
+  output logic                 dqs_gate_o,
+  output logic                 fifo_restart_o,
+
+  output logic                 wake_done_o,
+  output logic                 extra_edge_o,
+  output logic                 timeout_o,
+  output logic [31:0]          wake_cycles_o
+);
+
+  typedef enum logic [2:0] {W_OFF, W_ACTIVE, W_FLUSH, W_PARK, W_IDLE, W_RX_ON, W_WAKE} wake_state_e;
+
+  wake_state_e          state_q, state_d;
+  logic [TIME_BITS-1:0] wait_q, wait_d;
+  logic [31:0]          cycles_q, cycles_d;
+  logic [NBITS-1:0]     seen_q, seen_d;
+  logic                 done_q, done_d;
+  logic                 extra_q, extra_d;
+  logic                 timeout_q, timeout_d;
+
+  always_comb begin
+    state_d   = state_q;
+    wait_d    = wait_q;
+    cycles_d  = cycles_q;
+    seen_d    = seen_q;
+    done_d    = done_q;
+    extra_d   = extra_q;
+    timeout_d = timeout_q;
+
+    unique case (state_q)
+      W_OFF: begin
+        if (enable_i) begin
+          state_d = W_ACTIVE;
+        end
+      end
+
+      W_ACTIVE: begin
+        if (idle_req_i) begin
+          state_d = W_FLUSH;
+          wait_d  = '0;
+          done_d  = 1'b0;
+        end
+      end
+
+      // filler words with the strobe running push the last data out
+      W_FLUSH: begin
+        wait_d = wait_q + 1'b1;
+        if (wait_q + 1'b1 >= TIME_BITS'(flush_words_i)) begin
+          state_d = W_PARK;
+          wait_d  = '0;
+        end
+      end
+
+      // keep the gate open until the last strobe edges have passed it
+      W_PARK: begin
+        wait_d = wait_q + 1'b1;
+        if (wait_q + 1'b1 >= TIME_BITS'(flush_words_i)) begin
+          state_d = W_IDLE;
+        end
+      end
+
+      W_IDLE: begin
+        if (wake_req_i) begin
+          state_d   = W_RX_ON;
+          wait_d    = '0;
+          cycles_d  = '0;
+          seen_d    = '0;
+          done_d    = 1'b0;
+          extra_d   = 1'b0;
+          timeout_d = 1'b0;
+        end
+      end
+
+      // dqs_rx settles on the parked strobe before the gate opens
+      W_RX_ON: begin
+        wait_d = wait_q + 1'b1;
+        if (wait_q + 1'b1 >= settle_i) begin
+          state_d = W_WAKE;
+        end
+      end
+
+      W_WAKE: begin
+        seen_d = seen_q | clean_i;
+        if (|(shifted_i & ~clean_i)) begin
+          extra_d = 1'b1;
+        end
+        if (&(seen_q | clean_i)) begin
+          state_d = W_ACTIVE;
+          done_d  = 1'b1;
+        end
+      end
+
+      default: state_d = W_OFF;
+    endcase
+
+    // every wait of the wake counts against its time-out
+    if (state_q == W_RX_ON || state_q == W_WAKE) begin
+      cycles_d = cycles_q + 1'b1;
+      if (state_d != W_ACTIVE && cycles_q + 1'b1 >= 32'(timeout_i)) begin
+        state_d   = W_ACTIVE;
+        timeout_d = 1'b1;
+      end
+    end
+
+    if (!enable_i) begin
+      state_d = W_OFF;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q   <= W_OFF;
+      wait_q    <= '0;
+      cycles_q  <= '0;
+      seen_q    <= '0;
+      done_q    <= 1'b0;
+      extra_q   <= 1'b0;
+      timeout_q <= 1'b0;
+    end else begin
+      state_q   <= state_d;
+      wait_q    <= wait_d;
+      cycles_q  <= cycles_d;
+      seen_q    <= seen_d;
+      done_q    <= done_d;
+      extra_q   <= extra_d;
+      timeout_q <= timeout_d;
+    end
+  end
+
+  assign active_o       = state_q == W_ACTIVE;
+  assign waking_o       = state_q == W_RX_ON || state_q == W_WAKE;
+  assign idle_o         = state_q == W_IDLE;
+  // Strobe, drivers and receiver in each state. W_OFF drives the link as
+  // W_ACTIVE does, so the strobe runs on through the cycle after training.
+  always_comb begin
+    dqs_toggle_o   = 1'b0;
+    dq_drive_en_o  = 1'b0;
+    dqs_rx_en_o    = 1'b0;
+    dqs_gate_o     = 1'b0;
+    fifo_restart_o = 1'b0;
+    unique case (state_q)
+      W_OFF, W_ACTIVE, W_FLUSH, W_WAKE: begin
+        dqs_toggle_o  = 1'b1;
+        dq_drive_en_o = 1'b1;
+        dqs_rx_en_o   = 1'b1;
+        dqs_gate_o    = 1'b1;
+      end
+      W_PARK: begin
+        dq_drive_en_o = 1'b1;
+        dqs_rx_en_o   = 1'b1;
+        dqs_gate_o    = 1'b1;
+      end
+      W_RX_ON: begin
+        dq_drive_en_o  = 1'b1;
+        dqs_rx_en_o    = 1'b1;
+        fifo_restart_o = 1'b1;
+      end
+      W_IDLE: begin
+        fifo_restart_o = 1'b1;
+      end
+      default: ;
+    endcase
+  end
+
+  assign wake_done_o    = done_q;
+  assign extra_edge_o   = extra_q;
+  assign timeout_o      = timeout_q;
+  assign wake_cycles_o  = cycles_q;
+
+endmodule
