@@ -5,7 +5,7 @@ CORNER ?= tt
 SEED ?= 3
 
 .PHONY: all setup lane blocks delay offset logic reset train budget channel test signoff \
-	sim-lane sim-blocks cases clean eyes crossed
+	sim-lane sim-blocks cases clean eyes crossed logic-sweep
 
 all: test
 
@@ -32,6 +32,9 @@ reset: setup
 
 train: setup
 	$(PYTHON) -m fundq.model train --seed $(SEED)
+
+logic-sweep: setup
+	$(PYTHON) -m fundq.model logic --all-corners
 
 budget: setup
 	$(PYTHON) -m fundq.budget --corner $(CORNER)

@@ -1,0 +1,136 @@
+Real-number model
+=================
+
+The model is the 16-bit slice written in real-number SystemVerilog, one module a block, in ``model/``. It runs in Verilator around the logic (``rtl/``), so that the logic's training, idle and wake sequences close their loops on a model of the transmitter, the channel and the receiver. Every block reads its figures from the corner's parameter file, ``model/params/CORNER.txt``, which the characterisation writes from transistor runs at that corner. Figures that come from the model are model figures, not schematic ones.
+
+The model does not integrate waveforms. At every slicer clock edge it computes the pad voltage from the pulse tables and the bits already launched, which keeps a 10 µs training run to a few CPU seconds.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - model
+     - circuit
+     - equation or rule
+   * - ``driver_leg_model``
+     - driver_leg_pd, driver_leg_pu
+     - leg conductance g = G(code) from ``leg_pd_g_s`` or ``leg_pu_g_s``
+   * - ``ser_model``
+     - ser2to1, ser4to1
+     - bit i of the byte on a ``clk_fast`` rising edge is launched 10 + i UI later, with a uniform jitter of ``ser_jitter_pp_ps`` peak to peak
+   * - ``channel_model``
+     - driver, channel, pads, termination
+     - v(t) = high_v + s × Σ w_n p(t − t_n) + the same sums of both neighbours with ``xtalk_near_v`` and ``xtalk_far_v``
+   * - ``zq_model``
+     - ZQ replica legs and comparator
+     - phase 0: v = VDDQ g_pu / (g_pu + 1/R_ref), phase 1: v = VDDQ g_pu,cal / (g_pu,cal + g_pd), compared with VDDQ/2
+   * - ``vref_dac_model``
+     - vref_dac
+     - vref = ``vref_v``\ [code]
+   * - ``slicer_model``
+     - slicer
+     - q = (inp − inm + noise > trip), trip = ``slicer_offset_v`` + ``trim_v``\ [t + 63]
+   * - ``dqs_rx_model``
+     - dqs_rx and the strobe gate
+     - the strobe follows the DQS crossings once ``dqs_settle_ns`` has passed after enable, and the gate passes it to div8 and demux8
+   * - ``delay_line_model``
+     - delay_line
+     - a rising edge is delayed by ``strobe_even_ps``\ [code], a falling edge by ``strobe_odd_ps``\ [code]
+   * - ``div8_model``
+     - div8
+     - the first ck8 edge comes ``div8_restart_cycles`` strobe rises after the enable is seen high, then every eighth rise, ``div8_ck8_ps`` after the strobe
+   * - ``demux8_model``
+     - demux8
+     - shifts on the falling edge of its clock and loads the word on the next rising edge once ck8 has been seen to fall
+   * - ``fundq_slice_model``
+     - the slice
+     - 16 DQ bits and the strobe path, with the ports of ``fundq_logic`` turned around
+
+In the channel equation, t_n is the launch of UI n at the transmit pad and w_n the share of the six driving legs that pull down in UI n. With m legs on the post-cursor tap, w_n = ((6 − m) d_n + m h_(n−1)) / 6, where d_n is 1 for a low bit and h_(n−1) is 1 when the bit before was high. The pulse tables are taken to be characterised at the leg codes nearest ``zq_ref_ohm``, so at other codes the sums are scaled by the POD divider, s = S(code_pd, code_pu) / S(nominal), where S = VDDQ × 6 g_pd / (6 g_pd + 4 g_pu). With the termination off, g_pu is taken as zero. Bit b takes its near neighbour's crosstalk from bit b − 1 and its far neighbour's from bit b + 1, and the outer bits have one neighbour.
+
+The DQS pair sees the same pulse without crosstalk. Its rising crossing after the launch of a high bit is found once from the pulse table with the toggling 1010 pattern, and every strobe edge is placed at that offset after its launch. The first edge after a park is placed the same way, although the real channel would move it by a few picoseconds. ``dqs_dcd_ps`` is not applied in the model, because the two strobe tables already run from the pad crossings through dqs_rx.
+
+The comparator's swap exchanges its inputs, so its output is inverted while ``zq_swap`` is high and its offset acts on the other side. With ``cal`` high every slicer and the ZQ comparator see a zero input. Every slicer adds 1 mV rms of Gaussian noise to its input, seeded from the run's seed and the slicer's place, so that offset calibration sees a ones rate between 0 and 1 near the trip point.
+
+Parameters
+----------
+
+The file holds one entry a line as ``name index value``, and lines that start with ``#`` are comments. The names, their indices and units are those of the characterisation's file. You can check a file on its own with ``fundq.model.check_params(path, folder)``. The reader (``fundq_params.sv``) stops the run with an error in any of these cases:
+
+- a line that is not a name, an integer index and a number;
+- an unknown name, an index out of range, or an entry given twice;
+- a name or a table entry that is missing, or pulse tables of different lengths;
+- a leg, trim or reference table that is not monotonic rising;
+- a trim table that is not 0 at code 0, a UI other than 83.333 ps, or a non-positive supply, reference resistor, pulse step, high level or strobe delay.
+
+The strobe tables are not required to be monotonic, because the delay bench judges that row and the model must show a faulty line as it is.
+
+Logic bench
+-----------
+
+``python3 -m fundq.model logic`` builds the bench in ``tb/logic/`` with Verilator and runs every case on ``model/params/tt.txt``. Give ``--params FILE`` to run on another file. With ``--all-corners`` the phase sweep also runs on ``ss.txt`` and ``ff.txt`` where they are committed, which adds about 60 CPU seconds a corner, beyond the bench's budget. The bench prints each check as it runs on stderr, then the case list with every miss by name, and ``failures``, ``checks``, ``open_reference_flagged`` and ``cpu_s``. It exits non-zero when the build or a run fails. A run that reaches twice the longest register time-out in model time (120 µs at the defaults) stops itself and counts a failure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what it does
+     - passes when
+   * - cold
+     - trains from reset at the default registers, runs PRBS7 traffic, goes idle, makes the strobe path 10 ps faster, wakes, then idles and wakes once more with one extra strobe edge through the gate
+     - training ends without a flag, every bit got words during offset calibration, the ZQ pull-up code is within one code of the one nearest 240 Ω and the pull-down within one of the one nearest the calibrated pull-up, every trim leaves at most one trim step of offset plus the 1 mV of slicer noise, every slicer samples within 0.1 UI of its eye centre, 256 words of traffic and 64 words after the wake are error-free, every bit delivered the UI sent before idle_req, and the extra edge sets extra_edge
+   * - open_reference
+     - trains with the ZQ reference disconnected
+     - cal_fail and timeout are both set, at the ZQ time-out and well before the training time-out
+   * - saturated
+     - trains with the pull-up table scaled so that code 63 is 20 % weaker than 240 Ω
+     - zq_sat is set before any time-out
+   * - phase_CORNER_k
+     - trains with every strobe delay shifted by k/8 UI, k = 0 to 7, with DESKEW_WORDS at 8
+     - training ends without a flag and every slicer samples within 0.1 UI of its eye centre
+
+The eye centre is found by the model on the bit's own PRBS7 traffic and its neighbours', without jitter or noise, at the slicer's threshold (vref plus its trimmed trip point). The centre of the widest open run of sampling phases is taken, and the distance is folded into one UI. ``open_reference_flagged`` is 1 only when both flags are set and the run ended by the ZQ time-out.
+
+Results
+-------
+
+These are model figures from one run of ``python3 -m fundq.model logic`` (seed 3, tap 1) on ``model/params/tt.txt`` as written by the characterisation at commit e375ba5. The run assumes 1 mV rms of slicer noise and the serializer jitter of the file (2.3 ps peak to peak, uniform), and no other random jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - checks, failures
+     - 53, 0
+   * - open_reference_flagged
+     - 1
+   * - cold training of 16 bits
+     - 9.89 µs
+   * - wake to the first error-free word
+     - 21.3 ns
+   * - ZQ codes, pull-up and pull-down
+     - 18 and 23
+   * - reference code
+     - 32
+   * - slicer trims, even and odd
+     - −7 and −8 on every bit
+   * - delay code
+     - 18 on 12 bits, 17 on bits 3 and 12, 61 on bits 1 and 8 (one UI later)
+   * - worst sampling point from the eye centre, 9 trainings
+     - 6.1 ps (0.073 UI)
+   * - CPU time, including the Verilator build
+     - 118 s, of which 58 s build, with the machine's 8 cores loaded about 10 deep
+
+The bench's budget is 2 CPU minutes, which leaves little margin on a loaded machine.
+
+Training and replay
+-------------------
+
+``python3 -m fundq.model train --seed 3`` (or ``make train SEED=3``) trains once, wakes once and prints every code with the training and wake times in model time. From Python, ``fundq.model.train(params, folder, seed)`` returns the same figures as a dict, with the flags set and ``bound`` = 1 when the run ended at its bound.
+
+``fundq.model.replay(params, folder, victim, near, far, phase_ps, code_pd, code_pu, tap)`` returns the model's receive-pad voltage every 1 ps for the lane's exact bits, with bit n launched at phase_ps + n UI. It uses the same channel module as the bench, without jitter, so that you can measure its eye with ``fundq.eye`` beside the transistor lane's. The model's eye is an estimate that assumes no random jitter and no noise.
+
+The tests in ``tests/test_model.py`` run the reader on broken files, and check the pulse sum, the POD divider and the post-cursor tap against hand-computed voltages on the box-shaped tables of ``tests/cases/model_params_simple.txt``.
