@@ -65,10 +65,11 @@ module deskew import fundq_pkg::*; (
   // centre of the widest run, the lower middle code when its width is even
   logic [NBITS-1:0][DELAY_BITS-1:0] centre;
   logic [NBITS-1:0]                 found;
+  // A stored run ends before code 127, so start plus half its width stays in range.
   for (genvar b = 0; b < NBITS; b++) begin : g_centre
-    logic [DELAY_BITS:0] last;
-    assign last      = {1'b0, best_start_q[b]} + best_len_q[b] - 1'b1;
-    assign centre[b] = (best_len_q[b] == '0) ? '0 : 7'(({1'b0, best_start_q[b]} + last) >> 1);
+    logic [DELAY_BITS-1:0] half;
+    assign half      = DELAY_BITS'((best_len_q[b] - 1'b1) >> 1);
+    assign centre[b] = (best_len_q[b] == '0) ? '0 : best_start_q[b] + half;
     assign found[b]  = best_len_q[b] != '0 && best_len_q[b] >= {1'b0, min_run_i};
   end
 

@@ -59,7 +59,7 @@ module fundq_logic import fundq_pkg::*; (
   logic [TRIM_BITS-1:0]                  reg_zq_trim;
   logic [STATUS_BITS-1:0]                status;
   logic [31:0]                           err_count_q, err_count_d;
-  logic [31:0]                           train_cycles_q, train_cycles_d;
+  logic [TIME_BITS:0]                    train_cycles_q, train_cycles_d;
   logic [31:0]                           wake_cycles;
 
   logic                                  zq_pu_valid;
@@ -123,7 +123,7 @@ module fundq_logic import fundq_pkg::*; (
     .latency_i       (deskew_latency),
     .status_i        (status),
     .err_count_i     (err_count_q),
-    .train_cycles_i  (train_cycles_q),
+    .train_cycles_i  (32'(train_cycles_q)),
     .wake_cycles_i   (wake_cycles)
   );
 
@@ -143,7 +143,8 @@ module fundq_logic import fundq_pkg::*; (
   logic                 zq_done;
   logic                 zq_fail;
 
-  assign abort = train_q != TR_IDLE && train_cycles_q >= 32'(train_timeout);
+  // The count stops at the time-out, so it never passes TRAIN_TIMEOUT + 1.
+  assign abort = train_q != TR_IDLE && train_cycles_q >= (TIME_BITS+1)'(train_timeout);
 
   always_comb begin
     train_d         = train_q;
@@ -284,6 +285,20 @@ module fundq_logic import fundq_pkg::*; (
   logic                              checker_measure;
   logic                              fifo_restart_all;
 
+  // one generator for the slice, each bit a window into its sequence
+  logic [6:0]             prbs_state_q;
+  logic [PRBS_WINDOW-1:0] prbs_window;
+
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      prbs_state_q <= PRBS_SEED;
+    end else begin
+      prbs_state_q <= prbs7_next_word(prbs_state_q);
+    end
+  end
+
+  assign prbs_window = prbs7_window(prbs_state_q);
+
   for (genvar b = 0; b < NBITS; b++) begin : g_bit
     // Hold the write side in reset while div8 is, because ck8 does not run
     // then and the reset would otherwise never reach these flops.
@@ -315,10 +330,12 @@ module fundq_logic import fundq_pkg::*; (
       .rdata_o     (rx_word[b])
     );
 
-    prbs7 #(.Seed(prbs7_lane_seed(b))) u_prbs7 (
+    assign prbs_word[b] = prbs_window[8*b +: WORD_BITS];
+
+    prbs7 u_prbs7 (
       .clk_i          (clk_i),
       .rst_ni         (rst_n),
-      .tx_word_o      (prbs_word[b]),
+      .tx_state_i     (prbs_window[8*b +: 7]),
       .lock_i         (checker_lock),
       .rx_valid_i     (rx_valid[b]),
       .rx_word_i      (rx_word[b]),
@@ -534,9 +551,10 @@ module fundq_logic import fundq_pkg::*; (
                        && (deskew_latency[b][3:0] == '0 || sent_prbs[words_back + 1'b1]);
   end
 
-  logic       counting;
-  logic       traffic_q;
-  logic [8:0] word_errors;
+  logic        counting;
+  logic        traffic_q;
+  logic [8:0]  word_errors;
+  logic [32:0] err_sum;
 
   assign counting = trained_q && link_active && traffic_en;
 
@@ -549,12 +567,15 @@ module fundq_logic import fundq_pkg::*; (
     end
   end
 
+  // hold the count where the sum would carry out
+  assign err_sum = {1'b0, err_count_q} + 33'(word_errors);
+
   always_comb begin
     err_count_d = err_count_q;
     if (traffic_en && !traffic_q) begin
       err_count_d = '0;
-    end else if (counting && err_count_q <= 32'hFFFF_FFFF - 32'(word_errors)) begin
-      err_count_d = err_count_q + 32'(word_errors);
+    end else if (counting && !err_sum[32]) begin
+      err_count_d = err_sum[31:0];
     end
   end
 

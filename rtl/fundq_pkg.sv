@@ -79,60 +79,44 @@ package fundq_pkg;
   localparam logic [6:0]            PRBS_SEED   = 7'h7F;
   localparam logic [WORD_BITS-1:0]  FILLER_WORD = 16'hFFFF;
   localparam logic [WORD_BITS-1:0]  DQS_WORD    = 16'h5555;
+  localparam logic [WORD_BITS-1:0]  EVEN_MASK   = 16'h5555;
+  localparam logic [WORD_BITS-1:0]  ODD_MASK    = 16'hAAAA;
 
   // A state holds the next seven bits in time order, bit 0 first.
   function automatic logic [6:0] prbs7_step(logic [6:0] state);
     return {state[1] ^ state[0], state[6:1]};
   endfunction
 
-  function automatic logic [6:0] prbs7_back(logic [6:0] state);
-    return {state[5:0], state[6] ^ state[0]};
+  // Step a state by one word: bits 16 to 22 as sums of bits 0 to 6.
+  function automatic logic [6:0] prbs7_next_word(logic [6:0] state);
+    return {state[1] ^ state[2] ^ state[3] ^ state[4],
+            state[0] ^ state[1] ^ state[2] ^ state[3],
+            state[1] ^ state[2] ^ state[6],
+            state[0] ^ state[1] ^ state[5],
+            state[4] ^ state[6],
+            state[3] ^ state[5],
+            state[2] ^ state[4]};
   endfunction
 
-  function automatic logic [6:0] prbs7_advance(logic [6:0] state, int unsigned count);
-    logic [6:0] next;
-    next = state;
-    for (int unsigned k = 0; k < count; k++) begin
-      next = prbs7_step(next);
-    end
-    return next;
-  endfunction
-
+  // Extend a state to a word, six bits at a time so that each slice reads
+  // only bits already set.
   function automatic logic [WORD_BITS-1:0] prbs7_word(logic [6:0] state);
     logic [WORD_BITS-1:0] word;
-    word[6:0] = state;
-    for (int k = 7; k < WORD_BITS; k++) begin
-      word[k] = word[k-6] ^ word[k-7];
-    end
+    word[6:0]   = state;
+    word[12:7]  = word[6:1] ^ word[5:0];
+    word[15:13] = word[9:7] ^ word[8:6];
     return word;
   endfunction
 
-  // Bit b of the slice starts 8 b bits into the common sequence.
-  function automatic logic [6:0] prbs7_lane_seed(int unsigned lane);
-    return prbs7_advance(PRBS_SEED, 8 * lane);
-  endfunction
+  // Bit b of the slice starts 8 b bits into the common sequence, so one
+  // window of the sequence holds the word of every bit.
+  localparam int PRBS_WINDOW = 8 * (NBITS - 1) + WORD_BITS;
 
-  function automatic logic [3:0] popcount8(logic [7:0] bits);
-    logic [3:0] count;
-    count = '0;
-    for (int k = 0; k < 8; k++) begin
-      count = count + {3'b000, bits[k]};
-    end
-    return count;
-  endfunction
-
-  function automatic logic [7:0] even_bits(logic [WORD_BITS-1:0] word);
-    logic [7:0] bits;
-    for (int k = 0; k < 8; k++) begin
-      bits[k] = word[2*k];
-    end
-    return bits;
-  endfunction
-
-  function automatic logic [7:0] odd_bits(logic [WORD_BITS-1:0] word);
-    logic [7:0] bits;
-    for (int k = 0; k < 8; k++) begin
-      bits[k] = word[2*k+1];
+  function automatic logic [PRBS_WINDOW-1:0] prbs7_window(logic [6:0] state);
+    logic [PRBS_WINDOW-1:0] bits;
+    bits[6:0] = state;
+    for (int k = 7; k < PRBS_WINDOW; k++) begin
+      bits[k] = bits[k-6] ^ bits[k-7];
     end
     return bits;
   endfunction
@@ -143,12 +127,7 @@ package fundq_pkg;
   endfunction
 
   function automatic logic [3:0] gray_decode(logic [3:0] gray);
-    logic [3:0] value;
-    value[3] = gray[3];
-    for (int k = 2; k >= 0; k--) begin
-      value[k] = value[k+1] ^ gray[k];
-    end
-    return value;
+    return {gray[3], ^gray[3:2], ^gray[3:1], ^gray};
   endfunction
 
 endpackage

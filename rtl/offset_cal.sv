@@ -20,7 +20,7 @@ module offset_cal import fundq_pkg::*; (
   // comparators 0 to 2 NBITS - 1 are the slicers, the last one the ZQ comparator
   localparam int NCMP      = 2 * NBITS + 1;
   localparam int ZQ        = 2 * NBITS;
-  localparam int DIFF_BITS = TIME_BITS + 5;
+  localparam int ONES_BITS = TIME_BITS + 3;
 
   typedef enum logic [1:0] {OFS_IDLE, OFS_SETTLE, OFS_COUNT, OFS_DECIDE} ofs_state_e;
 
@@ -29,41 +29,41 @@ module offset_cal import fundq_pkg::*; (
   logic [TIME_BITS-1:0]             wait_q, wait_d;
   logic [NCMP-1:0]                  sign_q, sign_d;
   logic [NCMP-1:0][5:0]             mag_q, mag_d;
-  logic [NCMP-1:0][DIFF_BITS-1:0]   diff_q, diff_d;
-  logic [NCMP-1:0][TIME_BITS-1:0]   count_q, count_d;
+  logic [NCMP-1:0][ONES_BITS-1:0]   ones_q, ones_d;
+  logic [NBITS:0][TIME_BITS-1:0]    count_q, count_d;
   logic                             done_q, done_d;
 
   // Step 0 reads the sign at trim 0; steps 1 to 6 try magnitude bits 5 to 0.
   logic [5:0] trial_bit;
   assign trial_bit = (state_q == OFS_IDLE || step_q == '0) ? 6'd0 : 6'(6'd1 << (3'd6 - step_q));
 
-  // decisions and their ones-minus-zeros balance this word
-  logic [NCMP-1:0]                  valid;
-  logic [NCMP-1:0][DIFF_BITS-1:0]   balance;
+  // Both slicers of a bit see the same words, so they share one word
+  // count. Count NBITS is the ZQ comparator's, one sample a cycle.
+  logic [NBITS:0]                   valid;
+  logic [NCMP-1:0][3:0]             decided_ones;
 
-  for (genvar b = 0; b < NBITS; b++) begin : g_balance
-    assign valid[2*b]     = rx_valid_i[b];
-    assign valid[2*b+1]   = rx_valid_i[b];
-    assign balance[2*b]   = DIFF_BITS'({popcount8(even_bits(rx_word_i[b])), 1'b0}) - DIFF_BITS'(8);
-    assign balance[2*b+1] = DIFF_BITS'({popcount8(odd_bits(rx_word_i[b])), 1'b0}) - DIFF_BITS'(8);
+  for (genvar b = 0; b < NBITS; b++) begin : g_ones
+    assign valid[b]            = rx_valid_i[b];
+    assign decided_ones[2*b]   = 4'($countones(rx_word_i[b] & EVEN_MASK));
+    assign decided_ones[2*b+1] = 4'($countones(rx_word_i[b] & ODD_MASK));
   end
-  assign valid[ZQ]   = 1'b1;
-  assign balance[ZQ] = zq_cmp_i ? DIFF_BITS'(1) : '1;
+  assign valid[NBITS]     = 1'b1;
+  assign decided_ones[ZQ] = {3'b000, zq_cmp_i};
 
+  // more ones than zeros, with 8 decisions a word on a slicer and one on the ZQ comparator
   logic [NCMP-1:0] ones;
-  for (genvar c = 0; c < NCMP; c++) begin : g_ones
-    assign ones[c] = !diff_q[c][DIFF_BITS-1] && diff_q[c] != '0;
+  for (genvar c = 0; c < ZQ; c++) begin : g_more
+    assign ones[c] = ones_q[c] > {1'b0, count_q[c/2], 2'b00};
+  end
+  assign ones[ZQ] = {ones_q[ZQ], 1'b0} > (ONES_BITS+1)'(count_q[NBITS]);
+
+  logic [NBITS:0] counting;
+  for (genvar b = 0; b <= NBITS; b++) begin : g_counting
+    assign counting[b] = count_q[b] < words_i;
   end
 
   logic all_counted;
-  always_comb begin
-    all_counted = 1'b1;
-    for (int c = 0; c < NCMP; c++) begin
-      if (count_q[c] < words_i) begin
-        all_counted = 1'b0;
-      end
-    end
-  end
+  assign all_counted = counting == '0;
 
   always_comb begin
     state_d = state_q;
@@ -71,7 +71,7 @@ module offset_cal import fundq_pkg::*; (
     wait_d  = wait_q;
     sign_d  = sign_q;
     mag_d   = mag_q;
-    diff_d  = diff_q;
+    ones_d  = ones_q;
     count_d = count_q;
     done_d  = 1'b0;
 
@@ -89,7 +89,7 @@ module offset_cal import fundq_pkg::*; (
       // skip the words still in the receive path from the last trim
       OFS_SETTLE: begin
         wait_d  = wait_q + 1'b1;
-        diff_d  = '0;
+        ones_d  = '0;
         count_d = '0;
         if (wait_q >= settle_i) begin
           state_d = OFS_COUNT;
@@ -97,10 +97,14 @@ module offset_cal import fundq_pkg::*; (
       end
 
       OFS_COUNT: begin
+        for (int b = 0; b <= NBITS; b++) begin
+          if (valid[b] && counting[b]) begin
+            count_d[b] = count_q[b] + 1'b1;
+          end
+        end
         for (int c = 0; c < NCMP; c++) begin
-          if (valid[c] && count_q[c] < words_i) begin
-            diff_d[c]  = diff_q[c] + balance[c];
-            count_d[c] = count_q[c] + 1'b1;
+          if (valid[c/2] && counting[c/2]) begin
+            ones_d[c] = ones_q[c] + ONES_BITS'(decided_ones[c]);
           end
         end
         if (all_counted) begin
@@ -142,7 +146,7 @@ module offset_cal import fundq_pkg::*; (
       wait_q  <= '0;
       sign_q  <= '0;
       mag_q   <= '0;
-      diff_q  <= '0;
+      ones_q  <= '0;
       count_q <= '0;
       done_q  <= 1'b0;
     end else begin
@@ -151,7 +155,7 @@ module offset_cal import fundq_pkg::*; (
       wait_q  <= wait_d;
       sign_q  <= sign_d;
       mag_q   <= mag_d;
-      diff_q  <= diff_d;
+      ones_q  <= ones_d;
       count_q <= count_d;
       done_q  <= done_d;
     end

@@ -1,13 +1,11 @@
-// PRBS7 generator and checker
+// PRBS7 checker
 
-module prbs7 import fundq_pkg::*; #(
-  parameter logic [6:0] Seed = PRBS_SEED
-) (
+module prbs7 import fundq_pkg::*; (
   input  logic                 clk_i,
   input  logic                 rst_ni,
 
-  // generator, one word a cycle
-  output logic [WORD_BITS-1:0] tx_word_o,
+  // generator state of this bit, one word a cycle
+  input  logic [6:0]           tx_state_i,
 
   // checker
   input  logic                 lock_i,
@@ -27,19 +25,6 @@ module prbs7 import fundq_pkg::*; #(
   output logic [6:0]           latency_o
 );
 
-  // generator
-  logic [6:0] tx_state_q;
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      tx_state_q <= Seed;
-    end else begin
-      tx_state_q <= prbs7_advance(tx_state_q, WORD_BITS);
-    end
-  end
-
-  assign tx_word_o = prbs7_word(tx_state_q);
-
   // The expected state runs one word a cycle once locked, like the
   // generator, so the latency to it holds through gaps in the words.
   logic [6:0] expect_q, expect_d;
@@ -52,14 +37,14 @@ module prbs7 import fundq_pkg::*; #(
     pending_d = pending_q;
 
     if (locked_q) begin
-      expect_d = prbs7_advance(expect_q, WORD_BITS);
+      expect_d = prbs7_next_word(expect_q);
     end
 
     if (lock_i) begin
       locked_d  = 1'b0;
       pending_d = 1'b1;
     end else if (pending_q && rx_valid_i) begin
-      expect_d  = prbs7_advance(rx_word_i[6:0], WORD_BITS);
+      expect_d  = prbs7_next_word(rx_word_i[6:0]);
       locked_d  = 1'b1;
       pending_d = 1'b0;
     end
@@ -78,15 +63,17 @@ module prbs7 import fundq_pkg::*; #(
   end
 
   // expected words, and the same two bits later and earlier
-  logic [6:0]           back_two;
   logic [WORD_BITS-1:0] expected;
   logic [WORD_BITS-1:0] expected_plus;
   logic [WORD_BITS-1:0] expected_minus;
+  logic [1:0]           earlier;
 
-  assign back_two       = prbs7_back(prbs7_back(expect_q));
+  // Run the recurrence b[n-7] = b[n] ^ b[n-6] back for bits -1 and -2.
   assign expected       = prbs7_word(expect_q);
-  assign expected_plus  = prbs7_word(back_two);
-  assign expected_minus = prbs7_word(prbs7_advance(expect_q, 2));
+  assign earlier[1]     = expected[6] ^ expected[0];
+  assign earlier[0]     = expected[5] ^ earlier[1];
+  assign expected_plus  = {expected[13:0], earlier};
+  assign expected_minus = {expected[11] ^ expected[10], expected[10] ^ expected[9], expected[15:2]};
 
   // A zero state is no PRBS7 state (a stuck-low seed): every bit counts.
   logic                 compare;
@@ -97,8 +84,8 @@ module prbs7 import fundq_pkg::*; #(
 
   assign locked_o      = locked_q;
   assign checked_o     = compare;
-  assign err_even_o    = compare ? popcount8(even_bits(mismatch)) : '0;
-  assign err_odd_o     = compare ? popcount8(odd_bits(mismatch)) : '0;
+  assign err_even_o    = compare ? 4'($countones(mismatch & EVEN_MASK)) : '0;
+  assign err_odd_o     = compare ? 4'($countones(mismatch & ODD_MASK)) : '0;
   assign clean_plus_o  = compare && expect_q != '0 && rx_word_i == expected_plus;
   assign clean_minus_o = compare && expect_q != '0 && rx_word_i == expected_minus;
 
@@ -119,7 +106,7 @@ module prbs7 import fundq_pkg::*; #(
 
     if (measure_i) begin
       search_d    = expect_q;
-      target_d    = tx_state_q;
+      target_d    = tx_state_i;
       count_d     = '0;
       searching_d = locked_q && expect_q != '0;
       measured_d  = 1'b0;

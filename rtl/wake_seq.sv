@@ -33,11 +33,15 @@ module wake_seq import fundq_pkg::*; (
 
   wake_state_e          state_q, state_d;
   logic [TIME_BITS-1:0] wait_q, wait_d;
-  logic [31:0]          cycles_q, cycles_d;
+  logic [TIME_BITS-1:0] cycles_q, cycles_d;
+  logic [TIME_BITS:0]   cycles_next;
   logic [NBITS-1:0]     seen_q, seen_d;
   logic                 done_q, done_d;
   logic                 extra_q, extra_d;
   logic                 timeout_q, timeout_d;
+
+  // The wake ends by WAKE_TIMEOUT at the latest, so 16 bits hold its count.
+  assign cycles_next = {1'b0, cycles_q} + 1'b1;
 
   always_comb begin
     state_d   = state_q;
@@ -116,8 +120,8 @@ module wake_seq import fundq_pkg::*; (
 
     // every wait of the wake counts against its time-out
     if (state_q == W_RX_ON || state_q == W_WAKE) begin
-      cycles_d = cycles_q + 1'b1;
-      if (state_d != W_ACTIVE && cycles_q + 1'b1 >= 32'(timeout_i)) begin
+      cycles_d = cycles_next[TIME_BITS-1:0];
+      if (state_d != W_ACTIVE && cycles_next >= (TIME_BITS+1)'(timeout_i)) begin
         state_d   = W_ACTIVE;
         timeout_d = 1'b1;
       end
@@ -186,6 +190,6 @@ module wake_seq import fundq_pkg::*; (
   assign wake_done_o    = done_q;
   assign extra_edge_o   = extra_q;
   assign timeout_o      = timeout_q;
-  assign wake_cycles_o  = cycles_q;
+  assign wake_cycles_o  = 32'(cycles_q);
 
 endmodule

@@ -1,4 +1,4 @@
-// prbs7 generator and checker testbench
+// prbs7 checker testbench
 
 `timescale 1ps/1ps
 
@@ -27,15 +27,20 @@ module prbs7_tb;
   logic        measured;
   logic [6:0]  latency;
 
-  prbs7 #(.Seed(prbs7_lane_seed(0))) u_lane0 (
-    .clk_i(clk), .rst_ni(rst_n), .tx_word_o(tx_word_0),
-    .lock_i(1'b0), .rx_valid_i(1'b0), .rx_word_i(16'h0000), .locked_o(), .checked_o(),
-    .err_even_o(), .err_odd_o(), .clean_minus_o(), .clean_plus_o(),
-    .measure_i(1'b0), .measure_busy_o(), .measured_o(), .latency_o()
-  );
+  // generator as in fundq_logic, lanes 0 and LANE from its window
+  logic [6:0]             tx_state;
+  logic [PRBS_WINDOW-1:0] window;
 
-  prbs7 #(.Seed(prbs7_lane_seed(LANE))) u_lane (
-    .clk_i(clk), .rst_ni(rst_n), .tx_word_o(tx_word_lane),
+  always @(posedge clk) begin
+    tx_state <= rst_n ? prbs7_next_word(tx_state) : PRBS_SEED;
+  end
+
+  assign window       = prbs7_window(tx_state);
+  assign tx_word_0    = window[WORD_BITS-1:0];
+  assign tx_word_lane = window[8*LANE +: WORD_BITS];
+
+  prbs7 u_lane (
+    .clk_i(clk), .rst_ni(rst_n), .tx_state_i(window[8*LANE +: 7]),
     .lock_i(lock), .rx_valid_i(rx_valid), .rx_word_i(rx_word), .locked_o(locked),
     .checked_o(checked), .err_even_o(err_even), .err_odd_o(err_odd),
     .clean_minus_o(clean_minus), .clean_plus_o(clean_plus),
