@@ -1,0 +1,306 @@
+"""Model parameter file and the characterisation's measurements"""
+
+import numpy as np
+import pytest
+
+from fundq import characterise
+
+
+def complete():
+    """A full set of entries with simple, valid values."""
+    values = {}
+    for name, count, rising in characterise.ENTRIES:
+        length = count if count is not None else 50
+        values[name] = [1.0 + 0.01 * k for k in range(length)] if length > 1 else [1.0]
+    values["trim_v"] = [0.001 * (k - 63) for k in range(127)]
+    values["ui_ps"] = [83.333]
+    return values
+
+
+def test_writer_emits_every_name(tmp_path):
+    print("write a complete set and read it back")
+    path = characterise.write(tmp_path / "tt.txt", complete(), "tt")
+    text = path.read_text()
+    first = text.splitlines()[0]
+    assert first.startswith("#") and "fundq/characterise.py" in first and "tt" in first and "generated" in first
+    names = {line.split()[0] for line in text.splitlines() if line and not line.startswith("#")}
+    assert names == set(characterise.NAMES)
+    back = characterise.read(path)
+    assert back["trim_v"][63] == 0.0
+    assert back["leg_pd_g_s"] == pytest.approx(complete()["leg_pd_g_s"])
+    assert len(back["strobe_even_ps"]) == 128
+
+
+@pytest.mark.parametrize("name", ["leg_pd_g_s", "leg_pu_g_s", "trim_v", "vref_v", "strobe_even_ps", "strobe_odd_ps"])
+def test_writer_refuses_non_monotonic(tmp_path, name):
+    values = complete()
+    table = list(values[name])
+    table[10], table[11] = table[11], table[10]
+    values[name] = table
+    with pytest.raises(characterise.CharacterisationError, match="monotonic"):
+        characterise.write(tmp_path / "tt.txt", values, "tt")
+    assert not (tmp_path / "tt.txt").exists()
+
+
+def test_writer_refuses_flat_step(tmp_path):
+    values = complete()
+    values["vref_v"][5] = values["vref_v"][4]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.write(tmp_path / "tt.txt", values, "tt")
+
+
+@pytest.mark.parametrize("name", ["zq_offset_v", "strobe_odd_ps", "xtalk_far_v", "dqs_settle_ns"])
+def test_missing_measure_fails(tmp_path, name):
+    values = complete()
+    del values[name]
+    with pytest.raises(characterise.CharacterisationError, match=name):
+        characterise.write(tmp_path / "tt.txt", values, "tt")
+
+
+def test_short_table_and_nan_fail(tmp_path):
+    values = complete()
+    values["vref_v"] = values["vref_v"][:63]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.write(tmp_path / "tt.txt", values, "tt")
+    values = complete()
+    values["high_v"] = [float("nan")]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.write(tmp_path / "tt.txt", values, "tt")
+    values = complete()
+    values["xtalk_near_v"] = values["xtalk_near_v"][:-1]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.write(tmp_path / "tt.txt", values, "tt")
+
+
+def test_read_refuses_garbled_file(tmp_path):
+    path = characterise.write(tmp_path / "tt.txt", complete(), "tt")
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace(" ", " x", 1)
+    (tmp_path / "bad.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.read(tmp_path / "bad.txt")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.read(tmp_path / "none.txt")
+
+
+def test_trim_table_from_measured_codes():
+    print("trim table between measured magnitudes, each sign apart")
+    trip = {"se": 0.002}
+    for m in characterise.TRIM_MAGNITUDES[1:]:
+        trip[f"p{m}"] = 0.002 + 0.001 * m
+        trip[f"m{m}"] = 0.002 - 0.0005 * m
+    table = characterise.trim_table(trip)
+    assert len(table) == 127
+    assert table[63] == 0.0
+    assert table[63 + 5] == pytest.approx(0.005)
+    assert table[63 - 5] == pytest.approx(-0.0025)
+    assert table[126] == pytest.approx(0.063)
+    assert table[0] == pytest.approx(-0.0315)
+    assert table[63 + 48] == pytest.approx(0.048)
+
+
+def test_trim_table_follows_compression():
+    trip = {"se": 0.0}
+    for m in characterise.TRIM_MAGNITUDES[1:]:
+        trip[f"p{m}"] = 0.1 * (1 - np.exp(-m / 30))
+        trip[f"m{m}"] = -0.1 * (1 - np.exp(-m / 30))
+    table = characterise.trim_table(trip)
+    assert table[63 + 32] == pytest.approx(trip["p32"])
+    assert table[63 - 16] == pytest.approx(trip["m16"])
+    assert all(b > a for a, b in zip(table, table[1:]))
+
+
+def test_trim_bits_sign_and_magnitude():
+    assert characterise.trim_bits(5) == [1, 0, 1, 0, 0, 0, 0]
+    assert characterise.trim_bits(-5) == [1, 0, 1, 0, 0, 0, 1]
+    assert characterise.trim_bits(-63) == [1, 1, 1, 1, 1, 1, 1]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.trim_bits(64)
+
+
+def test_grid_offsets_known_jitter():
+    ui = 1 / 12e9
+    offsets = np.array([1e-12, -2e-12, 0.5e-12, 1.5e-12, -1e-12])
+    times = 3e-9 + 7e-12 + np.arange(5) * 3 * ui + offsets
+    found, centre = characterise.grid_offsets(times, ui)
+    assert found.max() - found.min() == pytest.approx(3.5e-12, abs=1e-15)
+
+
+def test_find_words():
+    stream = [0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 1, 0, 1, 1]
+    assert characterise.find_words([stream[3:11], stream[11:19]], stream) == 3
+    assert characterise.find_words([stream[3:11], stream[12:20]], stream) is None
+
+
+def test_simplify_keeps_corners():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.interp(t, [0, 0.3e-9, 0.5e-9, 1e-9], [0.0, 0.0, 0.7, 0.7])
+    keep = characterise.simplify(t, v, 1e-4)
+    assert np.max(np.abs(np.interp(t, t[keep], v[keep]) - v)) <= 1e-4
+    assert len(keep) <= 6
+
+
+def strobe_wave(vdd, slots, delays, wire=(40e-12, 42e-12), never=False):
+    """Waveforms of the strobe deck for known delays: pad to wire end, then wire end to each clock."""
+    dt = 0.5e-12
+    stop = slots[-1][2]
+    t = np.arange(0, stop, dt)
+    half = characterise.STROBE_T / 2
+    rises = []
+    tt = 100e-12 + characterise.FLIGHT
+    while tt + characterise.STROBE_T <= characterise.TOGGLE_END + characterise.FLIGHT:
+        rises.append(tt)
+        tt += characterise.STROBE_T
+    for code, start, _ in slots:
+        rises += [start + characterise.SLOT_LEAD + k * characterise.STROBE_T for k in range(characterise.BURST_CYCLES)]
+    rises = np.array(rises)
+    falls = rises + half
+
+    def square(rising, falling):
+        v = np.zeros(len(t))
+        for r, f in zip(rising, falling):
+            v[(t >= r) & (t < f)] = vdd
+        return v
+
+    pad = square(rises, falls) / vdd * 0.4 - 0.2
+    wire_v = square(rises + wire[0], falls + wire[1])
+    code_at = np.zeros(len(t))
+    for code, start, end in slots:
+        code_at[t >= start] = code
+    def shifted(edges, kind):
+        out = []
+        for e in edges:
+            code = code_at[min(int(e / dt), len(t) - 1)]
+            out.append(e + delays(code, kind))
+        return np.array(out)
+    even_r = shifted(rises + wire[0], "even")
+    odd_r = shifted(falls + wire[1], "odd")
+    clk_e = square(even_r, shifted(falls + wire[1], "even"))
+    clk_o = vdd - square(shifted(rises + wire[0], "odd"), odd_r)
+    en = np.where(t > characterise.EN_AT + 20e-12, vdd, 0.0)
+    if never:
+        wire_v[:] = 0.0
+        clk_e[:] = 0.0
+        clk_o[:] = 0.0
+    return {"time": t, "v(dqs_rx)": vdd / 2 + pad / 2, "v(dqsb_rx)": vdd / 2 - pad / 2, "v(w16)": wire_v,
+            "v(clk_e)": clk_e, "v(clk_o)": clk_o, "v(en_s)": en}
+
+
+def write_raw(path, wave):
+    names = list(wave)
+    points = len(wave["time"])
+    lines = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'time' if name == 'time' else 'voltage'}" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for p in range(points):
+        lines.append(f" {p}\t{wave[names[0]][p]:.12e}")
+        lines += [f"\t{wave[name][p]:.12e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_strobe_tables_known_delays(tmp_path, swap):
+    print("strobe tables from waveforms with known delays" + (", odd slower" if swap else ", even slower"))
+    vdd = 0.7
+    codes = [0, 64, 127]
+    slots = characterise.strobe_slots("tt", codes)
+    slow, fast = (2e-12, 1e-12)
+    def delays(code, kind):
+        step = slow if (kind == "even") != swap else fast
+        return 160e-12 + step * code
+    write_raw(tmp_path / "strobe.raw", strobe_wave(vdd, slots, delays))
+    table, figures = characterise.strobe_figures(tmp_path / "strobe.raw", vdd, slots)
+    for code in codes:
+        even = 40e-12 + delays(code, "even")
+        odd = 42e-12 + delays(code, "odd")
+        assert table[code][0] == pytest.approx(even * 1e12, abs=0.3)
+        assert table[code][1] == pytest.approx(odd * 1e12, abs=0.3)
+    assert figures["dqs_dcd_ps"] == pytest.approx(2.0, abs=0.3)
+    assert figures["dqs_settle_ns"] < 0.2
+
+
+def test_strobe_that_never_toggles_is_a_figure(tmp_path):
+    vdd = 0.7
+    slots = characterise.strobe_slots("tt", [0, 127])
+    write_raw(tmp_path / "strobe.raw", strobe_wave(vdd, slots, lambda code, kind: 160e-12, never=True))
+    table, figures = characterise.strobe_figures(tmp_path / "strobe.raw", vdd, slots)
+    assert table is None
+    assert figures["dqs_settle_ns"] == 1e6
+
+
+def test_strobe_missing_raw_fails(tmp_path):
+    from fundq import raw
+    with pytest.raises(raw.RawError):
+        characterise.strobe_figures(tmp_path / "none.raw", 0.7, characterise.strobe_slots("tt", [0]))
+
+
+def test_strobe_table_interpolation():
+    measured = {0: (200.0, 201.0), 16: (232.0, 233.5), 127: (450.0, 452.0)}
+    even, odd = characterise.strobe_tables(measured)
+    assert len(even) == 128 and len(odd) == 128
+    assert even[8] == pytest.approx(216.0)
+    assert odd[16] == pytest.approx(233.5)
+    assert even[127] == pytest.approx(450.0)
+
+
+def rxdig_wave(vdd, even, odd, ck8_delay=(56e-12, 48e-12), restart=3):
+    """div8 and demux8 waveforms with a known restart, clock delay and word timing."""
+    dt = 0.5e-12
+    T = characterise.RX_T
+    t = np.arange(0, characterise.RX_FIRST + characterise.RX_CYCLES * T, dt)
+    rises = characterise.RX_FIRST + np.arange(characterise.RX_CYCLES) * T
+    out = np.zeros(len(t))
+    for r in rises:
+        out[(t >= r) & (t < r + T / 2)] = vdd
+    en_at = characterise.RX_EN + 5e-12
+    en = np.where(t >= en_at, vdd, 0.0)
+    after = rises[rises > en_at]
+    first = after[restart - 1]
+    ck8 = np.zeros(len(t))
+    start = first + ck8_delay[0]
+    while start < t[-1]:
+        ck8[(t >= start) & (t < start - ck8_delay[0] + 4 * T + ck8_delay[1])] = vdd
+        start += 8 * T
+    wave = {"time": t, "v(out)": out, "v(outb)": vdd - out, "v(en8)": en, "v(ck8)": ck8}
+    loads = first + 5 * T + np.arange(0, 40) * 8 * T
+    for side, stream, shift in (("e", even, 0.0), ("o", odd, T / 2)):
+        for k in range(8):
+            v = np.zeros(len(t))
+            for n, load in enumerate(loads):
+                index = 4 + 8 * n + k
+                if index < len(stream) and stream[index]:
+                    v[(t >= load + shift + 20e-12) & (t < load + shift + 20e-12 + 8 * T)] = vdd
+            wave[f"v({side}{k})"] = v
+    return wave
+
+
+def test_rxdig_known_timing():
+    print("div8 restart, clock delay and demux8 margins from known waveforms")
+    vdd = 0.7
+    even = [int(x) for x in "1011001110001011010011100101101001"]
+    odd = [int(x) for x in "0110100111010001101100101110100101"]
+    figures = characterise.rxdig_figures(rxdig_wave(vdd, even, odd), vdd, even, odd)
+    assert figures["div8_restart_cycles"] == 3
+    assert figures["div8_ck8_ps"] == pytest.approx(56.0, abs=0.5)
+    assert figures["div8_ck8_fall_ps"] == pytest.approx(48.0, abs=0.5)
+    assert figures["demux8_ck8_margin_even_ps"] == pytest.approx(83.333 - 56.0, abs=0.6)
+    assert figures["demux8_margin_ps"] == pytest.approx(83.333 - 56.0, abs=0.6)
+
+
+def test_rxdig_restart_count_follows_the_circuit():
+    vdd = 0.7
+    even = [int(x) for x in "1011001110001011010011100101101001"]
+    odd = [int(x) for x in "0110100111010001101100101110100101"]
+    figures = characterise.rxdig_figures(rxdig_wave(vdd, even, odd, restart=2), vdd, even, odd)
+    assert figures["div8_restart_cycles"] == 2
+
+
+def test_rxdig_wrong_words_fail():
+    vdd = 0.7
+    even = [int(x) for x in "1011001110001011010011100101101001"]
+    odd = [int(x) for x in "0110100111010001101100101110100101"]
+    wave = rxdig_wave(vdd, even, odd)
+    wave["v(e3)"] = vdd - wave["v(e3)"]
+    with pytest.raises(characterise.spice.SimulationError):
+        characterise.rxdig_figures(wave, vdd, even, odd)
