@@ -40,12 +40,16 @@ Vodd odd_src 0 pwl(
 + 6310.1p 'vdd*1' 6325.1p 'vdd*0' 6643.5p 'vdd*0' 6658.5p 'vdd*1' 6810.1p 'vdd*1'
 + 6825.1p 'vdd*0' 6976.8p 'vdd*0' 6991.8p 'vdd*1' 7476.8p 'vdd*1' 7491.8p 'vdd*0'
 + 7643.5p 'vdd*0' 7658.5p 'vdd*1')
-Xeven_drv vss vdd even_src d_even BUFx2_ASAP7_75t_R
-Xodd_drv vss vdd odd_src d_odd BUFx2_ASAP7_75t_R
+* Pairs of kit inverters drive the slicer outputs and the enable, because BUFx2 stalls the solver here.
+Xeven_a vss vdd even_src even_mid INVx1_ASAP7_75t_R
+Xeven_b vss vdd even_mid d_even INVx2_ASAP7_75t_R
+Xodd_a vss vdd odd_src odd_mid INVx1_ASAP7_75t_R
+Xodd_b vss vdd odd_mid d_odd INVx2_ASAP7_75t_R
 
 * enable, asynchronous to the strobe
 Ven en_src 0 pwl(0 0 0.41n 0 0.43n 'vdd')
-Xen vss vdd en_src en BUFx2_ASAP7_75t_R
+Xen_a vss vdd en_src en_mid INVx1_ASAP7_75t_R
+Xen_b vss vdd en_mid en INVx2_ASAP7_75t_R
 
 * blocks under test
 Xdiv out en ck8 vdd vss div8
@@ -80,27 +84,42 @@ let got = vector(16*words)
 let unstable = 0
 
 * sample both words at each ck8 rising edge after the first, and 300 ps either side
+* Comparisons are written as gt and eq, because a bare > in a let line redirects its output to a file.
 let m = 0
-while m < words
+while m lt words
   let rise_no = m + 2
+  let capture = -1
   meas tran capture when v(ck8)=$&half rise=$&rise_no
+  if capture le 0
+    echo "Error: ck8 rising edge $&rise_no missing"
+    break
+  end
   let early = capture - 300e-12
   let late = capture + 300e-12
   let i = 0
-  while i < 8
+  while i lt 8
     set bit = "$&i"
+    let even_now = -1
+    let even_early = -1
+    let even_late = -1
+    let odd_now = -1
+    let odd_early = -1
+    let odd_late = -1
     meas tran even_now find v(e$bit) at=$&capture
     meas tran even_early find v(e$bit) at=$&early
     meas tran even_late find v(e$bit) at=$&late
     meas tran odd_now find v(o$bit) at=$&capture
     meas tran odd_early find v(o$bit) at=$&early
     meas tran odd_late find v(o$bit) at=$&late
-    let got[16*m+2*i] = even_now > half
-    let got[16*m+2*i+1] = odd_now > half
-    if (even_early > half) ne (even_now > half) or (even_late > half) ne (even_now > half)
+    if (even_now lt -0.5) or (even_early lt -0.5) or (even_late lt -0.5) or (odd_now lt -0.5) or (odd_early lt -0.5) or (odd_late lt -0.5)
+      echo "Error: word $&m bit $&i could not be sampled"
+    end
+    let got[16*m+2*i] = even_now gt half
+    let got[16*m+2*i+1] = odd_now gt half
+    if ((even_early gt half) ne (even_now gt half)) or ((even_late gt half) ne (even_now gt half))
       let unstable = unstable + 1
     end
-    if (odd_early > half) ne (odd_now > half) or (odd_late > half) ne (odd_now > half)
+    if ((odd_early gt half) ne (odd_now gt half)) or ((odd_late gt half) ne (odd_now gt half))
       let unstable = unstable + 1
     end
     let i = i + 1
@@ -111,16 +130,16 @@ end
 * align the first word with the sent stream
 let first = -1
 let s = 0
-while s <= length(sent) - 16*words
+while s le length(sent) - 16*words
   let wrong = 0
   let j = 0
-  while j < 16
+  while j lt 16
     if got[j] ne sent[s+j]
       let wrong = wrong + 1
     end
     let j = j + 1
   end
-  if wrong = 0
+  if wrong eq 0
     let first = s
     break
   end
@@ -129,19 +148,19 @@ end
 
 * count the later words that differ at that alignment
 let errors = words - 1
-if first >= 0
+if first ge 0
   let errors = 0
   let m = 1
-  while m < words
+  while m lt words
     let wrong = 0
     let j = 0
-    while j < 16
+    while j lt 16
       if got[16*m+j] ne sent[first+16*m+j]
         let wrong = wrong + 1
       end
       let j = j + 1
     end
-    if wrong > 0
+    if wrong gt 0
       let errors = errors + 1
     end
     let m = m + 1

@@ -102,8 +102,8 @@ circbyline Xdata_b 0 vddb datan dbuf INVx2_ASAP7_75t_R
 circbyline Bpod pod 0 V = $&vdd_c*(0.4 + 0.6*u(v(dbuf) - $&vh))
 circbyline Rpod pod pad 27
 circbyline Xpad pad pad
-circbyline Xeven pad vref ck_even lo lo lo lo lo lo lo q_even qb_even vdds 0 slicer
-circbyline Xodd pad vref ck_odd lo lo lo lo lo lo lo q_odd qb_odd vdds 0 slicer
+circbyline Xeven pad vref ck_even lo lo lo lo lo lo lo lo q_even qb_even vdds 0 slicer
+circbyline Xodd pad vref ck_odd lo lo lo lo lo lo lo lo q_odd qb_odd vdds 0 slicer
 circbyline Xload_even 0 vddb q_even ql_even INVx2_ASAP7_75t_R
 circbyline Xload_odd 0 vddb q_odd ql_odd INVx2_ASAP7_75t_R
 circbyline .end

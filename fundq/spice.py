@@ -96,6 +96,22 @@ class Corner:
         return "\n".join(parts) + "\n"
 
 
+def make_corner(name, process, vdd, temp, rscale, cscale, wirescale=1.0):
+    """A corner outside the locked table, for runs outside signoff."""
+    if process not in ("tt", "ss", "ff"):
+        raise SystemExit(f"unknown process {process!r}; the kit has tt, ss and ff")
+    corner = Corner.__new__(Corner)
+    corner.name = name
+    corner.process = process
+    corner.vdd = float(vdd)
+    corner.temp = float(temp)
+    corner.params = {"rscale": float(rscale), "cscale": float(cscale), "wirescale": float(wirescale)}
+    corner.header = None
+    corner.netlist = None
+    corner.under_signoff = False
+    return corner
+
+
 def prepare(folder, corner, behavioural=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
