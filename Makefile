@@ -5,7 +5,7 @@ CORNER ?= tt
 SEED ?= 3
 
 .PHONY: all setup lane blocks delay offset logic reset train budget channel test signoff \
-	sim-lane sim-blocks cases clean eyes crossed logic-sweep
+	sim-lane sim-blocks cases clean eyes crossed logic-sweep trim-sweep
 
 all: test
 
@@ -23,6 +23,9 @@ delay: setup
 
 offset: setup
 	$(PYTHON) -m fundq.offset --corner $(CORNER)
+
+trim-sweep: setup
+	$(PYTHON) -m fundq.offset --sweep --corner $(CORNER)
 
 logic: setup
 	$(PYTHON) -m fundq.model logic

@@ -43,24 +43,24 @@ Rref_low ref_low inm_low '4k*rscale'
 Cref_mid inm_mid 0 '1p*cscale'
 Cref_low inm_low 0 '1p*cscale'
 Rref_zero ref_mid inm_zero '4k*rscale'
-Rref_p16 ref_mid inm_p16 '4k*rscale'
-Rref_m16 ref_mid inm_m16 '4k*rscale'
-Rref_p31 ref_mid inm_p31 '4k*rscale'
-Rref_m31 ref_mid inm_m31 '4k*rscale'
+Rref_p32 ref_mid inm_p32 '4k*rscale'
+Rref_m32 ref_mid inm_m32 '4k*rscale'
+Rref_p63 ref_mid inm_p63 '4k*rscale'
+Rref_m63 ref_mid inm_m63 '4k*rscale'
 Cref_zero inm_zero 0 '1p*cscale'
-Cref_p16 inm_p16 0 '1p*cscale'
-Cref_m16 inm_m16 0 '1p*cscale'
-Cref_p31 inm_p31 0 '1p*cscale'
-Cref_m31 inm_m31 0 '1p*cscale'
+Cref_p32 inm_p32 0 '1p*cscale'
+Cref_m32 inm_m32 0 '1p*cscale'
+Cref_p63 inm_p63 0 '1p*cscale'
+Cref_m63 inm_m63 0 '1p*cscale'
 .ic v(inm_mid)='vref' v(inm_low)=0.40
-.ic v(inm_zero)='vref' v(inm_p16)='vref' v(inm_m16)='vref' v(inm_p31)='vref' v(inm_m31)='vref'
+.ic v(inm_zero)='vref' v(inm_p32)='vref' v(inm_m32)='vref' v(inm_p63)='vref' v(inm_m63)='vref'
 
 * slicers under timing and energy test
-Xs_mid inp_mid inm_mid ck_mid lo lo lo lo lo lo lo q_mid qb_mid vdde 0 slicer
-Xs_low inp_low inm_low ck_low lo lo lo lo lo lo lo q_low qb_low vdds 0 slicer
+Xs_mid inp_mid inm_mid ck_mid lo lo lo lo lo lo lo lo q_mid qb_mid vdde 0 slicer
+Xs_low inp_low inm_low ck_low lo lo lo lo lo lo lo lo q_low qb_low vdds 0 slicer
 
 * trip point search, one slicer for each trim code
-* The first decision after power-up is not used. After seven steps the codes +16 and -16 enter calibration
+* The first decision after power-up is not used. After seven steps the codes +32 and -32 enter calibration
 * while their pads are pushed 100 mV against the trim, so decision 8 must follow the trim alone.
 Vcal calraw 0 pulse(0 'vdd' 'first_edge+7.5*period+80p' 12p 12p 1n 2n)
 Xcal_a 0 vddb calraw caln INVx1_ASAP7_75t_R
@@ -89,34 +89,34 @@ Rhold held 0 1g
 Bsrc src 0 V = 'v(ref) + v(move) + v(push)'
 .ends search
 Xsearch_zero q_zero src_zero ref_mid vdds window_a window_b step 0 search
-Xsearch_p16 q_p16 src_p16 ref_mid vdds window_a window_b step push search
-Xsearch_m16 q_m16 src_m16 ref_mid vdds window_a window_b step pushn search
-Xsearch_p31 q_p31 src_p31 ref_mid vdds window_a window_b step 0 search
-Xsearch_m31 q_m31 src_m31 ref_mid vdds window_a window_b step 0 search
+Xsearch_p32 q_p32 src_p32 ref_mid vdds window_a window_b step push search
+Xsearch_m32 q_m32 src_m32 ref_mid vdds window_a window_b step pushn search
+Xsearch_p63 q_p63 src_p63 ref_mid vdds window_a window_b step 0 search
+Xsearch_m63 q_m63 src_m63 ref_mid vdds window_a window_b step 0 search
 Rpad_zero src_zero inp_zero 30
-Rpad_p16 src_p16 inp_p16 30
-Rpad_m16 src_m16 inp_m16 30
-Rpad_p31 src_p31 inp_p31 30
-Rpad_m31 src_m31 inp_m31 30
+Rpad_p32 src_p32 inp_p32 30
+Rpad_m32 src_m32 inp_m32 30
+Rpad_p63 src_p63 inp_p63 30
+Rpad_m63 src_m63 inp_m63 30
 Xpad_zero inp_zero pad
-Xpad_p16 inp_p16 pad
-Xpad_m16 inp_m16 pad
-Xpad_p31 inp_p31 pad
-Xpad_m31 inp_m31 pad
-Xs_zero inp_zero inm_zero ck_search lo lo lo lo lo lo lo q_zero qb_zero vdds 0 slicer
-Xs_p16 inp_p16 inm_p16 ck_search lo lo lo lo hi lo cal q_p16 qb_p16 vdds 0 slicer
-Xs_m16 inp_m16 inm_m16 ck_search lo lo lo lo hi hi cal q_m16 qb_m16 vdds 0 slicer
-Xs_p31 inp_p31 inm_p31 ck_search2 hi hi hi hi hi lo lo q_p31 qb_p31 vdds 0 slicer
-Xs_m31 inp_m31 inm_m31 ck_search2 hi hi hi hi hi hi lo q_m31 qb_m31 vdds 0 slicer
+Xpad_p32 inp_p32 pad
+Xpad_m32 inp_m32 pad
+Xpad_p63 inp_p63 pad
+Xpad_m63 inp_m63 pad
+Xs_zero inp_zero inm_zero ck_search lo lo lo lo lo lo lo lo q_zero qb_zero vdds 0 slicer
+Xs_p32 inp_p32 inm_p32 ck_search lo lo lo lo lo hi lo cal q_p32 qb_p32 vdds 0 slicer
+Xs_m32 inp_m32 inm_m32 ck_search lo lo lo lo lo hi hi cal q_m32 qb_m32 vdds 0 slicer
+Xs_p63 inp_p63 inm_p63 ck_search2 hi hi hi hi hi hi lo lo q_p63 qb_p63 vdds 0 slicer
+Xs_m63 inp_m63 inm_m63 ck_search2 hi hi hi hi hi hi hi lo q_m63 qb_m63 vdds 0 slicer
 
 * next stage, one demultiplexer input on q
 Xload_mid 0 vddb q_mid ql_mid INVx2_ASAP7_75t_R
 Xload_low 0 vddb q_low ql_low INVx2_ASAP7_75t_R
 Xload_zero 0 vddb q_zero ql_zero INVx2_ASAP7_75t_R
-Xload_p16 0 vddb q_p16 ql_p16 INVx2_ASAP7_75t_R
-Xload_m16 0 vddb q_m16 ql_m16 INVx2_ASAP7_75t_R
-Xload_p31 0 vddb q_p31 ql_p31 INVx2_ASAP7_75t_R
-Xload_m31 0 vddb q_m31 ql_m31 INVx2_ASAP7_75t_R
+Xload_p32 0 vddb q_p32 ql_p32 INVx2_ASAP7_75t_R
+Xload_m32 0 vddb q_m32 ql_m32 INVx2_ASAP7_75t_R
+Xload_p63 0 vddb q_p63 ql_p63 INVx2_ASAP7_75t_R
+Xload_m63 0 vddb q_m63 ql_m63 INVx2_ASAP7_75t_R
 Xloadb_mid 0 vddb qb_mid qbl_mid INVx1_ASAP7_75t_R
 
 .control
@@ -160,8 +160,8 @@ while k < 9
   let ts = tk + per - 10e-12
   let qa = -1
   let qb = -1
-  meas tran qa find v(q_p16) at=$&ts
-  meas tran qb find v(q_m16) at=$&ts
+  meas tran qa find v(q_p32) at=$&ts
+  meas tran qb find v(q_m32) at=$&ts
   if (qa gt vh) or (qb lt vh) or (qa lt -0.1)
     let calerrors = calerrors + 1
   end
@@ -216,7 +216,7 @@ echo "fig energy_fj = $&energy_fj"
 
 * trip point of each trim code after seven search steps
 let tend = t_first + 7.5*per + 70e-12
-foreach name zero p16 m16 p31 m31
+foreach name zero p32 m32 p63 m63
   let vsrc = -1
   let vref_now = -1
   meas tran vsrc find v(src_$name) at=$&tend
@@ -224,15 +224,15 @@ foreach name zero p16 m16 p31 m31
   let trip_$name = (vsrc - vref_now)*1e3
 end
 echo "fig trip_zero_mv = $&trip_zero"
-echo "fig trip_p16_mv = $&trip_p16"
-echo "fig trip_m16_mv = $&trip_m16"
-echo "fig trip_p31_mv = $&trip_p31"
-echo "fig trip_m31_mv = $&trip_m31"
-let trim_pos_mv = trip_p31 - trip_zero
-let trim_neg_mv = trip_zero - trip_m31
+echo "fig trip_p32_mv = $&trip_p32"
+echo "fig trip_m32_mv = $&trip_m32"
+echo "fig trip_p63_mv = $&trip_p63"
+echo "fig trip_m63_mv = $&trip_m63"
+let trim_pos_mv = trip_p63 - trip_zero
+let trim_neg_mv = trip_zero - trip_m63
 echo "fig trim_pos_mv = $&trim_pos_mv"
 echo "fig trim_neg_mv = $&trim_neg_mv"
-let order = (trip_m31 lt trip_m16) and (trip_m16 lt trip_zero) and (trip_zero lt trip_p16) and (trip_p16 lt trip_p31)
+let order = (trip_m63 lt trip_m32) and (trip_m32 lt trip_zero) and (trip_zero lt trip_p32) and (trip_p32 lt trip_p63)
 echo "fig trim_monotonic = $&order"
 * input capacitance in precharge, from the current of a 20 mV ramp on a circuit of its own
 * The clock is held low, and the run starts at zero because this circuit has no operating point at ff either.
@@ -248,8 +248,8 @@ circbyline Vcal padc 0 pwl(0 $&vref_c 500p $&vref_c 600p $&vref_up)
 circbyline Vref ref 0 pwl(0 $&vref_c 700p $&vref_c 800p $&vref_up)
 circbyline Xlo 0 vdd lo TIELOx1_ASAP7_75t_R
 circbyline Xhi 0 vdd hi TIEHIx1_ASAP7_75t_R
-circbyline Xnormal pad ref lo lo lo lo lo lo lo lo q1 qb1 vdd 0 slicer
-circbyline Xcal padc ref lo lo lo lo lo lo lo hi q2 qb2 vdd 0 slicer
+circbyline Xnormal pad ref lo lo lo lo lo lo lo lo lo q1 qb1 vdd 0 slicer
+circbyline Xcal padc ref lo lo lo lo lo lo lo lo hi q2 qb2 vdd 0 slicer
 circbyline .end
 tran 1p 0.82n 0 1p uic
 let ipad = 1
