@@ -5,7 +5,7 @@ CORNER ?= tt
 SEED ?= 3
 
 .PHONY: all setup lane blocks delay offset logic reset train budget channel test signoff \
-	sim-lane sim-blocks cases clean eyes crossed logic-sweep trim-sweep
+	sim-lane sim-blocks sim-delay cases clean eyes crossed logic-sweep trim-sweep
 
 all: test
 
@@ -62,6 +62,9 @@ sim-lane:
 
 sim-blocks:
 	signoff sim signoff/fundq.toml blocks --corner $(CORNER)
+
+sim-delay:
+	signoff sim signoff/fundq.toml delay --corner $(CORNER)
 
 clean:
 	rm -rf build
