@@ -6,6 +6,7 @@ lane: one DQ bit and its strobe at 12 Gb/s
 .include channel/channel.sp
 .include lane_stimulus.spice
 .include lane_codes.spice
+.include lane_mismatch.spice
 
 * supplies, one source per share of the energy
 Vtx_vdd   vdd_tx  0 {vdd}
@@ -14,27 +15,55 @@ Vrx_vdd   vdd_rx  0 {vdd}
 Vrx_vddq  vddq_rx 0 {vdd}
 Vs_vdd    vdd_s   0 {vdd}
 Vs_vddq   vddq_s  0 {vdd}
+Vtx_buf   vdd_tb  0 {vdd}
+Vs_buf    vdd_sb  0 {vdd}
 Vbench    vdd_b   0 {vdd}
 Vothers   vdd_o   0 {vdd}
 Vagg      vddq_a  0 {vdd}
 
-* bench clocks through kit inverters, so every source is written inverted
-Xbck   0 vdd_b ck_src   ck    INVx4_ASAP7_75t_R
-Xbckb  0 vdd_b ckb_src  ckb   INVx4_ASAP7_75t_R
-Xbp0   0 vdd_b ph0_src  ph0   INVx4_ASAP7_75t_R
-Xbp90  0 vdd_b ph90_src ph90  INVx4_ASAP7_75t_R
-Xbp180 0 vdd_b ph180_src ph180 INVx4_ASAP7_75t_R
-Xbp270 0 vdd_b ph270_src ph270 INVx4_ASAP7_75t_R
+* transmit clock and byte buffers, kit inverters fed by inverted sources
+Xbck   0 vdd_tb ck_src   ck    INVx4_ASAP7_75t_R
+Xbckb  0 vdd_tb ckb_src  ckb   INVx4_ASAP7_75t_R
+Xbp0   0 vdd_tb ph0_src  ph0   INVx4_ASAP7_75t_R
+Xbp90  0 vdd_tb ph90_src ph90  INVx4_ASAP7_75t_R
+Xbp180 0 vdd_tb ph180_src ph180 INVx4_ASAP7_75t_R
+Xbp270 0 vdd_tb ph270_src ph270 INVx4_ASAP7_75t_R
+Xbd0 0 vdd_tb d0_src d0 INVx2_ASAP7_75t_R
+Xbd1 0 vdd_tb d1_src d1 INVx2_ASAP7_75t_R
+Xbd2 0 vdd_tb d2_src d2 INVx2_ASAP7_75t_R
+Xbd3 0 vdd_tb d3_src d3 INVx2_ASAP7_75t_R
+Xbd4 0 vdd_tb d4_src d4 INVx2_ASAP7_75t_R
+Xbd5 0 vdd_tb d5_src d5 INVx2_ASAP7_75t_R
+Xbd6 0 vdd_tb d6_src d6 INVx2_ASAP7_75t_R
+Xbd7 0 vdd_tb d7_src d7 INVx2_ASAP7_75t_R
+Cwck   ck    0 '0.15f*wirescale*cscale'
+Cwckb  ckb   0 '0.15f*wirescale*cscale'
+Cwp0   ph0   0 '0.15f*wirescale*cscale'
+Cwp90  ph90  0 '0.15f*wirescale*cscale'
+Cwp180 ph180 0 '0.15f*wirescale*cscale'
+Cwp270 ph270 0 '0.15f*wirescale*cscale'
+Cwd0 d0 0 '0.15f*wirescale*cscale'
+Cwd1 d1 0 '0.15f*wirescale*cscale'
+Cwd2 d2 0 '0.15f*wirescale*cscale'
+Cwd3 d3 0 '0.15f*wirescale*cscale'
+Cwd4 d4 0 '0.15f*wirescale*cscale'
+Cwd5 d5 0 '0.15f*wirescale*cscale'
+Cwd6 d6 0 '0.15f*wirescale*cscale'
+Cwd7 d7 0 '0.15f*wirescale*cscale'
 
-* bytes from the 16:8 stage
-Xbd0 0 vdd_b d0_src d0 INVx2_ASAP7_75t_R
-Xbd1 0 vdd_b d1_src d1 INVx2_ASAP7_75t_R
-Xbd2 0 vdd_b d2_src d2 INVx2_ASAP7_75t_R
-Xbd3 0 vdd_b d3_src d3 INVx2_ASAP7_75t_R
-Xbd4 0 vdd_b d4_src d4 INVx2_ASAP7_75t_R
-Xbd5 0 vdd_b d5_src d5 INVx2_ASAP7_75t_R
-Xbd6 0 vdd_b d6_src d6 INVx2_ASAP7_75t_R
-Xbd7 0 vdd_b d7_src d7 INVx2_ASAP7_75t_R
+* strobe clock buffers, on the strobe side so that a sixteenth of them counts
+Xsck   0 vdd_sb ck_src   cks    INVx4_ASAP7_75t_R
+Xsckb  0 vdd_sb ckb_src  ckbs   INVx4_ASAP7_75t_R
+Xsp0   0 vdd_sb ph0_src  ph0s   INVx4_ASAP7_75t_R
+Xsp90  0 vdd_sb ph90_src ph90s  INVx4_ASAP7_75t_R
+Xsp180 0 vdd_sb ph180_src ph180s INVx4_ASAP7_75t_R
+Xsp270 0 vdd_sb ph270_src ph270s INVx4_ASAP7_75t_R
+Cwcks   cks    0 '0.15f*wirescale*cscale'
+Cwckbs  ckbs   0 '0.15f*wirescale*cscale'
+Cwp0s   ph0s   0 '0.15f*wirescale*cscale'
+Cwp90s  ph90s  0 '0.15f*wirescale*cscale'
+Cwp180s ph180s 0 '0.15f*wirescale*cscale'
+Cwp270s ph270s 0 '0.15f*wirescale*cscale'
 
 * DQ transmitter
 Xser  d0 d1 d2 d3 d4 d5 d6 d7 ck ckb q0 q1 q2 q3 vdd_tx 0 ser2to1
@@ -51,8 +80,8 @@ Xdrv  gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6
 Xpad_tx pad_tx pad
 
 * DQS transmitter, pattern 1010
-Xsers  s0 s1 s2 s3 s4 s5 s6 s7 ck ckb sq0 sq1 sq2 sq3 vdd_s 0 ser2to1
-Xmains sq0 sq1 sq2 sq3 ph0 ph90 ph180 ph270 sdat sq1r vdd_s 0 ser4to1
+Xsers  s0 s1 s2 s3 s4 s5 s6 s7 cks ckbs sq0 sq1 sq2 sq3 vdd_s 0 ser2to1
+Xmains sq0 sq1 sq2 sq3 ph0s ph90s ph180s ph270s sdat sq1r vdd_s 0 ser4to1
 Xpres  sdat 0
 + vdd_s vdd_s vdd_s vdd_s vdd_s vdd_s 0
 + vdd_s vdd_s vdd_s vdd_s vdd_s vdd_s 0
@@ -91,8 +120,8 @@ Xpad_rx pad_rx pad
 Xodt 0 0 0 0 vdd_rx vdd_rx vdd_rx 0 0 0 0 0 0 0
 + ru0 ru1 ru2 ru3 ru4 ru5 0 0 0 0 0 0 pad_rx vddq_rx 0 driver
 Xvref cv0 cv1 cv2 cv3 cv4 cv5 vref vddq_rx 0 vref_dac
-Xse pad_rx vref clk_e tr0 tr1 tr2 tr3 tr4 tr5 0 qe qeb vdd_rx 0 slicer
-Xso pad_rx vref clk_o tr0 tr1 tr2 tr3 tr4 tr5 0 qo qob vdd_rx 0 slicer
+Xse pad_rx vref clk_e te0 te1 te2 te3 te4 te5 te6 0 qe qeb vdd_rx 0 slicer
+Xso pad_rx vref clk_o to0 to1 to2 to3 to4 to5 to6 0 qo qob vdd_rx 0 slicer
 
 * strobe: termination, receiver, wire across the slice
 Xpad_dqs_rx  dqs_rx  pad
@@ -102,12 +131,15 @@ Xodts 0 0 0 0 vdd_s vdd_s vdd_s 0 0 0 0 0 0 0
 Xodtsb 0 0 0 0 vdd_s vdd_s vdd_s 0 0 0 0 0 0 0
 + ru0 ru1 ru2 ru3 ru4 ru5 0 0 0 0 0 0 dqsb_rx vddq_s 0 driver
 Xben 0 vdd_b en_src en_s INVx2_ASAP7_75t_R
+Cwen en_s 0 '0.15f*wirescale*cscale'
 Xdqs dqs_rx dqsb_rx en_s strobe vdd_s 0 dqs_rx
 .include lane_wire.spice
 
 * this bit: delay line, divider, demultiplexers
 Xdl w16 cd0 cd1 cd2 cd3 cd4 cd5 cd6 clk_e clk_o vdd_rx 0 delay_line
+* div_en from the logic, launched on the word clock
 Xb8 0 vdd_b en8_src en8 INVx2_ASAP7_75t_R
+Cwen8 en8 0 '0.15f*wirescale*cscale'
 Xdiv clk_e en8 ck8 vdd_rx 0 div8
 Xde qe clk_e ck8 e0 e1 e2 e3 e4 e5 e6 e7 vdd_rx 0 demux8
 Xdo qo clk_o ck8 o0 o1 o2 o3 o4 o5 o6 o7 vdd_rx 0 demux8
@@ -135,8 +167,8 @@ Xlck8 0 vdd_b ck8 lck8 INVx2_ASAP7_75t_R
 .control
 save time v(pad_tx) v(pad_rx) v(vref) v(dmain) v(dpost) v(clk_e) v(clk_o) v(strobe) v(ck8) v(qe) v(qo)
 + v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7)
-+ v(dqs_rx) v(dqsb_rx) v(far_agg0) v(far_agg2)
-+ i(vtx_vdd) i(vtx_vddq) i(vrx_vdd) i(vrx_vddq) i(vs_vdd) i(vs_vddq)
++ v(dqs_rx) v(dqsb_rx) v(far_agg0) v(far_agg2) v(pad_agg0) v(pad_agg2)
++ i(vtx_vdd) i(vtx_vddq) i(vrx_vdd) i(vrx_vddq) i(vs_vdd) i(vs_vddq) i(vtx_buf) i(vs_buf)
 run
 write lane.raw
 rusage time

@@ -1,25 +1,38 @@
-"""Block sweeps and the transistor lane"""
+"""Blocks and transistor lane benches"""
 
 import argparse
 import os
-import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from fundq import cases, energy, eye, lane, prbs, raw, spice
+from fundq import cases, energy, eye, lane, mismatch, prbs, raw, spice
+from fundq.bitorder import LATENCY_UI
 from fundq.spice import ROOT, SimulationError, log
 
 CASES = ROOT / "tests" / "cases"
+DRIVER = ROOT / "circuits" / "driver.sp"
+PARAMS = ROOT / "model" / "params"
 LEAD_IN_WORDS = 1
 LANE_BITS = 272
-VREF_CODE = 32
-DELAY_STRIDE = 16
 LEAD_IN_NS = 3.5
-TIMING_NS = 5.0
-TIMING_WINDOW_NS = (2.0, 4.8)
+TX_PASS_NS = 3.4
+TX_WINDOW_UI = (7, 0.1e-9)
 WORD_SAMPLE = 50e-12
+EYE_LEVEL_V = 0.100
+LOCK_SPAN_BITS = 32
+SKEW_LIMIT = 0.1 * lane.UI
+CODE_KEYS = ("pu", "pd", "vref", "trim_even", "trim_odd", "delay", "slip", "tap")
+
+# Codes of the first lane (leg search, reference code 32, timing pass, no trims).
+# They only exercise the deck outside signoff and are no trained result.
+STAND_IN = {
+    "tt": lane.Codes(pd=24, pu=18, vref=32, delay=6, tap=1),
+    "ss": lane.Codes(pd=50, pu=45, vref=32, delay=3, tap=1),
+    "ff": lane.Codes(pd=8, pu=6, vref=32, delay=46, tap=1),
+}
 
 
 def repeat(bits, count):
@@ -30,7 +43,48 @@ def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-# lane
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def mismatch_seed():
+    return int(os.environ.get("SIGNOFF_SEED") or 1)
+
+
+# codes
+
+
+def trained_codes(corner, folder):
+    """Figures and codes of training on the model at this corner (fundq.blocks)."""
+    try:
+        from fundq import blocks
+    except ImportError as error:
+        raise SimulationError(f"no trained codes, because fundq.blocks cannot be imported ({error})")
+    figures, found = blocks.blocks(corner, Path(folder))
+    missing = [key for key in CODE_KEYS if key not in found]
+    if missing:
+        raise SimulationError(f"training returned no {', '.join(missing)}")
+    codes = lane.Codes(**{key: int(found[key]) for key in CODE_KEYS})
+    if not 0 <= codes.slip < prbs.WORD_BITS:
+        raise SimulationError(f"trained slip {codes.slip} is outside 0 to 15")
+    # training writes the parameter file that it used into its folder
+    params = Path(found["params"]) if found.get("params") else Path(folder) / "params.txt"
+    if not params.is_file():
+        raise SimulationError(f"training left no parameter file at {params}")
+    return figures, codes, params
+
+
+def stand_in_codes(corner):
+    if corner.under_signoff:
+        raise SimulationError("stand-in codes are for runs outside signoff")
+    if corner.name not in STAND_IN:
+        raise SimulationError(f"no stand-in codes for corner {corner.name}")
+    return lane.Codes(**vars(STAND_IN[corner.name]))
+
+
+# lane runs
 
 
 def victim_and_aggressors(count):
@@ -40,20 +94,32 @@ def victim_and_aggressors(count):
     return repeat(victim, count), repeat(aggressor42, count), repeat(aggressor85, count)
 
 
-def simulate_lane(corner, folder, codes, timing, bits, behavioural=()):
-    """Write and run benches/lane.sp once; return its waveforms."""
+def simulate_lane(corner, folder, codes, timing, bits, behavioural=(), transmit=False):
+    """Write and run one copy of benches/lane.sp, or its transmit pass; return the waveforms and victim bits."""
     folder = Path(folder)
     spice.prepare(folder, corner, behavioural)
     victim, aggressor0, aggressor2 = victim_and_aggressors(bits)
-    lane.write(folder, victim, aggressor0, aggressor2, codes, timing, corner.vdd)
-    log(f"lane: {bits} bits, {timing.t_stop * 1e9:.1f} ns at {corner.name}, codes {vars(codes)}")
-    spice.run(ROOT / "benches" / "lane.sp", folder, timeout=7200, expect=["lane_done"])
+    text = (ROOT / "benches" / "lane.sp").read_text()
+    if transmit:
+        text = lane.transmit_deck(text)
+    deck, names = lane.write(folder, text, victim, aggressor0,
+                             aggressor2, codes, timing, corner.vdd, DRIVER.read_text(), mismatch_seed())
+    log(f"lane: {bits} bits, {timing.t_stop * 1e9:.1f} ns at {corner.name}, codes {vars(codes)}, "
+        f"mismatch seed {mismatch_seed()} on {len(names)} instances")
+    before = cpu_seconds()
+    spice.run(deck, folder, timeout=7200, expect=["lane_done"])
+    log(f"lane: {folder.name} took {cpu_seconds() - before:.0f} CPU s")
     return raw.read_raw(folder / "lane.raw"), victim
 
 
 def origin(timing):
     """Launch time of bit 0 at the serializer, from the bit order."""
-    return timing.t_clock + lane.bitorder.LATENCY_UI * lane.UI
+    return timing.t_clock + LATENCY_UI * lane.UI
+
+
+def lane_bits(timing):
+    """Whole bytes of stimulus that cover the run."""
+    return int(np.ceil((timing.t_stop - timing.t_clock) / lane.UI / 8.0)) * 8 + 16
 
 
 def circular_phase(times, reference, ui):
@@ -70,15 +136,132 @@ def circular_phase(times, reference, ui):
     return float(mean / (2 * np.pi) * ui)
 
 
-def transmit_phase(wave, timing, vdd):
-    """Phase of the transmit pad's crossings against the bit grid."""
-    t = wave["time"]
+def pad_edges(t, v, vdd):
+    """Crossings of a POD pad through the middle of its swing."""
     level = (vdd + vdd * 0.4) / 2
-    edges = np.concatenate([raw.crossings(t, wave["v(pad_tx)"], level, rising=True, hysteresis=0.05),
-                            raw.crossings(t, wave["v(pad_tx)"], level, rising=False, hysteresis=0.05)])
-    if len(edges) < 8:
-        raise SimulationError("the transmit pad barely switches")
-    return circular_phase(edges, origin(timing), lane.UI)
+    return np.sort(np.concatenate([raw.crossings(t, v, level, rising=True, hysteresis=0.05),
+                                   raw.crossings(t, v, level, rising=False, hysteresis=0.05)]))
+
+
+def transmit_delay(t, v_pad, victim, timing, vdd):
+    """Delay from a bit's launch at the serializer to its edge at the transmit pad.
+
+    The fraction of a UI comes from the pad crossings and the whole UIs from the
+    eye of the pad voltage against the bits sent.
+    """
+    edges = pad_edges(t, v_pad, vdd)
+    if len(edges) < 4:
+        raise SimulationError(f"the transmit pad crosses {len(edges)} times")
+    phase = circular_phase(edges, origin(timing), lane.UI)
+    start = origin(timing) + TX_WINDOW_UI[0] * lane.UI
+    window = (start, t[-1] - TX_WINDOW_UI[1])
+    measured = eye.measure_eye(t, np.asarray(v_pad) - 0.7 * vdd, victim, window, range(0, 4),
+                               ui=lane.UI, origin=origin(timing))
+    if measured.height_mv <= 0:
+        raise SimulationError("the transmit pad shows no open eye")
+    whole = round((measured.delay_ps * 1e-12 - lane.UI / 2 - phase) / lane.UI)
+    return whole * lane.UI + phase
+
+
+def aggressor_lag(t, waves, timing, vdd):
+    """Delay from the aggressor sources' edges to their pad crossings."""
+    edges = np.concatenate([pad_edges(t, v, vdd) for v in waves])
+    edges = edges[edges > origin(timing)]
+    if len(edges) < 4:
+        raise SimulationError(f"the aggressor pads cross {len(edges)} times")
+    return circular_phase(edges, origin(timing) + timing.tx_delay - timing.agg_lag, lane.UI)
+
+
+def aggressor_offset(t, v_victim, v_aggressor, victim, timing, vdd, window):
+    """Offset in bits of an aggressor's stream against the victim's at the pads, and its skew.
+
+    The aggressor pad is read in the middle of every victim bit, and the offset
+    is the one place in the victim's PRBS7 where the whole read matches.
+    """
+    delay = timing.tx_delay
+    first = int(np.ceil((window[0] - origin(timing) - delay) / lane.UI))
+    last = int(np.floor((window[1] - origin(timing) - delay) / lane.UI)) - 1
+    if last - first < 48:
+        raise SimulationError("too few bits in the window to place an aggressor")
+    index = np.arange(first, last + 1)
+    read = np.interp(origin(timing) + delay + (index + 0.5) * lane.UI, t, v_aggressor) > 0.7 * vdd
+    pattern = np.array(victim[:prbs.PERIOD])
+    matches = [offset for offset in range(prbs.PERIOD)
+               if np.array_equal(read, pattern[(index + offset) % prbs.PERIOD] == 1)]
+    if len(matches) != 1:
+        raise SimulationError(f"the aggressor pad matches the victim's PRBS7 at {len(matches)} offsets")
+    phases = []
+    for v in (v_aggressor, v_victim):
+        edges = pad_edges(t, v, vdd)
+        edges = edges[(edges > window[0]) & (edges < window[1])]
+        phases.append(circular_phase(edges, origin(timing) + delay, lane.UI))
+    skew = (phases[0] - phases[1] + lane.UI / 2) % lane.UI - lane.UI / 2
+    return matches[0], skew
+
+
+def span(last_bit):
+    """First bits that received word 0 can start at: LOCK_SPAN_BITS places ending at last_bit - 15."""
+    end = last_bit - prbs.WORD_BITS + 1
+    return [n for n in range(end - LOCK_SPAN_BITS + 1, end + 1) if n >= 0]
+
+
+def check_at_slip(words, sent, slip, last_bit):
+    """Errors and bits compared at a fixed slip, the checker locked once on whole words.
+
+    The slip is the logic's: the latency in bits modulo one word. Received word
+    j holds sent bits n0 + 16 j to n0 + 16 j + 15, with n0 + slip a multiple of
+    16 and n0 among the places of span(last_bit), where last_bit is the last bit
+    sent in time to reach the first word. Of those places, the one that fits the
+    first word best is taken, and every bit of every word is then compared
+    there. A wrong slip or swapped bits therefore show as errors, never as a new
+    lock.
+    """
+    received = prbs.words_to_bits(words)
+    if not received:
+        raise prbs.PrbsError("no words to check")
+    if not isinstance(slip, (int, np.integer)) or not 0 <= slip < prbs.WORD_BITS:
+        raise prbs.PrbsError(f"slip {slip!r} is outside 0 to 15")
+    sent = np.asarray(sent)
+    received = np.asarray(received)
+    places = [n for n in span(last_bit) if (n + slip) % prbs.WORD_BITS == 0]
+    if not places:
+        raise prbs.PrbsError(f"no place for slip {slip} before bit {last_bit}")
+    if places[-1] + len(received) > len(sent):
+        raise prbs.PrbsError(f"{len(sent)} bits sent, {places[-1] + len(received)} needed")
+    first = received[:prbs.WORD_BITS]
+    start = min(places, key=lambda n: int(np.sum(first != sent[n:n + prbs.WORD_BITS])))
+    errors = int(np.sum(received != sent[start:start + len(received)]))
+    return prbs.CheckResult(errors, len(received)), start
+
+
+def found_slip(words, sent, last_bit):
+    """The slip at which the received words fit the bits sent best, and its errors."""
+    received = np.asarray(prbs.words_to_bits(words))
+    sent = np.asarray(sent)
+    places = span(last_bit)
+    if places and places[-1] + len(received) > len(sent):
+        raise prbs.PrbsError(f"{len(sent)} bits sent, {places[-1] + len(received)} needed")
+    best = None
+    for n in places:
+        errors = int(np.sum(received != sent[n:n + len(received)]))
+        if best is None or errors < best[1]:
+            best = (-n % prbs.WORD_BITS, errors)
+    if best is None:
+        raise prbs.PrbsError(f"no place for the first word before bit {last_bit}")
+    return best
+
+
+def received_words(wave, vdd, start):
+    """Words after the lead-in, with the ck8 edge of the first one."""
+    t = wave["time"]
+    even = [wave[f"v(e{k})"] for k in range(8)]
+    odd = [wave[f"v(o{k})"] for k in range(8)]
+    words = prbs.sample_words(t, wave["v(ck8)"], even, odd, vdd, delay=WORD_SAMPLE, start=start)
+    edges = raw.crossings(t, wave["v(ck8)"], vdd / 2, rising=True, hysteresis=0.1 * vdd)
+    edges = edges[edges >= start]
+    if len(words) <= LEAD_IN_WORDS:
+        raise SimulationError(f"only {len(words)} words after {start * 1e9:.2f} ns")
+    return words[LEAD_IN_WORDS:], edges[LEAD_IN_WORDS]
 
 
 def slicer_eye(wave, victim, timing, window):
@@ -87,183 +270,138 @@ def slicer_eye(wave, victim, timing, window):
     return eye.measure_eye(t, v, victim, window, range(0, 8), ui=lane.UI, origin=origin(timing))
 
 
-def strobe_shift(wave, measured, timing, vdd, window):
-    """Delay to add so that clk_e rises at the centre of the eye, modulo one UI."""
-    centre = origin(timing) + measured.delay_ps * 1e-12
-    t = wave["time"]
-    rises = raw.crossings(t, wave["v(clk_e)"], vdd / 2, rising=True, hysteresis=0.1 * vdd)
-    rises = rises[(rises > window[0]) & (rises < window[1])]
-    if len(rises) < 4:
-        raise SimulationError("the slicer clock does not toggle")
-    return float(np.mod(-circular_phase(rises, centre, lane.UI), lane.UI))
+def supply_list(wave, vdd):
+    """Every supply of the slice in the lane, the strobe side shared by 16 bits."""
+    shared = {"vs_vdd", "vs_vddq", "vs_buf"}
+    return [energy.Supply(name, vdd, wave[f"i({name})"], share=16 if name in shared else 1)
+            for name in ("vtx_vdd", "vtx_vddq", "vtx_buf", "vrx_vdd", "vrx_vddq",
+                         "vs_vdd", "vs_vddq", "vs_buf")]
 
 
 def lane_figures(wave, victim, codes, timing, vdd, window):
-    """Errors, bits, eye and energy of one lane run."""
+    """Errors, bits, slips, eye, aggressor offsets and energy of one counted run."""
     t = wave["time"]
     figures = {}
 
-    # words from the two demultiplexers
-    even = [wave[f"v(e{k})"] for k in range(8)]
-    odd = [wave[f"v(o{k})"] for k in range(8)]
-    words = prbs.sample_words(t, wave["v(ck8)"], even, odd, vdd, delay=WORD_SAMPLE, start=window[0])
-    words = words[LEAD_IN_WORDS:]
-    if len(words) < 2:
-        raise SimulationError(f"only {len(words)} words after the lead-in")
-    result = prbs.check_words(words)
+    # words at the trained slip
+    words, first_edge = received_words(wave, vdd, window[0])
+    last_bit = int(np.floor((first_edge - origin(timing)) / lane.UI))
+    slip, slip_errors = found_slip(words, victim, last_bit)
+    log(f"lane: {len(words)} words; found slip {slip} with {slip_errors} errors, trained slip {codes.slip}")
+    trained = codes.slip if codes.slip is not None else slip
+    result, start = check_at_slip(words, victim, trained, last_bit)
+    log(f"lane: word 0 starts at sent bit {start}")
     figures["errors"] = result.errors
     figures["bits"] = result.bits
     figures["words"] = len(words)
+    figures["slip_found_bits"] = slip
 
     # eye at the slicer input
     measured = slicer_eye(wave, victim, timing, window)
     figures["eye_height_mv"] = measured.height_mv
     figures["eye_width_ui"] = measured.width_ui
+    figures["eye_width_100mv_ui"] = eye.width_at(measured, EYE_LEVEL_V)
+    log(f"lane: eye {measured.height_mv:.1f} mV at {measured.delay_ps:.1f} ps from the launch of its bit")
+
+    # aggressors against the victim at the transmit pads
+    for name, node in (("near", "v(pad_agg0)"), ("far", "v(pad_agg2)")):
+        offset, skew = aggressor_offset(t, wave["v(pad_tx)"], wave[node], victim, timing, vdd, window)
+        log(f"lane: aggressor {node} at offset {offset} bits, {skew * 1e12:+.1f} ps from the victim")
+        if abs(skew) > SKEW_LIMIT:
+            raise SimulationError(f"aggressor {node} is {skew * 1e12:.1f} ps off the victim's edges")
+        figures[f"aggressor_{name}_offset_bits"] = offset
 
     # energy over whole UIs of the window
     span = np.floor((window[1] - window[0]) / lane.UI) * lane.UI
     t0, t1 = window[0], window[0] + span
-    supplies = [energy.Supply("vtx_vdd", vdd, wave["i(vtx_vdd)"]),
-                energy.Supply("vtx_vddq", vdd, wave["i(vtx_vddq)"]),
-                energy.Supply("vrx_vdd", vdd, wave["i(vrx_vdd)"]),
-                energy.Supply("vrx_vddq", vdd, wave["i(vrx_vddq)"]),
-                energy.Supply("vs_vdd", vdd, wave["i(vs_vdd)"], share=16),
-                energy.Supply("vs_vddq", vdd, wave["i(vs_vddq)"], share=16)]
-    figures["energy_pj_per_bit"] = energy.total_pj_per_bit(t, supplies, t0, t1, round(span / lane.UI))
+    bits = round(span / lane.UI)
+    supplies = supply_list(wave, vdd)
+    figures["energy_pj_per_bit"] = energy.total_pj_per_bit(t, supplies, t0, t1, bits)
     for supply in supplies:
-        share = energy.energy_pj_per_bit(t, supply.v, supply.i, t0, t1, round(span / lane.UI), supply.name)
-        log(f"lane: {supply.name} {share / supply.share:.3f} pJ/bit")
+        share = energy.energy_pj_per_bit(t, supply.v, supply.i, t0, t1, bits, supply.name)
+        log(f"lane: {supply.name} {share / supply.share * 1e3:.2f} fJ/bit")
     return figures, measured
 
 
-def run_lane(corner, folder, codes, delay_table, bits, behavioural=()):
-    """Timing pass at delay code 0, then the counted run at the chosen code."""
+def model_error_pct(model, lane_value, name):
+    """Distance of a model figure from the lane's, in percent of the lane's."""
+    if not (np.isfinite(model) and np.isfinite(lane_value)):
+        raise SimulationError(f"{name}: model {model!r} or lane {lane_value!r} is not a number")
+    if not lane_value > 0:
+        raise SimulationError(f"{name}: the lane's eye is closed ({lane_value:.4g}), so no model error")
+    return abs(model - lane_value) / lane_value * 100
+
+
+def model_figures(params, folder, codes, timing, bits, window, measured):
+    """The model's eye for the lane's own bits, measured as the lane's, and its error against the lane."""
+    from fundq import model
+    victim, aggressor0, aggressor2 = victim_and_aggressors(bits)
+    launch = origin(timing) + timing.tx_delay
+    log(f"lane: model replay of {bits} bits from {params}, first bit at the transmit pad at {launch * 1e12:.1f} ps")
+    t, v = model.replay(params, folder, victim, aggressor0, aggressor2, launch * 1e12,
+                        codes.pd, codes.pu, codes.tap)
+    replayed = eye.measure_eye(t, v, victim, window, range(0, 8), ui=lane.UI, origin=origin(timing))
+    log(f"lane: model eye {replayed.height_mv:.1f} mV, {replayed.width_ui:.3f} UI against "
+        f"{measured.height_mv:.1f} mV, {measured.width_ui:.3f} UI")
+    return {"model_eye_height_mv": replayed.height_mv,
+            "model_eye_width_ui": replayed.width_ui,
+            "model_height_error_pct": model_error_pct(replayed.height_mv, measured.height_mv, "height"),
+            "model_width_error_pct": model_error_pct(replayed.width_ui, measured.width_ui, "width")}
+
+
+def run_lane(corner, folder, codes, bits, behavioural=(), params=None, figures=None):
+    """Transmit pass for the aggressor placement, the counted run at the given codes, and the model replay.
+
+    Figures go into `figures` as they are found, so that a later failure leaves them for the log.
+    """
     folder = Path(folder)
     vdd = corner.vdd
+    figures = {} if figures is None else figures
 
-    # timing pass
-    timing = lane.Timing(t_stop=TIMING_NS * 1e-9)
-    probe = lane.Codes(**{**vars(codes), "delay": 0})
-    wave, victim = simulate_lane(corner, folder / "timing", probe, timing, lane_bits(timing), behavioural)
-    window = (TIMING_WINDOW_NS[0] * 1e-9, TIMING_WINDOW_NS[1] * 1e-9)
-    measured = slicer_eye(wave, victim, timing, window)
-    shift = strobe_shift(wave, measured, timing, vdd, window)
-    codes.delay = delay_code_for(shift, delay_table)
-    agg_phase = transmit_phase(wave, timing, vdd)
-    log(f"lane: timing pass eye {measured.height_mv:.1f} mV, {measured.width_ui:.2f} UI; "
-        f"strobe needs {shift * 1e12:.1f} ps more, delay code {codes.delay}; "
-        f"transmit pad phase {agg_phase * 1e12:.1f} ps")
+    # transmit pass
+    timing = lane.Timing(t_stop=TX_PASS_NS * 1e-9)
+    wave, victim = simulate_lane(corner, folder / "transmit", codes, timing, lane_bits(timing), behavioural,
+                                 transmit=True)
+    t = wave["time"]
+    tx_delay = transmit_delay(t, wave["v(pad_tx)"], victim, timing, vdd)
+    agg_lag = aggressor_lag(t, [wave["v(pad_agg0)"], wave["v(pad_agg2)"]], timing, vdd)
+    log(f"lane: serializer to transmit pad {tx_delay * 1e12:.1f} ps ({tx_delay / lane.UI:.2f} UI), "
+        f"aggressor source to pad {agg_lag * 1e12:.1f} ps")
 
     # counted run
-    timing = lane.Timing(t_stop=(LEAD_IN_NS * 1e-9 + (bits + 16) * lane.UI), agg_phase=agg_phase)
+    timing = lane.Timing(t_stop=LEAD_IN_NS * 1e-9 + (bits + 16) * lane.UI, tx_delay=tx_delay, agg_lag=agg_lag)
     wave, victim = simulate_lane(corner, folder / "counted", codes, timing, lane_bits(timing), behavioural)
     window = (LEAD_IN_NS * 1e-9, timing.t_stop - 0.2e-9)
-    figures, measured = lane_figures(wave, victim, codes, timing, vdd, window)
-    figures["delay_code"] = codes.delay
+    found, measured = lane_figures(wave, victim, codes, timing, vdd, window)
+    figures.update(found)
+    figures["transmit_delay_ps"] = tx_delay * 1e12
+
+    # model replay of the same bits
+    if params is None:
+        log("lane: no parameter file from training, so the model comparison is left out")
+    else:
+        figures.update(model_figures(params, folder / "model", codes, timing, lane_bits(timing), window, measured))
     return figures
 
 
-def lane_bits(timing):
-    """Whole bytes of stimulus that cover the run."""
-    count = int(np.ceil((timing.t_stop - timing.t_clock) / lane.UI / 8.0)) * 8 + 16
-    return count
-
-
-# block sweeps
-
-DELAY_ROW = re.compile(r"^code\s+(\d+)\s+rise\s+(\S+)")
-
-
-def sweep_delay(corner, folder, behavioural=(), stride=1):
-    """Delay line code sweep: its figures and the delay of every code swept.
-
-    A stride above 1 sweeps every stride-th code and code 127, which gives the
-    range and the table that picks the lane's code but no step figures.
-    """
-    folder = Path(folder)
-    spice.prepare(folder, corner, behavioural)
-    text = (ROOT / "benches" / "delay_line.sp").read_text()
-    if "set stride = 1\n" not in text:
-        raise SimulationError("benches/delay_line.sp has no 'set stride = 1' line")
-    deck = folder / "delay_line.sp"
-    deck.write_text(text.replace("set stride = 1\n", f"set stride = {stride}\n"))
-    figures = spice.run(deck, folder, timeout=7200, expect=["delay_range_ps"])
-    table = {}
-    for line in (folder / "delay_line.log").read_text().splitlines():
-        match = DELAY_ROW.match(line.strip())
-        if match:
-            table[int(match.group(1))] = float(match.group(2))
-    swept = sorted(set(list(range(0, 128, stride)) + [127]))
-    if sorted(table) != swept:
-        raise SimulationError(f"delay line sweep gave {len(table)} of {len(swept)} codes")
-    kept = {"delay_range_ps": figures["delay_range_ps"]}
-    if stride == 1:
-        kept["delay_step_max_ps"] = figures["delay_step_max_ps"]
-        kept["delay_step_min_ps"] = figures["delay_step_min_ps"]
-    log(f"blocks: delay line {figures['delay_range_ps']:.1f} ps from code 0 to 127, "
-        f"{len(table)} codes swept")
-    return kept, table
-
-
-def delay_code_for(shift, table):
-    """The code whose extra delay over code 0 is nearest the shift, between swept codes by interpolation."""
-    swept = sorted(table)
-    delays = np.interp(range(128), swept, [table[code] for code in swept])
-    extra = (delays - table[0]) * 1e-12
-    return int(np.argmin(abs(extra - shift)))
-
-
-def blocks(corner, folder, behavioural=()):
-    """Channel figures and the short block sweeps that set the lane's codes."""
-    from fundq import budget, channel, driver
-    folder = Path(folder)
-    figures = {}
-    codes = lane.Codes()
-
-    # channel, its pulse check and the tap estimate
-    log("blocks: channel")
-    network, deck_figures = channel.simulate(folder / "channel", corner)
-    found = channel.figures_from_network(network)
-    channel.cross_check(found, deck_figures)
-    figures["channel_loss_6ghz_db"] = found["channel_loss_6ghz_db"]
-    figures["channel_xtalk_6ghz_db"] = found["channel_xtalk_6ghz_db"]
-    difference, peak, unit_source, step = budget.pulse_check(network, folder / "channel", corner)
-    if not difference <= budget.PULSE_TOLERANCE * peak:
-        raise SimulationError(f"ladder pulse and FFT pulse differ by {difference * 1e3:.2f} mV")
-    chosen = budget.best_tap(budget.eye_estimates(network, unit_source, step))
-    codes.tap = chosen["legs"]
-    figures["tap_legs"] = codes.tap
-    log(f"blocks: tap {codes.tap} of {budget.LEGS} legs, model estimate of the ss eye "
-        f"{chosen['height'] * 1e3:.0f} mV, {chosen['width'] / lane.UI:.2f} UI")
-
-    # driver legs at 240 ohm
-    log("blocks: driver leg code search")
-    legs = driver.search(corner.name, folder / "driver")
-    codes.pd = legs["pd"]["code"]
-    codes.pu = legs["pu"]["code"]
-    for leg in ("pd", "pu"):
-        figures[f"leg_{leg}_code"] = legs[leg]["code"]
-        figures[f"leg_{leg}_min_ohm"] = legs[leg]["min_ohm"]
-        figures[f"leg_{leg}_max_ohm"] = legs[leg]["max_ohm"]
-
-    # delay line
-    log("blocks: delay line sweep")
-    delay_figures, table = sweep_delay(corner, folder / "delay_line", behavioural, stride=DELAY_STRIDE)
-    figures.update(delay_figures)
-
-    # reference at the centre of the POD swing
-    codes.vref = VREF_CODE
-    figures["vref_code"] = codes.vref
-    return figures, codes, table
+def code_figures(codes):
+    figures = {"code_pd": codes.pd, "code_pu": codes.pu, "vref_code": codes.vref,
+               "trim_even": codes.trim_even, "trim_odd": codes.trim_odd,
+               "delay_code": codes.delay, "tap_legs": codes.tap}
+    if codes.slip is not None:
+        figures["slip_trained_bits"] = codes.slip
+    return figures
 
 
 def main():
-    parser = argparse.ArgumentParser(description="block sweeps and the transistor lane")
+    parser = argparse.ArgumentParser(description="blocks and transistor lane benches")
     parser.add_argument("bench", choices=["blocks", "lane"])
     parser.add_argument("--corner", default=None)
     parser.add_argument("--dir", default=None)
     parser.add_argument("--bits", type=int, default=LANE_BITS)
     parser.add_argument("--behavioural", default="", help="comma-separated cells, outside signoff only")
+    parser.add_argument("--stand-in", action="store_true",
+                        help="run the lane at the first lane's codes instead of trained ones, outside signoff only")
     args = parser.parse_args()
 
     corner = spice.Corner(args.corner)
@@ -275,17 +413,34 @@ def main():
     if behavioural:
         log(f"{args.bench}: behavioural {', '.join(behavioural)}")
 
+    # figures found before a failure are still printed, and the bench still fails
+    figures = {}
+    status = 0
     try:
-        figures, codes, table = blocks(corner, folder, behavioural)
+        if args.bench == "lane" and args.stand_in:
+            codes = stand_in_codes(corner)
+            log("lane: STAND-IN codes of the first lane, not trained; no figure of this run is the trained lane's")
+            params = PARAMS / f"{corner.name}.txt"
+            params = params if params.is_file() else None
+            figures["codes_trained"] = 0
+        else:
+            found, codes, params = trained_codes(corner, folder / "blocks")
+            if args.bench == "blocks":
+                figures.update(found)
+            else:
+                figures["codes_trained"] = 1
         if args.bench == "lane":
-            figures = run_lane(corner, folder, codes, table, args.bits, behavioural)
-    except (SimulationError, raw.RawError, eye.EyeError, energy.EnergyError, prbs.PrbsError) as error:
+            figures.update(code_figures(codes))
+            run_lane(corner, folder, codes, args.bits, behavioural, params, figures)
+    except (SimulationError, raw.RawError, eye.EyeError, energy.EnergyError, prbs.PrbsError,
+            lane.DeckError, mismatch.MismatchError) as error:
         log(f"{args.bench}: failed: {error}")
-        return 1
+        status = 1
 
     for name, value in figures.items():
         emit(name, value)
-    return 0
+    emit("cpu_s", cpu_seconds())
+    return status
 
 
 if __name__ == "__main__":

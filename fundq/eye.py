@@ -23,6 +23,8 @@ class Eye:
     delay_ps: float
     profile_delay: np.ndarray
     profile_height: np.ndarray
+    index: int
+    ui: float
 
 
 def measure_eye(t, v, bits, window, latencies, ui=UI, origin=0.0, step=PHASE_STEP):
@@ -103,14 +105,36 @@ def measure_eye(t, v, bits, window, latencies, ui=UI, origin=0.0, step=PHASE_STE
     latency = scanned[best // len(phases)]
     phase = phases[best % len(phases)]
 
-    width = _width(delay, height, best) / ui if best_value > 0 else 0.0
+    width = _width(delay, height, best, 0.0) / ui if best_value > 0 else 0.0
     return Eye(height_mv=float(best_value * 1e3), width_ui=float(min(width, 1.0)),
                phase_ps=float(phase * 1e12), latency=int(latency), delay_ps=float(delay[best] * 1e12),
-               profile_delay=delay, profile_height=height)
+               profile_delay=delay, profile_height=height, index=int(best), ui=float(ui))
 
 
-def _width(delay, height, best):
-    """Length of the open run around `best`, edges found by linear interpolation."""
+def width_at(measured, level):
+    """Width in UI of the run around the eye's best point where its height exceeds `level` volts.
+
+    This is the width of a receiver mask of that height centred where the eye is
+    tallest. An eye no taller than `level` has zero width.
+    """
+    if not isinstance(measured, Eye):
+        raise EyeError(f"{measured!r} is no measured eye")
+    if not (np.isfinite(level) and level >= 0):
+        raise EyeError(f"mask height {level!r} must be zero or more volts")
+    delay = np.asarray(measured.profile_delay, dtype=float)
+    height = np.asarray(measured.profile_height, dtype=float)
+    if delay.shape != height.shape or not 0 <= measured.index < len(height):
+        raise EyeError("the eye's profile is garbled")
+    if not (np.all(np.isfinite(delay)) and np.all(np.isfinite(height))):
+        raise EyeError("the eye's profile holds NaN or infinite values")
+    if height[measured.index] <= level:
+        return 0.0
+    return float(min(_width(delay, height, measured.index, level) / measured.ui, 1.0))
+
+
+def _width(delay, height, best, level):
+    """Length of the run around `best` where height exceeds level, edges by linear interpolation."""
+    height = height - level
     open_ = height > 0
     low = best
     while low > 0 and open_[low - 1]:

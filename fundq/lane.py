@@ -1,11 +1,13 @@
-"""Lane deck: stimulus, codes and strobe wire for benches/lane.sp"""
+"""Lane deck: stimulus, codes, strobe wire and mismatch for benches/lane.sp"""
 
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Optional
 
-from fundq import bitorder
+from fundq import bitorder, mismatch
 
 UI = 1e-9 / 12.0
+WORD_UI = 16
 EDGE = 20e-12
 LAUNCH = 30e-12
 STEP = 2e-12
@@ -13,6 +15,31 @@ WIRE_SEGMENTS = 16
 WIRE_OHM = 100.0
 WIRE_FARAD = 20e-15
 OTHER_LOAD = 0.5e-15
+TRIM_LIMIT = 63
+
+# What the transmit pass keeps of each section of benches/lane.sp: all of it, none
+# of it, or the named instances. Other comment lines leave the choice as it is.
+TRANSMIT_SECTIONS = {
+    "* supplies, one source per share of the energy": True,
+    "* transmit clock and byte buffers, kit inverters fed by inverted sources": True,
+    "* strobe clock buffers, on the strobe side so that a sixteenth of them counts": False,
+    "* DQ transmitter": True,
+    "* DQS transmitter, pattern 1010": False,
+    "* aggressors, bench sources swinging like a 40 ohm driver": True,
+    "* channel": True,
+    "* aggressor terminations": True,
+    "* DQ receiver: termination, reference, two slicers": ("xpad_rx", "xodt"),
+    "* strobe: termination, receiver, wire across the slice": False,
+    "* this bit: delay line, divider, demultiplexers": False,
+    "* FIFO inputs as loads": False,
+}
+
+# supplies of the kit inverters that stand for the slice's own clock and byte buffers
+BUFFER_SUPPLIES = ("vdd_tb", "vdd_sb")
+
+
+class DeckError(ValueError):
+    pass
 
 
 @dataclass
@@ -20,22 +47,38 @@ class Codes:
     pd: int = 32
     pu: int = 32
     vref: int = 32
-    trim: int = 0
+    trim_even: int = 0
+    trim_odd: int = 0
     delay: int = 0
     tap: int = 0
+    slip: Optional[int] = None
 
 
 @dataclass
 class Timing:
     t_clock: float = 200e-12
     t_en_strobe: float = 50e-12
-    t_en_div: float = 2e-9
+    en8_word: int = 2
     t_stop: float = 30e-9
-    agg_phase: float = 0.0
+    # one UI to the pad is a first guess, good enough for the transmit pass
+    tx_delay: float = UI
+    agg_lag: float = 0.0
+
+    @property
+    def t_en8(self):
+        """div_en launched like a word-clock flop output, at a fixed phase to the words sent."""
+        return self.t_clock + self.en8_word * WORD_UI * UI + LAUNCH + EDGE / 2
 
 
 def bits_of(value, width):
     return [(value >> k) & 1 for k in range(width)]
+
+
+def trim_bits(trim):
+    """trim0..trim6 of a signed trim: magnitude in bits 0 to 5, sign in bit 6."""
+    if not isinstance(trim, int) or not -TRIM_LIMIT <= trim <= TRIM_LIMIT:
+        raise DeckError(f"trim {trim!r} is outside -{TRIM_LIMIT} to {TRIM_LIMIT}")
+    return bits_of(abs(trim), 6) + [int(trim < 0)]
 
 
 def pwl(name, node, levels, t_first, period, high, edge=EDGE, invert=True):
@@ -77,13 +120,14 @@ def stimulus(victim, aggressor0, aggressor2, vdd, timing):
         levels = [(byte >> bit) & 1 for byte in data]
         lines.append(pwl(f"Vd{bit}", f"d{bit}_src", levels, t_byte, 8 * UI, vdd))
 
-    # aggressors edge-aligned with the victim at the transmit pad
-    t_agg = t0 + bitorder.LATENCY_UI * UI + timing.agg_phase
+    # Aggressor bit n reaches its pad with victim bit n, so the streams keep their
+    # case-file offsets at the pads.
+    t_agg = t0 + bitorder.LATENCY_UI * UI + timing.tx_delay - timing.agg_lag
     lines.append(pwl("Vagg0", "agg0_src", aggressor0, t_agg, UI, vdd, invert=False))
     lines.append(pwl("Vagg2", "agg2_src", aggressor2, t_agg, UI, vdd, invert=False))
 
     lines.append(pwl("Ven", "en_src", [0, 1], 0.0, timing.t_en_strobe, vdd))
-    lines.append(pwl("Ven8", "en8_src", [0, 1], 0.0, timing.t_en_div, vdd))
+    lines.append(pwl("Ven8", "en8_src", [0, 1], 0.0, timing.t_en8, vdd))
     # start from rest, since the whole lane has no operating point worth waiting for
     lines.append(f".tran {STEP * 1e12:g}p {timing.t_stop * 1e9:.4f}n 0 {STEP * 1e12:g}p uic")
     return "\n".join(lines) + "\n"
@@ -106,8 +150,10 @@ def codes_deck(codes, vdd):
 
     # the reference starts where the ladder puts it, as if the DAC had been on for long
     lines.append(f".ic v(vref)={vdd * (0.5 + 0.4 * codes.vref / 63):.4f}")
-    for k, b in enumerate(bits_of(codes.trim, 6)):
-        tie(f"tr{k}", b)
+    for k, b in enumerate(trim_bits(codes.trim_even)):
+        tie(f"te{k}", b)
+    for k, b in enumerate(trim_bits(codes.trim_odd)):
+        tie(f"to{k}", b)
     for k, b in enumerate(bits_of(codes.delay, 7)):
         tie(f"cd{k}", b)
     for leg in range(7):
@@ -129,21 +175,141 @@ def wire_deck():
     """
     r = WIRE_OHM / WIRE_SEGMENTS
     c = WIRE_FARAD / WIRE_SEGMENTS
-    lines = ["* strobe wire, written by fundq/lane.py"]
+    lines = ["* strobe wire, written by fundq/lane.py",
+             ".subckt strobe_tap in vdd",
+             "Ntapn out in 0 0 nmos_rvt l=20n nfin=1",
+             "Ntapp out in vdd vdd pmos_rvt l=20n nfin=1",
+             f"Cload out 0 '{OTHER_LOAD:g}*cscale'",
+             "Cwire out 0 '0.15f*wirescale*cscale'",
+             ".ends"]
     previous = "strobe"
     for k in range(1, WIRE_SEGMENTS + 1):
         lines.append(f"Rw{k} {previous} w{k} '{r:g}*rscale'")
         lines.append(f"Cw{k} w{k} 0 '{c:g}*cscale'")
         previous = f"w{k}"
     for k in range(1, WIRE_SEGMENTS):
-        lines.append(f"Nother{k}n other{k} w{k} 0 0 nmos_rvt l=20n nfin=1")
-        lines.append(f"Nother{k}p other{k} w{k} vdd_o vdd_o pmos_rvt l=20n nfin=1")
-        lines.append(f"Cother{k} other{k} 0 '{OTHER_LOAD:g}*cscale'")
+        lines.append(f"Xother{k} w{k} vdd_o strobe_tap")
     return "\n".join(lines) + "\n"
 
 
-def write(folder, victim, aggressor0, aggressor2, codes, timing, vdd):
+def instances(deck_text, ip_cells, kit_cells):
+    """(instance, cell) of every IP instance and slice buffer in a deck.
+
+    An instance of an IP cell counts, and so does a kit cell whose VDD port
+    (the second) is one of BUFFER_SUPPLIES. Instance names are lower case, as
+    the characterisation names them.
+    """
+    ip_cells = {cell.lower() for cell in ip_cells}
+    kit_cells = {cell.lower() for cell in kit_cells}
+    found = []
+    for line in mismatch.logical_lines(deck_text):
+        tokens = line.split("$")[0].split()
+        if not tokens or not tokens[0].lower().startswith("x"):
+            continue
+        cell = tokens[-1].lower()
+        if cell in ip_cells or (cell in kit_cells and tokens[2] in BUFFER_SUPPLIES):
+            found.append((tokens[0].lower(), tokens[-1]))
+    return found
+
+
+def use_copies(deck_text, names):
+    """The deck with each instance in `names` placed on its own copy of its cell.
+
+    The cell is the last word of an instance's logical line, which can sit on a
+    '+' continuation line.
+    """
+    lines = deck_text.splitlines()
+    last_line = {}
+    owner = None
+    for index, line in enumerate(lines):
+        if line.startswith("+"):
+            if owner is not None:
+                last_line[owner] = index
+            continue
+        words = line.split()
+        owner = words[0].lower() if words and words[0].lower() in names else None
+        if owner is not None:
+            last_line[owner] = index
+    missing = sorted(set(names) - set(last_line))
+    if missing:
+        raise DeckError(f"drawn instances not in the deck: {', '.join(missing)}")
+    for instance, index in last_line.items():
+        head, mark, comment = lines[index].partition("$")
+        words = head.split()
+        words[-1] = names[instance]
+        lines[index] = " ".join(words) + (" $" + comment if mark else "")
+    return "\n".join(lines) + "\n"
+
+
+def draw(deck_text, wire_text, cells_text, kit_text, driver_text, seed):
+    """Mismatch draw for every IP instance and slice buffer of the lane.
+
+    Returns the drawn cells and the deck and wire texts that place each
+    instance on its copy.
+    """
+    library = "\n".join([cells_text, driver_text, kit_text, wire_text])
+    table = mismatch.subckts(library)
+    kit_cells = set(mismatch.subckts(kit_text))
+    ip_cells = set(table) - kit_cells
+    chosen = instances(deck_text, ip_cells, kit_cells) + instances(wire_text, ip_cells, kit_cells)
+    text, names = mismatch.draw(library, chosen, seed)
+    in_deck = {instance for instance, _ in instances(deck_text, ip_cells, kit_cells)}
+    deck = use_copies(deck_text, {k: v for k, v in names.items() if k in in_deck})
+    wire = use_copies(wire_text, {k: v for k, v in names.items() if k not in in_deck})
+    return text, deck, wire, names
+
+
+def transmit_deck(lane_text):
+    """The lane deck cut to the DQ transmitter and the channel, for the transmit pass.
+
+    Every kept instance has its lane name, so it gets the lane's mismatch draw.
+    The strobe lines end in bench terminations.
+    """
+    body = lane_text.split("\n.control")[0]
+    kept = []
+    rule = True
+    seen = set()
+    for line in mismatch.logical_lines(body):
+        if line in TRANSMIT_SECTIONS:
+            rule = TRANSMIT_SECTIONS[line]
+            seen.add(line)
+        name = line.split()[0].lower() if line.strip() else ""
+        if rule is True or (rule and name in rule):
+            kept.append(line)
+    missing = set(TRANSMIT_SECTIONS) - seen
+    if missing:
+        raise DeckError(f"benches/lane.sp has no section {sorted(missing)[0]!r}")
+    if not kept or not kept[0].startswith("lane"):
+        raise DeckError("benches/lane.sp does not begin with its title line")
+    kept[0] = "lane transmit pass: DQ transmitter and channel"
+    kept += ["",
+             "* strobe lines, bench terminations",
+             "Rdqs_tx dqs_tx vddq_s 60",
+             "Rdqsb_tx dqsb_tx vddq_s 60",
+             "Rdqs_rx dqs_rx vddq_s 60",
+             "Rdqsb_rx dqsb_rx vddq_s 60",
+             "",
+             ".options reltol=1e-3 klu",
+             ".control",
+             "save time v(pad_tx) v(pad_rx) v(dmain) v(pad_agg0) v(pad_agg2)",
+             "run",
+             "write lane.raw",
+             "rusage time",
+             'echo "fig lane_done = 1"',
+             ".endc",
+             ".end"]
+    return "\n".join(kept) + "\n"
+
+
+def write(folder, deck_text, victim, aggressor0, aggressor2, codes, timing, vdd, driver_text, seed):
+    """Stimulus, codes, drawn cells, wire and the run's copy of the lane deck."""
     folder = Path(folder)
     (folder / "lane_stimulus.spice").write_text(stimulus(victim, aggressor0, aggressor2, vdd, timing))
     (folder / "lane_codes.spice").write_text(codes_deck(codes, vdd))
-    (folder / "lane_wire.spice").write_text(wire_deck())
+    cells = (folder / "cells.spice").read_text()
+    kit = (folder / "kitcells.spice").read_text()
+    drawn, deck, wire, names = draw(deck_text, wire_deck(), cells, kit, driver_text, seed)
+    (folder / "lane_mismatch.spice").write_text(drawn)
+    (folder / "lane_wire.spice").write_text(wire)
+    (folder / "lane.sp").write_text(deck)
+    return folder / "lane.sp", names

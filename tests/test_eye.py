@@ -1,7 +1,9 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
-from fundq.eye import EyeError, measure_eye
+from fundq.eye import EyeError, measure_eye, width_at
 from fundq.prbs import prbs7_bits
 
 UI = 1 / 12e9
@@ -166,3 +168,61 @@ def test_bad_input():
         measure_eye(t, nan, BITS, WINDOW, range(0, 10), ui=UI)
     with pytest.raises(ValueError):
         measure_eye(t, v, np.full(len(BITS), 2), WINDOW, range(0, 10), ui=UI)
+
+
+# width under a mask height
+
+def mask_width(amplitude, level, rise, jitter=0.0):
+    """Width of a raised-cosine NRZ eye above `level`: the height at a time x after
+    an edge centre is 2 * amplitude * sin(pi * x / rise) until the edge ends."""
+    return (UI - jitter - 2 * rise / np.pi * np.arcsin(level / (2 * amplitude))) / UI
+
+
+def test_width_at_100mv_known_eye():
+    t, v = nrz(symbols(0.1), 3 * UI + 30 * PS, rise=40 * PS)
+    eye = measure(t, v)
+    print(f"zero-height width {eye.width_ui:.4f} UI, 100 mV width {width_at(eye, 0.1):.4f} UI")
+    assert eye.width_ui == pytest.approx(1.0, abs=0.01)
+    assert width_at(eye, 0.1) == pytest.approx(mask_width(0.1, 0.1, 40 * PS), abs=0.005)
+    assert width_at(eye, 0.0) == pytest.approx(eye.width_ui, abs=1e-9)
+
+
+def test_width_at_catches_a_factor_of_two():
+    t, v = nrz(symbols(0.1), 3 * UI + 30 * PS, rise=40 * PS)
+    eye = measure(t, v)
+    twice = measure(t, 2 * v)
+    assert width_at(eye, 0.05) == pytest.approx(mask_width(0.1, 0.05, 40 * PS), abs=0.005)
+    assert width_at(twice, 0.1) == pytest.approx(mask_width(0.2, 0.1, 40 * PS), abs=0.005)
+    assert abs(width_at(eye, 0.1) - width_at(twice, 0.1)) > 0.05
+
+
+@pytest.mark.parametrize("late, early", [(3 * PS, -9 * PS), (-9 * PS, 3 * PS)])
+def test_width_at_unequal_jitter_both_orders(late, early):
+    # the latest opening edge and the earliest closing edge bound the mask
+    shifts = np.where(np.arange(len(BITS)) % 2 == 0, late, early)
+    eye = measure(*nrz(symbols(0.1), 4 * UI + 12 * PS, rise=40 * PS, shifts=shifts))
+    assert width_at(eye, 0.1) == pytest.approx(mask_width(0.1, 0.1, 40 * PS, 12 * PS), abs=0.005)
+
+
+def test_width_at_eye_lower_than_mask():
+    t, v = nrz(symbols(0.04), 3 * UI + 30 * PS)
+    eye = measure(t, v)
+    assert eye.height_mv == pytest.approx(80, abs=0.1)
+    assert eye.width_ui > 0.9
+    assert width_at(eye, 0.1) == 0.0
+
+
+def test_width_at_bad_input():
+    eye = measure(*nrz(symbols(0.1), 3 * UI))
+    for level in (-0.1, np.nan):
+        with pytest.raises(EyeError):
+            width_at(eye, level)
+    with pytest.raises(EyeError):
+        width_at(None, 0.1)
+    garbled = replace(eye, profile_height=eye.profile_height[:-5])
+    with pytest.raises(EyeError):
+        width_at(garbled, 0.1)
+    holed = replace(eye, profile_height=np.where(np.arange(len(eye.profile_height)) == 3, np.nan,
+                                                 eye.profile_height))
+    with pytest.raises(EyeError):
+        width_at(holed, 0.1)
