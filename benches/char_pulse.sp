@@ -9,12 +9,14 @@ Vq vddq 0 {vdd}
 
 * one channel a driven line: victim dq1, near aggressor dq0, far aggressor dq2
 * Each driven line takes one low bit through 40 ohm, the other lines stay high through 40 ohm.
+* The driver and termination stand for the legs after ZQ calibration, which sets them to
+* 40 and 60 ohm at every corner, so they are fixed and do not follow rscale.
 .subckt pulse_case src0 src1 src2 victim vddq
-Rtx0 src0 n0 '40*rscale'
-Rtx1 src1 n1 '40*rscale'
-Rtx2 src2 n2 '40*rscale'
-Rtxs vddq ns '40*rscale'
-Rtxsb vddq nsb '40*rscale'
+Rtx0 src0 n0 40
+Rtx1 src1 n1 40
+Rtx2 src2 n2 40
+Rtxs vddq ns 40
+Rtxsb vddq nsb 40
 Xpn0 n0 pad
 Xpn1 n1 pad
 Xpn2 n2 pad
@@ -26,11 +28,11 @@ Xpf1 victim pad
 Xpf2 f2 pad
 Xpfs fs pad
 Xpfsb fsb pad
-Rodt0 f0 vddq '60*rscale'
-Rodt1 victim vddq '60*rscale'
-Rodt2 f2 vddq '60*rscale'
-Rodts fs vddq '60*rscale'
-Rodtsb fsb vddq '60*rscale'
+Rodt0 f0 vddq 60
+Rodt1 victim vddq 60
+Rodt2 f2 vddq 60
+Rodts fs vddq 60
+Rodtsb fsb vddq 60
 .ends pulse_case
 
 Xmain vddq bit vddq rx_main vddq pulse_case

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was given, with the specification, to reviewers who had no part in it. They worked concrete cases through it by reading and hand calculation, without simulation, and reported only faults that they could show. The plan was fixed before any design work, and a second reading of the plan added the cases R1 to R5. The table keeps each fault with its severity, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan of the slice was given, with the specification, to reviewers who had no part in it. They worked concrete cases through it by reading and hand calculation, without simulation, and reported only faults that they could show. The plan was fixed before any design work, and a second reading of the plan added the cases R1 to R5. The table keeps each fault with its severity, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``. The second table keeps the faults that the review of the first lane (L1 to L11) and the review of the changed plan (P1 to P5) found.
 
 Severity: *high* breaks a binding row or the data, *medium* costs margin or hides a fault from a check, *low* costs effort.
 
@@ -23,7 +23,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - 64 codes cannot give both a step of 4 ps or less at ss and 100 ps of range at ff, because the step ratio ss to ff is about 3.
      - high
      - 7-bit code, 4 thermometer MSBs and 3 binary LSBs.
-     - rows delay_step, delay_range, delay_monotonic from ``benches/delay_line.sp`` in the blocks bench at every corner
+     - rows delay_step, delay_range, delay_monotonic from the bench delay (``fundq/delay.py``) at every corner, all 128 codes in one transient
    * - 3
      - Two neighbours at -25 dB take about 60 mV of a 273 mV main cursor at ss, leaving 93 mV against the 100 mV row.
      - high
@@ -33,52 +33,52 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - Aggressors on the victim's own sequence make the bench easier (236 mV against 146 mV).
      - medium
      - Aggressors edge-aligned with the victim, PRBS7 at offsets of 42 and 85 bits, in ``tests/cases``.
-     - lane bench; ``tests/test_prbs.py`` checks the offsets. The lane still runs the aggressors one bit off these offsets (listed in ``signoff/pending``)
+     - lane bench, which reads both aggressor pads and fails unless they run at 42 and 85 bits within 0.1 UI of the victim (0.1 ps at tt); ``tests/test_prbs.py`` and ``tests/test_bench.py``
    * - 5
      - A statistical model eye and the lane eye measure different things, 38 % apart.
      - medium
      - The model replays the lane's exact bits at the lane's sampling phase.
-     - not built yet: rows model_eye_height and model_eye_width (pending)
+     - rows model_eye_height and model_eye_width on the lane bench, from ``fundq.model.replay`` of the lane's own bits (3.7 % and 2.3 % at tt)
    * - 6
      - A trim of +-35 % does not cover the kit's spread of triode resistance.
      - high
      - 6-bit binary finger trim with a conductance ratio of at least 3.2, and a saturation flag apart from the time-out.
-     - ``benches/leg.sp`` code sweep at each corner; impedance rows (pending until ZQ calibration)
+     - the codes that ZQ calibration finds on the model at each corner (bench blocks); rows pulldown_low, pulldown_high, odt_low, odt_high on the transistor legs at those codes; the logic bench's saturated case
    * - 7
      - Comparator offset and search error push the termination to 69.8 ohm at ss.
      - high
      - Chopped comparison, search rounded to half an LSB, diode-linearised leg, impedance rows with the lane's mismatch draw.
-     - ``benches/leg.sp`` with and without the diode; ZQ calibration not built yet (pending)
+     - ``benches/leg.sp`` with and without the diode; zq_cal's chopped search (``tests/test_rtl_units.py``); impedance rows on the bench blocks with the lane's mismatch draw on the ZQ comparator
    * - 8
      - div8 started once in training but at t = 0 in the lane moves the word boundary by two bits, and a reseeding checker hides it.
      - high
      - div8 restarts from an enable synchronised to its own strobe after every code write. The checker locks once and never reseeds.
-     - the lane's checker (``tests/test_prbs.py``); training not built yet (pending)
+     - the logic bench (traffic at the stored latency after training); the lane compares at the trained slip and prints the trained and the found slip (15 and 15 at tt); ``tests/test_bench.py`` catches a one-bit slip
    * - 9
      - A parked POD pair sits at VDDQ on both lines, so dqs_rx may toggle at wake.
      - high
      - DQS parks at a static differential, and the wake sequence gates the strobe to div8.
-     - not built yet: row wake and the extra-edge case (pending)
+     - row wake on the model (bench blocks); the logic bench's extra-edge case
    * - 10
      - demux8 shifting on the edge that clocks div8 can swap bit pairs.
      - high
      - demux8 loads its word on the strobe edge opposite its shift edge. One bit-order table serves every block.
-     - rows prbs_errors and prbs_bits on the lane at every corner (0 errors in 265 bits); bit order in ``doc/bit_order.rst``. ``benches/rxdig.sp`` has not passed yet
+     - rows prbs_errors and prbs_bits on the lane at every corner (0 errors in 265 bits); bit order in ``doc/bit_order.rst``. ``benches/rxdig.sp`` passes at the three locked and four crossed corners (``doc/crossed_corners.md``)
    * - 11
      - Deskew finds two or three error-free runs, and a midpoint of first and last passing codes lands on a crossing.
      - high
      - Centre of the widest run that touches neither end, at least 0.5 UI wide.
-     - not built yet: deskew logic (pending)
+     - the logic bench's code-0 phase sweep over one UI (eight phases on the typical table; ``make logic-sweep`` on the ss and ff tables)
    * - 12
      - Offset calibration that turns off the far transmitter also stops DQS.
      - high
      - Only the DQ legs and DQ termination turn off. DQS keeps toggling.
-     - not built yet: offset_cal (pending)
+     - the logic bench's check that words arrive during offset calibration
    * - 13
      - The lane's slicers and dqs_rx carry other devices' offsets than those characterised.
      - medium
      - The script characterises the lane's own instances with the lane's mismatch draw.
-     - not built yet: mismatch draw in the lane (pending)
+     - ``fundq/mismatch.py`` draws every device by its path, so the characterisation and the lane share one draw (``tests/test_mismatch.py``); the lane at every corner
    * - 14
      - On shared supplies the whole strobe path lands on one bit, 2.27 pJ/bit.
      - high
@@ -88,22 +88,22 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - A ZQ time-out that never expires hangs the logic bench.
      - medium
      - The logic bench stops at twice the longest register time-out in simulated time and counts a failure.
-     - not built yet: logic bench (pending)
+     - the logic bench stops itself at twice the longest register time-out; a patched copy with a ZQ time-out that never expires gave open_reference_flagged = 0 and ended by the bound
    * - R1
      - Restarting div8 at wake can miss the strobe edge that training saw, after the strobe path drifts with temperature during idle, so the stored slip is two bits wrong until retraining. Fixed model delays hide it.
      - high
      - div8 is not restarted at wake. It keeps its count through idle, the gate switches only while DQS is parked, and DQS starts and stops in whole words. The slip is measured after the final code's restart.
-     - not built yet: wake sequence and model (pending)
+     - the logic bench's case of a wake after the strobe path became 10 ps faster during idle (first words error-free at the stored slip)
    * - R2
      - 120 ps of range at ff cannot hold a whole eye for every starting phase, because a run touching either end of the sweep is rejected.
      - high
      - The delay line aims at one UI plus the widest run, 170 ps at ff.
-     - still open: the blocks bench measures 158 ps at ff (listed in ``signoff/pending``)
+     - bench delay: 203.8 ps at ff, 248.4 ps at tt, 324.0 ps at ss
    * - R3
      - An open ZQ reference saturates the search at code 0 but never times out, so a bench accepting the saturation flag passes with the time-out missed.
      - high
      - After a saturated search, the search repeats until the ZQ time-out expires, then sets both flags. The open-reference case requires both.
-     - not built yet: zq_cal and the logic bench (pending)
+     - the logic bench's open-reference case (both flags, ended by the ZQ time-out); ``tests/test_rtl_units.py``
    * - R4
      - The post serializer's q2 wired to raw q1 is captured after the word change, so slot 6 repeats the wrong bit and the eye at ss loses up to 90 mV.
      - high
@@ -113,4 +113,95 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - The last word before idle is stranded in demux8 when DQS parks, since the strobe edges that would load it never come.
      - medium
      - Idle entry keeps DQS toggling for whole filler words that flush the slicers, demultiplexers and FIFO, then parks it.
-     - not built yet: wake sequence and the logic bench (pending)
+     - the logic bench's idle-flush case
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The lane ran at codes from bench searches (leg bisection, a fixed Vref code, a timing pass, zero trims), so it proved no training.
+     - high
+     - The logic trains on the model at the corner, and the lane takes its ZQ codes, Vref code, both trims, delay code and slip. The timing pass is gone.
+     - bench blocks prints the codes; the lane at every corner prints them and codes_trained
+   * - L2
+     - The delay line's rise and fall delays parted by up to 20 ps at ss, and with doubled wires no 83 ps pulse passed at code 32.
+     - high
+     - A chain of 16 loaded inverter pairs with an unloaded inverter between pairs, so each pair's rise and fall error cancels with the next, and gate loads on slvt switches.
+     - bench delay: duty-cycle error at most 1.17 ps over 128 codes at tt, ss and ff, no pulse lost, and none lost at ss with wirescale 2
+   * - L3
+     - Delay steps and monotonicity were outside CI (128 transients, about 40 CPU minutes a corner).
+     - medium
+     - One transient per corner, each code given a burst of the 6 GHz strobe, in the bench delay.
+     - rows delay_step, delay_range, delay_monotonic at every corner
+   * - L4
+     - The line reached 158 ps at ff against 170 ps.
+     - high
+     - The new line reaches 203.8 ps at ff with steps of 3.76 ps at most at ss.
+     - bench delay; the logic bench's phase sweep
+   * - L5
+     - The bench inverters that stand for the slice's clock and data buffers were on a bench supply.
+     - low
+     - They have supplies of their own that count in energy_pj_per_bit, the strobe side's divided by 16.
+     - row energy_tt (0.376 pJ/bit at tt, of which the buffers take about 1 fJ)
+   * - L6
+     - The eye width was read at zero height only.
+     - medium
+     - The lane also prints eye_width_100mv_ui.
+     - lane bench (0.549 UI at tt); ``tests/test_eye.py``
+   * - L7
+     - The aggressors ran at offsets 43 and 86.
+     - medium
+     - A transmit pass measures the serializer-to-pad delay and the aggressor sources are placed by it.
+     - lane bench (42 and 85 at tt); ``tests/test_bench.py``
+   * - L8
+     - div8 and demux8 had no passing bench.
+     - medium
+     - ``benches/rxdig.sp`` repaired (its word check was an output redirection in ngspice), and the characterisation measures their timing for the model.
+     - ``make crossed``; bench blocks
+   * - L9
+     - The lane had no mismatch draw.
+     - high
+     - One fixed-seed draw, 10 mV sigma, on every device of the IP, shared with the characterisation.
+     - lane at every corner; ``tests/test_mismatch.py``
+   * - L10
+     - A lane corner costs about an hour of CPU, and CI took 73 minutes.
+     - medium
+     - Blocks, delay and offset benches within their budgets; the timing pass gone.
+     - each bench prints cpu_s; the delay bench at ff is over its 15 minutes (listed in ``signoff/pending``)
+   * - L11
+     - div8 stopped after one ck8 edge with doubled wires at ss.
+     - high
+     - Not repaired yet.
+     - ``make wires2x`` (not built yet, listed in ``signoff/pending``)
+   * - P1
+     - A weak switch on the dqs_rx enable cannot fail the wake row.
+     - medium
+     - The characterisation reports a settle that never comes as a figure (1e6 ns), which the model's wake takes.
+     - ``tests/test_characterise.py``; the planted fault itself is not built yet
+   * - P2
+     - A whole trim step of about 8.6 mV at ff was left by a noiseless search.
+     - high
+     - Sign and 6-bit magnitude, the new LSB a one-fin capacitor.
+     - bench offset: residual 5.19 mV at tt, 5.31 mV at ss and ff; largest step 4.22 mV at ff over all 127 codes
+   * - P3
+     - Stepping the code between alternate edges times adjacent codes on opposite edges.
+     - high
+     - Each code gets a burst, and steps are judged per edge.
+     - bench delay; ``tests/test_delay.py``
+   * - P4
+     - dqs_rx characterised on 20 ps ramps runs 7 to 10 ps faster than in the lane.
+     - high
+     - dqs_rx, the strobe wire and the delay line are characterised together on the channel ladder's DQS far-end waveform.
+     - bench blocks; lane at every corner (trained slip equal to the found slip)
+   * - P5
+     - The line's duty-cycle error was outside the budget and outside the model.
+     - high
+     - Balanced line; the model keeps both edges of each code (measured at codes 0, 32, 64, 96 and 127 and interpolated between them, listed in ``signoff/pending``), and deskew centres the joint run of both slicers.
+     - bench delay; the logic bench's sampling-point check on every slicer
+

@@ -43,6 +43,10 @@ NAMES = [name for name, _, _ in ENTRIES]
 PULSES = ("pulse_v", "xtalk_near_v", "xtalk_far_v")
 UI_PS = 1e12 / 12e9
 
+# The ZQ reference is the testbench's external precision resistor, not a passive
+# of the IP, so it stays 240 ohm at every corner and does not follow rscale.
+ZQ_REF_OHM = 240.0
+
 
 class CharacterisationError(spice.SimulationError):
     pass
@@ -596,13 +600,15 @@ RX_CYCLES = 20
 RX_SLICER_PS = 40e-12
 RX_EDGE = 12e-12
 RX_TMAX = 2e-12
+RX_MARGIN_SPAN = 48e-12
+RX_MARGIN_STEP = 3e-12
 
 
-def rxdig_stimulus(corner):
-    """Strobe, slicer data and enable, each source inverted for its kit inverter."""
+def rxdig_stimulus(corner, high=RX_T / 2):
+    """Strobe with the given high time, slicer data and enable, each source inverted for its kit inverter."""
     from fundq import prbs
     vdd = corner.vdd
-    half = RX_T / 2
+    half = high
     out = [(0.0, 0)]
     for k in range(RX_CYCLES):
         out += [(RX_FIRST + k * RX_T, 1), (RX_FIRST + k * RX_T + half, 0)]
@@ -630,16 +636,78 @@ def find_words(words, stream):
     return None
 
 
-def measure_rxdig(corner, folder):
-    """div8 restart and clock delay, and the demux8 timing margins, from one transient."""
+def run_rxdig(corner, folder, high=RX_T / 2):
+    """One transient of the div8 and demux8 testbench; returns the waves and the two data streams."""
     from fundq import raw
     folder = prepare(folder, corner)
-    stimulus, even, odd = rxdig_stimulus(corner)
+    stimulus, even, odd = rxdig_stimulus(corner, high)
     (folder / "rxdig_stimulus.spice").write_text(stimulus)
-    spice.log(f"characterise: div8 and demux8 at {corner.name}")
     spice.run(spice.ROOT / "benches" / "char_rxdig.sp", folder, expect=["rxdig_done"])
-    wave = raw.read_raw(folder / "rxdig.raw", names=["v(out)", "v(outb)", "v(en8)", "v(ck8)", "v(e0)", "v(o0)"])
-    return rxdig_figures(wave, corner.vdd, even, odd)
+    names = ["v(out)", "v(outb)", "v(en8)", "v(ck8)"] + [f"v({side}{k})" for side in "eo" for k in range(8)]
+    return raw.read_raw(folder / "rxdig.raw", names=names), even, odd
+
+
+def measure_rxdig(corner, folder):
+    """div8 restart and clock delay, and the demux8 timing margins."""
+    folder = Path(folder)
+    spice.log(f"characterise: div8 and demux8 at {corner.name}")
+    wave, even, odd = run_rxdig(corner, folder)
+    figures = rxdig_figures(wave, corner.vdd, even, odd)
+
+    # ck8 sampling edge of the even demux8, found by shortening the strobe's high time
+    def aligned(high):
+        spice.log(f"characterise: demux8 with a strobe high time of {high * 1e12:.2f} ps")
+        run_wave, run_even, run_odd = run_rxdig(corner, folder / "duty", high)
+        return pair_offset(run_wave, corner.vdd, run_even, run_odd) == 0
+
+    margin, found = sampling_margin(aligned, RX_T / 2, RX_MARGIN_SPAN, RX_MARGIN_STEP)
+    figures["demux8_ck8_sampling_margin_ps"] = margin * 1e12
+    figures["demux8_ck8_margin_found"] = float(found)
+    figures["demux8_margin_ps"] = margin * 1e12
+    return figures
+
+
+def sampling_margin(aligned, nominal, span, step):
+    """How far the strobe's falling edge can move early from nominal before the even and odd words part.
+
+    aligned(high) runs the testbench with that strobe high time. The result is
+    negative when the words are already apart at the nominal high time. When
+    they never part within span, span is returned with found False.
+    """
+    # Skip the far end of the span, because every run costs about a CPU minute at ss.
+    # A search that never moves off the end reports the span, not found.
+    if aligned(nominal):
+        inside, outside = nominal, nominal - span
+    else:
+        inside, outside = nominal + span, nominal
+    far = outside if inside == nominal else inside
+    while abs(inside - outside) > step:
+        middle = (inside + outside) / 2
+        if aligned(middle):
+            inside = middle
+        else:
+            outside = middle
+    found = min(abs(inside - far), abs(outside - far)) > 0
+    return nominal - (inside + outside) / 2, found
+
+
+def pair_offset(wave, vdd, even, odd):
+    """Bits by which the even words lead the odd ones in their streams, or None when a side is not its stream."""
+    from fundq import raw
+    t = wave["time"].real
+    ck8 = raw.crossings(t, wave["v(ck8)"].real, vdd / 2, rising=True, hysteresis=0.1 * vdd)
+    ck8 = ck8[ck8 > RX_EN]
+    words = {"e": [], "o": []}
+    for c in ck8[1:]:
+        for side in words:
+            words[side].append([int(raw.interpolate(t, wave[f"v({side}{k})"].real, c - 5e-12) > vdd / 2)
+                                for k in range(8)])
+    if len(words["e"]) < 2:
+        return None
+    even_at, odd_at = find_words(words["e"], even), find_words(words["o"], odd)
+    if even_at is None or odd_at is None:
+        return None
+    return even_at - odd_at
 
 
 def rxdig_figures(wave, vdd, even, odd):
@@ -691,8 +759,9 @@ def rxdig_figures(wave, vdd, even, odd):
     for side, stream in (("e", even), ("o", odd)):
         if len(words[side]) < 2 or find_words(words[side], stream) is None:
             raise spice.SimulationError(f"demux8 {side}: words {words[side]} are not consecutive bytes of its stream")
-    figures["demux8_margin_ps"] = min(figures["demux8_ck8_margin_even_ps"], figures["demux8_ck8_margin_odd_ps"],
-                                      figures["demux8_word_margin_ps"])
+    figures["demux8_edge_margin_ps"] = min(figures["demux8_ck8_margin_even_ps"], figures["demux8_ck8_margin_odd_ps"],
+                                           figures["demux8_word_margin_ps"])
+    figures["demux8_pair_offset_bits"] = pair_offset(wave, vdd, even, odd)
     return figures
 
 
@@ -785,8 +854,8 @@ def measure_ser(corner, folder):
 def measure_legs(corner, folder):
     """Leg conductance at 0.5 VDDQ for every code, and flatness at the code nearest 240 ohm.
 
-    The code is the one nearest the ZQ reference, 240 ohm times rscale, which is
-    where calibration lands at the corner.
+    The code is the one nearest the ZQ reference, which is where calibration
+    lands at every corner.
     """
     folder = spice.prepare(folder, corner)
     spice.log(f"characterise: leg sweeps at {corner.name}")
@@ -804,7 +873,7 @@ def measure_legs(corner, folder):
                 raise spice.SimulationError(f"leg sweep has no single 0.5 VDDQ point at code {c}")
             at_half[c] = float(resistance[leg][pick][0])
         values[f"leg_{leg}_g_s"] = [1 / at_half[c] for c in range(64)]
-        nearest = min(range(64), key=lambda c: abs(at_half[c] - 240 * corner.params.get("rscale", 1.0)))
+        nearest = min(range(64), key=lambda c: abs(at_half[c] - ZQ_REF_OHM))
         curve = resistance[leg][code == nearest]
         if len(curve) != 61:
             raise spice.SimulationError(f"leg sweep has {len(curve)} points at code {nearest}, not 61")
@@ -876,7 +945,7 @@ def measure(corner, folder):
             ("legs", lambda: measure_legs(corner, folder / "leg")),
             ("vref", lambda: measure_vref(corner, folder / "vref"))]
     results = run_jobs(jobs)
-    values = {"vdd_v": corner.vdd, "ui_ps": UI_PS, "zq_ref_ohm": 240 * corner.params.get("rscale", 1.0)}
+    values = {"vdd_v": corner.vdd, "ui_ps": UI_PS, "zq_ref_ohm": ZQ_REF_OHM}
     figures = {}
     notes = [f"mismatch draw seed {seed()}, instances {', '.join(name for name, _ in INSTANCES)}"]
 

@@ -188,13 +188,15 @@ module fundq_slice_model #(
       .trip_v_o (trip_v[b][1])
     );
 
-    div8_model u_div8 (.ck_i(out[1]), .en_i(div_en_i[b]), .ck8_o(ck8_o[b]));
+    logic ck8_sample;
+
+    div8_model u_div8 (.ck_i(out[1]), .en_i(div_en_i[b]), .ck8_o(ck8_o[b]), .ck8_sample_o(ck8_sample));
 
     demux8_model u_demux_even (
       .ck_i  (out[1]),
       .d_i   (q_even),
       .tag_i (tag_even),
-      .ck8_i (ck8_o[b]),
+      .ck8_i (ck8_sample),
       .q_o   (word_even),
       .tag_o (word_tag_even)
     );
@@ -203,22 +205,18 @@ module fundq_slice_model #(
       .ck_i  (~out[1]),
       .d_i   (q_odd),
       .tag_i (tag_odd),
-      .ck8_i (ck8_o[b]),
+      .ck8_i (ck8_sample),
       .q_o   (word_odd),
       .tag_o (word_tag_odd)
     );
 
-    // Bit 2k is even q[k] and bit 2k + 1 odd q[k]. A negative demux8 margin is the
-    // ck8 race of the bit-order table, which exchanges the two bits of every pair.
+    // Bit 2k is even q[k] and bit 2k + 1 odd q[k]. When the strobe's falling edge
+    // comes before the demux8 sampling point, the even word loads one clock late,
+    // which is the ck8 race of the bit-order table.
     always_comb begin
       for (int k = 0; k < 8; k++) begin
-        if (fundq_params::demux8_margin_ps < 0.0) begin
-          rx_word_o[b][2 * k] = word_odd[k];
-          rx_word_o[b][2 * k + 1] = word_even[k];
-        end else begin
-          rx_word_o[b][2 * k] = word_even[k];
-          rx_word_o[b][2 * k + 1] = word_odd[k];
-        end
+        rx_word_o[b][2 * k] = word_even[k];
+        rx_word_o[b][2 * k + 1] = word_odd[k];
       end
     end
 

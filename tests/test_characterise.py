@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from fundq import characterise
+from fundq import characterise, spice
 
 
 def complete():
@@ -285,7 +285,35 @@ def test_rxdig_known_timing():
     assert figures["div8_ck8_ps"] == pytest.approx(56.0, abs=0.5)
     assert figures["div8_ck8_fall_ps"] == pytest.approx(48.0, abs=0.5)
     assert figures["demux8_ck8_margin_even_ps"] == pytest.approx(83.333 - 56.0, abs=0.6)
-    assert figures["demux8_margin_ps"] == pytest.approx(83.333 - 56.0, abs=0.6)
+    assert figures["demux8_edge_margin_ps"] == pytest.approx(83.333 - 56.0, abs=0.6)
+    assert figures["demux8_pair_offset_bits"] == 0
+
+
+def test_demux8_sampling_margin_search():
+    print("demux8 sampling margin from a known boundary, on both sides of nominal")
+    nominal, span, step = 83.333e-12, 48e-12, 3e-12
+    for boundary in (60e-12, 90e-12):
+        runs = []
+
+        def aligned(high):
+            runs.append(high)
+            return high > boundary
+
+        margin, found = characterise.sampling_margin(aligned, nominal, span, step)
+        assert found
+        assert margin == pytest.approx(nominal - boundary, abs=step)
+        assert len(runs) <= 6
+
+
+def test_demux8_sampling_margin_beyond_span_is_not_found():
+    print("demux8 sampling margin beyond the span is reported as the span, not found")
+    nominal, span, step = 83.333e-12, 48e-12, 3e-12
+    margin, found = characterise.sampling_margin(lambda high: True, nominal, span, step)
+    assert not found
+    assert margin == pytest.approx(span, abs=step)
+    margin, found = characterise.sampling_margin(lambda high: False, nominal, span, step)
+    assert not found
+    assert margin == pytest.approx(-span, abs=step)
 
 
 def test_rxdig_restart_count_follows_the_circuit():
@@ -304,3 +332,14 @@ def test_rxdig_wrong_words_fail():
     wave["v(e3)"] = vdd - wave["v(e3)"]
     with pytest.raises(characterise.spice.SimulationError):
         characterise.rxdig_figures(wave, vdd, even, odd)
+
+
+def test_calibrated_passives_do_not_scale():
+    print("ZQ reference and the pulse testbench's driver and termination stay fixed over rscale")
+    assert characterise.ZQ_REF_OHM == 240.0
+    deck = (spice.ROOT / "benches" / "char_pulse.sp").read_text()
+    elements = [line.split() for line in deck.splitlines() if line[:4] in ("Rtx0", "Rtx1", "Rtx2", "Rtxs", "Rodt")]
+    assert len(elements) == 10
+    for fields in elements:
+        assert "rscale" not in fields[3], fields
+        assert float(fields[3]) == (40.0 if fields[0].startswith("Rtx") else 60.0)

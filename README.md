@@ -4,7 +4,7 @@ fundq-slice is the DQ slice of a 12 Gb/s-per-pin point-to-point memory interface
 
 The driver is the heart of the design. Every pull-down and pull-up leg carries a diode-connected device across its triode device, behind the leg's own data switch, so the leg's impedance stays flat over 0.2 to 0.8 VDDQ while a disabled leg draws nothing. The same legs, four pull-ups at a time, are the on-die termination at the receiving end.
 
-This release holds the first lane: one DQ bit and its strobe path, every block of the data path as hand-written transistor SPICE, carrying PRBS7 at 12 Gb/s through pads and the channel at the typical, slow and fast corners. The logic, the real-number model and the training sequences are not built yet (see `signoff/pending`).
+The slice trains itself. The logic (`rtl/`) calibrates the driver and termination against the bench's 240 Ω reference, trims every slicer's offset, and centres each bit's strobe delay on its eye, all on a real-number model of the slice (`model/`) whose parameters come from transistor simulations of the lane's own block instances at the corner. The transistor lane then runs at the codes that the logic found, with one fixed-seed mismatch draw on every device.
 
 ## Block diagram
 
