@@ -5,7 +5,7 @@ CORNER ?= tt
 SEED ?= 3
 
 .PHONY: all setup lane blocks delay offset logic reset train budget channel test signoff \
-	sim-lane sim-blocks sim-delay cases clean eyes crossed logic-sweep trim-sweep
+	sim-lane sim-blocks sim-delay cases clean eyes crossed logic-sweep trim-sweep params
 
 all: test
 
@@ -38,6 +38,9 @@ train: setup
 
 logic-sweep: setup
 	$(PYTHON) -m fundq.model logic --all-corners
+
+params: setup
+	$(PYTHON) -m fundq.characterise --corner $(CORNER) --out model/params/$(CORNER).txt
 
 budget: setup
 	$(PYTHON) -m fundq.budget --corner $(CORNER)

@@ -173,7 +173,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - A lane corner costs about an hour of CPU, and CI took 73 minutes.
      - medium
      - Blocks, delay and offset benches within their budgets; the timing pass gone.
-     - each bench prints cpu_s; the delay bench at ff is over its 15 minutes (listed in ``signoff/pending``)
+     - each bench prints cpu_s; under ``signoff run`` the delay bench took 962 to 1028 CPU s at tt and ff against 900, the blocks bench 1032 to 1232 against 600 and the logic bench 143 against 120 (listed in ``signoff/pending``)
    * - L11
      - div8 stopped after one ck8 edge with doubled wires at ss.
      - high

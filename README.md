@@ -38,53 +38,75 @@ The bit order that every block follows is in `doc/bit_order.rst`, and the review
 
 ## Results
 
-Every figure below comes from ngspice on the kit's models (schematic, with estimated wire loads), unless it says model. The lane figures come from one run each, so they prove no low error rate.
+Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `signoff run signoff/fundq.toml` on a clean clone of commit 8644391 (CI run), except where the run column names another. A lane run proves no low error rate.
 
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| channel loss at 6 GHz | 6.63 dB | 6.63 dB | 6.63 dB | `make blocks`, ladder .ac |
-| weaker neighbour's far-end crosstalk at 6 GHz | -24.05 dB | -24.05 dB | -24.05 dB | `make blocks`, ladder .ac |
-| post-cursor tap chosen | 1 of 6 legs | | | `make budget`, model estimate at ss (146 mV, 0.72 UI) |
-| leg codes pull-down / pull-up | 24 / 18 | 50 / 45 | 8 / 6 | `make blocks`, leg search at 0.5 VDDQ |
-| leg impedance over 0.2 to 0.8 VDDQ, pull-down | 220 to 249 Ω | 223 to 263 Ω | 223 to 245 Ω | `make blocks`, at the codes above |
-| leg impedance over 0.2 to 0.8 VDDQ, pull-up | 224 to 256 Ω | 225 to 262 Ω | 230 to 244 Ω | `make blocks`, at the codes above |
-| strobe delay range, code 0 to 127 | 251 ps | 399 ps | 158 ps | `make blocks`, every 16th code |
-| strobe delay steps | 1.44 to 2.18 ps | | | `make delay-sweep` at tt, 110 of 127 steps |
-| serializer errors, main and post, 64 bits | 0, 0 | 0, 0 | 0, 0 | `benches/ser.sp` |
-| serializer jitter p-p | 2.6 ps | 8.2 ps | 2.8 ps | `benches/ser.sp` |
-| dqs_rx duty-cycle distortion | 0.18 ps | 0.58 ps | 0.38 ps | `benches/dqs_rx.sp` |
-| PRBS7 errors / bits compared | 0 / 265 | 0 / 265 | 0 / 265 | lane bench under `signoff run` on a clean clone, 344 bits sent, 17 words checked |
-| eye at the slicer input, height | 177 mV | 159 mV | 190 mV | same run, 288 UI after a 3.5 ns lead-in |
-| eye at the slicer input, width | 0.80 UI | 0.79 UI | 0.80 UI | same run |
-| energy per bit, with termination and 1/16 of the strobe path | 0.364 pJ | 0.324 pJ | 0.417 pJ | same run |
-| strobe delay code chosen by the timing pass | 6 | 3 | 46 | same run, 5 ns timing pass at code 0 |
+### Lane and training
 
-The energy at tt splits into 0.035 pJ for the serializers and pre-driver, 0.065 pJ for the driver, 0.204 pJ for the termination, 0.021 pJ for the receiver's slicers, delay line, div8 and demux8, and 0.039 pJ for one sixteenth of the strobe path. The lane runs with the tap of 1 leg, the leg codes of the leg search and the reference code 32, which is the ladder's tap nearest 0.7 VDDQ by design (the DAC bench puts 0.7 VDDQ between codes 31 and 32). The slicer trims stay at 0, because the lane has no mismatch draw yet. The aggressors run one bit away from their intended offsets (see `doc/notes/lane.md`).
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| PRBS7 errors / bits compared | LANE_ERRORS | | | 0 errors, 254 bits or more | bench lane, 344 bits sent, mismatch draw, trained codes |
+| eye at the slicer input, height | LANE_HEIGHT | | | 100 mV at ss | same run |
+| eye at the slicer input, width at zero height | LANE_WIDTH | | | 0.5 UI at ss | same run |
+| eye width at 100 mV of height | LANE_W100 | | | (reported) | same run |
+| energy per bit, with termination, the clock and data buffers and 1/16 of the strobe path | LANE_ENERGY | | | 1.2 pJ at tt | same run |
+| model against lane, eye height / width | LANE_MODEL | | | 20 % | same run, the model's replay of the lane's bits |
+| trained slip / found slip | LANE_SLIP | | | equal | same run |
+| cold training of 16 bits | 9.89 µs | 9.89 µs | 9.89 µs | 40 µs | bench blocks (model) |
+| wake to the first error-free word | 21.3 ns | 21.3 ns | 21.3 ns | 40 ns | bench blocks (model) |
+| ZQ codes pull-up / pull-down | 18 / 23 | 44 / 49 | 6 / 7 | | bench blocks (model) |
+| Vref code | 32 | 32 | 32 | | bench blocks (model) |
+| lane bit's trims even / odd | -9 / -9 | -12 / -13 | -6 / -6 | | bench blocks (model) |
+| lane bit's delay code / slip | 18 / 15 | 107 / 15 | 59 / 15 | | bench blocks (model) |
+| pull-down over 0.2 to 0.8 VDDQ at the trained codes | 37.2 to 41.9 Ω | 37.6 to 44.2 Ω | 37.7 to 41.9 Ω | 34 to 46 Ω | bench blocks, transistor legs |
+| termination over 0.2 to 0.8 VDDQ at the trained codes | 55.9 to 64.0 Ω | 56.6 to 65.8 Ω | 57.6 to 61.0 Ω | 51 to 69 Ω | bench blocks, transistor legs |
+| logic bench | 53 checks, 0 failures, open reference flagged | | | 0 failures | bench logic (model, typical parameters) |
+| unknown outputs after reset | 0 | | | 0 | bench reset (Icarus) |
 
-![eye at ss](doc/eye_ss.png)
+### Blocks
 
-The eyes at tt and ss (`doc/eye_tt.png`, `doc/eye_ss.png`) are v(pad) - v(vref) of the counted runs above, folded on the eye centre by `python3 -m fundq.plots RUN --out FILE`, which writes them.
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| channel loss at 6 GHz | 6.63 dB | 6.63 dB | 6.63 dB | 6 dB or more | bench blocks, ladder .ac |
+| weaker neighbour's far-end crosstalk at 6 GHz | -24.05 dB | -24.05 dB | -24.05 dB | -25 dB or more | bench blocks, ladder .ac |
+| post-cursor tap | 1 of 6 legs | 1 | 1 | | bench blocks, model estimate at ss |
+| strobe delay range, code 0 to 127 | 248.4 ps | 324.0 ps | 203.8 ps | 100 ps | bench delay, 128 codes in one transient |
+| largest / smallest delay step, per edge | 3.55 / 1.28 ps | 3.76 / 1.41 ps | 3.28 / 1.06 ps | 5 ps / 0 ps | bench delay |
+| duty-cycle error at the line's output, worst code | 1.17 ps | 1.12 ps | 0.87 ps | 3 ps | bench delay |
+| slicer offset after trim, worst of 16 seeds | 5.19 mV | 5.31 mV | 5.31 mV | 8 mV | bench offset, delvtrand 10 mV sigma, seeds 1 to 16 |
+| trim span, smaller sign | 79.7 mV | 53.0 mV | 104.1 mV | 40 mV | bench offset |
+| largest trim step | 2.84 mV | 5.34 mV | 4.28 mV | 4.5 mV at ff | bench offset (codes 0, ±1, ±31, ±32) |
+| lane slicers' offsets at trim 0, even / odd | 21.7 / 23.7 mV | 21.2 / 22.7 mV | 22.7 / 23.7 mV | | bench blocks, mismatch draw |
+| demux8 margin on ck8 | 42.8 ps | 23.3 ps | 45.8 ps | | bench blocks |
+| serializer jitter p-p | 2.8 ps | 8.5 ps | 2.4 ps | 4 ps at ss (architecture) | bench blocks |
 
-Before the whole lane ran on transistors, the same bench ran at tt with the behavioural twins of vref_dac and dqs_rx and every other block as transistors (`fundq.bench.run_lane` outside signoff): 0 errors in 281 bits compared, 177 mV and 0.80 UI at the slicer input, 0.365 pJ/bit.
-
+The energy splits as the lane's log prints it, one line a supply. The crossed corners are in `doc/crossed_corners.md`, and what is not met or not built stands in `signoff/pending`.
 
 ## What you need
 
 - `signoff`, the project's sign-off command, installed on the machine. `signoff run signoff/fundq.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
 - ngspice 45 with OSDI, and the ASAP7 kit under `$PDK_ROOT` (models, OSDI BSIM-CMG and the standard-cell netlists).
+- Verilator 5 (the model and the logic bench) and Icarus Verilog (the reset test and the unit benches of the logic).
 - Python 3.11 with the packages in `requirements.txt` (numpy, scikit-rf, matplotlib, pytest), which `make` installs.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make lane CORNER=tt` | the block sweeps, then the transistor lane: prints errors, bits compared, the eye at the slicer input and the energy per bit |
-| `make blocks CORNER=tt` | the block sweeps alone: channel loss and crosstalk, the tap, the driver codes, the delay line |
-| `make test` | the tests of the measurements, the channel script and the bit order (CI runs this) |
+| `make lane CORNER=ss` | the blocks bench, then the transistor lane at the trained codes: prints errors, bits compared, the eye at the slicer input, the energy per bit and the model's agreement |
+| `make blocks CORNER=tt` | channel figures, characterisation of the lane's instances into the model's parameters, training and wake on the model, impedance at the trained ZQ codes |
+| `make train SEED=3` | cold training and one wake on the 16-bit model with the committed typical parameters: prints every code and the training time |
+| `make logic` | the logic bench around the model (`failures`, `checks`, `open_reference_flagged`) |
+| `make logic-sweep` | the logic bench with the strobe-phase sweep on the ss and ff parameter files too |
+| `make reset` | the Icarus reset test of the logic |
+| `make delay CORNER=ss` | every delay code in one transient: steps, range and duty-cycle error |
+| `make offset CORNER=ff` | the slicer over 16 mismatch seeds: residual offset after trim and the trim's span |
+| `make trim-sweep CORNER=ff` | the slicer's trip point at all 127 trim codes |
+| `make params CORNER=tt` | rewrites `model/params/tt.txt` from a characterisation run |
+| `make crossed` | every block's shortest bench at the crossed corners, rewrites `doc/crossed_corners.md` (about 3 CPU hours) |
+| `make test` | the tests of the measurements, the model's reader, the logic's unit benches and the reset test (CI runs this) |
 | `make budget CORNER=ss` | the channel's pulse check and the eye estimates with each tap (model); it writes the plot `doc/channel_loss.png` |
-| `make delay-sweep CORNER=ss` | the full 128-code delay-line sweep, about 40 minutes of CPU at tt |
 | `signoff sim signoff/fundq.toml lane --corner tt` | one bench at one corner under signoff |
 
-`make lane` and `make test` do all the set-up on a fresh machine. A lane run takes about an hour of CPU at one corner, because every BSIM-CMG device costs about 12 µs an iteration and the lane holds about 3000 of them.
+`make lane` and `make test` do all the set-up on a fresh machine. A lane run takes about 80 minutes of CPU at one corner, because every BSIM-CMG device costs about 12 µs an iteration and the lane holds about 3000 of them.
 
 Runs write into `build/`, which is not committed.
