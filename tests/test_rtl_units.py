@@ -101,7 +101,7 @@ def test_zq_open_reference_times_out(zq_log):
 
 
 def reference_trim(trip):
-    """The contract's search on a noiseless comparator with trip(t) = trip + t."""
+    """offset_cal's search on a noiseless comparator with trip(t) = trip + t."""
     ones = trip < 0
     sign = 0 if ones else 1
     magnitude = 0
