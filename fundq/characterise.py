@@ -217,7 +217,8 @@ SLOT_TAIL = 40e-12
 SLOT_DELAY = {"tt": (240e-12, 2.3e-12), "ss": (400e-12, 4.0e-12), "ff": (200e-12, 1.8e-12)}
 REPLAY_TOLERANCE = 0.5e-3
 # The largest time step; ngspice otherwise limits the step to the print step.
-STROBE_TMAX = 2e-12
+# At ff the solver gives up on the line's code nodes with 2 ps, so ff takes 1 ps.
+STROBE_TMAX = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
 STROBE_STRIDE = 32
 STROBE_CODES = list(range(0, 128, STROBE_STRIDE)) + [127]
 
@@ -259,7 +260,7 @@ def strobe_stimulus(corner, codes):
         steps = [(0.0, 0)] + [(start, bits_of(code, 7)[bit]) for code, start, _ in slots]
         path.append(pwl_levels(f"Vcd{bit}", f"cd{bit}", steps, vdd))
     # Start from zero, because the operating point of the delay line needs gmin stepping.
-    path.append(f".tran {STROBE_TMAX * 1e12:g}p {stop * 1e9:.4f}n uic")
+    path.append(f".tran {STROBE_TMAX[corner.process] * 1e12:g}p {stop * 1e9:.4f}n uic")
     return "\n".join(dqs) + "\n", "\n".join(path) + "\n", slots
 
 
@@ -326,18 +327,8 @@ def measure_strobe(corner, folder, codes=STROBE_CODES):
     (folder / "strobe_wire.spice").write_text(lane.wire_deck())
     spice.log(f"characterise: strobe path, {len(codes)} codes at {corner.name}")
 
-    # Rerun once with half the step when the solver gives up; this happens at ff.
-    try:
-        spice.run(spice.ROOT / "benches" / "char_strobe.sp", folder, timeout=3600, expect=["strobe_done"])
-        step = STROBE_TMAX
-    except spice.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        step = STROBE_TMAX / 2
-        spice.log(f"characterise: strobe path failed ({error}); rerun with a {step * 1e12:g} ps step")
-        slower = path.replace(f".tran {STROBE_TMAX * 1e12:g}p ", f".tran {step * 1e12:g}p ")
-        (folder / "strobe_stimulus.spice").write_text(slower + "\n".join(replay) + "\n")
-        spice.run(spice.ROOT / "benches" / "char_strobe.sp", folder, timeout=3600, expect=["strobe_done"])
+    spice.run(spice.ROOT / "benches" / "char_strobe.sp", folder, timeout=3600, expect=["strobe_done"])
+    step = STROBE_TMAX[corner.process]
     table, figures = strobe_figures(folder / "strobe.raw", corner.vdd, slots)
     figures["strobe_step_ps"] = step * 1e12
     return table, figures
