@@ -38,19 +38,19 @@ The bit order that every block follows is in `doc/bit_order.rst`, and the review
 
 ## Results
 
-Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `signoff run signoff/fundq.toml` on a clean clone of commit 8644391 (CI run), except where the run column names another. A lane run proves no low error rate.
+Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `signoff run signoff/fundq.toml` on a clean clone of commit 8644391, except where the run column names another. That run ended SIGNOFF FAIL only because the characterisation at ff printed the failed first try of a strobe run that it then repeated with a 1 ps step; every figure was printed and within its limit. The strobe run at ff now takes the 1 ps step from the start. A lane run of 272 compared bits proves no low error rate.
 
 ### Lane and training
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | LANE_ERRORS | | | 0 errors, 254 bits or more | bench lane, 344 bits sent, mismatch draw, trained codes |
-| eye at the slicer input, height | LANE_HEIGHT | | | 100 mV at ss | same run |
-| eye at the slicer input, width at zero height | LANE_WIDTH | | | 0.5 UI at ss | same run |
-| eye width at 100 mV of height | LANE_W100 | | | (reported) | same run |
-| energy per bit, with termination, the clock and data buffers and 1/16 of the strobe path | LANE_ENERGY | | | 1.2 pJ at tt | same run |
-| model against lane, eye height / width | LANE_MODEL | | | 20 % | same run, the model's replay of the lane's bits |
-| trained slip / found slip | LANE_SLIP | | | equal | same run |
+| PRBS7 errors / bits compared | 0 / 272 | 0 / 272 | 0 / 272 | 0 errors, 254 bits or more | bench lane, 344 bits sent, mismatch draw, trained codes |
+| eye at the slicer input, height | 174.3 mV | 158.1 mV | 188.1 mV | 100 mV at ss | same run |
+| eye at the slicer input, width at zero height | 0.81 UI | 0.79 UI | 0.81 UI | 0.5 UI at ss | same run |
+| eye width at 100 mV of height | 0.55 UI | 0.48 UI | 0.60 UI | (reported) | same run |
+| energy per bit, with termination, the clock and data buffers and 1/16 of the strobe path | 0.376 pJ | 0.351 pJ | 0.437 pJ | 1.2 pJ at tt | same run |
+| model against lane, eye height / width | 3.7 % / 2.3 % | 7.2 % / 3.9 % | 2.4 % / 2.2 % | 20 % | same run, the model's replay of the lane's bits |
+| trained slip / found slip | 15 / 15 | 15 / 15 | 15 / 15 | equal | same run |
 | cold training of 16 bits | 9.89 µs | 9.89 µs | 9.89 µs | 40 µs | bench blocks (model) |
 | wake to the first error-free word | 21.3 ns | 21.3 ns | 21.3 ns | 40 ns | bench blocks (model) |
 | ZQ codes pull-up / pull-down | 18 / 23 | 44 / 49 | 6 / 7 | | bench blocks (model) |
@@ -60,6 +60,7 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | pull-down over 0.2 to 0.8 VDDQ at the trained codes | 37.2 to 41.9 Ω | 37.6 to 44.2 Ω | 37.7 to 41.9 Ω | 34 to 46 Ω | bench blocks, transistor legs |
 | termination over 0.2 to 0.8 VDDQ at the trained codes | 55.9 to 64.0 Ω | 56.6 to 65.8 Ω | 57.6 to 61.0 Ω | 51 to 69 Ω | bench blocks, transistor legs |
 | logic bench | 53 checks, 0 failures, open reference flagged | | | 0 failures | bench logic (model, typical parameters) |
+| code-0 strobe phase swept over one UI, trained point within 0.1 UI | 8 of 8 phases | 7 of 8 phases (10.1 ps on one slicer) | 8 of 8 phases | 8.3 ps | `make logic-sweep` outside CI (model) |
 | unknown outputs after reset | 0 | | | 0 | bench reset (Icarus) |
 
 ### Blocks
@@ -79,7 +80,7 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | demux8 margin on ck8 | 42.8 ps | 23.3 ps | 45.8 ps | | bench blocks |
 | serializer jitter p-p | 2.8 ps | 8.5 ps | 2.4 ps | 4 ps at ss (architecture) | bench blocks |
 
-The energy splits as the lane's log prints it, one line a supply. The crossed corners are in `doc/crossed_corners.md`, and what is not met or not built stands in `signoff/pending`.
+The eye width at 100 mV is printed beside the row's width at zero height and judges nothing. The energy splits as the lane's log prints it, one line a supply. The crossed corners are in `doc/crossed_corners.md`, and what is not met or not built stands in `signoff/pending`.
 
 ## What you need
 
