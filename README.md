@@ -80,6 +80,10 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | demux8 margin on ck8 | 42.8 ps | 23.3 ps | 45.8 ps | | bench blocks |
 | serializer jitter p-p | 2.8 ps | 8.5 ps | 2.4 ps | 4 ps at ss (architecture) | bench blocks |
 
+![eye at ss](doc/eye_ss.png)
+
+The eyes at tt and ss (`doc/eye_tt.png`, `doc/eye_ss.png`) are v(pad) - v(vref) of the counted lane runs of that clean-clone run (schematic, 272 bits compared), folded on the eye centre by `python3 -m fundq.plots RUN --out FILE`, which writes them.
+
 The eye width at 100 mV is printed beside the row's width at zero height and judges nothing. The energy splits as the lane's log prints it, one line a supply. The crossed corners are in `doc/crossed_corners.md`, and what is not met or not built stands in `signoff/pending`.
 
 ## What you need
