@@ -38,7 +38,7 @@ The bit order that every block follows is in `doc/bit_order.rst`, and the review
 
 ## Results
 
-Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `signoff run signoff/fundq.toml` on a clean clone of commit 8644391, except where the run column names another. That run ended SIGNOFF FAIL only because the characterisation at ff printed the failed first try of a strobe run that it then repeated with a 1 ps step; every figure was printed and within its limit. The strobe run at ff now takes the 1 ps step from the start. A lane run of 272 compared bits proves no low error rate.
+Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `signoff run signoff/fundq.toml` on a clean clone of commit 8644391, except where the run column names another. That run ended SIGNOFF FAIL only because the characterisation at ff printed the failed first try of a strobe run that it then repeated with a 1 ps step; every figure was printed and within its limit. The strobe run at ff now takes the 1 ps step from the start, and `signoff sim signoff/fundq.toml blocks --corner ff` on that change met every row of the bench with the same strobe delays as before. A lane run of 272 compared bits proves no low error rate.
 
 ### Lane and training
 
