@@ -5,7 +5,7 @@ CORNER ?= tt
 SEED ?= 3
 
 .PHONY: all setup lane blocks delay offset logic reset train budget channel test signoff \
-	sim-lane sim-blocks sim-delay cases clean eyes crossed logic-sweep trim-sweep params
+	sim-lane sim-blocks sim-delay cases clean eyes crossed logic-sweep trim-sweep params wires2x
 
 all: test
 
@@ -50,6 +50,9 @@ channel: setup
 
 crossed: setup
 	$(PYTHON) -m fundq.crossed
+
+wires2x: setup
+	$(PYTHON) -m fundq.wires2x $(WIRES2X)
 
 cases:
 	$(PYTHON) -m fundq.cases

@@ -68,7 +68,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - Deskew finds two or three error-free runs, and a midpoint of first and last passing codes lands on a crossing.
      - high
      - Centre of the widest run that touches neither end, at least 0.5 UI wide.
-     - the logic bench's code-0 phase sweep over one UI (eight phases on the typical table, all within 0.1 UI); ``make logic-sweep`` adds the ss and ff tables, where one slicer at one ss phase lands 10.1 ps from its centre against 8.3 ps (listed in ``signoff/pending``)
+     - the logic bench's code-0 phase sweep over one UI (eight phases on the typical table, all within 0.1 UI); ``make logic-sweep`` adds the ss and ff tables: 133 checks, no failure, worst slicer 6.1 ps from its centre at ss (model). An earlier 10.1 ps at ss came from the reference eye of the check, which left out the next bit's pulse (model notes)
    * - 12
      - Offset calibration that turns off the far transmitter also stops DQS.
      - high

@@ -72,7 +72,7 @@ The strobe tables are not required to be monotonic, because the delay bench judg
 Logic bench
 -----------
 
-``python3 -m fundq.model logic`` builds the bench in ``tb/logic/`` with Verilator and runs every case on ``model/params/tt.txt``. Give ``--params FILE`` to run on another file. With ``--all-corners`` the phase sweep also runs on ``ss.txt`` and ``ff.txt`` where they are committed, which adds about 60 CPU seconds a corner, beyond the bench's budget. The bench prints each check as it runs on stderr, then the case list with every miss by name, and ``failures``, ``checks``, ``open_reference_flagged`` and ``cpu_s``. It exits non-zero when the build or a run fails. A run that reaches twice the longest register time-out in model time (120 µs at the defaults) stops itself and counts a failure.
+``python3 -m fundq.model logic`` builds the bench in ``tb/logic/`` with Verilator and runs every case on ``model/params/tt.txt``. Give ``--params FILE`` to run on another file. With ``--all-corners`` the phase sweep also runs on ``ss.txt`` and ``ff.txt`` where they are committed, which adds about 40 CPU seconds a corner, beyond the bench's budget. The bench prints each check as it runs on stderr, then the case list with every miss by name, and ``failures``, ``checks``, ``open_reference_flagged`` and ``cpu_s``. It exits non-zero when the build or a run fails. A run that reaches twice the longest register time-out in model time (120 µs at the defaults) stops itself and counts a failure.
 
 .. list-table::
    :header-rows: 1
@@ -93,12 +93,12 @@ Logic bench
      - trains with every strobe delay shifted by k/8 UI, k = 0 to 7, with DESKEW_WORDS at 8
      - training ends without a flag and every slicer samples within 0.1 UI of its eye centre
 
-The eye centre is found by the model on the bit's own PRBS7 traffic and its neighbours', without jitter or noise, at the slicer's threshold (vref plus its trimmed trip point). The centre of the widest open run of sampling phases is taken, and the distance is folded into one UI. ``open_reference_flagged`` is 1 only when both flags are set and the run ended by the ZQ time-out.
+The eye centre is found by the model on the bit's own PRBS7 traffic and its neighbours', without jitter or noise, at the slicer's threshold (vref plus its trimmed trip point). Every bit whose pulse has begun by the sampling phase counts, the later bits as well as the earlier ones, as in the pad voltage that the slicers sample. The centre of the widest open run of 2 ps sampling phases is taken, and the distance is folded into one UI. ``open_reference_flagged`` is 1 only when both flags are set and the run ended by the ZQ time-out.
 
 Results
 -------
 
-These are model figures from one run of ``python3 -m fundq.model logic`` (seed 3, tap 1) on ``model/params/tt.txt`` as written by the characterisation at commit e375ba5. The run assumes 1 mV rms of slicer noise and the serializer jitter of the file (2.3 ps peak to peak, uniform), and no other random jitter.
+These are model figures from one run of ``python3 -m fundq.model logic`` (seed 3, tap 1) on ``model/params/tt.txt`` as committed in 8644391. The run assumes 1 mV rms of slicer noise and the serializer jitter of the file (2.8 ps peak to peak, uniform), and no other random jitter.
 
 .. list-table::
    :header-rows: 1
@@ -118,15 +118,15 @@ These are model figures from one run of ``python3 -m fundq.model logic`` (seed 3
    * - reference code
      - 32
    * - slicer trims, even and odd
-     - −7 and −8 on every bit
+     - −9 on every even slicer, −9 or −10 on the odd ones
    * - delay code
-     - 18 on 12 bits, 17 on bits 3 and 12, 61 on bits 1 and 8 (one UI later)
+     - 18 on 12 bits, 17 on bits 8 and 12, 61 on bits 2 and 3 (one UI later)
    * - worst sampling point from the eye centre, 9 trainings
-     - 6.1 ps (0.073 UI)
+     - 3.3 ps (0.040 UI)
    * - CPU time, including the Verilator build
-     - 118 s, of which 58 s build, with the machine's 8 cores loaded about 10 deep
+     - 84 s, of which 35 s build, with the machine's 8 cores loaded about 12 deep
 
-The bench's budget is 2 CPU minutes, which leaves little margin on a loaded machine.
+Other runs on the same loaded machine took up to 101 CPU s, with up to 51 s of build, against the bench's budget of 2 CPU minutes. ``make logic-sweep`` on the tt, ss and ff files of the same commit gave 133 checks with no failure in 176 CPU s, and its worst slicer sat 6.1 ps (0.073 UI) from its eye centre, at ss.
 
 Training and replay
 -------------------
@@ -135,4 +135,6 @@ Training and replay
 
 ``fundq.model.replay(params, folder, victim, near, far, phase_ps, code_pd, code_pu, tap)`` returns the model's receive-pad voltage every 1 ps for the lane's exact bits, with bit n launched at phase_ps + n UI. It uses the same channel module as the bench, without jitter, so that you can measure its eye with ``fundq.eye`` beside the transistor lane's. The model's eye is an estimate that assumes no random jitter and no noise.
 
-The tests in ``tests/test_model.py`` run the reader on broken files, and check the pulse sum, the POD divider and the post-cursor tap against hand-computed voltages on the box-shaped tables of ``tests/cases/model_params_simple.txt``.
+``fundq.model.eye(params, folder, threshold_v, code_pd, code_pu, tap)`` returns the centre and width in picoseconds of the eye that the logic bench judges against, on the replay's victim at one threshold, or None when the eye is closed.
+
+The tests in ``tests/test_model.py`` run the reader on broken files, and check the pulse sum, the POD divider and the post-cursor tap against hand-computed voltages on the box-shaped tables of ``tests/cases/model_params_simple.txt``. They check the eye's centre and width on a pulse with a shelf ahead of its main cursor (``model_params_precursor.txt``), where a sum without the later bits is 20 ps off, and on two tables whose notch splits the eye into a wide and a narrow run in either order.

@@ -27,9 +27,15 @@ REPLAY_FILES = ["fundq_params.sv", "transport_delay.sv", "driver_leg_model.sv", 
 # Keep loops rolled and modules apart, so that the sixteen bits share one copy of
 # their code, and compile the C++ as one unit. Each cuts the build's CPU time, which
 # counts in the bench's budget.
-VERILATOR = ["verilator", "--binary", "--timing", "-j", "2", "--unroll-count", "2", "-fno-inline",
-             "-Wno-fatal", "-Wno-lint", "-Wno-style",
-             "-MAKEFLAGS", "VM_PARALLEL_BUILDS=0 OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]
+VERILATOR = ["verilator", "--cc", "--exe", "--main", "--timing", "--unroll-count", "2", "-fno-inline",
+             "-Wno-fatal", "-Wno-lint", "-Wno-style"]
+MAKE_OPTIONS = ["VM_PARALLEL_BUILDS=0", "OPT_FAST=-O1", "OPT_SLOW=-O0", "OPT_GLOBAL=-O0"]
+
+# Build the runtime's coroutine scheduler at -O2 ahead of the rest. It runs on every
+# delay and event of the timing model and takes half of a run's CPU at -O0, while
+# -O2 costs no more to compile.
+SCHEDULER = ["verilated_timing.o", "OPT_GLOBAL=-O2"]
+BUILD_TIMEOUT_S = 1200
 
 UI_PS = 1e12 / 12e9
 PHASES = 8
@@ -76,18 +82,26 @@ def build(folder, top="logic"):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     name = "logic_tb" if top == "logic" else "replay_tb"
+    module = "fundq_logic_tb" if top == "logic" else "replay_tb"
     files = sources(top)
     binary = folder / "obj" / name
-    command = VERILATOR + ["--top-module", "fundq_logic_tb" if top == "logic" else "replay_tb",
-                           "-Mdir", "obj", "-o", name] + [str(path) for path in files]
+    binary.unlink(missing_ok=True)
+    makefile = f"V{module}.mk"
+    steps = [VERILATOR + ["--top-module", module, "-Mdir", "obj", "-o", name] + [str(path) for path in files],
+             ["make", "-C", "obj", "-f", makefile, SCHEDULER[0]] + SCHEDULER[1:],
+             ["make", "-C", "obj", "-f", makefile] + MAKE_OPTIONS]
     log(f"model: building the {top} bench in {folder}")
     with open(folder / "build.log", "w") as out:
-        try:
-            done = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT, timeout=1200)
-        except FileNotFoundError:
-            raise ModelError("verilator is not on PATH")
-        except subprocess.TimeoutExpired:
-            raise ModelError("the Verilator build timed out after 1200 s")
+        for command in steps:
+            try:
+                done = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                      timeout=BUILD_TIMEOUT_S)
+            except FileNotFoundError:
+                raise ModelError(f"{command[0]} is not on PATH")
+            except subprocess.TimeoutExpired:
+                raise ModelError(f"the Verilator build timed out after {BUILD_TIMEOUT_S} s at {command[0]}")
+            if done.returncode != 0:
+                break
     if done.returncode != 0 or not binary.is_file():
         errors = [line for line in (folder / "build.log").read_text(errors="replace").splitlines()
                   if line.startswith("%Error")]
@@ -198,6 +212,30 @@ def replay(params_path, folder, victim_bits, near_bits, far_bits, phase_ps, code
     return data[:, 0] * 1e-12, data[:, 1]
 
 
+EYE = re.compile(r"^replay: eye (?:centre (\S+) ps width (\S+) ps|closed) at \S+ V$")
+
+
+def eye(params_path, folder, threshold_v, code_pd, code_pu, tap):
+    """Centre and width in ps of the model's PRBS7 eye on the replay's victim at one threshold.
+
+    The centre is the middle of the widest run of open 2 ps phases, taken from the
+    bit's launch, and counts every bit whose pulse has begun by then, the later ones
+    too. Returns None for a closed eye.
+    """
+    folder = Path(folder).resolve()
+    binary = build(folder / "replay", "replay")
+    command = [str(binary), f"+params={Path(params_path).resolve()}", f"+eye_threshold={threshold_v:.6f}",
+               f"+code_pd={int(code_pd)}", f"+code_pu={int(code_pu)}", f"+tap={int(tap)}"]
+    done = subprocess.run(command, cwd=folder / "replay", capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
+    found = [EYE.match(line) for line in done.stdout.splitlines() if line.startswith("replay: eye")]
+    if done.returncode != 0 or len(found) != 1 or found[0] is None:
+        fatal = [line for line in (done.stdout + done.stderr).splitlines() if "Fatal" in line or "Error" in line]
+        raise ModelError(f"eye failed ({'; '.join(fatal[:2]) or 'exit %d, no eye line' % done.returncode})")
+    if found[0].group(1) is None:
+        return None
+    return float(found[0].group(1)), float(found[0].group(2))
+
+
 def check_params(params_path, folder):
     """Run the parameter reader alone; raises with its message when a check fails."""
     folder = Path(folder).resolve()
@@ -213,8 +251,8 @@ def check_params(params_path, folder):
 def sweep_params(given):
     """The file given and each other corner's committed file beside it.
 
-    A phase sweep costs about 8 CPU s a phase, so the sweep on every corner's
-    table (about 200 CPU s) runs by --all-corners, outside the bench's budget.
+    A phase costs 4 to 5 CPU s, so the sweep on every corner's table (about 175 CPU s
+    with the build) runs by --all-corners, outside the bench's budget.
     """
     given = Path(given).resolve()
     found = [given]

@@ -231,11 +231,18 @@ module channel_model #(
 
   // Find the eye of the PRBS7 pattern at every phase from peak - UI to peak + UI. The
   // pattern has no jitter, so each phase needs the cursors of the three tables once.
+  // Later bits count too: at the late phases the next bit's pulse has already begun,
+  // and that precursor closes the late side of the eye as it does in pad_v.
   function automatic void eye_profile(int lane);
     real scale = swing_scale();
+    int  later_bits = int'($ceil((peak_ps + ui()) / ui()));
     real shares [3][EyeBits];
     real cursor [3][EyeBits];
     bit  present [3];
+
+    if (span_bits + later_bits + PrbsPeriod >= EyeBits)
+      $fatal(1, "channel_model: the pulse tables span %0d UIs, too many for the eye's %0d bits", span_bits + later_bits,
+             EyeBits);
 
     // pull-down shares of the victim and both neighbours
     present[0] = 1'b1;
@@ -254,15 +261,16 @@ module channel_model #(
       real low = 1.0e9;
       real high = -1.0e9;
       for (int source = 0; source < 3; source++) begin
-        for (int k = 0; k <= span_bits; k++) cursor[source][k] = table_at(source, phase + k * ui());
+        for (int k = -later_bits; k <= span_bits; k++) cursor[source][k + later_bits] = table_at(source, phase + k * ui());
       end
 
       // pad voltage at this phase of each UI of one PRBS7 period
       for (int m = span_bits + 1; m < span_bits + 1 + PrbsPeriod; m++) begin
         real sum = 0.0;
         real v;
-        for (int k = 0; k <= span_bits; k++) begin
-          sum += shares[0][m - k] * cursor[0][k] + shares[1][m - k] * cursor[1][k] + shares[2][m - k] * cursor[2][k];
+        for (int k = -later_bits; k <= span_bits; k++) begin
+          int c = k + later_bits;
+          sum += shares[0][m - k] * cursor[0][c] + shares[1][m - k] * cursor[1][c] + shares[2][m - k] * cursor[2][c];
         end
         v = fundq_params::high_v + scale * sum;
         if (eye_level[lane][m]) low = v < low ? v : low;

@@ -1,4 +1,4 @@
-"""Tests of the model's parameter reader, pulse sum, POD divider and bench parsing"""
+"""Tests of the model's parameter reader, pulse sum, POD divider, eye and bench parsing"""
 
 import shutil
 import sys
@@ -95,6 +95,35 @@ def test_post_cursor_tap_takes_the_previous_bit(work):
     assert v(4 * UI_PS + 140) == pytest.approx(0.501, abs=1e-6)
     assert v(5 * UI_PS + 140) == pytest.approx(0.701, abs=1e-6)
     assert v(8 * UI_PS + 140) == pytest.approx(0.701 - 0.2 / 6, abs=1e-6)
+
+
+def test_eye_counts_the_next_bit(work):
+    # The next bit's -0.1 V shelf reaches the sample at 60 ps of its own age, so at
+    # 0.65 V the eye is open from phase 98.667 to 140.667 ps (22 phases of 2 ps).
+    # Without the later bit it would stay open to 180.667 ps, centre 139.667 ps.
+    centre, width = model.eye(CASES / "model_params_precursor.txt", work, 0.65, 20, 20, 0)
+    assert centre == pytest.approx(119.667, abs=0.01)
+    assert width == pytest.approx(44.0, abs=0.01)
+
+
+@pytest.mark.parametrize("name, centre", [
+    ("model_params_notch_early.txt", 127.667),
+    ("model_params_notch_late.txt", 111.667),
+])
+def test_eye_takes_the_wider_run(work, name, centre):
+    # a notch splits the open phases into runs of 7 and 14, in either order
+    progress(f"test_model: eye on {name}")
+    found = model.eye(CASES / name, work, 0.65, 20, 20, 0)
+    assert found == pytest.approx((centre, 28.0), abs=0.01)
+
+
+def test_eye_below_the_zeros_is_closed(work):
+    assert model.eye(CASES / "model_params_precursor.txt", work, 0.45, 20, 20, 0) is None
+
+
+def test_eye_refuses_a_missing_file(work, tmp_path):
+    with pytest.raises(model.ModelError, match="cannot open"):
+        model.eye(tmp_path / "none.txt", work, 0.65, 20, 20, 0)
 
 
 def test_replay_refuses_bad_bits(work):

@@ -38,6 +38,7 @@ module replay_tb;
 
   initial begin
     string params;
+    real threshold_v;
 
     foreach (jitter_ps[lane, i]) jitter_ps[lane][i] = 0.0;
     if (!$value$plusargs("params=%s", params)) $fatal(1, "replay: no +params=FILE");
@@ -46,16 +47,44 @@ module replay_tb;
     if ($test$plusargs("check_only")) begin
       $display("replay: parameters pass every check");
       $finish;
+    end else if ($value$plusargs("eye_threshold=%f", threshold_v)) begin
+      eye_at(threshold_v);
     end else begin
       replay_bits();
     end
   end
 
+  // read the leg codes and the tap
+  task automatic read_settings();
+    int value;
+    if (!$value$plusargs("code_pd=%d", value)) $fatal(1, "replay: no +code_pd=");
+    code_pd = value[5:0];
+    if (value < 0 || value > 63) $fatal(1, "replay: code_pd %0d outside 0..63", value);
+    if (!$value$plusargs("code_pu=%d", value)) $fatal(1, "replay: no +code_pu=");
+    if (value < 0 || value > 63) $fatal(1, "replay: code_pu %0d outside 0..63", value);
+    code_pu = value[5:0];
+    if (!$value$plusargs("tap=%d", value)) $fatal(1, "replay: no +tap=");
+    if (value < 0 || value > 2) $fatal(1, "replay: tap %0d outside 0..2", value);
+    tap = value[1:0];
+  endtask
+
+  // centre and width of the victim's PRBS7 eye at one threshold
+  task automatic eye_at(real threshold_v);
+    real centre_ps;
+    real width_ps;
+    read_settings();
+    #1;
+    u_channel.eye_profile(1);
+    centre_ps = u_channel.eye_centre_ps(1, threshold_v, width_ps);
+    if (centre_ps < 0.0) $display("replay: eye closed at %.4f V", threshold_v);
+    else $display("replay: eye centre %.4f ps width %.4f ps at %.4f V", centre_ps, width_ps, threshold_v);
+    $finish;
+  endtask
+
   task automatic replay_bits();
     string bits_path;
     string out_path;
     real phase_ps;
-    int value;
     int count = 0;
     int fd;
     bit victim [MaxBits];
@@ -67,15 +96,7 @@ module replay_tb;
     if (!$value$plusargs("bits=%s", bits_path)) $fatal(1, "replay: no +bits=FILE");
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "replay: no +out=FILE");
     if (!$value$plusargs("phase_ps=%f", phase_ps)) $fatal(1, "replay: no +phase_ps=");
-    if (!$value$plusargs("code_pd=%d", value)) $fatal(1, "replay: no +code_pd=");
-    code_pd = value[5:0];
-    if (value < 0 || value > 63) $fatal(1, "replay: code_pd %0d outside 0..63", value);
-    if (!$value$plusargs("code_pu=%d", value)) $fatal(1, "replay: no +code_pu=");
-    if (value < 0 || value > 63) $fatal(1, "replay: code_pu %0d outside 0..63", value);
-    code_pu = value[5:0];
-    if (!$value$plusargs("tap=%d", value)) $fatal(1, "replay: no +tap=");
-    if (value < 0 || value > 2) $fatal(1, "replay: tap %0d outside 0..2", value);
-    tap = value[1:0];
+    read_settings();
 
     // bits, one line of victim near far
     fd = $fopen(bits_path, "r");

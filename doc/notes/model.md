@@ -13,3 +13,17 @@ The characterisation now shortens the strobe's high time in the div8 and demux8 
 ## Calibrated impedance 20 % off at ss and ff
 
 The first characterisation wrote the ZQ reference as 240 Ω times rscale, and drove the pulse responses through 40 Ω and 60 Ω times rscale. The blocks bench at ss then calibrated the legs to 288 Ω and measured 44.3 to 51.6 Ω of pull-down and 67.2 to 77.7 Ω of termination. The reference is the bench's own precision resistor on the ZQ pad and not a passive of the slice, and after calibration the driver and termination sit at 40 Ω and 60 Ω at every corner. The reference is now 240 Ω at every corner, the leg flatness is taken at the code nearest 240 Ω, and the pulse bench's calibrated driver and termination are 40 Ω and 60 Ω.
+
+## Slicer 10 ps from its eye centre at ss
+
+`python3 -m fundq.model logic --all-corners` (seed 3, tap 1, the parameter files committed in 8644391) gave one miss in 133 checks. At ss, code-0 phase 0, bit 12's odd slicer trained at code 40 and sampled 10.1 ps before its eye centre, against the 8.3 ps (0.1 UI) of the check. At tt every training passed, but the worst slicer still sat 6.9 ps off.
+
+Deskew was not at fault. Its error counts per code showed an error-free run on bit 12 from code 30 to 51, and the run it kept is the one the search is meant to keep. Read against the model's eye, that run reached 35 ps before the eye centre but only 17 ps after it, while the eye was 72 ps wide and the jitter of the file is uniform and symmetric.
+
+The eye that the check compares with was wrong. `eye_profile` summed the victim's pulse and the pulses of earlier bits only. At ss the pulse starts to fall about 190 ps after launch and peaks at 288 ps, so at the late phases of the eye the next bit's pulse has already begun, and `pad_v` (which the slicers sample) includes it. The reference eye left that precursor out, so it reached about 8 ps too far on its late side, and its centre moved late by half of that.
+
+`eye_profile` now also sums every later bit whose pulse has begun by the sampling phase. The ss eye of bit 12 is 64 ps wide with its centre 4 ps earlier, and the same run then gave 133 checks with no failure. The worst slicer sat 3.3 ps from its centre at tt, 6.1 ps at ss and 2.8 ps at ff (model figures, 176 CPU s for the whole sweep). The replay's eye tests in `tests/test_model.py` use a pulse with a shelf ahead of its main cursor, which the old sum gets 20 ps wrong.
+
+## Logic bench over its CPU budget
+
+The logic bench took 118 to 143 CPU s, build included, against its 120 s. A profile of one phase case showed about a third of the run in the Verilator runtime's coroutine scheduler (`verilated_timing.cpp`) and the standard containers it calls, compiled at -O0 with the rest of the runtime. That file is now compiled at -O2 in its own make step before the main build, which costs no more compile time and halves the run of each case. The generated model stays at -O1 in one unit, because -Og and -O0 compile faster but run the cases about two and nine times slower, and -O2 adds about 28 CPU s of compile for a few percent. Two runs of `python3 -m fundq.model logic` on tt.txt then took 84 and 100 CPU s, and one with the planted ZQ time-out fault 101 CPU s, with the machine's 8 cores loaded 12 to 14 deep.
