@@ -1,0 +1,1 @@
+bash -e -o pipefail -c 'python3 -m fundq.offset'
