@@ -7,6 +7,8 @@ from fundq import channel
 WINDOW = (0.2, 0.8)
 # The sweep's ends may miss the window's edges by this share of VDDQ.
 EDGE_SLACK = 1e-6
+# Reported at a point where the pad does not conduct in the measured direction
+OPEN_OHM = 1e6
 
 
 class ImpedanceError(ValueError):
@@ -16,9 +18,9 @@ class ImpedanceError(ValueError):
 def pulldown_ohm(pad_v, current_a):
     """Pull-down impedance, pad voltage over the current the pad sinks from the forcing source."""
     pad_v, current_a = _arrays(pad_v, current_a)
-    if np.any(current_a <= 0):
-        raise ImpedanceError("a pull-down must sink current at every point of the sweep")
-    return pad_v / current_a
+    if not np.any(current_a > 0):
+        raise ImpedanceError("a pull-down must sink current in the sweep; check the sense source's sign")
+    return _open_where(current_a <= 0, pad_v, current_a)
 
 
 def termination_ohm(pad_v, current_a, vddq):
@@ -28,9 +30,22 @@ def termination_ohm(pad_v, current_a, vddq):
     for a sense source placed from the source to the pad, so it is negative here.
     """
     pad_v, current_a = _arrays(pad_v, current_a)
-    if np.any(current_a >= 0):
-        raise ImpedanceError("a pull-up must source current at every point of the sweep")
-    return (vddq - pad_v) / -current_a
+    if not np.any(current_a < 0):
+        raise ImpedanceError("a pull-up must source current in the sweep; check the sense source's sign")
+    return _open_where(current_a >= 0, vddq - pad_v, -current_a)
+
+
+def _open_where(wrong_way, drop, current):
+    """drop over current, and OPEN_OHM where the pad conducts the wrong way or not at all.
+
+    A leg that conducts where it should not (a disabled leg, a sneak path) can
+    turn the pad's current round over part of the sweep, which the rows must
+    see as a failed impedance and not as a broken measurement.
+    """
+    ohm = np.full(len(drop), OPEN_OHM)
+    right = ~wrong_way
+    ohm[right] = np.minimum(drop[right] / current[right], OPEN_OHM)
+    return ohm
 
 
 def span(pad_v, ohm, vddq, window=WINDOW):

@@ -52,6 +52,27 @@ def test_termination_refuses_the_pulldown_sign():
         impedance.pulldown_ohm(v, -v / 40.0)
 
 
+def test_termination_with_a_sneak_path_to_ground():
+    print("60 ohm termination with a 30 ohm path to ground above 0.5 VDDQ")
+    v = sweep()
+    current = -(VDDQ - v) / 60.0 + np.where(v > 0.5 * VDDQ, (v - 0.5 * VDDQ) / 30.0, 0.0)
+    ohm = impedance.termination_ohm(v, current, VDDQ)
+    low, high = impedance.span(v, ohm, VDDQ)
+    assert high == impedance.OPEN_OHM
+    assert low == pytest.approx(60.0)
+    assert ohm[v > 0.8 * VDDQ - 1e-9][0] == impedance.OPEN_OHM
+    near = v < 0.5 * VDDQ
+    assert ohm[near] == pytest.approx(np.full(np.count_nonzero(near), 60.0))
+
+
+def test_pulldown_that_stops_sinking():
+    v = sweep()
+    current = v / 40.0 - np.where(v > 0.6 * VDDQ, (v - 0.6 * VDDQ) / 5.0, 0.0)
+    low, high = impedance.span(v, impedance.pulldown_ohm(v, current), VDDQ)
+    assert low == pytest.approx(40.0)
+    assert high == impedance.OPEN_OHM
+
+
 def test_termination_measured_from_vddq_not_ground():
     v = sweep()
     current = -(VDDQ - v) / 60.0
