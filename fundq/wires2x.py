@@ -619,6 +619,10 @@ def report_text(report, path, commit):
             f"no CPU time of each run.")
 
 
+# A signoff run of the whole project takes under two hours.
+REPORT_POLLS = 180
+
+
 def stop(number, frame):
     raise SystemExit(f"wires2x: stopped by signal {number}")
 
@@ -630,6 +634,9 @@ def main(argv=None):
     parser.add_argument("--rerun-1x", action="store_true",
                         help="rerun the same benches at wirescale 1 for the 1x column")
     parser.add_argument("--report", type=Path, default=REPORT, help="report.json of a signoff run of this commit")
+    parser.add_argument("--report-later", action="store_true",
+                        help="run the 2x benches first and prove and read the report after them, "
+                             "waiting for a signoff run of this commit that is still going")
     parser.add_argument("--lanes", type=int, default=3, help="lane runs at once")
     parser.add_argument("--jobs", type=int, default=5, help="ngspice runs of the other benches at once")
     parser.add_argument("--out", type=Path, default=DOC)
@@ -653,18 +660,24 @@ def main(argv=None):
     log(f"commit {commit[:12]}, {len(binding)} binding rows of {', '.join(chosen_benches)} "
         f"at {', '.join(chosen_corners)}")
 
-    # Prove the 1x source before any run
+    # Prove the 1x source before any run, or after them with --report-later
     one, report = {}, None
-    if not args.rerun_1x:
+    points = [(bench, corner) for bench in chosen_benches for corner in chosen_corners
+              if any(row.bench == bench and corner in row.corners for row in binding)]
+
+    def read_report():
         try:
-            points = [(bench, corner) for bench in chosen_benches for corner in chosen_corners
-                      if any(row.bench == bench and corner in row.corners for row in binding)]
-            report, values = report_figures(args.report, commit, cell_schematics(read), points)
+            found, values = report_figures(args.report, commit, cell_schematics(read), points)
         except WiresError as error:
             log(f"refused the report: {error}")
-            return 2
-        one = {(bench, corner): values for bench in chosen_benches for corner in chosen_corners}
+            return None, None
         log(f"1x figures from {args.report}")
+        return found, {(bench, corner): values for bench in chosen_benches for corner in chosen_corners}
+
+    if not args.rerun_1x and not args.report_later:
+        report, one = read_report()
+        if report is None:
+            return 2
 
     # Run the benches
     needed = {(row.bench, corner) for row in binding for corner in row.corners if corner in chosen_corners}
@@ -677,6 +690,16 @@ def main(argv=None):
     two = {(run.bench, run.corner): run for run in runs if run.scale == 2}
     if args.rerun_1x:
         one = {(run.bench, run.corner): run for run in runs if run.scale == 1}
+    elif args.report_later:
+        for poll in range(REPORT_POLLS):
+            if args.report.is_file() and args.report.stat().st_mtime > began:
+                break
+            if poll % 10 == 0:
+                log(f"waiting for {args.report} from a signoff run that ends after {time.ctime(began)}")
+            time.sleep(60)
+        report, one = read_report()
+        if report is None:
+            return 2
 
     # Write the table
     lines = lines_of(binding, chosen_corners, two, one, 1 if args.rerun_1x else None)
