@@ -10,6 +10,7 @@ module fundq_logic_tb import fundq_pkg::*; ();
   localparam int  TrafficWords = 256;
   localparam int  WakeCheckWords = 64;
   localparam real WakeShiftPs = -10.0;
+  localparam int  WakeBoundWords = 750;
   localparam real SlicerNoiseV = 1.0e-3;
 
   // logic ports
@@ -415,6 +416,7 @@ module fundq_logic_tb import fundq_pkg::*; ();
     longint last_ui;
     int short_bits = 0;
     real start_ps;
+    bit timeout_before;
 
     write_control(1'b0, 1'b1, 1'b0, 1'b1);
     last_ui = u_model.u_channel.ui_sampled($realtime + u_model.u_channel.peak_ps);
@@ -428,9 +430,15 @@ module fundq_logic_tb import fundq_pkg::*; ();
     strobe_shift_ps += shift_ps;
     extra_edge = extra;
     wait_words(8);
+    // A time-out flag left from an earlier failure must not end the wait, so the
+    // wake is also bounded by the bench, and an unfinished wake reports that bound.
+    read_register(ADDR_STATUS, status);
+    timeout_before = status[STATUS_TIMEOUT];
     write_control(1'b0, 1'b0, 1'b1, 1'b1);
     start_ps = $realtime;
-    do read_register(ADDR_STATUS, status); while (!status[STATUS_WAKE_DONE] && !status[STATUS_TIMEOUT]);
+    do read_register(ADDR_STATUS, status);
+    while (!status[STATUS_WAKE_DONE] && !(status[STATUS_TIMEOUT] && !timeout_before) &&
+           $realtime - start_ps < WordPs * real'(WakeBoundWords));
     wake_ps = $realtime - start_ps;
   endtask
 
