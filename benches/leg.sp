@@ -24,9 +24,9 @@ Ntrim5 middle code5 vss vss nmos_slvt l=20n nfin=32
 .ends leg_pd_nodiode
 
 .subckt leg_pu_nodiode g code0 code1 code2 code3 code4 code5 pad vddq
-Rseries pad upper '80*rscale'
+Rseries pad upper '95*rscale'
 Nswitch upper g middle vddq pmos_slvt l=20n nfin=240
-Nbase middle g vddq vddq pmos_slvt l=20n nfin=24
+Nbase middle g vddq vddq pmos_slvt l=20n nfin=23
 Ntrim0 middle code0 vddq vddq pmos_slvt l=20n nfin=2
 Ntrim1 middle code1 vddq vddq pmos_slvt l=20n nfin=4
 Ntrim2 middle code2 vddq vddq pmos_slvt l=20n nfin=8

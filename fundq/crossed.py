@@ -122,12 +122,15 @@ ROWS = [
 
 # Causes found by simulation for the misses seen so far, printed beside a miss of that figure.
 CAUSES = {
-    "gate_slew_spread_ps": "the gp falling edge is slow at 100 C and 0.665 V, and slower still with the 0.8x "
-                           "passives and the leg codes that they call for",
+    "gate_slew_spread_ps": "the gp falling edge is slow at 100 C and 0.665 V, where the pad already moves while gp "
+                           "falls and the PMOS switch's Miller charge holds gp, and a faster gp path turns the pull-up "
+                           "on before the pull-down is off",
     "leg_pu_flat_pct": "with 0.8x resistors the series resistor's share of the leg shrinks and the triode "
                        "device's rise over the swing shows",
-    "ser_jitter_pp_ps": "ser4to1 is slow at 100 C and 0.665 V whatever the passives, as at the locked ss corner",
-    "ser_dcd_ps": "ser4to1 is slow at 100 C and 0.665 V whatever the passives, as at the locked ss corner",
+    "ser_jitter_pp_ps": "the lvt three-stacks of ser4to1 are slow at 100 C and 0.665 V whatever the passives, "
+                        "and dout falls 4.6 ps after its rising edges at ss",
+    "ser_dcd_ps": "the lvt three-stacks of ser4to1 are slow at 100 C and 0.665 V whatever the passives, "
+                  "and dout falls 4.6 ps after its rising edges at ss",
     "trim_neg_mv": "the trim capacitors are a smaller share of the integration node with 1.2x wire capacitors, "
                    "and the bench's trip search resolves 2 mV",
 }

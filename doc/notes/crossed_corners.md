@@ -73,15 +73,19 @@ The gp falling edge is the 20-fin NMOS of each leg's gp inverter pulling the 240
 | gp NMOS 26 fins | 2.38 | 2.62 | 3.10 | 3.19 | 2.90 | 3.31 | 3.55 |
 | gp NMOS 23 fins, NOR PMOS 14 fins | 3.10 | 3.51 | not run | not run | not run | 4.48 | not run |
 
-A stronger gp inverter fixes the hot corners but makes gp fall the fastest edge at the cold and locked corners, so no single sizing of these devices meets 3 ps everywhere. The gp falling edge moves more with temperature than the other edges do, because its input comes through the two series PMOS devices of the NOR. The proposed fix is structural: drive gp from a NAND-type stage (series NMOS, as for gn) or give the NOR's series PMOS a lower threshold device, so that the gp and gn paths see the same kind of stack, and then resize against all seven corners. Until then the miss stands at ff_hot_low and ss_passives_low.
+A stronger gp inverter fixes the hot corners but makes gp fall the fastest edge at the cold and locked corners, so no single sizing of these devices meets 3 ps everywhere. The gp falling edge moves more with temperature than the other edges do, because its input comes through the two series PMOS devices of the NOR. The proposed fix is structural: drive gp from a NAND-type stage (series NMOS, as for gn) or give the NOR's series PMOS a lower threshold device, so that the gp and gn paths see the same kind of stack, and then resize against all seven corners.
+
+That fix was made as the third attempt: the NOR's series PMOS and the gp inverter's NMOS became slvt devices, and the gp and gn inverters were resized. The slvt stack alone brought ff_hot_low to 2.80 ps but left ss_passives_low at 3.90 ps, so the NOR stack is only part of the cause. The best version (gp NMOS slvt 18 fins, gp PMOS 32, gn NMOS 15, gn PMOS 16) meets 3 ps at all seven corners, with 2.83 ps at ff_passives_high as its worst. It was not adopted, because gp then falls 8 ps ahead of gn at tt, so the pull-up turns on while the pull-down is still on, and the 1010 swing at the pad in benches/driver_z.sp falls by 21 mV at tt, 12 mV at ss and 24 mV at ff. Versions that turn gn and gp off earlier keep the swing but let the pad move while gp falls, and the PMOS switch's Miller charge then slows gp at ss_passives_low again (4.0 ps of spread, or 3.2 ps at ff_passives_high when gp is made stronger). The variants and their figures are in the driver notes. With the adopted pull-up leg the pre-driver as drawn gives 4.53 ps at ff_hot_low and 5.00 ps at ss_passives_low. The miss stands at those two corners, and a fix must decouple the gp edge from the pad, for example a gp stage whose drive does not depend on the overlap with gn.
 
 ### Serializer jitter and duty-cycle distortion when hot
 
-ser4to1 misses the architecture's 4 ps p-p of data jitter and 4 ps of duty-cycle distortion at the locked ss corner (8.18 ps and 4.63 ps) and at ss_passives_low (8.16 ps and 4.76 ps). At ss_cold_high it gives 3.29 ps and 1.13 ps, so the miss follows the hot die and the low supply, not the passives. This is a miss of the locked ss corner that the crossed corners only repeat. The serializers still deliver every bit of the 64-bit pattern at every corner, and the lane had no errors at ss. No fix is proposed here; the ser4to1 owner must either size its window devices for 4 ps at 100 °C and 0.665 V or carry the 8 ps into the timing budget.
+ser4to1 misses the architecture's 4 ps p-p of data jitter and 4 ps of duty-cycle distortion at the locked ss corner (8.18 ps and 4.63 ps) and at ss_passives_low (8.16 ps and 4.76 ps). At ss_cold_high it gives 3.29 ps and 1.13 ps, so the miss follows the hot die and the low supply, not the passives. This is a miss of the locked ss corner that the crossed corners only repeat. The serializers still deliver every bit of the 64-bit pattern at every corner, and the lane had no errors at ss.
+
+The third attempt gave the window devices, the mux phase buffers and the output inverter slvt devices, and made the window PMOS devices 5 fins. It gives 2.93 ps p-p and 0.34 ps of DCD at ss and 2.89 ps with 0.20 ps at ss_passives_low, but the DCD moves to the cold and fast corners, and the jitter reaches 4.09 ps at ff_hot_low, 4.44 ps at ff_passives_high and 4.37 ps at ff (2.76 to 3.29 ps before), and 3.89 ps at tt, where it was 2.61 ps. It was not adopted, and the serializer notes give the trials. The miss stands at ss and ss_passives_low.
 
 ### Pull-up leg flatness at ss_passives_low
 
-The pull-up leg's impedance over 0.2 to 0.8 VDDQ deviates by 12.7 % from its value at 0.5 VDDQ, against the 12 % that the architecture's impedance budget allows the leg. With the 0.8x resistor the series resistor takes a smaller share of the 240 Ω, so the triode device, whose resistance rises over the swing, takes a larger one. The termination at the searched code still meets the specification (55.3 to 67.9 Ω against 51 to 69 Ω), but only 1.1 Ω of margin is left at the high end for the comparator's residual offset and the half-LSB rounding (±1 % at ss). The proposed fix is to keep the pull-up series resistor's share up at rscale 0.8 (a larger resistor with a wider triode device), to be checked against the ss corner, where the leg already uses code 45 of 63.
+The pull-up leg's impedance over 0.2 to 0.8 VDDQ deviated by 12.7 % from its value at 0.5 VDDQ at ss_passives_low, against the 12 % that the architecture's impedance budget allows the leg. With the 0.8x resistor the series resistor takes a smaller share of the 240 Ω, so the triode device, whose resistance rises over the swing, takes a larger one. The fix that was proposed here, a larger resistor share with a wider triode device, was made in three sizings, and the third is adopted: a 95 Ω resistor (times rscale), a 23-fin base and a 160-fin diode. The leg is then within 10.71 % at every corner, and the termination and pull-down figures of tt, ss and ff are equal or better than before (termination 56.48 to 63.51 Ω at tt, 57.28 to 64.07 Ω at ss, 58.02 to 60.98 Ω at ff). The ss code rises from 45 to 56. The driver notes give the three sizings and the leg at every corner.
 
 ### Slicer trim span at the locked ss corner
 
@@ -92,4 +96,4 @@ The slicer testbench gives a negative trim span of 39.98 mV at ss, against the s
 - The offset testbench (16 mismatch seeds) and the lane were not run at the crossed corners. The lane costs about an hour of CPU a corner, and the offset testbench judges the slicer with mismatch, which this table does not add.
 - The driver's impedance is not the calibrated impedance of the specification's rows, because ZQ calibration runs in the logic and the model. The table uses the leg codes that the bench's own search finds at each corner.
 - Wire loads stay at their nominal value (wirescale = 1) at every corner.
-- The proposed pre-driver fix was tried only in a work copy of the cell list, on benches/driver_z.sp at the corners named above. It was not run in the lane.
+- The pre-driver and serializer attempts ran in work copies of the cell list or of the tree, and none of them was run in the lane. The adopted pull-up leg was not run in the lane either.

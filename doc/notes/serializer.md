@@ -94,7 +94,9 @@ Each input presents the following charge-based capacitance at tt (swing 0.7 V, f
 | ser2to1 d0 to d7 | 0.36 |
 | ser2to1 ck, ckb | 0.23 |
 | ser4to1 q0 to q3 | 0.38 |
-| ser4to1 phases | 0.23 | Each run takes about 2.7 minutes of CPU time.
+| ser4to1 phases | 0.23 |
+
+Each run takes about 2.7 minutes of CPU time.
 
 The target of 4 ps p-p for DCD and data jitter is met at tt and ff and missed at ss, where the bench gives 8.2 ps p-p with 4.6 ps of DCD. At ss the rising and falling crossings of dout each still spread by about 3 ps, with the bit two UI before the edge, because the mux node has not quite settled within one UI. The mux phases also move by about 1 ps p-p with the data, through the gates of the window devices.
 
@@ -102,7 +104,21 @@ The target of 4 ps p-p for DCD and data jitter is met at tt and ff and missed at
 
 The first mux had the clock devices next to the shared node and the data device at the rail, with no preset. At tt it sent every bit correctly but gave 9 ps p-p of jitter. The crossings moved with the bits two and three UI earlier, because the node between the two clock devices of an idle window held the level of the mux node from its last window and shared that charge with the mux node when the window opened. Moving the data device next to the mux node cut idle windows off but added the internal nodes of four windows to the mux node, which slowed it and still left 9 ps. A minimum device on each of those nodes, driven by the window's own data, fixed it by presetting the node to the level that the window will drive. At tt the jitter fell to 2.6 ps p-p and the DCD to 0.4 ps.
 
-A first attempt at the ss jitter widened the window devices to 5 fins and the NMOS of the output inverter to 6 fins. At ss the jitter fell to 6.2 ps p-p with 3.7 ps of DCD, but at tt and ff the DCD rose to 4.5 ps, so the change was taken back. Stiffer mux phase buffers (6 fins) and a 7-fin output NMOS on top of that made ss worse (8.5 ps p-p, 6.2 ps of DCD). The ss target stays open.
+A first attempt at the ss jitter widened the window devices to 5 fins and the NMOS of the output inverter to 6 fins. At ss the jitter fell to 6.2 ps p-p with 3.7 ps of DCD, but at tt and ff the DCD rose to 4.5 ps, so the change was taken back. Stiffer mux phase buffers (6 fins) and a 7-fin output NMOS on top of that made ss worse (8.5 ps p-p, 6.2 ps of DCD).
+
+A third attempt kept the sizes and gave the speed path of the mux slvt devices: the 24 window devices, the four mux phase buffers (m0 to m3) and the output inverter. An lvt three-stack keeps little overdrive at 0.665 V and 100 °C, and an slvt one keeps more. At ss the jitter fell from 8.2 to 4.9 ps p-p and the DCD from 4.6 to 1.8 ps, and at tt to 2.3 ps and 0.3 ps, but at ff it rose to 3.0 ps p-p with 1.1 ps of DCD. The falling edge of dout is still late at ss (by 1.8 ps against the rising edges) but early at tt and ff (0.3 and 1.1 ps), so anything that moves it earlier at ss widens the DCD at the cold corners. Window PMOS devices one fin wider than the NMOS (5 against 4 fins) gave 2.9 ps p-p with 0.3 ps of DCD at ss. One more fin on the output NMOS instead moved the falling edge at ss by 4 ps, to 2.2 ps of DCD the other way, and an slvt output PMOS with slvt PMOS windows (the NMOS devices left lvt) raised the inverter's threshold so far that the DCD at ss reached 15 ps. These trials ran on benches/ser.sp with a work copy of the cell list, with the crossings split into rising and falling means. The version with 5-fin window PMOS devices then ran at all seven corners with `python3 -m fundq.crossed --blocks ser` on a copy of the tree, at 103 to 162 CPU s a corner:
+
+| corner | jitter p-p, ps | DCD, ps | as drawn, p-p / DCD |
+|---|---|---|---|
+| ss_cold_high | 3.55 | 1.65 | 3.29 / 1.13 |
+| ff_hot_low | 4.09 | 1.66 | 3.29 / 0.63 |
+| ss_passives_low | 2.89 | 0.20 | 8.16 / 4.76 |
+| ff_passives_high | 4.44 | 2.54 | 2.87 / 1.23 |
+| tt | 3.89 | 1.87 | 2.61 / 0.41 |
+| ss | 2.93 | 0.34 | 8.18 / 4.63 |
+| ff | 4.37 | 2.40 | 2.76 / 1.01 |
+
+It meets 4 ps at ss and ss_passives_low but misses it at ff_hot_low, ff_passives_high and ff, and at tt the jitter rises from 2.6 to 3.9 ps, so the change was not adopted and ser4to1 is as before. Every run delivered all 64 bits on both outputs. The slvt stacks settle within a UI at ss, and what is left is the balance of the rising and falling edges over temperature: the wider PMOS windows that centre the edges at ss leave 1.7 to 2.5 ps of DCD at the other five corners, and at tt and ff the falling edge was already the early one in the edge-timed runs of the all-slvt version. A fix would need a rising and falling balance that does not move with temperature, for example an output stage whose threshold tracks the windows' P to N ratio. The ss target stays open.
 
 The first bench drove its nets through kit BUFx2 cells. On this machine a BUFx2 with a light load stalls ngspice's transient at the first few femtoseconds, so the bench now uses INVx2 drivers fed with complemented sources.
 
