@@ -107,6 +107,7 @@ The eye width at 100 mV is printed beside the row's width at zero height and jud
 | `make offset CORNER=ff` | the slicer over 16 mismatch seeds: residual offset after trim and the trim's span |
 | `make trim-sweep CORNER=ff` | the slicer's trip point at all 127 trim codes |
 | `make params CORNER=tt` | rewrites `model/params/tt.txt` from a characterisation run |
+| `make wires2x` | reruns blocks, delay, offset and the lane at tt, ss and ff with doubled wire loads and writes `doc/wires2x.md` beside the 1x figures of a `signoff run` of the same commit (`WIRES2X=--rerun-1x` reruns 1x too); about five CPU hours |
 | `make crossed` | every block's shortest bench at the crossed corners, rewrites `doc/crossed_corners.md` (about 3 CPU hours) |
 | `make test` | the tests of the measurements, the model's reader, the logic's unit benches and the reset test (CI runs this) |
 | `make budget CORNER=ss` | the channel's pulse check and the eye estimates with each tap (model); it writes the plot `doc/channel_loss.png` |
