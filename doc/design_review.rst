@@ -202,6 +202,6 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
    * - P5
      - The line's duty-cycle error was outside the budget and outside the model.
      - high
-     - Balanced line; the model keeps both edges of each code (measured at codes 0, 32, 64, 96 and 127 and interpolated between them, listed in ``signoff/pending``), and deskew centres the joint run of both slicers.
+     - Balanced line; the model keeps both edges of each code (the whole path at codes 0 and 127, the delay line alone at codes 0 to 7, 56, 112, 120 and 127, and every other code built from those increments, which misses the delay bench's 128 codes by 0.34 to 0.68 ps; listed in ``signoff/pending`` because no code between is measured directly), and deskew centres the joint run of both slicers.
      - bench delay; the logic bench's sampling-point check on every slicer
 

@@ -119,7 +119,8 @@ def run_blocks(corner, folder):
     figures["slicer_offset_odd_mv"] = values["slicer_offset_v"][1] * 1e3
     figures["trim_span_pos_mv"] = values["trim_v"][126] * 1e3
     figures["trim_span_neg_mv"] = -values["trim_v"][0] * 1e3
-    for key in ("strobe_range_ps", "strobe_sum_error_ps", "leg_pd_code_240", "leg_pu_code_240"):
+    for key in ("strobe_range_ps", "strobe_sum_error_ps", "strobe_add_error_ps", "strobe_replay_error_ps",
+                "strobe_path_check_ps", "leg_pd_code_240", "leg_pu_code_240"):
         if key in measured:
             figures[key] = measured[key]
 

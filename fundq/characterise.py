@@ -216,11 +216,13 @@ SLOT_TAIL = 40e-12
 # slot whose edges run past its end fails the run rather than being measured.
 SLOT_DELAY = {"tt": (240e-12, 2.3e-12), "ss": (400e-12, 4.0e-12), "ff": (200e-12, 1.8e-12)}
 REPLAY_TOLERANCE = 0.5e-3
-# The largest time step; ngspice otherwise limits the step to the print step.
-# At ff the solver gives up on the line's code nodes with 2 ps, so ff takes 1 ps.
-STROBE_TMAX = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
-STROBE_STRIDE = 32
-STROBE_CODES = list(range(0, 128, STROBE_STRIDE)) + [127]
+# The largest time step, shared by the path and the line runs so that the line's
+# increments and the path's code-0 delay come from the same step. At ff the solver
+# gives up on the line's code nodes with 2 ps while the codes step, so ff takes 1.7 ps.
+STROBE_TMAX = {"tt": 2e-12, "ss": 2e-12, "ff": 1.7e-12}
+# The path runs at code 0, and the line alone gives every code's increment on it.
+# Code 127 through the path checks the sum.
+STROBE_CODES = [0, 127]
 
 
 def strobe_slots(corner_name, codes):
@@ -308,14 +310,18 @@ def paired_delays(reference, edges, window):
 
 
 def measure_strobe(corner, folder, codes=STROBE_CODES):
-    """Strobe tables, dqs_rx settle and duty-cycle error from one transient."""
-    from fundq import lane, raw
+    """Strobe tables of every code, dqs_rx settle and duty-cycle error.
+
+    The path (ladder DQS, dqs_rx, wire, line) runs at the given codes, and the
+    line alone, driven by the wire end's recorded edge, gives every code's
+    increment over code 0.
+    """
+    from fundq import channel, lane
     folder = prepare(folder, corner)
     dqs, path, slots = strobe_stimulus(corner, codes)
     (folder / "dqs_stimulus.spice").write_text(dqs)
     spice.log(f"characterise: DQS through the ladder, {slots[-1][2] * 1e9:.1f} ns at {corner.name}")
     spice.run(spice.ROOT / "benches" / "char_dqs.sp", folder, timeout=3600, expect=["dqs_done"])
-    from fundq import channel
     time, far = channel.read_table(folder / "dqs_far.txt", ["v(dqs_rx)", "v(dqsb_rx)"])
     replay = []
     for node in ("dqs", "dqsb"):
@@ -325,13 +331,46 @@ def measure_strobe(corner, folder, codes=STROBE_CODES):
     spice.log(f"characterise: far-end DQS replayed with {len(keep)} points a line")
     (folder / "strobe_stimulus.spice").write_text(path + "\n".join(replay) + "\n")
     (folder / "strobe_wire.spice").write_text(lane.wire_deck())
-    spice.log(f"characterise: strobe path, {len(codes)} codes at {corner.name}")
 
+    # path at its codes
+    spice.log(f"characterise: strobe path, codes {', '.join(str(c) for c in codes)} at {corner.name}")
     spice.run(spice.ROOT / "benches" / "char_strobe.sp", folder, timeout=3600, expect=["strobe_done"])
-    step = STROBE_TMAX[corner.process]
     table, figures = strobe_figures(folder / "strobe.raw", corner.vdd, slots)
-    figures["strobe_step_ps"] = step * 1e12
-    return table, figures
+    figures["strobe_step_ps"] = STROBE_TMAX[corner.process] * 1e12
+    if table is None:
+        return None, figures
+
+    # line alone at the codes that give every increment
+    cycle = recorded_cycle(folder / "strobe.raw", corner.vdd, TOGGLE_END + FLIGHT)
+    stimulus, line_slots_run = line_stimulus(corner, LINE_CODES, cycle)
+    (folder / "line_stimulus.spice").write_text(stimulus)
+    spice.log(f"characterise: delay line alone, codes {', '.join(str(c) for c in LINE_CODES)}, "
+              f"{line_slots_run[-1][2] * 1e9:.1f} ns at {corner.name}")
+    spice.run(spice.ROOT / "benches" / "char_line.sp", folder, timeout=3600, expect=["line_done"])
+    line = line_figures(folder / "line.raw", corner.vdd, line_slots_run)
+    every, error = add_increments(line)
+    figures["strobe_add_error_ps"] = error
+    if not error <= ADD_LIMIT_PS:
+        raise CharacterisationError(f"the line's increments do not add: {error:.2f} ps off at a checked code")
+
+    # line alone against the line in the path at the path's first code
+    base = codes[0]
+    figures["strobe_replay_error_ps"] = max(abs(table[base][0] - figures["dqs_path_rise_ps"] - line[base][0]),
+                                            abs(table[base][1] - figures["dqs_path_fall_ps"] - line[base][1]))
+    summed = every_code(table, every, base)
+    misses = [abs(summed[c][k] - table[c][k]) for c in codes[1:] for k in (0, 1)]
+    if not misses:
+        raise CharacterisationError("the strobe path needs a second code to check the summed tables")
+    figures["strobe_path_check_ps"] = max(misses)
+    if not figures["strobe_path_check_ps"] <= PATH_LIMIT_PS:
+        raise CharacterisationError(f"the summed strobe tables miss the path by {figures['strobe_path_check_ps']:.2f} ps "
+                                    f"at code {', '.join(str(c) for c in codes[1:])}")
+    return summed, figures
+
+
+def every_code(path, line, base):
+    """Every code's path delay: the path at code base plus the line's increment from there."""
+    return {code: tuple(path[base][k] + line[code][k] - line[base][k] for k in (0, 1)) for code in range(128)}
 
 
 def strobe_figures(path, vdd, slots):
@@ -427,10 +466,131 @@ def strobe_figures(path, vdd, slots):
     return table, figures
 
 
+# delay line alone
+
+# Every binary code at thermometer level 0, levels 7, 14 and 15, and 127, at which
+# the two parts must add up to within ADD_LIMIT_PS. Level 14 is needed because the
+# last segment, next to the output stage, steps about 1 ps further than the others.
+LINE_CODES = (0, 1, 2, 3, 4, 5, 6, 7, 56, 112, 120, 127)
+LINE_WARM = 100e-12
+LINE_LEAD = 60e-12
+LINE_BEFORE = 40e-12
+LINE_TAIL = 40e-12
+ADD_LIMIT_PS = 1.0
+# The model's strobe path must hold within 5 ps of the transistors.
+PATH_LIMIT_PS = 5.0
+# Upper estimates of the line's own delay, code 0 and a step, grown by a fifth for
+# each added unit of wirescale. A slot whose edges run past its end fails the run.
+LINE_DELAY = {"tt": (235e-12, 2.15e-12), "ss": (330e-12, 2.8e-12), "ff": (185e-12, 1.75e-12)}
+
+
+def recorded_cycle(path, vdd, before):
+    """One steady period of the wire end, from LINE_BEFORE ahead of a rising edge, as PWL corners."""
+    from fundq import raw
+    wave = raw.read_raw(path, names=("v(w16)",))
+    t, v = wave["time"].real, wave["v(w16)"].real
+    rises = raw.crossings(t, v, vdd / 2, rising=True, hysteresis=0.1 * vdd)
+    rises = rises[(rises > EN_AT) & (rises + STROBE_T < before)]
+    if len(rises) < 2:
+        raise spice.SimulationError(f"the wire end rose {len(rises)} times while DQS toggled, not 2 or more")
+    start = rises[-2] - LINE_BEFORE
+    pick = (t > start) & (t < start + STROBE_T)
+    times = np.concatenate([[start], t[pick], [start + STROBE_T]])
+    levels = np.interp(times, t, v)
+    keep = simplify(times, levels, REPLAY_TOLERANCE)
+    return times[keep] - start, levels[keep]
+
+
+def line_slots(corner_name, codes, wirescale=1.0):
+    """(code, start, end) of a warm-up slot at code 0 and then one slot a code."""
+    base, step = LINE_DELAY.get(corner_name, LINE_DELAY["ss"])
+    grow = 1 + 0.2 * max(wirescale - 1, 0)
+    base, step = base * grow, step * grow
+    slots = []
+    t = LINE_WARM
+    for code in [0] + list(codes):
+        length = LINE_LEAD + LINE_BEFORE + STROBE_T / 2 + base + step * code + LINE_TAIL
+        slots.append((code, t, t + length))
+        t += length
+    return slots
+
+
+def line_stimulus(corner, codes, cycle):
+    """The recorded wire-end cycle once a slot, and the codes stepped at each slot's start."""
+    from fundq import lane
+    vdd = corner.vdd
+    slots = line_slots(corner.name, codes, corner.params.get("wirescale", 1.0))
+    offsets, levels = cycle
+    times, values = [0.0], [levels[0]]
+    for _, start, _ in slots:
+        times += [start + LINE_LEAD + offset for offset in offsets]
+        values += list(levels)
+    lines = ["* wire end and delay codes, written by fundq/characterise.py for each run",
+             f".param wire_segment_ohm={lane.WIRE_OHM / lane.WIRE_SEGMENTS:g}",
+             replay_source("Vw16", "w16_src", times, values)]
+    for bit in range(7):
+        steps = [(0.0, 0)] + [(start, bits_of(code, 7)[bit]) for code, start, _ in slots]
+        lines.append(pwl_levels(f"Vcd{bit}", f"cd{bit}_src", steps, vdd))
+    # Start from zero, because the operating point of the delay line needs gmin stepping.
+    lines.append(f".tran {STROBE_TMAX[corner.process] * 1e12:g}p {slots[-1][2] * 1e9:.4f}n uic")
+    return "\n".join(lines) + "\n", slots
+
+
+def line_figures(path, vdd, slots):
+    """Rise (wire end to out) and fall (wire end to outb) delay of the line at each code, in ps."""
+    from fundq import raw
+    wave = raw.read_raw(path, names=("v(w16)", "v(clk_e)", "v(clk_o)"))
+    t = wave["time"].real
+    edges = {name: [raw.crossings(t, wave[f"v({name})"].real, vdd / 2, rising=rising, hysteresis=0.1 * vdd)
+                    for rising in (True, False)] for name in ("w16", "clk_e", "clk_o")}
+    delays = {}
+    for code, start, end in slots[1:]:
+        inside = {name: [e[(e >= start) & (e < end)] for e in pair] for name, pair in edges.items()}
+        counts = {name: tuple(len(e) for e in pair) for name, pair in inside.items()}
+        if any(count != (1, 1) for count in counts.values()):
+            raise spice.SimulationError(f"delay line: code {code} gave rising and falling edge counts {counts} "
+                                        "for one strobe pulse")
+        (wire_rise,), (wire_fall,) = inside["w16"]
+        even = inside["clk_e"][0][0] - wire_rise
+        odd = inside["clk_o"][0][0] - wire_fall
+        last = max(e[0] for name in ("clk_e", "clk_o") for e in inside[name])
+        if not (even > 0 and odd > 0) or last > end - 10e-12:
+            raise spice.SimulationError(f"delay line: code {code} edges fall outside the slot")
+        delays[code] = (even * 1e12, odd * 1e12)
+    return delays
+
+
+def add_increments(line):
+    """Every code's line delay from its thermometer level and its binary part, and the worst miss.
+
+    The thermometer levels are linear between the measured ones. The binary
+    part of every level is taken from level 0, because the binary loads sit on
+    their own pair of the chain. Every other measured code is compared with
+    that sum.
+    """
+    levels = sorted(code // 8 for code in line if code % 8 == 0)
+    if not levels or levels[0] != 0 or levels[-1] != 15 or any(code not in line for code in range(1, 8)):
+        raise CharacterisationError("the line needs codes 0 to 7 and 120 to give every code")
+    table = {code: () for code in range(128)}
+    for side in (0, 1):
+        thermometer = np.interp(np.arange(16), levels, [line[8 * m][side] for m in levels])
+        for code in range(128):
+            binary = line[code & 7][side] - line[0][side]
+            table[code] += (float(thermometer[code >> 3] + binary),)
+    checked = [code for code in line if code >= 8 and code % 8]
+    if not checked:
+        raise CharacterisationError("no measured code checks the sum of the line's two parts")
+    error = max(abs(table[code][side] - line[code][side]) for code in checked for side in (0, 1))
+    return table, error
+
+
 # slicer and ZQ comparator trip points
 
 # Trim codes measured on xse; the table is linear in the magnitude between them.
-TRIM_MAGNITUDES = (0, 4, 16, 32, 63)
+# With the lane's mismatch draw (seed 1) calibration settles between 4 and 16 at every
+# corner and only passes through the larger codes, where the trim is far from the
+# offset, so 32 is not measured. A draw with a larger offset needs it back.
+TRIM_MAGNITUDES = (0, 4, 16, 63)
 SEARCH_PERIOD = 166.667e-12
 SEARCH_FIRST = 100e-12
 SEARCH_START_V = 0.128
@@ -587,26 +747,27 @@ def measure_impedance(corner, folder, code_pd, code_pu):
 RX_T = 2 / 12e9
 RX_FIRST = 100e-12
 RX_EN = 150e-12
-RX_CYCLES = 20
+# Enough for two ck8 rising edges after the restart and one whole word pair between them
+RX_CYCLES = 13
 RX_SLICER_PS = 40e-12
 RX_EDGE = 12e-12
 RX_TMAX = 2e-12
 RX_MARGIN_SPAN = 48e-12
-RX_MARGIN_STEP = 3e-12
+RX_MARGIN_STEP = 12e-12
 
 
-def rxdig_stimulus(corner, high=RX_T / 2):
+def rxdig_stimulus(corner, high=RX_T / 2, cycles=RX_CYCLES):
     """Strobe with the given high time, slicer data and enable, each source inverted for its kit inverter."""
     from fundq import prbs
     vdd = corner.vdd
     half = high
     out = [(0.0, 0)]
-    for k in range(RX_CYCLES):
+    for k in range(cycles):
         out += [(RX_FIRST + k * RX_T, 1), (RX_FIRST + k * RX_T + half, 0)]
-    bits = prbs.prbs7_bits(2 * RX_CYCLES)
+    bits = prbs.prbs7_bits(2 * cycles)
     even, odd = bits[0::2], bits[1::2]
-    even_changes = [(0.0, even[0])] + [(RX_FIRST + k * RX_T + RX_SLICER_PS, even[k]) for k in range(RX_CYCLES)]
-    odd_changes = [(0.0, odd[0])] + [(RX_FIRST + k * RX_T + half + RX_SLICER_PS, odd[k]) for k in range(RX_CYCLES)]
+    even_changes = [(0.0, even[0])] + [(RX_FIRST + k * RX_T + RX_SLICER_PS, even[k]) for k in range(cycles)]
+    odd_changes = [(0.0, odd[0])] + [(RX_FIRST + k * RX_T + half + RX_SLICER_PS, odd[k]) for k in range(cycles)]
     invert = lambda changes: [(t, 1 - level) for t, level in changes]
     lines = ["* strobe, data and enable, written by fundq/characterise.py for each run",
              pwl_levels("Vout", "out_src", invert(out), vdd, RX_EDGE),
@@ -614,7 +775,7 @@ def rxdig_stimulus(corner, high=RX_T / 2):
              pwl_levels("Veven", "even_src", invert(even_changes), vdd, RX_EDGE),
              pwl_levels("Vodd", "odd_src", invert(odd_changes), vdd, RX_EDGE),
              pwl_levels("Ven", "en_src", [(0.0, 1), (RX_EN, 0)], vdd, RX_EDGE)]
-    stop = RX_FIRST + RX_CYCLES * RX_T
+    stop = RX_FIRST + cycles * RX_T
     lines.append(f".tran {RX_TMAX * 1e12:g}p {stop * 1e9:.4f}n 0 {RX_TMAX * 1e12:g}p uic")
     return "\n".join(lines) + "\n", even, odd
 
@@ -627,11 +788,11 @@ def find_words(words, stream):
     return None
 
 
-def run_rxdig(corner, folder, high=RX_T / 2):
+def run_rxdig(corner, folder, high=RX_T / 2, cycles=RX_CYCLES):
     """One transient of the div8 and demux8 testbench; returns the waves and the two data streams."""
     from fundq import raw
     folder = prepare(folder, corner)
-    stimulus, even, odd = rxdig_stimulus(corner, high)
+    stimulus, even, odd = rxdig_stimulus(corner, high, cycles)
     (folder / "rxdig_stimulus.spice").write_text(stimulus)
     spice.run(spice.ROOT / "benches" / "char_rxdig.sp", folder, expect=["rxdig_done"])
     names = ["v(out)", "v(outb)", "v(en8)", "v(ck8)"] + [f"v({side}{k})" for side in "eo" for k in range(8)]
@@ -640,39 +801,53 @@ def run_rxdig(corner, folder, high=RX_T / 2):
 
 def measure_rxdig(corner, folder):
     """div8 restart and clock delay, and the demux8 timing margins."""
+    from fundq import raw
     folder = Path(folder)
     spice.log(f"characterise: div8 and demux8 at {corner.name}")
     wave, even, odd = run_rxdig(corner, folder)
     figures = rxdig_figures(wave, corner.vdd, even, odd)
 
+    # Stop the search runs within a strobe cycle after the second ck8 rising edge, where
+    # the first whole word pair is taken, because the high time does not move ck8.
+    t = wave["time"].real
+    ck8 = raw.crossings(t, wave["v(ck8)"].real, corner.vdd / 2, rising=True, hysteresis=0.1 * corner.vdd)
+    ck8 = ck8[ck8 > RX_EN]
+    cycles = min(RX_CYCLES, int((ck8[1] - RX_FIRST) / RX_T) + 1)
+
     # ck8 sampling edge of the even demux8, found by shortening the strobe's high time
     def aligned(high):
-        spice.log(f"characterise: demux8 with a strobe high time of {high * 1e12:.2f} ps")
-        run_wave, run_even, run_odd = run_rxdig(corner, folder / "duty", high)
+        spice.log(f"characterise: demux8 with a strobe high time of {high * 1e12:.2f} ps, {cycles} cycles")
+        run_wave, run_even, run_odd = run_rxdig(corner, folder / "duty", high, cycles)
         return pair_offset(run_wave, corner.vdd, run_even, run_odd) == 0
 
-    margin, found = sampling_margin(aligned, RX_T / 2, RX_MARGIN_SPAN, RX_MARGIN_STEP)
+    margin, found = sampling_margin(aligned, RX_T / 2, RX_MARGIN_SPAN, RX_MARGIN_STEP,
+                                    nominal_aligned=figures["demux8_pair_offset_bits"] == 0)
     figures["demux8_ck8_sampling_margin_ps"] = margin * 1e12
     figures["demux8_ck8_margin_found"] = float(found)
     figures["demux8_margin_ps"] = margin * 1e12
+    figures["demux8_search_cycles"] = cycles
     return figures
 
 
-def sampling_margin(aligned, nominal, span, step):
+def sampling_margin(aligned, nominal, span, step, nominal_aligned=None):
     """How far the strobe's falling edge can move early from nominal before the even and odd words part.
 
-    aligned(high) runs the testbench with that strobe high time. The result is
-    negative when the words are already apart at the nominal high time. When
-    they never part within span, span is returned with found False.
+    aligned(high) runs the testbench with that strobe high time; nominal_aligned,
+    when given, is its answer at the nominal high time from a run already made.
+    The result is negative when the words are already apart at the nominal high
+    time. When they never part within span, span is returned with found False.
+    The search ends when the boundary is bracketed within step.
     """
     # Skip the far end of the span, because every run costs about a CPU minute at ss.
     # A search that never moves off the end reports the span, not found.
-    if aligned(nominal):
+    if nominal_aligned is None:
+        nominal_aligned = aligned(nominal)
+    if nominal_aligned:
         inside, outside = nominal, nominal - span
     else:
         inside, outside = nominal + span, nominal
     far = outside if inside == nominal else inside
-    while abs(inside - outside) > step:
+    while abs(inside - outside) > step * (1 + 1e-6):
         middle = (inside + outside) / 2
         if aligned(middle):
             inside = middle
@@ -693,7 +868,7 @@ def pair_offset(wave, vdd, even, odd):
         for side in words:
             words[side].append([int(raw.interpolate(t, wave[f"v({side}{k})"].real, c - 5e-12) > vdd / 2)
                                 for k in range(8)])
-    if len(words["e"]) < 2:
+    if not words["e"]:
         return None
     even_at, odd_at = find_words(words["e"], even), find_words(words["o"], odd)
     if even_at is None or odd_at is None:
@@ -714,8 +889,12 @@ def rxdig_figures(wave, vdd, even, odd):
     en = en[en > RX_EN / 2]
     if len(en) == 1:
         ck8_rise, ck8_fall = ck8_rise[ck8_rise > en[0]], ck8_fall[ck8_fall > en[0]]
-    if len(en) != 1 or len(ck8_rise) < 3 or not len(ck8_fall):
-        raise spice.SimulationError(f"div8 gave {len(ck8_rise)} ck8 rising edges after its enable, not 3 or more")
+    if len(en) != 1 or len(ck8_rise) < 2 or not len(ck8_fall):
+        raise spice.SimulationError(f"div8 gave {len(ck8_rise)} ck8 rising edges after its enable, not 2 or more")
+    periods = np.diff(ck8_rise)
+    if not np.all(np.abs(periods - 8 * RX_T) < 2e-12):
+        raise spice.SimulationError(f"div8's ck8 periods are {', '.join(f'{p * 1e12:.1f}' for p in periods)} ps, "
+                                    "not eight strobe periods")
     figures = {}
 
     # restart and clock delay
@@ -748,7 +927,7 @@ def rxdig_figures(wave, vdd, even, odd):
             words[side].append(bits)
     figures["demux8_word_margin_ps"] = word_margin * 1e12
     for side, stream in (("e", even), ("o", odd)):
-        if len(words[side]) < 2 or find_words(words[side], stream) is None:
+        if not words[side] or find_words(words[side], stream) is None:
             raise spice.SimulationError(f"demux8 {side}: words {words[side]} are not consecutive bytes of its stream")
     figures["demux8_edge_margin_ps"] = min(figures["demux8_ck8_margin_even_ps"], figures["demux8_ck8_margin_odd_ps"],
                                            figures["demux8_word_margin_ps"])
@@ -962,8 +1141,9 @@ def measure(corner, folder):
         notes.append("the strobe never toggled after dqs_rx was enabled, so the strobe tables hold 1e6 ps plus the code")
     else:
         values["strobe_even_ps"], values["strobe_odd_ps"] = strobe_tables(table)
-        notes.append(f"strobe tables measured at codes {', '.join(str(c) for c in sorted(table))} "
-                     f"with a {strobe_figures_found['strobe_step_ps']:g} ps largest step, and linear between them")
+        notes.append(f"strobe tables: path at code {STROBE_CODES[0]} plus the line's increments, measured alone at codes "
+                     f"{', '.join(str(c) for c in LINE_CODES)} with a {strobe_figures_found['strobe_step_ps']:g} ps "
+                     "largest step; thermometer levels linear between the measured ones, binary part from level 0")
         figures["strobe_range_ps"] = table[127][0] - table[0][0]
     notes.append("dqs_dcd_ps is the strobe's high time less half a period at the end of the strobe wire; "
                  "the strobe tables already hold it")

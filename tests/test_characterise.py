@@ -105,7 +105,7 @@ def test_trim_table_follows_compression():
         trip[f"p{m}"] = 0.1 * (1 - np.exp(-m / 30))
         trip[f"m{m}"] = -0.1 * (1 - np.exp(-m / 30))
     table = characterise.trim_table(trip)
-    assert table[63 + 32] == pytest.approx(trip["p32"])
+    assert table[63 + 16] == pytest.approx(trip["p16"])
     assert table[63 - 16] == pytest.approx(trip["m16"])
     assert all(b > a for a, b in zip(table, table[1:]))
 
@@ -244,7 +244,7 @@ def test_strobe_table_interpolation():
     assert even[127] == pytest.approx(450.0)
 
 
-def rxdig_wave(vdd, even, odd, ck8_delay=(56e-12, 48e-12), restart=3):
+def rxdig_wave(vdd, even, odd, ck8_delay=(56e-12, 48e-12), restart=3, ratio=8):
     """div8 and demux8 waveforms with a known restart, clock delay and word timing."""
     dt = 0.5e-12
     T = characterise.RX_T
@@ -261,7 +261,7 @@ def rxdig_wave(vdd, even, odd, ck8_delay=(56e-12, 48e-12), restart=3):
     start = first + ck8_delay[0]
     while start < t[-1]:
         ck8[(t >= start) & (t < start - ck8_delay[0] + 4 * T + ck8_delay[1])] = vdd
-        start += 8 * T
+        start += ratio * T
     wave = {"time": t, "v(out)": out, "v(outb)": vdd - out, "v(en8)": en, "v(ck8)": ck8}
     loads = first + 5 * T + np.arange(0, 40) * 8 * T
     for side, stream, shift in (("e", even, 0.0), ("o", odd, T / 2)):
@@ -343,3 +343,170 @@ def test_calibrated_passives_do_not_scale():
     for fields in elements:
         assert "rscale" not in fields[3], fields
         assert float(fields[3]) == (40.0 if fields[0].startswith("Rtx") else 60.0)
+
+
+def line_delays(code):
+    """A line whose thermometer segments and binary codes each add a known, unequal delay, bits not additive."""
+    segment = [0.0] + [2.0 + 0.1 * m for m in range(1, 16)]
+    bits = (0.3, 0.55, 1.2)
+    binary = sum(b for k, b in enumerate(bits) if code >> k & 1) + (0.4 if code & 7 == 7 else 0.0)
+    rise = 200.0 + sum(segment[:(code >> 3) + 1]) + binary
+    return rise, rise - 1.5 + 0.03 * code
+
+
+def test_line_increments_add_to_every_code():
+    print("every code of a line from its levels and bits, thermometer steps unequal")
+    line = {code: line_delays(code) for code in characterise.LINE_CODES}
+    table, error = characterise.add_increments(line)
+    assert error == pytest.approx(0.0, abs=1e-9)
+    for code in (0, 3, 7, 56, 63, 120, 127):
+        assert table[code][0] == pytest.approx(line_delays(code)[0], abs=1e-9)
+    assert table[31][0] - table[24][0] == pytest.approx(0.3 + 0.55 + 1.2 + 0.4, abs=1e-9)
+    # thermometer levels 1 to 6 are interpolated between 0 and 7
+    assert table[8 * 5][0] == pytest.approx(line_delays(0)[0] + 5 * (line_delays(56)[0] - line_delays(0)[0]) / 7)
+    # odd side kept apart from even
+    assert table[127][1] == pytest.approx(line_delays(127)[1], abs=1e-9)
+    assert table[127][1] != pytest.approx(table[127][0], abs=0.5)
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_line_increments_that_do_not_add_are_reported(side):
+    print(f"a checked code 3 ps off on side {side} is reported as the error")
+    line = {code: line_delays(code) for code in characterise.LINE_CODES}
+    moved = list(line[127])
+    moved[side] += 3.0
+    line[127] = tuple(moved)
+    table, error = characterise.add_increments(line)
+    assert error == pytest.approx(3.0, abs=1e-9)
+    assert error > characterise.ADD_LIMIT_PS
+
+
+def test_line_increments_need_the_bits():
+    line = {code: line_delays(code) for code in characterise.LINE_CODES if code != 4}
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.add_increments(line)
+
+
+def test_every_code_adds_the_line_to_the_path():
+    path = {0: (256.0, 255.0)}
+    line = {code: (200.0 + 2 * code, 199.0 + 2.1 * code) for code in range(128)}
+    table = characterise.every_code(path, line, 0)
+    assert table[0] == pytest.approx((256.0, 255.0))
+    assert table[100] == pytest.approx((456.0, 465.0))
+
+
+def line_wave(vdd, slots, delays, drop=None):
+    """Waveforms of the line deck: one pulse a slot at the wire end, out and outb after known delays."""
+    dt = 0.5e-12
+    t = np.arange(0, slots[-1][2], dt)
+    half = characterise.STROBE_T / 2
+    rises = np.array([start + characterise.LINE_LEAD + characterise.LINE_BEFORE for _, start, _ in slots])
+    falls = rises + half
+    codes = [code for code, _, _ in slots]
+
+    def square(rising, falling):
+        v = np.zeros(len(t))
+        for r, f in zip(rising, falling):
+            v[(t >= r) & (t < f)] = vdd
+        return v
+
+    out_r = np.array([r + delays(c)[0] * 1e-12 for r, c in zip(rises, codes)])
+    outb_r = np.array([f + delays(c)[1] * 1e-12 for f, c in zip(falls, codes)])
+    out_f = np.array([f + delays(c)[1] * 1e-12 for f, c in zip(falls, codes)])
+    outb_f = np.array([r + delays(c)[0] * 1e-12 for r, c in zip(rises, codes)])
+    clk_o = vdd - square(outb_f, outb_r)
+    clk_o[t < outb_f[0]] = 0.0
+    wave = {"time": t, "v(w16)": square(rises, falls), "v(clk_e)": square(out_r, out_f), "v(clk_o)": clk_o}
+    if drop is not None:
+        code, start, end = slots[drop]
+        wave["v(clk_e)"][(t >= start) & (t < end)] = 0.0
+    return wave
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_line_delays_known(tmp_path, swap):
+    print("line delays from waveforms with known delays" + (", outb slower" if swap else ", out slower"))
+    vdd = 0.7
+    codes = [0, 1, 127]
+    slots = characterise.line_slots("tt", codes)
+    def delays(code):
+        slow, fast = 230.0 + 2.0 * code, 228.0 + 1.9 * code
+        return (fast, slow) if swap else (slow, fast)
+    write_raw(tmp_path / "line.raw", line_wave(vdd, slots, delays))
+    found = characterise.line_figures(tmp_path / "line.raw", vdd, slots)
+    assert sorted(found) == codes
+    for code in codes:
+        assert found[code][0] == pytest.approx(delays(code)[0], abs=0.6)
+        assert found[code][1] == pytest.approx(delays(code)[1], abs=0.6)
+
+
+def test_line_lost_pulse_fails(tmp_path):
+    vdd = 0.7
+    slots = characterise.line_slots("tt", [0, 64])
+    write_raw(tmp_path / "line.raw", line_wave(vdd, slots, lambda code: (230.0, 229.0), drop=2))
+    with pytest.raises(spice.SimulationError):
+        characterise.line_figures(tmp_path / "line.raw", vdd, slots)
+
+
+def test_line_missing_raw_fails(tmp_path):
+    from fundq import raw
+    with pytest.raises(raw.RawError):
+        characterise.line_figures(tmp_path / "none.raw", 0.7, characterise.line_slots("tt", [0]))
+
+
+def test_recorded_cycle_starts_ahead_of_a_rise(tmp_path):
+    print("the replayed cycle is one strobe period from LINE_BEFORE ahead of a steady rising edge")
+    vdd = 0.7
+    dt = 0.5e-12
+    t = np.arange(0, 2e-9, dt)
+    period = characterise.STROBE_T
+    first = 0.61e-9
+    phase = (t - first) % period
+    v = np.where((t >= first) & (phase < period / 2), vdd, 0.0)
+    write_raw(tmp_path / "strobe.raw", {"time": t, "v(w16)": v})
+    offsets, levels = characterise.recorded_cycle(tmp_path / "strobe.raw", vdd, 1.6e-9)
+    assert offsets[0] == 0.0 and offsets[-1] == pytest.approx(period)
+    rise = offsets[np.argmax(levels > vdd / 2)]
+    assert rise == pytest.approx(characterise.LINE_BEFORE, abs=1e-12)
+    fall = offsets[len(levels) - 1 - np.argmax(levels[::-1] > vdd / 2)]
+    assert fall == pytest.approx(characterise.LINE_BEFORE + period / 2, abs=1e-12)
+
+
+def test_recorded_cycle_needs_toggling(tmp_path):
+    vdd = 0.7
+    t = np.arange(0, 2e-9, 0.5e-12)
+    write_raw(tmp_path / "strobe.raw", {"time": t, "v(w16)": np.zeros(len(t))})
+    with pytest.raises(spice.SimulationError):
+        characterise.recorded_cycle(tmp_path / "strobe.raw", vdd, 1.6e-9)
+
+
+def test_line_stimulus_steps_codes_at_slot_starts():
+    corner = spice.make_corner("tt", "tt", 0.7, 25, 1.0, 1.0)
+    cycle = (np.array([0.0, 40e-12, 50e-12, 120e-12, characterise.STROBE_T]), np.array([0.0, 0.0, 0.7, 0.7, 0.0]))
+    text, slots = characterise.line_stimulus(corner, [5, 127], cycle)
+    assert [code for code, _, _ in slots] == [0, 5, 127]
+    source = next(line for line in text.splitlines() if line.startswith("Vw16"))
+    times = [float(field[:-1]) for field in source.split("PWL(")[1].rstrip(")").split()[0::2]]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert len(times) == 1 + 5 * len(slots)
+    code0 = next(line for line in text.splitlines() if line.startswith("Vcd0"))
+    assert "0.7" in code0
+    assert "wire_segment_ohm=6.25" in text
+
+
+def test_rxdig_divider_ratio_is_checked():
+    print("a divider that counts seven strobe cycles fails")
+    vdd = 0.7
+    even = [int(x) for x in "1011001110001011010011100101101001"]
+    odd = [int(x) for x in "0110100111010001101100101110100101"]
+    with pytest.raises(characterise.spice.SimulationError):
+        characterise.rxdig_figures(rxdig_wave(vdd, even, odd, ratio=7), vdd, even, odd)
+
+
+def test_line_slots_grow_with_wirescale():
+    single = characterise.line_slots("ss", [0, 127])
+    double = characterise.line_slots("ss", [0, 127], wirescale=2.0)
+    assert [code for code, _, _ in single] == [0, 0, 127]
+    lengths = lambda slots: [end - start for _, start, end in slots]
+    assert all(b > a for a, b in zip(lengths(single), lengths(double)))
+    assert lengths(single)[2] - lengths(single)[1] == pytest.approx(127 * characterise.LINE_DELAY["ss"][1])
