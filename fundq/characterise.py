@@ -207,6 +207,8 @@ BURST_CYCLES = 3
 EN_AT = 0.5e-9
 TOGGLE_END = 1.3e-9
 SETTLE_PS = 2.0
+# dqs_rx counts as settled only once its duty-cycle error is below this, three times its own budget
+USABLE_DCD_PS = 10.0
 # DQS launch to its crossing at the far-end pads; bursts are launched this much
 # ahead of their slot so that the line's flight time costs no transistor time.
 FLIGHT = 245e-12
@@ -415,6 +417,15 @@ def strobe_figures(path, vdd, slots):
             break
     figures["dqs_settle_ns"] = (settled - en[0]) * 1e9 if settled is not None else 1e6
     figures["dqs_dcd_ps"] = (final_fall - final_rise) * 1e12
+
+    # A strobe whose pulses come out far too narrow or too wide gives steady delays but
+    # no usable clock, so its settle never comes and the bursts below are not timed.
+    if abs(figures["dqs_dcd_ps"]) > USABLE_DCD_PS:
+        spice.log(f"characterise: the strobe's duty-cycle error is {figures['dqs_dcd_ps']:.1f} ps against "
+                  f"{USABLE_DCD_PS:g} ps; dqs_rx never settles in this run")
+        figures["dqs_settle_ns"] = 1e6
+        figures["strobe_toggles"] = 0
+        return None, figures
     figures["strobe_toggles"] = 1
     figures["dqs_path_rise_ps"] = final_rise * 1e12
     figures["dqs_path_fall_ps"] = final_fall * 1e12

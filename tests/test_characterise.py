@@ -229,6 +229,23 @@ def test_strobe_that_never_toggles_is_a_figure(tmp_path):
     assert figures["dqs_settle_ns"] == 1e6
 
 
+@pytest.mark.parametrize("fall_shift, usable", [(-30e-12, False), (12e-12, False), (-8e-12, True), (8e-12, True)])
+def test_strobe_with_a_distorted_duty_cycle(tmp_path, fall_shift, usable):
+    print(f"strobe whose wire-end falls move {fall_shift * 1e12:+.0f} ps against its rises")
+    vdd = 0.7
+    slots = characterise.strobe_slots("tt", [0, 127])
+    wave = strobe_wave(vdd, slots, lambda code, kind: 160e-12, wire=(40e-12, 40e-12 + fall_shift))
+    write_raw(tmp_path / "strobe.raw", wave)
+    table, figures = characterise.strobe_figures(tmp_path / "strobe.raw", vdd, slots)
+    assert figures["dqs_dcd_ps"] == pytest.approx(fall_shift * 1e12, abs=0.3)
+    if usable:
+        assert figures["dqs_settle_ns"] < 0.2
+        assert table is not None
+    else:
+        assert figures["dqs_settle_ns"] == 1e6
+        assert table is None
+
+
 def test_strobe_missing_raw_fails(tmp_path):
     from fundq import raw
     with pytest.raises(raw.RawError):
