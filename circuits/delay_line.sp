@@ -155,35 +155,35 @@ Nst3p s3 s2 vdd vdd pmos_rvt l=20n nfin=10 $ sets the unit delay; wide PMOS matc
 Nld0an s3 code0 ld0ax vss nmos_slvt l=20n nfin=1 $ low threshold, conducts at mid-swing at 0.665 V
 Nld0ap s3 code0b ld0ax vdd pmos_slvt l=20n nfin=1 $ low threshold, conducts at mid-swing at 0.665 V
 Nld0ag ld0ax code0b vss vss nmos_rvt l=20n nfin=1 $ grounds an idle load, matched to the switch
-Nld0acn vss ld0ax vss vss nmos_rvt l=20n nfin=3 $ gate load, trimmed for the wire of its own load node
-Nld0acp vdd ld0ax vdd vdd pmos_rvt l=20n nfin=3 $ gate load, trimmed for the wire of its own load node
+Nld0acn vss ld0ax vss vss nmos_rvt l=20n nfin=2 $ gate load, trimmed for the wire of its own load node
+Nld0acp vdd ld0ax vdd vdd pmos_rvt l=20n nfin=2 $ gate load, trimmed for the wire of its own load node
 Nld1an s3 code1 ld1ax vss nmos_slvt l=20n nfin=2 $ low threshold, conducts at mid-swing at 0.665 V
 Nld1ap s3 code1b ld1ax vdd pmos_slvt l=20n nfin=2 $ low threshold, conducts at mid-swing at 0.665 V
 Nld1ag ld1ax code1b vss vss nmos_rvt l=20n nfin=2 $ grounds an idle load, matched to the switch
-Nld1acn vss ld1ax vss vss nmos_rvt l=20n nfin=7 $ gate load, trimmed for the wire of its own load node
-Nld1acp vdd ld1ax vdd vdd pmos_rvt l=20n nfin=7 $ gate load, trimmed for the wire of its own load node
+Nld1acn vss ld1ax vss vss nmos_rvt l=20n nfin=5 $ gate load, trimmed for the wire of its own load node
+Nld1acp vdd ld1ax vdd vdd pmos_rvt l=20n nfin=5 $ gate load, trimmed for the wire of its own load node
 Nld2an s3 code2 ld2ax vss nmos_slvt l=20n nfin=4 $ low threshold, conducts at mid-swing at 0.665 V
 Nld2ap s3 code2b ld2ax vdd pmos_slvt l=20n nfin=4 $ low threshold, conducts at mid-swing at 0.665 V
 Nld2ag ld2ax code2b vss vss nmos_rvt l=20n nfin=4 $ grounds an idle load, matched to the switch
-Nld2acn vss ld2ax vss vss nmos_rvt l=20n nfin=14 $ gate load, trimmed for the wire of its own load node
-Nld2acp vdd ld2ax vdd vdd pmos_rvt l=20n nfin=14 $ gate load, trimmed for the wire of its own load node
+Nld2acn vss ld2ax vss vss nmos_rvt l=20n nfin=13 $ gate load, trimmed for the wire of its own load node
+Nld2acp vdd ld2ax vdd vdd pmos_rvt l=20n nfin=13 $ gate load, trimmed for the wire of its own load node
 Nst4n s4 s3 vss vss nmos_rvt l=20n nfin=6 $ sets the unit delay; wide PMOS matches the rising slew to the falling one
 Nst4p s4 s3 vdd vdd pmos_rvt l=20n nfin=10 $ sets the unit delay; wide PMOS matches the rising slew to the falling one
 Nld0bn s4 code0 ld0bx vss nmos_slvt l=20n nfin=1 $ low threshold, conducts at mid-swing at 0.665 V
 Nld0bp s4 code0b ld0bx vdd pmos_slvt l=20n nfin=1 $ low threshold, conducts at mid-swing at 0.665 V
 Nld0bg ld0bx code0b vss vss nmos_rvt l=20n nfin=1 $ grounds an idle load, matched to the switch
-Nld0bcn vss ld0bx vss vss nmos_rvt l=20n nfin=3 $ gate load, trimmed for the wire of its own load node
-Nld0bcp vdd ld0bx vdd vdd pmos_rvt l=20n nfin=3 $ gate load, trimmed for the wire of its own load node
+Nld0bcn vss ld0bx vss vss nmos_rvt l=20n nfin=2 $ gate load, trimmed for the wire of its own load node
+Nld0bcp vdd ld0bx vdd vdd pmos_rvt l=20n nfin=2 $ gate load, trimmed for the wire of its own load node
 Nld1bn s4 code1 ld1bx vss nmos_slvt l=20n nfin=2 $ low threshold, conducts at mid-swing at 0.665 V
 Nld1bp s4 code1b ld1bx vdd pmos_slvt l=20n nfin=2 $ low threshold, conducts at mid-swing at 0.665 V
 Nld1bg ld1bx code1b vss vss nmos_rvt l=20n nfin=2 $ grounds an idle load, matched to the switch
-Nld1bcn vss ld1bx vss vss nmos_rvt l=20n nfin=7 $ gate load, trimmed for the wire of its own load node
-Nld1bcp vdd ld1bx vdd vdd pmos_rvt l=20n nfin=7 $ gate load, trimmed for the wire of its own load node
+Nld1bcn vss ld1bx vss vss nmos_rvt l=20n nfin=5 $ gate load, trimmed for the wire of its own load node
+Nld1bcp vdd ld1bx vdd vdd pmos_rvt l=20n nfin=5 $ gate load, trimmed for the wire of its own load node
 Nld2bn s4 code2 ld2bx vss nmos_slvt l=20n nfin=4 $ low threshold, conducts at mid-swing at 0.665 V
 Nld2bp s4 code2b ld2bx vdd pmos_slvt l=20n nfin=4 $ low threshold, conducts at mid-swing at 0.665 V
 Nld2bg ld2bx code2b vss vss nmos_rvt l=20n nfin=4 $ grounds an idle load, matched to the switch
-Nld2bcn vss ld2bx vss vss nmos_rvt l=20n nfin=14 $ gate load, trimmed for the wire of its own load node
-Nld2bcp vdd ld2bx vdd vdd pmos_rvt l=20n nfin=14 $ gate load, trimmed for the wire of its own load node
+Nld2bcn vss ld2bx vss vss nmos_rvt l=20n nfin=13 $ gate load, trimmed for the wire of its own load node
+Nld2bcp vdd ld2bx vdd vdd pmos_rvt l=20n nfin=13 $ gate load, trimmed for the wire of its own load node
 
 * segment 1
 Nst5n s5 s4 vss vss nmos_rvt l=20n nfin=6 $ unloaded, inverts the edge that enters the next pair
@@ -445,15 +445,15 @@ Nst48p s48 s47 vdd vdd pmos_rvt l=20n nfin=10 $ sets the unit delay; wide PMOS m
 Nlds15an s48 seg15 lds15ax vss nmos_slvt l=20n nfin=8 $ low threshold, conducts at mid-swing at 0.665 V
 Nlds15ap s48 seg15b lds15ax vdd pmos_slvt l=20n nfin=8 $ low threshold, conducts at mid-swing at 0.665 V
 Nlds15ag lds15ax seg15b vss vss nmos_rvt l=20n nfin=8 $ grounds an idle load, matched to the switch
-Nlds15acn vss lds15ax vss vss nmos_rvt l=20n nfin=32 $ gate load, 4 fins a unit, free of cscale and wirescale
-Nlds15acp vdd lds15ax vdd vdd pmos_rvt l=20n nfin=32 $ gate load, 4 fins a unit, symmetric with the NMOS one
+Nlds15acn vss lds15ax vss vss nmos_rvt l=20n nfin=28 $ gate load, 3.5 fins a unit: the last segment weighs more than the others
+Nlds15acp vdd lds15ax vdd vdd pmos_rvt l=20n nfin=28 $ gate load, 3.5 fins a unit: the last segment weighs more than the others
 Nst49n s49 s48 vss vss nmos_rvt l=20n nfin=6 $ sets the unit delay; wide PMOS matches the rising slew to the falling one
 Nst49p s49 s48 vdd vdd pmos_rvt l=20n nfin=10 $ sets the unit delay; wide PMOS matches the rising slew to the falling one
 Nlds15bn s49 seg15 lds15bx vss nmos_slvt l=20n nfin=8 $ low threshold, conducts at mid-swing at 0.665 V
 Nlds15bp s49 seg15b lds15bx vdd pmos_slvt l=20n nfin=8 $ low threshold, conducts at mid-swing at 0.665 V
 Nlds15bg lds15bx seg15b vss vss nmos_rvt l=20n nfin=8 $ grounds an idle load, matched to the switch
-Nlds15bcn vss lds15bx vss vss nmos_rvt l=20n nfin=32 $ gate load, 4 fins a unit, free of cscale and wirescale
-Nlds15bcp vdd lds15bx vdd vdd pmos_rvt l=20n nfin=32 $ gate load, 4 fins a unit, symmetric with the NMOS one
+Nlds15bcn vss lds15bx vss vss nmos_rvt l=20n nfin=28 $ gate load, 3.5 fins a unit: the last segment weighs more than the others
+Nlds15bcp vdd lds15bx vdd vdd pmos_rvt l=20n nfin=28 $ gate load, 3.5 fins a unit: the last segment weighs more than the others
 
 * phase splitter
 Nspln split s49 vss vss nmos_rvt l=20n nfin=3 $ splitter, PMOS sized for equal slews

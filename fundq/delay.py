@@ -16,7 +16,7 @@ PERIOD = 1e-9 / 6.0
 EDGE = 12e-12
 CYCLES = 2
 LEAD_IN = 400e-12
-SETTLE = 30e-12
+SETTLE = 10e-12
 MARGIN = 20e-12
 WINDOW_SLACK = 1.03
 PROBE_WINDOW = 1.2e-9
@@ -62,6 +62,8 @@ def schedule(codes, delay_of, cycles=CYCLES):
     """One window a code: code change, settle, burst, then room for the burst to leave the line.
 
     A first window at the first code warms the line up after power-up and is not measured.
+    measure() refuses an output edge that comes after the next code is applied, so no
+    edge is inside the line when its code changes. The slack covers the source inverters.
     """
     windows = []
     t = LEAD_IN

@@ -23,14 +23,15 @@ def ramp_wave(t, edges, start_high=False):
     return np.interp(t, times, values)
 
 
-def synthetic(delays, codes=None, drop=None, extra=None):
+def synthetic(delays, codes=None, drop=None, extra=None, bound=None):
     """in, out and outb for a burst schedule with known delays per code and edge.
 
     delays(code) gives (out rising, out falling, outb rising, outb falling) in s.
     drop=(code, cycle) removes that output pulse; extra=code adds a spurious one.
+    The windows are sized from bound(code), or from the true delays without it.
     """
     codes = list(range(delay.CODES)) if codes is None else codes
-    plan = delay.schedule(codes, lambda code: max(delays(code)), CYCLES)
+    plan = delay.schedule(codes, bound or (lambda code: max(delays(code))), CYCLES)
     t = np.arange(0.0, plan.stop + 50 * PS, STEP)
     edges_in, edges_out, edges_outb = [], [], []
     for window in plan.windows:
@@ -154,6 +155,24 @@ def test_added_pulse():
     with pytest.raises(LostPulse) as caught:
         delay.measure(t, v_in, v_out, v_outb, plan, VDD, CYCLES)
     assert caught.value.codes == [5]
+
+
+def test_edge_after_code_change():
+    print("last edge of code 21 leaves the line after the next code is applied")
+    def delays(code):
+        late = 50 * PS if code == 21 else 0.0
+        rise = 200 * PS + 2 * PS * code + late
+        return rise, rise, rise, rise
+    bound = lambda code: 200 * PS + 2 * PS * code
+    t, v_in, v_out, v_outb, plan = synthetic(delays, codes=[20, 21, 22], bound=bound)
+    with pytest.raises(LostPulse) as caught:
+        delay.measure(t, v_in, v_out, v_outb, plan, VDD, CYCLES)
+    assert caught.value.codes[0] == 21
+    print("the same line 10 ps late still fits its windows")
+    delays_ok = lambda code: tuple(d - 40 * PS for d in delays(code)) if code == 21 else delays(code)
+    t, v_in, v_out, v_outb, plan = synthetic(delays_ok, codes=[20, 21, 22], bound=bound)
+    table = delay.measure(t, v_in, v_out, v_outb, plan, VDD, CYCLES)
+    assert table[21]["out_rise"] == pytest.approx(252 * PS, abs=0.05 * PS)
 
 
 def test_dead_output():
