@@ -29,8 +29,8 @@ Nlat_np xp xm dp vss nmos_lvt l=20n nfin=3 $ regeneration
 Nlat_nm xm xp dm vss nmos_lvt l=20n nfin=3 $ regeneration
 Nlat_pp xp xm vdd vdd pmos_lvt l=20n nfin=2 $ regeneration
 Nlat_pm xm xp vdd vdd pmos_lvt l=20n nfin=2 $ regeneration
-Npre_dp dp ck vdd vdd pmos_lvt l=20n nfin=1 $ precharge in half a period
-Npre_dm dm ck vdd vdd pmos_lvt l=20n nfin=1 $ precharge in half a period
+Npre_dp dp ck vdd vdd pmos_lvt l=20n nfin=2 $ restores dp in half a period at ss with doubled wires
+Npre_dm dm ck vdd vdd pmos_lvt l=20n nfin=2 $ restores dm in half a period at ss with doubled wires
 Npre_xp xp ck vdd vdd pmos_lvt l=20n nfin=2 $ full swing node
 Npre_xm xm ck vdd vdd pmos_lvt l=20n nfin=2 $ full swing node
 

@@ -103,6 +103,41 @@ Near the trip point a slicer can still be resolving 100 ps after the clock edge,
 
 The kit BUFx2 made ngspice take about 13 iterations a time point in the slicer bench, against 3 without it. The benches use INVx1 and INVx2 pairs instead.
 
+With every wire capacitor doubled (wirescale 2), the offset bench at ss failed both offset rows in schematic simulation (`FUNDQ_WIRESCALE=2 python3 -m fundq.offset --corner ss`, seeds 1 to 16). The residual was 8.31 mV, the span 32.2 mV for trim6 high and 54.8 mV for trim6 low, and the largest step 6.84 mV (0 to +1). The trip points without mismatch were -34.88, -31.88, -26.56, -4.17, -2.67, +4.17, +26.56, +26.56 and +52.13 mV at codes -63, -32, -31, -1, 0, +1, +31, +32 and +63.
+
+The failure comes from the precharge rather than from the trim network. One fin does not restore dp and dm in half a period at ss, and the more charge a node holds, the lower it starts the next evaluation, which works against its trim load. A single slicer at ss and wirescale 2, clocked through two kit inverters with ideal sources on its inputs and trim pins and run for six decisions at a constant input (schematic), ended its precharge with dp and dm at 0.607 and 0.588 V at code 0 (VDD 0.665 V), with dm at 0.490 V at code -63 and dp at 0.488 V at code +63. At wirescale 1, dm ended at 0.508 V at code -63. The shortfall also depends on the previous decision, so the same slicer alternated its decisions at a constant input near the trip point: at code 0 with +2 mV and with -2 mV, and at code +31 with +25 to +35 mV (steady from +45 mV). At wirescale 1 it alternated at code +31 with +40 mV. A bisection on a slicer in this state ends on the history of its decisions rather than on a trip point.
+
+Two changes to the trim network alone were swept in schematic simulation at ss with wirescale 2 (`FUNDQ_WIRESCALE=2 python3 -m fundq.offset --sweep --corner ss --codes=-63,-32,-31,-1,0,1,31,32,63`). Neither was kept, and the trim network is unchanged.
+
+| sweep at ss, wirescale 2, trip point in mV | -63 | -32 | -31 | -1 | 0 | +1 | +31 | +32 | +63 |
+|---|---|---|---|---|---|---|---|---|---|
+| trim network as built | -45.39 | -26.64 | -26.64 | -3.36 | -2.73 | -1.64 | +26.64 | +26.64 | +51.64 |
+| nmos_rvt capacitors, same fins | -43.36 | -26.64 | -26.64 | -3.36 | -2.73 | -1.64 | +26.64 | +26.64 | +46.64 |
+| nmos_rvt capacitors and control drivers at twice the fins | -6.64 | -20.86 | -20.86 | -13.36 | -13.36 | -13.36 | +20.86 | +20.86 | +6.64 |
+
+The equal trip points at ±31 and ±32 in the first two rows most likely come from the alternation, not from the trim. With twice the fins the decisions alternated at most codes and the sweep found no trip points at all. The same variant at ff and wirescale 1 gave a span of 55.0 mV and a step of 5.0 mV from -1 to 0, with -63, -32 and -31 all at -53.36 mV. More trim capacitance adds charge that the precharge device must restore, so no sizing of the trim network was found that meets both rows.
+
+Precharge devices of two fins on dp and dm removed the alternation in the single-slicer runs (code 0 decided right at ±2 mV, code +31 at +30 and +60 mV). The offset bench with that change and the trim network as built gave the schematic figures below (`python3 -m fundq.offset --corner CORNER` with FUNDQ_WIRESCALE set, seeds 1 to 16). The change is not in the slicer, because it adds two fins of gate load on ck and slows the decision, which the lane must be checked against. The slicer bench at ss with wirescale 2 (`FUNDQ_WIRESCALE=2 python3 -m fundq.spice benches/slicer.sp --corner ss`, schematic) gave the comparison below. Note that the precharge as built also fails the bench's calibration check there.
+
+| slicer bench at ss, wirescale 2 | precharge as built | precharge of two fins |
+|---|---|---|
+| ck to q, ±10 mV at 0.7 VDD, ps | 65.1 | 68.1 |
+| ck to q, ±10 mV at 0.40 V, ps | 72.2 | 75.6 |
+| energy per decision, fJ | 3.55 | 3.66 |
+| trim span, trim6 low and high, mV | 47.9, 36.0 | 87.9, 68.0 |
+| cal_right | 0 | 1 |
+
+| precharge of two fins on dp and dm | tt, wirescale 2 | ss, wirescale 1 | ss, wirescale 2 | ff, wirescale 1 |
+|---|---|---|---|---|
+| residual, worst of 16 seeds, mV | 2.69 | 2.69 | 1.56 | 5.44 |
+| trim span, trim6 high, mV | 89.0 | 79.1 | 70.9 | 116.8 |
+| trim span, trim6 low, mV | 121.7 | 102.4 | 88.1 | 179.5 |
+| largest step at 0, ±1, ±31 and ±32, mV | 2.69 | 2.50 | 1.94 | 4.16 |
+| trip point at code 0 without mismatch, mV | +0.17 | -0.02 | +0.05 | +0.17 |
+| offset bench CPU, s | 521 | 522 | 471 | 470 |
+
+No decision was late in these runs. With this change the offset bench was not run at tt with wirescale 1 or at ff with wirescale 2.
+
 ## Caveats
 
 No decision of any offset run stayed between the rails 145 ps after its clock edge (late_decisions = 0 at every corner).
@@ -111,10 +146,12 @@ The trim's gain depends on the slicer's clock edge (see the failures above), so 
 
 The residual contains the difference between the trip point with cal high, where offset_cal searches, and with the pad connected. At ss several seeds end at 5.2 to 5.3 mV, more than one step there, and at ff seed 12 keeps trim 0 with 5.3 mV left. That difference was not measured on its own.
 
-At ss, trip points close to code 0 and at the MSB carry differ between decks by up to 7 mV. The step from 0 to +1 is 1.3 mV in a 12-slicer sweep deck and 5.3 mV in the offset bench, and -31 reads 1.6 mV below -32 in the offset bench. A single slicer at ss with alternating inputs of ±1 mV around its trip point at codes 0 and -32 decided right every time, so a dead zone does not explain it. The cause is open.
+At ss, trip points close to code 0 and at the MSB carry differ between decks by up to 7 mV. The step from 0 to +1 is 1.3 mV in a 12-slicer sweep deck and 5.3 mV in the offset bench, and -31 reads 1.6 mV below -32 in the offset bench. A single slicer at ss with alternating inputs of ±1 mV around its trip point at codes 0 and -32 decided right every time, so a dead zone does not explain it. A constant input near the trip point makes the decisions alternate, because the precharge of dp and dm is incomplete (see the failure at wirescale 2 above), and that is the likely cause.
 
 The input capacitance is measured with the clock low, and the evaluation phase adds Miller charge that this figure leaves out.
 
 Every bench runs the transient from zero (uic) with .ic on the references, because larger decks with these latches have no operating point. A lane that includes the slicers will need the same treatment.
 
 The behavioural twin still has the first lane's 5-bit trim and ports.
+
+The two-fin precharge is now drawn in circuits/slicer.sp, with the trim network unchanged. It adds 2 fins of gate load to each slicer's clock input (12 to 14 fins on the delay line's output) and about 3 ps of decision time at ss. The lane and the delay bench carry that load, and their figures after the change are in the results of the README and in the table of doubled wire loads.
