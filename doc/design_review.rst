@@ -128,47 +128,47 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - The lane ran at codes from bench searches (leg bisection, a fixed Vref code, a timing pass, zero trims), so it proved no training.
      - high
      - The logic trains on the model at the corner, and the lane takes its ZQ codes, Vref code, both trims, delay code and slip. The timing pass is gone.
-     - bench blocks prints the codes; the lane at every corner prints them and codes_trained
+     - bench blocks prints the codes; the lane at every corner prints them and codes_trained (clean-clone ``signoff run`` of COMMIT)
    * - L2
      - The delay line's rise and fall delays parted by up to 20 ps at ss, and with doubled wires no 83 ps pulse passed at code 32.
      - high
      - A chain of 16 loaded inverter pairs with an unloaded inverter between pairs, so each pair's rise and fall error cancels with the next, and gate loads on slvt switches.
-     - bench delay: duty-cycle error at most 1.17 ps over 128 codes at tt, ss and ff, no pulse lost, and none lost at ss with wirescale 2
+     - bench delay in the clean-clone ``signoff run`` of COMMIT (duty-cycle error, no pulse lost, at tt, ss and ff) and in ``make wires2x`` of COMMIT with doubled wires (``doc/wires2x.md``); the binary loads of 2, 5 and 13 fins keep the line monotonic with doubled wires (delay line notes)
    * - L3
      - Delay steps and monotonicity were outside CI (128 transients, about 40 CPU minutes a corner).
      - medium
      - One transient per corner, each code given a burst of the 6 GHz strobe, in the bench delay.
-     - rows delay_step, delay_range, delay_monotonic at every corner
+     - rows delay_step, delay_range, delay_monotonic at every corner (clean-clone ``signoff run`` of COMMIT)
    * - L4
      - The line reached 158 ps at ff against 170 ps.
      - high
      - The new line reaches 203.8 ps at ff with steps of 3.76 ps at most at ss.
-     - bench delay; the logic bench's phase sweep
+     - bench delay (clean-clone ``signoff run`` of COMMIT); the logic bench's phase sweep
    * - L5
      - The bench inverters that stand for the slice's clock and data buffers were on a bench supply.
      - low
      - They have supplies of their own that count in energy_pj_per_bit, the strobe side's divided by 16.
-     - row energy_tt (0.376 pJ/bit at tt, of which the buffers take about 1 fJ)
+     - row energy_tt on the lane (clean-clone ``signoff run`` of COMMIT)
    * - L6
      - The eye width was read at zero height only.
      - medium
      - The lane also prints eye_width_100mv_ui.
-     - lane bench (0.549 UI at tt); ``tests/test_eye.py``
+     - lane bench (clean-clone ``signoff run`` of COMMIT); ``tests/test_eye.py``
    * - L7
      - The aggressors ran at offsets 43 and 86.
      - medium
      - A transmit pass measures the serializer-to-pad delay and the aggressor sources are placed by it.
-     - lane bench (42 and 85 at tt); ``tests/test_bench.py``
+     - lane bench (clean-clone ``signoff run`` of COMMIT); ``tests/test_bench.py``
    * - L8
      - div8 and demux8 had no passing bench.
      - medium
      - ``benches/rxdig.sp`` repaired (its word check was an output redirection in ngspice), and the characterisation measures their timing for the model.
-     - ``make crossed``; bench blocks
+     - ``make crossed`` (div8 and demux8 at seven corners on the current div8, ``doc/crossed_corners.md``); bench blocks in the clean-clone ``signoff run`` of COMMIT
    * - L9
      - The lane had no mismatch draw.
      - high
      - One fixed-seed draw, 10 mV sigma, on every device of the IP, shared with the characterisation.
-     - lane at every corner; ``tests/test_mismatch.py``
+     - lane at every corner (clean-clone ``signoff run`` of COMMIT); ``tests/test_mismatch.py``
    * - L10
      - A lane corner costs about an hour of CPU, and CI took 73 minutes.
      - medium
@@ -177,13 +177,13 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
    * - L11
      - div8 stopped after one ck8 edge with doubled wires at ss.
      - high
-     - Not repaired yet.
-     - ``make wires2x`` (not built yet, listed in ``signoff/pending``)
+     - With the current strobe path div8 ran, but its ck8 came 103 ps after the strobe edge at ss with doubled wires, past the even demux8's sampling edge, and the words parted. ck8 is now tapped from the counter's slave node through its own three inverters, and the flops take a lighter clock tree (div8 notes).
+     - bench blocks at ss with doubled wires in ``make wires2x`` of COMMIT (``doc/wires2x.md``); the characterisation's rxdig run at tt, ss and ff with single and doubled wires (div8 notes)
    * - P1
      - A weak switch on the dqs_rx enable cannot fail the wake row.
      - medium
      - The characterisation reports a settle that never comes as a figure (1e6 ns), which the model's wake takes.
-     - ``tests/test_characterise.py``; the planted fault itself is not built yet
+     - ``tests/test_characterise.py``; the planted fault ``tests/faults/dqs_rx_park_polarity.patch``, whose strobe toggles with a duty-cycle error of about 47 ps, which the characterisation counts as never settled, so the model's wake reads 1000 ns at every corner (``signoff run`` of COMMIT, check faults)
    * - P2
      - A whole trim step of about 8.6 mV at ff was left by a noiseless search.
      - high

@@ -27,3 +27,15 @@ The eye that the check compares with was wrong. `eye_profile` summed the victim'
 ## Logic bench over its CPU budget
 
 The logic bench took 118 to 143 CPU s, build included, against its 120 s. A profile of one phase case showed about a third of the run in the Verilator runtime's coroutine scheduler (`verilated_timing.cpp`) and the standard containers it calls, compiled at -O0 with the rest of the runtime. That file is now compiled at -O2 in its own make step before the main build, which costs no more compile time and halves the run of each case. The generated model stays at -O1 in one unit, because -Og and -O0 compile faster but run the cases about two and nine times slower, and -O2 adds about 28 CPU s of compile for a few percent. Two runs of `python3 -m fundq.model logic` on tt.txt then took 84 and 100 CPU s, and one with the planted ZQ time-out fault 101 CPU s, with the machine's 8 cores loaded 12 to 14 deep.
+
+## Phase sweep at ss and ff outside the logic bench
+
+The logic bench sweeps the code-0 strobe phase on the typical delay table only, and `make logic-sweep` adds the ss and ff tables. Three ways of keeping every corner's sweep within the bench's 120 CPU s were tried or costed, each with the build included:
+
+| attempt | CPU s | result |
+|---|---|---|
+| all three tables in the bench, runtime at -O0 | about 260 | over the budget |
+| all three tables, coroutine scheduler at -O2 | 176 | over the budget |
+| typical table only, scheduler at -O2 (the bench as it stands) | 84 to 100 | within the budget, ss and ff left to `make logic-sweep` |
+
+Each phase case costs 4 to 5 CPU s and the build about 35 s, so the 16 cases of ss and ff need about 75 s beyond a bench that already takes 84 s. The sweep stays a make target and its row in the pending list.
