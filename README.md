@@ -60,7 +60,7 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | pull-down over 0.2 to 0.8 VDDQ at the trained codes | 37.2 to 41.9 Ω | 37.6 to 44.2 Ω | 37.7 to 41.9 Ω | 34 to 46 Ω | bench blocks, transistor legs |
 | termination over 0.2 to 0.8 VDDQ at the trained codes | 55.9 to 64.0 Ω | 56.6 to 65.8 Ω | 57.6 to 61.0 Ω | 51 to 69 Ω | bench blocks, transistor legs |
 | logic bench | 53 checks, 0 failures, open reference flagged | | | 0 failures | bench logic (model, typical parameters) |
-| code-0 strobe phase swept over one UI, trained point within 0.1 UI | 8 of 8 phases, worst 3.3 ps | 8 of 8 phases, worst 6.1 ps | 8 of 8 phases, worst 2.8 ps | 8.3 ps | `make logic-sweep` outside CI on the committed parameters (model) |
+| code-0 strobe phase swept over one UI, trained point within 0.1 UI | 8 of 8 phases, worst 2.9 ps | 8 of 8 phases, worst 5.6 ps | 8 of 8 phases, worst 3.3 ps | 8.3 ps | `make logic-sweep` outside CI on the parameters committed in 93104ba, 133 checks (model) |
 | unknown outputs after reset | 0 | | | 0 | bench reset (Icarus) |
 
 ### Blocks

@@ -89,7 +89,7 @@ The pull-up leg's impedance over 0.2 to 0.8 VDDQ deviated by 12.7 % from its val
 
 ### Slicer trim span at the locked ss corner
 
-The slicer testbench gives a negative trim span of 39.98 mV at ss, against the specification's 40 mV, and 47.9 mV positive. Every crossed corner passes, the smallest being 43.98 mV (negative) at ss_passives_low. The trim is a set of MOS capacitors on the integration nodes, which also carry the wire capacitors that scale with cscale, so the trim's share of the node, and with it the span, is smallest with 1.2x passives at 100 °C, which is the locked ss corner itself (ss_passives_low has the same transistors and 0.8x passives and gives 4 mV more). Note that the testbench finds each trip point by a search whose last step is 2 mV, so it cannot tell 38 mV from 42 mV. The specification's trim_span row is judged by the offset testbench with its own search, which this table does not run. The proposed fix is about 5 % more trim capacitance on the negative side (the sign that loads dm), or a check of the ss span on the offset testbench before any change.
+The slicer testbench gave a negative trim span of 39.98 mV at ss with the first trim, against the specification's 40 mV. The cause was the precharge of the integration nodes, which one fin did not complete in half a period at ss, so that each decision started from the last one's level (slicer notes). With two-fin precharge devices the slicer testbench gives 72.0 mV negative and 95.9 mV positive at ss, and at least 79.9 mV negative at every crossed corner (the table's slicer rows, run after that change).
 
 ## What was not run
 

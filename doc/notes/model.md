@@ -35,7 +35,7 @@ The logic bench sweeps the code-0 strobe phase on the typical delay table only, 
 | attempt | CPU s | result |
 |---|---|---|
 | all three tables in the bench, runtime at -O0 | about 260 | over the budget |
-| all three tables, coroutine scheduler at -O2 | 176 | over the budget |
+| all three tables, coroutine scheduler at -O2 | 121 to 176 | over the budget (121 s on a lightly loaded machine) |
 | typical table only, scheduler at -O2 (the bench as it stands) | 84 to 100 | within the budget, ss and ff left to `make logic-sweep` |
 
 Each phase case costs 4 to 5 CPU s and the build about 35 s, so the 16 cases of ss and ff need about 75 s beyond a bench that already takes 84 s. The sweep stays a make target and its row in the pending list.
