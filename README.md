@@ -38,27 +38,27 @@ The bit order that every block follows is in `doc/bit_order.rst`, and the review
 
 ## Results
 
-Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `signoff run signoff/fundq.toml` on a clean clone of commit 8644391, except where the run column names another. That run ended SIGNOFF FAIL only because the characterisation at ff printed the failed first try of a strobe run that it then repeated with a 1 ps step; every figure was printed and within its limit. The strobe run at ff now takes the 1 ps step from the start, and `signoff sim signoff/fundq.toml blocks --corner ff` on that change met every row of the bench with the same strobe delays as before. A lane run of 272 compared bits proves no low error rate.
+Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `signoff run signoff/fundq.toml` on a clean clone of commit 93104ba, except where the run column names another. That run ended SIGNOFF FAIL for one row: at ss the lane's eye was open and every bit was received, but one strobe cycle later than the model had trained, so the checker at the trained slip counted 136 errors (lane notes, "Word latency one strobe cycle off at ss"). The row stands in `signoff/pending`. A lane run of 272 compared bits proves no low error rate.
 
 ### Lane and training
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 272 | 0 / 272 | 0 / 272 | 0 errors, 254 bits or more | bench lane, 344 bits sent, mismatch draw, trained codes |
-| eye at the slicer input, height | 174.3 mV | 158.1 mV | 188.1 mV | 100 mV at ss | same run |
+| PRBS7 errors / bits compared | 0 / 272 | 136 / 272 (0 at slip 0) | 0 / 272 | 0 errors, 254 bits or more | bench lane, 344 bits sent, mismatch draw, trained codes |
+| eye at the slicer input, height | 175.2 mV | 158.0 mV | 188.4 mV | 100 mV at ss | same run |
 | eye at the slicer input, width at zero height | 0.81 UI | 0.79 UI | 0.81 UI | 0.5 UI at ss | same run |
 | eye width at 100 mV of height | 0.55 UI | 0.48 UI | 0.60 UI | (reported) | same run |
-| energy per bit, with termination, the clock and data buffers and 1/16 of the strobe path | 0.376 pJ | 0.351 pJ | 0.437 pJ | 1.2 pJ at tt | same run |
-| model against lane, eye height / width | 3.7 % / 2.3 % | 7.2 % / 3.9 % | 2.4 % / 2.2 % | 20 % | same run, the model's replay of the lane's bits |
-| trained slip / found slip | 15 / 15 | 15 / 15 | 15 / 15 | equal | same run |
+| energy per bit, with termination, the clock and data buffers and 1/16 of the strobe path | 0.378 pJ | 0.346 pJ | 0.437 pJ | 1.2 pJ at tt | same run |
+| model against lane, eye height / width | 3.7 % / 2.2 % | 7.2 % / 3.9 % | 2.3 % / 2.2 % | 20 % | same run, the model's replay of the lane's bits |
+| trained slip / found slip | 15 / 15 | 14 / 0 | 15 / 15 | equal | same run |
 | cold training of 16 bits | 9.89 µs | 9.89 µs | 9.89 µs | 40 µs | bench blocks (model) |
 | wake to the first error-free word | 21.3 ns | 21.3 ns | 21.3 ns | 40 ns | bench blocks (model) |
-| ZQ codes pull-up / pull-down | 18 / 23 | 44 / 49 | 6 / 7 | | bench blocks (model) |
+| ZQ codes pull-up / pull-down | 22 / 24 | 55 / 49 | 8 / 7 | | bench blocks (model) |
 | Vref code | 32 | 32 | 32 | | bench blocks (model) |
-| lane bit's trims even / odd | -9 / -9 | -12 / -13 | -6 / -6 | | bench blocks (model) |
-| lane bit's delay code / slip | 18 / 15 | 107 / 15 | 59 / 15 | | bench blocks (model) |
-| pull-down over 0.2 to 0.8 VDDQ at the trained codes | 37.2 to 41.9 Ω | 37.6 to 44.2 Ω | 37.7 to 41.9 Ω | 34 to 46 Ω | bench blocks, transistor legs |
-| termination over 0.2 to 0.8 VDDQ at the trained codes | 55.9 to 64.0 Ω | 56.6 to 65.8 Ω | 57.6 to 61.0 Ω | 51 to 69 Ω | bench blocks, transistor legs |
+| lane bit's trims even / odd | -8 / -9 | -10 / -12 | -6 / -6 | | bench blocks (model) |
+| lane bit's delay code / slip | 18 / 15 | 75 / 14 | 59 / 15 | | bench blocks (model) |
+| pull-down over 0.2 to 0.8 VDDQ at the trained codes | 36.7 to 41.5 Ω | 37.6 to 44.2 Ω | 37.7 to 41.9 Ω | 34 to 46 Ω | bench blocks, transistor legs |
+| termination over 0.2 to 0.8 VDDQ at the trained codes | 56.4 to 63.5 Ω | 57.4 to 64.4 Ω | 58.0 to 61.0 Ω | 51 to 69 Ω | bench blocks, transistor legs |
 | logic bench | 53 checks, 0 failures, open reference flagged | | | 0 failures | bench logic (model, typical parameters) |
 | code-0 strobe phase swept over one UI, trained point within 0.1 UI | 8 of 8 phases, worst 2.9 ps | 8 of 8 phases, worst 5.6 ps | 8 of 8 phases, worst 3.3 ps | 8.3 ps | `make logic-sweep` outside CI on the parameters committed in 93104ba, 133 checks (model) |
 | unknown outputs after reset | 0 | | | 0 | bench reset (Icarus) |
@@ -70,15 +70,21 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | channel loss at 6 GHz | 6.63 dB | 6.63 dB | 6.63 dB | 6 dB or more | bench blocks, ladder .ac |
 | weaker neighbour's far-end crosstalk at 6 GHz | -24.05 dB | -24.05 dB | -24.05 dB | -25 dB or more | bench blocks, ladder .ac |
 | post-cursor tap | 1 of 6 legs | 1 | 1 | | bench blocks, model estimate at ss |
-| strobe delay range, code 0 to 127 | 248.4 ps | 324.0 ps | 203.8 ps | 100 ps | bench delay, 128 codes in one transient |
-| largest / smallest delay step, per edge | 3.55 / 1.28 ps | 3.76 / 1.41 ps | 3.28 / 1.06 ps | 5 ps / 0 ps | bench delay |
-| duty-cycle error at the line's output, worst code | 1.17 ps | 1.12 ps | 0.87 ps | 3 ps | bench delay |
-| slicer offset after trim, worst of 16 seeds | 5.19 mV | 5.31 mV | 5.31 mV | 8 mV | bench offset, delvtrand 10 mV sigma, seeds 1 to 16 |
-| trim span, smaller sign | 79.7 mV | 53.0 mV | 104.1 mV | 40 mV | bench offset |
-| largest trim step | 2.84 mV | 5.34 mV | 4.28 mV | 4.5 mV at ff | bench offset (codes 0, ±1, ±31, ±32) |
-| lane slicers' offsets at trim 0, even / odd | 21.7 / 23.7 mV | 21.2 / 22.7 mV | 22.7 / 23.7 mV | | bench blocks, mismatch draw |
-| demux8 margin on ck8 | 42.8 ps | 23.3 ps | 45.8 ps | | bench blocks |
+| strobe delay range, code 0 to 127 | 245.7 ps | 320.3 ps | 201.5 ps | 100 ps | bench delay, 128 codes in one transient |
+| largest / smallest delay step, per edge | 3.55 / 1.33 ps | 4.17 / 1.76 ps | 3.29 / 0.95 ps | 5 ps / 0 ps | bench delay |
+| duty-cycle error at the line's output, worst code | 1.05 ps | 1.20 ps | 0.88 ps | 3 ps | bench delay |
+| slicer offset after trim, worst of 16 seeds | 4.19 mV | 2.69 mV | 5.44 mV | 8 mV | bench offset, delvtrand 10 mV sigma, seeds 1 to 16 |
+| trim span, smaller sign | 95.0 mV | 79.1 mV | 116.8 mV | 40 mV | bench offset |
+| largest trim step | 2.91 mV | 2.50 mV | 4.16 mV | 4.5 mV at ff | bench offset (codes 0, ±1, ±31, ±32) |
+| lane slicers' offsets at trim 0, even / odd | 21.7 / 23.7 mV | 21.2 / 23.7 mV | 22.2 / 24.2 mV | | bench blocks, mismatch draw |
+| div8 ck8 delay from the strobe edge | 35.1 ps | 48.5 ps | 26.9 ps | within 83.3 ps | bench blocks |
+| demux8 margin on ck8 | 42 ps | 30 ps | 42 ps | | bench blocks, 12 ps search step |
 | serializer jitter p-p | 2.8 ps | 8.5 ps | 2.4 ps | 4 ps at ss (architecture) | bench blocks |
+| CPU of the benches blocks / delay / offset | 548 / 743 / 457 s | 549 / 678 / 463 s | 577 / 834 / 442 s | 600 / 900 / 600 s | same run |
+
+### Doubled wire loads
+
+`make wires2x` reran blocks, delay, offset and the lane at every corner with every wire capacitor doubled, on the same commit, and `doc/wires2x.md` sets each binding row's 2x figure beside the 1x figure of the run above. Every row holds at 2x except the lane's errors at ss, which miss for the cause that they miss at 1x.
 
 ![eye at ss](doc/eye_ss.png)
 
