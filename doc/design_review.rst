@@ -53,7 +53,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - div8 started once in training but at t = 0 in the lane moves the word boundary by two bits, and a reseeding checker hides it.
      - high
      - div8 restarts from an enable synchronised to its own strobe after every code write. The checker locks once and never reseeds.
-     - the logic bench (traffic at the stored latency after training); the lane compares at the trained slip and prints the trained and the found slip (15 and 15 at tt and ff in the clean-clone ``signoff run`` of 93104ba; at ss 14 and 0, one strobe cycle apart, because the model's div8 takes its enable without the synchroniser's clock insertion, listed in ``signoff/pending`` with the lane notes); ``tests/test_bench.py`` catches a one-bit slip
+     - the logic bench (traffic at the stored latency after training); the lane compares at the trained slip and prints the trained and the found slip (15 and 15 at tt and ff in the clean-clone ``signoff run`` of 93104ba; at ss 14 and 0, one strobe cycle apart, with the enable edge within about 10 ps of a strobe edge; the cause is not found yet, listed in ``signoff/pending`` with the lane notes); ``tests/test_bench.py`` catches a one-bit slip
    * - 9
      - A parked POD pair sits at VDDQ on both lines, so dqs_rx may toggle at wake.
      - high

@@ -93,8 +93,8 @@ The first lane chose its delay code by a 5 ns timing pass at code 0, which is no
 
 ### Word latency one strobe cycle off at ss
 
-The clean-clone `signoff run` of 93104ba ran the lane at ss at the trained codes (delay code 75, slip 14). The eye at the slicer input was open (158.0 mV, 0.79 UI, schematic, 272 bits compared), and the checker found every bit right at slip 0, but it compares at the trained slip 14, so it counted 136 errors. `make wires2x` on the same commit gave the same at ss with doubled wires (delay code 112, trained slip 14, found slip 0, 136 errors, 155.5 mV). Slip 14 and slip 0 differ by 2 bits, one strobe cycle, so div8 started its count one strobe edge earlier on transistors than on the model. At tt and ff the trained and found slips agreed, with single and with doubled wires.
+The clean-clone `signoff run` of 93104ba ran the lane at ss at the trained codes (delay code 75, slip 14). The eye at the slicer input was open (158.0 mV, 0.79 UI, schematic, 272 bits compared), and the checker found every bit right at slip 0, but it compares at the trained slip 14, so it counted 136 errors. `make wires2x` on the same commit gave the same at ss with doubled wires (delay code 112, trained slip 14, found slip 0, 136 errors, 155.5 mV). Slip 14 and slip 0 differ by 2 bits, one strobe cycle, so the word boundary on transistors sits one strobe cycle from the model's. At tt and ff the trained and found slips agreed, with single and with doubled wires.
 
-The model's div8 takes its enable at the rising edge of its own delayed strobe, with no clock insertion and no set-up time. The transistor div8 samples the enable through its two synchroniser flops, whose master closes when ckc rises, some 15 to 30 ps after the strobe edge at ss (div8 notes). The lane raises div_en at a fixed phase of the word clock, so where that edge falls against the delayed strobe depends on the delay code. In the ss run at code 75 the enable rose within about 10 ps of a rising edge of clk_e (read from the run's waveforms and its enable source), so the transistors took it on that edge and the model on the next. The div8 before 265121f also sampled its enable some picoseconds after the strobe edge, so it would probably have taken this enable on the same edge as well; that was not simulated. At code 107, where the earlier lanes trained at ss, the enable fell elsewhere in the cycle.
+The model's div8 takes its enable at the rising edge of its own delayed strobe, with no clock insertion and no set-up time, while the transistor div8 samples the enable through its two synchroniser flops, whose master closes when ckc rises, some 15 to 30 ps after the strobe edge at ss (div8 notes). In the ss run at code 75 the lane's enable rose within about 10 ps of a rising edge of clk_e (read from the run's waveforms and its enable source), where the two can disagree. The lane raises div_en at a fixed phase of the word clock, so where that edge falls against the delayed strobe depends on the delay code.
 
-Not repaired yet. The fix is in the model: characterise the instant at which div8 samples its enable (the rise of ckc after the strobe edge, in the characterisation's div8 run) and have the model's div8 sample there, so that the model predicts the transistors' restart at every delay code. No attempt has been run, and the rows prbs_errors at ss stand in the pending list with this figure.
+That is not the whole cause. A trial outside signoff, with the model's div8 sampling its enable 20 ps after the strobe edge, trained on the parameter file of the same run again gave code 75 and slip 14 (model). So either the model's enable and the lane's enable do not sit at the same phase of the strobe, or the restart differs elsewhere. Not repaired yet. The next step is to print, in the model's training and in the lane, the time of the div_en edge against the delayed strobe of bit 0 and the first ck8 edge after it, and to make both agree at every delay code. The rows prbs_errors at ss stand in the pending list with this figure.
