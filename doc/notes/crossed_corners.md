@@ -89,7 +89,7 @@ The pull-up leg's impedance over 0.2 to 0.8 VDDQ deviated by 12.7 % from its val
 
 ### Slicer trim span at the locked ss corner
 
-The slicer testbench gave a negative trim span of 39.98 mV at ss with the first trim, against the specification's 40 mV. The cause was the precharge of the integration nodes, which one fin did not complete in half a period at ss, so that each decision started from the last one's level (slicer notes). With two-fin precharge devices the slicer testbench gives 72.0 mV negative and 95.9 mV positive at ss, and at least 79.9 mV negative at every crossed corner (the table's slicer rows, run after that change).
+The slicer testbench gave a negative trim span of 39.98 mV at ss with the first trim, against the specification's 40 mV. The cause was the precharge of the integration nodes, which one fin did not complete in half a period at ss, so that each decision started from the last one's level (slicer notes). With two-fin precharge devices the slicer testbench gives 72.0 mV negative and 95.9 mV positive at ss, and at least 79.9 mV negative at every crossed corner (schematic, `python3 -m fundq.crossed --blocks slicer --merge` run after that change, the table's slicer rows).
 
 ## What was not run
 
