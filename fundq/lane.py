@@ -66,8 +66,14 @@ class Timing:
 
     @property
     def t_en8(self):
-        """div_en launched like a word-clock flop output, at a fixed phase to the words sent."""
-        return self.t_clock + self.en8_word * WORD_UI * UI + LAUNCH + EDGE / 2
+        """div_en at the phase where the model's logic launches it.
+
+        The model's word clock edge stands LATENCY_UI before its first bit at the
+        transmit pad, and its logic launches div_en on that edge. Here the bits
+        reach the pad tx_delay later than that, so the receive side's word clock,
+        and div_en with it, stands tx_delay after the serializer's.
+        """
+        return self.t_clock + self.en8_word * WORD_UI * UI + self.tx_delay
 
 
 def bits_of(value, width):

@@ -187,22 +187,23 @@ def test_aggressor_offset_refuses_a_stuck_pad():
 
 # div_en timing
 
-@pytest.mark.parametrize("word", [1, 2, 3])
-def test_div_en_on_the_word_clock(word):
+@pytest.mark.parametrize("word,tx_delay", [(1, 89.6e-12), (2, 113.3e-12), (3, 75.7e-12)])
+def test_div_en_on_the_word_clock(word, tx_delay):
     victim, aggressor0, aggressor2 = bench.victim_and_aggressors(64)
-    timing = lane.Timing(en8_word=word)
+    timing = lane.Timing(en8_word=word, tx_delay=tx_delay)
     deck = lane.stimulus(victim, aggressor0, aggressor2, VDD, timing)
     t, v = pwl_points(deck, "Ven8")
     # inverted source behind a kit inverter: the source falls when div_en rises
     assert v[0] == VDD and v[-1] == 0.0 and len(t) == 3
     edge = (t[1] + t[2]) / 2
     assert edge == pytest.approx(timing.t_en8, abs=1e-15)
-    # launched with the low byte of a word, like the bytes and one word clock later each step
-    assert edge - timing.t_clock == pytest.approx(word * 16 * UI + lane.LAUNCH + lane.EDGE / 2, abs=1e-15)
+    # a word clock later each step, and the serializer-to-pad delay after the transmit clock
+    assert edge - timing.t_clock == pytest.approx(word * 16 * UI + tx_delay, abs=1e-15)
     t_byte, _ = pwl_points(deck, "Vd0")
     byte_edges = (np.array(t_byte[1::2]) + np.array(t_byte[2::2])) / 2
-    phase = np.mod(byte_edges - edge, 8 * UI)
-    assert np.allclose(np.minimum(phase, 8 * UI - phase), 0, atol=1e-15)
+    phase = np.mod(edge - byte_edges, 8 * UI)
+    shift = tx_delay - lane.LAUNCH - lane.EDGE / 2
+    assert np.allclose(phase, shift, atol=1e-15)
 
 
 # fixed-slip checker
