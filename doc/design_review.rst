@@ -53,7 +53,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - div8 started once in training but at t = 0 in the lane moves the word boundary by two bits, and a reseeding checker hides it.
      - high
      - div8 restarts from an enable synchronised to its own strobe after every code write. The checker locks once and never reseeds.
-     - the logic bench (traffic at the stored latency after training); the lane compares at the trained slip and prints the trained and the found slip (15 and 15 at tt and ff in the clean-clone ``signoff run`` of 93104ba; at ss 14 and 0, one strobe cycle apart, with the enable edge within about 10 ps of a strobe edge; the cause is not found yet, listed in ``signoff/pending`` with the lane notes); ``tests/test_bench.py`` catches a one-bit slip
+     - the logic bench (traffic at the stored latency after training); the lane compares at the trained slip and prints the trained and the found slip (15 and 15 at tt and ff, 14 and 14 at ss, in the clean-clone ``signoff run`` of 5e24d82, and the same with doubled wires in ``make wires2x`` of 5e24d82; the lane launches div_en at the model's phase against the data at the transmit pad, after the run of 93104ba had found ss one strobe cycle off, lane notes); ``tests/test_bench.py`` catches a one-bit slip and a div_en off the model's phase
    * - 9
      - A parked POD pair sits at VDDQ on both lines, so dqs_rx may toggle at wake.
      - high
@@ -128,67 +128,67 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - The lane ran at codes from bench searches (leg bisection, a fixed Vref code, a timing pass, zero trims), so it proved no training.
      - high
      - The logic trains on the model at the corner, and the lane takes its ZQ codes, Vref code, both trims, delay code and slip. The timing pass is gone.
-     - bench blocks prints the codes; the lane at every corner prints them and codes_trained (clean-clone ``signoff run`` of 93104ba)
+     - bench blocks prints the codes; the lane at every corner prints them and codes_trained (clean-clone ``signoff run`` of 5e24d82)
    * - L2
      - The delay line's rise and fall delays parted by up to 20 ps at ss, and with doubled wires no 83 ps pulse passed at code 32.
      - high
      - A chain of 16 loaded inverter pairs with an unloaded inverter between pairs, so each pair's rise and fall error cancels with the next, and gate loads on slvt switches.
-     - bench delay in the clean-clone ``signoff run`` of 93104ba (duty-cycle error, no pulse lost, at tt, ss and ff) and in ``make wires2x`` of 93104ba with doubled wires (``doc/wires2x.md``); the binary loads of 2, 5 and 13 fins keep the line monotonic with doubled wires (delay line notes)
+     - bench delay in the clean-clone ``signoff run`` of 5e24d82 (duty-cycle error, no pulse lost, at tt, ss and ff) and in ``make wires2x`` of 5e24d82 with doubled wires (``doc/wires2x.md``); the binary loads of 2, 5 and 13 fins keep the line monotonic with doubled wires (delay line notes)
    * - L3
      - Delay steps and monotonicity were outside CI (128 transients, about 40 CPU minutes a corner).
      - medium
      - One transient per corner, each code given a burst of the 6 GHz strobe, in the bench delay.
-     - rows delay_step, delay_range, delay_monotonic at every corner (clean-clone ``signoff run`` of 93104ba)
+     - rows delay_step, delay_range, delay_monotonic at every corner (clean-clone ``signoff run`` of 5e24d82)
    * - L4
      - The line reached 158 ps at ff against 170 ps.
      - high
      - The new line reaches 203.8 ps at ff with steps of 3.76 ps at most at ss.
-     - bench delay (clean-clone ``signoff run`` of 93104ba); the logic bench's phase sweep
+     - bench delay (clean-clone ``signoff run`` of 5e24d82); the logic bench's phase sweep
    * - L5
      - The bench inverters that stand for the slice's clock and data buffers were on a bench supply.
      - low
      - They have supplies of their own that count in energy_pj_per_bit, the strobe side's divided by 16.
-     - row energy_tt on the lane (clean-clone ``signoff run`` of 93104ba)
+     - row energy_tt on the lane (clean-clone ``signoff run`` of 5e24d82)
    * - L6
      - The eye width was read at zero height only.
      - medium
      - The lane also prints eye_width_100mv_ui.
-     - lane bench (clean-clone ``signoff run`` of 93104ba); ``tests/test_eye.py``
+     - lane bench (clean-clone ``signoff run`` of 5e24d82); ``tests/test_eye.py``
    * - L7
      - The aggressors ran at offsets 43 and 86.
      - medium
      - A transmit pass measures the serializer-to-pad delay and the aggressor sources are placed by it.
-     - lane bench (clean-clone ``signoff run`` of 93104ba); ``tests/test_bench.py``
+     - lane bench (clean-clone ``signoff run`` of 5e24d82); ``tests/test_bench.py``
    * - L8
      - div8 and demux8 had no passing bench.
      - medium
      - ``benches/rxdig.sp`` repaired (its word check was an output redirection in ngspice), and the characterisation measures their timing for the model.
-     - ``make crossed`` (div8 and demux8 at seven corners on the current div8, ``doc/crossed_corners.md``); bench blocks in the clean-clone ``signoff run`` of 93104ba
+     - ``make crossed`` (div8 and demux8 at seven corners on the current div8, ``doc/crossed_corners.md``); bench blocks in the clean-clone ``signoff run`` of 5e24d82
    * - L9
      - The lane had no mismatch draw.
      - high
      - One fixed-seed draw, 10 mV sigma, on every device of the IP, shared with the characterisation.
-     - lane at every corner (clean-clone ``signoff run`` of 93104ba); ``tests/test_mismatch.py``
+     - lane at every corner (clean-clone ``signoff run`` of 5e24d82); ``tests/test_mismatch.py``
    * - L10
      - A lane corner costs about an hour of CPU, and CI took 73 minutes.
      - medium
      - Blocks, delay and offset benches within their budgets; the timing pass gone.
-     - each bench prints cpu_s; in the clean-clone ``signoff run`` of 93104ba the blocks bench took 548 to 577 CPU s (600), the delay bench 678 to 834 (900), the offset bench 442 to 463 and the logic bench 84 (120). That run took 99 minutes for its spec check on a machine shared with ``make wires2x``
+     - each bench prints cpu_s; in the clean-clone ``signoff run`` of 5e24d82 the blocks bench took 601 to 632 CPU s (600, listed in ``signoff/pending``), the delay bench 701 to 868 (900), the offset bench 454 to 482 and the logic bench 104 (120); in that of 93104ba the blocks bench took 548 to 577. The run of 5e24d82 took 100 minutes for its spec check and 114 for the whole CI on a machine shared with ``make wires2x``
    * - L11
      - div8 stopped after one ck8 edge with doubled wires at ss.
      - high
      - With the current strobe path div8 ran, but its ck8 came 103 ps after the strobe edge at ss with doubled wires, past the even demux8's sampling edge, and the words parted. ck8 is now tapped from the counter's slave node through its own three inverters, and the flops take a lighter clock tree (div8 notes).
-     - bench blocks at ss with doubled wires in ``make wires2x`` of 93104ba (``doc/wires2x.md``); the characterisation's rxdig run at tt, ss and ff with single and doubled wires (div8 notes)
+     - bench blocks at ss with doubled wires in ``make wires2x`` of 5e24d82 (``doc/wires2x.md``); the characterisation's rxdig run at tt, ss and ff with single and doubled wires (div8 notes)
    * - P1
      - A weak switch on the dqs_rx enable cannot fail the wake row.
      - medium
      - The characterisation reports a settle that never comes as a figure (1e6 ns), which the model's wake takes.
-     - ``tests/test_characterise.py``; the planted fault ``tests/faults/dqs_rx_park_polarity.patch``, whose strobe toggles with a duty-cycle error of about 47 ps, which the characterisation counts as never settled, so the model's wake reads 1000 ns at every corner (``signoff run`` of 93104ba, check faults)
+     - ``tests/test_characterise.py``; the planted fault ``tests/faults/dqs_rx_park_polarity.patch``, whose strobe toggles with a duty-cycle error of about 47 ps, which the characterisation counts as never settled, so the model's wake reads 1000 ns at every corner (``signoff run`` of 5e24d82, check faults)
    * - P2
      - A whole trim step of about 8.6 mV at ff was left by a noiseless search.
      - high
      - Sign and 6-bit magnitude, the new LSB a one-fin capacitor.
-     - bench offset in the clean-clone ``signoff run`` of 93104ba: residual 4.19 mV at tt, 2.69 mV at ss, 5.44 mV at ff, largest step 4.16 mV at ff; with doubled wires 1.56 mV and a span of 70.9 mV at ss (``doc/wires2x.md``), after the precharge fix in the slicer notes
+     - bench offset in the clean-clone ``signoff run`` of 5e24d82: residual 4.19 mV at tt, 2.69 mV at ss, 5.44 mV at ff, largest step 4.16 mV at ff; with doubled wires 1.56 mV and a span of 70.9 mV at ss (``doc/wires2x.md``), after the precharge fix in the slicer notes
    * - P3
      - Stepping the code between alternate edges times adjacent codes on opposite edges.
      - high

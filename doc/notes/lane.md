@@ -26,7 +26,7 @@ The lane bench (`benches/lane.sp`, driven by `fundq/bench.py` and `fundq/lane.py
 
 ## Stimulus and timing
 
-The bytes are launched 30 ps after each rising edge of the 1.5 GHz clock, like the flip-flops of the 16:8 stage. div8's enable (`div_en`) rises once, launched the same way on the word-clock edge that starts word 2 (2.907 ns), so it stands at a fixed phase to the words sent, as the logic's enable does. The strobe is toggling cleanly at the delay line's output from about 1.6 ns at tt, so word 1 would be too early.
+The bytes are launched 30 ps after each rising edge of the 1.5 GHz clock, like the flip-flops of the 16:8 stage. div8's enable (`div_en`) rises once, on the receive side's word clock, at the edge that starts word 2. The model's logic launches div_en on its word-clock edge, and the model's first bit reaches the transmit pad 10 UI after that edge; here the bits reach the pad the measured serializer-to-pad delay later than that, so the receive side's word clock stands that delay after the transmit clock (2.867 ns plus 89.6 ps at tt). The lane thereby restarts div8 at the phase of the training's last restart (see "Word latency one strobe cycle off at ss"). The strobe is toggling cleanly at the delay line's output from about 1.6 ns at tt, so word 1 would be too early.
 
 The slip is the logic's (the BIT_b register): the latency in bits from the words sent to the words received, modulo one word. Received word bit 0 is therefore sent bit 16k - slip for some k.
 
@@ -97,4 +97,4 @@ The clean-clone `signoff run` of 93104ba ran the lane at ss at the trained codes
 
 The model's div8 takes its enable at the rising edge of its own delayed strobe, with no clock insertion and no set-up time, while the transistor div8 samples the enable through its two synchroniser flops, whose master closes when ckc rises, some 15 to 30 ps after the strobe edge at ss (div8 notes). In the ss run at code 75 the lane's enable rose within about 10 ps of a rising edge of clk_e (read from the run's waveforms and its enable source), where the two can disagree. The lane raises div_en at a fixed phase of the word clock, so where that edge falls against the delayed strobe depends on the delay code.
 
-That is not the whole cause. A trial outside signoff, with the model's div8 sampling its enable 20 ps after the strobe edge, trained on the parameter file of the same run again gave code 75 and slip 14 (model). So either the model's enable and the lane's enable do not sit at the same phase of the strobe, or the restart differs elsewhere. Note that an enable edge this close to a strobe edge leaves the restart to a few picoseconds of path delay, and the model holds the strobe path only within 5 ps of the transistors, so no model can be relied on to pick the same edge there. The lane restarts div8 once at its start and takes the slip that training measured after the model's last restart, so the two restarts must fall on the same edge. Not repaired yet. A second trial, outside signoff on each corner's parameter file of the run, printed the enable edge of bit 0 at the model's last restart in training: 141.0, 58.5 and 142.4 ps after the model's div8 clock edge at tt, ss and ff (model). In the lane the enable source crosses mid-swing 95.7, 156.0 and 108.5 ps after a rising edge of clk_e at tt, ss and ff, and its inverter adds a few picoseconds, so the lane's enable sits about 30 to 60 ps earlier in the strobe cycle than the model's. That is about the serializer-to-pad latency that the lane's transmit pass measures (89.6, 113.3 and 75.7 ps) less the enable's own launch delay in the lane (about 45 to 55 ps): the model's pulse tables start at the transmit pad and hold no serializer latency, while the lane launches div_en at the word clock's phase before that latency. At ss the shift moved the lane's enable onto a strobe edge. The proposed fix is in the lane: launch div_en at the same phase against the data at the transmit pad as the model's logic does, which means about 30 to 60 ps later than now (the measured transmit delay less the enable's own launch delay), so that the lane restarts div8 at the phase of the training's last restart. It has not been run, and the shift must be checked against the model's enable phase at every corner before the lane is run. The rows prbs_errors at ss stand in the pending list with this figure.
+That is not the whole cause. A trial outside signoff, with the model's div8 sampling its enable 20 ps after the strobe edge, trained on the parameter file of the same run again gave code 75 and slip 14 (model). So either the model's enable and the lane's enable do not sit at the same phase of the strobe, or the restart differs elsewhere. Note that an enable edge this close to a strobe edge leaves the restart to a few picoseconds of path delay, and the model holds the strobe path only within 5 ps of the transistors, so no model can be relied on to pick the same edge there. The lane restarts div8 once at its start and takes the slip that training measured after the model's last restart, so the two restarts must fall on the same edge. Not repaired yet. A second trial, outside signoff on each corner's parameter file of the run, printed the enable edge of bit 0 at the model's last restart in training: 141.0, 58.5 and 142.4 ps after the model's div8 clock edge at tt, ss and ff (model). In the lane the enable source crosses mid-swing 95.7, 156.0 and 108.5 ps after a rising edge of clk_e at tt, ss and ff, and its inverter adds a few picoseconds, so the lane's enable sits about 30 to 60 ps earlier in the strobe cycle than the model's. That is about the serializer-to-pad latency that the lane's transmit pass measures (89.6, 113.3 and 75.7 ps) less the enable's own launch delay in the lane (about 45 to 55 ps): the model's pulse tables start at the transmit pad and hold no serializer latency, while the lane launches div_en at the word clock's phase before that latency. At ss the shift moved the lane's enable onto a strobe edge. The proposed fix is in the lane: launch div_en at the same phase against the data at the transmit pad as the model's logic does, which means about 30 to 60 ps later than now (the measured transmit delay less the enable's own launch delay), so that the lane restarts div8 at the phase of the training's last restart. Fix: `Timing.t_en8` in `fundq/lane.py` now launches div_en on the receive side's word clock, which stands the transmit pass's serializer-to-pad delay after the transmit clock, as the model's word clock stands 10 UI before its first bit at the pad. From the figures above, that moves the lane's enable source to 145.3, 62.6 and 144.2 ps after a clk_e rise at tt, ss and ff, against the model's 141.0, 58.5 and 142.4 ps; the remaining 2 to 4 ps is about the enable's own inverter, and the edge stands at least 20 ps from every strobe edge. The clean-clone `signoff run` of 5e24d82 then received every bit at the trained slip at every corner (schematic): tt 0 errors in 272 bits, slip 15 trained and found; ss 0 in 256, slip 14 and 14; ff 0 in 272, slip 15 and 15. The ss run compares one word fewer than before, because at slip 14 its last word ends after the run; 256 bits still meet the 254 of the row. `make wires2x` on the same commit gave the same with doubled wires: tt 0 in 272 (slip 14 and 14), ss 0 in 256 (14 and 14), ff 0 in 272 (15 and 15).
