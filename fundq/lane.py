@@ -60,7 +60,8 @@ class Timing:
     t_en_strobe: float = 50e-12
     en8_word: int = 2
     t_stop: float = 30e-9
-    # one UI to the pad is a first guess, good enough for the transmit pass
+    # one UI to the pad is a first guess, good enough for the transmit pass,
+    # which holds no divider and so never sees t_en8
     tx_delay: float = UI
     agg_lag: float = 0.0
 
