@@ -6,16 +6,23 @@ slicer offset testbench
 
 .param period=166.667p first_edge=100p vref='0.7*vdd'
 
+* pulse shape as a function of time
+* The clock and the supply ramps are B-sources of time, because ngspice cuts its step at
+* every corner of a PULSE or PWL source. trapezoid() of cycle_phase() takes the arguments
+* of a PULSE source and gives exactly its waveform.
+.func cycle_phase(t, delay, per) = {max(t - delay, 0) - per*floor(max(t - delay, 0)/per)}
+.func trapezoid(p, rise, fall, width) = {max(0, min(min(p/rise, 1), (rise + width + fall - p)/fall))}
+
 * supplies, ramped from zero
 * The run starts at zero with uic because a deck of many slicers has no operating point.
-Vbench vddb 0 pwl(0 0 50p 'vdd')
-Vslice vdds 0 pwl(0 0 50p 'vdd')
+Bbench vddb 0 V='vdd*min(time/50p, 1)'
+Bslice vdds 0 V='vdd*min(time/50p, 1)'
 Xhi 0 vddb hi TIEHIx1_ASAP7_75t_R
 Xlo 0 vddb lo TIELOx1_ASAP7_75t_R
 
 * 6 GHz clock, buffered for each slicer on its own
 * The trim's gain depends on the clock edge, so no slicer shares a clock inverter with another.
-Vck ckraw 0 pulse(0 'vdd' 'first_edge' 12p 12p '0.5*period-12p' 'period')
+Bck ckraw 0 V='vdd*trapezoid(cycle_phase(time, first_edge, period), 12p, 12p, 0.5*period-12p)'
 
 * calibration switch control of the mismatch slicers
 * The search changes the level of calsrc between decisions, and two kit inverters give it a real edge.

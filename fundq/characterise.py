@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from fundq import spice
+from fundq.stimulus import source as stimulus_source
 
 # Entries of the parameter file: name, number of indices (None for a pulse
 # table of any length), and whether the table must rise strictly with index.
@@ -187,7 +188,7 @@ def bits_of(value, width):
 
 
 def pwl_levels(name, node, changes, high, edge=20e-12):
-    """A PWL source stepping to each (time, level) in changes, with linear edges."""
+    """A breakless source stepping to each (time, level) in changes, with linear edges."""
     points = [(0.0, changes[0][1] * high)]
     level = changes[0][1]
     for t, new in changes[1:]:
@@ -195,8 +196,7 @@ def pwl_levels(name, node, changes, high, edge=20e-12):
             points.append((t - edge / 2, level * high))
             points.append((t + edge / 2, new * high))
             level = new
-    body = " ".join(f"{t * 1e12:.3f}p {v:.5g}" for t, v in points)
-    return f"{name} {node} 0 PWL({body})"
+    return stimulus_source(name, node, points)
 
 
 # strobe path
@@ -219,9 +219,10 @@ SLOT_TAIL = 40e-12
 SLOT_DELAY = {"tt": (240e-12, 2.3e-12), "ss": (400e-12, 4.0e-12), "ff": (200e-12, 1.8e-12)}
 REPLAY_TOLERANCE = 0.5e-3
 # The largest time step, shared by the path and the line runs so that the line's
-# increments and the path's code-0 delay come from the same step. At ff the solver
-# gives up on the line's code nodes with 2 ps while the codes step, so ff takes 1.7 ps.
-STROBE_TMAX = {"tt": 2e-12, "ss": 2e-12, "ff": 1.7e-12}
+# increments and the path's code-0 delay come from the same step. It is the lane's
+# converged step, because at 2 ps the line alone sits 1.5 to 2.5 ps off a 1 ps run
+# (lane notes). At ff the solver gave up on the line's code nodes at 2 ps.
+STROBE_TMAX = {"tt": 1.25e-12, "ss": 1.25e-12, "ff": 1.25e-12}
 # The path runs at code 0, and the line alone gives every code's increment on it.
 # Code 127 through the path checks the sum.
 STROBE_CODES = [0, 127]
@@ -255,14 +256,14 @@ def strobe_stimulus(corner, codes):
             t += STROBE_T
     stop = slots[-1][2]
     dqs = ["* DQS stimulus, written by fundq/characterise.py for each run",
-           pwl_levels("Vdqs", "dqs_src", changes, vdd, STROBE_EDGE),
-           pwl_levels("Vdqsb", "dqsb_src", [(t, 1 - level) for t, level in changes], vdd, STROBE_EDGE),
+           pwl_levels("Bdqs", "dqs_src", changes, vdd, STROBE_EDGE),
+           pwl_levels("Bdqsb", "dqsb_src", [(t, 1 - level) for t, level in changes], vdd, STROBE_EDGE),
            f".tran 0.5p {stop * 1e9:.4f}n"]
     path = ["* enable and delay codes, written by fundq/characterise.py for each run",
-            pwl_levels("Ven", "en_src", [(0.0, 1), (EN_AT, 0)], vdd)]
+            pwl_levels("Ben", "en_src", [(0.0, 1), (EN_AT, 0)], vdd)]
     for bit in range(7):
         steps = [(0.0, 0)] + [(start, bits_of(code, 7)[bit]) for code, start, _ in slots]
-        path.append(pwl_levels(f"Vcd{bit}", f"cd{bit}", steps, vdd))
+        path.append(pwl_levels(f"Bcd{bit}", f"cd{bit}", steps, vdd))
     # Start from zero, because the operating point of the delay line needs gmin stepping.
     path.append(f".tran {STROBE_TMAX[corner.process] * 1e12:g}p {stop * 1e9:.4f}n uic")
     return "\n".join(dqs) + "\n", "\n".join(path) + "\n", slots
@@ -296,8 +297,7 @@ def simplify(t, v, tolerance):
 
 
 def replay_source(name, node, t, v):
-    body = " ".join(f"{a * 1e12:.3f}p {b:.6g}" for a, b in zip(t, v))
-    return f"{name} {node} 0 PWL({body})"
+    return stimulus_source(name, node, list(zip(t, v)))
 
 
 def paired_delays(reference, edges, window):
@@ -329,7 +329,7 @@ def measure_strobe(corner, folder, codes=STROBE_CODES):
     for node in ("dqs", "dqsb"):
         v = far[f"v({node}_rx)"]
         keep = simplify(time, v, REPLAY_TOLERANCE)
-        replay.append(replay_source(f"V{node}_far", f"{node}_far", time[keep], v[keep]))
+        replay.append(replay_source(f"B{node}_far", f"{node}_far", time[keep], v[keep]))
     spice.log(f"characterise: far-end DQS replayed with {len(keep)} points a line")
     (folder / "strobe_stimulus.spice").write_text(path + "\n".join(replay) + "\n")
     (folder / "strobe_wire.spice").write_text(lane.wire_deck())
@@ -538,10 +538,10 @@ def line_stimulus(corner, codes, cycle):
         values += list(levels)
     lines = ["* wire end and delay codes, written by fundq/characterise.py for each run",
              f".param wire_segment_ohm={lane.WIRE_OHM / lane.WIRE_SEGMENTS:g}",
-             replay_source("Vw16", "w16_src", times, values)]
+             replay_source("Bw16", "w16_src", times, values)]
     for bit in range(7):
         steps = [(0.0, 0)] + [(start, bits_of(code, 7)[bit]) for code, start, _ in slots]
-        lines.append(pwl_levels(f"Vcd{bit}", f"cd{bit}_src", steps, vdd))
+        lines.append(pwl_levels(f"Bcd{bit}", f"cd{bit}_src", steps, vdd))
     # Start from zero, because the operating point of the delay line needs gmin stepping.
     lines.append(f".tran {STROBE_TMAX[corner.process] * 1e12:g}p {slots[-1][2] * 1e9:.4f}n uic")
     return "\n".join(lines) + "\n", slots
@@ -633,8 +633,7 @@ def slicer_deck(searches):
     for k in range(SEARCH_STEPS):
         t = first + (2 + k) * period
         points += [(t - 1e-12, SEARCH_START_V / 2 ** k), (t + 1e-12, SEARCH_START_V / 2 ** (k + 1))]
-    body = " ".join(f"{t * 1e12:.3f}p {v:.6g}" for t, v in points)
-    lines.append(f"Vstep step 0 PWL({body})")
+    lines.append(stimulus_source("Bstep", "step", points))
     for index, (name, instance, signed, reference) in enumerate(searches):
         clock = f"ck{index // 2}"
         if index % 2 == 0:
@@ -707,16 +706,21 @@ PULSE_SPAN = 4e-9
 PULSE_EDGE = 20e-12
 
 
+def pulse_stimulus(corner):
+    """One low bit on the driven line, high before and after it."""
+    ui = 1 / 12e9
+    stop = PULSE_LAUNCH + PULSE_SPAN
+    lines = ["* pulse stimulus, written by fundq/characterise.py for each run",
+             pwl_levels("Bbit", "bit", [(0.0, 1), (PULSE_LAUNCH, 0), (PULSE_LAUNCH + ui, 1)], corner.vdd, PULSE_EDGE),
+             f".tran {PULSE_STEP * 1e12 / 2:g}p {stop * 1e9:.4f}n"]
+    return "\n".join(lines) + "\n"
+
+
 def measure_pulses(corner, folder):
     """Victim, near and far aggressor responses at the receive pad to one low bit."""
     from fundq import channel
     folder = spice.prepare(folder, corner)
-    ui = 1 / 12e9
-    stop = PULSE_LAUNCH + PULSE_SPAN
-    stimulus = ["* pulse stimulus, written by fundq/characterise.py for each run",
-                pwl_levels("Vbit", "bit", [(0.0, 1), (PULSE_LAUNCH, 0), (PULSE_LAUNCH + ui, 1)], corner.vdd, PULSE_EDGE),
-                f".tran {PULSE_STEP * 1e12 / 2:g}p {stop * 1e9:.4f}n"]
-    (folder / "pulse_stimulus.spice").write_text("\n".join(stimulus) + "\n")
+    (folder / "pulse_stimulus.spice").write_text(pulse_stimulus(corner))
     spice.log(f"characterise: channel pulse responses at {corner.name}")
     spice.run(spice.ROOT / "benches" / "char_pulse.sp", folder, expect=["pulse_done"])
     time, data = channel.read_table(folder / "pulse.txt", ["v(rx_main)", "v(rx_near)", "v(rx_far)"])
@@ -781,11 +785,11 @@ def rxdig_stimulus(corner, high=RX_T / 2, cycles=RX_CYCLES):
     odd_changes = [(0.0, odd[0])] + [(RX_FIRST + k * RX_T + half + RX_SLICER_PS, odd[k]) for k in range(cycles)]
     invert = lambda changes: [(t, 1 - level) for t, level in changes]
     lines = ["* strobe, data and enable, written by fundq/characterise.py for each run",
-             pwl_levels("Vout", "out_src", invert(out), vdd, RX_EDGE),
-             pwl_levels("Voutb", "outb_src", out, vdd, RX_EDGE),
-             pwl_levels("Veven", "even_src", invert(even_changes), vdd, RX_EDGE),
-             pwl_levels("Vodd", "odd_src", invert(odd_changes), vdd, RX_EDGE),
-             pwl_levels("Ven", "en_src", [(0.0, 1), (RX_EN, 0)], vdd, RX_EDGE)]
+             pwl_levels("Bout", "out_src", invert(out), vdd, RX_EDGE),
+             pwl_levels("Boutb", "outb_src", out, vdd, RX_EDGE),
+             pwl_levels("Beven", "even_src", invert(even_changes), vdd, RX_EDGE),
+             pwl_levels("Bodd", "odd_src", invert(odd_changes), vdd, RX_EDGE),
+             pwl_levels("Ben", "en_src", [(0.0, 1), (RX_EN, 0)], vdd, RX_EDGE)]
     stop = RX_FIRST + cycles * RX_T
     lines.append(f".tran {RX_TMAX * 1e12:g}p {stop * 1e9:.4f}n 0 {RX_TMAX * 1e12:g}p uic")
     return "\n".join(lines) + "\n", even, odd
@@ -970,16 +974,16 @@ def ser_stimulus(corner):
                                                         ((first + k * period, 1), (first + k * period + period / 2, 0))]
     lines = ["* clocks and bytes, written by fundq/characterise.py for each run"]
     ck = clock(SER_T0, 8 * SER_UI, count + 1)
-    lines.append(pwl_levels("Vck", "ck_s", invert(ck), vdd, SER_EDGE))
-    lines.append(pwl_levels("Vckb", "ckb_s", ck, vdd, SER_EDGE))
+    lines.append(pwl_levels("Bck", "ck_s", invert(ck), vdd, SER_EDGE))
+    lines.append(pwl_levels("Bckb", "ckb_s", ck, vdd, SER_EDGE))
     for k, name in enumerate(["ph0", "ph90"]):
         phase = clock(SER_T0 + k * SER_UI, 4 * SER_UI, 2 * count + 2)
-        lines.append(pwl_levels(f"V{name}", f"{name}_s", invert(phase), vdd, SER_EDGE))
-        lines.append(pwl_levels(f"V{['ph180', 'ph270'][k]}", f"{['ph180', 'ph270'][k]}_s", phase, vdd, SER_EDGE))
+        lines.append(pwl_levels(f"B{name}", f"{name}_s", invert(phase), vdd, SER_EDGE))
+        lines.append(pwl_levels(f"B{['ph180', 'ph270'][k]}", f"{['ph180', 'ph270'][k]}_s", phase, vdd, SER_EDGE))
     for bit in range(8):
         levels = [(0.0, data[0] >> bit & 1)] + [(SER_T0 + n * 8 * SER_UI + SER_LAUNCH + SER_EDGE / 2, data[n] >> bit & 1)
                                                 for n in range(count)]
-        lines.append(pwl_levels(f"Vd{bit}", f"d{bit}_s", invert(levels), vdd, SER_EDGE))
+        lines.append(pwl_levels(f"Bd{bit}", f"d{bit}_s", invert(levels), vdd, SER_EDGE))
     stop = SER_T0 + (count * 8 + 4) * SER_UI
     lines.append(f".tran {SER_TMAX * 1e12:g}p {stop * 1e9:.4f}n 0 {SER_TMAX * 1e12:g}p uic")
     return "\n".join(lines) + "\n", bits

@@ -11,6 +11,7 @@ import numpy as np
 
 from fundq import raw, spice
 from fundq.spice import ROOT, SimulationError, log
+from fundq.stimulus import source as stimulus_source
 
 PERIOD = 1e-9 / 6.0
 EDGE = 12e-12
@@ -76,13 +77,8 @@ def schedule(codes, delay_of, cycles=CYCLES):
     return Schedule(windows)
 
 
-def pwl(name, node, points):
-    body = " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
-    return f"{name} {node} 0 PWL({body})"
-
-
 def stimulus(plan, vdd, cycles=CYCLES, max_step=MAX_STEP):
-    """PWL sources for the strobe and the code bits, and the transient card.
+    """Breakless sources for the strobe and the code bits, and the transient card.
 
     The strobe source feeds two kit inverters and each code bit source a resistor,
     so neither is inverted.
@@ -96,7 +92,7 @@ def stimulus(plan, vdd, cycles=CYCLES, max_step=MAX_STEP):
             rise = window.burst + cycle * PERIOD
             fall = rise + PERIOD / 2
             points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-    lines.append(pwl("Vsrc", "src", points))
+    lines.append(stimulus_source("Bsrc", "src", points))
 
     # code bits, changed at the start of each window
     for bit in range(7):
@@ -105,7 +101,7 @@ def stimulus(plan, vdd, cycles=CYCLES, max_step=MAX_STEP):
         for before, window in zip(plan.windows, plan.windows[1:]):
             if level(before.code) != level(window.code):
                 points += [(window.start, level(before.code)), (window.start + EDGE, level(window.code))]
-        lines.append(pwl(f"Vc{bit}", f"c{bit}src", points))
+        lines.append(stimulus_source(f"Bc{bit}", f"c{bit}src", points))
 
     lines.append(f".tran {STEP * 1e12:g}p {(plan.stop + STEP) * 1e9:.4f}n 0 {max_step * 1e12:.3g}p uic")
     return "\n".join(lines) + "\n"

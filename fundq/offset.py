@@ -440,7 +440,8 @@ def measure(corner, folder, seeds=SEEDS):
     """Figures of the offset bench at one corner."""
     bench = Bench(corner, folder, seeds)
     try:
-        return run_searches(bench)
+        with spice.core_slot():
+            return run_searches(bench)
     finally:
         if bench.session:
             bench.session.write_log()

@@ -1,9 +1,12 @@
 """Model parameter file and the characterisation's measurements"""
 
+import re
+
 import numpy as np
 import pytest
 
-from fundq import characterise, spice
+from conftest import run_ngspice
+from fundq import characterise, spice, stimulus
 
 
 def complete():
@@ -502,12 +505,13 @@ def test_line_stimulus_steps_codes_at_slot_starts():
     cycle = (np.array([0.0, 40e-12, 50e-12, 120e-12, characterise.STROBE_T]), np.array([0.0, 0.0, 0.7, 0.7, 0.0]))
     text, slots = characterise.line_stimulus(corner, [5, 127], cycle)
     assert [code for code, _, _ in slots] == [0, 5, 127]
-    source = next(line for line in text.splitlines() if line.startswith("Vw16"))
-    times = [float(field[:-1]) for field in source.split("PWL(")[1].rstrip(")").split()[0::2]]
+    times, levels = stimulus.points_of(text, "Bw16")
     assert all(b > a for a, b in zip(times, times[1:]))
-    assert len(times) == 1 + 5 * len(slots)
-    code0 = next(line for line in text.splitlines() if line.startswith("Vcd0"))
-    assert "0.7" in code0
+    # one point at zero, the cycle in every slot and the flat tail
+    assert len(times) == 1 + 5 * len(slots) + 1
+    assert times[1] == pytest.approx(slots[0][1] + characterise.LINE_LEAD, abs=1e-15)
+    times, levels = stimulus.points_of(text, "Bcd0")
+    assert levels[0] == 0.0 and 0.7 in levels
     assert "wire_segment_ohm=6.25" in text
 
 
@@ -527,3 +531,91 @@ def test_line_slots_grow_with_wirescale():
     lengths = lambda slots: [end - start for _, start, end in slots]
     assert all(b > a for a, b in zip(lengths(single), lengths(double)))
     assert lengths(single)[2] - lengths(single)[1] == pytest.approx(127 * characterise.LINE_DELAY["ss"][1])
+
+
+# breakless stimulus
+
+TT = spice.make_corner("tt", "tt", 0.7, 25, 1.0, 1.0)
+CYCLE = (np.array([0.0, 40e-12, 50e-12, 120e-12, characterise.STROBE_T]), np.array([0.0, 0.0, 0.7, 0.7, 0.0]))
+
+
+def written_stimulus():
+    """Every stimulus text that the characterisation writes, by file name."""
+    dqs, path, _ = characterise.strobe_stimulus(TT, characterise.STROBE_CODES)
+    t = np.linspace(0, 1e-9, 11)
+    replay = characterise.replay_source("Bdqs_far", "dqs_far", t, 0.35 + 0.1 * np.sin(t * 6e9))
+    return {"dqs_stimulus.spice": dqs,
+            "strobe_stimulus.spice": path + replay + "\n",
+            "line_stimulus.spice": characterise.line_stimulus(TT, characterise.LINE_CODES, CYCLE)[0],
+            "rxdig_stimulus.spice": characterise.rxdig_stimulus(TT)[0],
+            "ser_stimulus.spice": characterise.ser_stimulus(TT)[0],
+            "pulse_stimulus.spice": characterise.pulse_stimulus(TT),
+            "slicer_searches.spice": characterise.slicer_deck(characterise.slicer_searches())[0]}
+
+
+def stop_time(text):
+    return float(re.search(r"^\.tran\s+\S+\s+(\S+)n", text, re.M).group(1)) * 1e-9
+
+
+@pytest.mark.parametrize("name", sorted(written_stimulus()))
+def test_written_stimulus_sets_no_breakpoints(name):
+    print(f"{name}: no PWL or PULSE source, every B-source flat past the stop")
+    text = written_stimulus()[name]
+    assert stimulus.corner_sources(text) == []
+    sources = [line.split()[0] for line in text.splitlines() if line[:1] in "Bb"]
+    assert sources
+    stop = stop_time(text)
+    for source in sources:
+        t, v = stimulus.points_of(text, source)
+        assert t[0] == 0.0 and t[-1] > stop + 100e-9 and v[-1] == v[-2], source
+
+
+@pytest.mark.parametrize("deck", sorted(path.name for path in (spice.ROOT / "benches").glob("char_*.sp")))
+def test_characterisation_decks_set_no_breakpoints(deck):
+    print(f"{deck}: no PWL or PULSE source")
+    assert stimulus.corner_sources((spice.ROOT / "benches" / deck).read_text()) == []
+
+
+def test_levels_change_at_the_middle_of_each_edge():
+    print("a change of level is an edge centred on its time")
+    text = characterise.pwl_levels("Bx", "x", [(0.0, 1), (100e-12, 0), (100e-12 + 1 / 12e9, 1)], 0.7, 20e-12)
+    t, v = stimulus.points_of(text, "Bx")
+    assert list(v) == [0.7, 0.7, 0.0, 0.0, 0.7, 0.7]
+    assert np.allclose(t[1:5], [90e-12, 110e-12, 90e-12 + 1 / 12e9, 110e-12 + 1 / 12e9], rtol=0, atol=1e-15)
+
+
+def test_rxdig_strobe_edges_on_the_strobe_period():
+    print("rxdig: out falls (its source rises) once a strobe period")
+    text, _, _ = characterise.rxdig_stimulus(TT)
+    t, v = stimulus.points_of(text, "Bout")
+    starts = t[:-1][(v[:-1] == 0.7) & (v[1:] == 0.0)]
+    expected = characterise.RX_FIRST + np.arange(characterise.RX_CYCLES) * characterise.RX_T - characterise.RX_EDGE / 2
+    assert np.allclose(starts, expected, rtol=0, atol=1e-15)
+
+
+def test_slicer_clock_and_windows_trace_their_pulse_sources(tmp_path):
+    print("char_slicer.sp: clock, windows and supply ramps against the PULSE and PWL sources they replace")
+    deck = (spice.ROOT / "benches" / "char_slicer.sp").read_text()
+    kept = [line for line in deck.splitlines()
+            if line.startswith((".param", ".func", "Bck ", "Bwindow_a ", "Bwindow_b ", "Bbench ", "Bslice "))]
+    assert len([line for line in kept if line[:1] == "B"]) == 5
+    test = ["clock and windows against PULSE", ".param vdd=0.7"] + kept + [
+        "Vck_ref ck_ref 0 pulse('vdd' 0 'first_edge' 12p 12p '0.5*period-12p' 'period')",
+        "Vwa_ref wa_ref 0 pulse(0 1 'first_edge+1.5*period+50p' 2p 2p 12p 'period')",
+        "Vwb_ref wb_ref 0 pulse(0 1 'first_edge+2*period+50p' 2p 2p 12p 'period')",
+        "Vramp_ref ramp_ref 0 pwl(0 0 50p 'vdd')",
+        ".control",
+        "tran 0.5p 2n 0 0.5p",
+        "set wr_singlescale",
+        "wrdata shapes.txt v(ckraw) v(ck_ref) v(window_a) v(wa_ref) v(window_b) v(wb_ref) "
+        "v(vddb) v(vdds) v(ramp_ref)",
+        ".endc", ".end"]
+    run_ngspice(tmp_path, "shapes.sp", "\n".join(test) + "\n")
+    table = np.loadtxt(tmp_path / "shapes.txt")
+    assert len(table) > 1000
+    pairs = {"clock": (1, 2), "window a": (3, 4), "window b": (5, 6), "bench supply": (7, 9), "slicer supply": (8, 9)}
+    for label, (new, old) in pairs.items():
+        error = np.max(np.abs(table[:, new] - table[:, old]))
+        print(f"  {label}: largest difference {error:.2e} V")
+        assert error < 1e-9, label
+    assert np.ptp(table[:, 2]) == pytest.approx(0.7) and np.ptp(table[:, 4]) == pytest.approx(1.0)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from fundq import delay
+from fundq import delay, stimulus
 from fundq.delay import DelayError, LostPulse, Schedule, Window
 
 PS = 1e-12
@@ -214,15 +214,34 @@ def test_stimulus_matches_schedule():
     print("stimulus: bursts and code bits at the planned times")
     plan = delay.schedule([0, 1, 2], lambda code: 300 * PS, CYCLES)
     text = delay.stimulus(plan, VDD, CYCLES)
-    assert text.count("PWL(") == 8
-    source = next(line for line in text.splitlines() if line.startswith("Vsrc"))
-    assert source.count(f"{VDD:.4g}") == 4 * len(plan.windows)
-    code0 = next(line for line in text.splitlines() if line.startswith("Vc0 "))
+    t, v = stimulus.points_of(text, "Bsrc")
+    rising = (v[:-1] == 0.0) & (v[1:] == VDD)
+    falling = (v[:-1] == VDD) & (v[1:] == 0.0)
+    bursts = [window.burst + cycle * delay.PERIOD for window in plan.windows for cycle in range(CYCLES)]
+    assert np.allclose(t[:-1][rising], bursts, rtol=0, atol=1e-15)
+    assert np.allclose(t[1:][rising] - t[:-1][rising], delay.EDGE, rtol=0, atol=1e-15)
+    assert np.allclose(t[:-1][falling] - t[:-1][rising], delay.PERIOD / 2, rtol=0, atol=1e-15)
+
     # code bit 0 goes high in the window of code 1
     assert plan.windows[0].warmup and plan.windows[1].code == 0
+    t, v = stimulus.points_of(text, "Bc0")
     start = plan.windows[2].start
-    assert f"{start * 1e12:.3f}p 0 {(start + delay.EDGE) * 1e12:.3f}p {VDD:.4g}" in code0
+    k = int(np.argmin(abs(t - start)))
+    assert t[k] == pytest.approx(start, abs=1e-15) and v[k] == 0.0
+    assert t[k + 1] == pytest.approx(start + delay.EDGE, abs=1e-15) and v[k + 1] == VDD
     assert ".tran" in text and text.rstrip().endswith("uic")
+
+
+def test_stimulus_sets_no_breakpoints():
+    print("stimulus: B-sources only, flat past the end of the run")
+    plan = delay.schedule([0, 1, 63, 64, 127], lambda code: 300 * PS, CYCLES)
+    text = delay.stimulus(plan, VDD, CYCLES)
+    assert stimulus.corner_sources(text) == []
+    names = [line.split()[0] for line in text.splitlines() if line[:1].isalpha()]
+    assert names == ["Bsrc"] + [f"Bc{bit}" for bit in range(7)]
+    for name in names:
+        t, v = stimulus.points_of(text, name)
+        assert t[-1] > plan.stop + 100e-9 and v[-1] == v[-2], name
 
 
 def test_step_limit():

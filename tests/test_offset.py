@@ -6,7 +6,8 @@ import shutil
 import numpy as np
 import pytest
 
-from fundq import mismatch, offset
+from conftest import run_ngspice
+from fundq import mismatch, offset, stimulus
 from fundq.offset import MeasurementError
 
 
@@ -306,3 +307,46 @@ def test_seat_sources_follow_the_trim_and_the_level():
     assert levels == {"0": "0.7", "1": "0", "2": "0.7", "3": "0", "4": "0", "5": "0", "6": "0.7"}
     assert re.search(r"^Vin_s3 src_s3 0 dc 5\.0+e-01$", text, re.M)
     assert "slicer_seed3" in text and "v(q_s3)" in text
+
+
+# breakless clock and supplies
+
+def test_offset_deck_sets_no_breakpoints():
+    print("offset.sp: no PWL or PULSE source")
+    assert stimulus.corner_sources(offset.DECK.read_text()) == []
+
+
+def test_altered_sources_stay_dc_sources():
+    print("every source that the search alters by name is a DC source of the deck or the seats")
+    altered = set(re.findall(r"alter (v[a-z]+)", (offset.ROOT / "fundq" / "offset.py").read_text()))
+    assert altered == {"vin", "vt", "vcal"}
+    seat = offset.Seat("s1", "slicer_seed1", "cal")
+    text = offset.DECK.read_text() + offset.seats_text([seat], vdd=0.7)
+    lines = [line.split() for line in text.splitlines()]
+    for prefix in altered:
+        found = [fields for fields in lines if fields and fields[0].lower().startswith(prefix)]
+        assert found, prefix
+        assert all(fields[3].lower() == "dc" for fields in found), prefix
+
+
+def test_offset_clock_traces_its_pulse_source(tmp_path):
+    print("offset.sp: clock and supply ramps against the PULSE and PWL sources they replace")
+    deck = offset.DECK.read_text()
+    kept = [line for line in deck.splitlines() if line.startswith((".param", ".func", "Bck ", "Bbench ", "Bslice "))]
+    assert len([line for line in kept if line[:1] == "B"]) == 3
+    test = ["clock against PULSE", ".param vdd=0.7"] + kept + [
+        "Vck_ref ck_ref 0 pulse(0 'vdd' 'first_edge' 12p 12p '0.5*period-12p' 'period')",
+        "Vramp_ref ramp_ref 0 pwl(0 0 50p 'vdd')",
+        ".control",
+        "tran 0.5p 2n 0 0.5p",
+        "set wr_singlescale",
+        "wrdata shapes.txt v(ckraw) v(ck_ref) v(vddb) v(vdds) v(ramp_ref)",
+        ".endc", ".end"]
+    run_ngspice(tmp_path, "shapes.sp", "\n".join(test) + "\n")
+    table = np.loadtxt(tmp_path / "shapes.txt")
+    assert len(table) > 1000
+    for label, (new, old) in {"clock": (1, 2), "bench supply": (3, 5), "slicer supply": (4, 5)}.items():
+        error = np.max(np.abs(table[:, new] - table[:, old]))
+        print(f"  {label}: largest difference {error:.2e} V")
+        assert error < 1e-9, label
+    assert np.ptp(table[:, 2]) == pytest.approx(0.7)
