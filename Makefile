@@ -5,7 +5,8 @@ CORNER ?= tt
 SEED ?= 3
 
 .PHONY: all setup lane blocks delay offset logic reset train budget channel test signoff \
-	sim-lane sim-blocks sim-delay cases clean eyes crossed logic-sweep trim-sweep params wires2x
+	sim-lane sim-blocks sim-delay cases clean eyes crossed logic-sweep trim-sweep params wires2x \
+	converge segcheck
 
 all: test
 
@@ -54,6 +55,12 @@ crossed: setup
 wires2x: setup
 	$(PYTHON) -m fundq.wires2x $(WIRES2X)
 
+converge: setup
+	$(PYTHON) -m fundq.converge --corner $(CORNER)
+
+segcheck: setup
+	$(PYTHON) -m fundq.segcheck --corner $(CORNER)
+
 cases:
 	$(PYTHON) -m fundq.cases
 
@@ -76,4 +83,4 @@ clean:
 	rm -rf build
 
 eyes:
-	$(PYTHON) -m fundq.plots build/runs/lane.$(CORNER)/counted --out doc/eye_$(CORNER).png --corner $(CORNER)
+	$(PYTHON) -m fundq.plots build/runs/lane.$(CORNER) --out doc/eye_$(CORNER).png --corner $(CORNER)

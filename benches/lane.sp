@@ -163,7 +163,6 @@ Xlo6 0 vdd_b o6 lo6 INVx1_ASAP7_75t_R
 Xlo7 0 vdd_b o7 lo7 INVx1_ASAP7_75t_R
 Xlck8 0 vdd_b ck8 lck8 INVx2_ASAP7_75t_R
 
-.options reltol=1e-3 klu
 .control
 save time v(pad_tx) v(pad_rx) v(vref) v(dmain) v(dpost) v(clk_e) v(clk_o) v(strobe) v(ck8) v(qe) v(qo)
 + v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7)
@@ -171,7 +170,7 @@ save time v(pad_tx) v(pad_rx) v(vref) v(dmain) v(dpost) v(clk_e) v(clk_o) v(stro
 + i(vtx_vdd) i(vtx_vddq) i(vrx_vdd) i(vrx_vddq) i(vs_vdd) i(vs_vddq) i(vtx_buf) i(vs_buf)
 run
 write lane.raw
-rusage time
+rusage all
 echo "fig lane_done = 1"
 .endc
 .end

@@ -4,6 +4,8 @@ import argparse
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -16,8 +18,11 @@ CASES = ROOT / "tests" / "cases"
 DRIVER = ROOT / "circuits" / "driver.sp"
 PARAMS = ROOT / "model" / "params"
 LEAD_IN_WORDS = 1
-LANE_BITS = 272
-LEAD_IN_NS = 3.5
+LEAD_IN_NS = 3.4
+CHANNEL_MEMORY_UI = 24
+RESTART_NS = 1.0
+SEGMENTS = 2
+SEGMENT_WORDS = 8
 TX_PASS_NS = 3.4
 TX_WINDOW_UI = (7, 0.1e-9)
 WORD_SAMPLE = 50e-12
@@ -87,28 +92,71 @@ def stand_in_codes(corner):
 # lane runs
 
 
-def victim_and_aggressors(count):
-    victim = cases.read_case(CASES / "prbs7_victim.txt")
-    aggressor42 = cases.read_case(CASES / "prbs7_aggressor42.txt")
-    aggressor85 = cases.read_case(CASES / "prbs7_aggressor85.txt")
-    return repeat(victim, count), repeat(aggressor42, count), repeat(aggressor85, count)
+def victim_and_aggressors(count, offset=0):
+    """The victim's and each aggressor's bits, every stream advanced by `offset` bits of its own sequence."""
+    streams = [cases.read_case(CASES / name)
+               for name in ("prbs7_victim.txt", "prbs7_aggressor42.txt", "prbs7_aggressor85.txt")]
+    return tuple([stream[(offset + k) % len(stream)] for k in range(count)] for stream in streams)
 
 
-def simulate_lane(corner, folder, codes, timing, bits, behavioural=(), transmit=False):
-    """Write and run one copy of benches/lane.sp, or its transmit pass; return the waveforms and victim bits."""
+@dataclass
+class Segment:
+    """One part of the counted run: every stream starts `offset` bits on, a whole number of words."""
+    index: int
+    offset: int
+
+
+def segment_plan(count=SEGMENTS, words=SEGMENT_WORDS):
+    """Segments whose counted words follow one another in every stream."""
+    if count < 1 or words < 1:
+        raise SimulationError(f"{count} segments of {words} words")
+    return [Segment(k, k * words * prbs.WORD_BITS) for k in range(count)]
+
+
+def segment_stop(timing, words=SEGMENT_WORDS):
+    """End of a segment: div8's restart, the lead-in words and the counted words, each read WORD_SAMPLE after ck8.
+
+    The first ck8 edge after div_en comes within RESTART_NS of it: 0.4 to 0.5 ns
+    at tt and ss at the trained codes, and up to about 1 ns with the longest
+    strobe path (code 127 at ss with doubled wires).
+    """
+    return timing.t_en8 + RESTART_NS * 1e-9 + (LEAD_IN_WORDS + words - 1) * prbs.WORD_BITS * lane.UI \
+        + WORD_SAMPLE + 50e-12
+
+
+def eye_window(timing, words=SEGMENT_WORDS):
+    """Whole UIs of one segment folded into the eye: the counted words' length after the channel's lead-in."""
+    first = int(np.ceil((LEAD_IN_NS * 1e-9 - origin(timing)) / lane.UI))
+    start = origin(timing) + first * lane.UI
+    return start, start + words * prbs.WORD_BITS * lane.UI
+
+
+def lane_threads():
+    """ngspice runs a lane corner may hold at once: its share of the cores among three corners."""
+    return max(1, min(SEGMENTS, (os.cpu_count() or 1) // 3))
+
+
+def simulate_lane(corner, folder, codes, timing, bits, behavioural=(), transmit=False, solver=None, offset=0,
+                  usage=None):
+    """Write and run one copy of benches/lane.sp, or its transmit pass; return the waveforms and victim bits.
+
+    Every stream starts `offset` bits into its own sequence. With a dict as
+    `usage`, the run's CPU seconds go into usage["cpu_s"].
+    """
     folder = Path(folder)
     spice.prepare(folder, corner, behavioural)
-    victim, aggressor0, aggressor2 = victim_and_aggressors(bits)
+    victim, aggressor0, aggressor2 = victim_and_aggressors(bits, offset)
     text = (ROOT / "benches" / "lane.sp").read_text()
     if transmit:
         text = lane.transmit_deck(text)
     deck, names = lane.write(folder, text, victim, aggressor0,
-                             aggressor2, codes, timing, corner.vdd, DRIVER.read_text(), mismatch_seed())
-    log(f"lane: {bits} bits, {timing.t_stop * 1e9:.1f} ns at {corner.name}, codes {vars(codes)}, "
-        f"mismatch seed {mismatch_seed()} on {len(names)} instances")
-    before = cpu_seconds()
-    spice.run(deck, folder, timeout=7200, expect=["lane_done"])
-    log(f"lane: {folder.name} took {cpu_seconds() - before:.0f} CPU s")
+                             aggressor2, codes, timing, corner.vdd, DRIVER.read_text(), mismatch_seed(), solver)
+    log(f"lane: {folder.name}: {bits} bits from bit {offset}, {timing.t_stop * 1e9:.2f} ns at {corner.name}, "
+        f"codes {vars(codes)}, mismatch seed {mismatch_seed()} on {len(names)} instances")
+    (folder / "stream_offset.txt").write_text(f"{offset}\n")
+    usage = {} if usage is None else usage
+    spice.run(deck, folder, timeout=7200, expect=["lane_done"], usage=usage)
+    log(f"lane: {folder.name} took {usage['cpu_s']:.0f} CPU s")
     return raw.read_raw(folder / "lane.raw"), victim
 
 
@@ -278,49 +326,98 @@ def supply_list(wave, vdd):
                          "vs_vdd", "vs_vddq", "vs_buf")]
 
 
-def lane_figures(wave, victim, codes, timing, vdd, window):
-    """Errors, bits, slips, eye, aggressor offsets and energy of one counted run."""
-    t = wave["time"]
-    figures = {}
+@dataclass
+class SegmentResult:
+    """What one segment of the counted run gives, before the segments are joined."""
+    segment: Segment
+    errors: int
+    bits: int
+    start: int
+    slip_found: int
+    trace: eye.Trace
+    energy_pj: float
+    energy_bits: int
+    offsets: dict
+    supplies_pj: dict
 
-    # words at the trained slip
-    words, first_edge = received_words(wave, vdd, window[0])
+
+def segment_figures(wave, victim, codes, timing, vdd, segment):
+    """Words at the trained slip, eye trace, aggressor offsets and energy of one segment."""
+    t = wave["time"]
+    name = f"segment {segment.index}"
+
+    # the segment's own words at the trained slip, from div8's restart on
+    words, first_edge = received_words(wave, vdd, timing.t_en8)
+    if len(words) < SEGMENT_WORDS:
+        raise SimulationError(f"{name}: {len(words)} words after its lead-in, {SEGMENT_WORDS} needed")
+    words = words[:SEGMENT_WORDS]
     last_bit = int(np.floor((first_edge - origin(timing)) / lane.UI))
     slip, slip_errors = found_slip(words, victim, last_bit)
-    log(f"lane: {len(words)} words; found slip {slip} with {slip_errors} errors, trained slip {codes.slip}")
     trained = codes.slip if codes.slip is not None else slip
     result, start = check_at_slip(words, victim, trained, last_bit)
-    log(f"lane: word 0 starts at sent bit {start}")
-    figures["errors"] = result.errors
-    figures["bits"] = result.bits
-    figures["words"] = len(words)
-    figures["slip_found_bits"] = slip
-
-    # eye at the slicer input
-    measured = slicer_eye(wave, victim, timing, window)
-    figures["eye_height_mv"] = measured.height_mv
-    figures["eye_width_ui"] = measured.width_ui
-    figures["eye_width_100mv_ui"] = eye.width_at(measured, EYE_LEVEL_V)
-    log(f"lane: eye {measured.height_mv:.1f} mV at {measured.delay_ps:.1f} ps from the launch of its bit")
+    log(f"lane: {name}: {len(words)} words from sent bit {segment.offset + start}, {result.errors} errors "
+        f"at slip {trained}; found slip {slip} with {slip_errors} errors")
+    if start < CHANNEL_MEMORY_UI:
+        raise SimulationError(f"{name}: the first counted bit is bit {start} of the segment, so its ISI "
+                              f"holds less than {CHANNEL_MEMORY_UI} UI of the sequence")
 
     # aggressors against the victim at the transmit pads
-    for name, node in (("near", "v(pad_agg0)"), ("far", "v(pad_agg2)")):
+    window = eye_window(timing)
+    offsets = {}
+    for side, node in (("near", "v(pad_agg0)"), ("far", "v(pad_agg2)")):
         offset, skew = aggressor_offset(t, wave["v(pad_tx)"], wave[node], victim, timing, vdd, window)
-        log(f"lane: aggressor {node} at offset {offset} bits, {skew * 1e12:+.1f} ps from the victim")
         if abs(skew) > SKEW_LIMIT:
-            raise SimulationError(f"aggressor {node} is {skew * 1e12:.1f} ps off the victim's edges")
-        figures[f"aggressor_{name}_offset_bits"] = offset
+            raise SimulationError(f"{name}: aggressor {node} is {skew * 1e12:.1f} ps off the victim's edges")
+        offsets[side] = offset
 
-    # energy over whole UIs of the window
-    span = np.floor((window[1] - window[0]) / lane.UI) * lane.UI
-    t0, t1 = window[0], window[0] + span
-    bits = round(span / lane.UI)
+    # energy over the eye's whole UIs
+    bits = round((window[1] - window[0]) / lane.UI)
     supplies = supply_list(wave, vdd)
-    figures["energy_pj_per_bit"] = energy.total_pj_per_bit(t, supplies, t0, t1, bits)
-    for supply in supplies:
-        share = energy.energy_pj_per_bit(t, supply.v, supply.i, t0, t1, bits, supply.name)
-        log(f"lane: {supply.name} {share / supply.share * 1e3:.2f} fJ/bit")
-    return figures, measured
+    energy_pj = bits * energy.total_pj_per_bit(t, supplies, window[0], window[1], bits)
+    shares = {supply.name: energy.delivered_energy_pj(t, supply.v, supply.i, window[0], window[1], supply.name)
+              / supply.share for supply in supplies}
+    trace = eye.Trace(t, wave["v(pad_rx)"] - wave["v(vref)"], np.asarray(victim), window)
+    return SegmentResult(segment, result.errors, result.bits, start, slip, trace, energy_pj, bits, offsets, shares)
+
+
+def join_segments(results):
+    """Figures of the whole counted run from its segments.
+
+    Every segment has the same timing and its streams advanced by whole words,
+    so each must find its first word at the same place in its own streams;
+    one that does not started out of step, and the run fails.
+    """
+    if not results:
+        raise SimulationError("no segment to join")
+    starts = {r.segment.index: r.start for r in results}
+    if len(set(starts.values())) != 1:
+        raise SimulationError(f"segments start out of step: first word at sent bits {starts}")
+    for side, expected in (("near", results[0].offsets["near"]), ("far", results[0].offsets["far"])):
+        found = {r.segment.index: r.offsets[side] for r in results}
+        if set(found.values()) != {expected}:
+            raise SimulationError(f"the {side} aggressor's offset differs between segments: {found}")
+    offsets = [r.segment.offset for r in results]
+    if any(b.segment.offset - a.segment.offset != a.bits for a, b in zip(results, results[1:])):
+        raise SimulationError(f"segments do not follow one another: stream offsets {offsets}")
+    figures = {"errors": sum(r.errors for r in results),
+               "bits": sum(r.bits for r in results),
+               "words": sum(r.bits for r in results) // prbs.WORD_BITS,
+               "segments": len(results),
+               "slip_found_bits": results[0].slip_found,
+               "aggressor_near_offset_bits": results[0].offsets["near"],
+               "aggressor_far_offset_bits": results[0].offsets["far"],
+               "energy_pj_per_bit": sum(r.energy_pj for r in results) / sum(r.energy_bits for r in results)}
+    energy_bits = sum(r.energy_bits for r in results)
+    for name in results[0].supplies_pj:
+        log(f"lane: {name} {sum(r.supplies_pj[name] for r in results) / energy_bits * 1e3:.2f} fJ/bit")
+    slips = {r.slip_found for r in results}
+    if len(slips) != 1:
+        log(f"lane: the segments fit best at different slips: {sorted(slips)}")
+    return figures
+
+
+def lane_eye(results, timing):
+    return eye.measure_eyes([r.trace for r in results], range(0, 8), ui=lane.UI, origin=origin(timing))
 
 
 def model_error_pct(model, lane_value, name):
@@ -332,15 +429,19 @@ def model_error_pct(model, lane_value, name):
     return abs(model - lane_value) / lane_value * 100
 
 
-def model_figures(params, folder, codes, timing, bits, window, measured):
-    """The model's eye for the lane's own bits, measured as the lane's, and its error against the lane."""
+def model_figures(params, folder, codes, timing, bits, plan, measured):
+    """The model's eye for the lane's own bits, segment by segment, measured as the lane's."""
     from fundq import model
-    victim, aggressor0, aggressor2 = victim_and_aggressors(bits)
     launch = origin(timing) + timing.tx_delay
-    log(f"lane: model replay of {bits} bits from {params}, first bit at the transmit pad at {launch * 1e12:.1f} ps")
-    t, v = model.replay(params, folder, victim, aggressor0, aggressor2, launch * 1e12,
-                        codes.pd, codes.pu, codes.tap)
-    replayed = eye.measure_eye(t, v, victim, window, range(0, 8), ui=lane.UI, origin=origin(timing))
+    log(f"lane: model replay of {len(plan)} segments of {bits} bits from {params}, "
+        f"first bit at the transmit pad at {launch * 1e12:.1f} ps")
+    traces = []
+    for segment in plan:
+        victim, aggressor0, aggressor2 = victim_and_aggressors(bits, segment.offset)
+        t, v = model.replay(params, folder, victim, aggressor0, aggressor2, launch * 1e12,
+                            codes.pd, codes.pu, codes.tap)
+        traces.append(eye.Trace(t, v, np.asarray(victim), eye_window(timing)))
+    replayed = eye.measure_eyes(traces, range(0, 8), ui=lane.UI, origin=origin(timing))
     log(f"lane: model eye {replayed.height_mv:.1f} mV, {replayed.width_ui:.3f} UI against "
         f"{measured.height_mv:.1f} mV, {measured.width_ui:.3f} UI")
     return {"model_eye_height_mv": replayed.height_mv,
@@ -349,38 +450,55 @@ def model_figures(params, folder, codes, timing, bits, window, measured):
             "model_width_error_pct": model_error_pct(replayed.width_ui, measured.width_ui, "width")}
 
 
-def run_lane(corner, folder, codes, bits, behavioural=(), params=None, figures=None):
-    """Transmit pass for the aggressor placement, the counted run at the given codes, and the model replay.
+def run_lane(corner, folder, codes, behavioural=(), params=None, figures=None, plan=None, solver=None):
+    """Transmit pass for the aggressor placement, the counted segments at the given codes, and the model replay.
 
     Figures go into `figures` as they are found, so that a later failure leaves them for the log.
     """
     folder = Path(folder)
     vdd = corner.vdd
     figures = {} if figures is None else figures
+    plan = plan or segment_plan()
 
     # transmit pass
     timing = lane.Timing(t_stop=TX_PASS_NS * 1e-9)
     wave, victim = simulate_lane(corner, folder / "transmit", codes, timing, lane_bits(timing), behavioural,
-                                 transmit=True)
+                                 transmit=True, solver=solver)
     t = wave["time"]
     tx_delay = transmit_delay(t, wave["v(pad_tx)"], victim, timing, vdd)
     agg_lag = aggressor_lag(t, [wave["v(pad_agg0)"], wave["v(pad_agg2)"]], timing, vdd)
     log(f"lane: serializer to transmit pad {tx_delay * 1e12:.1f} ps ({tx_delay / lane.UI:.2f} UI), "
         f"aggressor source to pad {agg_lag * 1e12:.1f} ps")
-
-    # counted run
-    timing = lane.Timing(t_stop=LEAD_IN_NS * 1e-9 + (bits + 16) * lane.UI, tx_delay=tx_delay, agg_lag=agg_lag)
-    wave, victim = simulate_lane(corner, folder / "counted", codes, timing, lane_bits(timing), behavioural)
-    window = (LEAD_IN_NS * 1e-9, timing.t_stop - 0.2e-9)
-    found, measured = lane_figures(wave, victim, codes, timing, vdd, window)
-    figures.update(found)
     figures["transmit_delay_ps"] = tx_delay * 1e12
+
+    # counted segments, side by side
+    timing = lane.Timing(tx_delay=tx_delay, agg_lag=agg_lag)
+    timing.t_stop = segment_stop(timing)
+    bits = lane_bits(timing)
+    threads = lane_threads()
+    log(f"lane: {len(plan)} segments of {timing.t_stop * 1e9:.2f} ns, {SEGMENT_WORDS} counted words each, "
+        f"{threads} at a time")
+
+    def one(segment):
+        wave, victim = simulate_lane(corner, folder / f"segment{segment.index}", codes, timing, bits,
+                                     behavioural, solver=solver, offset=segment.offset)
+        return segment_figures(wave, victim, codes, timing, vdd, segment)
+
+    with ThreadPoolExecutor(max_workers=threads) as pool:
+        results = list(pool.map(one, plan))
+    figures.update(join_segments(results))
+    measured = lane_eye(results, timing)
+    figures["eye_height_mv"] = measured.height_mv
+    figures["eye_width_ui"] = measured.width_ui
+    figures["eye_width_100mv_ui"] = eye.width_at(measured, EYE_LEVEL_V)
+    log(f"lane: eye {measured.height_mv:.1f} mV at {measured.delay_ps:.1f} ps from the launch of its bit, "
+        f"{figures['bits']} bits in {len(plan)} segments")
 
     # model replay of the same bits
     if params is None:
         log("lane: no parameter file from training, so the model comparison is left out")
     else:
-        figures.update(model_figures(params, folder / "model", codes, timing, lane_bits(timing), window, measured))
+        figures.update(model_figures(params, folder / "model", codes, timing, bits, plan, measured))
     return figures
 
 
@@ -398,7 +516,6 @@ def main():
     parser.add_argument("bench", choices=["blocks", "lane"])
     parser.add_argument("--corner", default=None)
     parser.add_argument("--dir", default=None)
-    parser.add_argument("--bits", type=int, default=LANE_BITS)
     parser.add_argument("--behavioural", default="", help="comma-separated cells, outside signoff only")
     parser.add_argument("--stand-in", action="store_true",
                         help="run the lane at the first lane's codes instead of trained ones, outside signoff only")
@@ -431,7 +548,7 @@ def main():
                 figures["codes_trained"] = 1
         if args.bench == "lane":
             figures.update(code_figures(codes))
-            run_lane(corner, folder, codes, args.bits, behavioural, params, figures)
+            run_lane(corner, folder, codes, behavioural, params, figures)
     except (SimulationError, raw.RawError, eye.EyeError, energy.EnergyError, prbs.PrbsError,
             lane.DeckError, mismatch.MismatchError) as error:
         log(f"{args.bench}: failed: {error}")

@@ -27,6 +27,15 @@ class Eye:
     ui: float
 
 
+@dataclass
+class Trace:
+    """One simulated run: time, differential voltage, the bits sent and the window to fold."""
+    t: np.ndarray
+    v: np.ndarray
+    bits: np.ndarray
+    window: tuple
+
+
 def measure_eye(t, v, bits, window, latencies, ui=UI, origin=0.0, step=PHASE_STEP):
     """Eye of a differential waveform (v(inp) - v(vref)) against the bits sent.
 
@@ -40,57 +49,43 @@ def measure_eye(t, v, bits, window, latencies, ui=UI, origin=0.0, step=PHASE_STE
     is followed into the neighbouring latencies, so an eye that straddles the
     UI boundary is measured whole.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    bits = np.asarray(bits)
-    latencies = sorted(set(int(latency) for latency in latencies))
+    return measure_eyes([Trace(t, v, bits, window)], latencies, ui, origin, step)
 
-    # inputs
-    if t.ndim != 1 or t.shape != v.shape:
-        raise EyeError(f"time and voltage differ in shape ({t.shape} and {v.shape})")
-    if len(t) < 2:
-        raise EyeError("waveform has fewer than two points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise EyeError("waveform holds NaN or infinite values")
-    if np.any(np.diff(t) < 0):
-        raise EyeError("time runs backwards")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise EyeError("bits must be 0 or 1")
+
+def measure_eyes(traces, latencies, ui=UI, origin=0.0, step=PHASE_STEP):
+    """One eye folded from several runs that share their timing, as measure_eye does for one.
+
+    Every run has its own bits and window, and bit n of each is launched at
+    origin + n * ui of that run. The lowest 1 and highest 0 at each phase are
+    taken over the UIs of all the runs together, so the eye is that of the
+    union of their windows.
+    """
+    latencies = sorted(set(int(latency) for latency in latencies))
     if not latencies:
         raise EyeError("no latency to try")
     if not ui > 0 or not step > 0:
         raise EyeError("UI and phase step must be positive")
-    start, stop = window
-    if not stop > start:
-        raise EyeError(f"empty window {start:.4g} to {stop:.4g} s")
-    if start < t[0] or stop > t[-1]:
-        raise EyeError(f"window {start:.4g} to {stop:.4g} s reaches outside the waveform "
-                       f"({t[0]:.4g} to {t[-1]:.4g} s)")
-
-    # UIs inside the window, each labelled at every latency tried and its neighbours
-    first = math.ceil((start - origin) / ui - 1e-9)
-    last = math.floor((stop - origin) / ui + 1e-9) - 1
-    count = last - first + 1
-    if count < MIN_UIS:
-        raise EyeError(f"window holds {max(count, 0)} whole UIs, at least {MIN_UIS} are needed")
+    if not traces:
+        raise EyeError("no run to fold")
     scanned = list(range(latencies[0] - 1, latencies[-1] + 2))
-    if first - scanned[-1] < 0 or last - scanned[0] >= len(bits):
-        raise EyeError(f"too few bits: UIs {first} to {last} at latencies {scanned[0]} to "
-                       f"{scanned[-1]} need bits {first - scanned[-1]} to {last - scanned[0]}, "
-                       f"and {len(bits)} were sent")
-
-    # waveform on a phase grid in every UI
     phases = np.arange(math.ceil(ui / step - 1e-9)) * (ui / math.ceil(ui / step - 1e-9))
-    index = np.arange(first, last + 1)
-    samples = np.interp(origin + index[:, None] * ui + phases[None, :], t, v)
+
+    # waveform on a phase grid in every UI, and its labels at each latency
+    all_samples, all_labels = [], []
+    for trace in traces:
+        samples, labels = _fold(trace, scanned, phases, ui, origin)
+        all_samples.append(samples)
+        all_labels.append(labels)
+    samples = np.concatenate(all_samples)
+    labels = np.concatenate(all_labels, axis=1)
 
     # height against phase for each latency
     heights = np.empty((len(scanned), len(phases)))
     for row, latency in enumerate(scanned):
-        labels = bits[index - latency]
-        if labels.all() or not labels.any():
-            raise EyeError(f"bits at latency {latency} are all {int(labels[0])}")
-        heights[row] = samples[labels == 1].min(axis=0) - samples[labels == 0].max(axis=0)
+        these = labels[row]
+        if these.all() or not these.any():
+            raise EyeError(f"bits at latency {latency} are all {int(these[0])}")
+        heights[row] = samples[these == 1].min(axis=0) - samples[these == 0].max(axis=0)
     delay = (np.array(scanned)[:, None] * ui + phases[None, :]).ravel()
     height = heights.ravel()
 
@@ -109,6 +104,46 @@ def measure_eye(t, v, bits, window, latencies, ui=UI, origin=0.0, step=PHASE_STE
     return Eye(height_mv=float(best_value * 1e3), width_ui=float(min(width, 1.0)),
                phase_ps=float(phase * 1e12), latency=int(latency), delay_ps=float(delay[best] * 1e12),
                profile_delay=delay, profile_height=height, index=int(best), ui=float(ui))
+
+
+def _fold(trace, scanned, phases, ui, origin):
+    """Samples of one run's whole UIs on the phase grid, and their bits at every scanned latency."""
+    t = np.asarray(trace.t, dtype=float)
+    v = np.asarray(trace.v, dtype=float)
+    bits = np.asarray(trace.bits)
+
+    # inputs
+    if t.ndim != 1 or t.shape != v.shape:
+        raise EyeError(f"time and voltage differ in shape ({t.shape} and {v.shape})")
+    if len(t) < 2:
+        raise EyeError("waveform has fewer than two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise EyeError("waveform holds NaN or infinite values")
+    if np.any(np.diff(t) < 0):
+        raise EyeError("time runs backwards")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise EyeError("bits must be 0 or 1")
+    start, stop = trace.window
+    if not stop > start:
+        raise EyeError(f"empty window {start:.4g} to {stop:.4g} s")
+    if start < t[0] or stop > t[-1]:
+        raise EyeError(f"window {start:.4g} to {stop:.4g} s reaches outside the waveform "
+                       f"({t[0]:.4g} to {t[-1]:.4g} s)")
+
+    # UIs inside the window
+    first = math.ceil((start - origin) / ui - 1e-9)
+    last = math.floor((stop - origin) / ui + 1e-9) - 1
+    count = last - first + 1
+    if count < MIN_UIS:
+        raise EyeError(f"window holds {max(count, 0)} whole UIs, at least {MIN_UIS} are needed")
+    if first - scanned[-1] < 0 or last - scanned[0] >= len(bits):
+        raise EyeError(f"too few bits: UIs {first} to {last} at latencies {scanned[0]} to "
+                       f"{scanned[-1]} need bits {first - scanned[-1]} to {last - scanned[0]}, "
+                       f"and {len(bits)} were sent")
+    index = np.arange(first, last + 1)
+    samples = np.interp(origin + index[:, None] * ui + phases[None, :], t, v)
+    labels = np.array([bits[index - latency] for latency in scanned])
+    return samples, labels
 
 
 def width_at(measured, level):

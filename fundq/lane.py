@@ -5,12 +5,17 @@ from pathlib import Path
 from typing import Optional
 
 from fundq import bitorder, mismatch
+from fundq.stimulus import clock as square
+from fundq.stimulus import source as stimulus_source
+from fundq.stimulus import steps
 
 UI = 1e-9 / 12.0
 WORD_UI = 16
 EDGE = 20e-12
 LAUNCH = 30e-12
-STEP = 2e-12
+STEP = 1.25e-12
+RELTOL = 2e-3
+TRTOL = 7.0
 WIRE_SEGMENTS = 16
 WIRE_OHM = 100.0
 WIRE_FARAD = 20e-15
@@ -89,54 +94,57 @@ def trim_bits(trim):
 
 
 def pwl(name, node, levels, t_first, period, high, edge=EDGE, invert=True):
-    """A PWL source holding levels[k] from t_first + k*period, with linear edges.
+    """A breakless source holding levels[k] from t_first + k*period, with linear edges.
 
     Sources are inverted by default because a kit inverter drives each of them.
     """
-    if invert:
-        levels = [1 - level for level in levels]
-    points = [(0.0, levels[0] * high)]
-    for k in range(1, len(levels)):
-        if levels[k] != levels[k - 1]:
-            t = t_first + k * period
-            points.append((t - edge / 2, levels[k - 1] * high))
-            points.append((t + edge / 2, levels[k] * high))
-    body = " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
-    return f"{name} {node} 0 PWL({body})"
+    return stimulus_source(name, node, steps(levels, t_first, period, high, edge, invert))
 
 
-def clock(name, node, t_rise, period, high, invert=True):
-    width = period / 2 - EDGE
-    low, top = (high, 0) if invert else (0, high)
-    return f"{name} {node} 0 PULSE({low} {top} {t_rise * 1e12:.3f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p {width * 1e12:.3f}p {period * 1e12:.3f}p)"
+def clock(name, node, t_rise, period, high, t_stop, invert=True):
+    return stimulus_source(name, node, square(t_rise, period, high, EDGE, t_stop, invert))
 
 
-def stimulus(victim, aggressor0, aggressor2, vdd, timing):
-    """PWL sources for the bytes, the clocks, the aggressors and the enables."""
+@dataclass
+class Solver:
+    """Time step and tolerances of the lane's transient, set by the convergence run (lane notes)."""
+    step: float = STEP
+    reltol: float = RELTOL
+    trtol: float = TRTOL
+
+    def cards(self, t_stop):
+        return [f".options reltol={self.reltol:g} trtol={self.trtol:g} klu",
+                f".tran {self.step * 1e12:g}p {t_stop * 1e9:.4f}n 0 {self.step * 1e12:g}p uic"]
+
+
+def stimulus(victim, aggressor0, aggressor2, vdd, timing, solver=None):
+    """Breakless sources for the bytes, the clocks, the aggressors and the enables."""
+    solver = solver or Solver()
     lines = ["* lane stimulus, written by fundq/lane.py for each run"]
     t0 = timing.t_clock
-    lines += [clock("Vck", "ck_src", t0, 8 * UI, vdd),
-              clock("Vckb", "ckb_src", t0, 8 * UI, vdd, invert=False)]
+    t_stop = timing.t_stop
+    lines += [clock("Bck", "ck_src", t0, 8 * UI, vdd, t_stop),
+              clock("Bckb", "ckb_src", t0, 8 * UI, vdd, t_stop, invert=False)]
     for k, name in enumerate(["ph0", "ph90", "ph180", "ph270"]):
-        lines.append(clock(f"V{name}", f"{name}_src", t0 + k * UI, 4 * UI, vdd))
+        lines.append(clock(f"B{name}", f"{name}_src", t0 + k * UI, 4 * UI, vdd, t_stop))
 
     # launch each byte like a flip-flop of the 16:8 stage, just after its ck edge
     data = bitorder.bytes_for_stream(victim)
     t_byte = t0 + LAUNCH + EDGE / 2
     for bit in range(8):
         levels = [(byte >> bit) & 1 for byte in data]
-        lines.append(pwl(f"Vd{bit}", f"d{bit}_src", levels, t_byte, 8 * UI, vdd))
+        lines.append(pwl(f"Bd{bit}", f"d{bit}_src", levels, t_byte, 8 * UI, vdd))
 
     # Aggressor bit n reaches its pad with victim bit n, so the streams keep their
     # case-file offsets at the pads.
     t_agg = t0 + bitorder.LATENCY_UI * UI + timing.tx_delay - timing.agg_lag
-    lines.append(pwl("Vagg0", "agg0_src", aggressor0, t_agg, UI, vdd, invert=False))
-    lines.append(pwl("Vagg2", "agg2_src", aggressor2, t_agg, UI, vdd, invert=False))
+    lines.append(pwl("Bagg0", "agg0_src", aggressor0, t_agg, UI, vdd, invert=False))
+    lines.append(pwl("Bagg2", "agg2_src", aggressor2, t_agg, UI, vdd, invert=False))
 
-    lines.append(pwl("Ven", "en_src", [0, 1], 0.0, timing.t_en_strobe, vdd))
-    lines.append(pwl("Ven8", "en8_src", [0, 1], 0.0, timing.t_en8, vdd))
+    lines.append(pwl("Ben", "en_src", [0, 1], 0.0, timing.t_en_strobe, vdd))
+    lines.append(pwl("Ben8", "en8_src", [0, 1], 0.0, timing.t_en8, vdd))
     # start from rest, since the whole lane has no operating point worth waiting for
-    lines.append(f".tran {STEP * 1e12:g}p {timing.t_stop * 1e9:.4f}n 0 {STEP * 1e12:g}p uic")
+    lines += solver.cards(t_stop)
     return "\n".join(lines) + "\n"
 
 
@@ -296,22 +304,22 @@ def transmit_deck(lane_text):
              "Rdqs_rx dqs_rx vddq_s 60",
              "Rdqsb_rx dqsb_rx vddq_s 60",
              "",
-             ".options reltol=1e-3 klu",
              ".control",
              "save time v(pad_tx) v(pad_rx) v(dmain) v(pad_agg0) v(pad_agg2)",
              "run",
              "write lane.raw",
-             "rusage time",
+             "rusage all",
              'echo "fig lane_done = 1"',
              ".endc",
              ".end"]
     return "\n".join(kept) + "\n"
 
 
-def write(folder, deck_text, victim, aggressor0, aggressor2, codes, timing, vdd, driver_text, seed):
+def write(folder, deck_text, victim, aggressor0, aggressor2, codes, timing, vdd, driver_text, seed,
+          solver=None):
     """Stimulus, codes, drawn cells, wire and the run's copy of the lane deck."""
     folder = Path(folder)
-    (folder / "lane_stimulus.spice").write_text(stimulus(victim, aggressor0, aggressor2, vdd, timing))
+    (folder / "lane_stimulus.spice").write_text(stimulus(victim, aggressor0, aggressor2, vdd, timing, solver))
     (folder / "lane_codes.spice").write_text(codes_deck(codes, vdd))
     cells = (folder / "cells.spice").read_text()
     kit = (folder / "kitcells.spice").read_text()

@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from fundq import bench, bitorder, lane, prbs, spice
+from fundq import bench, bitorder, lane, prbs, spice, stimulus
 from fundq.spice import ROOT, SimulationError
 
 UI = lane.UI
@@ -15,9 +15,9 @@ DECK = (ROOT / "benches" / "lane.sp").read_text()
 
 
 def pwl_points(deck, name):
-    line = next(line for line in deck.splitlines() if line.startswith(name + " "))
-    points = line.split("PWL(")[1].rstrip(")").split()
-    return [float(value.rstrip("p")) * 1e-12 for value in points[0::2]], [float(v) for v in points[1::2]]
+    t, v = stimulus.points_of(deck, name)
+    # the last point only holds the level past the run
+    return list(t[:-1]), list(v[:-1])
 
 
 def level_at(deck, name, times):
@@ -39,15 +39,35 @@ def pod(bits, delay, t_end=None, t=None, rise=25 * PS):
 # stimulus and codes
 
 def test_pwl_edges_and_inversion():
-    line = lane.pwl("Vx", "x", [0, 1, 1, 0], 100e-12, UI, 0.7, invert=False)
-    points = line.split("PWL(")[1].rstrip(")").split()
-    times = [float(value.rstrip("p")) for value in points[0::2]]
-    levels = [float(value) for value in points[1::2]]
+    line = lane.pwl("Bx", "x", [0, 1, 1, 0], 100e-12, UI, 0.7, invert=False)
+    times, levels = stimulus.points_of(line, "Bx")
     assert levels[0] == 0.0
-    assert times[1] == pytest.approx(100 + UI * 1e12 - 10, abs=1e-3)
-    assert levels[1:3] == [0.0, 0.7]
-    inverted = lane.pwl("Vx", "x", [0, 1, 1, 0], 100e-12, UI, 0.7)
-    assert inverted.split("PWL(")[1].split()[1] == "0.7"
+    assert times[1] * 1e12 == pytest.approx(100 + UI * 1e12 - 10, abs=1e-3)
+    assert list(levels[1:3]) == [0.0, 0.7]
+    # flat past the run, so the source keeps no slope
+    assert levels[-1] == levels[-2] and times[-1] - times[-2] >= 1e-6
+    inverted = lane.pwl("Bx", "x", [0, 1, 1, 0], 100e-12, UI, 0.7)
+    assert stimulus.points_of(inverted, "Bx")[1][0] == 0.7
+
+
+def test_stimulus_sets_no_breakpoints():
+    victim, aggressor0, aggressor2 = bench.victim_and_aggressors(64)
+    deck = lane.stimulus(victim, aggressor0, aggressor2, VDD, lane.Timing(t_stop=3e-9))
+    sources = [line for line in deck.splitlines() if line[:1] in "VvIi"]
+    assert not sources and "PWL(" not in deck.upper().replace("V=PWL(", "")
+    # two clocks, four phases, eight byte bits, two aggressors and two enables
+    assert sum(line.startswith("B") for line in deck.splitlines()) == 18
+
+
+def test_clock_runs_past_the_stop():
+    victim, aggressor0, aggressor2 = bench.victim_and_aggressors(64)
+    deck = lane.stimulus(victim, aggressor0, aggressor2, VDD, lane.Timing(t_stop=3e-9))
+    t, v = pwl_points(deck, "Bph90")
+    # inverted: the source falls where ph90 rises, one UI after ph0
+    falls = [a for a, b, c in zip(t, v, v[1:]) if b == VDD and c == 0.0]
+    assert falls[0] == pytest.approx(200e-12 + UI, abs=1e-15)
+    assert np.allclose(np.diff(falls), 4 * UI, atol=1e-15)
+    assert falls[-1] > 3e-9
 
 
 def test_strobe_byte_is_alternating():
@@ -110,7 +130,7 @@ def test_aggressors_leave_their_pads_with_the_victim():
     deck = lane.stimulus(victim, aggressor0, aggressor2, VDD, timing)
     n = np.arange(20, 360)
     centres = bench.origin(timing) + timing.tx_delay + (n + 0.5) * UI
-    for name, offset in (("Vagg0", 42), ("Vagg2", 85)):
+    for name, offset in (("Bagg0", 42), ("Bagg2", 85)):
         read = level_at(deck, name, centres) > VDD / 2
         expected = np.array(prbs.prbs7_bits(400 + offset))[n + offset] == 1
         assert np.array_equal(read, expected), name
@@ -125,7 +145,7 @@ def test_aggressor_sources_lead_by_their_own_lag():
     victim, aggressor0, aggressor2 = bench.victim_and_aggressors(400)
     timing = lane.Timing(tx_delay=97 * PS, agg_lag=5 * PS)
     deck = lane.stimulus(victim, aggressor0, aggressor2, VDD, timing)
-    t, _ = pwl_points(deck, "Vagg0")
+    t, _ = pwl_points(deck, "Bagg0")
     edges = (np.array(t[1::2]) + np.array(t[2::2])) / 2
     phase = (edges - bench.origin(timing) - 92 * PS) / UI
     assert np.allclose(phase, np.round(phase), atol=1e-6)
@@ -192,14 +212,14 @@ def test_div_en_on_the_word_clock(word, tx_delay):
     victim, aggressor0, aggressor2 = bench.victim_and_aggressors(64)
     timing = lane.Timing(en8_word=word, tx_delay=tx_delay)
     deck = lane.stimulus(victim, aggressor0, aggressor2, VDD, timing)
-    t, v = pwl_points(deck, "Ven8")
+    t, v = pwl_points(deck, "Ben8")
     # inverted source behind a kit inverter: the source falls when div_en rises
     assert v[0] == VDD and v[-1] == 0.0 and len(t) == 3
     edge = (t[1] + t[2]) / 2
     assert edge == pytest.approx(timing.t_en8, abs=1e-15)
     # a word clock later each step, and the serializer-to-pad delay after the transmit clock
     assert edge - timing.t_clock == pytest.approx(word * 16 * UI + tx_delay, abs=1e-15)
-    t_byte, _ = pwl_points(deck, "Vd0")
+    t_byte, _ = pwl_points(deck, "Bd0")
     byte_edges = (np.array(t_byte[1::2]) + np.array(t_byte[2::2])) / 2
     phase = np.mod(edge - byte_edges, 8 * UI)
     shift = tx_delay - lane.LAUNCH - lane.EDGE / 2
