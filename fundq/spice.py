@@ -1,10 +1,13 @@
 """ngspice runs"""
 
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +24,36 @@ ERRORS = re.compile(
 
 class SimulationError(RuntimeError):
     pass
+
+
+SLOTS = ROOT / "build" / "slots"
+
+
+@contextmanager
+def core_slot():
+    """Hold one of the machine's cores for one ngspice run.
+
+    signoff starts every bench and corner at once, and a bench may run several
+    ngspice runs side by side, so every run of the project takes one of as many
+    lock files as there are cores and waits while all are held.
+    """
+    SLOTS.mkdir(parents=True, exist_ok=True)
+    count = os.cpu_count() or 1
+    while True:
+        for k in range(count):
+            handle = open(SLOTS / f"core{k}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield k
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(0.5)
 
 
 def log(message):
@@ -126,26 +159,32 @@ def prepare(folder, corner, behavioural=()):
     return folder
 
 
-def run(deck, folder, timeout=3600, expect=()):
-    """Run one deck in a prepared folder and return its 'fig NAME = VALUE' figures."""
+def run(deck, folder, timeout=3600, expect=(), usage=None):
+    """Run one deck in a prepared folder and return its 'fig NAME = VALUE' figures.
+
+    With a dict as `usage`, the run's own CPU seconds go into usage["cpu_s"].
+    """
     folder = Path(folder)
     deck = Path(deck)
     target = folder / deck.name
     if deck.resolve() != target.resolve():
         target.write_text(deck.read_text())
     logfile = folder / (deck.stem + ".log")
-    with open(logfile, "w") as out:
+    with open(logfile, "w") as out, core_slot():
         try:
-            done = subprocess.run(["ngspice", "-b", target.name], cwd=folder, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=timeout)
+            process = subprocess.Popen(["ngspice", "-b", target.name], cwd=folder, stdout=out,
+                                       stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise SimulationError("ngspice is not installed")
-        except subprocess.TimeoutExpired:
+        returncode, cpu = wait(process, timeout)
+        if returncode is None:
             raise SimulationError(f"{deck.name}: ngspice timed out after {timeout} s")
+    if usage is not None:
+        usage["cpu_s"] = cpu
     text = logfile.read_text(errors="replace")
     bad = ERRORS.search(text)
-    if done.returncode != 0 or bad:
-        where = bad.group(0) if bad else f"exit {done.returncode}"
+    if returncode != 0 or bad:
+        where = bad.group(0) if bad else f"exit {returncode}"
         raise SimulationError(f"{deck.name}: ngspice failed ({where}); see {logfile}")
     figures = {}
     for line in text.splitlines():
@@ -161,6 +200,22 @@ def run(deck, folder, timeout=3600, expect=()):
     if missing:
         raise SimulationError(f"{deck.name}: no figure {', '.join(missing)} in {logfile}")
     return figures
+
+
+def wait(process, timeout):
+    """Exit code and CPU seconds of a child, or (None, CPU) after killing it at the time-out."""
+    deadline = time.monotonic() + timeout
+    while True:
+        pid, status, rusage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, rusage.ru_utime + rusage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            _, _, rusage = os.wait4(process.pid, 0)
+            process.returncode = -9
+            return None, rusage.ru_utime + rusage.ru_stime
+        time.sleep(0.2)
 
 
 def main():
