@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was given, with the specification, to reviewers who had no part in it. They worked concrete cases through it by reading and hand calculation, without simulation, and reported only faults that they could show. The plan was fixed before any design work, and a second reading of the plan added the cases R1 to R5. The table keeps each fault with its severity, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``. The second table keeps the faults that the review of the first lane (L1 to L11) and the review of the changed plan (P1 to P5) found.
+The plan of the slice was given, with the specification, to reviewers who had no part in it. They worked concrete cases through it by reading and hand calculation, without simulation, and reported only faults that they could show. The plan was fixed before any design work, and a second reading of the plan added the cases R1 to R5. The table keeps each fault with its severity, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``. The second table keeps the faults that the review of the first lane (L1 to L11) and the review of the changed plan (P1 to P5) found, and the third those of the review of the trained lane (T1 to T16) and of the plan changed after it (Q1 to Q5).
 
 Severity: *high* breaks a binding row or the data, *medium* costs margin or hides a fault from a check, *low* costs effort.
 
@@ -205,3 +205,117 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - Balanced line; the model keeps both edges of each code (the whole path at codes 0 and 127, the delay line alone at codes 0 to 7, 56, 112, 120 and 127, and every other code built from those increments, which misses the delay bench's 128 codes by 0.34 to 0.68 ps; listed in ``signoff/pending`` because no code between is measured directly), and deskew centres the joint run of both slicers.
      - bench delay; the logic bench's sampling-point check on every slicer
 
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The strobe is trained once, and its 290 to 541 ps of insertion delay drifts with supply and temperature (+28 ps at 0.665 V and +19 ps at 100 °C for the line alone at code 75).
+     - high
+     - Earliest-run deskew, strobe_osc and drift_track rescale the codes while the strobe is parked, and a drift bench trains at one end of the range and runs the lane at the other.
+     - not built; ``signoff/pending`` item drift_tracking
+   * - T2
+     - Height at the best phase and width at zero height pass, but a 100 mV by 0.5 UI mask at the trained phase is 0.48 UI wide at ss, and the aggressors are shifts of the victim's PRBS7.
+     - high
+     - The lane prints the mask at each slicer's trained instant, with aggressors on other polynomials.
+     - not built; item receiver_mask
+   * - T3
+     - The strobe wire is 100 Ω and 20 fF and stays at 1x with doubled wires. At 200 fF and ss, dqs_rx never settled.
+     - high
+     - R and C from a floorplan estimate scaled with wirescale, and repeaters or a tree sized at ss with doubled wires.
+     - not built; item strobe_wire
+   * - T4
+     - The strobe path sees one mismatch draw only, while its smallest step is 0.77 to 0.95 ps and dqs_rx's duty-cycle error is about 2.5 ps sigma by estimate.
+     - medium
+     - The delay bench and the strobe characterisation over 16 seeds as a make target.
+     - not built; item strobe_path_seeds
+   * - T5
+     - The legs' trim ratio g63/g0 is 2.1 and 2.3 against 3.2, and the ss codes sit at 49 to 56 of 63.
+     - medium
+     - Restore the ratio or list the departure, and print each corner's distance from 0 and 63.
+     - not built; item leg_trim_ratio
+   * - T6
+     - The logic bench reads parameter files that nothing ties to the circuits they came from.
+     - medium
+     - A hash of every input in the file, checked by the logic bench and a test.
+     - not built; item params_hash
+   * - T7
+     - FUNDQ_WIRESCALE changes signed-off figures and is read under signoff too.
+     - medium
+     - Refused under signoff, and the wire scale printed as a figure.
+     - not built; item wirescale_switch
+   * - T8
+     - A failed training check passes the blocks bench.
+     - high
+     - Any failed check or a run ended by its bound fails the bench.
+     - not built; item training_checks_gate
+   * - T9
+     - The block models carry no assertions.
+     - medium
+     - Each block model asserts what its transistors must hold.
+     - not built; item block_model_assertions
+   * - T10
+     - A strobe that never settles reads as a duty-cycle error of 0 ps.
+     - medium
+     - No figure, or one that fails the bench.
+     - not built; item unsettled_strobe_dcd
+   * - T11
+     - Two pending rows cite attempts that the notes do not hold.
+     - low
+     - Record the runs or reword the rows.
+     - not built; item pending_attempts_records
+   * - T12
+     - Committed files hold machine paths, and spice.py falls back to a fixed kit path.
+     - low
+     - Paths relative to the project, and $PDK_ROOT required.
+     - not built; item machine_paths
+   * - T13
+     - At a 2 ps step limit the lane's strobe edges move 5.7 ps between trapezoidal and Gear integration and 4.75 ps between 2 and 3 ps.
+     - high
+     - A convergence run on a 2 ns window at tt and ss against a 1 ps run: 2 ps missed by 2.71 ps at tt, and 1.25 ps with reltol 2e-3 holds the strobe edges within 0.51 ps and the slicer input within 0.60 mV. The lane and the strobe path's characterisation run at 1.25 ps.
+     - ``python3 -m fundq.converge`` at tt and ss (lane notes, Time step)
+   * - T14
+     - The lane costs 13 CPU s a bit, and PWL stimulus adds 350 time points a ns.
+     - medium
+     - Breakless stimulus in the lane, delay, offset and characterisation benches, each checked against the old stimulus; the counted run in two segments of eight words side by side; the lead-in cut to div8's restart.
+     - lane notes, Stimulus and Segments; ``tests/test_segments.py``; the CI log (CPU of every bench and the sum)
+   * - T15
+     - ZQ lands 2 to 10 codes off its target on other mismatch draws, and the impedance rows fail there.
+     - high
+     - Find the cause, fix it, and run the impedance over 16 seeds at every corner.
+     - not built; item zq_every_draw
+   * - T16
+     - The even and odd slicers of a bit can sample 12.5 ps apart on another draw, and the model does not see it.
+     - high
+     - Serializer duty-cycle error into the model and a fine odd-edge adjustment per bit, trained by deskew.
+     - not built; item slicer_phase_split
+   * - Q1
+     - Rescaling cold to hot pushes early codes below 0.
+     - high
+     - A code that would leave 0 to 127 moves one strobe period, slip corrected by 2.
+     - not built; item drift_tracking
+   * - Q2
+     - The count is too coarse for the wake window, and a stopped ring is unguarded.
+     - high
+     - Counts only with the strobe parked over at least 256 word clocks, with range and time-out checks.
+     - not built; item drift_tracking
+   * - Q3
+     - The tracking error had no budget.
+     - medium
+     - A ±8 ps tracking line in the timing budget, gated by the drift bench at 0.1 UI.
+     - not built; item drift_tracking
+   * - Q4
+     - The mask's phase and the aggressors' independence were ill-defined.
+     - medium
+     - Each slicer's own bits at its own sampling instant, aggressors on other polynomials, segments that carry each stream's own state.
+     - segments carry each stream's own state (``tests/test_segments.py``); the mask is not built, item receiver_mask
+   * - Q5
+     - CI would not fit with the drift bench at the planned cost.
+     - high
+     - Convergence first, then the converged CPU per bit, then segments; no more ngspice threads than cores; a target out of reach stays pending with its figures.
+     - the CI log; ``signoff/pending`` item ci_time

@@ -17,10 +17,10 @@ from fundq.spice import ROOT, SimulationError, log
 CASES = ROOT / "tests" / "cases"
 DRIVER = ROOT / "circuits" / "driver.sp"
 PARAMS = ROOT / "model" / "params"
-LEAD_IN_WORDS = 1
+LEAD_IN_WORDS = 2
 LEAD_IN_NS = 3.4
 CHANNEL_MEMORY_UI = 24
-RESTART_NS = 1.0
+RESTART_NS = 0.7
 SEGMENTS = 2
 SEGMENT_WORDS = 8
 TX_PASS_NS = 3.4
@@ -116,9 +116,9 @@ def segment_plan(count=SEGMENTS, words=SEGMENT_WORDS):
 def segment_stop(timing, words=SEGMENT_WORDS):
     """End of a segment: div8's restart, the lead-in words and the counted words, each read WORD_SAMPLE after ck8.
 
-    The first ck8 edge after div_en comes within RESTART_NS of it: 0.4 to 0.5 ns
-    at tt and ss at the trained codes, and up to about 1 ns with the longest
-    strobe path (code 127 at ss with doubled wires).
+    The first ck8 edge after div_en comes within RESTART_NS of it (0.38 ns at tt
+    and 0.49 ns at ss). It is taken two strobe cycles after div_en by div8's own
+    synchroniser, so the delay code hardly moves it.
     """
     return timing.t_en8 + RESTART_NS * 1e-9 + (LEAD_IN_WORDS + words - 1) * prbs.WORD_BITS * lane.UI \
         + WORD_SAMPLE + 50e-12

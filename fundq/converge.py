@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fundq import bench, lane, raw, spice
+from fundq import bench, lane, raw, spice, stimulus
 from fundq.spice import ROOT, SimulationError, log
 
 EDGE_LIMIT = 1e-12
@@ -24,7 +24,11 @@ SOLVERS = [("1ps", 1e-12, 1e-3, 7.0),
            ("2ps_trtol1", 2e-12, 1e-3, 1.0),
            ("1.5ps_reltol2e-3", 1.5e-12, 2e-3, 7.0),
            ("1.4ps_reltol2e-3", 1.4e-12, 2e-3, 7.0),
-           ("1.25ps_reltol2e-3", 1.25e-12, 2e-3, 7.0)]
+           ("1.25ps_reltol2e-3", 1.25e-12, 2e-3, 7.0),
+           ("1.25ps_reltol2e-3_pwl", 1.25e-12, 2e-3, 7.0)]
+
+# runs whose stimulus is written back as PWL sources, which set breakpoints, to check the breakless one
+PWL_TWINS = ("1.25ps_reltol2e-3_pwl",)
 
 STATISTICS = re.compile(r"^(Accepted timepoints|Rejected timepoints|Transient iterations)\s*=\s*(\S+)", re.M)
 
@@ -81,11 +85,34 @@ def statistics(log_path):
     return found
 
 
-def run_one(corner, folder, codes, solver, t_stop):
+def pwl_twin(text):
+    """The stimulus with every breakless source written as a PWL voltage source, as the lane had it."""
+    twins = []
+    for line in text.split("\n"):
+        if line.startswith("+"):
+            continue
+        if line.startswith("B") and "V=pwl(time," in line:
+            name, node, ground = line.split()[:3]
+            times, values = stimulus.points_of(text, name)
+            body = " ".join(f"{t:.6e} {v:.5g}" for t, v in zip(times, values))
+            twins.append(f"V{name[1:]} {node} {ground} PWL({body})")
+        else:
+            twins.append(line)
+    return "\n".join(twins)
+
+
+def run_one(corner, folder, codes, solver, t_stop, pwl=False):
     timing = lane.Timing(t_stop=t_stop)
     usage = {}
-    wave, _ = bench.simulate_lane(corner, folder, codes, timing, bench.lane_bits(timing), solver=solver,
-                                  usage=usage)
+    if pwl:
+        original = lane.stimulus
+        lane.stimulus = lambda *args, **kwargs: pwl_twin(original(*args, **kwargs))
+    try:
+        wave, _ = bench.simulate_lane(corner, folder, codes, timing, bench.lane_bits(timing), solver=solver,
+                                      usage=usage)
+    finally:
+        if pwl:
+            lane.stimulus = original
     stats = statistics(Path(folder) / "lane.log")
     stats["cpu_s"] = usage["cpu_s"]
     (Path(folder) / "cpu_s.txt").write_text(f"{usage['cpu_s']:.1f}\n")
@@ -152,7 +179,7 @@ def main():
             log(f"converge: {label} read from its earlier run")
             return earlier(folder / label)
         solver = lane.Solver(step=step, reltol=reltol, trtol=trtol)
-        return run_one(corner, folder / label, codes, solver, t_stop)
+        return run_one(corner, folder / label, codes, solver, t_stop, pwl=label in PWL_TWINS)
 
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, len(chosen)))) as pool:
         results = dict(zip([s[0] for s in chosen], pool.map(job, chosen)))

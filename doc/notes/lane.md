@@ -7,14 +7,15 @@ The lane bench (`benches/lane.sp`, driven by `fundq/bench.py` and `fundq/lane.py
 1. Codes. `fundq.blocks.blocks` trains the 16-bit model at the corner, and the lane takes the pull-down and pull-up codes, the Vref code, the even and odd slicer trims, the delay code, the slip and the tap from it. The bench fails when training is not available. Outside signoff, `python3 -m fundq.bench lane --stand-in` runs at the first lane's codes instead (leg codes from the leg search, Vref code 32, the delay code of the old timing pass, zero trims, and the slip found in the run). Such a run only exercises the deck. It prints `codes_trained = 0`, and none of its figures is the trained lane's.
 2. Mismatch. One draw of 10 mV sigma (`delvtrand`) is placed on every device of the slice in the deck, including the kit inverters that stand for the slice's clock and byte buffers and the inputs of the other fifteen delay lines on the strobe wire. The seed is `SIGNOFF_SEED`, or 1 outside signoff. The draw of a device depends only on the seed and its instance path, and the instances carry the names that the characterisation uses (`xse`, `xso`, `xdqs`, `xdl`, `xdiv`, `xde`, `xdo`), so the model is trained on the same offsets that the lane carries.
 3. Transmit pass. The DQ transmitter, its clock and byte buffers, the channel, the DQ termination and the aggressor sources run alone for 3.4 ns. Two delays are measured: from a bit's launch at the serializer to its edge at the transmit pad (the fraction of a UI from the pad crossings, the whole UIs from the pad's eye against the bits sent), and from an aggressor source's edge to its own pad crossing.
-4. Counted run. The aggressor sources are placed by those delays, so that aggressor bit n crosses its pad with victim bit n. The near aggressor (dq0) then carries the victim's PRBS7 advanced by 42 bits and the far one (dq2) by 85 bits at the pads. The run is 3.5 ns of lead-in and 288 UI.
-5. Model replay. `fundq.model.replay` drives the model's channel with the same victim and aggressor bits, the first bit at the transmit pad at the time the transmit pass found, and the lane measures the model's receive-pad voltage with the same window, latencies and bit grid as its own eye. The replay uses the parameter file that training wrote at the corner (`params.txt` in the blocks folder of the run). A stand-in run uses the committed file of the corner if there is one, and otherwise leaves the two error figures out, so their rows fail.
+4. Counted segments. The aggressor sources are placed by those delays, so that aggressor bit n crosses its pad with victim bit n. The near aggressor (dq0) then carries the victim's PRBS7 advanced by 42 bits and the far one (dq2) by 85 bits at the pads. The counted run is two segments of eight words that run side by side (see "Segments"). Each is 15.8 ns long, and together they compare 256 bits.
+5. Model replay. `fundq.model.replay` drives the model's channel with each segment's victim and aggressor bits, the first bit at the transmit pad at the time the transmit pass found, and the lane measures the model's receive-pad voltage with the same windows, latencies and bit grid as its own eye. The replay uses the parameter file that training wrote at the corner (`params.txt` in the blocks folder of the run). A stand-in run uses the committed file of the corner if there is one, and otherwise leaves the two error figures out, so their rows fail.
 
 | figure | meaning |
 |---|---|
-| errors, bits | PRBS7 errors and bits compared at the trained slip, 16 bits a word |
+| errors, bits | PRBS7 errors and bits compared at the trained slip, 16 bits a word, summed over the segments |
+| segments, words | counted segments and words |
 | slip_trained_bits, slip_found_bits | slip from training, and the slip at which the words fit the bits sent best |
-| eye_height_mv, eye_width_ui | eye of v(pad_rx) - v(vref), width at zero height |
+| eye_height_mv, eye_width_ui | eye of v(pad_rx) - v(vref) over the union of the segments' windows, width at zero height |
 | eye_width_100mv_ui | width over which the eye stays open by at least 100 mV |
 | aggressor_near_offset_bits, aggressor_far_offset_bits | offset of each aggressor's stream against the victim's, read at the pads (42 and 85) |
 | energy_pj_per_bit | every supply of the slice, the strobe side divided by 16 |
@@ -26,6 +27,8 @@ The lane bench (`benches/lane.sp`, driven by `fundq/bench.py` and `fundq/lane.py
 
 ## Stimulus and timing
 
+Every bench source is a B-source `V=pwl(time, ...)`, which sets no breakpoints, written by `fundq/stimulus.py` with a flat stretch after its last corner. A PWL or PULSE source makes ngspice cut its step at every corner, and in the lane that was about 350 of 850 time points a ns.
+
 The bytes are launched 30 ps after each rising edge of the 1.5 GHz clock, like the flip-flops of the 16:8 stage. div8's enable (`div_en`) rises once, on the receive side's word clock, at the edge that starts word 2. The model's logic launches div_en on its word-clock edge, and the model's first bit reaches the transmit pad 10 UI after that edge; here the bits reach the pad the measured serializer-to-pad delay later than that, so the receive side's word clock stands that delay after the transmit clock (2.867 ns plus 89.6 ps at tt). The lane thereby restarts div8 at the phase of the training's last restart (see "Word latency one strobe cycle off at ss"). The strobe is toggling cleanly at the delay line's output from about 1.6 ns at tt, so word 1 would be too early.
 
 The slip is the logic's (the BIT_b register): the latency in bits from the words sent to the words received, modulo one word. Received word bit 0 is therefore sent bit 16k - slip for some k.
@@ -33,6 +36,51 @@ The slip is the logic's (the BIT_b register): the latency in bits from the words
 ## Checker
 
 The checker compares every bit of every word at the trained slip and never reseeds. Received word 0 may start at any of the 32 sent bits that end 15 bits before the last bit that could reach it in time, and the trained slip leaves two of them. Of those two, the one that fits word 0 best is taken once, and every later word is compared there. A slip one bit off or swapped even and odd slicers therefore show as errors in about half of the bits, never as a new lock. The slip at which the words fit best over all 32 places is printed beside it.
+
+## Stimulus
+
+Every source that drives the kit's devices in the lane, delay, offset and characterisation benches is breakless: a B-source `pwl(time, ...)` from `fundq/stimulus.py`, or in the hand-written decks (`benches/offset.sp`, `benches/char_slicer.sp`) a B-source of `trapezoid(cycle_phase(time, ...))`, which takes a PULSE source's own arguments and gives exactly its waveform. DC sources that a bench alters or whose current it reads stay V sources. Each bench was checked on a short run against the old stimulus, side by side on the same machine, at seed 1 (schematic):
+
+| bench, run | corner | compared | largest difference | CPU s old, new |
+|---|---|---|---|---|
+| lane, 4.55 ns at the trained codes, 1.25 ps (`fundq.converge`, run 1.25ps_reltol2e-3_pwl, the same sources written as PWL) | tt | 48 strobe edges and the slicer input over 2.5 to 4.5 ns, 24 slicer decisions | 0.12 ps, 0.11 mV, no decision differs | 714, 580 (931 and 803 time points a ns) |
+| delay, codes 0, 1, 63, 64, 127 | tt | three edge delays a code, lost pulses (none in either) | 0.35 ps | 72.7, 67.9 |
+| delay, the same | ss | the same | 0.13 ps | 67.8, 61.7 |
+| offset, 2 seeds | tt | trims (the same), offsets, trip points | 0.63 mV | 135.0, 124.3 |
+| offset, 2 seeds | ss | the same | 2.26 mV at trim +63 | 132.1, 119.0 |
+| offset, 2 seeds at a 1 ps step | ss | the same | 0 (identical trip points) | 162.6, 142.7 |
+| strobe path and line alone | tt | 128-code strobe tables, settle, duty-cycle error | 0.88 ps on the tables, 1.09 ps on the line alone | 192.8, 121.6 |
+| line alone at a 1 ps step | tt | 12 codes, both edges | 0.21 ps | 108.6, 70.6 |
+| slicer searches | tt, ss | 9 trip points | 0.5 mV | 90.8, 61.9; 88.5, 63.1 |
+| div8 and demux8 | tt | restart, words, pair offset, margins | 0.14 ps | 161.6, 131.9 |
+| serializers | tt, ss | bit check, jitter | 0.06 ps | 52.1, 47.1; 53.5, 46.1 |
+| channel pulses | tt, ss | 3 x 2000 samples | 25 µV | 17.7, 18.3; 16.2, 16.7 |
+
+Every run made the same decisions with either stimulus. Two figures moved by more than the convergence run's tolerance, and both come from the step rather than the stimulus. The offset at trim +63 at ss: the old 2 ps run was the one 2.26 mV off, and at a 1 ps step old and new agree exactly. The line alone at tt: the replayed strobe's many PWL corners held the old run near a 1 ps step, and at a 1 ps step old and new agree within 0.21 ps, while both 2 ps runs sit 1.5 to 2.5 ps from the 1 ps result. The strobe path's characterisation therefore runs at the lane's 1.25 ps. The leg and reference-DAC characterisations are DC sweeps and were not rerun.
+
+## Time step
+
+The lane runs trapezoidal integration with a step limit of 1.25 ps, reltol 2e-3 and the default trtol of 7. The step comes from a convergence run (`python3 -m fundq.converge --corner tt`, also `make converge`): the lane deck at the trained codes and the mismatch draw of seed 1, breakless stimulus, 4.55 ns from rest, with the strobe edges at both slicer clocks (48 edges) and v(pad_rx) - v(vref) compared over 2.5 to 4.5 ns against a run at 1 ps. The tolerance is 1 ps on every edge and 2 mV on the slicer input. Every figure is schematic.
+
+| run | tt: edges, slicer input | ss: edges, slicer input | time points a ns | CPU s (tt, ss) |
+|---|---|---|---|---|
+| 1 ps, reltol 1e-3 (reference) | | | 1003 | 734, 693 |
+| 2 ps, reltol 1e-3 | 2.71 ps, 3.07 mV | 1.45 ps, 2.72 mV | 505 to 511 | 487, 463 |
+| 2 ps, reltol 2e-3 | 2.76 ps, 3.15 mV | 1.45 ps, 2.74 mV | 503 | 464, 454 |
+| 2 ps, reltol 1e-3, trtol 1 | 1.88 ps, 1.97 mV | 1.17 ps, 1.95 mV | 614 to 709 | 689, 592 |
+| 1.5 ps, reltol 2e-3 | 1.19 ps, 1.32 mV | 0.61 ps, 1.16 mV | 670 | 578, 551 |
+| 1.4 ps, reltol 2e-3 | 0.85 ps, 1.04 mV | 0.46 ps, 0.90 mV | 717 | 533, 492 |
+| 1.25 ps, reltol 2e-3 (chosen) | 0.51 ps, 0.60 mV | 0.27 ps, 0.52 mV | 803 | 580, 544 |
+
+The error goes as the square of the step (0.90 ps/ps² at tt), so 2 ps, where the lane ran before, put the strobe 2.7 ps late at tt against the converged edge. Tightening the truncation-error tolerance (trtol 1) cost more Newton iterations than a smaller step and still missed at tt. reltol 2e-3 against 1e-3 moved nothing by more than 0.05 ps. The runs shared the machine, ten at a time, so the CPU figures carry about 10 % of load. 1.4 ps would hold at tt and ss with 0.15 ps to spare and was not taken, because ff, with faster edges, was not run. The strobe path's characterisation runs at the same 1.25 ps (`STROBE_TMAX` in `fundq/characterise.py`), because at 2 ps the delay line alone sat 1.5 to 2.5 ps off a 1 ps run.
+
+## Segments
+
+The counted run is split into segments that start on a word boundary and run side by side, one ngspice thread each (`fundq.bench.segment_plan`). Segment k runs the deck of a whole lane from rest with every stream (the victim's PRBS7 and each aggressor's sequence) advanced by 128k bits of its own sequence, so its lead-in bits are the bits before its own counted words and the channel holds the same history as in one long run. Each segment has the same timing: div8 restarts on div_en at word 2, the first two words after the restart are dropped, and the next eight are compared at the trained slip. The channel's pulse tail beyond 24 UI is 0.03 mV, so a compared bit needs 24 bits of the sequence before it to carry the ISI of a long run, and a segment whose first compared bit comes earlier fails. With one dropped word the first compared bit was bit 18 at ss (see "First compared bit inside the channel's memory"), so two are dropped. The eye folds the 128 UIs after 3.4 ns of every segment, and the energy is counted over the same UIs.
+
+The segments are joined only when they are in step: each must find its first word at the same bit of its own streams, read the aggressors at 42 and 85 bits, and start 128 bits after the one before. Otherwise the bench fails. `tests/test_segments.py` runs the channel with its victim and aggressors as two segments and as one run over the same bits: the receive-pad voltage at the middle of every counted UI agrees within 0.5 mV with the same decisions, and a segment whose victim or either aggressor starts out of step by 1, 3 or 16 bits is seen (4.7 mV, 5.2 mV and 325 mV against 0.03 mV in step). On transistors, `python3 -m fundq.segcheck --corner tt` (`make segcheck`) ran the lane at the trained codes as two segments of two words and as one run over the same 64 bits (schematic, 1.25 ps, seed 1, one word dropped after the restart as the lane had it then): none of the 32 decisions of either segment differs, the slicer input agrees within 0.081 mV and the strobe edges within 0.044 ps. That run took 902 CPU s for each 6.72 ns segment and 1261 CPU s for the 9.39 ns run, about 134 CPU s a simulated ns with eight runs on the eight cores.
+
+A segment lasts until div8's restart, 0.7 ns for the first ck8 edge after div_en (0.38 ns at tt and 0.49 ns at ss), two dropped words and eight compared ones, 15.8 ns in all. Two segments of eight words cost less CPU than three or four shorter ones, because every segment pays for about 6 ns of lead-in. Each bench asks for at most two ngspice threads at a time (a third of the cores for each lane corner), and every ngspice run of the project takes one of as many lock files as there are cores (`fundq.spice.core_slot`), so the benches together never run more ngspice threads than the machine has cores.
 
 ## Energy
 
@@ -98,3 +146,7 @@ The clean-clone `signoff run` of 93104ba ran the lane at ss at the trained codes
 The model's div8 takes its enable at the rising edge of its own delayed strobe, with no clock insertion and no set-up time, while the transistor div8 samples the enable through its two synchroniser flops, whose master closes when ckc rises, some 15 to 30 ps after the strobe edge at ss (div8 notes). In the ss run at code 75 the lane's enable rose within about 10 ps of a rising edge of clk_e (read from the run's waveforms and its enable source), where the two can disagree. The lane raises div_en at a fixed phase of the word clock, so where that edge falls against the delayed strobe depends on the delay code.
 
 That is not the whole cause. A trial outside signoff, with the model's div8 sampling its enable 20 ps after the strobe edge, trained on the parameter file of the same run again gave code 75 and slip 14 (model). So either the model's enable and the lane's enable do not sit at the same phase of the strobe, or the restart differs elsewhere. Note that an enable edge this close to a strobe edge leaves the restart to a few picoseconds of path delay, and the model holds the strobe path only within 5 ps of the transistors, so no model can be relied on to pick the same edge there. The lane restarts div8 once at its start and takes the slip that training measured after the model's last restart, so the two restarts must fall on the same edge. Not repaired yet. A second trial, outside signoff on each corner's parameter file of the run, printed the enable edge of bit 0 at the model's last restart in training: 141.0, 58.5 and 142.4 ps after the model's div8 clock edge at tt, ss and ff (model). In the lane the enable source crosses mid-swing 95.7, 156.0 and 108.5 ps after a rising edge of clk_e at tt, ss and ff, and its inverter adds a few picoseconds, so the lane's enable sits about 30 to 60 ps earlier in the strobe cycle than the model's. That is about the serializer-to-pad latency that the lane's transmit pass measures (89.6, 113.3 and 75.7 ps) less the enable's own launch delay in the lane (about 45 to 55 ps): the model's pulse tables start at the transmit pad and hold no serializer latency, while the lane launches div_en at the word clock's phase before that latency. At ss the shift moved the lane's enable onto a strobe edge. The proposed fix is in the lane: launch div_en at the same phase against the data at the transmit pad as the model's logic does, which means about 30 to 60 ps later than now (the measured transmit delay less the enable's own launch delay), so that the lane restarts div8 at the phase of the training's last restart. Fix: `Timing.t_en8` in `fundq/lane.py` now launches div_en on the receive side's word clock, which stands the transmit pass's serializer-to-pad delay after the transmit clock, as the model's word clock stands 10 UI before its first bit at the pad. From the figures above, that moves the lane's enable source to 145.3, 62.6 and 144.2 ps after a clk_e rise at tt, ss and ff, against the model's 141.0, 58.5 and 142.4 ps; the remaining 2 to 4 ps is about the enable's own inverter, and the edge stands at least 20 ps from every strobe edge. The clean-clone `signoff run` of 5e24d82 then received every bit at the trained slip at every corner (schematic): tt 0 errors in 272 bits, slip 15 trained and found; ss 0 in 256, slip 14 and 14; ff 0 in 272, slip 15 and 15. The ss run compares one word fewer than before, because at slip 14 its last word ends after the run; 256 bits still meet the 254 of the row. `make wires2x` on the same commit gave the same with doubled wires: tt 0 in 272 (slip 14 and 14), ss 0 in 256 (14 and 14), ff 0 in 272 (15 and 15).
+
+### First compared bit inside the channel's memory
+
+The first segmented lane at ss (trained codes, seed 1, two segments of one dropped and eight compared words, 14.75 ns each, schematic) received every bit at the trained slip 14, 0 errors in 256 bits, but failed its own check: the first compared bit was bit 18 of each segment, so its ISI lacked the 6 earliest bits of the channel's 24 UI memory (the pulse tail beyond 18 UI sums to 0.20 mV at ss, by the characterised pulse table). The strobe settles about 1.9 ns after the clocks start at ss, so div_en cannot come a word earlier. Fix: two words are dropped after the restart, which puts the first compared bit at bit 34 and costs 1.33 ns a segment.
