@@ -522,6 +522,7 @@ def main():
     args = parser.parse_args()
 
     corner = spice.Corner(args.corner)
+    emit("wirescale", corner.params["wirescale"])
     behavioural = tuple(b for b in args.behavioural.split(",") if b)
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir
                   or ROOT / "build" / "runs" / f"{args.bench}.{corner.name}")

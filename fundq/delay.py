@@ -211,6 +211,7 @@ def main():
     args = parser.parse_args()
 
     corner = spice.Corner(args.corner)
+    print(f"wirescale = {corner.params['wirescale']:g}", flush=True)
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build" / "runs" / f"delay.{corner.name}")
     codes = [int(c) for c in args.codes.split(",")] if args.codes else list(range(CODES))
     log(f"delay: corner {corner.name}, {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, "

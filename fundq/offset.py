@@ -613,6 +613,7 @@ def main():
     args = parser.parse_args()
     seeds = SEEDS[:args.seeds]
     corner = spice.Corner(args.corner)
+    print(f"wirescale = {corner.params['wirescale']:g}", flush=True)
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"offset.{corner.name}")
     if args.sweep:
         folder = Path(args.dir or ROOT / "build" / "runs" / f"trim_sweep.{corner.name}")

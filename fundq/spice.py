@@ -13,7 +13,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "fundq.toml"
 LIMITS = ROOT / "signoff" / "fundq.limits.toml"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 
 FIGURE = re.compile(r"^\s*fig\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
 ERRORS = re.compile(
@@ -24,6 +23,17 @@ ERRORS = re.compile(
 
 class SimulationError(RuntimeError):
     pass
+
+
+def pdk():
+    """The ASAP7 kit under $PDK_ROOT, which every simulation needs."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set; it must name the folder that holds the asap7 kit")
+    kit = Path(root) / "asap7"
+    if not kit.is_dir():
+        raise SimulationError(f"PDK_ROOT={root} holds no asap7 kit")
+    return kit
 
 
 SLOTS = ROOT / "build" / "slots"
@@ -91,6 +101,10 @@ class Corner:
             if under_signoff and env:
                 params[key] = float(env)
         if os.environ.get("FUNDQ_WIRESCALE"):
+            # A signed-off figure must not rest on a switch that no report records.
+            if under_signoff:
+                raise SystemExit("FUNDQ_WIRESCALE is refused under signoff; "
+                                 "use signoff's --at wirescale=N, which its report records")
             params["wirescale"] = float(os.environ["FUNDQ_WIRESCALE"])
         if os.environ.get("SIGNOFF_WIRESCALE"):
             params["wirescale"] = float(os.environ["SIGNOFF_WIRESCALE"])
@@ -107,7 +121,7 @@ class Corner:
             defined = set(re.findall(r"^\.param\s+(\w+)", text, re.M))
         else:
             lines += [f"* {self.name}",
-                      f".include {PDK}/models/ngspice/7nm_{self.process.upper()}.pm",
+                      f".include {pdk()}/models/ngspice/7nm_{self.process.upper()}.pm",
                       f".temp {self.temp:g}",
                       f".param vdd={self.vdd:g}"]
             defined = {"vdd"}
@@ -151,7 +165,7 @@ def prepare(folder, corner, behavioural=()):
     (folder / ".spiceinit").write_text(
         "set num_threads=1\n"
         "set ng_nomodcheck\n"
-        f"osdi {PDK}/models/osdi/bsimcmg.osdi\n"
+        f"osdi {pdk()}/models/osdi/bsimcmg.osdi\n"
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     (folder / "header.spice").write_text(corner.header_text())
     (folder / "cells.spice").write_text(corner.cells_text(behavioural))
@@ -236,7 +250,7 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-KIT_CELLS = PDK / "netlist" / "asap7sc7p5t_28_R.sp"
+KIT_CELLS = Path("netlist") / "asap7sc7p5t_28_R.sp"
 
 # BUFx4 is left out because its extracted netlist has no operating point in ngspice
 BENCH_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R",
@@ -246,7 +260,7 @@ BENCH_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R",
 
 def kit_cells(names):
     """The kit's extracted standard cells, with device lines made OSDI instances."""
-    text = KIT_CELLS.read_text()
+    text = (pdk() / KIT_CELLS).read_text()
     blocks = {m.group(1).lower(): m.group(0)
               for m in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.M | re.S)}
     wanted, order, pending = set(), [], [n.lower() for n in names]

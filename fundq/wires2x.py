@@ -40,6 +40,7 @@ WEIGHT = {"lane": 1, "blocks": 2, "delay": 1, "offset": 1}
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 WIRESCALE = re.compile(r"^\s*\.param\s+wirescale\s*=\s*(\S+)", re.I | re.M)
+PRINTED_WIRESCALE = re.compile(r"^wirescale\s*=\s*(\S+)\s*$", re.M)
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$", re.M)
 
 
@@ -218,12 +219,32 @@ def wirescales(folder):
     return found
 
 
+def printed_wirescales(folder):
+    """The wire scale that every bench run under folder printed as its figure."""
+    found = set()
+    logs = sorted(Path(folder).rglob("command.log"))
+    for path in logs:
+        values = PRINTED_WIRESCALE.findall(path.read_text(errors="replace"))
+        if not values:
+            raise WiresError(f"{path} prints no wirescale figure")
+        try:
+            found.update(float(value) for value in values)
+        except ValueError:
+            raise WiresError(f"{path}: wirescale = {values[0]!r} is not a number") from None
+    if not logs:
+        raise WiresError(f"no bench log under {folder}")
+    return found
+
+
 def check_wirescale(folder, scale):
     found = wirescales(folder)
     if not found:
         raise WiresError(f"no deck under {folder} sets wirescale")
     if found != {float(scale)}:
         raise WiresError(f"decks under {folder} set wirescale to {sorted(found)}, not {float(scale):g}")
+    printed = printed_wirescales(folder)
+    if printed != {float(scale)}:
+        raise WiresError(f"benches under {folder} ran at wirescale {sorted(printed)}, not {float(scale):g}")
 
 
 # the report of a signoff run
@@ -611,9 +632,17 @@ def not_rerun_rows(rows, chosen):
 # command line
 
 
+def shown(path):
+    """A path as the document names it: from the build folder of its checkout on, never the machine's."""
+    parts = Path(path).parts
+    if "build" in parts:
+        return str(Path(*parts[parts.index("build"):]))
+    return Path(path).name if Path(path).is_absolute() else str(path)
+
+
 def report_text(report, path, commit):
     spec = report.get("checks", {}).get("spec", {})
-    return (f"The 1x figures were read from {path} (verdict {report.get('verdict')}, spec check "
+    return (f"The 1x figures were read from {shown(path)} of that checkout (verdict {report.get('verdict')}, spec check "
             f"{spec.get('seconds', 0):.0f} s of wall time). Its input checksums match commit {commit[:12]}, and the "
             f"checkout that its runs started in is at that commit with no changed tracked files. The report holds "
             f"no CPU time of each run.")
@@ -712,11 +741,12 @@ def main(argv=None):
         "date": datetime.date.today().isoformat(),
         "commit": commit,
         "one_source": "reruns of the same benches with `--at wirescale=1` in the same invocation" if args.rerun_1x
-        else f"the signoff run report {args.report}",
+        else f"the signoff run report {shown(args.report)} of a checkout of the commit",
         "partial": " and ".join(partial),
         "dirty": dirty_names,
         "report": report_text(report, args.report, commit) if report else "",
-        "invocation": "python3 -m fundq.wires2x " + " ".join(argv if argv is not None else sys.argv[1:]),
+        "invocation": "python3 -m fundq.wires2x " + " ".join(shown(word) if os.path.isabs(word) else word
+                                                             for word in (argv if argv is not None else sys.argv[1:])),
     }
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(document(lines, runs, not_rerun_rows(rows, chosen_benches), facts))

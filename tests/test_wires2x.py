@@ -162,6 +162,7 @@ def test_wirescale_of_the_decks(tmp_path):
     print("wirescale: a 2x header passes for 2 and fails for 1; no header fails")
     (tmp_path / "run").mkdir()
     shutil.copy(CASES / "header_2x.spice", tmp_path / "run" / "header.spice")
+    (tmp_path / "run" / "command.log").write_text("wirescale = 2\ncpu_s = 10\n")
     wires2x.check_wirescale(tmp_path / "run", 2)
     with pytest.raises(WiresError, match="not 1"):
         wires2x.check_wirescale(tmp_path / "run", 1)
@@ -171,6 +172,17 @@ def test_wirescale_of_the_decks(tmp_path):
     (tmp_path / "empty").mkdir()
     with pytest.raises(WiresError, match="sets wirescale"):
         wires2x.check_wirescale(tmp_path / "empty", 1)
+
+
+@pytest.mark.parametrize("log,words", [("wirescale = 1\n", "ran at wirescale"), ("cpu_s = 10\n", "prints no"),
+                                       ("wirescale = two\n", "not a number"), (None, "no bench log")])
+def test_wirescale_that_the_bench_printed(tmp_path, log, words):
+    print(f"wirescale: a 2x deck whose bench log holds {log!r} is refused")
+    shutil.copy(CASES / "header_2x.spice", tmp_path / "header.spice")
+    if log is not None:
+        (tmp_path / "command.log").write_text(log)
+    with pytest.raises(WiresError, match=words):
+        wires2x.check_wirescale(tmp_path, 2)
 
 
 # table lines
@@ -201,6 +213,13 @@ def test_missing_figure_names_the_sim_reason():
     run = Run("offset", "tt", 2.0, CASES, values={}, reasons={"slicer_offset": "not measured: no line printed"})
     value, error = wires2x.figure(row, run, "tt wirescale=2.0")
     assert value is None and "residual_mv" in error and "no line printed" in error
+
+
+@pytest.mark.parametrize("path,expected", [
+    ("/somewhere/clone/build/signoff/fundq/report.json", "build/signoff/fundq/report.json"),
+    ("/somewhere/report.json", "report.json"), ("build/signoff/fundq/report.json", "build/signoff/fundq/report.json")])
+def test_document_names_no_machine_path(path, expected):
+    assert wires2x.shown(path) == expected
 
 
 def test_document_names_generator_commit_and_failures():
@@ -238,13 +257,18 @@ def test_report_of_another_commit_is_refused(name, words):
         wires2x.check_report(json.loads(case(name)), head_sums(), CELLS)
 
 
+def command_file(name, target, root):
+    """A case's command file with its ROOT placeholder set to a folder of the test."""
+    target.write_text(case(name).replace("ROOT", str(root)))
+
+
 def test_run_root_from_the_command_files(tmp_path):
     for bench, corner, name in (("offset", "tt", "command_fresh.cmd"), ("delay", "ss", "command_fresh.cmd")):
         (tmp_path / bench / corner).mkdir(parents=True)
-        shutil.copy(CASES / name, tmp_path / bench / corner / "command.log.cmd")
-    assert str(wires2x.run_root(tmp_path)) == "/work/ci/fresh"
+        command_file(name, tmp_path / bench / corner / "command.log.cmd", tmp_path)
+    assert wires2x.run_root(tmp_path) == tmp_path / "fresh"
     (tmp_path / "lane" / "tt").mkdir(parents=True)
-    shutil.copy(CASES / "command_other.cmd", tmp_path / "lane" / "tt" / "command.log.cmd")
+    command_file("command_other.cmd", tmp_path / "lane" / "tt" / "command.log.cmd", tmp_path)
     with pytest.raises(WiresError, match="2 project folders"):
         wires2x.run_root(tmp_path)
     shutil.copy(CASES / "command_garbled.cmd", tmp_path / "lane" / "tt" / "command.log.cmd")
@@ -289,6 +313,8 @@ def report_folder(tmp_path, report, header="header_1x.spice"):
     (spec / "offset" / "tt").mkdir(parents=True)
     (spec / "offset" / "tt" / "command.log.cmd").write_text(f"cd {repo} && bash -e -o pipefail -c 'x'\n")
     shutil.copy(CASES / header, spec / "offset" / "tt" / "header.spice")
+    scale = 2 if "2x" in header else 1
+    (spec / "offset" / "tt" / "command.log").write_text(f"wirescale = {scale}\n")
     shutil.copy(CASES / "values_1x.csv", spec / "values.csv")
     shutil.copy(CASES / report, tmp_path / "signoff" / "report.json")
     return tmp_path / "signoff" / "report.json", commit, repo
@@ -346,6 +372,7 @@ def finished(tmp_path, code, values=None, header="header_2x.spice"):
     spec = run.output / "offset" / "tt_wirescale_2.0"
     spec.mkdir(parents=True)
     shutil.copy(CASES / header, spec / "header.spice")
+    (spec / "command.log").write_text(f"wirescale = {2 if '2x' in header else 1}\n")
     if values:
         shutil.copy(CASES / values, run.output / "values.csv")
     (tmp_path / "wires2x.log").write_text("row slicer_offset, met on the schematic: 6.25 mV (at most 8) at tt\n")

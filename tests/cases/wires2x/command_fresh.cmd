@@ -1,1 +1,1 @@
-cd /work/ci/fresh && bash -e -o pipefail -c 'python3 -m fundq.offset'
+cd ROOT/fresh && bash -e -o pipefail -c 'python3 -m fundq.offset'

@@ -1,1 +1,1 @@
-cd /tmp/elsewhere && bash -e -o pipefail -c 'python3 -m fundq.offset'
+cd ROOT/elsewhere && bash -e -o pipefail -c 'python3 -m fundq.offset'
