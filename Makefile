@@ -6,7 +6,7 @@ SEED ?= 3
 
 .PHONY: all setup lane blocks delay offset logic reset train budget channel test signoff \
 	sim-lane sim-blocks sim-delay cases clean eyes crossed logic-sweep trim-sweep params wires2x \
-	converge segcheck
+	converge segcheck zq-seeds
 
 all: test
 
@@ -60,6 +60,9 @@ converge: setup
 
 segcheck: setup
 	$(PYTHON) -m fundq.segcheck --corner $(CORNER)
+
+zq-seeds: setup
+	$(PYTHON) -m fundq.zqseeds
 
 cases:
 	$(PYTHON) -m fundq.cases

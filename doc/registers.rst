@@ -128,9 +128,9 @@ The Vref code is read from a 16-entry table indexed by the two upper bits of the
 Training
 --------
 
-Training runs ZQ calibration, then offset calibration, then deskew. It stops at the first step that fails, and TRAIN_TIMEOUT stops it wherever it is.
+Training runs ZQ calibration, then offset calibration, then ZQ calibration again with the ZQ comparator trimmed, then deskew. It stops at the first step that fails, and TRAIN_TIMEOUT stops it wherever it is.
 
-ZQ calibration drives ``zq_phase_o``, ``zq_code_o`` and ``zq_swap_o`` and reads ``zq_cmp_i`` through a two-flop synchroniser. In phase 0 the pull-up replica is searched against the 240 Ω reference. A high node means that the pull-up is too strong, so the trial bit is dropped. In phase 1 the pull-down replica is searched against the pull-up replica at the calibrated pull-up code, which is written to ZQ_CODES at the end of phase 0 and so is on ``code_pu_o``. There a high node means that the pull-down is too weak, so the bit is kept. Each phase makes one 6-step binary search with the comparator straight (code a) and one with its inputs swapped (code b), reading ``zq_cmp_i`` XOR ``zq_swap_o``, and takes (a + b + 1) >> 1. A result of 0 or 63 sets ``zq_sat`` and repeats the two searches of that phase. When ZQ_TIMEOUT expires first, ``cal_fail`` and ``timeout`` are both set and training ends, so an open reference (code 0 in every search) ends with all three flags.
+ZQ calibration drives ``zq_phase_o``, ``zq_code_o`` and ``zq_swap_o`` and reads ``zq_cmp_i`` through a two-flop synchroniser. In phase 0 the pull-up replica is searched against the 240 Ω reference. A high node means that the pull-up is too strong, so the trial bit is dropped. In phase 1 the pull-down replica is searched against the pull-up replica at the calibrated pull-up code, which is written to ZQ_CODES at the end of phase 0 and so is on ``code_pu_o``. There a high node means that the pull-down is too weak, so the bit is kept. Each phase makes one 6-step binary search with the comparator straight (code a) and one with its inputs swapped (code b), reading ``zq_cmp_i`` XOR ``zq_swap_o``, and takes (a + b + 1) >> 1. A result of 0 or 63 sets ``zq_sat`` and repeats the two searches of that phase. When ZQ_TIMEOUT expires first, ``cal_fail`` and ``timeout`` are both set and training ends, so an open reference (code 0 in every search) ends with all three flags. The second calibration runs after offset calibration has written ZQ_TRIM, with DQS still toggling and the cal switches open. It is needed because the chopped pair cancels the comparator's offset only to first order: the node's voltage bends against the code, and an untrimmed offset of 30 mV leaves both codes three steps off (logic notes).
 
 Offset calibration turns off the DQ legs and the DQ termination (``dq_drive_en_o`` and ``dq_odt_en_o`` low), keeps DQS toggling, enables ``dqs_rx_en_o`` and ``dqs_gate_o``, restarts every div8 and closes every cal switch (``cal_o``). It then searches all 32 slicers and the ZQ comparator at once. Step 0 reads the ones rate at trim 0 and sets the sign to 0 when the rate is above one half. Steps 1 to 6 try magnitude bits 5 to 0 and keep a bit when the rate stays on the side of step 0. Each step waits SETTLE_WAIT cycles and then counts OFFSET_WORDS words of each bit (8 decisions of each slicer a word) and OFFSET_WORDS samples of ``zq_cmp_i`` (one a cycle). SETTLE_WAIT must cover the receive path from the slicer to the checker, about four words, because words counted before that carry the previous trial trim.
 

@@ -167,8 +167,14 @@ def train(params_path, folder, seed=3):
     """
     folder = Path(folder).resolve()
     binary = build(folder / "logic", "logic")
+    return train_with(binary, params_path, folder / "logic", seed)
+
+
+def train_with(binary, params_path, folder, seed=3):
+    """Cold training and one wake on a logic bench already built, as train() gives them."""
     log(f"model: training on {params_path} with seed {seed}")
-    checks, figures, notes = run_case(binary, params_path, "train", folder / "logic", seed)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    checks, figures, notes = run_case(binary, params_path, "train", folder, seed)
     for note in notes:
         log(f"model: {note}")
     figures = dict(figures)
@@ -262,6 +268,16 @@ def sweep_params(given):
     return found
 
 
+def stale(path):
+    """Fail on a parameter file made from other circuits, decks or scripts than the tree holds."""
+    from fundq import characterise
+    try:
+        clean = characterise.check_inputs(path)
+    except characterise.CharacterisationError as error:
+        raise ModelError(str(error))
+    log(f"model: {path} matches its inputs in the tree, made from a {'clean' if clean else 'dirty'} tree")
+
+
 def logic_bench(params, folder, seed, all_corners=False):
     """Every case of the logic bench; returns the checks and the open-reference flag."""
     start = children_cpu_s()
@@ -315,6 +331,9 @@ def main():
         if not Path(args.params).is_file():
             raise ModelError(f"no parameter file {args.params}; the characterisation writes model/params/")
         if args.command == "logic":
+            checked = sweep_params(args.params) if args.all_corners else [Path(args.params)]
+            for path in checked:
+                stale(path)
             results, flagged = logic_bench(args.params, folder, args.seed, args.all_corners)
             failures = sum(not ok for _, ok, _ in results)
             print(f"Logic bench around the 16-bit model (parameters {args.params}, seed {args.seed})")

@@ -128,7 +128,7 @@ module fundq_logic import fundq_pkg::*; (
   );
 
   // training sequence
-  typedef enum logic [2:0] {TR_IDLE, TR_ZQ, TR_RX_START, TR_OFFSET, TR_DESKEW} train_state_e;
+  typedef enum logic [2:0] {TR_IDLE, TR_ZQ, TR_RX_START, TR_OFFSET, TR_ZQ_TRIMMED, TR_DESKEW} train_state_e;
 
   train_state_e         train_q, train_d;
   logic [TIME_BITS-1:0] wait_q, wait_d;
@@ -193,8 +193,20 @@ module fundq_logic import fundq_pkg::*; (
         end
       end
 
+      // Calibrate again once the comparator is trimmed. The chopped pair cancels an
+      // offset only to first order: with 30 mV left on the comparator, the node's
+      // bend against the code put both codes three off their target.
       TR_OFFSET: begin
         if (offset_done) begin
+          train_d  = TR_ZQ_TRIMMED;
+          zq_start = 1'b1;
+        end
+      end
+
+      TR_ZQ_TRIMMED: begin
+        if (zq_done && zq_fail) begin
+          train_d = TR_IDLE;
+        end else if (zq_done) begin
           train_d      = TR_DESKEW;
           deskew_start = 1'b1;
         end
@@ -454,12 +466,14 @@ module fundq_logic import fundq_pkg::*; (
   // drive the slice from the step in progress
   logic rx_start;
   logic offset_phase;
+  logic zq_trimmed;
   logic deskew_phase;
   logic dq_prbs;
   logic dqs_toggle;
 
   assign rx_start     = train_q == TR_RX_START;
   assign offset_phase = train_q == TR_RX_START || train_q == TR_OFFSET;
+  assign zq_trimmed   = train_q == TR_ZQ_TRIMMED;
   assign deskew_phase = train_q == TR_DESKEW;
 
   always_comb begin
@@ -476,10 +490,12 @@ module fundq_logic import fundq_pkg::*; (
     zq_trim_o        = reg_zq_trim;
     dq_prbs          = 1'b0;
 
-    if (offset_phase) begin
+    // The strobe keeps running through the second ZQ calibration, which deskew
+    // needs, but the cal switch opens, because it also shorts the ZQ comparator.
+    if (offset_phase || zq_trimmed) begin
       // DQ legs and DQ termination off, strobe running
       dqs_toggle       = 1'b1;
-      cal_o            = 1'b1;
+      cal_o            = offset_phase;
       dqs_rx_en_o      = 1'b1;
       dqs_gate_o       = 1'b1;
       div_en_o         = (rx_start && wait_q < TIME_BITS'(DIV_RESTART_CYCLES)) ? '0 : '1;
