@@ -248,7 +248,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - FUNDQ_WIRESCALE changes signed-off figures and is read under signoff too.
      - medium
      - Refused under signoff, and the wire scale printed as a figure.
-     - not built; item wirescale_switch
+     - ``tests/test_corner.py``; blocks, lane, delay and offset print wirescale, and ``make wires2x`` refuses a run whose benches printed another scale (``tests/test_wires2x.py``)
    * - T8
      - A failed training check passes the blocks bench.
      - high
@@ -268,12 +268,12 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - Two pending rows cite attempts that the notes do not hold.
      - low
      - Record the runs or reword the rows.
-     - not built; item pending_attempts_records
+     - the rows blocks_strobe_every_code and logic_phase_sweep_corners of ``signoff/pending`` say what was run, and on which line
    * - T12
      - Committed files hold machine paths, and spice.py falls back to a fixed kit path.
      - low
      - Paths relative to the project, and $PDK_ROOT required.
-     - not built; item machine_paths
+     - ``tests/test_corner.py`` (no PDK_ROOT fails with its reason) and ``tests/test_wires2x.py`` (the document names no machine path, the cases none); ``doc/wires2x.md`` keeps its old path until its next run, item machine_paths
    * - T13
      - At a 2 ps step limit the lane's strobe edges move 5.7 ps between trapezoidal and Gear integration and 4.75 ps between 2 and 3 ps.
      - high
@@ -283,7 +283,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - The lane costs 13 CPU s a bit, and PWL stimulus adds 350 time points a ns.
      - medium
      - Breakless stimulus in the lane, delay, offset and characterisation benches, each checked against the old stimulus; the counted run in two segments of eight words side by side; the lead-in cut to div8's restart.
-     - lane notes, Stimulus and Segments; ``tests/test_segments.py``; the CI log (CPU of every bench and the sum)
+     - lane notes, Stimulus and Segments; ``tests/test_segments.py``; the clean-clone ``.ci/run`` of 008e279: 71 minutes on 8 cores and 23,444 CPU s, the lane 51 to 59 minutes a corner, both over the architecture's 50 and 30 minutes and listed in ``signoff/pending``
    * - T15
      - ZQ lands 2 to 10 codes off its target on other mismatch draws, and the impedance rows fail there.
      - high
@@ -318,4 +318,4 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - CI would not fit with the drift bench at the planned cost.
      - high
      - Convergence first, then the converged CPU per bit, then segments; no more ngspice threads than cores; a target out of reach stays pending with its figures.
-     - the CI log; ``signoff/pending`` item ci_time
+     - the CI log (every bench's CPU and the sum); ``signoff/pending`` items ci_time and lane_wall, with the three attempts in the lane notes

@@ -38,28 +38,28 @@ The bit order that every block follows is in `doc/bit_order.rst`, and the review
 
 ## Results
 
-Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `signoff run signoff/fundq.toml` on a clean clone of commit 5e24d82, except where the run column names another. That run ended SIGNOFF OPEN: every row passed but the five rows of the logic's OpenROAD flow, which is not built yet and stands in `signoff/pending`; the three planted faults were each caught. A lane run of 256 or 272 compared bits proves no low error rate.
+Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `.ci/run` (`signoff run signoff/fundq.toml`) on a clean clone of commit 008e279 with an empty HOME, except where the run column names another. That run ended SIGNOFF OPEN: every row passed but the five rows of the logic's OpenROAD flow, which is not built yet and stands in `signoff/pending`; the three planted faults were each caught. A lane run of 256 compared bits proves no low error rate.
 
 ### Lane and training
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 272 | 0 / 256 | 0 / 272 | 0 errors, 254 bits or more | bench lane, 344 bits sent, mismatch draw, trained codes |
-| eye at the slicer input, height | 175.2 mV | 158.0 mV | 188.4 mV | 100 mV at ss | same run |
+| PRBS7 errors / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, 254 bits or more | bench lane, two segments of 15.8 ns, 416 bits sent, mismatch draw, trained codes, 1.25 ps step |
+| eye at the slicer input, height | 175.3 mV | 158.2 mV | 188.6 mV | 100 mV at ss | same run, 256 UI folded |
 | eye at the slicer input, width at zero height | 0.81 UI | 0.79 UI | 0.81 UI | 0.5 UI at ss | same run |
 | eye width at 100 mV of height | 0.55 UI | 0.48 UI | 0.60 UI | (reported) | same run |
-| energy per bit, with termination, the clock and data buffers and 1/16 of the strobe path | 0.378 pJ | 0.346 pJ | 0.437 pJ | 1.2 pJ at tt | same run |
-| model against lane, eye height / width | 3.7 % / 2.2 % | 7.2 % / 3.9 % | 2.3 % / 2.2 % | 20 % | same run, the model's replay of the lane's bits |
-| trained slip / found slip | 15 / 15 | 14 / 14 | 15 / 15 | equal | same run |
+| energy per bit, with termination, the clock and data buffers and 1/16 of the strobe path | 0.377 pJ | 0.339 pJ | 0.436 pJ | 1.2 pJ at tt | same run |
+| model against lane, eye height / width | 3.6 % / 2.2 % | 7.0 % / 3.9 % | 2.1 % / 2.1 % | 20 % | same run, the model's replay of each segment's bits |
+| trained slip / found slip | 15 / 15 | 15 / 15 | 15 / 15 | equal | same run |
 | cold training of 16 bits | 9.89 µs | 9.89 µs | 9.89 µs | 40 µs | bench blocks (model) |
 | wake to the first error-free word | 21.3 ns | 21.3 ns | 21.3 ns | 40 ns | bench blocks (model) |
 | ZQ codes pull-up / pull-down | 22 / 24 | 55 / 49 | 8 / 7 | | bench blocks (model) |
 | Vref code | 32 | 32 | 32 | | bench blocks (model) |
 | lane bit's trims even / odd | -8 / -9 | -10 / -12 | -6 / -6 | | bench blocks (model) |
-| lane bit's delay code / slip | 18 / 15 | 75 / 14 | 59 / 15 | | bench blocks (model) |
+| lane bit's delay code / slip | 19 / 15 | 43 / 15 | 60 / 15 | | bench blocks (model) |
 | pull-down over 0.2 to 0.8 VDDQ at the trained codes | 36.7 to 41.5 Ω | 37.6 to 44.2 Ω | 37.7 to 41.9 Ω | 34 to 46 Ω | bench blocks, transistor legs |
 | termination over 0.2 to 0.8 VDDQ at the trained codes | 56.4 to 63.5 Ω | 57.4 to 64.4 Ω | 58.0 to 61.0 Ω | 51 to 69 Ω | bench blocks, transistor legs |
-| logic bench | 53 checks, 0 failures, open reference flagged | | | 0 failures | bench logic (model, typical parameters) |
+| logic bench | 53 checks, 0 failures, open reference flagged | | | 0 failures | bench logic (model, the committed typical parameters) |
 | code-0 strobe phase swept over one UI, trained point within 0.1 UI | 8 of 8 phases, worst 2.9 ps | 8 of 8 phases, worst 5.6 ps | 8 of 8 phases, worst 3.3 ps | 8.3 ps | `make logic-sweep` outside CI on the parameters committed in 93104ba, 133 checks (model) |
 | unknown outputs after reset | 0 | | | 0 | bench reset (Icarus) |
 
@@ -70,17 +70,19 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | channel loss at 6 GHz | 6.63 dB | 6.63 dB | 6.63 dB | 6 dB or more | bench blocks, ladder .ac |
 | weaker neighbour's far-end crosstalk at 6 GHz | -24.05 dB | -24.05 dB | -24.05 dB | -25 dB or more | bench blocks, ladder .ac |
 | post-cursor tap | 1 of 6 legs | 1 | 1 | | bench blocks, model estimate at ss |
-| strobe delay range, code 0 to 127 | 245.7 ps | 320.3 ps | 201.5 ps | 100 ps | bench delay, 128 codes in one transient |
-| largest / smallest delay step, per edge | 3.55 / 1.33 ps | 4.17 / 1.76 ps | 3.29 / 0.95 ps | 5 ps / 0 ps | bench delay |
-| duty-cycle error at the line's output, worst code | 1.05 ps | 1.20 ps | 0.88 ps | 3 ps | bench delay |
+| strobe delay range, code 0 to 127 | 245.5 ps | 320.2 ps | 201.4 ps | 100 ps | bench delay, 128 codes in one transient |
+| largest / smallest delay step, per edge | 3.52 / 1.32 ps | 4.23 / 1.65 ps | 3.32 / 1.01 ps | 5 ps / 0 ps | bench delay |
+| duty-cycle error at the line's output, worst code | 1.00 ps | 1.17 ps | 0.89 ps | 3 ps | bench delay |
 | slicer offset after trim, worst of 16 seeds | 4.19 mV | 2.69 mV | 5.44 mV | 8 mV | bench offset, delvtrand 10 mV sigma, seeds 1 to 16 |
-| trim span, smaller sign | 95.0 mV | 79.1 mV | 116.8 mV | 40 mV | bench offset |
-| largest trim step | 2.91 mV | 2.50 mV | 4.16 mV | 4.5 mV at ff | bench offset (codes 0, ±1, ±31, ±32) |
+| trim span, smaller sign | 95.0 mV | 78.4 mV | 116.1 mV | 40 mV | bench offset |
+| largest trim step | 2.88 mV | 2.25 mV | 3.97 mV | 4.5 mV at ff | bench offset (codes 0, ±1, ±31, ±32) |
 | lane slicers' offsets at trim 0, even / odd | 21.7 / 23.7 mV | 21.2 / 23.7 mV | 22.2 / 24.2 mV | | bench blocks, mismatch draw |
-| div8 ck8 delay from the strobe edge | 35.1 ps | 48.5 ps | 26.9 ps | within 83.3 ps | bench blocks |
+| div8 ck8 delay from the strobe edge | 35.0 ps | 48.5 ps | 27.1 ps | within 83.3 ps | bench blocks |
 | demux8 margin on ck8 | 42 ps | 30 ps | 42 ps | | bench blocks, 12 ps search step |
-| serializer jitter p-p | 2.8 ps | 8.5 ps | 2.4 ps | 4 ps at ss (architecture) | bench blocks |
-| CPU of the benches blocks / delay / offset | 601 / 786 / 482 s | 602 / 701 / 480 s | 632 / 868 / 454 s | 600 / 900 / 600 s | same run, on a machine loaded past its 8 cores by `make wires2x` beside it; blocks over its budget, listed in `signoff/pending` |
+| serializer jitter p-p | 2.8 ps | 8.5 ps | 2.3 ps | 4 ps at ss (architecture) | bench blocks |
+| CPU of the benches blocks / delay / offset / lane | 549 / 783 / 493 / 5249 s | 553 / 729 / 490 / 4878 s | 572 / 926 / 464 / 5249 s | 600 / 900 / 600 s, lane under 30 minutes of wall time | same run, every bench and corner at once on 8 cores; delay at ff over its budget and the lane at every corner over its time, listed in `signoff/pending` |
+
+That `.ci/run` took 71 minutes on 8 cores (tests 2, spec 59, faults 9) and 23,444 CPU s over its 21 bench runs (6.51 CPU hours), which it prints bench by bench at its end. The architecture asks for 50 minutes and a lane bench under 30; both stand in `signoff/pending` with their figures, because the lane's converged time step of 1.25 ps costs 1.6 times the CPU a simulated ns of the 2 ps step (lane notes, Time step). With 2 cores the same run would take about 3.3 hours.
 
 ### Doubled wire loads
 
@@ -117,8 +119,11 @@ The eye width at 100 mV is printed beside the row's width at zero height and jud
 | `make crossed` | every block's shortest bench at the crossed corners, rewrites `doc/crossed_corners.md` (about 3 CPU hours) |
 | `make test` | the tests of the measurements, the model's reader, the logic's unit benches and the reset test (CI runs this) |
 | `make budget CORNER=ss` | the channel's pulse check and the eye estimates with each tap (model); it writes the plot `doc/channel_loss.png` |
+| `make converge CORNER=ss` | trains, then runs a short window of the lane at several time steps and tolerances against a 1 ps run (strobe edges and slicer input) |
+| `make segcheck CORNER=tt` | trains, then runs the lane as two short segments and as one run over the same bits, and compares decisions, slicer input and strobe edges |
+| `make zq-seeds` | ZQ calibration and the impedance at the trained codes over the offset bench's 16 mismatch seeds at tt, ss and ff; writes `doc/zq_seeds.md` |
 | `signoff sim signoff/fundq.toml lane --corner tt` | one bench at one corner under signoff |
 
-`make lane` and `make test` do all the set-up on a fresh machine. A lane run takes about 80 minutes of CPU at one corner, because every BSIM-CMG device costs about 12 µs an iteration and the lane holds about 3000 of them.
+`make lane` and `make test` do all the set-up on a fresh machine. A lane corner takes 80 to 90 minutes of CPU: its own blocks bench, a transmit pass and two counted segments of about 2200 CPU s each, which run side by side. Every BSIM-CMG device costs about 12 µs an iteration, the lane holds 3,690 of them, and its 1.25 ps step comes from a convergence run (lane notes).
 
 Runs write into `build/`, which is not committed.

@@ -82,6 +82,18 @@ The segments are joined only when they are in step: each must find its first wor
 
 A segment lasts until div8's restart, 0.7 ns for the first ck8 edge after div_en (0.38 ns at tt and 0.49 ns at ss), two dropped words and eight compared ones, 15.8 ns in all. Two segments of eight words cost less CPU than three or four shorter ones, because every segment pays for about 6 ns of lead-in. Each bench asks for at most two ngspice threads at a time (a third of the cores for each lane corner), and every ngspice run of the project takes one of as many lock files as there are cores (`fundq.spice.core_slot`), so the benches together never run more ngspice threads than the machine has cores.
 
+## Cost
+
+The architecture asks for CI within 50 minutes on 8 cores and a lane bench within 30. Three lanes were tried against that, each measured:
+
+| attempt | lane, a corner | CI |
+|---|---|---|
+| breakless stimulus at the old 2 ps step, one run | 505 time points a ns against 850 with PWL, 0.6 times the CPU a ns; not taken, because the strobe edges sit 2.7 ps off a 1 ps run at tt | not run |
+| 1.25 ps, reltol 2e-3, two segments of one dropped and eight compared words (14.75 ns) | segments 1850 to 2122 CPU s; failed its own check, the first compared bit inside the channel's 24 UI memory | not run |
+| 1.25 ps, two segments of two dropped and eight compared words (15.8 ns), ngspice runs held to the cores | 4878 to 5249 CPU s, 51 to 59 minutes of wall time | 71 minutes, 23,444 CPU s (clean-clone `.ci/run` of 008e279) |
+
+The converged step costs 1.6 times the CPU a simulated ns of the 2 ps step, which takes back what the breakless stimulus saved, so a lane corner costs 1.1 times the CPU of the single 27.5 ns run before it (5249 s against 4679 s at tt), while its wall time is about half. Both targets stay open in `signoff/pending` (ci_time and lane_wall).
+
 ## Energy
 
 | supply | what it feeds | share |
@@ -100,6 +112,11 @@ Every figure below comes from ngspice on the kit's models (schematic, with estim
 
 | run | corner | figures | CPU |
 |---|---|---|---|
+| bench lane in the clean-clone `.ci/run` of 008e279: trained codes, two segments of 15.8 ns at 1.25 ps, 256 bits compared, 416 sent | tt | 0 errors, slip trained and found 15, eye 175.3 mV, 0.808 UI, 0.551 UI at 100 mV, 0.377 pJ/bit, model eye 181.7 mV and 0.826 UI (3.6 % and 2.2 %) | 5249 s (segments 2287 and 2268 s, transmit pass 101 s), 55 minutes of wall time with every bench running |
+| the same | ss | 0 errors, slip 15 and 15 at delay code 43, eye 158.2 mV, 0.792 UI, 0.483 UI at 100 mV, 0.339 pJ/bit, model 169.3 mV and 0.823 UI (7.0 % and 3.9 %) | 4878 s (segments 2103 and 2102 s), 51 minutes |
+| the same | ff | 0 errors, slip 15 and 15 at delay code 60, eye 188.6 mV, 0.812 UI, 0.595 UI at 100 mV, 0.436 pJ/bit, model 192.6 mV and 0.829 UI (2.1 % and 2.1 %) | 5249 s (segments 2229 and 2354 s), 59 minutes |
+| bench lane, trained codes, two segments of one dropped and eight compared words, 14.75 ns | ss | 0 errors in 256 bits at slip 14, then failed on its own check (first compared bit 18, see Failures) | 4265 s (segments 1850 and 1870 s) |
+| the same | ff | 0 errors in 256 bits at slip 15 at delay code 60, then failed on the same check (first compared bit 17) | segments 2092 and 2122 s |
 | `python3 -m fundq.bench lane --corner tt`, trained codes (pd 23, pu 18, Vref 32, trims -8 and -8, delay 18, slip 15, tap 1), 344 bits sent, 17 words | tt | 0 errors in 272 bits compared, slip trained 15 and found 15, eye 174.3 mV, 0.807 UI, 0.549 UI at 100 mV, aggressors at 42 and 85 bits and 0.1 ps from the victim, 0.376 pJ/bit (0.99 fJ of it the DQ clock and byte buffers, 0.05 fJ the strobe's share of its own), model eye 180.8 mV and 0.826 UI (3.7 % and 2.3 % from the lane) | 4679 s (counted run 4045 s, transmit pass 83 s) |
 | the same at ss | ss | did not run: the characterisation of the strobe path failed at delay code 96 (edge counts at the delay-line output), so there were no trained codes | 503 s |
 | transmit pass alone (`fundq.bench.simulate_lane` with `transmit=True`, stand-in codes, 3.4 ns) | tt | serializer to pad 89.7 ps (1.08 UI), aggressor source to pad 4.85 ps | 85 s |
@@ -107,7 +124,7 @@ Every figure below comes from ngspice on the kit's models (schematic, with estim
 | whole lane, 3.4 ns, aggressors quiet, stand-in codes with trims +5 and -9 | tt | deck with seven-bit trims and the mismatch draw runs, serializer to pad 89.7 ps (the transmit pass alone agrees within 0.01 ps) | 445 s |
 | `python3 -m fundq.bench lane --stand-in --bits 64 --corner tt` (10.2 ns, 3 words, 48 bits compared) | tt | 0 errors in 48 bits, slip found 14, eye 194.6 mV, 0.81 UI, 0.57 UI at 100 mV, aggressors at 42 and 85 bits and 4.9 ps behind the victim (before the aggressor's own delay was taken out), 0.361 pJ/bit of which 1.0 fJ is the DQ clock and byte buffers | 1320 s |
 
-A run of a few hundred bits proves no low error rate. The short stand-in run's eye covers 80 UI only. The slip in the table is in the logic's form (the run printed 2 in the form used before).
+A run of a few hundred bits proves no low error rate. The short stand-in run's eye covers 80 UI only. The slip in the table is in the logic's form (the run printed 2 in the form used before). At ss the codes moved from delay code 75 and slip 14 to code 43 and slip 15 once the strobe path was characterised at 1.25 ps instead of 2 ps.
 
 ## Failures
 
