@@ -112,14 +112,14 @@ def run_blocks(corner, folder):
     values, notes, measured = characterise.measure(corner, folder / "char")
     params = characterise.write(folder / "params.txt", values, corner.name, notes)
     log(f"blocks: wrote {params}")
-    for key in ("leg_pd_flat_pct", "leg_pu_flat_pct", "zq_offset_v", "dqs_settle_ns", "dqs_dcd_ps",
+    for key in ("leg_pd_flat_pct", "leg_pu_flat_pct", "zq_offset_v", "dqs_settle_ns",
                 "div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps", "ser_jitter_pp_ps"):
         figures[key] = values[key]
     figures["slicer_offset_even_mv"] = values["slicer_offset_v"][0] * 1e3
     figures["slicer_offset_odd_mv"] = values["slicer_offset_v"][1] * 1e3
     figures["trim_span_pos_mv"] = values["trim_v"][126] * 1e3
     figures["trim_span_neg_mv"] = -values["trim_v"][0] * 1e3
-    for key in ("strobe_range_ps", "strobe_sum_error_ps", "strobe_add_error_ps", "strobe_replay_error_ps",
+    for key in ("dqs_dcd_ps", "strobe_range_ps", "strobe_sum_error_ps", "strobe_add_error_ps", "strobe_replay_error_ps",
                 "strobe_path_check_ps", "leg_pd_code_240", "leg_pu_code_240"):
         if key in measured:
             figures[key] = measured[key]
@@ -128,6 +128,13 @@ def run_blocks(corner, folder):
     result = train(params, folder / "model")
     found, codes = training_figures(result)
     figures.update(found)
+
+    # trim range of the legs and the trained codes' distance from its ends
+    for side in ("pd", "pu"):
+        table = values[f"leg_{side}_g_s"]
+        figures[f"leg_{side}_ratio"] = table[63] / table[0]
+        figures[f"code_{side}_from_0"] = codes[side]
+        figures[f"code_{side}_from_63"] = 63 - codes[side]
     codes["tap"] = tap
     codes["params"] = str(params)
 

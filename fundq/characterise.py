@@ -31,7 +31,6 @@ ENTRIES = [
     ("strobe_even_ps", 128, True),
     ("strobe_odd_ps", 128, True),
     ("dqs_settle_ns", 1, False),
-    ("dqs_dcd_ps", 1, False),
     ("div8_restart_cycles", 1, False),
     ("div8_ck8_ps", 1, False),
     ("demux8_margin_ps", 1, False),
@@ -459,8 +458,8 @@ def strobe_figures(path, vdd, slots):
     if len(rises) < expected or len(falls) < expected:
         spice.log(f"characterise: the strobe gave {len(rises)} rising and {len(falls)} falling edges "
                   f"after its enable where {expected} were due; dqs_rx never settles in this run")
+        # A strobe that never settles has no duty cycle to give.
         figures["dqs_settle_ns"] = 1e6
-        figures["dqs_dcd_ps"] = 0.0
         figures["strobe_toggles"] = 0
         return None, figures
     final_rise = sum(d for _, d in rises[-4:]) / 4
@@ -1205,7 +1204,6 @@ def measure(corner, folder):
     table, strobe_figures_found = results["strobe"]
     figures.update(strobe_figures_found)
     values["dqs_settle_ns"] = strobe_figures_found["dqs_settle_ns"]
-    values["dqs_dcd_ps"] = strobe_figures_found["dqs_dcd_ps"]
     if table is None:
         values["strobe_even_ps"] = [1e6 + code for code in range(128)]
         values["strobe_odd_ps"] = [1e6 + code for code in range(128)]
@@ -1216,8 +1214,8 @@ def measure(corner, folder):
                      f"{', '.join(str(c) for c in LINE_CODES)} with a {strobe_figures_found['strobe_step_ps']:g} ps "
                      "largest step; thermometer levels linear between the measured ones, binary part from level 0")
         figures["strobe_range_ps"] = table[127][0] - table[0][0]
-    notes.append("dqs_dcd_ps is the strobe's high time less half a period at the end of the strobe wire; "
-                 "the strobe tables already hold it")
+    notes.append("the strobe's duty-cycle error at the end of the strobe wire is in the strobe tables, "
+                 "which hold both edges, and is no entry of its own")
 
     values.update({key: results["rxdig"][key] for key in ("div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps")})
     figures.update(results["rxdig"])

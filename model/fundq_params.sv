@@ -25,7 +25,6 @@ package fundq_params;
   real strobe_even_ps [DelayCodes];
   real strobe_odd_ps [DelayCodes];
   real dqs_settle_ns;
-  real dqs_dcd_ps;
   real div8_restart_cycles;
   real div8_ck8_ps;
   real demux8_margin_ps;
@@ -91,7 +90,7 @@ package fundq_params;
       "slicer_offset_v": return 2;
       "pulse_v", "xtalk_near_v", "xtalk_far_v": return PulseMax;
       "vdd_v", "ui_ps", "leg_pd_flat_pct", "leg_pu_flat_pct", "zq_ref_ohm", "zq_offset_v",
-      "dqs_settle_ns", "dqs_dcd_ps", "div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps",
+      "dqs_settle_ns", "div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps",
       "ser_jitter_pp_ps", "pulse_step_ps", "high_v": return 1;
       default: return 0;
     endcase
@@ -113,7 +112,6 @@ package fundq_params;
       "strobe_even_ps": strobe_even_ps[index] = value;
       "strobe_odd_ps": strobe_odd_ps[index] = value;
       "dqs_settle_ns": dqs_settle_ns = value;
-      "dqs_dcd_ps": dqs_dcd_ps = value;
       "div8_restart_cycles": div8_restart_cycles = value;
       "div8_ck8_ps": div8_ck8_ps = value;
       "demux8_margin_ps": demux8_margin_ps = value;
@@ -165,7 +163,7 @@ package fundq_params;
     string names [$] = '{"vdd_v", "ui_ps", "leg_pd_g_s", "leg_pu_g_s", "leg_pd_flat_pct",
                          "leg_pu_flat_pct", "zq_ref_ohm", "zq_offset_v", "slicer_offset_v",
                          "trim_v", "vref_v", "strobe_even_ps", "strobe_odd_ps", "dqs_settle_ns",
-                         "dqs_dcd_ps", "div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps",
+                         "div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps",
                          "ser_jitter_pp_ps", "pulse_step_ps", "pulse_v", "xtalk_near_v",
                          "xtalk_far_v", "high_v"};
     real values [$];

@@ -230,6 +230,8 @@ def test_strobe_that_never_toggles_is_a_figure(tmp_path):
     table, figures = characterise.strobe_figures(tmp_path / "strobe.raw", vdd, slots)
     assert table is None
     assert figures["dqs_settle_ns"] == 1e6
+    print("a strobe that never toggles gives no duty-cycle error, never 0 ps")
+    assert "dqs_dcd_ps" not in figures
 
 
 @pytest.mark.parametrize("fall_shift, usable", [(-30e-12, False), (12e-12, False), (-8e-12, True), (8e-12, True)])
