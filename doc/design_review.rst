@@ -238,12 +238,12 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - The legs' trim ratio g63/g0 is 2.1 and 2.3 against 3.2, and the ss codes sit at 49 to 56 of 63.
      - medium
      - Restore the ratio or list the departure, and print each corner's distance from 0 and 63.
-     - not built; item leg_trim_ratio
+     - blocks prints leg_pd_ratio, leg_pu_ratio and each code's distance from 0 and 63; the ratio, 2.04 to 2.27, stands in ``signoff/pending`` as item leg_trim_ratio
    * - T6
      - The logic bench reads parameter files that nothing ties to the circuits they came from.
      - medium
      - A hash of every input in the file, checked by the logic bench and a test.
-     - not built; item params_hash
+     - ``tests/test_params_inputs.py`` (a changed, added or renamed input fails; the committed files match the tree); the logic bench refuses a stale file; the files regenerated from a clean tree in 6e8e9bb
    * - T7
      - FUNDQ_WIRESCALE changes signed-off figures and is read under signoff too.
      - medium
@@ -263,7 +263,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - A strobe that never settles reads as a duty-cycle error of 0 ps.
      - medium
      - No figure, or one that fails the bench.
-     - not built; item unsettled_strobe_dcd
+     - ``tests/test_characterise.py`` (a strobe that never toggles gives no duty-cycle figure); the unused entry left the parameter file
    * - T11
      - Two pending rows cite attempts that the notes do not hold.
      - low

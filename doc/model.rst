@@ -50,7 +50,7 @@ Blocks
 
 In the channel equation, t_n is the launch of UI n at the transmit pad and w_n the share of the six driving legs that pull down in UI n. With m legs on the post-cursor tap, w_n = ((6 − m) d_n + m h_(n−1)) / 6, where d_n is 1 for a low bit and h_(n−1) is 1 when the bit before was high. The pulse tables are taken to be characterised at the leg codes nearest ``zq_ref_ohm``, so at other codes the sums are scaled by the POD divider, s = S(code_pd, code_pu) / S(nominal), where S = VDDQ × 6 g_pd / (6 g_pd + 4 g_pu). With the termination off, g_pu is taken as zero. Bit b takes its near neighbour's crosstalk from bit b − 1 and its far neighbour's from bit b + 1, and the outer bits have one neighbour.
 
-The DQS pair sees the same pulse without crosstalk. Its rising crossing after the launch of a high bit is found once from the pulse table with the toggling 1010 pattern, and every strobe edge is placed at that offset after its launch. The first edge after a park is placed the same way, although the real channel would move it by a few picoseconds. ``dqs_dcd_ps`` is not applied in the model, because the two strobe tables already run from the pad crossings through dqs_rx.
+The DQS pair sees the same pulse without crosstalk. Its rising crossing after the launch of a high bit is found once from the pulse table with the toggling 1010 pattern, and every strobe edge is placed at that offset after its launch. The first edge after a park is placed the same way, although the real channel would move it by a few picoseconds. The strobe's duty-cycle error has no entry of its own, because the two strobe tables already run from the pad crossings through dqs_rx. The blocks bench prints it as ``dqs_dcd_ps`` when the strobe has settled, and prints none when it has not.
 
 The demux8 flops sample ck8 through their own clock buffer, so the pad-level delay ``div8_ck8_ps`` does not decide which strobe edge sees a ck8 change. At ss, for example, ck8 rises 80 ps after the strobe, later than the strobe's falling edge at codes where the delay line shortens the high time below 80 ps, and yet the transistor demux8 keeps its even and odd words together down to a high time of about 60 ps. The characterisation therefore shortens the strobe's high time in the div8 and demux8 testbench until the even word loads one clock late, and writes the distance of that edge from half a strobe period as ``demux8_margin_ps``. The model gives demux8 a copy of ck8 that changes at that edge, so the even and odd words part in the model exactly when the strobe's falling edge comes earlier than in the circuit. A negative margin parts them at every code, which is the ck8 race of the bit-order table.
 
