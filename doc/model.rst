@@ -98,7 +98,7 @@ The eye centre is found by the model on the bit's own PRBS7 traffic and its neig
 Results
 -------
 
-These are model figures from one run of ``python3 -m fundq.model logic`` (seed 3, tap 1) on ``model/params/tt.txt`` as committed in 8644391. The run assumes 1 mV rms of slicer noise and the serializer jitter of the file (2.8 ps peak to peak, uniform), and no other random jitter.
+These are model figures from one run of ``python3 -m fundq.model logic --all-corners`` (seed 3, tap 1) on ``model/params/tt.txt``, ``ss.txt`` and ``ff.txt`` as committed in 6e8e9bb; the cold-training figures are those of the typical file. The run assumes 1 mV rms of slicer noise and the serializer jitter of the file (2.8 ps peak to peak at tt, uniform), and no other random jitter.
 
 .. list-table::
    :header-rows: 1
@@ -106,27 +106,27 @@ These are model figures from one run of ``python3 -m fundq.model logic`` (seed 3
    * - figure
      - value
    * - checks, failures
-     - 53, 0
+     - 133, 0 (53 of them on the typical file, which the logic bench runs alone)
    * - open_reference_flagged
      - 1
    * - cold training of 16 bits
-     - 9.89 µs
+     - 11.17 µs, with ZQ calibrated twice
    * - wake to the first error-free word
      - 21.3 ns
    * - ZQ codes, pull-up and pull-down
-     - 18 and 23
+     - 22 and 24
    * - reference code
      - 32
    * - slicer trims, even and odd
-     - −9 on every even slicer, −9 or −10 on the odd ones
+     - −8 and −9
    * - delay code
-     - 18 on 12 bits, 17 on bits 8 and 12, 61 on bits 2 and 3 (one UI later)
-   * - worst sampling point from the eye centre, 9 trainings
-     - 3.3 ps (0.040 UI)
+     - 19 on 10 bits, 20 on 2, 62 on 2 and 105 on 2 (one and two UI later)
+   * - worst sampling point from the eye centre, cold training
+     - 2.5 ps (0.030 UI)
+   * - worst sampling point over the code-0 phase sweep
+     - 2.9 ps at tt, 5.8 ps at ss, 3.0 ps at ff (0.070 UI at most)
    * - CPU time, including the Verilator build
-     - 84 s, of which 35 s build, with the machine's 8 cores loaded about 12 deep
-
-Other runs on the same loaded machine took up to 101 CPU s, with up to 51 s of build, against the bench's budget of 2 CPU minutes. ``make logic-sweep`` on the tt, ss and ff files of the same commit gave 133 checks with no failure in 176 CPU s, and its worst slicer sat 6.1 ps (0.073 UI) from its eye centre, at ss.
+     - 200.5 s for the three files; the typical file alone takes about 110 s
 
 Training and replay
 -------------------
