@@ -287,8 +287,8 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
    * - T15
      - ZQ lands 2 to 10 codes off its target on other mismatch draws, and the impedance rows fail there.
      - high
-     - Find the cause, fix it, and run the impedance over 16 seeds at every corner.
-     - not built; item zq_every_draw
+     - Find the cause, fix it, and run the impedance over 16 seeds at every corner. The chopped ZQ search cancels the comparator's offset only to first order, so training now calibrates ZQ a second time once offset calibration has trimmed the comparator (logic notes).
+     - ``make zq-seeds`` (``doc/zq_seeds.md``): 48 of 48 draws at tt, ss and ff inside 34 to 46 Ω and 51 to 69 Ω; the logic bench's ZQ checks
    * - T16
      - The even and odd slicers of a bit can sample 12.5 ps apart on another draw, and the model does not see it.
      - high
