@@ -38,29 +38,33 @@ The bit order that every block follows is in `doc/bit_order.rst`, and the review
 
 ## Results
 
-Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `.ci/run` (`signoff run signoff/fundq.toml`) on a clean clone of commit 008e279 with an empty HOME, except where the run column names another. That run ended SIGNOFF OPEN: every row passed but the five rows of the logic's OpenROAD flow, which is not built yet and stands in `signoff/pending`; the three planted faults were each caught. A lane run of 256 compared bits proves no low error rate.
+Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `.ci/run` (`signoff run signoff/fundq.toml`) on a clean clone of commit 25761dc with an empty HOME, except where the run column names another. That run ended SIGNOFF OPEN: every row passed but the five rows of the logic's OpenROAD flow, which is not built yet and stands in `signoff/pending`; the three planted faults were each caught. A lane run of 256 compared bits proves no low error rate.
 
 ### Lane and training
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, 254 bits or more | bench lane, two segments of 15.8 ns, 416 bits sent, mismatch draw, trained codes, 1.25 ps step |
-| eye at the slicer input, height | 175.3 mV | 158.2 mV | 188.6 mV | 100 mV at ss | same run, 256 UI folded |
+| eye at the slicer input, height | 175.3 mV | 158.7 mV | 188.6 mV | 100 mV at ss | same run, 256 UI folded |
 | eye at the slicer input, width at zero height | 0.81 UI | 0.79 UI | 0.81 UI | 0.5 UI at ss | same run |
 | eye width at 100 mV of height | 0.55 UI | 0.48 UI | 0.60 UI | (reported) | same run |
-| energy per bit, with termination, the clock and data buffers and 1/16 of the strobe path | 0.377 pJ | 0.339 pJ | 0.436 pJ | 1.2 pJ at tt | same run |
-| model against lane, eye height / width | 3.6 % / 2.2 % | 7.0 % / 3.9 % | 2.1 % / 2.1 % | 20 % | same run, the model's replay of each segment's bits |
+| energy per bit, with termination, the clock and data buffers and 1/16 of the strobe path | 0.377 pJ | 0.341 pJ | 0.436 pJ | 1.2 pJ at tt | same run |
+| model against lane, eye height / width | 3.6 % / 2.2 % | 6.8 % / 3.8 % | 2.1 % / 2.1 % | 20 % | same run, the model's replay of each segment's bits |
 | trained slip / found slip | 15 / 15 | 15 / 15 | 15 / 15 | equal | same run |
-| cold training of 16 bits | 9.89 µs | 9.89 µs | 9.89 µs | 40 µs | bench blocks (model) |
+| cold training of 16 bits, ZQ calibrated twice | 11.17 µs | 11.17 µs | 11.17 µs | 40 µs | bench blocks (model) |
 | wake to the first error-free word | 21.3 ns | 21.3 ns | 21.3 ns | 40 ns | bench blocks (model) |
-| ZQ codes pull-up / pull-down | 22 / 24 | 55 / 49 | 8 / 7 | | bench blocks (model) |
+| ZQ codes pull-up / pull-down | 22 / 24 | 56 / 50 | 8 / 7 | | bench blocks (model) |
+| legs' trim ratio g63/g0, pull-down / pull-up | 2.11 / 2.27 | 2.12 / 2.13 | 2.04 / 2.25 | 3.2 in the architecture, listed in `signoff/pending` | bench blocks (model's leg tables) |
+| distance of the pull-up / pull-down code from 63 | 41 / 39 | 7 / 13 | 55 / 56 | | bench blocks (model) |
 | Vref code | 32 | 32 | 32 | | bench blocks (model) |
 | lane bit's trims even / odd | -8 / -9 | -10 / -12 | -6 / -6 | | bench blocks (model) |
-| lane bit's delay code / slip | 19 / 15 | 43 / 15 | 60 / 15 | | bench blocks (model) |
-| pull-down over 0.2 to 0.8 VDDQ at the trained codes | 36.7 to 41.5 Ω | 37.6 to 44.2 Ω | 37.7 to 41.9 Ω | 34 to 46 Ω | bench blocks, transistor legs |
-| termination over 0.2 to 0.8 VDDQ at the trained codes | 56.4 to 63.5 Ω | 57.4 to 64.4 Ω | 58.0 to 61.0 Ω | 51 to 69 Ω | bench blocks, transistor legs |
+| lane bit's delay code / slip | 19 / 15 | 43 / 15 | 59 / 15 | | bench blocks (model) |
+| pull-down over 0.2 to 0.8 VDDQ at the trained codes | 36.7 to 41.5 Ω | 37.4 to 43.9 Ω | 37.7 to 41.9 Ω | 34 to 46 Ω | bench blocks, transistor legs |
+| pull-down over the offset bench's 16 mismatch seeds | 36.7 to 41.5 Ω | 37.4 to 44.2 Ω | 37.7 to 41.9 Ω | 34 to 46 Ω | `make zq-seeds` on 25761dc, `doc/zq_seeds.md` (comparators schematic, training model, legs schematic) |
+| termination over 0.2 to 0.8 VDDQ at the trained codes | 56.4 to 63.5 Ω | 57.1 to 64.0 Ω | 58.0 to 61.0 Ω | 51 to 69 Ω | bench blocks, transistor legs |
+| termination over the offset bench's 16 mismatch seeds | 56.4 to 63.5 Ω | 57.1 to 64.4 Ω | 58.0 to 61.0 Ω | 51 to 69 Ω | `make zq-seeds`, as above |
 | logic bench | 53 checks, 0 failures, open reference flagged | | | 0 failures | bench logic (model, the committed typical parameters) |
-| code-0 strobe phase swept over one UI, trained point within 0.1 UI | 8 of 8 phases, worst 2.9 ps | 8 of 8 phases, worst 5.6 ps | 8 of 8 phases, worst 3.3 ps | 8.3 ps | `make logic-sweep` outside CI on the parameters committed in 93104ba, 133 checks (model) |
+| code-0 strobe phase swept over one UI, trained point within 0.1 UI | 8 of 8 phases, worst 2.9 ps | 8 of 8 phases, worst 5.8 ps | 8 of 8 phases, worst 3.0 ps | 8.3 ps | `make logic-sweep` outside CI on the parameters committed in 6e8e9bb, 133 checks (model) |
 | unknown outputs after reset | 0 | | | 0 | bench reset (Icarus) |
 
 ### Blocks
@@ -80,9 +84,9 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | div8 ck8 delay from the strobe edge | 35.0 ps | 48.5 ps | 27.1 ps | within 83.3 ps | bench blocks |
 | demux8 margin on ck8 | 42 ps | 30 ps | 42 ps | | bench blocks, 12 ps search step |
 | serializer jitter p-p | 2.8 ps | 8.5 ps | 2.3 ps | 4 ps at ss (architecture) | bench blocks |
-| CPU of the benches blocks / delay / offset / lane | 549 / 783 / 493 / 5249 s | 553 / 729 / 490 / 4878 s | 572 / 926 / 464 / 5249 s | 600 / 900 / 600 s, lane under 30 minutes of wall time | same run, every bench and corner at once on 8 cores; delay at ff over its budget and the lane at every corner over its time, listed in `signoff/pending` |
+| CPU of the benches blocks / delay / offset / lane | 531 / 744 / 406 / 5157 s | 542 / 639 / 428 / 4910 s | 536 / 824 / 455 / 5227 s | 600 / 900 / 600 s, lane under 30 minutes of wall time | same run, every bench and corner at once on 8 cores; the lane at every corner over its time, listed in `signoff/pending` |
 
-That `.ci/run` took 71 minutes on 8 cores (tests 2, spec 59, faults 9) and 23,444 CPU s over its 21 bench runs (6.51 CPU hours), which it prints bench by bench at its end. The architecture asks for 50 minutes and a lane bench under 30; both stand in `signoff/pending` with their figures, because the lane's converged time step of 1.25 ps costs 1.6 times the CPU a simulated ns of the 2 ps step (lane notes, Time step). With 2 cores the same run would take about 3.3 hours.
+That `.ci/run` took 67 minutes on 8 cores (tests 2, spec 56, faults 10) and 23,090 CPU s over its 21 bench runs (6.41 CPU hours), which it prints bench by bench at its end. The run of 008e279 before it, with ZQ calibrated once, took 71 minutes and 23,444 CPU s. The architecture asks for 50 minutes and a lane bench under 30; both stand in `signoff/pending` with their figures, because the lane's converged time step of 1.25 ps costs 1.6 times the CPU a simulated ns of the 2 ps step (lane notes, Time step). With 2 cores the same run would take about 3.3 hours.
 
 ### Doubled wire loads
 

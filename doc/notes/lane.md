@@ -90,7 +90,7 @@ The architecture asks for CI within 50 minutes on 8 cores and a lane bench withi
 |---|---|---|
 | breakless stimulus at the old 2 ps step, one run | 505 time points a ns against 850 with PWL, 0.6 times the CPU a ns; not taken, because the strobe edges sit 2.7 ps off a 1 ps run at tt | not run |
 | 1.25 ps, reltol 2e-3, two segments of one dropped and eight compared words (14.75 ns) | segments 1850 to 2122 CPU s; failed its own check, the first compared bit inside the channel's 24 UI memory | not run |
-| 1.25 ps, two segments of two dropped and eight compared words (15.8 ns), ngspice runs held to the cores | 4878 to 5249 CPU s, 51 to 59 minutes of wall time | 71 minutes, 23,444 CPU s (clean-clone `.ci/run` of 008e279) |
+| 1.25 ps, two segments of two dropped and eight compared words (15.8 ns), ngspice runs held to the cores | 4878 to 5249 CPU s, 51 to 59 minutes of wall time | 71 minutes, 23,444 CPU s (clean-clone `.ci/run` of 008e279); 67 minutes, 23,090 CPU s (that of 25761dc, ZQ calibrated twice) |
 
 The converged step costs 1.6 times the CPU a simulated ns of the 2 ps step, which takes back what the breakless stimulus saved, so a lane corner costs 1.1 times the CPU of the single 27.5 ns run before it (5249 s against 4679 s at tt), while its wall time is about half. Both targets stay open in `signoff/pending` (ci_time and lane_wall).
 
@@ -115,6 +115,7 @@ Every figure below comes from ngspice on the kit's models (schematic, with estim
 | bench lane in the clean-clone `.ci/run` of 008e279: trained codes, two segments of 15.8 ns at 1.25 ps, 256 bits compared, 416 sent | tt | 0 errors, slip trained and found 15, eye 175.3 mV, 0.808 UI, 0.551 UI at 100 mV, 0.377 pJ/bit, model eye 181.7 mV and 0.826 UI (3.6 % and 2.2 %) | 5249 s (segments 2287 and 2268 s, transmit pass 101 s), 55 minutes of wall time with every bench running |
 | the same | ss | 0 errors, slip 15 and 15 at delay code 43, eye 158.2 mV, 0.792 UI, 0.483 UI at 100 mV, 0.339 pJ/bit, model 169.3 mV and 0.823 UI (7.0 % and 3.9 %) | 4878 s (segments 2103 and 2102 s), 51 minutes |
 | the same | ff | 0 errors, slip 15 and 15 at delay code 60, eye 188.6 mV, 0.812 UI, 0.595 UI at 100 mV, 0.436 pJ/bit, model 192.6 mV and 0.829 UI (2.1 % and 2.1 %) | 5249 s (segments 2229 and 2354 s), 59 minutes |
+| bench lane in the clean-clone `.ci/run` of 25761dc, as above with ZQ calibrated twice | tt, ss, ff | 0 errors in 256 bits at every corner, slips 15 and 15; eyes 175.3, 158.7 and 188.6 mV, 0.81, 0.79 and 0.81 UI; ss at ZQ codes 56 and 50, 0.341 pJ/bit, model 6.8 % and 3.8 % | 5157, 4910 and 5227 s |
 | bench lane, trained codes, two segments of one dropped and eight compared words, 14.75 ns | ss | 0 errors in 256 bits at slip 14, then failed on its own check (first compared bit 18, see Failures) | 4265 s (segments 1850 and 1870 s) |
 | the same | ff | 0 errors in 256 bits at slip 15 at delay code 60, then failed on the same check (first compared bit 17) | segments 2092 and 2122 s |
 | `python3 -m fundq.bench lane --corner tt`, trained codes (pd 23, pu 18, Vref 32, trims -8 and -8, delay 18, slip 15, tap 1), 344 bits sent, 17 words | tt | 0 errors in 272 bits compared, slip trained 15 and found 15, eye 174.3 mV, 0.807 UI, 0.549 UI at 100 mV, aggressors at 42 and 85 bits and 0.1 ps from the victim, 0.376 pJ/bit (0.99 fJ of it the DQ clock and byte buffers, 0.05 fJ the strobe's share of its own), model eye 180.8 mV and 0.826 UI (3.7 % and 2.3 % from the lane) | 4679 s (counted run 4045 s, transmit pass 83 s) |
