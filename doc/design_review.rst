@@ -273,7 +273,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - Committed files hold machine paths, and spice.py falls back to a fixed kit path.
      - low
      - Paths relative to the project, and $PDK_ROOT required.
-     - ``tests/test_corner.py`` (no PDK_ROOT fails with its reason) and ``tests/test_wires2x.py`` (the document names no machine path, the cases none); ``doc/wires2x.md`` keeps its old path until its next run, item machine_paths
+     - ``tests/test_corner.py`` (no PDK_ROOT fails with its reason) and ``tests/test_wires2x.py`` (the document names no machine path, the cases none); ``doc/wires2x.md`` names its report from the build folder on, as the generator now writes it
    * - T13
      - At a 2 ps step limit the lane's strobe edges move 5.7 ps between trapezoidal and Gear integration and 4.75 ps between 2 and 3 ps.
      - high

@@ -40,10 +40,6 @@ STAND_IN = {
 }
 
 
-def repeat(bits, count):
-    return [bits[k % len(bits)] for k in range(count)]
-
-
 def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
@@ -137,11 +133,12 @@ def lane_threads():
 
 
 def simulate_lane(corner, folder, codes, timing, bits, behavioural=(), transmit=False, solver=None, offset=0,
-                  usage=None):
+                  usage=None, rewrite=None):
     """Write and run one copy of benches/lane.sp, or its transmit pass; return the waveforms and victim bits.
 
     Every stream starts `offset` bits into its own sequence. With a dict as
-    `usage`, the run's CPU seconds go into usage["cpu_s"].
+    `usage`, the run's CPU seconds go into usage["cpu_s"]. `rewrite`, a study's
+    function of the stimulus text, rewrites this run's stimulus file before it runs.
     """
     folder = Path(folder)
     spice.prepare(folder, corner, behavioural)
@@ -153,6 +150,9 @@ def simulate_lane(corner, folder, codes, timing, bits, behavioural=(), transmit=
                              aggressor2, codes, timing, corner.vdd, DRIVER.read_text(), mismatch_seed(), solver)
     log(f"lane: {folder.name}: {bits} bits from bit {offset}, {timing.t_stop * 1e9:.2f} ns at {corner.name}, "
         f"codes {vars(codes)}, mismatch seed {mismatch_seed()} on {len(names)} instances")
+    if rewrite is not None:
+        stimulus = folder / "lane_stimulus.spice"
+        stimulus.write_text(rewrite(stimulus.read_text()))
     (folder / "stream_offset.txt").write_text(f"{offset}\n")
     usage = {} if usage is None else usage
     spice.run(deck, folder, timeout=7200, expect=["lane_done"], usage=usage)
@@ -310,12 +310,6 @@ def received_words(wave, vdd, start):
     if len(words) <= LEAD_IN_WORDS:
         raise SimulationError(f"only {len(words)} words after {start * 1e9:.2f} ns")
     return words[LEAD_IN_WORDS:], edges[LEAD_IN_WORDS]
-
-
-def slicer_eye(wave, victim, timing, window):
-    t = wave["time"]
-    v = wave["v(pad_rx)"] - wave["v(vref)"]
-    return eye.measure_eye(t, v, victim, window, range(0, 8), ui=lane.UI, origin=origin(timing))
 
 
 def supply_list(wave, vdd):

@@ -104,15 +104,8 @@ def pwl_twin(text):
 def run_one(corner, folder, codes, solver, t_stop, pwl=False):
     timing = lane.Timing(t_stop=t_stop)
     usage = {}
-    if pwl:
-        original = lane.stimulus
-        lane.stimulus = lambda *args, **kwargs: pwl_twin(original(*args, **kwargs))
-    try:
-        wave, _ = bench.simulate_lane(corner, folder, codes, timing, bench.lane_bits(timing), solver=solver,
-                                      usage=usage)
-    finally:
-        if pwl:
-            lane.stimulus = original
+    wave, _ = bench.simulate_lane(corner, folder, codes, timing, bench.lane_bits(timing), solver=solver,
+                                  usage=usage, rewrite=pwl_twin if pwl else None)
     stats = statistics(Path(folder) / "lane.log")
     stats["cpu_s"] = usage["cpu_s"]
     (Path(folder) / "cpu_s.txt").write_text(f"{usage['cpu_s']:.1f}\n")

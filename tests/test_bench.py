@@ -460,3 +460,16 @@ def test_span_holds_two_places_for_each_slip():
     assert all(sum(n % 16 == slip for n in places) == 2 for slip in range(16))
     with pytest.raises(prbs.PrbsError):
         bench.found_slip(received(SENT, 50, 4), SENT[:80], 74)
+
+
+def test_pwl_twin_writes_the_same_corners_as_pwl_sources():
+    from fundq import converge
+    victim, aggressor0, aggressor2 = bench.victim_and_aggressors(64)
+    deck = lane.stimulus(victim, aggressor0, aggressor2, VDD, lane.Timing(t_stop=3e-9))
+    twin = converge.pwl_twin(deck)
+    print("the convergence study's PWL twin of the lane stimulus")
+    assert not [line for line in twin.splitlines() if line.startswith(("B", "+"))]
+    line = next(line for line in twin.splitlines() if line.startswith("Vagg0 "))
+    values = [float(v) for v in line.split("PWL(")[1].rstrip(")").split()]
+    t, v = stimulus.points_of(deck, "Bagg0")
+    assert np.allclose(values[0::2], t, rtol=0, atol=1e-18) and np.allclose(values[1::2], v)
