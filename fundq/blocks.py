@@ -78,8 +78,16 @@ def training_figures(result):
         for key in ("delay_code", "slip", "trim_even", "trim_odd", "deskew_width"):
             if f"{key}_{bit}" in result:
                 figures[f"{key}_{bit}"] = result[f"{key}_{bit}"]
-    for line in result.get("failed_checks", []):
+    # every failed check counts, the run's bound included
+    failed = result.get("failed_checks")
+    if failed is None or "checks" not in result:
+        raise SimulationError("training returned no count of its checks")
+    for line in failed:
         log(f"blocks: model check failed: {line}")
+    log(f"blocks: {len(failed)} of {int(result['checks'])} training checks failed"
+        f"{', the run ended by its bound' if result.get('bound') else ''}")
+    figures["training_checks"] = result["checks"]
+    figures["training_failed_checks"] = len(failed)
     codes = {"pu": int(result["code_pu"]), "pd": int(result["code_pd"])}
     for key, name in (("vref_code", "vref"), ("trim_even_0", "trim_even"), ("trim_odd_0", "trim_odd"),
                       ("delay_code_0", "delay"), ("slip_0", "slip")):

@@ -31,6 +31,7 @@ ENTRIES = [
     ("strobe_even_ps", 128, True),
     ("strobe_odd_ps", 128, True),
     ("dqs_settle_ns", 1, False),
+    ("delay_min_pulse_ps", 1, False),
     ("div8_restart_cycles", 1, False),
     ("div8_ck8_ps", 1, False),
     ("demux8_margin_ps", 1, False),
@@ -650,6 +651,85 @@ def add_increments(line):
     return table, error
 
 
+# narrowest pulse through the line
+
+# A wide reference pulse gives the line's delay, and then high pulses and low pulses
+# of each width follow, one to a slot. The transient starts from the zero state,
+# so the reference comes after a warm-up.
+LINE_PULSE_WIDTHS = (24e-12, 32e-12, 40e-12, 48e-12, 56e-12)
+LINE_PULSE_WARM = 800e-12
+LINE_PULSE_REFERENCE = 160e-12
+LINE_PULSE_SLOT = 300e-12
+
+
+def line_pulse_estimate(corner):
+    """Upper estimate of the line's delay at code 127."""
+    base, step = LINE_DELAY.get(corner.name, LINE_DELAY["ss"])
+    grow = 1 + 0.2 * max(corner.params.get("wirescale", 1.0) - 1, 0)
+    return (base + 127 * step) * grow
+
+
+def line_pulse_stimulus(corner):
+    """The line's input; returns the deck's lines and each test pulse's (width, high, start)."""
+    vdd = corner.vdd
+    estimate = line_pulse_estimate(corner)
+    changes = [(0.0, 0), (LINE_PULSE_WARM, 1), (LINE_PULSE_WARM + LINE_PULSE_REFERENCE, 0)]
+    pulses = []
+    t = LINE_PULSE_WARM + LINE_PULSE_REFERENCE + LINE_PULSE_SLOT
+    for high in (True, False):
+        if not high:
+            changes.append((t, 1))
+            t += LINE_PULSE_SLOT
+        for width in LINE_PULSE_WIDTHS:
+            pulses.append((width, high, t))
+            changes += [(t, int(high)), (t + width, int(not high))]
+            t += LINE_PULSE_SLOT
+    stop = t + estimate
+    lines = ["* pulses, written by fundq/characterise.py for each run",
+             pwl_levels("Bin", "in_src", changes, vdd, STROBE_EDGE),
+             f".tran {STROBE_TMAX[corner.process] * 1e12:g}p {stop * 1e9:.4f}n uic"]
+    return "\n".join(lines) + "\n", pulses, estimate
+
+
+def line_pulse_figures(path, vdd, pulses, estimate):
+    """Narrowest width from which every wider pulse of both kinds reaches both outputs whole, in ps."""
+    from fundq import raw
+    wave = raw.read_raw(path, names=("v(in)", "v(out)", "v(outb)"))
+    t = wave["time"].real
+    edges = {name: [raw.crossings(t, wave[f"v({name})"].real, vdd / 2, rising=rising, hysteresis=0.1 * vdd)
+                    for rising in (True, False)] for name in ("in", "out", "outb")}
+
+    # line delay from the reference pulse
+    rises = edges["out"][0]
+    rises = rises[(rises > LINE_PULSE_WARM + estimate / 2) & (rises < LINE_PULSE_WARM + estimate)]
+    if len(rises) != 1:
+        raise spice.SimulationError(f"delay line: the reference pulse gave {len(rises)} rising edges at out "
+                                    f"between {estimate / 2 * 1e12:.0f} and {estimate * 1e12:.0f} ps, not 1")
+    delay = rises[0] - LINE_PULSE_WARM
+
+    carried = {}
+    for width, high, start in pulses:
+        low, top = start + delay - 100e-12, start + delay + LINE_PULSE_SLOT - 100e-12
+        counts = [len(e[(e >= low) & (e < top)]) for name in ("out", "outb") for e in edges[name]]
+        carried[(width, high)] = counts == [1, 1, 1, 1]
+    passing = [w for w in LINE_PULSE_WIDTHS if all(carried[(v, high)] for v in LINE_PULSE_WIDTHS if v >= w
+                                                   for high in (True, False))]
+    if not passing:
+        raise spice.SimulationError(f"delay line: no pulse of up to {LINE_PULSE_WIDTHS[-1] * 1e12:g} ps "
+                                    "reached both outputs at code 127")
+    return {"delay_min_pulse_ps": min(passing) * 1e12, "line_pulse_delay_ps": delay * 1e12}
+
+
+def measure_line_pulse(corner, folder):
+    """Narrowest high and low pulse that the lane's line carries at code 127."""
+    folder = prepare(folder, corner)
+    spice.log(f"characterise: narrowest pulse through the delay line at {corner.name}")
+    stimulus, pulses, estimate = line_pulse_stimulus(corner)
+    (folder / "line_pulse_stimulus.spice").write_text(stimulus)
+    spice.run(spice.ROOT / "benches" / "char_line_pulse.sp", folder, expect=["line_pulse_done"])
+    return line_pulse_figures(folder / "line_pulse.raw", corner.vdd, pulses, estimate)
+
+
 # slicer and ZQ comparator trip points
 
 # Trim codes measured on xse; the table is linear in the magnitude between them.
@@ -1183,7 +1263,8 @@ def measure(corner, folder):
             ("ser", lambda: measure_ser(corner, folder / "ser")),
             ("pulses", lambda: measure_pulses(corner, folder / "pulse")),
             ("legs", lambda: measure_legs(corner, folder / "leg")),
-            ("vref", lambda: measure_vref(corner, folder / "vref"))]
+            ("vref", lambda: measure_vref(corner, folder / "vref")),
+            ("line_pulse", lambda: measure_line_pulse(corner, folder / "line_pulse"))]
     results = run_jobs(jobs)
     values = {"vdd_v": corner.vdd, "ui_ps": UI_PS, "zq_ref_ohm": ZQ_REF_OHM}
     figures = {}
@@ -1216,6 +1297,11 @@ def measure(corner, folder):
         figures["strobe_range_ps"] = table[127][0] - table[0][0]
     notes.append("the strobe's duty-cycle error at the end of the strobe wire is in the strobe tables, "
                  "which hold both edges, and is no entry of its own")
+
+    values["delay_min_pulse_ps"] = results["line_pulse"]["delay_min_pulse_ps"]
+    figures.update(results["line_pulse"])
+    notes.append(f"delay_min_pulse_ps is the narrowest of {', '.join(f'{w * 1e12:g}' for w in LINE_PULSE_WIDTHS)} ps "
+                 "from which every wider high and low pulse reaches both outputs at code 127")
 
     values.update({key: results["rxdig"][key] for key in ("div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps")})
     figures.update(results["rxdig"])

@@ -23,6 +23,10 @@ MODEL_FILES = ["fundq_params.sv", "transport_delay.sv", "driver_leg_model.sv", "
                "zq_model.sv", "slicer_model.sv", "ser_model.sv", "channel_model.sv", "dqs_rx_model.sv",
                "delay_line_model.sv", "div8_model.sv", "demux8_model.sv", "fundq_slice_model.sv"]
 REPLAY_FILES = ["fundq_params.sv", "transport_delay.sv", "driver_leg_model.sv", "channel_model.sv"]
+ASSERTION_FILES = ["fundq_params.sv", "transport_delay.sv", "dqs_rx_model.sv", "delay_line_model.sv",
+                   "div8_model.sv", "demux8_model.sv", "slicer_model.sv"]
+TOPS = {"logic": ("logic_tb", "fundq_logic_tb"), "replay": ("replay_tb", "replay_tb"),
+        "assertions": ("assertions_tb", "block_assertions_tb")}
 
 # Keep loops rolled and modules apart, so that the sixteen bits share one copy of
 # their code, and compile the C++ as one unit. Each cuts the build's CPU time, which
@@ -65,12 +69,14 @@ def sources(top):
     """Source files of the logic bench or the replay, in compile order."""
     if top == "replay":
         files = [MODEL / name for name in REPLAY_FILES] + [BENCH / "replay_tb.sv"]
+    elif top == "assertions":
+        files = [MODEL / name for name in ASSERTION_FILES] + [ROOT / "tb" / "model" / "block_assertions_tb.sv"]
     elif top == "logic":
         package = RTL / "fundq_pkg.sv"
         logic = sorted(path for path in RTL.glob("*.sv") if path != package)
         files = [package] + logic + [MODEL / name for name in MODEL_FILES] + [BENCH / "fundq_logic_tb.sv"]
     else:
-        raise ModelError(f"no bench {top!r}; logic or replay")
+        raise ModelError(f"no bench {top!r}; {', '.join(TOPS)}")
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise ModelError(f"missing sources: {', '.join(missing)}")
@@ -81,9 +87,8 @@ def build(folder, top="logic"):
     """Build the Verilator bench from source into folder and return the binary."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    name = "logic_tb" if top == "logic" else "replay_tb"
-    module = "fundq_logic_tb" if top == "logic" else "replay_tb"
     files = sources(top)
+    name, module = TOPS[top]
     binary = folder / "obj" / name
     binary.unlink(missing_ok=True)
     makefile = f"V{module}.mk"
@@ -128,6 +133,8 @@ def parse_run(text, case):
                 raise ModelError(f"{case}: unparsed figure line {line!r}")
         elif line.startswith("note "):
             notes.append(line[5:])
+        elif line.startswith("assertion "):
+            notes.append(line)
         elif line.startswith("case ") and " done " in line:
             finished = DONE.match(line)
             if not finished:
@@ -179,6 +186,7 @@ def train_with(binary, params_path, folder, seed=3):
         log(f"model: {note}")
     figures = dict(figures)
     figures["bound"] = float(any(name.endswith(".bound") and not ok for name, ok, _ in checks))
+    figures["checks"] = float(len(checks))
     figures["failed_checks"] = [f"{name}: {detail}" for name, ok, detail in checks if not ok]
     return figures
 

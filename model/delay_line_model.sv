@@ -10,16 +10,27 @@ module delay_line_model (
 );
 
   logic [1:0] previous = 2'b00;
+  real        last_ps [2] = '{-1.0e9, -1.0e9};
 
   transport_delay #(.Width(2)) u_line (.q_o(out_o));
 
   // rising edges take the even delay of the code, falling edges the odd one
   always @(in_i) begin
-    real delay_ps;
-    if ((in_i & ~previous) != 2'b00) delay_ps = fundq_params::strobe_even_ps[code_i] + shift_ps_i;
-    else delay_ps = fundq_params::strobe_odd_ps[code_i] + shift_ps_i;
+    real out_ps;
+    if ((in_i & ~previous) != 2'b00) out_ps = $realtime + fundq_params::strobe_even_ps[code_i] + shift_ps_i;
+    else out_ps = $realtime + fundq_params::strobe_odd_ps[code_i] + shift_ps_i;
+    u_line.schedule(in_i, out_ps);
+
+    // no output pulse narrower than the line carries
+    for (int b = 0; b < 2; b++) begin
+      if (in_i[b] != previous[b]) begin
+        fundq_params::assert_holds(out_ps - last_ps[b] >= fundq_params::delay_min_pulse_ps, "delay_line.min_pulse",
+                                   $sformatf("output %0d pulse of %.1f ps at code %0d, narrowest carried %.1f ps", b,
+                                             out_ps - last_ps[b], code_i, fundq_params::delay_min_pulse_ps));
+        last_ps[b] = out_ps;
+      end
+    end
     previous = in_i;
-    u_line.schedule(in_i, $realtime + delay_ps);
   end
 
 endmodule

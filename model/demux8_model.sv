@@ -11,14 +11,30 @@ module demux8_model (
   output longint       tag_o
 );
 
+  // Inside half the step of the characterisation's margin search, the model cannot
+  // tell on which clock the transistors load.
+  localparam real ClearPs = 6.0;
+
   logic [7:0] shift = '0;
+  real        falling_ps = -1.0e9;
+  real        ck8_ps = -1.0e9;
   logic [1:0] seen = '0;
   longint     tags [8];
 
   initial q_o = '0;
 
   // shift on the falling clock, q0 the earliest bit
+  // ck8 clear of the sampling edge
+  always @(ck8_i) begin
+    ck8_ps = $realtime;
+    fundq_params::assert_holds(ck8_ps - falling_ps >= ClearPs, "demux8.ck8_clear",
+                               $sformatf("ck8 moved %.1f ps after the falling clock", ck8_ps - falling_ps));
+  end
+
   always @(negedge ck_i) begin
+    falling_ps = $realtime;
+    fundq_params::assert_holds(falling_ps - ck8_ps >= ClearPs, "demux8.ck8_clear",
+                               $sformatf("ck8 moved %.1f ps before the falling clock", falling_ps - ck8_ps));
     shift = {d_i, shift[7:1]};
     for (int i = 0; i < 7; i++) tags[i] = tags[i + 1];
     tags[7] = tag_i;

@@ -10,6 +10,7 @@ module div8_model (
 );
 
   int count = 0;
+  int low_edges = 0;
 
   transport_delay #(.Width(1)) u_out (.q_o(ck8_o));
   transport_delay #(.Width(1)) u_sample (.q_o(ck8_sample_o));
@@ -23,12 +24,21 @@ module div8_model (
     return at_ps > 0.0 ? at_ps : 0.0;
   endfunction
 
+  // A restart needs a rising strobe edge while the enable is low, because the
+  // transistors see the enable only on that edge.
+  always @(negedge en_i) low_edges = 0;
+  always @(posedge en_i) begin
+    fundq_params::assert_holds(low_edges > 0, "div8.restart_seen",
+                               "the enable was low over no rising strobe edge, so div8 kept its count");
+  end
+
   // Restart from the enable as sampled on its own strobe. The first ck8 edge comes
   // div8_restart_cycles rises after the enable is seen high.
   always @(posedge ck_i) begin
     automatic int restart = int'(fundq_params::div8_restart_cycles);
     if (!en_i) begin
       count = 0;
+      low_edges++;
       u_out.schedule(1'b0, $realtime + fundq_params::div8_ck8_ps);
       u_sample.schedule(1'b0, $realtime + sample_ps());
     end else begin

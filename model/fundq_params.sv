@@ -25,6 +25,7 @@ package fundq_params;
   real strobe_even_ps [DelayCodes];
   real strobe_odd_ps [DelayCodes];
   real dqs_settle_ns;
+  real delay_min_pulse_ps;
   real div8_restart_cycles;
   real div8_ck8_ps;
   real demux8_margin_ps;
@@ -90,7 +91,7 @@ package fundq_params;
       "slicer_offset_v": return 2;
       "pulse_v", "xtalk_near_v", "xtalk_far_v": return PulseMax;
       "vdd_v", "ui_ps", "leg_pd_flat_pct", "leg_pu_flat_pct", "zq_ref_ohm", "zq_offset_v",
-      "dqs_settle_ns", "div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps",
+      "dqs_settle_ns", "delay_min_pulse_ps", "div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps",
       "ser_jitter_pp_ps", "pulse_step_ps", "high_v": return 1;
       default: return 0;
     endcase
@@ -112,6 +113,7 @@ package fundq_params;
       "strobe_even_ps": strobe_even_ps[index] = value;
       "strobe_odd_ps": strobe_odd_ps[index] = value;
       "dqs_settle_ns": dqs_settle_ns = value;
+      "delay_min_pulse_ps": delay_min_pulse_ps = value;
       "div8_restart_cycles": div8_restart_cycles = value;
       "div8_ck8_ps": div8_ck8_ps = value;
       "demux8_margin_ps": demux8_margin_ps = value;
@@ -123,6 +125,20 @@ package fundq_params;
       "high_v": high_v = value;
       default: ;
     endcase
+  endfunction
+
+  // block-model assertions
+  int assertion_failures = 0;
+  int assertions_by_name [string];
+
+  // Count a violated assertion and print its first three occurrences. The run goes on,
+  // so that training still ends with its figures and the bench judges the count.
+  function automatic void assert_holds(bit holds, string name, string detail);
+    if (holds) return;
+    assertion_failures++;
+    if (!assertions_by_name.exists(name)) assertions_by_name[name] = 0;
+    assertions_by_name[name]++;
+    if (assertions_by_name[name] <= 3) $display("assertion %s FAIL at %.1f ps : %s", name, $realtime, detail);
   endfunction
 
   // Stop the run on a parameter fault, so that no table is clamped or guessed
@@ -163,7 +179,7 @@ package fundq_params;
     string names [$] = '{"vdd_v", "ui_ps", "leg_pd_g_s", "leg_pu_g_s", "leg_pd_flat_pct",
                          "leg_pu_flat_pct", "zq_ref_ohm", "zq_offset_v", "slicer_offset_v",
                          "trim_v", "vref_v", "strobe_even_ps", "strobe_odd_ps", "dqs_settle_ns",
-                         "div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps",
+                         "delay_min_pulse_ps", "div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps",
                          "ser_jitter_pp_ps", "pulse_step_ps", "pulse_v", "xtalk_near_v",
                          "xtalk_far_v", "high_v"};
     real values [$];
@@ -241,6 +257,7 @@ package fundq_params;
     check_positive("zq_ref_ohm", zq_ref_ohm);
     check_positive("pulse_step_ps", pulse_step_ps);
     check_positive("high_v", high_v);
+    check_positive("delay_min_pulse_ps", delay_min_pulse_ps);
     check_positive("leg_pd_g_s 0", leg_pd_g_s[0]);
     check_positive("leg_pu_g_s 0", leg_pu_g_s[0]);
     if (ui_ps < 0.999 * UiNominalPs || ui_ps > 1.001 * UiNominalPs)

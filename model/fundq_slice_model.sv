@@ -107,6 +107,7 @@ module fundq_slice_model #(
     .en_i         (dqs_rx_en_i),
     .gate_i       (dqs_gate_i),
     .extra_edge_i,
+    .used_i       (|div_en_i),
     .strobe_o     (strobe),
     .gated_o      (strobe_gated)
   );

@@ -16,12 +16,25 @@ module slicer_model #(
   output real        trip_v_o
 );
 
+  // The trip tables were measured with clock phases of one UI. A phase under three
+  // quarters of that leaves regeneration or reset outside what was characterised.
+  localparam real PhaseFraction = 0.75;
+
   longint unsigned state;
   bit seeded = 0;
+  real edge_ps = -1.0e9;
 
   // trip = offset + T(trim), signed sign-magnitude code
   always_comb begin
     trip_v_o = fundq_params::slicer_offset_v[Side] + fundq_params::trim_v[signed_trim(trim_i) + 63];
+  end
+
+  // each clock phase long enough to decide and reset
+  always @(ck_i) begin
+    if (edge_ps >= 0.0)
+      fundq_params::assert_holds($realtime - edge_ps >= PhaseFraction * fundq_params::ui_ps, "slicer.clock_phase",
+                                 $sformatf("%s phase of %.1f ps", ck_i ? "reset" : "decision", $realtime - edge_ps));
+    edge_ps = $realtime;
   end
 
   // decide on the rising clock, input noise added

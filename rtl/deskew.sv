@@ -32,13 +32,14 @@ module deskew import fundq_pkg::*; (
   output logic [NBITS-1:0][LATENCY_BITS-1:0]    latency_o
 );
 
-  typedef enum logic [2:0] {
-    DS_IDLE, DS_RESTART, DS_SETTLE, DS_LOCK, DS_CHECK, DS_NEXT, DS_MEASURE, DS_MEASURE_WAIT
+  typedef enum logic [3:0] {
+    DS_IDLE, DS_RESTART, DS_SETTLE, DS_LOCK, DS_CHECK, DS_NEXT, DS_WALK, DS_MEASURE, DS_MEASURE_WAIT
   } ds_state_e;
 
   ds_state_e                            state_q, state_d;
   logic                                 final_q, final_d;
   logic [DELAY_BITS-1:0]                code_q, code_d;
+  logic [NBITS-1:0][DELAY_BITS-1:0]     walk_q, walk_d;
   logic [TIME_BITS-1:0]                 wait_q, wait_d;
   logic [NBITS-1:0][TIME_BITS-1:0]      count_q, count_d;
   logic [NBITS-1:0]                     even_bad_q, even_bad_d;
@@ -77,6 +78,7 @@ module deskew import fundq_pkg::*; (
     state_d      = state_q;
     final_d      = final_q;
     code_d       = code_q;
+    walk_d       = walk_q;
     wait_d       = wait_q;
     count_d      = count_q;
     even_bad_d   = even_bad_q;
@@ -167,11 +169,28 @@ module deskew import fundq_pkg::*; (
         end
         wait_d = '0;
         if (code_q == DELAY_CODE_LAST) begin
-          final_d = 1'b1;
+          walk_d  = {NBITS{code_q}};
+          state_d = DS_WALK;
         end else begin
-          code_d = code_q + 1'b1;
+          code_d  = code_q + 1'b1;
+          state_d = DS_RESTART;
         end
-        state_d = DS_RESTART;
+      end
+
+      // Step each code to its centre one code a word. A jump of the code under the
+      // running strobe would cut a strobe pulse in the line shorter than it carries.
+      DS_WALK: begin
+        for (int b = 0; b < NBITS; b++) begin
+          if (walk_q[b] < centre[b]) begin
+            walk_d[b] = walk_q[b] + 1'b1;
+          end else if (walk_q[b] > centre[b]) begin
+            walk_d[b] = walk_q[b] - 1'b1;
+          end
+        end
+        if (walk_q == centre) begin
+          final_d = 1'b1;
+          state_d = DS_RESTART;
+        end
       end
 
       // the final code has had its own restart; measure the latency there
@@ -206,6 +225,7 @@ module deskew import fundq_pkg::*; (
       state_q      <= DS_IDLE;
       final_q      <= 1'b0;
       code_q       <= '0;
+      walk_q       <= '0;
       wait_q       <= '0;
       count_q      <= '0;
       even_bad_q   <= '0;
@@ -222,6 +242,7 @@ module deskew import fundq_pkg::*; (
       state_q      <= state_d;
       final_q      <= final_d;
       code_q       <= code_d;
+      walk_q       <= walk_d;
       wait_q       <= wait_d;
       count_q      <= count_d;
       even_bad_q   <= even_bad_d;
@@ -239,7 +260,7 @@ module deskew import fundq_pkg::*; (
 
   // every bit on the sweep code, then each on its own centre
   for (genvar b = 0; b < NBITS; b++) begin : g_code
-    assign code_o[b] = final_q ? centre[b] : code_q;
+    assign code_o[b] = (final_q || state_q == DS_WALK) ? walk_q[b] : code_q;
   end
 
   // results and flag are settled when done is seen

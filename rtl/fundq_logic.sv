@@ -187,7 +187,7 @@ module fundq_logic import fundq_pkg::*; (
       // restart div8 on the running strobe and let the FIFO fill
       TR_RX_START: begin
         wait_d = wait_q + 1'b1;
-        if (wait_q >= TIME_BITS'(DIV_RESTART_CYCLES) + settle_wait) begin
+        if (wait_q >= TIME_BITS'(STROBE_START_WORDS + DIV_RESTART_CYCLES) + settle_wait) begin
           train_d      = TR_OFFSET;
           offset_start = 1'b1;
         end
@@ -498,7 +498,9 @@ module fundq_logic import fundq_pkg::*; (
       cal_o            = offset_phase;
       dqs_rx_en_o      = 1'b1;
       dqs_gate_o       = 1'b1;
-      div_en_o         = (rx_start && wait_q < TIME_BITS'(DIV_RESTART_CYCLES)) ? '0 : '1;
+      // div8 restarts on the running strobe, so its enable stays low until the
+      // first edges have reached it
+      div_en_o         = (rx_start && wait_q < TIME_BITS'(STROBE_START_WORDS + DIV_RESTART_CYCLES)) ? '0 : '1;
       fifo_restart_all = rx_start;
       trim_o           = offset_trim;
       zq_trim_o        = offset_zq_trim;

@@ -69,6 +69,9 @@ package fundq_pkg;
 
   // fixed sequencing constants
   localparam int DIV_RESTART_CYCLES = 2;
+  // The first strobe edge reaches div8 3.7 ns (2.8 words) after the strobe starts at
+  // tt, through the serializer's pipeline, the channel and the line at code 0.
+  localparam int STROBE_START_WORDS = 4;
   localparam int FIFO_DEPTH         = 8;
   localparam int FIFO_START_WORDS   = 2;
   localparam int LATENCY_MIN_BITS   = 64;

@@ -621,3 +621,71 @@ def test_slicer_clock_and_windows_trace_their_pulse_sources(tmp_path):
         print(f"  {label}: largest difference {error:.2e} V")
         assert error < 1e-9, label
     assert np.ptp(table[:, 2]) == pytest.approx(0.7) and np.ptp(table[:, 4]) == pytest.approx(1.0)
+
+
+def line_pulse_wave(corner, delay, carried):
+    """The pulse deck's waves for a line of known delay that carries the (width, high) pulses given."""
+    stimulus, pulses, estimate = characterise.line_pulse_stimulus(corner)
+    vdd = corner.vdd
+    dt = 0.5e-12
+    stop = pulses[-1][2] + characterise.LINE_PULSE_SLOT + estimate
+    t = np.arange(0, stop, dt)
+    level = np.zeros(len(t))
+    warm = characterise.LINE_PULSE_WARM
+    level[(t >= warm) & (t < warm + characterise.LINE_PULSE_REFERENCE)] = 1
+    low_start = min(start for _, high, start in pulses if not high) - characterise.LINE_PULSE_SLOT
+    level[t >= low_start] = 1
+    out = np.roll(level, int(round(delay / dt)))
+    out[: int(round(delay / dt))] = 0
+    for width, high, start in pulses:
+        inside = (t >= start) & (t < start + width)
+        level[inside] = 1 if high else 0
+        if carried(width, high):
+            out[(t >= start + delay) & (t < start + width + delay)] = 1 if high else 0
+    return {"time": t, "v(in)": level * vdd, "v(out)": out * vdd, "v(outb)": (1 - out) * vdd}, pulses, estimate
+
+
+@pytest.mark.parametrize("narrowest, carried", [
+    (40.0, lambda width, high: width >= 39e-12),
+    (48.0, lambda width, high: width >= 47e-12 if high else width >= 39e-12),
+    (48.0, lambda width, high: width >= 39e-12 if high else width >= 47e-12),
+    (56.0, lambda width, high: width >= 39e-12 and not (width == 48e-12 and not high)),
+    (24.0, lambda width, high: True),
+])
+def test_line_pulse_known_narrowest(tmp_path, narrowest, carried):
+    from fundq import spice
+    corner = spice.make_corner("tt", "tt", 0.7, 25, 1, 1)
+    print(f"line pulse: a line that carries from {narrowest:g} ps")
+    wave, pulses, estimate = line_pulse_wave(corner, 430e-12, carried)
+    write_raw(tmp_path / "line_pulse.raw", wave)
+    figures = characterise.line_pulse_figures(tmp_path / "line_pulse.raw", 0.7, pulses, estimate)
+    assert figures["delay_min_pulse_ps"] == narrowest
+    assert figures["line_pulse_delay_ps"] == pytest.approx(430, abs=1)
+
+
+def test_line_that_carries_no_pulse_fails(tmp_path):
+    from fundq import spice
+    corner = spice.make_corner("tt", "tt", 0.7, 25, 1, 1)
+    wave, pulses, estimate = line_pulse_wave(corner, 430e-12, lambda width, high: False)
+    write_raw(tmp_path / "line_pulse.raw", wave)
+    with pytest.raises(spice.SimulationError, match="no pulse"):
+        characterise.line_pulse_figures(tmp_path / "line_pulse.raw", 0.7, pulses, estimate)
+
+
+def test_line_pulse_without_its_reference_fails(tmp_path):
+    from fundq import spice
+    corner = spice.make_corner("tt", "tt", 0.7, 25, 1, 1)
+    wave, pulses, estimate = line_pulse_wave(corner, 1.5 * estimate_of(corner), lambda width, high: True)
+    write_raw(tmp_path / "line_pulse.raw", wave)
+    with pytest.raises(spice.SimulationError, match="reference pulse"):
+        characterise.line_pulse_figures(tmp_path / "line_pulse.raw", 0.7, pulses, estimate)
+
+
+def estimate_of(corner):
+    return characterise.line_pulse_estimate(corner)
+
+
+def test_line_pulse_missing_raw_fails(tmp_path):
+    from fundq import raw
+    with pytest.raises(raw.RawError):
+        characterise.line_pulse_figures(tmp_path / "none.raw", 0.7, [(24e-12, True, 1e-9)], 500e-12)

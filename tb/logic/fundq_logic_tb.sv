@@ -184,6 +184,10 @@ module fundq_logic_tb import fundq_pkg::*; ();
   endfunction
 
   task automatic finish();
+    foreach (fundq_params::assertions_by_name[name])
+      $display("note assertion %s fired %0d times", name, fundq_params::assertions_by_name[name]);
+    check("model_assertions", fundq_params::assertion_failures == 0,
+          $sformatf("%0d violated assertions in the block models", fundq_params::assertion_failures));
     $display("case %s done checks=%0d failures=%0d", case_name, checks, failures);
     $finish;
   endtask
