@@ -253,12 +253,12 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - A failed training check passes the blocks bench.
      - high
      - Any failed check or a run ended by its bound fails the bench.
-     - not built; item training_checks_gate
+     - blocks prints ``training_checks`` and ``training_failed_checks``, and the configuration's row ``training_checks`` holds the count at 0 at every corner; tests/test_blocks.py. The bench exits 0 with the count, not non-zero, because a bench that exits non-zero under a planted fault is a crash and no catch (signoff's help on faults), and the dqs_rx fault fails training.
    * - T9
      - The block models carry no assertions.
      - medium
      - Each block model asserts what its transistors must hold.
-     - not built; item block_model_assertions
+     - five assertions in delay_line, dqs_rx, div8, demux8 and the slicer (model doc, Assertions), counted by the check ``model_assertions`` of every logic-bench case and training run; tests/test_model_assertions.py fires each alone. They found two faults of the training, both mended (logic notes).
    * - T10
      - A strobe that never settles reads as a duty-cycle error of 0 ps.
      - medium

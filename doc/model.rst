@@ -34,7 +34,7 @@ Blocks
      - q = (inp − inm + noise > trip), trip = ``slicer_offset_v`` + ``trim_v``\ [t + 63]
    * - ``dqs_rx_model``
      - dqs_rx and the strobe gate
-     - the strobe follows the DQS crossings once ``dqs_settle_ns`` has passed after enable, and the gate passes it to div8 and demux8
+     - the strobe follows the DQS crossings once ``dqs_settle_ns`` has passed after enable, and the gate passes it to div8 and demux8; the bench can add one whole extra strobe cycle on the parked strobe, 100 ps after the gate opens
    * - ``delay_line_model``
      - delay_line
      - a rising edge is delayed by ``strobe_even_ps``\ [code], a falling edge by ``strobe_odd_ps``\ [code]
@@ -56,6 +56,39 @@ The demux8 flops sample ck8 through their own clock buffer, so the pad-level del
 
 The comparator's swap exchanges its inputs, so its output is inverted while ``zq_swap`` is high and its offset acts on the other side. With ``cal`` high every slicer and the ZQ comparator see a zero input. Every slicer adds 1 mV rms of Gaussian noise to its input, seeded from the run's seed and the slicer's place, so that offset calibration sees a ones rate between 0 and 1 near the trip point.
 
+Assertions
+----------
+
+Each block model asserts what its transistors must hold. A violated assertion prints its name, the model time and what was seen, for its first three occurrences, and the run goes on, so that training still ends with its figures. Every case of the logic bench and every training run ends with the check ``model_assertions``, which fails when any assertion fired, so a violation fails the logic bench and the blocks bench's ``training_checks`` row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - assertion
+     - holds when
+     - from
+   * - ``delay_line.min_pulse``
+     - every output pulse of the line, high and low, on both outputs, is at least ``delay_min_pulse_ps`` wide
+     - the narrowest of 24, 32, 40, 48 and 56 ps from which every wider pulse reaches both outputs of the lane's line at code 127 (``benches/char_line_pulse.sp``)
+   * - ``dqs_rx.settled_before_use``
+     - the gate opens with a div8 enabled only once ``dqs_settle_ns`` has passed since the receiver's enable
+     - the strobe path's characterisation
+   * - ``div8.restart_seen``
+     - the enable was low over at least one rising strobe edge before it rises, because div8 takes its enable through two flops on its own strobe
+     - the circuit
+   * - ``demux8.ck8_clear``
+     - demux8's copy of ck8 changes at least 6 ps away from the falling clock on which it is sampled, half the 12 ps step of the search that finds ``demux8_margin_ps``
+     - the div8 and demux8 characterisation
+   * - ``slicer.clock_phase``
+     - each phase of the slicer's clock is at least 0.75 UI, because the trip tables were measured with phases of one UI
+     - the slicer characterisation
+
+Codes need no assertion of their own: every code is as wide as its table, and the reader requires an entry at every index.
+
+``tb/model/block_assertions_tb.sv`` drives the five models directly. Its clean case runs the strobe path from DQS to ck8 and fires none, and each other case breaks one rule and fires that assertion alone (``tests/test_model_assertions.py``).
+
+The assertions found two faults of the training, both mended in the logic. div8's first enable came 1.3 ns before the first strobe edge reached it, so the transistor div8 would have kept the count it powered up with. Its enable now stays low for four words more (``STROBE_START_WORDS``), the strobe's 3.7 ns from its start to div8 at tt and a word to spare. Deskew jumped every code from 127 to its centre under the running strobe, which cut one pulse of both clocks to −125 ps at tt. It now walks each code to its centre one code a word, which adds at most 127 words (0.17 µs) to training.
+
 Parameters
 ----------
 
@@ -65,7 +98,7 @@ The file holds one entry a line as ``name index value``, and lines that start wi
 - an unknown name, an index out of range, or an entry given twice;
 - a name or a table entry that is missing, or pulse tables of different lengths;
 - a leg, trim or reference table that is not monotonic rising;
-- a trim table that is not 0 at code 0, a UI other than 83.333 ps, or a non-positive supply, reference resistor, pulse step, high level or strobe delay.
+- a trim table that is not 0 at code 0, a UI other than 83.333 ps, or a non-positive supply, reference resistor, pulse step, high level, narrowest line pulse or strobe delay.
 
 The strobe tables are not required to be monotonic, because the delay bench judges that row and the model must show a faulty line as it is.
 
@@ -81,7 +114,7 @@ Logic bench
      - what it does
      - passes when
    * - cold
-     - trains from reset at the default registers, runs PRBS7 traffic, goes idle, makes the strobe path 10 ps faster, wakes, then idles and wakes once more with one extra strobe edge through the gate
+     - trains from reset at the default registers, runs PRBS7 traffic, goes idle, makes the strobe path 10 ps faster, wakes, then idles and wakes once more with one extra strobe cycle through the gate
      - training ends without a flag, every bit got words during offset calibration, the ZQ pull-up code is within one code of the one nearest 240 Ω and the pull-down within one of the one nearest the calibrated pull-up, every trim leaves at most one trim step of offset plus the 1 mV of slicer noise, every slicer samples within 0.1 UI of its eye centre, 256 words of traffic and 64 words after the wake are error-free, every bit delivered the UI sent before idle_req, and the extra edge sets extra_edge
    * - open_reference
      - trains with the ZQ reference disconnected

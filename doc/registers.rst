@@ -132,9 +132,9 @@ Training runs ZQ calibration, then offset calibration, then ZQ calibration again
 
 ZQ calibration drives ``zq_phase_o``, ``zq_code_o`` and ``zq_swap_o`` and reads ``zq_cmp_i`` through a two-flop synchroniser. In phase 0 the pull-up replica is searched against the 240 Ω reference. A high node means that the pull-up is too strong, so the trial bit is dropped. In phase 1 the pull-down replica is searched against the pull-up replica at the calibrated pull-up code, which is written to ZQ_CODES at the end of phase 0 and so is on ``code_pu_o``. There a high node means that the pull-down is too weak, so the bit is kept. Each phase makes one 6-step binary search with the comparator straight (code a) and one with its inputs swapped (code b), reading ``zq_cmp_i`` XOR ``zq_swap_o``, and takes (a + b + 1) >> 1. A result of 0 or 63 sets ``zq_sat`` and repeats the two searches of that phase. When ZQ_TIMEOUT expires first, ``cal_fail`` and ``timeout`` are both set and training ends, so an open reference (code 0 in every search) ends with all three flags. The second calibration runs after offset calibration has written ZQ_TRIM, with DQS still toggling and the cal switches open. It is needed because the chopped pair cancels the comparator's offset only to first order: the node's voltage bends against the code, and an untrimmed offset of 30 mV leaves both codes three steps off (logic notes).
 
-Offset calibration turns off the DQ legs and the DQ termination (``dq_drive_en_o`` and ``dq_odt_en_o`` low), keeps DQS toggling, enables ``dqs_rx_en_o`` and ``dqs_gate_o``, restarts every div8 and closes every cal switch (``cal_o``). It then searches all 32 slicers and the ZQ comparator at once. Step 0 reads the ones rate at trim 0 and sets the sign to 0 when the rate is above one half. Steps 1 to 6 try magnitude bits 5 to 0 and keep a bit when the rate stays on the side of step 0. Each step waits SETTLE_WAIT cycles and then counts OFFSET_WORDS words of each bit (8 decisions of each slicer a word) and OFFSET_WORDS samples of ``zq_cmp_i`` (one a cycle). SETTLE_WAIT must cover the receive path from the slicer to the checker, about four words, because words counted before that carry the previous trial trim.
+Offset calibration turns off the DQ legs and the DQ termination (``dq_drive_en_o`` and ``dq_odt_en_o`` low), keeps DQS toggling, enables ``dqs_rx_en_o`` and ``dqs_gate_o``, restarts every div8 and closes every cal switch (``cal_o``). Every ``div_en_o`` stays low for 6 cycles from the start of DQS, because the first strobe edge reaches div8 about 2.8 cycles after DQS starts, and div8 takes its enable on its own strobe. It then searches all 32 slicers and the ZQ comparator at once. Step 0 reads the ones rate at trim 0 and sets the sign to 0 when the rate is above one half. Steps 1 to 6 try magnitude bits 5 to 0 and keep a bit when the rate stays on the side of step 0. Each step waits SETTLE_WAIT cycles and then counts OFFSET_WORDS words of each bit (8 decisions of each slicer a word) and OFFSET_WORDS samples of ``zq_cmp_i`` (one a cycle). SETTLE_WAIT must cover the receive path from the slicer to the checker, about four words, because words counted before that carry the previous trial trim.
 
-Deskew sends PRBS7 on every bit and sweeps the delay code of all bits together from 0 to 127. At each code it holds ``div_en_o`` low for 2 cycles, raises it, holds the FIFOs in restart for SETTLE_WAIT cycles, seeds every checker from its first fresh word and checks DESKEW_WORDS words. A code passes for a bit when both the even and the odd slicer are error-free. The result of a bit is the centre of its widest run of passing codes that starts after code 0 and ends before code 127 (the lower of the two middle codes when the width is even). ``deskew_fail`` is set when a bit has no such run of at least MIN_RUN codes. Deskew then writes every bit's own code, restarts div8 once more, seeds the checkers, checks DESKEW_WORDS more words and measures the latency there, so the slip belongs to the final code's own restart. Errors in that check also set ``deskew_fail``.
+Deskew sends PRBS7 on every bit and sweeps the delay code of all bits together from 0 to 127. At each code it holds ``div_en_o`` low for 2 cycles, raises it, holds the FIFOs in restart for SETTLE_WAIT cycles, seeds every checker from its first fresh word and checks DESKEW_WORDS words. A code passes for a bit when both the even and the odd slicer are error-free. The result of a bit is the centre of its widest run of passing codes that starts after code 0 and ends before code 127 (the lower of the two middle codes when the width is even). ``deskew_fail`` is set when a bit has no such run of at least MIN_RUN codes. Deskew then walks every bit's code from 127 to its own centre one code a cycle, so that no strobe pulse in the line is cut short, restarts div8 once more, seeds the checkers, checks DESKEW_WORDS more words and measures the latency there, so the slip belongs to the final code's own restart. Errors in that check also set ``deskew_fail``.
 
 Bit order and latency
 ---------------------

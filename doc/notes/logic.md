@@ -21,3 +21,15 @@ At one stage of bring-up the logic counted 32897 errors in 256 words of traffic 
 ## ZQ codes off their target on other mismatch draws
 
 On mismatch draws other than the lane's seed 1, training's own ZQ checks failed at every corner: the pull-up code landed 4 to 10 codes from the code nearest 240 Ω and the pull-down 2 to 4 codes from its target, and the transistor legs at those codes gave 33.5 Ω pull-down at tt and 46.2 Ω at ss, outside the rows. Seed 1 leaves the ZQ comparator with 2.7 mV of offset at tt. Cause: ZQ calibration runs before offset calibration, so it sees the comparator's whole offset, and the chopped pair of searches cancels an offset only to first order. The replica node moves as g / (g + g_ref) with the leg's conductance, so the straight and swapped searches land unequal distances from the target, and at ss a large offset can also push one of them into code 63. On the tt parameter file with the ZQ comparator's offset set to -30 mV and +30 mV, the model gave pull-up 25 and pull-down 29 both times, against 22 and 27 (nearest 240 Ω and nearest the calibrated pull-up). Fix: training calibrates ZQ a second time after offset calibration has trimmed the ZQ comparator, with DQS still running and the cal switches open, and the lane takes the second codes. The same two files then gave 22 and 24, the codes of seed 1, and cold training grew from 9.89 µs to 11.17 µs. A first version of the second pass left the cal switches closed, which also shorts the ZQ comparator's inputs, so every search ran to 0 or 63 and both codes came out 32.
+
+## div8 enabled before its strobe arrived
+
+The block models' assertions (model notes, Assertions) found that offset calibration raised every div8 enable 2.7 ns after DQS started, while the first strobe edge reached div8 only after 4.0 ns at tt: 3.7 ns from the start of DQS to the DQS pad through the serializer's pipeline, and the line at code 0. div8 takes its enable through two flops on its own strobe, so the transistor div8 would have kept whatever count it powered up with, while the model's div8 counted from 0. Fix: the enable stays low for `STROBE_START_WORDS` = 4 words more, 6 words from the start of DQS, and offset calibration starts 4 words later.
+
+## Deskew's last code jump under the running strobe
+
+The same assertions found that deskew set every code from 127 to its centre in one step while the strobe ran. The edges already in the line kept the old delay and the next ones took the new, so one pulse of each clock of the line came out at -125 ps at tt (-128 ps at ss, -24 ps at ff), and the slicers saw a 43 ps phase. Fix: deskew walks each code to its centre one code a word, and then restarts div8 as before. Training at tt, ss and ff then fired no assertion and kept every code (delay code of bit 0: 19, 43 and 59); cold training grew from 11.17 µs to 11.27 to 11.32 µs over the three corners.
+
+## Extra strobe edge narrower than the line carries
+
+The wake case's extra strobe edge was a 30 ps pulse inside a low half of the strobe. The lane's delay line at code 127 carries no pulse narrower than 48 ps at tt and 56 ps at ss (characterisation, narrowest line pulse), so that edge would not have reached div8 in transistors. The model now adds one whole strobe cycle on the parked strobe 100 ps after the gate opens, which the line carries and which still shifts the words by one strobe cycle.
