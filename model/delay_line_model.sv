@@ -24,9 +24,10 @@ module delay_line_model (
     // no output pulse narrower than the line carries
     for (int b = 0; b < 2; b++) begin
       if (in_i[b] != previous[b]) begin
-        fundq_params::assert_holds(out_ps - last_ps[b] >= fundq_params::delay_min_pulse_ps, "delay_line.min_pulse",
-                                   $sformatf("output %0d pulse of %.1f ps at code %0d, narrowest carried %.1f ps", b,
-                                             out_ps - last_ps[b], code_i, fundq_params::delay_min_pulse_ps));
+        if (out_ps - last_ps[b] < fundq_params::delay_min_pulse_ps)
+          fundq_params::assertion_failed("delay_line.min_pulse",
+                                         $sformatf("output %0d pulse of %.1f ps at code %0d, narrowest carried %.1f ps",
+                                                   b, out_ps - last_ps[b], code_i, fundq_params::delay_min_pulse_ps));
         last_ps[b] = out_ps;
       end
     end

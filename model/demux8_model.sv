@@ -27,14 +27,16 @@ module demux8_model (
   // ck8 clear of the sampling edge
   always @(ck8_i) begin
     ck8_ps = $realtime;
-    fundq_params::assert_holds(ck8_ps - falling_ps >= ClearPs, "demux8.ck8_clear",
-                               $sformatf("ck8 moved %.1f ps after the falling clock", ck8_ps - falling_ps));
+    if (ck8_ps - falling_ps < ClearPs)
+      fundq_params::assertion_failed("demux8.ck8_clear",
+                                     $sformatf("ck8 moved %.1f ps after the falling clock", ck8_ps - falling_ps));
   end
 
   always @(negedge ck_i) begin
     falling_ps = $realtime;
-    fundq_params::assert_holds(falling_ps - ck8_ps >= ClearPs, "demux8.ck8_clear",
-                               $sformatf("ck8 moved %.1f ps before the falling clock", falling_ps - ck8_ps));
+    if (falling_ps - ck8_ps < ClearPs)
+      fundq_params::assertion_failed("demux8.ck8_clear",
+                                     $sformatf("ck8 moved %.1f ps before the falling clock", falling_ps - ck8_ps));
     shift = {d_i, shift[7:1]};
     for (int i = 0; i < 7; i++) tags[i] = tags[i + 1];
     tags[7] = tag_i;

@@ -28,8 +28,8 @@ module div8_model (
   // transistors see the enable only on that edge.
   always @(negedge en_i) low_edges = 0;
   always @(posedge en_i) begin
-    fundq_params::assert_holds(low_edges > 0, "div8.restart_seen",
-                               "the enable was low over no rising strobe edge, so div8 kept its count");
+    if (low_edges == 0)
+      fundq_params::assertion_failed("div8.restart_seen", "the enable was low over no rising strobe edge");
   end
 
   // Restart from the enable as sampled on its own strobe. The first ck8 edge comes

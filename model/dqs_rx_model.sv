@@ -31,10 +31,10 @@ module dqs_rx_model #(
   assign in_use = gate_i && used_i;
 
   always @(posedge in_use) begin
-    fundq_params::assert_holds(en_i && $realtime - enabled_ps >= 1.0e3 * fundq_params::dqs_settle_ns,
-                               "dqs_rx.settled_before_use",
-                               $sformatf("strobe in use %.1f ps after the enable, settle %.1f ps", $realtime - enabled_ps,
-                                         1.0e3 * fundq_params::dqs_settle_ns));
+    if (!en_i || $realtime - enabled_ps < 1.0e3 * fundq_params::dqs_settle_ns)
+      fundq_params::assertion_failed("dqs_rx.settled_before_use",
+                                     $sformatf("strobe in use %.1f ps after the enable, settle %.1f ps",
+                                               $realtime - enabled_ps, 1.0e3 * fundq_params::dqs_settle_ns));
   end
 
   always @(posedge extra_edge_i) extra_armed = 1;

@@ -132,9 +132,10 @@ package fundq_params;
   int assertions_by_name [string];
 
   // Count a violated assertion and print its first three occurrences. The run goes on,
-  // so that training still ends with its figures and the bench judges the count.
-  function automatic void assert_holds(bit holds, string name, string detail);
-    if (holds) return;
+  // so that training still ends with its figures and the bench judges the count. Call
+  // it only when the assertion fails, because formatting the detail on every clock
+  // edge doubles the logic bench's CPU.
+  function automatic void assertion_failed(string name, string detail);
     assertion_failures++;
     if (!assertions_by_name.exists(name)) assertions_by_name[name] = 0;
     assertions_by_name[name]++;

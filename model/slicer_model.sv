@@ -31,9 +31,9 @@ module slicer_model #(
 
   // each clock phase long enough to decide and reset
   always @(ck_i) begin
-    if (edge_ps >= 0.0)
-      fundq_params::assert_holds($realtime - edge_ps >= PhaseFraction * fundq_params::ui_ps, "slicer.clock_phase",
-                                 $sformatf("%s phase of %.1f ps", ck_i ? "reset" : "decision", $realtime - edge_ps));
+    if (edge_ps >= 0.0 && $realtime - edge_ps < PhaseFraction * fundq_params::ui_ps)
+      fundq_params::assertion_failed("slicer.clock_phase",
+                                     $sformatf("%s phase of %.1f ps", ck_i ? "reset" : "decision", $realtime - edge_ps));
     edge_ps = $realtime;
   end
 
