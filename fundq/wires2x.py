@@ -28,8 +28,9 @@ REPORT = ROOT / "build" / "signoff" / "fundq" / "report.json"
 RERUN = ("lane", "blocks", "delay", "offset")
 
 NOT_RERUN = {
-    "logic": "the logic bench runs the real-number model on its committed typical parameters, "
-             "which no wire load enters",
+    "logic": "the logic bench runs the real-number model on the committed typical parameters, which were "
+             "characterised at 1x; the blocks and lane benches rerun here characterise at 2x and train the "
+             "model on those parameters",
     "reset": "the reset test is zero-delay RTL simulation in Icarus, with no wire loads in it",
     "flow": "the flow places and routes the logic's standard cells and times them on the kit's Liberty, "
             "with no wire loads of the SPICE blocks in it",
