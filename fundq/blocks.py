@@ -146,6 +146,17 @@ def run_blocks(corner, folder):
     codes["tap"] = tap
     codes["params"] = str(params)
 
+    # stretch row: an estimate from the model's statistical eye, gating nothing
+    from fundq import stateye
+    if "vref" not in codes:
+        raise SimulationError("training reached no Vref code, so the statistical eye has no threshold")
+    found = stateye.lane_margin(params, codes["pd"], codes["pu"], codes["vref"], tap)
+    log(f"blocks: estimated margin at 1e-12 {found['margin_1e12_ui']:.3f} UI, from the model's statistical eye with "
+        f"{stateye.RJ_PS} ps rms random jitter and {stateye.NOISE_V * 1e3:g} mV rms noise, ISI and both neighbours' "
+        "crosstalk from the pulse tables, independent random bits, the trained Vref as the threshold, "
+        "no serializer jitter")
+    figures.update(found)
+
     # impedance on transistors at the codes that the logic found
     figures.update(characterise.measure_impedance(corner, folder / "z", codes["pd"], codes["pu"]))
     return figures, codes

@@ -60,6 +60,20 @@ module fundq_logic_tb import fundq_pkg::*; ();
   int                        offset_words = 0;
   int                        cal_words [NBITS];
 
+  // codes against model time, with +trace
+  bit                        tracing = 0;
+
+  initial tracing = $test$plusargs("trace");
+
+  always @(zq_code) if (tracing) $display("trace %.4f zq_code %0d", $realtime * 1e-6, zq_code);
+  always @(code_pu) if (tracing) $display("trace %.4f code_pu %0d", $realtime * 1e-6, code_pu);
+  always @(code_pd) if (tracing) $display("trace %.4f code_pd %0d", $realtime * 1e-6, code_pd);
+  always @(vref_code) if (tracing) $display("trace %.4f vref_code %0d", $realtime * 1e-6, vref_code);
+  always @(zq_trim) if (tracing) $display("trace %.4f zq_trim %0d", $realtime * 1e-6, signed_trim(zq_trim));
+  always @(trim[0][0]) if (tracing) $display("trace %.4f trim_even_0 %0d", $realtime * 1e-6, signed_trim(trim[0][0]));
+  always @(trim[0][1]) if (tracing) $display("trace %.4f trim_odd_0 %0d", $realtime * 1e-6, signed_trim(trim[0][1]));
+  always @(delay_code[0]) if (tracing) $display("trace %.4f delay_code_0 %0d", $realtime * 1e-6, delay_code[0]);
+
   // words of every bit as the model hands them over, for a check independent of the logic
   logic [15:0]               captured [NBITS][$];
   bit                        capturing = 0;
