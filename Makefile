@@ -6,7 +6,7 @@ SEED ?= 3
 
 .PHONY: all setup lane blocks delay offset logic reset train budget channel test signoff \
 	sim-lane sim-blocks sim-delay cases clean eyes crossed logic-sweep trim-sweep params wires2x \
-	converge segcheck zq-seeds
+	converge segcheck zq-seeds leg-iv delay-plot bathtub touchstone flow flow-image training-plot datasheet
 
 all: test
 
@@ -64,8 +64,33 @@ segcheck: setup
 zq-seeds: setup
 	$(PYTHON) -m fundq.zqseeds
 
+leg-iv: setup
+	$(PYTHON) -m fundq.legiv --corner tt --code-pd 24 --code-pu 22 --out doc/leg_iv.png
+
+delay-plot: setup
+	$(PYTHON) -m fundq.delayplot $(or $(DELAY_RUN),build/runs/delay.tt) --out doc/delay_codes.png
+
+bathtub: setup
+	$(PYTHON) -m fundq.bathtub model/params/tt.txt model/params/ss.txt --code-pd 24 50 --code-pu 22 56 \
+		--vref-code 32 32 --tap 1 --out doc/bathtub.png
+
+touchstone: setup
+	$(PYTHON) -m fundq.touchstone --corner tt --out doc/channel
+
+training-plot: setup
+	$(PYTHON) -m fundq.trainplot --params model/params/tt.txt --out doc/training.png
+
+datasheet: setup
+	$(PYTHON) -m fundq.datasheet
+
 cases:
 	$(PYTHON) -m fundq.cases
+
+flow: setup
+	$(PYTHON) -m fundq.flow
+
+flow-image: setup
+	$(PYTHON) flow/layout_image.py
 
 test: setup
 	$(PYTHON) -m pytest -v tests

@@ -228,11 +228,55 @@ def document(commit, report, rows_body, printed_body, corners_body, plots_body, 
     return "\n".join(lines)
 
 
+def only(paths, what):
+    paths = sorted(paths)
+    if len(paths) != 1:
+        raise WiresError(f"{len(paths)} {what} in the run, not 1")
+    return paths[0]
+
+
+def plot_commands(spec, logs, doc):
+    """The generators of the plots and the Touchstone file, on the folders and codes of the run."""
+    def code(corner, name):
+        value = logs.get(("blocks", corner), {}).get(name)
+        if value is None:
+            raise WiresError(f"the blocks bench printed no {name} at {corner}")
+        return str(int(value))
+
+    params = {corner: only((spec / "blocks" / corner).rglob("params.txt"), f"parameter files of blocks at {corner}")
+              for corner in ("tt", "ss")}
+    python = [sys.executable, "-m"]
+    return [
+        python + ["fundq.plots", str(spec / "lane" / "tt"), "--out", str(doc / "eye_tt.png"), "--corner", "tt"],
+        python + ["fundq.plots", str(spec / "lane" / "ss"), "--out", str(doc / "eye_ss.png"), "--corner", "ss"],
+        python + ["fundq.delayplot", str(spec / "delay" / "tt"), "--out", str(doc / "delay_codes.png")],
+        python + ["fundq.bathtub", str(params["tt"]), str(params["ss"]),
+                  "--code-pd", code("tt", "code_pd"), code("ss", "code_pd"),
+                  "--code-pu", code("tt", "code_pu"), code("ss", "code_pu"),
+                  "--vref-code", code("tt", "vref_code"), code("ss", "vref_code"),
+                  "--tap", code("tt", "tap_legs"), "--out", str(doc / "bathtub.png")],
+        python + ["fundq.trainplot", "--params", str(params["tt"]), "--out", str(doc / "training.png")],
+        python + ["fundq.legiv", "--corner", "tt", "--code-pd", code("tt", "code_pd"), "--code-pu", code("tt", "code_pu"),
+                  "--out", str(doc / "leg_iv.png")],
+        python + ["fundq.budget", "--corner", "tt"],
+        python + ["fundq.touchstone", "--corner", "tt", "--out", str(doc / "channel")],
+    ]
+
+
+def make_plots(commands):
+    for command in commands:
+        log(f"running {' '.join(command[1:])}")
+        done = subprocess.run(command, cwd=ROOT)
+        if done.returncode != 0:
+            raise WiresError(f"{' '.join(command[2:4])} failed with exit {done.returncode}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fundq.datasheet")
     parser.add_argument("--report", type=Path, default=REPORT, help="report.json of a signoff run of this commit")
     parser.add_argument("--commit", default=None, help="the commit that the report must be of (default HEAD)")
     parser.add_argument("--out", type=Path, default=DOC)
+    parser.add_argument("--no-plots", action="store_true", help="write the tables only, leaving the plots as they are")
     args = parser.parse_args(argv)
     try:
         commit = args.commit or git(["rev-parse", "HEAD"]).strip()
@@ -243,6 +287,8 @@ def main(argv=None):
         log(f"reading {args.report} for commit {commit[:12]}")
         report, values = wires2x.report_figures(args.report, commit, wires2x.cell_schematics(read))
         logs = bench_logs(args.report.parent / "spec")
+        if not args.no_plots:
+            make_plots(plot_commands(args.report.parent / "spec", logs, args.out.parent))
         pending = pending_reasons(read("signoff/pending"))
         document_text = document(commit, report, row_lines(rows, values, commands, logs, pending),
                                  printed_lines(logs, corners),

@@ -179,6 +179,14 @@ def figures(table):
     return found
 
 
+def write_table(path, table):
+    """Delay of each edge at each code in ps, one line a code."""
+    lines = ["code " + " ".join(f"{label}_ps" for label in EDGES)]
+    for code in sorted(table):
+        lines.append(f"{code} " + " ".join(f"{table[code][label] * 1e12:.4f}" for label in EDGES))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -228,6 +236,7 @@ def main():
         for code in sorted(table):
             row = table[code]
             log(f"code {code:3d} " + " ".join(f"{label} {row[label] * 1e12:8.2f}" for label in EDGES))
+        write_table(folder / "delay_table.txt", table)
         found = figures(table)
     except (SimulationError, raw.RawError, DelayError) as error:
         log(f"delay: failed: {error}")

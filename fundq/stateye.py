@@ -96,6 +96,12 @@ def tail_above(low, pdf, bin_v, level):
     return float(pdf[max(index, 0):].sum())
 
 
+def tail_below(low, pdf, bin_v, level):
+    """Probability that a sample lies at or below level, summed from the low end so that no rounding floor hides it."""
+    index = int(math.floor((level - low) / bin_v)) + 1
+    return float(pdf[:max(index, 0)].sum())
+
+
 def error_rate(values, phase_ps, threshold_v, legs_on_tap, scale, neighbours=(True, True),
                noise_v=NOISE_V, bin_v=BIN_V):
     """Bit error rate of the victim at one sampling phase, noise included, jitter not."""
@@ -117,9 +123,9 @@ def error_rate(values, phase_ps, threshold_v, legs_on_tap, scale, neighbours=(Tr
     pdf = np.clip(pdf, 0.0, None)
 
     # a high bit (d = 0) fails below the threshold, a low bit (d = 1) above it
-    high_fails = 1.0 - tail_above(base, pdf, bin_v, threshold_v)
+    high_fails = tail_below(base, pdf, bin_v, threshold_v)
     low_fails = tail_above(base + main, pdf, bin_v, threshold_v)
-    return 0.5 * (max(high_fails, 0.0) + low_fails)
+    return 0.5 * (high_fails + low_fails)
 
 
 def main_lobe_centre(values):
@@ -181,8 +187,8 @@ def lane_margin(params_path, code_pd, code_pu, vref_code, tap):
     values = characterise.read(params_path)
     scale = swing_scale(values, code_pd, code_pu)
     threshold = values["vref_v"][vref_code]
-    width, rates = margin(values, threshold, tap, scale)
-    return {"margin_1e12_ui": width, "stateye_best_log10_ber": math.log10(max(float(rates.min()), 1e-300))}
+    width, _ = margin(values, threshold, tap, scale)
+    return {"margin_1e12_ui": width}
 
 
 def main():
