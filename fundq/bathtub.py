@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fundq import characterise, stateye
+from fundq import characterise, plotfile, stateye
 
 # plot floor
 FLOOR = 1e-20
@@ -70,11 +70,7 @@ def save_plot(curves, tap, path):
     axis.legend(fontsize=7, loc="upper center")
     axis.text(0.5, 0.02, f"rates under {FLOOR:.0e} drawn at {FLOOR:.0e}", transform=axis.transAxes,
               ha="center", va="bottom", fontsize=6, color="grey")
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100, metadata={"Software": None})
-    plt.close(figure)
+    plotfile.save(figure, path)
 
 
 def main():

@@ -120,7 +120,7 @@ def run_blocks(corner, folder):
     values, notes, measured = characterise.measure(corner, folder / "char")
     params = characterise.write(folder / "params.txt", values, corner.name, notes)
     log(f"blocks: wrote {params}")
-    for key in ("leg_pd_flat_pct", "leg_pu_flat_pct", "zq_offset_v", "dqs_settle_ns",
+    for key in ("leg_pd_flat_pct", "leg_pu_flat_pct", "zq_offset_v", "dqs_settle_ns", "delay_min_pulse_ps",
                 "div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps", "ser_jitter_pp_ps"):
         figures[key] = values[key]
     figures["slicer_offset_even_mv"] = values["slicer_offset_v"][0] * 1e3

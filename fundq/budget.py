@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fundq import channel, spice
+from fundq import channel, plotfile, spice
 
 PULSE_DECK = spice.ROOT / "benches" / "channel_pulse.sp"
 PULSE_DATA = "channel_pulse.txt"
@@ -227,11 +227,7 @@ def save_plot(network, path):
     axis.set_ylabel("|S| (dB)")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100, metadata={"Software": None})
-    plt.close(figure)
+    plotfile.save(figure, path)
 
 
 def main():

@@ -59,16 +59,17 @@ PRINTED = [
 # plots beside the datasheet, each with its generator and the run it reads
 PLOTS = [
     ("channel_loss.png", "channel insertion loss and far-end crosstalk of both neighbours", "fundq/budget.py",
-     "the channel ladder's .ac run (schematic)"),
-    ("eye_tt.png", "lane eye at the slicer input, tt", "fundq/plots.py", "the lane bench at tt (schematic)"),
-    ("eye_ss.png", "lane eye at the slicer input, ss", "fundq/plots.py", "the lane bench at ss (schematic)"),
+     "the channel ladder's .ac run at tt (schematic)"),
+    ("eye_tt.png", "lane eye at the slicer input, tt", "fundq/plots.py", "the lane bench of the run at tt (schematic)"),
+    ("eye_ss.png", "lane eye at the slicer input, ss", "fundq/plots.py", "the lane bench of the run at ss (schematic)"),
     ("bathtub.png", "bathtub of the statistical eye, 0.8 ps rms random jitter and 2 mV rms noise",
-     "fundq/bathtub.py", "the model's parameters at tt and ss (model estimate)"),
+     "fundq/bathtub.py", "the blocks bench's parameters and trained codes at tt and ss (model estimate)"),
     ("training.png", "codes against time through a cold training and a wake", "fundq/trainplot.py",
-     "the model with the committed typical parameters (model)"),
-    ("leg_iv.png", "driver legs with and without their diode", "fundq/legiv.py", "the leg bench at tt (schematic)"),
-    ("delay_codes.png", "delay line against its code", "fundq/delayplot.py", "the delay bench at tt (schematic)"),
-    ("logic_layout.png", "the logic's routed layout", "flow/", "the flow bench (layout)"),
+     "the model with the blocks bench's parameters at tt (model)"),
+    ("leg_iv.png", "driver legs with and without their diode", "fundq/legiv.py",
+     "the leg bench at tt, at the codes that the blocks bench trained (schematic)"),
+    ("delay_codes.png", "delay line against its code", "fundq/delayplot.py", "the delay bench of the run at tt (schematic)"),
+    ("logic_layout.png", "the logic's routed layout", "flow/layout_image.py", "make flow (layout), not part of the run"),
 ]
 
 
@@ -116,10 +117,14 @@ def bench_logs(spec):
     return found
 
 
+# figures of the blocks bench that come from the model's training
+TRAINING = ("train_cold_us", "wake_ns", "training_failed_checks", "margin_1e12_ui")
+
+
 def kind(row):
     if row.bench == "lane" and row.quantity.startswith("model_"):
         return "model against schematic"
-    if row.bench == "blocks" and "(model)" in row.about:
+    if row.bench == "blocks" and ("(model)" in row.about or row.quantity in TRAINING):
         return "model estimate" if row.stretch else "model"
     return SOURCE[row.bench].split(":")[0]
 
@@ -222,6 +227,9 @@ def document(commit, report, rows_body, printed_body, corners_body, plots_body, 
              markdown(["figure", *corners, "from", "run"], printed_body),
              "",
              "## Plots",
+             "",
+             "A plot that reads the run is remade by `make datasheet` from that run's folders. The Touchstone file "
+             "`channel.s10p` beside this sheet is the channel ladder's .ac run at tt, written by fundq/touchstone.py.",
              "",
              markdown(["plot", "what", "made by", "from"], plots_body),
              ""]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fundq import spice
+from fundq import plotfile, spice
 from fundq.delay import CODES, EDGES
 
 TABLE = "delay_table.txt"
@@ -93,11 +93,7 @@ def save_plot(codes, delays, found, corner_name, path):
     for axis in (upper, lower):
         axis.grid(True, linewidth=0.3)
         axis.tick_params(labelsize=7)
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100, metadata={"Software": None})
-    plt.close(figure)
+    plotfile.save(figure, path)
 
 
 def main():

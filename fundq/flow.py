@@ -11,8 +11,9 @@ flow's own reports give them:
   hold_slack_*_ns       reporting step flow/corner_sta.tcl (reports/.../fundq_sta_*.rpt),
                         which reads the final database with that corner's Liberty alone
 
-A missing report, an unparsed line, a flow that fails or a time-out is a failure
-(exit status 1) and prints no figure that was not read.
+It also prints cpu_s (its own CPU and its tools') and wall_s. A missing report, an
+unparsed line, a flow that fails, a time-out or a SIGTERM is a failure (exit status 1)
+that prints no figure but those two, and a time-out or a SIGTERM ends the flow's tools.
 """
 
 import argparse
@@ -36,7 +37,7 @@ DESIGN = "fundq_logic"
 PLATFORM = "asap7"
 CORNERS = ("slow", "fast")
 THREADS = 4
-TIMEOUT_S = 80 * 60
+TIMEOUT_S = 130 * 60
 
 # Variables of the caller's make that would reach the flow's make through the environment.
 MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES", "MAKELEVEL", "MAKEFILES", "GNUMAKEFLAGS")
@@ -139,7 +140,8 @@ def figures(work):
 
 
 def cell_count(work):
-    """Instances of the final netlist, from the flow's finish report (report_design_area)."""
+    """Instances of the final layout (report_cell_usage in the finish log) and, where the
+    stage reports ran, report_design_area's area and utilization."""
     text = read_file(Path(work) / "logs" / PLATFORM / DESIGN / "base" / "6_report.log")
     found = re.findall(r"^Design area (\S+) um\^2 (\S+)% utilization\.", text, re.M)
     counted = re.findall(r"^\s*Total\s+(\d+)\s+\S+\s*$", text, re.M)
@@ -158,6 +160,23 @@ def environment(work, threads):
     env["WORK_HOME"] = str(work)
     env["DESIGN_CONFIG"] = str(CONFIG)
     return env
+
+
+def stop(process):
+    """End the flow's make and every tool under it (its own process group)."""
+    try:
+        os.killpg(process.pid, signal.SIGTERM)
+        try:
+            process.wait(timeout=30)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+    except ProcessLookupError:
+        pass
+
+
+def terminate(signum, frame):
+    raise FlowError(f"terminated by signal {signum}")
 
 
 def make(env, work, targets, log_path, deadline, extra=(), more_env=None):
@@ -179,13 +198,12 @@ def make(env, work, targets, log_path, deadline, extra=(), more_env=None):
         try:
             status = process.wait(timeout=left)
         except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGTERM)
-            try:
-                process.wait(timeout=30)
-            except subprocess.TimeoutExpired:
-                os.killpg(process.pid, signal.SIGKILL)
-                process.wait()
+            stop(process)
             raise FlowError(f"make {' '.join(targets)} did not finish in time (see {log_path})") from None
+        except BaseException:
+            # terminated (see terminate) or interrupted: the flow's tools end with the bench
+            stop(process)
+            raise
     if status != 0:
         tail = Path(log_path).read_text(errors="replace").splitlines()[-25:]
         raise FlowError(f"make {' '.join(targets)} failed (status {status}):\n" + "\n".join(tail))
@@ -224,6 +242,8 @@ def main(argv=None):
     parser.add_argument("--timeout", type=float, default=TIMEOUT_S, help="bound on the whole run, in s")
     args = parser.parse_args(argv)
 
+    # A time-out of the caller (signoff) ends the flow's tools too, not only this process.
+    previous = signal.signal(signal.SIGTERM, terminate)
     start_wall = time.monotonic()
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = None
@@ -233,6 +253,7 @@ def main(argv=None):
         log(f"flow: FAILED: {error}")
         return 1
     finally:
+        signal.signal(signal.SIGTERM, previous)
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         own = resource.getrusage(resource.RUSAGE_SELF)
         cpu = (used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime

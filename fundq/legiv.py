@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fundq import channel, spice
+from fundq import channel, plotfile, spice
 from fundq.driver import CODE_LINE, LEG_BENCH
 
 DATA = "leg_iv.txt"
@@ -134,11 +134,7 @@ def save_plot(vpad, ohm, spreads, vddq, corner_name, codes, path):
                    f"{WINDOW[0]:g} to {WINDOW[1]:g} VDDQ shaded", fontsize=8)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=6, loc="upper center", ncol=2)
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100, metadata={"Software": None})
-    plt.close(figure)
+    plotfile.save(figure, path)
 
 
 def simulate(corner, folder, code_pd, code_pu):

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from fundq import model, spice
+from fundq import model, plotfile, spice
 
 TRACE = re.compile(r"^trace (\S+) (\w+) (-?\d+)$")
 NAMES = ("zq_code", "code_pu", "code_pd", "vref_code", "zq_trim", "trim_even_0", "trim_odd_0", "delay_code_0")
@@ -69,11 +69,7 @@ def plot(found, out, label):
         axis.set_ylabel("code", fontsize=8)
     axes[-1].set_xlabel("model time (µs)")
     axes[0].set_title(label, fontsize=8)
-    figure.tight_layout()
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=100, metadata={"Software": None})
-    plt.close(figure)
+    plotfile.save(figure, out)
 
 
 def main():

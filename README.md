@@ -38,7 +38,7 @@ The bit order that every block follows is in `doc/bit_order.rst`, and the review
 
 ## Results
 
-Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `.ci/run` (`signoff run signoff/fundq.toml`) on a clean clone of commit 25761dc with an empty HOME, except where the run column names another. That run ended SIGNOFF OPEN: every row passed but the five rows of the logic's OpenROAD flow, which is not built yet and stands in `signoff/pending`; the three planted faults were each caught. A lane run of 256 compared bits proves no low error rate.
+Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `.ci/run` (`signoff run signoff/fundq.toml`) on a clean clone of commit 083fd5a with an empty HOME, except where the run column names another. That run ended SIGNOFF OPEN: every row passed but the five rows of the logic's OpenROAD flow, which runs as `make flow` but is not yet a bench of the sign-off configuration and stands in `signoff/pending`; the three planted faults were each caught. `doc/datasheet.md` holds every row at every corner with its limit, its margin and its run, written from that run by `make datasheet`. A lane run of 256 compared bits proves no low error rate, and the margin at 1e-12 is an estimate from the model.
 
 ### Lane and training
 
@@ -51,8 +51,10 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | energy per bit, with termination, the clock and data buffers and 1/16 of the strobe path | 0.377 pJ | 0.341 pJ | 0.436 pJ | 1.2 pJ at tt | same run |
 | model against lane, eye height / width | 3.6 % / 2.2 % | 6.8 % / 3.8 % | 2.1 % / 2.1 % | 20 % | same run, the model's replay of each segment's bits |
 | trained slip / found slip | 15 / 15 | 15 / 15 | 15 / 15 | equal | same run |
-| cold training of 16 bits, ZQ calibrated twice | 11.17 µs | 11.17 µs | 11.17 µs | 40 µs | bench blocks (model) |
+| cold training of 16 bits, ZQ calibrated twice | 11.32 µs | 11.29 µs | 11.27 µs | 40 µs | bench blocks (model) |
+| failed checks of the model's training and wake, block-model assertions included | 0 of 10 | 0 of 10 | 0 of 10 | 0 (row `training_checks` of `signoff/fundq.toml`) | bench blocks (model) |
 | wake to the first error-free word | 21.3 ns | 21.3 ns | 21.3 ns | 40 ns | bench blocks (model) |
+| timing margin at 1e-12, estimate (stretch row) | 0.611 UI | 0.605 UI | 0.611 UI | 0.25 UI, gates nothing | bench blocks, the model's statistical eye (`fundq/stateye.py`): 0.8 ps rms random jitter, 2 mV rms noise, ISI and both neighbours' crosstalk from the pulse tables, independent random bits, the trained Vref as the threshold, no serializer jitter |
 | ZQ codes pull-up / pull-down | 22 / 24 | 56 / 50 | 8 / 7 | | bench blocks (model) |
 | legs' trim ratio g63/g0, pull-down / pull-up | 2.11 / 2.27 | 2.12 / 2.13 | 2.04 / 2.25 | 3.2 in the architecture, listed in `signoff/pending` | bench blocks (model's leg tables) |
 | distance of the pull-up / pull-down code from 63 | 41 / 39 | 7 / 13 | 55 / 56 | | bench blocks (model) |
@@ -63,7 +65,7 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | pull-down over the offset bench's 16 mismatch seeds | 36.7 to 41.5 Ω | 37.4 to 44.2 Ω | 37.7 to 41.9 Ω | 34 to 46 Ω | `make zq-seeds` on 25761dc, `doc/zq_seeds.md` (comparators schematic, training model, legs schematic) |
 | termination over 0.2 to 0.8 VDDQ at the trained codes | 56.4 to 63.5 Ω | 57.1 to 64.0 Ω | 58.0 to 61.0 Ω | 51 to 69 Ω | bench blocks, transistor legs |
 | termination over the offset bench's 16 mismatch seeds | 56.4 to 63.5 Ω | 57.1 to 64.4 Ω | 58.0 to 61.0 Ω | 51 to 69 Ω | `make zq-seeds`, as above |
-| logic bench | 53 checks, 0 failures, open reference flagged | | | 0 failures | bench logic (model, the committed typical parameters) |
+| logic bench | 64 checks, 0 failures, open reference flagged | | | 0 failures | bench logic (model, the committed typical parameters) |
 | code-0 strobe phase swept over one UI, trained point within 0.1 UI | 8 of 8 phases, worst 2.9 ps | 8 of 8 phases, worst 5.8 ps | 8 of 8 phases, worst 3.0 ps | 8.3 ps | `make logic-sweep` outside CI on the parameters committed in 6e8e9bb, 133 checks (model) |
 | unknown outputs after reset | 0 | | | 0 | bench reset (Icarus) |
 
@@ -83,18 +85,23 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | lane slicers' offsets at trim 0, even / odd | 21.7 / 23.7 mV | 21.2 / 23.7 mV | 22.2 / 24.2 mV | | bench blocks, mismatch draw |
 | div8 ck8 delay from the strobe edge | 35.0 ps | 48.5 ps | 27.1 ps | within 83.3 ps | bench blocks |
 | demux8 margin on ck8 | 42 ps | 30 ps | 42 ps | | bench blocks, 12 ps search step |
+| narrowest pulse through the lane's delay line at code 127 | 48 ps | 56 ps | 40 ps | | bench blocks, pulses of 24 to 56 ps in 8 ps steps, both kinds |
 | serializer jitter p-p | 2.8 ps | 8.5 ps | 2.3 ps | 4 ps at ss (architecture) | bench blocks |
-| CPU of the benches blocks / delay / offset / lane | 531 / 744 / 406 / 5157 s | 542 / 639 / 428 / 4910 s | 536 / 824 / 455 / 5227 s | 600 / 900 / 600 s, lane under 30 minutes of wall time | same run, every bench and corner at once on 8 cores; the lane at every corner over its time, listed in `signoff/pending` |
+| CPU of the benches blocks / delay / offset / lane | 609 / 793 / 473 / 4993 s | 618 / 690 / 455 / 4954 s | 634 / 859 / 438 / 5186 s | 600 / 900 / 600 s, lane under 30 minutes of wall time | same run, every bench and corner at once on 8 cores; blocks over its CPU by the narrowest-pulse run of the line (about 60 s), and the lane at every corner over its time, listed in `signoff/pending` |
 
-That `.ci/run` took 67 minutes on 8 cores (tests 2, spec 56, faults 10) and 23,090 CPU s over its 21 bench runs (6.41 CPU hours), which it prints bench by bench at its end. The run of 008e279 before it, with ZQ calibrated once, took 71 minutes and 23,444 CPU s. The architecture asks for 50 minutes and a lane bench under 30; both stand in `signoff/pending` with their figures, because the lane's converged time step of 1.25 ps costs 1.6 times the CPU a simulated ns of the 2 ps step (lane notes, Time step). With 2 cores the same run would take about 3.3 hours.
+That `.ci/run` took 92 minutes on 8 cores (tests 3, spec 73, faults 16) and 24,298 CPU s over its 21 bench runs (6.75 CPU hours), which it prints bench by bench at its end; a trial run of the flow used four of the cores for the first 35 minutes of it. The run of 9b1f157 before it took 88 minutes beside two such runs, and that of 25761dc, with nothing beside it, 67 minutes. The architecture asks for 50 minutes and a lane bench under 30; both stand in `signoff/pending` with their figures, because the lane's converged time step of 1.25 ps costs 1.6 times the CPU a simulated ns of the 2 ps step (lane notes, Time step). With 2 cores the same run would take about 3.4 hours.
+
+### The logic's layout
+
+`make flow` takes the logic through OpenROAD-flow-scripts on asap7, synthesised at the slow corner, repaired at slow and fast with a 5 % derate, and prints route violations and each corner's worst setup and hold slack read from the flow's own reports. The logic synthesises to 45,103 cells. A trial run of the flow (`doc/notes/flow.md`, run 2) took 34.5 minutes to the end of global routing with four threads and left setup unmet: -5.36 ns at slow and -1.85 ns at fast on global-route parasitics, while hold met its 15 ps margin at both corners. Its detailed routing was stopped after 37 minutes, so no routed layout and no plot of it exist yet. The five flow rows, the flow's planted fault and its 15-minute budget stay open in `signoff/pending`. `make lvs` of the flow is left out, because it fails as installed.
 
 ### Doubled wire loads
 
-`make wires2x` reran blocks, delay, offset and the lane at every corner with every wire capacitor doubled, on the same commit, and `doc/wires2x.md` sets each binding row's 2x figure beside the 1x figure of the run above. All 56 row and corner figures hold at 2x.
+`make wires2x` reran blocks, delay, offset and the lane at every corner with every wire capacitor doubled, and `doc/wires2x.md` sets each binding row's 2x figure beside the 1x figure of a signoff run of the same commit, 5e24d82. All 56 row and corner figures held at 2x there. That study predates the 1.25 ps lane step, the second ZQ calibration and the block models' assertions, and has not been rerun (`signoff/pending`, wires2x_stale).
 
 ![eye at ss](doc/eye_ss.png)
 
-The eyes at tt and ss (`doc/eye_tt.png`, `doc/eye_ss.png`) are v(pad) - v(vref) of the counted lane runs of the clean-clone run of 93104ba (schematic, 272 bits in the eye), whose eye figures the run of 5e24d82 repeats to 0.1 mV, folded on the eye centre by `python3 -m fundq.plots RUN --out FILE`, which writes them.
+The eyes at tt and ss (`doc/eye_tt.png`, `doc/eye_ss.png`) are v(pad) - v(vref) of the two counted segments of the lane runs of that clean-clone run of 083fd5a (schematic, 256 bits in the eye), folded on the eye centre by `fundq/plots.py`, which `make datasheet` runs on the run's folders. The datasheet also shows the channel's loss, the model's bathtub, a training trace, the legs' V/I with and without their diode and the delay line's code sweep.
 
 The eye width at 100 mV is printed beside the row's width at zero height and judges nothing. The energy splits as the lane's log prints it, one line a supply. The crossed corners are in `doc/crossed_corners.md`, and what is not met or not built stands in `signoff/pending`.
 
@@ -104,6 +111,7 @@ The eye width at 100 mV is printed beside the row's width at zero height and jud
 - ngspice 45 with OSDI, and the ASAP7 kit under `$PDK_ROOT` (models, OSDI BSIM-CMG and the standard-cell netlists).
 - Verilator 5 (the model and the logic bench) and Icarus Verilog (the reset test and the unit benches of the logic).
 - Python 3.11 with the packages in `requirements.txt` (numpy, scikit-rf, matplotlib, pytest), which `make` installs.
+- OpenROAD-flow-scripts with its asap7 platform under `$FLOW_HOME`, for `make flow` only.
 
 ## Use
 
@@ -126,6 +134,14 @@ The eye width at 100 mV is printed beside the row's width at zero height and jud
 | `make converge CORNER=ss` | trains, then runs a short window of the lane at several time steps and tolerances against a 1 ps run (strobe edges and slicer input) |
 | `make segcheck CORNER=tt` | trains, then runs the lane as two short segments and as one run over the same bits, and compares decisions, slicer input and strobe edges |
 | `make zq-seeds` | ZQ calibration and the impedance at the trained codes over the offset bench's 16 mismatch seeds at tt, ss and ff; writes `doc/zq_seeds.md` |
+| `make flow` | the logic through OpenROAD-flow-scripts on asap7 at the slow and fast corners with a 5 % derate: prints route violations and the worst setup and hold slack at each corner (about 50 minutes, not yet in CI) |
+| `make flow-image` | draws the routed layout of the last `make flow` into `doc/logic_layout.png` |
+| `make datasheet` | writes `doc/datasheet.md` from the last `signoff run` of this commit and remakes its plots from that run's folders |
+| `make bathtub` | the model's statistical eye at tt and ss against sampling phase, written to `doc/bathtub.png` (estimate) |
+| `make training-plot` | codes against model time through a cold training and a wake, written to `doc/training.png` |
+| `make leg-iv` | the driver legs' V/I over the rail with and without the diode at tt, written to `doc/leg_iv.png` |
+| `make delay-plot DELAY_RUN=FOLDER` | the delay of each edge and the step against the code from a delay bench run, written to `doc/delay_codes.png` |
+| `make touchstone` | the channel's 10-port Touchstone file `doc/channel.s10p` from the ladder's .ac run at tt |
 | `signoff sim signoff/fundq.toml lane --corner tt` | one bench at one corner under signoff |
 
 `make lane` and `make test` do all the set-up on a fresh machine. A lane corner takes 80 to 90 minutes of CPU: its own blocks bench, a transmit pass and two counted segments of about 2200 CPU s each, which run side by side. Every BSIM-CMG device costs about 12 µs an iteration, the lane holds 3,690 of them, and its 1.25 ps step comes from a convergence run (lane notes).
