@@ -131,7 +131,7 @@ The eye centre is found by the model on the bit's own PRBS7 traffic and its neig
 Results
 -------
 
-These are model figures from one run of ``python3 -m fundq.model logic --all-corners`` (seed 3, tap 1) on ``model/params/tt.txt``, ``ss.txt`` and ``ff.txt`` as committed in 6e8e9bb; the cold-training figures are those of the typical file. The run assumes 1 mV rms of slicer noise and the serializer jitter of the file (2.8 ps peak to peak at tt, uniform), and no other random jitter.
+These are model figures from one run of ``python3 -m fundq.model logic --all-corners`` (seed 3, tap 1) on commit 9ca0fde, with ``model/params/tt.txt``, ``ss.txt`` and ``ff.txt`` as committed in 56d3917; the cold-training figures are those of the typical file. The run assumes 1 mV rms of slicer noise and the serializer jitter of the file (2.8 ps peak to peak at tt, uniform), and no other random jitter.
 
 .. list-table::
    :header-rows: 1
@@ -139,11 +139,11 @@ These are model figures from one run of ``python3 -m fundq.model logic --all-cor
    * - figure
      - value
    * - checks, failures
-     - 133, 0 (53 of them on the typical file, which the logic bench runs alone)
+     - 160, 0 (64 of them on the typical file, which the logic bench runs alone), no assertion fired
    * - open_reference_flagged
      - 1
    * - cold training of 16 bits
-     - 11.17 µs, with ZQ calibrated twice
+     - 11.32 µs, with ZQ calibrated twice
    * - wake to the first error-free word
      - 21.3 ns
    * - ZQ codes, pull-up and pull-down
@@ -157,7 +157,7 @@ These are model figures from one run of ``python3 -m fundq.model logic --all-cor
    * - worst sampling point from the eye centre, cold training
      - 2.5 ps (0.030 UI)
    * - worst sampling point over the code-0 phase sweep
-     - 2.9 ps at tt, 5.8 ps at ss, 3.0 ps at ff (0.070 UI at most)
+     - 4.0 ps at tt, 5.1 ps at ss, 3.8 ps at ff (0.061 UI at most)
    * - CPU time, including the Verilator build
      - 200.5 s for the three files; the typical file alone takes about 110 s
 
