@@ -33,3 +33,7 @@ The same assertions found that deskew set every code from 127 to its centre in o
 ## Extra strobe edge narrower than the line carries
 
 The wake case's extra strobe edge was a 30 ps pulse inside a low half of the strobe. The lane's delay line at code 127 carries no pulse narrower than 48 ps at tt and 56 ps at ss (characterisation, narrowest line pulse), so that edge would not have reached div8 in transistors. The model now adds one whole strobe cycle on the parked strobe 100 ps after the gate opens, which the line carries and which still shifts the words by one strobe cycle.
+
+## Error counter too deep for the word clock
+
+A trial run of the logic's OpenROAD flow (flow notes) found the error counter's path at -5.36 ns of setup slack at the slow corner: the count of each word's errors was summed over the 32 slicers as a chain of 32 conditional adds and added to the 32-bit count in the same word cycle, 80 full adders in series. Fix: the 32 counts are summed as a tree and the word's total is registered, and the count takes it a word later. The logic bench (64 checks, no failure), the reset test and the unit benches pass after the change. The flow has not been rerun on it. OpenSTA on the flow's floorplan database with the slow Liberty, before any buffering or resizing, gives -0.13 ns at err_count_q, against -4.34 ns at the same stage before the change, and -1.94 ns at the new word_errors_q, the checkers' compare and popcount and the tree; the other logic's unbuffered paths stand at up to -2.68 ns there (offset_cal), and repair after global routing brought those to -0.44 ns in the trial run.
