@@ -93,7 +93,7 @@ That `.ci/run` took 92 minutes on 8 cores (tests 3, spec 73, faults 16) and 24,2
 
 ### The logic's layout
 
-`make flow` takes the logic through OpenROAD-flow-scripts on asap7, synthesised at the slow corner, repaired at slow and fast with a 5 % derate, and prints route violations and each corner's worst setup and hold slack read from the flow's own reports. The logic synthesises to 45,103 cells. A trial run of the flow (`doc/notes/flow.md`, run 2) took 34.5 minutes to the end of global routing with four threads and left setup unmet: -5.36 ns at slow and -1.85 ns at fast on global-route parasitics, while hold met its 15 ps margin at both corners. Its detailed routing was stopped after 37 minutes, so no routed layout and no plot of it exist yet. The five flow rows, the flow's planted fault and its 15-minute budget stay open in `signoff/pending`. `make lvs` of the flow is left out, because it fails as installed.
+`make flow` takes the logic through OpenROAD-flow-scripts on asap7, synthesised at the slow corner, repaired at slow and fast with a 5 % derate, and prints route violations and each corner's worst setup and hold slack read from the flow's own reports. The logic synthesises to 45,103 cells. A trial run of the flow (`doc/notes/flow.md`, run 2) took 34.5 minutes to the end of global routing with four threads and left setup unmet: -5.36 ns at slow and -1.85 ns at fast on global-route parasitics, while hold met its 15 ps margin at both corners. The worst path, the error counter's 32 adds in one word cycle, has since been split over two cycles (logic notes), and the flow has not been rerun on it. The trial run's detailed routing was stopped after 37 minutes, so no routed layout and no plot of it exist yet. The five flow rows, the flow's planted fault and its 15-minute budget stay open in `signoff/pending`. `make lvs` of the flow is left out, because it fails as installed.
 
 ### Doubled wire loads
 
