@@ -9,7 +9,7 @@ The bench prints `route_violations`, `setup_slack_slow_ns`, `setup_slack_fast_ns
 | route_violations | `detailedroute__route__drc_errors` in `logs/asap7/fundq_logic/base/5_2_route.json`, the detailed router's last count |
 | setup_slack_CORNER_ns, hold_slack_CORNER_ns | `worst slack max` and `worst slack min` in `reports/asap7/fundq_logic/base/fundq_sta_CORNER.rpt`, scaled by the report's own `time unit` line |
 
-With CORNERS set, the stock flow loads both corners in one session. Its reports (`6_finish.rpt`, `report_worst_slack`) and its metrics give only the worst slack over both corners, not one figure per corner. So `flow/corner_sta.tcl` is the flow's reporting step for the bench: run through the flow's own `make run`, once for each corner, it reads `6_final.odb` and the flow's extracted `6_final.spef` with that corner's Liberty alone and the same SDC, with clocks propagated. A missing report, a line that starts `worst slack` but does not parse, a report without its corner, its time unit or its closing line, a flow that fails, and a time-out (80 minutes for the whole run) all fail the bench with exit status 1, and it then prints no figure but `cpu_s` and `wall_s`. `tests/test_flow.py` holds the parser's cases (`tests/cases/flow/`).
+With CORNERS set, the stock flow loads both corners in one session. Its reports (`6_finish.rpt`, `report_worst_slack`) and its metrics give only the worst slack over both corners, not one figure per corner. So `flow/corner_sta.tcl` is the flow's reporting step for the bench: run through the flow's own `make run`, once for each corner, it reads `6_final.odb` and the flow's extracted `6_final.spef` with that corner's Liberty alone and the same SDC, with clocks propagated. A missing report, a line that starts `worst slack` but does not parse, a report without its corner, its time unit or its closing line, a flow that fails, a time-out (130 minutes for the whole run) and a SIGTERM all fail the bench with exit status 1, and it then prints no figure but `cpu_s` and `wall_s`. `tests/test_flow.py` holds the parser's cases (`tests/cases/flow/`).
 
 ## Clocks and constraints
 
@@ -46,7 +46,7 @@ The SDC is in ps and fF.
 
 The bench sets `TMPDIR=/tmp` for Yosys, whose abc is known to hang without it when TERM is unset (not met here, since it was set from the start). It drops the caller's MAKEFLAGS, so a `make flow CORNER=ss` cannot reach the flow's own CORNER, and a SIGTERM (signoff's time-out) ends the flow's tools with it.
 
-`make lvs` is left out. The asap7 platform of this installation sets neither CDL_FILE nor KLAYOUT_LVS_FILE, so the target fails as installed (see Failures met).
+`make lvs` is left out: as installed it fails on asap7, which has neither a CDL_FILE nor a KLAYOUT_LVS_FILE (see Failures met).
 
 ## Results
 
@@ -56,7 +56,7 @@ Synthesis gives 45,103 cells (6,874 flip-flops, 2,048 of them the FIFOs' word me
 |---|---|---|---|
 | 1, stock run (`build/flow_try`) | as above, without the run-time settings | 33 min to the start of global routing (synthesis 3.5 min, floorplan 4.2, placement 13.3, clock tree 12.1), then 11.8 min of pin access | stopped by hand in the timing repair after global routing |
 | 2, `signoff sim signoff/fundq.toml flow` in a fresh clone, empty HOME | as above | 34.5 min (through the clock tree 8.5 min, then global routing 26.0: pin access 9.5, timing repair 14.0) | the bench's own time-out (then 80 minutes) would have come in detailed routing, so its process was ended by hand to let the flow go on; the detailed router was then ended by hand in its first pass, 37.4 min in, at 80 % of the design with 5,796 violations, because it held 12.8 GB and still grew while a CI run shared the machine |
-| 3, fault run | run 2's settings with the fault applied | see The planted fault | |
+| 3, fault run, `python3 -m fundq.flow` in a patched clone, empty HOME | run 2's settings with the fault applied | 33.1 min (through the clock tree 8.2 min, then global routing 25.0: pin access 9.6, timing repair 13.2) | stopped by hand (SIGTERM to the bench) 78.6 min in, in the detailed router's second pass: the first pass took 29 minutes and left 10,803 violations, so the run could not end within its session |
 
 The detailed router analyses pin access again (9.4 min, 37 CPU minutes, after the same 9.5 min in global routing), and its first pass took 27 min for 80 % of the design with 4 threads on a machine loaded to 12 by other runs. So the flow cannot meet 15 minutes on this design: the two pin-access passes alone take 19 minutes.
 
@@ -71,14 +71,18 @@ Repair after global routing found 287 hold violations over both corners and inse
 
 ### The error counter cannot close at 750 MHz
 
-The worst setup path ends at `err_count_q` (rtl/fundq_logic.sv, lines 574 to 597): the checkers' `$countones` of each word's mismatches, then the loop that adds `err_even[b] + err_odd[b]` of the 16 bits one after the other under `count_bit[b]`, then the 33-bit sum with `err_count_q` and its saturation, all in one `clk_i` cycle. The conditional adds stay a chain of 32 adders (Yosys cannot merge adds through the multiplexers into one tree), and the path holds 80 full adders in series: 5.87 ns at the slow corner after placement, -4.59 ns of slack, -4.56 ns after the stock flow's repair at the clock tree, -5.33 ns in run 2, and -1.85 ns at the fast corner. No flow setting closes it; the RTL must change (for example, register the per-bit counts and sum them in a tree over two cycles). The next worst endpoints at the slow corner in run 2 are offset_cal's mag_q and ones_q (-0.44 ns), wake_seq (-0.38 ns), reg_rdata_o (-0.31 ns) and deskew (-0.31 ns); at placement in run 1, with timing-driven placement, these were within -0.12 ns, so the run-time settings cost them, and the stock flow may close them once err_count no longer holds every repair at its worst endpoint.
+The worst setup path ends at `err_count_q` (rtl/fundq_logic.sv, lines 574 to 597): the checkers' `$countones` of each word's mismatches, then the loop that adds `err_even[b] + err_odd[b]` of the 16 bits one after the other under `count_bit[b]`, then the 33-bit sum with `err_count_q` and its saturation, all in one `clk_i` cycle. The conditional adds stay a chain of 32 adders (Yosys cannot merge adds through the multiplexers into one tree), and the path holds 80 full adders in series: 5.87 ns at the slow corner after placement, -4.59 ns of slack, -4.56 ns after the stock flow's repair at the clock tree, -5.33 ns in run 2, and -1.85 ns at the fast corner. No flow setting closes it; the RTL must change. (The logic now sums the counts as a registered tree, logic notes; the flow has not been run on it.) The next worst endpoints at the slow corner in run 2 are offset_cal's mag_q and ones_q (-0.44 ns), wake_seq (-0.38 ns), reg_rdata_o (-0.31 ns) and deskew (-0.31 ns); at placement in run 1, with timing-driven placement and ideal clocks, these were within -0.12 ns, so the run-time settings may have cost them, and the stock flow may close them once err_count no longer holds every repair at its worst endpoint.
 
 
 ## The planted fault
 
 `tests/faults/flow_no_fast_hold.patch` sets `CORNERS = slow`: every OpenROAD step then loads the slow Liberty alone, and the repair after global routing never sees the fast corner. The bench's own timing step still reads the fast Liberty.
 
-The patched flow (run 3) was started once in a copy of the project and had not finished when this note was written, so no hold_slack_fast_ns of it is recorded. Its [[fault]] entry waits for the flow to become a bench of the sign-off configuration.
+The patched flow (run 3) was started once in a copy of the project (before f9b5bc1) and was stopped in detailed routing (see Results), so it printed no hold_slack_fast_ns: a routed figure of the fault is still to be measured. Its [[fault]] entry waits for the flow to become a bench of the sign-off configuration.
+
+What it did reach: with both corners, the repair after global routing found 287 hold violations and inserted 83 hold buffers (run 2); with the fault, it found 249 at the slow corner alone and inserted 55 (run 3). After global routing, read by the per-corner step's commands with global-route parasitics and the fast Liberty alone, run 3's fast hold slack is -5.02 ps at three endpoints, the second flops of bit 15's Gray write-pointer synchronisers (`g_bit[15].u_fifo.g_sync[0..2].u_sync.stage_q[1]`, -5.02, -3.86 and -2.23 ps), against +15.07 ps in run 2 at the same stage. The worst is sync_2ff's direct Q to D in the `clk_i` domain: its two flops hang on different leaves of the tree, the capture clock comes 31 ps later, and the 43.5 ps of the data path do not cover that with 10 ps of hold uncertainty and 14 ps of hold time at the fast corner, less 6.4 ps of reconvergence credit (48.5 ps). A trial on run 1's placement, with the clock tree built and hold repaired at the slow corner alone, gave -4.19 ps on the same kind of endpoint (bit 4). These are a few picoseconds, so the routed figure may move; it has to be read from a finished run.
+
+Stopping run 3 with SIGTERM also checked the bench's ending on a real flow: make and the detailed router ended with it, and it printed only `cpu_s = 4347.36` and `wall_s = 4717.61` and exited 1.
 
 ## Failures met
 
