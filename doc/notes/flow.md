@@ -78,7 +78,7 @@ The worst setup path ends at `err_count_q` (rtl/fundq_logic.sv, lines 574 to 597
 
 `tests/faults/flow_no_fast_hold.patch` sets `CORNERS = slow`: every OpenROAD step then loads the slow Liberty alone, and the repair after global routing never sees the fast corner. The bench's own timing step still reads the fast Liberty.
 
-The patched flow (run 3) was started once in a copy of the project (before f9b5bc1) and was stopped in detailed routing (see Results), so it printed no hold_slack_fast_ns: a routed figure of the fault is still to be measured. Its [[fault]] entry waits for the flow to become a bench of the sign-off configuration.
+The patched flow (run 3) was started once in a copy of the project, before the error counter was split, and was stopped in detailed routing (see Results), so it printed no hold_slack_fast_ns: a routed figure of the fault is still to be measured. Its [[fault]] entry waits for the flow to become a bench of the sign-off configuration.
 
 What it did reach: with both corners, the repair after global routing found 287 hold violations and inserted 83 hold buffers (run 2); with the fault, it found 249 at the slow corner alone and inserted 55 (run 3). After global routing, read by the per-corner step's commands with global-route parasitics and the fast Liberty alone, run 3's fast hold slack is -5.02 ps at three endpoints, the second flops of bit 15's Gray write-pointer synchronisers (`g_bit[15].u_fifo.g_sync[0..2].u_sync.stage_q[1]`, -5.02, -3.86 and -2.23 ps), against +15.07 ps in run 2 at the same stage. The worst is sync_2ff's direct Q to D in the `clk_i` domain: its two flops hang on different leaves of the tree, the capture clock comes 31 ps later, and the 43.5 ps of the data path do not cover that with 10 ps of hold uncertainty and 14 ps of hold time at the fast corner, less 6.4 ps of reconvergence credit (48.5 ps). A trial on run 1's placement, with the clock tree built and hold repaired at the slow corner alone, gave -4.19 ps on the same kind of endpoint (bit 4). These are a few picoseconds, so the routed figure may move; it has to be read from a finished run.
 
