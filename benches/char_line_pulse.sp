@@ -10,6 +10,7 @@ Vrx_vdd vdd_rx 0 {vdd}
 
 * strobe through about the output resistance of dqs_rx
 Rin in_src in 100
+Cw_in in 0 '0.15f*wirescale*cscale'
 
 * delay line of the lane's bit at code 127
 Xdl in vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx out outb vdd_rx 0 delay_line_xdl
