@@ -1,14 +1,14 @@
 Logic registers and sequences
 =============================
 
-The logic of the slice (``rtl/``) runs on the 750 MHz word clock ``clk_i``. It holds the register block, one PRBS7 generator shared by the 16 DQ bits (each bit reads the sequence 8 bits further on) and one checker per bit, the 16:8 serializers on ``clk_fast_i``, one strobe FIFO per bit from that bit's ``ck8`` into the word clock, and the sequencers for ZQ calibration, offset calibration, deskew and idle and wake. You drive it through a plain register port: ``reg_we_i`` writes ``reg_wdata_i`` to ``reg_addr_i`` on a rising edge of ``clk_i``, and ``reg_rdata_o`` shows the register at ``reg_addr_i`` without a clock.
+The logic of the slice (``rtl/``) runs on the 750 MHz word clock ``clk_i``. It holds the register block, one PRBS7 generator shared by the 16 DQ bits (each bit reads the sequence 8 bits further on) and one checker per bit, the 16:8 serializers on ``clk_fast_i``, one strobe FIFO per bit from that bit's ``ck8`` into the word clock, and the sequencers for ZQ calibration, offset calibration, deskew and idle and wake. You drive it through a plain register port: ``reg_we_i`` writes ``reg_wdata_i`` to ``reg_addr_i`` on a rising edge of ``clk_i``, and ``reg_rdata_o`` shows the register at ``reg_addr_i`` one cycle later (the read data is registered).
 
 A cold start is a write of ``train_start`` to CTRL, a wait until STATUS ``busy`` falls, a check of ``train_done``, ``cal_fail``, ``timeout`` and ``deskew_fail``, and a write of ``traffic_en``. Every wait of the sequencers has a time-out from a register, and a sequence that runs into one sets ``timeout``.
 
 Register map
 ------------
 
-Addresses are word addresses. Fields not listed read 0 and ignore writes. Cycles are cycles of ``clk_i`` (1.333 ns), and the time registers hold 16 bits.
+Addresses are word addresses. Fields not listed read 0 and ignore writes. Cycles are cycles of ``clk_i`` (1.333 ns), the time registers hold 16 bits and the word counts 8.
 
 .. list-table::
    :header-rows: 1
@@ -51,14 +51,14 @@ Addresses are word addresses. Fields not listed read 0 and ignore writes. Cycles
      - Cycles from the start of ZQ calibration to its time-out (20 µs).
    * - 0x06
      - OFFSET_WORDS
-     - [15:0]
+     - [7:0]
      - 64
-     - Words counted per comparator and step of offset calibration.
+     - Words counted per comparator and step of offset calibration (1 to 255).
    * - 0x07
      - DESKEW_WORDS
-     - [15:0]
+     - [7:0]
      - 32
-     - Words checked per bit at each delay code.
+     - Words checked per bit at each delay code (1 to 255).
    * - 0x08
      - SETTLE_WAIT
      - [15:0]
@@ -78,7 +78,7 @@ Addresses are word addresses. Fields not listed read 0 and ignore writes. Cycles
      - ERR_COUNT (RO)
      - [31:0]
      - 0
-     - PRBS7 bit errors of all 16 bits since ``traffic_en`` was last set, saturating.
+     - PRBS7 bit errors of all 16 bits since ``traffic_en`` was last set. It stops counting at 2^32 - 512 or above, so it never wraps.
    * - 0x0C
      - TRAIN_CYCLES (RO)
      - [31:0]
@@ -132,7 +132,7 @@ Training runs ZQ calibration, then offset calibration, then ZQ calibration again
 
 ZQ calibration drives ``zq_phase_o``, ``zq_code_o`` and ``zq_swap_o`` and reads ``zq_cmp_i`` through a two-flop synchroniser. In phase 0 the pull-up replica is searched against the 240 Ω reference. A high node means that the pull-up is too strong, so the trial bit is dropped. In phase 1 the pull-down replica is searched against the pull-up replica at the calibrated pull-up code, which is written to ZQ_CODES at the end of phase 0 and so is on ``code_pu_o``. There a high node means that the pull-down is too weak, so the bit is kept. Each phase makes one 6-step binary search with the comparator straight (code a) and one with its inputs swapped (code b), reading ``zq_cmp_i`` XOR ``zq_swap_o``, and takes (a + b + 1) >> 1. A result of 0 or 63 sets ``zq_sat`` and repeats the two searches of that phase. When ZQ_TIMEOUT expires first, ``cal_fail`` and ``timeout`` are both set and training ends, so an open reference (code 0 in every search) ends with all three flags. The second calibration runs after offset calibration has written ZQ_TRIM, with DQS still toggling and the cal switches open. It is needed because the chopped pair cancels the comparator's offset only to first order: the node's voltage bends against the code, and an untrimmed offset of 30 mV leaves both codes three steps off (logic notes).
 
-Offset calibration turns off the DQ legs and the DQ termination (``dq_drive_en_o`` and ``dq_odt_en_o`` low), keeps DQS toggling, enables ``dqs_rx_en_o`` and ``dqs_gate_o``, restarts every div8 and closes every cal switch (``cal_o``). Every ``div_en_o`` stays low for 6 cycles from the start of DQS, because the first strobe edge reaches div8 about 2.8 cycles after DQS starts, and div8 takes its enable on its own strobe. It then searches all 32 slicers and the ZQ comparator at once. Step 0 reads the ones rate at trim 0 and sets the sign to 0 when the rate is above one half. Steps 1 to 6 try magnitude bits 5 to 0 and keep a bit when the rate stays on the side of step 0. Each step waits SETTLE_WAIT cycles and then counts OFFSET_WORDS words of each bit (8 decisions of each slicer a word) and OFFSET_WORDS samples of ``zq_cmp_i`` (one a cycle). SETTLE_WAIT must cover the receive path from the slicer to the checker, about four words, because words counted before that carry the previous trial trim.
+Offset calibration turns off the DQ legs and the DQ termination (``dq_drive_en_o`` and ``dq_odt_en_o`` low), keeps DQS toggling, enables ``dqs_rx_en_o`` and ``dqs_gate_o``, restarts every div8 and closes every cal switch (``cal_o``). Every ``div_en_o`` stays low for 6 cycles from the start of DQS, because the first strobe edge reaches div8 about 2.8 cycles after DQS starts, and div8 takes its enable on its own strobe. It then searches all 32 slicers and the ZQ comparator at once. Step 0 reads the ones rate at trim 0 and sets the sign to 0 when the rate is above one half. Steps 1 to 6 try magnitude bits 5 to 0 and keep a bit when the rate stays on the side of step 0. Each step waits SETTLE_WAIT cycles and then counts OFFSET_WORDS words of each bit (8 decisions of each slicer a word) and OFFSET_WORDS samples of ``zq_cmp_i`` (one a cycle). The trims on ``trim_o`` and ``zq_trim_o`` are always the register block's: offset calibration loads its trial trims into TRIM and ZQ_TRIM every cycle until the second ZQ calibration ends, so a trial reaches the slicers a cycle after it is set, and each step waits one cycle more than SETTLE_WAIT for it. SETTLE_WAIT must cover the receive path from the slicer to the checker, about four words, because words counted before that carry the previous trial trim. A comparator's count is its ones less its zeros, so the field's 255 words fit in 11 bits.
 
 Deskew sends PRBS7 on every bit and sweeps the delay code of all bits together from 0 to 127. At each code it holds ``div_en_o`` low for 2 cycles, raises it, holds the FIFOs in restart for SETTLE_WAIT cycles, seeds every checker from its first fresh word and checks DESKEW_WORDS words. A code passes for a bit when both the even and the odd slicer are error-free. The result of a bit is the centre of its widest run of passing codes that starts after code 0 and ends before code 127 (the lower of the two middle codes when the width is even). ``deskew_fail`` is set when a bit has no such run of at least MIN_RUN codes. Deskew then walks every bit's code from 127 to its own centre one code a cycle, so that no strobe pulse in the line is cut short, restarts div8 once more, seeds the checkers, checks DESKEW_WORDS more words and measures the latency there, so the slip belongs to the final code's own restart. Errors in that check also set ``deskew_fail``.
 
@@ -143,7 +143,7 @@ Bit b of the slice sends PRBS7 (x^7 + x^6 + 1, seed 0x7F) started 8 b bits into 
 
 The latency L is the number of bits between the generator's word and the word checked in the same cycle. It is found by stepping a copy of the checker's state one bit a cycle until it meets the generator's state, which gives L modulo 127. The logic reads L in the window 64 to 190 bits, which covers the path from the generator through the serializers, the channel, demux8 and the FIFO. The slip is L modulo 16, the bit of the transmitted word at which each received word starts, counted back from its end. A div8 restart moves it in steps of 2.
 
-ERR_COUNT counts only words whose bits all left the transmitter as PRBS7, found by delaying the transmit flag by L.
+ERR_COUNT counts only words whose bits all left the transmitter as PRBS7, found by delaying the transmit flag by L. A word's errors reach it three cycles after the word is checked (a pipeline of three registers: each bit's count, the sums of four bits, and the word's total).
 
 Idle and wake
 -------------

@@ -6,7 +6,7 @@ module deskew import fundq_pkg::*; (
   input  logic                                  start_i,
   input  logic                                  abort_i,
   input  logic [TIME_BITS-1:0]                  settle_i,
-  input  logic [TIME_BITS-1:0]                  words_i,
+  input  logic [WORDS_BITS-1:0]                 words_i,
   input  logic [DELAY_BITS-1:0]                 min_run_i,
 
   // checkers
@@ -41,7 +41,7 @@ module deskew import fundq_pkg::*; (
   logic [DELAY_BITS-1:0]                code_q, code_d;
   logic [NBITS-1:0][DELAY_BITS-1:0]     walk_q, walk_d;
   logic [TIME_BITS-1:0]                 wait_q, wait_d;
-  logic [NBITS-1:0][TIME_BITS-1:0]      count_q, count_d;
+  logic [NBITS-1:0][WORDS_BITS-1:0]     count_q, count_d;
   logic [NBITS-1:0]                     even_bad_q, even_bad_d;
   logic [NBITS-1:0]                     odd_bad_q, odd_bad_d;
   logic [NBITS-1:0][DELAY_BITS-1:0]     run_start_q, run_start_d;
@@ -53,7 +53,9 @@ module deskew import fundq_pkg::*; (
   logic                                 fail_q, fail_d;
   logic                                 done_q, done_d;
 
+  // registered, a cycle late: a counted bit has stopped counting
   logic all_counted;
+  logic all_counted_q;
   always_comb begin
     all_counted = 1'b1;
     for (int b = 0; b < NBITS; b++) begin
@@ -142,9 +144,9 @@ module deskew import fundq_pkg::*; (
             odd_bad_d[b]  = odd_bad_q[b] | err_odd_i[b];
           end
         end
-        if (all_counted && final_q) begin
+        if (all_counted_q && final_q) begin
           state_d = DS_MEASURE;
-        end else if (all_counted) begin
+        end else if (all_counted_q) begin
           state_d = DS_NEXT;
         end
       end
@@ -177,13 +179,11 @@ module deskew import fundq_pkg::*; (
         end
       end
 
-      // Step each code to its centre one code a word. A jump of the code under the
-      // running strobe would cut a strobe pulse in the line shorter than it carries.
+      // Step each code down from 127 to its centre one code a word. A jump of the code
+      // under the running strobe would cut a strobe pulse in the line shorter than it carries.
       DS_WALK: begin
         for (int b = 0; b < NBITS; b++) begin
-          if (walk_q[b] < centre[b]) begin
-            walk_d[b] = walk_q[b] + 1'b1;
-          end else if (walk_q[b] > centre[b]) begin
+          if (walk_q[b] != centre[b]) begin
             walk_d[b] = walk_q[b] - 1'b1;
           end
         end
@@ -238,6 +238,7 @@ module deskew import fundq_pkg::*; (
       latency_q    <= '0;
       fail_q       <= 1'b0;
       done_q       <= 1'b0;
+      all_counted_q <= 1'b0;
     end else begin
       state_q      <= state_d;
       final_q      <= final_d;
@@ -255,6 +256,7 @@ module deskew import fundq_pkg::*; (
       latency_q    <= latency_d;
       fail_q       <= fail_d;
       done_q       <= done_d;
+      all_counted_q <= state_q == DS_CHECK && all_counted;
     end
   end
 

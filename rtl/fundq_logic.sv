@@ -47,8 +47,8 @@ module fundq_logic import fundq_pkg::*; (
   logic                                  traffic_en;
   logic [TIME_BITS-1:0]                  zq_step_wait;
   logic [TIME_BITS-1:0]                  zq_timeout;
-  logic [TIME_BITS-1:0]                  offset_words;
-  logic [TIME_BITS-1:0]                  deskew_words;
+  logic [WORDS_BITS-1:0]                 offset_words;
+  logic [WORDS_BITS-1:0]                 deskew_words;
   logic [TIME_BITS-1:0]                  settle_wait;
   logic [TIME_BITS-1:0]                  wake_timeout;
   logic [TIME_BITS-1:0]                  train_timeout;
@@ -75,6 +75,10 @@ module fundq_logic import fundq_pkg::*; (
   logic [NBITS-1:0]                      deskew_found;
   logic [NBITS-1:0][LATENCY_BITS-1:0]    deskew_latency;
   logic                                  deskew_fail;
+
+  // The register block holds the trims that the slicers see. Offset calibration
+  // loads its trial trims into it every cycle, so trim_o comes from flops.
+  logic trim_load;
 
   // run widths saturate at 63 codes in the register
   logic [NBITS-1:0][5:0] result_width;
@@ -113,7 +117,7 @@ module fundq_logic import fundq_pkg::*; (
     .pu_we_i         (zq_pu_valid),
     .pd_we_i         (zq_pd_valid),
     .zq_result_i     (zq_result),
-    .trim_we_i       (offset_done),
+    .trim_we_i       (trim_load),
     .trim_i          (offset_trim),
     .zq_trim_i       (offset_zq_trim),
     .deskew_we_i     (deskew_done),
@@ -140,6 +144,11 @@ module fundq_logic import fundq_pkg::*; (
   logic                 zq_start;
   logic                 offset_start;
   logic                 deskew_start;
+  // Each sequencer starts a cycle after its step: a start straight from the last
+  // step's result resets deskew's 300 flops at the end of ZQ's adder.
+  logic                 zq_start_q;
+  logic                 offset_start_q;
+  logic                 deskew_start_q;
   logic                 zq_done;
   logic                 zq_fail;
 
@@ -241,6 +250,9 @@ module fundq_logic import fundq_pkg::*; (
       train_timeout_q <= 1'b0;
       deskew_fail_q   <= 1'b0;
       train_cycles_q  <= '0;
+      zq_start_q      <= 1'b0;
+      offset_start_q  <= 1'b0;
+      deskew_start_q  <= 1'b0;
     end else begin
       train_q         <= train_d;
       wait_q          <= wait_d;
@@ -249,6 +261,9 @@ module fundq_logic import fundq_pkg::*; (
       train_timeout_q <= train_timeout_d;
       deskew_fail_q   <= deskew_fail_d;
       train_cycles_q  <= train_cycles_d;
+      zq_start_q      <= zq_start && !abort;
+      offset_start_q  <= offset_start && !abort;
+      deskew_start_q  <= deskew_start && !abort;
     end
   end
 
@@ -262,7 +277,7 @@ module fundq_logic import fundq_pkg::*; (
   zq_cal u_zq_cal (
     .clk_i       (clk_i),
     .rst_ni      (rst_n),
-    .start_i     (zq_start),
+    .start_i     (zq_start_q),
     .abort_i     (abort),
     .step_wait_i (zq_step_wait),
     .timeout_i   (zq_timeout),
@@ -288,6 +303,8 @@ module fundq_logic import fundq_pkg::*; (
   logic [NBITS-1:0]                  checked;
   logic [NBITS-1:0][3:0]             err_even;
   logic [NBITS-1:0][3:0]             err_odd;
+  logic [NBITS-1:0]                  err_even_any;
+  logic [NBITS-1:0]                  err_odd_any;
   logic [NBITS-1:0]                  clean_minus;
   logic [NBITS-1:0]                  clean_plus;
   logic [NBITS-1:0]                  measure_busy;
@@ -355,6 +372,8 @@ module fundq_logic import fundq_pkg::*; (
       .checked_o      (checked[b]),
       .err_even_o     (err_even[b]),
       .err_odd_o      (err_odd[b]),
+      .err_even_any_o (err_even_any[b]),
+      .err_odd_any_o  (err_odd_any[b]),
       .clean_minus_o  (clean_minus[b]),
       .clean_plus_o   (clean_plus[b]),
       .measure_i      (checker_measure),
@@ -370,7 +389,7 @@ module fundq_logic import fundq_pkg::*; (
   offset_cal u_offset_cal (
     .clk_i      (clk_i),
     .rst_ni     (rst_n),
-    .start_i    (offset_start),
+    .start_i    (offset_start_q),
     .abort_i    (abort),
     .words_i    (offset_words),
     .settle_i   (settle_wait),
@@ -383,20 +402,13 @@ module fundq_logic import fundq_pkg::*; (
   );
 
   // deskew
-  logic [NBITS-1:0] err_even_any;
-  logic [NBITS-1:0] err_odd_any;
   logic             deskew_div_en;
   logic             deskew_fifo_restart;
-
-  for (genvar b = 0; b < NBITS; b++) begin : g_err
-    assign err_even_any[b] = err_even[b] != '0;
-    assign err_odd_any[b]  = err_odd[b] != '0;
-  end
 
   deskew u_deskew (
     .clk_i          (clk_i),
     .rst_ni         (rst_n),
-    .start_i        (deskew_start),
+    .start_i        (deskew_start_q),
     .abort_i        (abort),
     .settle_i       (settle_wait),
     .words_i        (deskew_words),
@@ -475,6 +487,7 @@ module fundq_logic import fundq_pkg::*; (
   assign offset_phase = train_q == TR_RX_START || train_q == TR_OFFSET;
   assign zq_trimmed   = train_q == TR_ZQ_TRIMMED;
   assign deskew_phase = train_q == TR_DESKEW;
+  assign trim_load    = offset_phase || zq_trimmed;
 
   always_comb begin
     dqs_toggle       = 1'b0;
@@ -486,8 +499,6 @@ module fundq_logic import fundq_pkg::*; (
     div_en_o         = '0;
     fifo_restart_all = 1'b1;
     delay_code_o     = reg_delay_code;
-    trim_o           = reg_trim;
-    zq_trim_o        = reg_zq_trim;
     dq_prbs          = 1'b0;
 
     // The strobe keeps running through the second ZQ calibration, which deskew
@@ -502,8 +513,6 @@ module fundq_logic import fundq_pkg::*; (
       // first edges have reached it
       div_en_o         = (rx_start && wait_q < TIME_BITS'(STROBE_START_WORDS + DIV_RESTART_CYCLES)) ? '0 : '1;
       fifo_restart_all = rx_start;
-      trim_o           = offset_trim;
-      zq_trim_o        = offset_zq_trim;
     end else if (deskew_phase) begin
       dqs_toggle       = 1'b1;
       dq_drive_en_o    = 1'b1;
@@ -525,6 +534,9 @@ module fundq_logic import fundq_pkg::*; (
       dq_prbs          = link_waking || (link_active && traffic_en);
     end
   end
+
+  assign trim_o    = reg_trim;
+  assign zq_trim_o = reg_zq_trim;
 
   // transmit words
   logic [NBITS-1:0][WORD_BITS-1:0] tx_word;
@@ -570,38 +582,41 @@ module fundq_logic import fundq_pkg::*; (
   end
 
   logic        counting;
-  logic        counting_q;
+  logic [2:0]  counting_q;
   logic        traffic_q;
   logic [8:0]  word_errors;
   logic [8:0]  word_errors_q;
-  logic [32:0] err_sum;
+  logic        err_full;
 
   assign counting = trained_q && link_active && traffic_en;
 
-  // Sum the 32 slicers' counts as a tree and register the word's total. A chain of
-  // adds into the count in one cycle is 80 full adders deep, 5.9 ns at the slow corner.
-  logic [NBITS-1:0][4:0]   sum_bit;
+  // Each bit's count of the word is registered, the pairs and quads are summed and
+  // registered, then the rest, and the count takes the word's total three words
+  // later. Compare, popcount and tree in one word cycle left -0.98 ns at the slow
+  // corner, and two stages -0.32 ns.
+  logic [NBITS-1:0][4:0]   sum_bit, sum_bit_q;
   logic [NBITS/2-1:0][5:0] sum_pair;
-  logic [NBITS/4-1:0][6:0] sum_quad;
+  logic [NBITS/4-1:0][6:0] sum_quad, sum_quad_q;
   logic [NBITS/8-1:0][7:0] sum_octet;
 
   always_comb begin
     for (int b = 0; b < NBITS; b++) sum_bit[b] = count_bit[b] ? 5'(err_even[b]) + 5'(err_odd[b]) : '0;
-    for (int k = 0; k < NBITS / 2; k++) sum_pair[k] = 6'(sum_bit[2 * k]) + 6'(sum_bit[2 * k + 1]);
+    for (int k = 0; k < NBITS / 2; k++) sum_pair[k] = 6'(sum_bit_q[2 * k]) + 6'(sum_bit_q[2 * k + 1]);
     for (int k = 0; k < NBITS / 4; k++) sum_quad[k] = 7'(sum_pair[2 * k]) + 7'(sum_pair[2 * k + 1]);
-    for (int k = 0; k < NBITS / 8; k++) sum_octet[k] = 8'(sum_quad[2 * k]) + 8'(sum_quad[2 * k + 1]);
+    for (int k = 0; k < NBITS / 8; k++) sum_octet[k] = 8'(sum_quad_q[2 * k]) + 8'(sum_quad_q[2 * k + 1]);
     word_errors = 9'(sum_octet[0]) + 9'(sum_octet[1]);
   end
 
-  // hold the count where the sum would carry out
-  assign err_sum = {1'b0, err_count_q} + 33'(word_errors_q);
+  // The count stops within one word's errors (at most 256) of full scale, so it
+  // never wraps; the adder's own carry out was too late to hold 32 flops.
+  assign err_full = &err_count_q[31:9];
 
   always_comb begin
     err_count_d = err_count_q;
     if (traffic_en && !traffic_q) begin
       err_count_d = '0;
-    end else if (counting_q && !err_sum[32]) begin
-      err_count_d = err_sum[31:0];
+    end else if (counting_q[2] && !err_full) begin
+      err_count_d = err_count_q + 32'(word_errors_q);
     end
   end
 
@@ -610,14 +625,18 @@ module fundq_logic import fundq_pkg::*; (
       sent_prbs_q   <= '0;
       traffic_q     <= 1'b0;
       err_count_q   <= '0;
+      sum_bit_q     <= '0;
+      sum_quad_q    <= '0;
       word_errors_q <= '0;
-      counting_q    <= 1'b0;
+      counting_q    <= '0;
     end else begin
       sent_prbs_q   <= sent_prbs[14:0];
       traffic_q     <= traffic_en;
       err_count_q   <= err_count_d;
+      sum_bit_q     <= sum_bit;
+      sum_quad_q    <= sum_quad;
       word_errors_q <= word_errors;
-      counting_q    <= counting;
+      counting_q    <= {counting_q[1:0], counting};
     end
   end
 

@@ -9,6 +9,7 @@ package fundq_pkg;
   localparam int DELAY_BITS = 7;
   localparam int TRIM_BITS  = 7;
   localparam int TIME_BITS  = 16;
+  localparam int WORDS_BITS = 8;
 
   localparam logic [DELAY_BITS-1:0] DELAY_CODE_LAST = 7'd127;
   localparam logic [CODE_BITS-1:0]  CODE_MAX        = 6'd63;
@@ -57,8 +58,8 @@ package fundq_pkg;
   // reset values
   localparam logic [TIME_BITS-1:0] ZQ_STEP_WAIT_RESET  = 16'd38;
   localparam logic [TIME_BITS-1:0] ZQ_TIMEOUT_RESET    = 16'd15000;
-  localparam logic [TIME_BITS-1:0] OFFSET_WORDS_RESET  = 16'd64;
-  localparam logic [TIME_BITS-1:0] DESKEW_WORDS_RESET  = 16'd32;
+  localparam logic [WORDS_BITS-1:0] OFFSET_WORDS_RESET = 8'd64;
+  localparam logic [WORDS_BITS-1:0] DESKEW_WORDS_RESET = 8'd32;
   localparam logic [TIME_BITS-1:0] SETTLE_WAIT_RESET   = 16'd4;
   localparam logic [TIME_BITS-1:0] WAKE_TIMEOUT_RESET  = 16'd60;
   localparam logic [TIME_BITS-1:0] TRAIN_TIMEOUT_RESET = 16'd45000;

@@ -18,8 +18,8 @@ module fundq_regs import fundq_pkg::*; (
   output logic [1:0]                            tap_o,
   output logic [TIME_BITS-1:0]                  zq_step_wait_o,
   output logic [TIME_BITS-1:0]                  zq_timeout_o,
-  output logic [TIME_BITS-1:0]                  offset_words_o,
-  output logic [TIME_BITS-1:0]                  deskew_words_o,
+  output logic [WORDS_BITS-1:0]                 offset_words_o,
+  output logic [WORDS_BITS-1:0]                 deskew_words_o,
   output logic [TIME_BITS-1:0]                  settle_wait_o,
   output logic [TIME_BITS-1:0]                  wake_timeout_o,
   output logic [TIME_BITS-1:0]                  train_timeout_o,
@@ -61,8 +61,8 @@ module fundq_regs import fundq_pkg::*; (
   logic [CODE_BITS-1:0]                    pd_q, pd_d;
   logic [TIME_BITS-1:0]                    zq_step_wait_q, zq_step_wait_d;
   logic [TIME_BITS-1:0]                    zq_timeout_q, zq_timeout_d;
-  logic [TIME_BITS-1:0]                    offset_words_q, offset_words_d;
-  logic [TIME_BITS-1:0]                    deskew_words_q, deskew_words_d;
+  logic [WORDS_BITS-1:0]                   offset_words_q, offset_words_d;
+  logic [WORDS_BITS-1:0]                   deskew_words_q, deskew_words_d;
   logic [TIME_BITS-1:0]                    settle_wait_q, settle_wait_d;
   logic [TIME_BITS-1:0]                    wake_timeout_q, wake_timeout_d;
   logic [TIME_BITS-1:0]                    train_timeout_q, train_timeout_d;
@@ -115,8 +115,8 @@ module fundq_regs import fundq_pkg::*; (
         end
         ADDR_ZQ_STEP_WAIT:  zq_step_wait_d  = reg_wdata_i[TIME_BITS-1:0];
         ADDR_ZQ_TIMEOUT:    zq_timeout_d    = reg_wdata_i[TIME_BITS-1:0];
-        ADDR_OFFSET_WORDS:  offset_words_d  = reg_wdata_i[TIME_BITS-1:0];
-        ADDR_DESKEW_WORDS:  deskew_words_d  = reg_wdata_i[TIME_BITS-1:0];
+        ADDR_OFFSET_WORDS:  offset_words_d  = reg_wdata_i[WORDS_BITS-1:0];
+        ADDR_DESKEW_WORDS:  deskew_words_d  = reg_wdata_i[WORDS_BITS-1:0];
         ADDR_SETTLE_WAIT:   settle_wait_d   = reg_wdata_i[TIME_BITS-1:0];
         ADDR_WAKE_TIMEOUT:  wake_timeout_d  = reg_wdata_i[TIME_BITS-1:0];
         ADDR_TRAIN_TIMEOUT: train_timeout_d = reg_wdata_i[TIME_BITS-1:0];
@@ -261,39 +261,49 @@ module fundq_regs import fundq_pkg::*; (
   logic [3:0] vref_index;
   assign vref_index = {pu_q[5:4], pd_q[5:4]};
 
-  // read
+  // read, registered: the data follows the address by one cycle
+  logic [31:0] rdata_d;
+
   always_comb begin
-    reg_rdata_o = '0;
+    rdata_d = '0;
     unique case (reg_addr_i)
-      ADDR_CTRL:          reg_rdata_o = {26'd0, tap_q, traffic_q, 3'b000};
-      ADDR_STATUS:        reg_rdata_o = 32'(status_i);
-      ADDR_ZQ_CODES:      reg_rdata_o = {18'd0, pd_q, 2'b00, pu_q};
-      ADDR_VREF_CODE:     reg_rdata_o = 32'(vref_table[vref_index]);
-      ADDR_ZQ_STEP_WAIT:  reg_rdata_o = 32'(zq_step_wait_q);
-      ADDR_ZQ_TIMEOUT:    reg_rdata_o = 32'(zq_timeout_q);
-      ADDR_OFFSET_WORDS:  reg_rdata_o = 32'(offset_words_q);
-      ADDR_DESKEW_WORDS:  reg_rdata_o = 32'(deskew_words_q);
-      ADDR_SETTLE_WAIT:   reg_rdata_o = 32'(settle_wait_q);
-      ADDR_WAKE_TIMEOUT:  reg_rdata_o = 32'(wake_timeout_q);
-      ADDR_TRAIN_TIMEOUT: reg_rdata_o = 32'(train_timeout_q);
-      ADDR_ERR_COUNT:     reg_rdata_o = err_count_i;
-      ADDR_TRAIN_CYCLES:  reg_rdata_o = train_cycles_i;
-      ADDR_WAKE_CYCLES:   reg_rdata_o = wake_cycles_i;
-      ADDR_MIN_RUN:       reg_rdata_o = 32'(min_run_q);
-      ADDR_FLUSH_WORDS:   reg_rdata_o = 32'(flush_words_q);
-      ADDR_ZQ_TRIM:       reg_rdata_o = 32'(zq_trim_q);
+      ADDR_CTRL:          rdata_d = {26'd0, tap_q, traffic_q, 3'b000};
+      ADDR_STATUS:        rdata_d = 32'(status_i);
+      ADDR_ZQ_CODES:      rdata_d = {18'd0, pd_q, 2'b00, pu_q};
+      ADDR_VREF_CODE:     rdata_d = 32'(vref_table[vref_index]);
+      ADDR_ZQ_STEP_WAIT:  rdata_d = 32'(zq_step_wait_q);
+      ADDR_ZQ_TIMEOUT:    rdata_d = 32'(zq_timeout_q);
+      ADDR_OFFSET_WORDS:  rdata_d = 32'(offset_words_q);
+      ADDR_DESKEW_WORDS:  rdata_d = 32'(deskew_words_q);
+      ADDR_SETTLE_WAIT:   rdata_d = 32'(settle_wait_q);
+      ADDR_WAKE_TIMEOUT:  rdata_d = 32'(wake_timeout_q);
+      ADDR_TRAIN_TIMEOUT: rdata_d = 32'(train_timeout_q);
+      ADDR_ERR_COUNT:     rdata_d = err_count_i;
+      ADDR_TRAIN_CYCLES:  rdata_d = train_cycles_i;
+      ADDR_WAKE_CYCLES:   rdata_d = wake_cycles_i;
+      ADDR_MIN_RUN:       rdata_d = 32'(min_run_q);
+      ADDR_FLUSH_WORDS:   rdata_d = 32'(flush_words_q);
+      ADDR_ZQ_TRIM:       rdata_d = 32'(zq_trim_q);
       default: begin
         if (bit_hit) begin
-          reg_rdata_o = bit_rdata[slot];
+          rdata_d = bit_rdata[slot];
         end
         if (trim_hit) begin
-          reg_rdata_o = trim_rdata[slot];
+          rdata_d = trim_rdata[slot];
         end
         if (vref_hit) begin
-          reg_rdata_o = 32'(vref_table[vref_offset]);
+          rdata_d = 32'(vref_table[vref_offset]);
         end
       end
     endcase
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      reg_rdata_o <= '0;
+    end else begin
+      reg_rdata_o <= rdata_d;
+    end
   end
 
   assign train_start_o   = pulse_q[CTRL_TRAIN_START];

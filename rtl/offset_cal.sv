@@ -5,7 +5,7 @@ module offset_cal import fundq_pkg::*; (
   input  logic                                  rst_ni,
   input  logic                                  start_i,
   input  logic                                  abort_i,
-  input  logic [TIME_BITS-1:0]                  words_i,
+  input  logic [WORDS_BITS-1:0]                 words_i,
   input  logic [TIME_BITS-1:0]                  settle_i,
 
   input  logic [NBITS-1:0]                      rx_valid_i,
@@ -20,7 +20,8 @@ module offset_cal import fundq_pkg::*; (
   // comparators 0 to 2 NBITS - 1 are the slicers, the last one the ZQ comparator
   localparam int NCMP      = 2 * NBITS + 1;
   localparam int ZQ        = 2 * NBITS;
-  localparam int ONES_BITS = TIME_BITS + 3;
+  // ones less zeros, at most 4 a word on a slicer
+  localparam int BAL_BITS  = WORDS_BITS + 3;
 
   typedef enum logic [1:0] {OFS_IDLE, OFS_SETTLE, OFS_COUNT, OFS_DECIDE} ofs_state_e;
 
@@ -29,8 +30,8 @@ module offset_cal import fundq_pkg::*; (
   logic [TIME_BITS-1:0]             wait_q, wait_d;
   logic [NCMP-1:0]                  sign_q, sign_d;
   logic [NCMP-1:0][5:0]             mag_q, mag_d;
-  logic [NCMP-1:0][ONES_BITS-1:0]   ones_q, ones_d;
-  logic [NBITS:0][TIME_BITS-1:0]    count_q, count_d;
+  logic [NCMP-1:0][BAL_BITS-1:0]    bal_q, bal_d;
+  logic [NBITS:0][WORDS_BITS-1:0]   count_q, count_d;
   logic                             done_q, done_d;
 
   // Step 0 reads the sign at trim 0; steps 1 to 6 try magnitude bits 5 to 0.
@@ -40,30 +41,33 @@ module offset_cal import fundq_pkg::*; (
   // Both slicers of a bit see the same words, so they share one word
   // count. Count NBITS is the ZQ comparator's, one sample a cycle.
   logic [NBITS:0]                   valid;
-  logic [NCMP-1:0][3:0]             decided_ones;
+  logic [NCMP-1:0][3:0]             word_bal;
 
-  for (genvar b = 0; b < NBITS; b++) begin : g_ones
-    assign valid[b]            = rx_valid_i[b];
-    assign decided_ones[2*b]   = 4'($countones(rx_word_i[b] & EVEN_MASK));
-    assign decided_ones[2*b+1] = 4'($countones(rx_word_i[b] & ODD_MASK));
+  // a word's ones less half its decisions, as a signed step
+  for (genvar b = 0; b < NBITS; b++) begin : g_bal
+    assign valid[b]        = rx_valid_i[b];
+    assign word_bal[2*b]   = 4'($countones(rx_word_i[b] & EVEN_MASK)) - 4'd4;
+    assign word_bal[2*b+1] = 4'($countones(rx_word_i[b] & ODD_MASK)) - 4'd4;
   end
-  assign valid[NBITS]     = 1'b1;
-  assign decided_ones[ZQ] = {3'b000, zq_cmp_i};
+  assign valid[NBITS]  = 1'b1;
+  assign word_bal[ZQ]  = zq_cmp_i ? 4'd1 : 4'hF;
 
-  // more ones than zeros, with 8 decisions a word on a slicer and one on the ZQ comparator
+  // more ones than zeros: a balance above zero
   logic [NCMP-1:0] ones;
-  for (genvar c = 0; c < ZQ; c++) begin : g_more
-    assign ones[c] = ones_q[c] > {1'b0, count_q[c/2], 2'b00};
+  for (genvar c = 0; c < NCMP; c++) begin : g_more
+    assign ones[c] = !bal_q[c][BAL_BITS-1] && bal_q[c] != '0;
   end
-  assign ones[ZQ] = {ones_q[ZQ], 1'b0} > (ONES_BITS+1)'(count_q[NBITS]);
 
   logic [NBITS:0] counting;
   for (genvar b = 0; b <= NBITS; b++) begin : g_counting
     assign counting[b] = count_q[b] < words_i;
   end
 
-  logic all_counted;
-  assign all_counted = counting == '0;
+  // Both ends of a step are registered compares, a cycle late: the trims reach the
+  // slicers through the register block a cycle after each trial, and a counted
+  // comparator has stopped counting.
+  logic settled_q;
+  logic all_counted_q;
 
   always_comb begin
     state_d = state_q;
@@ -71,7 +75,7 @@ module offset_cal import fundq_pkg::*; (
     wait_d  = wait_q;
     sign_d  = sign_q;
     mag_d   = mag_q;
-    ones_d  = ones_q;
+    bal_d   = bal_q;
     count_d = count_q;
     done_d  = 1'b0;
 
@@ -89,9 +93,9 @@ module offset_cal import fundq_pkg::*; (
       // skip the words still in the receive path from the last trim
       OFS_SETTLE: begin
         wait_d  = wait_q + 1'b1;
-        ones_d  = '0;
+        bal_d   = '0;
         count_d = '0;
-        if (wait_q >= settle_i) begin
+        if (settled_q) begin
           state_d = OFS_COUNT;
         end
       end
@@ -104,10 +108,10 @@ module offset_cal import fundq_pkg::*; (
         end
         for (int c = 0; c < NCMP; c++) begin
           if (valid[c/2] && counting[c/2]) begin
-            ones_d[c] = ones_q[c] + ONES_BITS'(decided_ones[c]);
+            bal_d[c] = bal_q[c] + BAL_BITS'(signed'(word_bal[c]));
           end
         end
-        if (all_counted) begin
+        if (all_counted_q) begin
           state_d = OFS_DECIDE;
         end
       end
@@ -146,18 +150,22 @@ module offset_cal import fundq_pkg::*; (
       wait_q  <= '0;
       sign_q  <= '0;
       mag_q   <= '0;
-      ones_q  <= '0;
+      bal_q   <= '0;
       count_q <= '0;
       done_q  <= 1'b0;
+      settled_q     <= 1'b0;
+      all_counted_q <= 1'b0;
     end else begin
       state_q <= state_d;
       step_q  <= step_d;
       wait_q  <= wait_d;
       sign_q  <= sign_d;
       mag_q   <= mag_d;
-      ones_q  <= ones_d;
+      bal_q   <= bal_d;
       count_q <= count_d;
       done_q  <= done_d;
+      settled_q     <= state_q == OFS_SETTLE && wait_q >= settle_i;
+      all_counted_q <= state_q == OFS_COUNT && counting == '0;
     end
   end
 

@@ -15,6 +15,8 @@ module prbs7 import fundq_pkg::*; (
   output logic                 checked_o,
   output logic [3:0]           err_even_o,
   output logic [3:0]           err_odd_o,
+  output logic                 err_even_any_o,
+  output logic                 err_odd_any_o,
   output logic                 clean_minus_o,
   output logic                 clean_plus_o,
 
@@ -86,6 +88,9 @@ module prbs7 import fundq_pkg::*; (
   assign checked_o     = compare;
   assign err_even_o    = compare ? 4'($countones(mismatch & EVEN_MASK)) : '0;
   assign err_odd_o     = compare ? 4'($countones(mismatch & ODD_MASK)) : '0;
+  // the same as a count above zero, without the count's adders
+  assign err_even_any_o = compare && |(mismatch & EVEN_MASK);
+  assign err_odd_any_o  = compare && |(mismatch & ODD_MASK);
   assign clean_plus_o  = compare && expect_q != '0 && rx_word_i == expected_plus;
   assign clean_minus_o = compare && expect_q != '0 && rx_word_i == expected_minus;
 

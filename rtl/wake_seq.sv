@@ -35,6 +35,7 @@ module wake_seq import fundq_pkg::*; (
   logic [TIME_BITS-1:0] wait_q, wait_d;
   logic [TIME_BITS-1:0] cycles_q, cycles_d;
   logic [TIME_BITS:0]   cycles_next;
+  logic [TIME_BITS-1:0] left_q, left_d;
   logic [NBITS-1:0]     seen_q, seen_d;
   logic                 done_q, done_d;
   logic                 extra_q, extra_d;
@@ -43,10 +44,16 @@ module wake_seq import fundq_pkg::*; (
   // The wake ends by WAKE_TIMEOUT at the latest, so 16 bits hold its count.
   assign cycles_next = {1'b0, cycles_q} + 1'b1;
 
+  // WAKE_TIMEOUT less the cycles counted, so the time-out is a compare with 1 and not
+  // the count's adder and a 17-bit compare (-0.2 ns at the slow corner)
+  logic time_up;
+  assign time_up = left_q <= TIME_BITS'(1);
+
   always_comb begin
     state_d   = state_q;
     wait_d    = wait_q;
     cycles_d  = cycles_q;
+    left_d    = left_q;
     seen_d    = seen_q;
     done_d    = done_q;
     extra_d   = extra_q;
@@ -89,6 +96,7 @@ module wake_seq import fundq_pkg::*; (
           state_d   = W_RX_ON;
           wait_d    = '0;
           cycles_d  = '0;
+          left_d    = timeout_i;
           seen_d    = '0;
           done_d    = 1'b0;
           extra_d   = 1'b0;
@@ -121,7 +129,8 @@ module wake_seq import fundq_pkg::*; (
     // every wait of the wake counts against its time-out
     if (state_q == W_RX_ON || state_q == W_WAKE) begin
       cycles_d = cycles_next[TIME_BITS-1:0];
-      if (state_d != W_ACTIVE && cycles_next >= (TIME_BITS+1)'(timeout_i)) begin
+      left_d   = time_up ? '0 : left_q - 1'b1;
+      if (state_d != W_ACTIVE && time_up) begin
         state_d   = W_ACTIVE;
         timeout_d = 1'b1;
       end
@@ -137,6 +146,7 @@ module wake_seq import fundq_pkg::*; (
       state_q   <= W_OFF;
       wait_q    <= '0;
       cycles_q  <= '0;
+      left_q    <= '0;
       seen_q    <= '0;
       done_q    <= 1'b0;
       extra_q   <= 1'b0;
@@ -145,6 +155,7 @@ module wake_seq import fundq_pkg::*; (
       state_q   <= state_d;
       wait_q    <= wait_d;
       cycles_q  <= cycles_d;
+      left_q    <= left_d;
       seen_q    <= seen_d;
       done_q    <= done_d;
       extra_q   <= extra_d;

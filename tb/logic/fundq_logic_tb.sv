@@ -219,7 +219,8 @@ module fundq_logic_tb import fundq_pkg::*; ();
   task automatic read_register(logic [7:0] address, output logic [31:0] data);
     @(negedge clk);
     reg_addr = address;
-    #1;
+    // read data is registered
+    @(negedge clk);
     data = reg_rdata;
   endtask
 
@@ -454,9 +455,13 @@ module fundq_logic_tb import fundq_pkg::*; ();
     timeout_before = status[STATUS_TIMEOUT];
     write_control(1'b0, 1'b0, 1'b1, 1'b1);
     start_ps = $realtime;
-    do read_register(ADDR_STATUS, status);
-    while (!status[STATUS_WAKE_DONE] && !(status[STATUS_TIMEOUT] && !timeout_before) &&
-           $realtime - start_ps < WordPs * real'(WakeBoundWords));
+    // STATUS read every cycle, each value a cycle old (registered read data)
+    reg_addr = ADDR_STATUS;
+    do begin
+      @(negedge clk);
+      status = reg_rdata;
+    end while (!status[STATUS_WAKE_DONE] && !(status[STATUS_TIMEOUT] && !timeout_before) &&
+               $realtime - start_ps < WordPs * real'(WakeBoundWords));
     wake_ps = $realtime - start_ps;
   endtask
 

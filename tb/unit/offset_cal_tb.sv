@@ -21,7 +21,7 @@ module offset_cal_tb;
 
   offset_cal u_offset_cal (
     .clk_i(clk), .rst_ni(rst_n), .start_i(start), .abort_i(1'b0),
-    .words_i(16'd4), .settle_i(16'd2),
+    .words_i(8'd4), .settle_i(16'd2),
     .rx_valid_i(rx_valid), .rx_word_i(rx_word), .zq_cmp_i(zq_cmp),
     .trim_o(trim), .zq_trim_o(zq_trim), .done_o(done)
   );

@@ -37,3 +37,19 @@ The wake case's extra strobe edge was a 30 ps pulse inside a low half of the str
 ## Error counter too deep for the word clock
 
 A trial run of the logic's OpenROAD flow (flow notes) found the error counter's path at -5.36 ns of setup slack at the slow corner: the count of each word's errors was summed over the 32 slicers as a chain of 32 conditional adds and added to the 32-bit count in the same word cycle, 80 full adders in series. Fix: the 32 counts are summed as a tree and the word's total is registered, and the count takes it a word later. The logic bench (64 checks, no failure), the reset test and the unit benches pass after the change. The flow has not been rerun on it. OpenSTA on the flow's floorplan database with the slow Liberty, before any buffering or resizing, gives -0.13 ns at err_count_q, against -4.34 ns at the same stage before the change, and -1.94 ns at the new word_errors_q, the checkers' compare and popcount and the tree; the other logic's unbuffered paths stand at up to -2.68 ns there (offset_cal), and repair after global routing brought those to -0.44 ns in the trial run.
+
+## Long paths at the slow corner after the error counter was split
+
+The flow's trial run on the split error counter (flow notes) still left 1,064 endpoints failing setup at the slow corner in its repair after global routing, the worst at -0.98 ns, and the repair made little headway in 430 passes. OpenSTA on the placed database with the slow Liberty (ideal clocks, placement parasitics) showed four causes:
+
+| path | cause | fix |
+|---|---|---|
+| ZQ's result adder to deskew's 300 flops, -0.64 ns | each sequencer's start came straight from the last one's result, and a start resets every flop of the next sequencer through a long repeater chain | the three starts are registered, so each sequencer starts a cycle after its step |
+| SETTLE_WAIT plus 6 to offset calibration's 231 trim flops | the same, through TR_RX_START's compare | as above |
+| train state to `trim_o`, -0.34 ns | the trims were a mux of the register block's and offset calibration's, 231 outputs with 400 ps of output delay | the register block holds the trims that the slicers see, and offset calibration loads its trials into it every cycle; each step waits a cycle more for them |
+| `reg_addr_i` to `reg_rdata_o`, -0.53 ns | a read was combinational from input to output, 513 ps between 400 ps of input and output delay | the read data is registered, one cycle after the address |
+| word's error total, -0.32 ns | compare, popcount and the 16-bit tree in one word cycle | three registers: each bit's count, the sums of four, the total |
+| error count, -0.18 ns | the 33-bit adder's carry held all 32 flops | the count stops once its upper 23 bits are all ones, within 512 of full scale |
+| deskew and offset calibration's end of count | the 16 per-bit compares against the word count, then the state and its fan-out | registered, a cycle late; a counted bit no longer counts |
+
+OFFSET_WORDS and DESKEW_WORDS became 8-bit fields (1 to 255 words), and offset calibration counts each comparator's ones less its zeros in 11 bits instead of its ones in 19 and a compare, and deskew walks each code only down from 127. With these, the logic synthesises to 39,897 cells instead of 45,103, and the placed database of that run gives -0.22 ns worst and -5.1 ns total at the slow corner (71 endpoints) before any repair, against -0.64 ns and -167 ns. The logic bench (64 checks, no failure), the reset test, the unit benches and the loopback bench pass after the change. Cold training takes 11.52 µs instead of 11.32 µs at tt, and the wake, read from STATUS each cycle, 22.7 ns instead of 21.3 ns: the registered read adds one word.
