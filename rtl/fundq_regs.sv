@@ -70,6 +70,19 @@ module fundq_regs import fundq_pkg::*; (
   logic [7:0]                              flush_words_q, flush_words_d;
   logic [TRIM_BITS-1:0]                    zq_trim_q, zq_trim_d;
 
+  // A read registers its address, then its data: reg_rdata_o follows reg_addr_i by
+  // two cycles. The address's input delay, its decode and the read mux in one cycle
+  // left -64 ps at the slow corner in the routed layout.
+  logic [7:0] read_addr_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      read_addr_q <= '0;
+    end else begin
+      read_addr_q <= reg_addr_i;
+    end
+  end
+
   // decode the slot of an indexed register
   logic       bit_hit;
   logic       trim_hit;
@@ -77,12 +90,12 @@ module fundq_regs import fundq_pkg::*; (
   logic [3:0] slot;
   logic [3:0] vref_offset;
 
-  assign slot        = reg_addr_i[3:0];
-  assign vref_offset = 4'(reg_addr_i - ADDR_VREF_TABLE);
-  assign bit_hit     = reg_addr_i[7:4] == ADDR_BIT_BASE[7:4];
-  assign trim_hit    = reg_addr_i[7:4] == ADDR_TRIM_BASE[7:4];
-  assign vref_hit    = reg_addr_i >= ADDR_VREF_TABLE
-                    && reg_addr_i < ADDR_VREF_TABLE + 8'(VREF_TABLE_SIZE);
+  assign slot        = read_addr_q[3:0];
+  assign vref_offset = 4'(read_addr_q - ADDR_VREF_TABLE);
+  assign bit_hit     = read_addr_q[7:4] == ADDR_BIT_BASE[7:4];
+  assign trim_hit    = read_addr_q[7:4] == ADDR_TRIM_BASE[7:4];
+  assign vref_hit    = read_addr_q >= ADDR_VREF_TABLE
+                    && read_addr_q < ADDR_VREF_TABLE + 8'(VREF_TABLE_SIZE);
 
   // writes from the bus, then results from the sequencers
   always_comb begin
@@ -261,12 +274,12 @@ module fundq_regs import fundq_pkg::*; (
   logic [3:0] vref_index;
   assign vref_index = {pu_q[5:4], pd_q[5:4]};
 
-  // read, registered: the data follows the address by one cycle
+  // read data, registered
   logic [31:0] rdata_d;
 
   always_comb begin
     rdata_d = '0;
-    unique case (reg_addr_i)
+    unique case (read_addr_q)
       ADDR_CTRL:          rdata_d = {26'd0, tap_q, traffic_q, 3'b000};
       ADDR_STATUS:        rdata_d = 32'(status_i);
       ADDR_ZQ_CODES:      rdata_d = {18'd0, pd_q, 2'b00, pu_q};
