@@ -1,7 +1,7 @@
 Logic registers and sequences
 =============================
 
-The logic of the slice (``rtl/``) runs on the 750 MHz word clock ``clk_i``. It holds the register block, one PRBS7 generator shared by the 16 DQ bits (each bit reads the sequence 8 bits further on) and one checker per bit, the 16:8 serializers on ``clk_fast_i``, one strobe FIFO per bit from that bit's ``ck8`` into the word clock, and the sequencers for ZQ calibration, offset calibration, deskew and idle and wake. You drive it through a plain register port: ``reg_we_i`` writes ``reg_wdata_i`` to ``reg_addr_i`` on a rising edge of ``clk_i``, and ``reg_rdata_o`` shows the register at ``reg_addr_i`` one cycle later (the read data is registered).
+The logic of the slice (``rtl/``) runs on the 750 MHz word clock ``clk_i``. It holds the register block, one PRBS7 generator shared by the 16 DQ bits (each bit reads the sequence 8 bits further on) and one checker per bit, the 16:8 serializers on ``clk_fast_i``, one strobe FIFO per bit from that bit's ``ck8`` into the word clock, and the sequencers for ZQ calibration, offset calibration, deskew and idle and wake. You drive it through a plain register port: ``reg_we_i`` writes ``reg_wdata_i`` to ``reg_addr_i`` on a rising edge of ``clk_i``, and ``reg_rdata_o`` shows the register at ``reg_addr_i`` two cycles later (the address and the read data are registered). Held on one address, it shows that register's value of the cycle before each edge.
 
 A cold start is a write of ``train_start`` to CTRL, a wait until STATUS ``busy`` falls, a check of ``train_done``, ``cal_fail``, ``timeout`` and ``deskew_fail``, and a write of ``traffic_en``. Every wait of the sequencers has a time-out from a register, and a sequence that runs into one sets ``timeout``.
 

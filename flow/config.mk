@@ -19,22 +19,26 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
-# Hold is repaired to this margin (ps) at both corners, after global routing.
-export HOLD_SLACK_MARGIN = 15
+# Timing is repaired once, at the clock tree with placement parasitics: setup to a
+# margin of 20 ps, hold to 15 ps, at both corners.
+export SETUP_SLACK_MARGIN = 20
+export HOLD_SLACK_MARGIN  = 15
 
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.60
 
-# Run time (45,000 cells; see doc/notes/flow.md). Timing is repaired once, after
-# global routing, with the routes' parasitics: the floorplan only drops synthesis's
-# buffers, placement is not timing-driven, and the clock tree step repairs nothing.
-# The stages' own metric reports are skipped; flow/corner_sta.tcl reports the routed
+# Run time (40,000 cells; see doc/notes/flow.md). The floorplan only drops synthesis's
+# buffers, placement is not timing-driven, and nothing is repaired after global
+# routing, so the pin access that global routing finds still holds for every cell and
+# the detailed router takes it (-no_pin_access) instead of finding it again. The
+# stages' own metric reports are skipped; flow/corner_sta.tcl reports the routed
 # layout at each corner.
-export REMOVE_ABC_BUFFERS     = 1
-export GPL_TIMING_DRIVEN      = 0
-export SKIP_CTS_REPAIR_TIMING = 1
-export SKIP_LAST_GASP         = 1
-export SKIP_REPORT_METRICS    = 1
+export REMOVE_ABC_BUFFERS      = 1
+export GPL_TIMING_DRIVEN       = 0
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP          = 1
+export SKIP_REPORT_METRICS     = 1
+export DETAILED_ROUTE_ARGS     = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # The SDC sets its periods through variables, which the flow's own reading of the SDC misses.
 export ABC_CLOCK_PERIOD_IN_PS = 1333

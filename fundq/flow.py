@@ -36,7 +36,7 @@ DEFAULT_FLOW_HOME = "/opt/orfs/flow"
 DESIGN = "fundq_logic"
 PLATFORM = "asap7"
 CORNERS = ("slow", "fast")
-THREADS = 4
+THREADS = 8
 TIMEOUT_S = 130 * 60
 
 # Variables of the caller's make that would reach the flow's make through the environment.

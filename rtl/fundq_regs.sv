@@ -75,14 +75,6 @@ module fundq_regs import fundq_pkg::*; (
   // left -64 ps at the slow corner in the routed layout.
   logic [7:0] read_addr_q;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      read_addr_q <= '0;
-    end else begin
-      read_addr_q <= reg_addr_i;
-    end
-  end
-
   // decode the slot of an indexed register
   logic       bit_hit;
   logic       trim_hit;
@@ -313,8 +305,10 @@ module fundq_regs import fundq_pkg::*; (
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      read_addr_q <= '0;
       reg_rdata_o <= '0;
     end else begin
+      read_addr_q <= reg_addr_i;
       reg_rdata_o <= rdata_d;
     end
   end

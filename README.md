@@ -93,7 +93,7 @@ That `.ci/run` took 92 minutes on 8 cores (tests 3, spec 73, faults 16) and 24,2
 
 ### The logic's layout
 
-`make flow` takes the logic through OpenROAD-flow-scripts on asap7, synthesised at the slow corner, repaired at slow and fast with a 5 % derate, and prints route violations and each corner's worst setup and hold slack read from the flow's own reports. The logic synthesises to 45,103 cells. A trial run of the flow (`doc/notes/flow.md`, run 2) took 34.5 minutes to the end of global routing with four threads and left setup unmet: -5.36 ns at slow and -1.85 ns at fast on global-route parasitics, while hold met its 15 ps margin at both corners. The worst path, the error counter's 32 adds in one word cycle, has since been split over two cycles (logic notes), and the flow has not been rerun on it. The trial run's detailed routing was stopped after 37 minutes, so no routed layout and no plot of it exist yet. The five flow rows, the flow's planted fault and its 15-minute budget stay open in `signoff/pending`. `make lvs` of the flow is left out, because it fails as installed.
+`make flow` takes the logic through OpenROAD-flow-scripts on asap7, synthesised at the slow corner, repaired once at the clock tree at slow and fast with a 5 % derate, and prints route violations and each corner's worst setup and hold slack read from the flow's own reports. The logic synthesises to 40,511 cells. Its first routed layout (`doc/notes/flow.md`, run 5, on the logic before its read address was registered) has 0 route violations, setup -0.064 ns at slow and +0.258 ns at fast, and hold +0.043 ns at slow and +0.012 ns at fast; the slow setup miss ran from `reg_addr_i` through the read mux, and the logic now registers the address. That run took 83 minutes and 22,134 CPU s on 8 threads, most of it in detailed routing, so the flow is not yet a bench of the sign-off configuration: with its planted fault it would double the CPU of CI. The five flow rows, the flow's planted fault and its 15-minute budget stay open in `signoff/pending`. `doc/logic_layout.png` shows that run's routes on M3 to M7 (`make flow-image`). `make lvs` of the flow is left out, because it fails as installed.
 
 ### Doubled wire loads
 
@@ -134,8 +134,8 @@ The eye width at 100 mV is printed beside the row's width at zero height and jud
 | `make converge CORNER=ss` | trains, then runs a short window of the lane at several time steps and tolerances against a 1 ps run (strobe edges and slicer input) |
 | `make segcheck CORNER=tt` | trains, then runs the lane as two short segments and as one run over the same bits, and compares decisions, slicer input and strobe edges |
 | `make zq-seeds` | ZQ calibration and the impedance at the trained codes over the offset bench's 16 mismatch seeds at tt, ss and ff; writes `doc/zq_seeds.md` |
-| `make flow` | the logic through OpenROAD-flow-scripts on asap7 at the slow and fast corners with a 5 % derate: prints route violations and the worst setup and hold slack at each corner (about 50 minutes, not yet in CI) |
-| `make flow-image` | draws the routed layout of the last `make flow` into `doc/logic_layout.png` |
+| `make flow` | the logic through OpenROAD-flow-scripts on asap7 at the slow and fast corners with a 5 % derate: prints route violations and the worst setup and hold slack at each corner (about 85 minutes on 8 cores and up to 15 GB, not yet in CI) |
+| `make flow-image` | draws the routes (M3 to M7) of the last `make flow` into `doc/logic_layout.png` |
 | `make datasheet` | writes `doc/datasheet.md` from the last `signoff run` of this commit and remakes its plots from that run's folders |
 | `make bathtub` | the model's statistical eye at tt and ss against sampling phase, written to `doc/bathtub.png` (estimate) |
 | `make training-plot` | codes against model time through a cold training and a wake, written to `doc/training.png` |

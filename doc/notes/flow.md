@@ -1,6 +1,6 @@
 # OpenROAD flow notes
 
-`make flow` (or `python3 -m fundq.flow`, the sign-off bench `flow`) takes `fundq_logic` through the stock OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`) on asap7, in a build folder of its own (`build/flow`, or `$SIGNOFF_DIR/flow` under signoff), which it empties first. It never writes into `$FLOW_HOME`. The design configuration is `flow/config.mk`, the constraints `flow/constraint.sdc`, and the per-corner timing step `flow/corner_sta.tcl`. `make flow-image` draws the routed layout into `doc/logic_layout.png` with `flow/layout_image.py`.
+`make flow` (or `python3 -m fundq.flow`, to become the sign-off bench `flow`) takes `fundq_logic` through the stock OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`) on asap7, in a build folder of its own (`build/flow`, or `$SIGNOFF_DIR/flow` under signoff), which it empties first. It never writes into `$FLOW_HOME`. The design configuration is `flow/config.mk`, the constraints `flow/constraint.sdc`, and the per-corner timing step `flow/corner_sta.tcl`. `make flow-image` draws the routed layout into `doc/logic_layout.png` with `flow/layout_image.py`.
 
 The bench prints `route_violations`, `setup_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_slow_ns` and `hold_slack_fast_ns`, with `cpu_s` and `wall_s`. Each figure is read from the flow's own files:
 
@@ -38,11 +38,12 @@ The SDC is in ps and fF.
 | SYNTH_HDL_FRONTEND | slang | Yosys's built-in read_slang, the package first, then the other `rtl/*.sv` |
 | CORNER | WC | synthesis maps to the slow Liberty (the platform's default is the fast one) |
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES) | timing repair, hold included, sees both corners |
-| HOLD_SLACK_MARGIN | 15 (ps) | hold repaired to 15 ps at both corners, so routing's parasitics leave it positive |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 20, 15 (ps) | timing is repaired once, at the clock tree with placement parasitics, at both corners, with margins for routing's parasitics |
 | ABC_CLOCK_PERIOD_IN_PS | 1333 | the flow reads the period out of the SDC with sed, which misses a period set through a Tcl variable |
 | CORE_UTILIZATION, PLACE_DENSITY | 45, 0.60 | |
-| NUM_CORES | 4 | the bench runs beside others in CI |
-| REMOVE_ABC_BUFFERS, GPL_TIMING_DRIVEN, SKIP_CTS_REPAIR_TIMING, SKIP_LAST_GASP, SKIP_REPORT_METRICS | 1, 0, 1, 1, 1 | run time: timing is repaired once, after global routing, with the routes' parasitics (see Run time below) |
+| NUM_CORES | 8 (`--threads`) | every thread of an 8-core machine; run 2 used 4 beside other runs |
+| REMOVE_ABC_BUFFERS, GPL_TIMING_DRIVEN, SKIP_INCREMENTAL_REPAIR, SKIP_LAST_GASP, SKIP_REPORT_METRICS | 1, 0, 1, 1, 1 | run time: the floorplan only drops synthesis's buffers, placement is not timing-driven, nothing is repaired after global routing, and the stages' own metric reports are skipped |
+| DETAILED_ROUTE_ARGS | the stock arguments (`-droute_end_iter 64 -verbose 1 -drc_report_iter_step 5`) and `-no_pin_access` | no cell changes after global routing, so the detailed router takes the pin access that global routing found instead of finding it again (5 to 9 minutes) |
 
 The bench sets `TMPDIR=/tmp` for Yosys, whose abc is known to hang without it when TERM is unset (not met here, since it was set from the start). It drops the caller's MAKEFLAGS, so a `make flow CORNER=ss` cannot reach the flow's own CORNER, and a SIGTERM (signoff's time-out) ends the flow's tools with it.
 
@@ -50,35 +51,23 @@ The bench sets `TMPDIR=/tmp` for Yosys, whose abc is known to hang without it wh
 
 ## Results
 
-Synthesis gives 45,103 cells (6,874 flip-flops, 2,048 of them the FIFOs' word memories), 6,246 um^2; the detailed router sees 52,841 instances (tap cells and the flow's buffers added). This is the 10,000-cell class that `signoff help closing` warns of, five times over.
+| run | logic | settings | wall time and CPU | what it gave |
+|---|---|---|---|---|
+| 1, stock run | 45,103 cells, the error counter in one cycle | as in Settings, without the run-time settings | 33 min to the start of global routing (synthesis 3.5, floorplan 4.2, placement 13.3, clock tree 12.1), then 11.8 min of pin access | stopped (SIGTERM) in the timing repair after global routing |
+| 2, `signoff sim signoff/fundq.toml flow`, fresh clone, empty HOME | as run 1 | run-time settings, repair after global routing, 4 threads | 34.5 min to the end of global routing (pin access 9.5, timing repair 14.0) | setup -5.36 ns (slow) and -1.85 ns (fast) after global routing, hold met; the detailed router was stopped (SIGTERM) 37 min into its first pass at 12.8 GB |
+| 3, fault run (`python3 -m fundq.flow` in a patched clone) | as run 1 | run 2's with the fault | 33.1 min to the end of global routing | fast hold -5.02 ps after global routing; stopped in the detailed router's second pass, 78.6 min in |
+| 4, `python3 -m fundq.flow --threads 8` in a copy of the tree | 39,897 cells: registered starts, error pipeline, trims held in the register block, 8-bit word counts (logic notes) | run 2's, 8 threads | 22 min to the end of global routing (pin access 5.6 min, repair 3 min) | the repair after global routing stopped at -48.6 ps (the wake's state); stopped (SIGTERM) 90 % into the detailed router's first pass, at 12.7 GB, to leave the memory to run 5 |
+| 5, the same in another copy | 40,182 cells: run 4's, and the checkers' error flags and the wake's time-out count | Settings above: repair at the clock tree, nothing after global routing, one pin access, 8 threads | 83.4 min, 22,134 CPU s: synthesis 2.5, floorplan 0.9, placement 5.6, clock tree 1.9, global routing 9.6 (pin access 8.6, beside run 4), detailed routing 57.7 (passes of 9,828, 823, 435, 7 and 0 violations; its last 30 minutes beside a CI run, at the lowest priority), reports 2.7 | 0 route violations; setup -0.064 ns slow, +0.258 ns fast; hold +0.043 ns slow, +0.012 ns fast |
 
-| run | settings | wall time to the end of global routing | what ended it |
-|---|---|---|---|
-| 1, stock run (`build/flow_try`) | as above, without the run-time settings | 33 min to the start of global routing (synthesis 3.5 min, floorplan 4.2, placement 13.3, clock tree 12.1), then 11.8 min of pin access | stopped by hand in the timing repair after global routing |
-| 2, `signoff sim signoff/fundq.toml flow` in a fresh clone, empty HOME | as above | 34.5 min (through the clock tree 8.5 min, then global routing 26.0: pin access 9.5, timing repair 14.0) | the bench's own time-out (then 80 minutes) would have come in detailed routing, so its process was ended by hand to let the flow go on; the detailed router was then ended by hand in its first pass, 37.4 min in, at 80 % of the design with 5,796 violations, because it held 12.8 GB and still grew while a CI run shared the machine |
-| 3, fault run, `python3 -m fundq.flow` in a patched clone, empty HOME | run 2's settings with the fault applied | 33.1 min (through the clock tree 8.2 min, then global routing 25.0: pin access 9.6, timing repair 13.2) | stopped by hand (SIGTERM to the bench) 78.6 min in, in the detailed router's second pass: the first pass took 29 minutes and left 10,803 violations, so the run could not end within its session |
+Run 5 is the first routed layout of the logic. Its three setup failures at the slow corner all run from `reg_addr_i` (400 ps of input delay) through the read mux's decode into `reg_rdata_o`'s register; the repair at the clock tree had left +4.6 ps on placement parasitics, and routing's longer input wires took the rest. The logic now registers the read address too (logic notes); no run of the flow on it has finished yet. The fast corner's hold of +12 ps is the 15 ps margin of the repair at the clock tree less what routing moved.
 
-The detailed router analyses pin access again (9.4 min, 37 CPU minutes, after the same 9.5 min in global routing), and its first pass took 27 min for 80 % of the design with 4 threads on a machine loaded to 12 by other runs. So the flow cannot meet 15 minutes on this design: the two pin-access passes alone take 19 minutes.
-
-Timing after global routing in run 2, read by the same per-corner step on `5_1_grt.odb` with global-route parasitics (not the final figures):
-
-| corner | setup worst slack | setup violating endpoints | hold worst slack |
-|---|---|---|---|
-| slow | -5.358 ns | 969 | +16.2 ps |
-| fast | -1.848 ns | 32 (err_count_q) | +15.1 ps |
-
-Repair after global routing found 287 hold violations over both corners and inserted 83 hold buffers; hold then meets its 15 ps margin at both corners.
-
-### The error counter cannot close at 750 MHz
-
-The worst setup path ends at `err_count_q` (rtl/fundq_logic.sv, lines 574 to 597): the checkers' `$countones` of each word's mismatches, then the loop that adds `err_even[b] + err_odd[b]` of the 16 bits one after the other under `count_bit[b]`, then the 33-bit sum with `err_count_q` and its saturation, all in one `clk_i` cycle. The conditional adds stay a chain of 32 adders (Yosys cannot merge adds through the multiplexers into one tree), and the path holds 80 full adders in series: 5.87 ns at the slow corner after placement, -4.59 ns of slack, -4.56 ns after the stock flow's repair at the clock tree, -5.33 ns in run 2, and -1.85 ns at the fast corner. No flow setting closes it; the RTL must change. (The logic now sums the counts as a registered tree, logic notes; the flow has not been run on it.) The next worst endpoints at the slow corner in run 2 are offset_cal's mag_q and ones_q (-0.44 ns), wake_seq (-0.38 ns), reg_rdata_o (-0.31 ns) and deskew (-0.31 ns); at placement in run 1, with timing-driven placement and ideal clocks, these were within -0.12 ns, so the run-time settings may have cost them, and the stock flow may close them once err_count no longer holds every repair at its worst endpoint.
-
+Detailed routing is the flow's cost: its first pass alone took 111 CPU minutes (16.9 minutes on 8 threads) for 47,086 instances, of which 4,474 are tie cells (one on the unused set input of every flip-flop with an asynchronous reset, as the flow's repair_tie_fanout places them) and 1,660 tap cells, and it used up to 15 GB. The whole flow took 22,134 CPU s, about as much as every other bench of the sign-off configuration together (24,298 CPU s in the CI run of 083fd5a), so with the flow and its planted fault CI would need about 70,000 CPU s, more than 2 hours of 8 cores. The flow is therefore not yet a bench of the sign-off configuration, and its 15-minute budget is out of reach at this size of logic (signoff/pending).
 
 ## The planted fault
 
-`tests/faults/flow_no_fast_hold.patch` sets `CORNERS = slow`: every OpenROAD step then loads the slow Liberty alone, and the repair after global routing never sees the fast corner. The bench's own timing step still reads the fast Liberty.
+`tests/faults/flow_no_fast_hold.patch` sets `CORNERS = slow`: every OpenROAD step then loads the slow Liberty alone, and the repair at the clock tree never sees the fast corner. The bench's own timing step still reads the fast Liberty.
 
-The patched flow (run 3) was started once in a copy of the project, before the error counter was split, and was stopped in detailed routing (see Results), so it printed no hold_slack_fast_ns: a routed figure of the fault is still to be measured. Its [[fault]] entry waits for the flow to become a bench of the sign-off configuration.
+The patched flow (run 3) was started once in a copy of the project, before the error counter was split and while the repair still ran after global routing, and was stopped in detailed routing (see Results), so it printed no hold_slack_fast_ns: a routed figure of the fault is still to be measured. Its [[fault]] entry waits for the flow to become a bench of the sign-off configuration.
 
 What it did reach: with both corners, the repair after global routing found 287 hold violations and inserted 83 hold buffers (run 2); with the fault, it found 249 at the slow corner alone and inserted 55 (run 3). After global routing, read by the per-corner step's commands with global-route parasitics and the fast Liberty alone, run 3's fast hold slack is -5.02 ps at three endpoints, the second flops of bit 15's Gray write-pointer synchronisers (`g_bit[15].u_fifo.g_sync[0..2].u_sync.stage_q[1]`, -5.02, -3.86 and -2.23 ps), against +15.07 ps in run 2 at the same stage. The worst is sync_2ff's direct Q to D in the `clk_i` domain: its two flops hang on different leaves of the tree, the capture clock comes 31 ps later, and the 43.5 ps of the data path do not cover that with 10 ps of hold uncertainty and 14 ps of hold time at the fast corner, less 6.4 ps of reconvergence credit (48.5 ps). A trial on run 1's placement, with the clock tree built and hold repaired at the slow corner alone, gave -4.19 ps on the same kind of endpoint (bit 4). These are a few picoseconds, so the routed figure may move; it has to be read from a finished run.
 
@@ -88,15 +77,15 @@ Stopping run 3 with SIGTERM also checked the bench's ending on a real flow: make
 
 ### The error counter's path
 
-Met in run 1 at floorplan (-4.34 ns with the nets still unbuffered) and after placement (-4.59 ns). Cause: the RTL sums 32 counts in a chain within one cycle (see Results). Not fixed: the RTL is not the flow's to change, and no constraint was relaxed for it.
+Met in run 1 at floorplan (-4.34 ns with the nets still unbuffered) and after placement (-4.59 ns). Cause: the RTL summed 32 counts in a chain within one cycle, 80 full adders in series (5.87 ns at the slow corner after placement). Fixed in the logic, not by a constraint: the counts are summed as a tree over three registers (logic notes).
 
 ### The stock flow spent its time on that path
 
-Run 1 took 33 minutes to reach global routing: the floorplan's repair_timing ran 98 s, 1,200 iterations on the error counter, and resized 38 gates without moving the worst slack (-4.34 ns), timing-driven global placement took 6.5 minutes, and the repair at the clock tree 7.7 minutes. Fix: REMOVE_ABC_BUFFERS, GPL_TIMING_DRIVEN = 0, SKIP_CTS_REPAIR_TIMING, SKIP_LAST_GASP and SKIP_REPORT_METRICS, so timing is repaired once, after global routing. The same stages then took 8.5 minutes. The repair after global routing still took 14 minutes and ended with the error counter as its worst endpoint, and it left other paths at the slow corner that timing-driven placement had kept within -0.12 ns at up to -0.44 ns.
+Run 1 took 33 minutes to reach global routing: the floorplan's repair_timing ran 98 s, 1,200 iterations on the error counter, and resized 38 gates without moving the worst slack (-4.34 ns), timing-driven global placement took 6.5 minutes, and the repair at the clock tree 7.7 minutes. Fix: REMOVE_ABC_BUFFERS, GPL_TIMING_DRIVEN = 0, SKIP_CTS_REPAIR_TIMING, SKIP_LAST_GASP and SKIP_REPORT_METRICS, so timing is repaired once, after global routing. The same stages then took 8.5 minutes. The repair after global routing still took 14 minutes and ended with the error counter as its worst endpoint, and it left other paths at the slow corner that timing-driven placement had kept within -0.12 ns at up to -0.44 ns. Once the logic's long paths were gone (logic notes), run 5 moved the one repair to the clock tree (61 s), which lets the detailed router keep global routing's pin access (next).
 
 ### Pin access twice
 
-Global routing's pin_access took 9.5 to 11.8 minutes (37 to 41 CPU minutes with 4 threads) for 54,504 instances, and the detailed router did the same analysis again. Not fixed: both are the stock flow's.
+Global routing's pin_access took 9.5 to 11.8 minutes (37 to 41 CPU minutes with 4 threads) for 54,504 instances, and the detailed router did the same analysis again (5 to 9 minutes). Fix (run 5): nothing is repaired after global routing (SKIP_INCREMENTAL_REPAIR), so every cell stands where pin access found it, and the detailed router takes that access (`-no_pin_access` in DETAILED_ROUTE_ARGS); it began routing 23 s after loading. Global routing's own pin access stays, 5 to 9 minutes.
 
 ### The bench's time-out in the middle of detailed routing
 
@@ -106,9 +95,17 @@ Run 2 would have met the bench's own bound of 80 minutes in detailed routing. Th
 
 Ending the bench's Python process left make and OpenROAD running, because the bench starts the flow in a session of its own so that its time-out can end the whole flow. Fix: the bench turns SIGTERM into a failure that ends the flow's process group first (checked with a stand-in Makefile: its sleep ended with the bench, which printed no figure and exited 1).
 
-### Detailed routing stopped by hand
+### Detailed routing stopped beside a CI run
 
-In run 2 the detailed router was ended by hand at 14:00:45, 37 minutes into its first pass, with 12.8 GB in use and growing, to keep the memory of a CI run on the same machine. The flow's 15-minute budget is out of reach until the error counter's path is gone.
+In run 2 the detailed router was ended (SIGTERM) at 14:00:45, 37 minutes into its first pass, with 12.8 GB in use and growing, to keep the memory of a CI run on the same machine. Run 5 showed where the router's time goes: see Results.
+
+### Setup at the register read after routing
+
+Met in run 5: -64 ps at the slow corner at three bits of `reg_rdata_o`'s register, from `reg_addr_i` through the read mux's decode, where the repair at the clock tree had left +4.6 ps on placement parasitics. Cause: the input's 400 ps of delay, its wire across the die and the decode in one cycle. Fix: the logic registers the read address (logic notes).
+
+### The layout picture a flat tint
+
+`flow/layout_image.py` drew every level of the final GDS with the platform's layer properties, and the cells and the fill covered the die in one flat tint (881 kB). Fix: it copies the top cell's own shapes on M3 to M7, the routes and the power grid, without the cells and the vias, and draws them in five solid colours in a palette of 32 (42 kB for run 5).
 
 ### Warnings on the fast Liberty
 

@@ -47,11 +47,11 @@ The flow's trial run on the split error counter (flow notes) still left 1,064 en
 | ZQ's result adder to deskew's 300 flops, -0.64 ns | each sequencer's start came straight from the last one's result, and a start resets every flop of the next sequencer through a long repeater chain | the three starts are registered, so each sequencer starts a cycle after its step |
 | SETTLE_WAIT plus 6 to offset calibration's 231 trim flops | the same, through TR_RX_START's compare | as above |
 | train state to `trim_o`, -0.34 ns | the trims were a mux of the register block's and offset calibration's, 231 outputs with 400 ps of output delay | the register block holds the trims that the slicers see, and offset calibration loads its trials into it every cycle; each step waits a cycle more for them |
-| `reg_addr_i` to `reg_rdata_o`, -0.53 ns | a read was combinational from input to output, 513 ps between 400 ps of input and output delay | the read data is registered, one cycle after the address |
+| `reg_addr_i` to `reg_rdata_o`, -0.53 ns | a read was combinational from input to output, 513 ps between 400 ps of input and output delay | the read data is registered, one cycle after the address; the routed layout of flow run 5 still left -64 ps at the slow corner from `reg_addr_i` through the read mux's decode, so the address is registered too, and the data follows it by two cycles |
 | word's error total, -0.32 ns | compare, popcount and the 16-bit tree in one word cycle | three registers: each bit's count, the sums of four, the total |
 | error count, -0.18 ns | the 33-bit adder's carry held all 32 flops | the count stops once its upper 23 bits are all ones, within 512 of full scale |
 | deskew and offset calibration's end of count | the 16 per-bit compares against the word count, then the state and its fan-out | registered, a cycle late; a counted bit no longer counts |
 | checkers to the wake's state, -0.05 ns after repair | each bit's error flag was its error count above zero, through the popcount's adders | each checker gives its flags as an OR of its mismatches |
 | wake time-out, -0.2 ns before repair | the count's adder, then a 17-bit compare with WAKE_TIMEOUT | a second count runs down from WAKE_TIMEOUT, and the time-out is a compare with 1 |
 
-OFFSET_WORDS and DESKEW_WORDS became 8-bit fields (1 to 255 words), and offset calibration counts each comparator's ones less its zeros in 11 bits instead of its ones in 19 and a compare, and deskew walks each code only down from 127. With these, the logic synthesises to 39,897 cells instead of 45,103, and the placed database of that run gives -0.22 ns worst and -5.1 ns total at the slow corner (71 endpoints) before any repair, against -0.64 ns and -167 ns. The logic bench (64 checks, no failure), the reset test, the unit benches and the loopback bench pass after the change. Cold training takes 11.52 µs instead of 11.32 µs at tt, and the wake, read from STATUS each cycle, 22.7 ns instead of 21.3 ns: the registered read adds one word.
+OFFSET_WORDS and DESKEW_WORDS became 8-bit fields (1 to 255 words), and offset calibration counts each comparator's ones less its zeros in 11 bits instead of its ones in 19 and a compare, and deskew walks each code only down from 127. With these, the logic synthesised to 39,897 cells instead of 45,103 (flow run 4, flow notes), and the placed database of that run gave -0.22 ns worst and -5.1 ns total at the slow corner (71 endpoints) before any repair, against -0.64 ns and -167 ns. The logic bench (64 checks, no failure), the reset test, the unit benches and the loopback bench pass after the change. Cold training takes 11.52 µs instead of 11.32 µs at tt, and the wake, read from STATUS each cycle, 22.7 ns instead of 21.3 ns: the registered read data adds one word (the registered address adds none while the address stays on STATUS).
