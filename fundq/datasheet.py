@@ -287,7 +287,8 @@ def main(argv=None):
     parser.add_argument("--no-plots", action="store_true", help="write the tables only, leaving the plots as they are")
     args = parser.parse_args(argv)
     try:
-        commit = args.commit or git(["rev-parse", "HEAD"]).strip()
+        # a short or symbolic name of the commit, made whole
+        commit = git(["rev-parse", "--verify", f"{args.commit or 'HEAD'}^{{commit}}"]).strip()
         read = read_at(commit)
         rows, corners = wires2x.load_rows(read)
         config = tomllib.loads(read("signoff/fundq.toml"))

@@ -38,7 +38,7 @@ The bit order that every block follows is in `doc/bit_order.rst`, and the review
 
 ## Results
 
-Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `.ci/run` (`signoff run signoff/fundq.toml`) on a clean clone of commit 083fd5a with an empty HOME, except where the run column names another. That run ended SIGNOFF OPEN: every row passed but the five rows of the logic's OpenROAD flow, which runs as `make flow` but is not yet a bench of the sign-off configuration and stands in `signoff/pending`; the three planted faults were each caught. `doc/datasheet.md` holds every row at every corner with its limit, its margin and its run, written from that run by `make datasheet`. A lane run of 256 compared bits proves no low error rate, and the margin at 1e-12 is an estimate from the model.
+Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `.ci/run` (`signoff run signoff/fundq.toml`) on a clean clone of commit a609b41 with an empty HOME, except where the run column names another. That run ended SIGNOFF OPEN: every row passed but the five rows of the logic's OpenROAD flow, which runs as `make flow` but is not yet a bench of the sign-off configuration and stands in `signoff/pending`; the three planted faults were each caught. `doc/datasheet.md` holds every row at every corner with its limit, its margin and its run, written from that run by `make datasheet`. A lane run of 256 compared bits proves no low error rate, and the margin at 1e-12 is an estimate from the model.
 
 ### Lane and training
 
@@ -48,19 +48,19 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | eye at the slicer input, height | 175.3 mV | 158.7 mV | 188.6 mV | 100 mV at ss | same run, 256 UI folded |
 | eye at the slicer input, width at zero height | 0.81 UI | 0.79 UI | 0.81 UI | 0.5 UI at ss | same run |
 | eye width at 100 mV of height | 0.55 UI | 0.48 UI | 0.60 UI | (reported) | same run |
-| energy per bit, with termination, the clock and data buffers and 1/16 of the strobe path | 0.377 pJ | 0.341 pJ | 0.436 pJ | 1.2 pJ at tt | same run |
+| energy per bit, with termination, the clock and data buffers and 1/16 of the strobe path | 0.396 pJ | 0.341 pJ | 0.436 pJ | 1.2 pJ at tt | same run; at tt the strobe of the lane's bit crosses the line at code 105, one UI later than at code 19 in the run of 083fd5a (0.377 pJ) |
 | model against lane, eye height / width | 3.6 % / 2.2 % | 6.8 % / 3.8 % | 2.1 % / 2.1 % | 20 % | same run, the model's replay of each segment's bits |
 | trained slip / found slip | 15 / 15 | 15 / 15 | 15 / 15 | equal | same run |
-| cold training of 16 bits, ZQ calibrated twice | 11.32 µs | 11.29 µs | 11.27 µs | 40 µs | bench blocks (model) |
+| cold training of 16 bits, ZQ calibrated twice | 11.52 µs | 11.49 µs | 11.47 µs | 40 µs | bench blocks (model) |
 | failed checks of the model's training and wake, block-model assertions included | 0 of 10 | 0 of 10 | 0 of 10 | 0 (row `training_checks` of `signoff/fundq.toml`) | bench blocks (model) |
-| wake to the first error-free word | 21.3 ns | 21.3 ns | 21.3 ns | 40 ns | bench blocks (model) |
+| wake to the first error-free word, read from STATUS each cycle | 22.7 ns | 22.7 ns | 22.7 ns | 40 ns | bench blocks (model) |
 | timing margin at 1e-12, estimate (stretch row) | 0.611 UI | 0.605 UI | 0.611 UI | 0.25 UI, gates nothing | bench blocks, the model's statistical eye (`fundq/stateye.py`): 0.8 ps rms random jitter, 2 mV rms noise, ISI and both neighbours' crosstalk from the pulse tables, independent random bits, the trained Vref as the threshold, no serializer jitter |
 | ZQ codes pull-up / pull-down | 22 / 24 | 56 / 50 | 8 / 7 | | bench blocks (model) |
 | legs' trim ratio g63/g0, pull-down / pull-up | 2.11 / 2.27 | 2.12 / 2.13 | 2.04 / 2.25 | 3.2 in the architecture, listed in `signoff/pending` | bench blocks (model's leg tables) |
 | distance of the pull-up / pull-down code from 63 | 41 / 39 | 7 / 13 | 55 / 56 | | bench blocks (model) |
 | Vref code | 32 | 32 | 32 | | bench blocks (model) |
 | lane bit's trims even / odd | -8 / -9 | -10 / -12 | -6 / -6 | | bench blocks (model) |
-| lane bit's delay code / slip | 19 / 15 | 43 / 15 | 59 / 15 | | bench blocks (model) |
+| lane bit's delay code / slip | 105 / 15 | 43 / 15 | 60 / 15 | | bench blocks (model); at tt the widest run, one UI after the run at code 19 that 12 of the 16 bits take (logic notes) |
 | pull-down over 0.2 to 0.8 VDDQ at the trained codes | 36.7 to 41.5 Ω | 37.4 to 43.9 Ω | 37.7 to 41.9 Ω | 34 to 46 Ω | bench blocks, transistor legs |
 | pull-down over the offset bench's 16 mismatch seeds | 36.7 to 41.5 Ω | 37.4 to 44.2 Ω | 37.7 to 41.9 Ω | 34 to 46 Ω | `make zq-seeds` on 25761dc, `doc/zq_seeds.md` (comparators schematic, training model, legs schematic) |
 | termination over 0.2 to 0.8 VDDQ at the trained codes | 56.4 to 63.5 Ω | 57.1 to 64.0 Ω | 58.0 to 61.0 Ω | 51 to 69 Ω | bench blocks, transistor legs |
@@ -87,9 +87,9 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | demux8 margin on ck8 | 42 ps | 30 ps | 42 ps | | bench blocks, 12 ps search step |
 | narrowest pulse through the lane's delay line at code 127 | 48 ps | 56 ps | 40 ps | | bench blocks, pulses of 24 to 56 ps in 8 ps steps, both kinds |
 | serializer jitter p-p | 2.8 ps | 8.5 ps | 2.3 ps | 4 ps at ss (architecture) | bench blocks |
-| CPU of the benches blocks / delay / offset / lane | 609 / 793 / 473 / 4993 s | 618 / 690 / 455 / 4954 s | 634 / 859 / 438 / 5186 s | 600 / 900 / 600 s, lane under 30 minutes of wall time | same run, every bench and corner at once on 8 cores; blocks over its CPU by the narrowest-pulse run of the line (about 60 s), and the lane at every corner over its time, listed in `signoff/pending` |
+| CPU of the benches blocks / delay / offset / lane | 656 / 804 / 398 / 4204 s | 671 / 758 / 374 / 3955 s | 679 / 678 / 372 / 4070 s | 600 / 900 / 600 s, lane under 30 minutes of wall time | same run, every bench and corner at once on 8 cores; blocks over its CPU by the narrowest-pulse run of the line (about 60 s), and the lane at every corner over its time, listed in `signoff/pending` |
 
-That `.ci/run` took 92 minutes on 8 cores (tests 3, spec 73, faults 16) and 24,298 CPU s over its 21 bench runs (6.75 CPU hours), which it prints bench by bench at its end; a trial run of the flow used four of the cores for the first 35 minutes of it. The run of 9b1f157 before it took 88 minutes beside two such runs, and that of 25761dc, with nothing beside it, 67 minutes. The architecture asks for 50 minutes and a lane bench under 30; both stand in `signoff/pending` with their figures, because the lane's converged time step of 1.25 ps costs 1.6 times the CPU a simulated ns of the 2 ps step (lane notes, Time step). With 2 cores the same run would take about 3.4 hours.
+That `.ci/run` took 79 minutes on 8 cores (tests 3, spec 63, faults 13) and 20,504 CPU s over its 21 bench runs (5.70 CPU hours), which it prints bench by bench at its end; runs 5 and 6 of the flow (flow notes) shared the machine with it at the lowest priority, run 5's detailed router for its first 30 minutes and run 6 from minute 40. The run of 083fd5a before it took 92 minutes beside another flow run, and that of 25761dc, with nothing beside it, 67 minutes. The architecture asks for 50 minutes and a lane bench under 30; both stand in `signoff/pending` with their figures, because the lane's converged time step of 1.25 ps costs 1.6 times the CPU a simulated ns of the 2 ps step (lane notes, Time step). With 2 cores the same run would take about 3.4 hours.
 
 ### The logic's layout
 

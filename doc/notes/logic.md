@@ -55,3 +55,7 @@ The flow's trial run on the split error counter (flow notes) still left 1,064 en
 | wake time-out, -0.2 ns before repair | the count's adder, then a 17-bit compare with WAKE_TIMEOUT | a second count runs down from WAKE_TIMEOUT, and the time-out is a compare with 1 |
 
 OFFSET_WORDS and DESKEW_WORDS became 8-bit fields (1 to 255 words), and offset calibration counts each comparator's ones less its zeros in 11 bits instead of its ones in 19 and a compare, and deskew walks each code only down from 127. With these, the logic synthesised to 39,897 cells instead of 45,103 (flow run 4, flow notes), and the placed database of that run gave -0.22 ns worst and -5.1 ns total at the slow corner (71 endpoints) before any repair, against -0.64 ns and -167 ns. The logic bench (64 checks, no failure), the reset test, the unit benches and the loopback bench pass after the change. Cold training takes 11.52 µs instead of 11.32 µs at tt, and the wake, read from STATUS each cycle, 22.7 ns instead of 21.3 ns: the registered read data adds one word (the registered address adds none while the address stays on STATUS).
+
+## The lane's bit trained one UI later at tt
+
+In the CI run of a609b41, the first on the logic timed for the slow corner, bit 0 (the lane's bit) trained at code 105 at tt instead of 19, with a run 35 codes wide, and bits 4 and 8 also took code 105 while the other 13 bits stayed at 19 or 20. The lane carried it (0 errors in 256 bits, the same eye and slip 15), but its strobe crosses about 86 more codes of line, and the energy at tt rose from 0.377 to 0.396 pJ a bit. Cause: deskew takes the widest interior run, and at tt two runs one UI apart are within a code of each other, so a code at a run's edge that the model's slicer noise decides differently after the sequencers' new cycle counts picks the other run. Not fixed: the architecture's rule is the earliest interior run at least 0.5 UI wide (Deskew training), which is not built yet and stays in `signoff/pending` (drift_tracking).
