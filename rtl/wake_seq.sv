@@ -49,6 +49,12 @@ module wake_seq import fundq_pkg::*; (
   logic time_up;
   assign time_up = left_q <= TIME_BITS'(1);
 
+  // Each wait counts down from its register, and its last cycle is the one where the
+  // old count up plus one reached the register: the count's adder and a 16-bit compare
+  // left -28 ps at the slow corner in the routed layout.
+  logic wait_last;
+  assign wait_last = wait_q <= TIME_BITS'(1);
+
   always_comb begin
     state_d   = state_q;
     wait_d    = wait_q;
@@ -69,24 +75,24 @@ module wake_seq import fundq_pkg::*; (
       W_ACTIVE: begin
         if (idle_req_i) begin
           state_d = W_FLUSH;
-          wait_d  = '0;
+          wait_d  = TIME_BITS'(flush_words_i);
           done_d  = 1'b0;
         end
       end
 
       // filler words with the strobe running push the last data out
       W_FLUSH: begin
-        wait_d = wait_q + 1'b1;
-        if (wait_q + 1'b1 >= TIME_BITS'(flush_words_i)) begin
+        wait_d = wait_q - 1'b1;
+        if (wait_last) begin
           state_d = W_PARK;
-          wait_d  = '0;
+          wait_d  = TIME_BITS'(flush_words_i);
         end
       end
 
       // keep the gate open until the last strobe edges have passed it
       W_PARK: begin
-        wait_d = wait_q + 1'b1;
-        if (wait_q + 1'b1 >= TIME_BITS'(flush_words_i)) begin
+        wait_d = wait_q - 1'b1;
+        if (wait_last) begin
           state_d = W_IDLE;
         end
       end
@@ -94,7 +100,7 @@ module wake_seq import fundq_pkg::*; (
       W_IDLE: begin
         if (wake_req_i) begin
           state_d   = W_RX_ON;
-          wait_d    = '0;
+          wait_d    = settle_i;
           cycles_d  = '0;
           left_d    = timeout_i;
           seen_d    = '0;
@@ -106,8 +112,8 @@ module wake_seq import fundq_pkg::*; (
 
       // dqs_rx settles on the parked strobe before the gate opens
       W_RX_ON: begin
-        wait_d = wait_q + 1'b1;
-        if (wait_q + 1'b1 >= settle_i) begin
+        wait_d = wait_q - 1'b1;
+        if (wait_last) begin
           state_d = W_WAKE;
         end
       end
