@@ -134,4 +134,4 @@ A plot that reads the run is remade by `make datasheet` from that run's folders.
 | ![codes against time through a cold training and a wake](training.png) | codes against time through a cold training and a wake | fundq/trainplot.py | the model with the blocks bench's parameters at tt (model) |
 | ![driver legs with and without their diode](leg_iv.png) | driver legs with and without their diode | fundq/legiv.py | the leg bench at tt, at the codes that the blocks bench trained (schematic) |
 | ![delay line against its code](delay_codes.png) | delay line against its code | fundq/delayplot.py | the delay bench of the run at tt (schematic) |
-| ![the logic's routes, M3 to M7](logic_layout.png) | the logic's routes, M3 to M7 | flow/layout_image.py | make flow, run 5 of the flow notes (layout), not part of the run |
+| ![the logic's routes, M3 to M7](logic_layout.png) | the logic's routes, M3 to M7 | flow/layout_image.py | make flow, run 6 of the flow notes (layout), not part of the run |

@@ -58,10 +58,11 @@ The bench sets `TMPDIR=/tmp` for Yosys, whose abc is known to hang without it wh
 | 3, fault run (`python3 -m fundq.flow` in a patched clone) | as run 1 | run 2's with the fault | 33.1 min to the end of global routing | fast hold -5.02 ps after global routing; stopped in the detailed router's second pass, 78.6 min in |
 | 4, `python3 -m fundq.flow --threads 8` in a copy of the tree | 39,897 cells: registered starts, error pipeline, trims held in the register block, 8-bit word counts (logic notes) | run 2's, 8 threads | 22 min to the end of global routing (pin access 5.6 min, repair 3 min) | the repair after global routing stopped at -48.6 ps (the wake's state); stopped (SIGTERM) 90 % into the detailed router's first pass, at 12.7 GB, to leave the memory to run 5 |
 | 5, the same in another copy | 40,182 cells: run 4's, and the checkers' error flags and the wake's time-out count | Settings above: repair at the clock tree, nothing after global routing, one pin access, 8 threads | 83.4 min, 22,134 CPU s: synthesis 2.5, floorplan 0.9, placement 5.6, clock tree 1.9, global routing 9.6 (pin access 8.6, beside run 4), detailed routing 57.7 (passes of 9,828, 823, 435, 7 and 0 violations; its last 30 minutes beside a CI run, at the lowest priority), reports 2.7 | 0 route violations; setup -0.064 ns slow, +0.258 ns fast; hold +0.043 ns slow, +0.012 ns fast |
+| 6, the same in another copy | 40,511 cells: run 5's, and the read address registered | as run 5 | 70.0 min, 16,833 CPU s, beside two CI runs at the lowest priority: synthesis 1.5, floorplan 0.6, placement 4.5, clock tree 1.3 (repair left -50.7 ps at the wake's wait on placement parasitics), global routing 7.1 (pin access 6.4), detailed routing 49.9 (passes of 9,404, 859, 367, 6 and 0 violations; up to 15 GB), reports 2.9 | 0 route violations; setup -0.028 ns slow (the wake's flush and settle waits: the count's adder and a 16-bit compare), +0.266 ns fast; hold +0.046 ns slow, +0.015 ns fast |
 
-Run 5 is the first routed layout of the logic. Its three setup failures at the slow corner all run from `reg_addr_i` (400 ps of input delay) through the read mux's decode into `reg_rdata_o`'s register; the repair at the clock tree had left +4.6 ps on placement parasitics, and routing's longer input wires took the rest. The logic now registers the read address too (logic notes); no run of the flow on it has finished yet. The fast corner's hold of +12 ps is the 15 ps margin of the repair at the clock tree less what routing moved.
+Run 5 is the first routed layout of the logic. Its three setup failures at the slow corner all run from `reg_addr_i` (400 ps of input delay) through the read mux's decode into `reg_rdata_o`'s register; the repair at the clock tree had left +4.6 ps on placement parasitics, and routing's longer input wires took the rest. The logic now registers the read address too (logic notes), and run 6 met that path. Its own three failures at the slow corner, -28 ps at worst, run from the wake's wait count through its adder and a 16-bit compare into the wake's state; the logic now counts those waits down (logic notes), and no run of the flow on that has been made. `doc/logic_layout.png` shows run 6's routes. The fast corner's hold of +12 ps is the 15 ps margin of the repair at the clock tree less what routing moved.
 
-Detailed routing is the flow's cost: its first pass alone took 111 CPU minutes (16.9 minutes on 8 threads) for 47,086 instances, of which 4,474 are tie cells (one on the unused set input of every flip-flop with an asynchronous reset, as the flow's repair_tie_fanout places them) and 1,660 tap cells, and it used up to 15 GB. The whole flow took 22,134 CPU s, about as much as every other bench of the sign-off configuration together (24,298 CPU s in the CI run of 083fd5a), so with the flow and its planted fault CI would need about 70,000 CPU s, more than 2 hours of 8 cores. The flow is therefore not yet a bench of the sign-off configuration, and its 15-minute budget is out of reach at this size of logic (signoff/pending).
+Detailed routing is the flow's cost: its first pass alone took 111 CPU minutes (16.9 minutes on 8 threads) for 47,086 instances, of which 4,474 are tie cells (one on the unused set input of every flip-flop with an asynchronous reset, as the flow's repair_tie_fanout places them) and 1,660 tap cells, and it used up to 15 GB. The whole flow took 22,134 CPU s in run 5 and 16,833 CPU s in run 6, about as much as every other bench of the sign-off configuration together (20,504 CPU s in the CI run of a609b41), so with the flow and its planted fault CI would need 55,000 to 65,000 CPU s, about 2 hours of 8 cores. The flow is therefore not yet a bench of the sign-off configuration, and its 15-minute budget is out of reach at this size of logic (signoff/pending).
 
 ## The planted fault
 
@@ -103,9 +104,13 @@ In run 2 the detailed router was ended (SIGTERM) at 14:00:45, 37 minutes into it
 
 Met in run 5: -64 ps at the slow corner at three bits of `reg_rdata_o`'s register, from `reg_addr_i` through the read mux's decode, where the repair at the clock tree had left +4.6 ps on placement parasitics. Cause: the input's 400 ps of delay, its wire across the die and the decode in one cycle. Fix: the logic registers the read address (logic notes).
 
+### Setup at the wake's waits after routing
+
+Met in run 6: -28 ps at the slow corner at the wake's state, from its wait count through the count's adder and a 16-bit compare with FLUSH_WORDS or SETTLE_WAIT; the repair at the clock tree had left -50.7 ps there on placement parasitics. Fix: the logic counts each wait down from its register (logic notes). The flow has not been run on it.
+
 ### The layout picture a flat tint
 
-`flow/layout_image.py` drew every level of the final GDS with the platform's layer properties, and the cells and the fill covered the die in one flat tint (881 kB). Fix: it copies the top cell's own shapes on M3 to M7, the routes and the power grid, without the cells and the vias, and draws them in five solid colours in a palette of 32 (42 kB for run 5).
+`flow/layout_image.py` drew every level of the final GDS with the platform's layer properties, and the cells and the fill covered the die in one flat tint (881 kB). Fix: it copies the top cell's own shapes on M3 to M7, the routes and the power grid, without the cells and the vias, and draws them in five solid colours in a palette of 32 (42 kB for runs 5 and 6).
 
 ### Warnings on the fast Liberty
 
