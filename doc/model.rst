@@ -131,7 +131,7 @@ The eye centre is found by the model on the bit's own PRBS7 traffic and its neig
 Results
 -------
 
-These are model figures from one run of ``python3 -m fundq.model logic --all-corners`` (seed 3, tap 1) on commit 9ca0fde, with ``model/params/tt.txt``, ``ss.txt`` and ``ff.txt`` as committed in 56d3917; the cold-training figures are those of the typical file. The run assumes 1 mV rms of slicer noise and the serializer jitter of the file (2.8 ps peak to peak at tt, uniform), and no other random jitter.
+These are model figures from one run of ``python3 -m fundq.model logic --all-corners`` (seed 3, tap 1) on commit 947eab7, with ``model/params/tt.txt``, ``ss.txt`` and ``ff.txt`` as committed in 0c24047; the cold-training figures are those of the typical file, and the codes those of ``python3 -m fundq.model train --seed 3`` on the same commit. The run assumes 1 mV rms of slicer noise and the serializer jitter of the file (2.8 ps peak to peak at tt, uniform), and no other random jitter.
 
 .. list-table::
    :header-rows: 1
@@ -143,9 +143,9 @@ These are model figures from one run of ``python3 -m fundq.model logic --all-cor
    * - open_reference_flagged
      - 1
    * - cold training of 16 bits
-     - 11.32 µs, with ZQ calibrated twice
+     - 11.52 µs, with ZQ calibrated twice
    * - wake to the first error-free word
-     - 21.3 ns
+     - 22.7 ns, read from STATUS every cycle (the registered read data adds a word)
    * - ZQ codes, pull-up and pull-down
      - 22 and 24
    * - reference code
@@ -153,13 +153,13 @@ These are model figures from one run of ``python3 -m fundq.model logic --all-cor
    * - slicer trims, even and odd
      - −8 and −9
    * - delay code
-     - 19 on 10 bits, 20 on 2, 62 on 2 and 105 on 2 (one and two UI later)
+     - 19 on 12 bits, 20 on 1 and 105 on 3 (one UI later: deskew takes the widest run, logic notes)
    * - worst sampling point from the eye centre, cold training
-     - 2.5 ps (0.030 UI)
+     - 1.8 ps (0.022 UI)
    * - worst sampling point over the code-0 phase sweep
-     - 4.0 ps at tt, 5.1 ps at ss, 3.8 ps at ff (0.061 UI at most)
+     - 3.1 ps at tt, 5.3 ps at ss, 3.0 ps at ff (0.064 UI at most)
    * - CPU time, including the Verilator build
-     - 200.5 s for the three files; the typical file alone takes about 110 s
+     - 104.6 s for the three files as the run prints it, on a machine shared with a CI run; the typical file alone takes about 115 s in the logic bench
 
 Training and replay
 -------------------

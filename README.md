@@ -66,7 +66,7 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | termination over 0.2 to 0.8 VDDQ at the trained codes | 56.4 to 63.5 Ω | 57.1 to 64.0 Ω | 58.0 to 61.0 Ω | 51 to 69 Ω | bench blocks, transistor legs |
 | termination over the offset bench's 16 mismatch seeds | 56.4 to 63.5 Ω | 57.1 to 64.4 Ω | 58.0 to 61.0 Ω | 51 to 69 Ω | `make zq-seeds`, as above |
 | logic bench | 64 checks, 0 failures, open reference flagged | | | 0 failures | bench logic (model, the committed typical parameters) |
-| code-0 strobe phase swept over one UI, trained point within 0.1 UI | 8 of 8 phases, worst 4.0 ps | 8 of 8 phases, worst 5.1 ps | 8 of 8 phases, worst 3.8 ps | 8.3 ps | `make logic-sweep` outside CI on 9ca0fde with the parameters committed in 56d3917, 160 checks, no failure (model) |
+| code-0 strobe phase swept over one UI, trained point within 0.1 UI | 8 of 8 phases, worst 3.1 ps | 8 of 8 phases, worst 5.3 ps | 8 of 8 phases, worst 3.0 ps | 8.3 ps | `make logic-sweep` outside CI on 947eab7 with the parameters committed in 0c24047, 160 checks, no failure (model) |
 | unknown outputs after reset | 0 | | | 0 | bench reset (Icarus) |
 
 ### Blocks
