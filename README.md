@@ -93,7 +93,7 @@ That `.ci/run` took 79 minutes on 8 cores (tests 3, spec 63, faults 13) and 20,5
 
 ### The logic's layout
 
-`make flow` takes the logic through OpenROAD-flow-scripts on asap7, synthesised at the slow corner, repaired once at the clock tree at slow and fast with a 5 % derate, and prints route violations and each corner's worst setup and hold slack read from the flow's own reports. The logic synthesised to 40,511 cells in run 6. Its routed layouts (`doc/notes/flow.md`, runs 5 and 6) have 0 route violations, setup -0.064 and -0.028 ns at slow and +0.258 and +0.266 ns at fast, and hold +0.043 and +0.046 ns at slow and +0.012 and +0.015 ns at fast. Each slow setup miss is mended in the logic (the register read after run 5, the wake's waits after run 6); the flow has not been run on the last change. Those runs took 83 and 70 minutes and 22,134 and 16,833 CPU s on 8 threads, most of it in detailed routing, so the flow is not yet a bench of the sign-off configuration: with its planted fault it would triple the CPU of CI. The five flow rows, the flow's planted fault and its 15-minute budget stay open in `signoff/pending`. `doc/logic_layout.png` shows run 6's routes on M3 to M7 (`make flow-image`). `make lvs` of the flow is left out, because it fails as installed.
+`make flow` takes the logic through OpenROAD-flow-scripts on asap7, synthesised at the slow corner, repaired once at the clock tree at slow and fast with a 5 % derate, and prints route violations and each corner's worst setup and hold slack read from the flow's own reports. The logic synthesised to 40,511 cells in run 6. Its routed layouts (OpenROAD flow notes, runs 5 and 6) have 0 route violations, setup -0.064 and -0.028 ns at slow and +0.258 and +0.266 ns at fast, and hold +0.043 and +0.046 ns at slow and +0.012 and +0.015 ns at fast. Each slow setup miss is mended in the logic (the register read after run 5, the wake's waits after run 6); the flow has not been run on the last change. Those runs took 83 and 70 minutes and 22,134 and 16,833 CPU s on 8 threads, most of it in detailed routing, so the flow is not yet a bench of the sign-off configuration: with its planted fault it would triple the CPU of CI. The five flow rows, the flow's planted fault and its 15-minute budget stay open in `signoff/pending`. `doc/logic_layout.png` shows run 6's routes on M3 to M7 (`make flow-image`). `make lvs` of the flow is left out, because it fails as installed.
 
 ### Doubled wire loads
 
