@@ -89,7 +89,7 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | serializer jitter p-p | 2.8 ps | 8.5 ps | 2.3 ps | 4 ps at ss (architecture) | bench blocks |
 | CPU of the benches blocks / delay / offset / lane | 656 / 804 / 398 / 4204 s | 671 / 758 / 374 / 3955 s | 679 / 678 / 372 / 4070 s | 600 / 900 / 600 s, lane under 30 minutes of wall time | same run, every bench and corner at once on 8 cores; blocks over its CPU by the narrowest-pulse run of the line (about 60 s), and the lane at every corner over its time, listed in `signoff/pending` |
 
-That `.ci/run` took 79 minutes on 8 cores (tests 3, spec 63, faults 13) and 20,504 CPU s over its 21 bench runs (5.70 CPU hours), which it prints bench by bench at its end; runs 5 and 6 of the flow (flow notes) shared the machine with it at the lowest priority, run 5's detailed router for its first 30 minutes and run 6 from minute 40. The run of 083fd5a before it took 92 minutes beside another flow run, and that of 25761dc, with nothing beside it, 67 minutes. The architecture asks for 50 minutes and a lane bench under 30; both stand in `signoff/pending` with their figures, because the lane's converged time step of 1.25 ps costs 1.6 times the CPU a simulated ns of the 2 ps step (lane notes, Time step). With 2 cores the same run would take about 3.4 hours.
+That `.ci/run` took 79 minutes on 8 cores (tests 3, spec 63, faults 13) and 20,504 CPU s over its 21 bench runs (5.70 CPU hours), which it prints bench by bench at its end; runs 5 and 6 of the flow (flow notes) shared the machine with it at the lowest priority, run 5's detailed router for its first 30 minutes and run 6 from minute 40. A second clean-clone run, of 6c7de2c (the logic's read address registered), gave the same figures with nothing beside it in 63 minutes (tests 3, spec 51, faults 9) and 18,760 CPU s; the run of 083fd5a before took 92 minutes beside another flow run. The architecture asks for 50 minutes and a lane bench under 30; both stand in `signoff/pending` with their figures, because the lane's converged time step of 1.25 ps costs 1.6 times the CPU a simulated ns of the 2 ps step (lane notes, Time step). With 2 cores the same run would take about 3.4 hours.
 
 ### The logic's layout
 
