@@ -6,7 +6,6 @@ KLayout's Python module and the platform's layer colours, and writes a small PNG
 """
 
 import argparse
-import os
 import sys
 import tempfile
 from pathlib import Path

@@ -34,15 +34,11 @@ module wake_seq import fundq_pkg::*; (
   wake_state_e          state_q, state_d;
   logic [TIME_BITS-1:0] wait_q, wait_d;
   logic [TIME_BITS-1:0] cycles_q, cycles_d;
-  logic [TIME_BITS:0]   cycles_next;
   logic [TIME_BITS-1:0] left_q, left_d;
   logic [NBITS-1:0]     seen_q, seen_d;
   logic                 done_q, done_d;
   logic                 extra_q, extra_d;
   logic                 timeout_q, timeout_d;
-
-  // The wake ends by WAKE_TIMEOUT at the latest, so 16 bits hold its count.
-  assign cycles_next = {1'b0, cycles_q} + 1'b1;
 
   // WAKE_TIMEOUT less the cycles counted, so the time-out is a compare with 1 and not
   // the count's adder and a 17-bit compare (-0.2 ns at the slow corner)
@@ -134,7 +130,8 @@ module wake_seq import fundq_pkg::*; (
 
     // every wait of the wake counts against its time-out
     if (state_q == W_RX_ON || state_q == W_WAKE) begin
-      cycles_d = cycles_next[TIME_BITS-1:0];
+      // The wake ends by WAKE_TIMEOUT at the latest, so 16 bits hold its count.
+      cycles_d = cycles_q + 1'b1;
       left_d   = time_up ? '0 : left_q - 1'b1;
       if (state_d != W_ACTIVE && time_up) begin
         state_d   = W_ACTIVE;

@@ -142,8 +142,9 @@ def test_offset_known_codes(offset_log):
 
 
 def test_offset_step_count(offset_log):
-    # seven steps, each 9 cycles of settling, 4 words and a decision, and two more
-    # for the registered ends of the settle and the count; then done
+    # seven steps of 11 cycles: 3 of settling, 4 words and the cycle that sees them
+    # counted, a decision, and two for the registered ends of the settle and the count;
+    # then done
     assert figures(offset_log)["offset_cycles"] == 7 * 11 + 1
 
 

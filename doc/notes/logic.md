@@ -55,7 +55,7 @@ The flow's trial run on the split error counter (flow notes) still left 1,064 en
 | wake time-out, -0.2 ns before repair | the count's adder, then a 17-bit compare with WAKE_TIMEOUT | a second count runs down from WAKE_TIMEOUT, and the time-out is a compare with 1 |
 | the wake's flush, park and settle waits, -28 ps in flow run 6's routed layout | the wait's count up, its adder and a 16-bit compare with FLUSH_WORDS or SETTLE_WAIT | each wait counts down from its register and ends at a compare with 1, on the same cycle as before |
 
-OFFSET_WORDS and DESKEW_WORDS became 8-bit fields (1 to 255 words), and offset calibration counts each comparator's ones less its zeros in 11 bits instead of its ones in 19 and a compare, and deskew walks each code only down from 127. With these, the logic synthesised to 39,897 cells instead of 45,103 (flow run 4, flow notes), and the placed database of that run gave -0.22 ns worst and -5.1 ns total at the slow corner (71 endpoints) before any repair, against -0.64 ns and -167 ns. The logic bench (64 checks, no failure), the reset test, the unit benches and the loopback bench pass after the change. Cold training takes 11.52 µs instead of 11.32 µs at tt, and the wake, read from STATUS each cycle, 22.7 ns instead of 21.3 ns: the registered read data adds one word (the registered address adds none while the address stays on STATUS).
+OFFSET_WORDS and DESKEW_WORDS became 8-bit fields (1 to 255 words), and offset calibration counts each comparator's ones less its zeros in 11 bits instead of its ones in 19 and a compare, and deskew walks each code only down from 127. With these, the logic synthesised to 39,897 cells instead of 45,103 (flow run 4, flow notes), and the placed database of that run gave -0.22 ns worst and -5.1 ns total at the slow corner (71 endpoints) before any repair, against -0.64 ns and -167 ns. The logic bench (64 checks, no failure), the reset test, the unit benches and the loopback bench pass after the change. In the logic bench (model, typical parameters), cold training takes 11.52 µs instead of 11.32 µs, and the wake, read from STATUS each cycle, 22.7 ns instead of 21.3 ns: the registered read data adds one word (the registered address adds none while the address stays on STATUS).
 
 ## The lane's bit trained one UI later at tt
 
