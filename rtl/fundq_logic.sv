@@ -35,7 +35,6 @@ module fundq_logic import fundq_pkg::*; (
   // resets, released on each clock's own edge
   logic rst_n;
   logic rst_fast_n;
-  logic [NBITS-1:0] rst_ck8_n;
 
   sync_2ff u_rst_sync (.clk_i(clk_i), .rst_ni(rst_ni), .d_i(1'b1), .q_o(rst_n));
   sync_2ff u_rst_fast_sync (.clk_i(clk_fast_i), .rst_ni(rst_ni), .d_i(1'b1), .q_o(rst_fast_n));
@@ -54,9 +53,11 @@ module fundq_logic import fundq_pkg::*; (
   logic [TIME_BITS-1:0]                  train_timeout;
   logic [DELAY_BITS-1:0]                 min_run;
   logic [7:0]                            flush_words;
-  logic [NBITS-1:0][DELAY_BITS-1:0]      reg_delay_code;
-  logic [NBITS-1:0][1:0][TRIM_BITS-1:0]  reg_trim;
-  logic [TRIM_BITS-1:0]                  reg_zq_trim;
+  logic [NBITS-1:0]                      delay_we;
+  logic [NBITS-1:0]                      trim_we;
+  logic [14:0]                           bit_wdata;
+  logic                                  read_trim;
+  logic [NBITS-1:0][BIT_RDATA_BITS-1:0]  bit_rdata;
   logic [STATUS_BITS-1:0]                status;
   logic [31:0]                           err_count_q, err_count_d;
   logic [TIME_BITS:0]                    train_cycles_q, train_cycles_d;
@@ -66,26 +67,13 @@ module fundq_logic import fundq_pkg::*; (
   logic                                  zq_pd_valid;
   logic [CODE_BITS-1:0]                  zq_result;
   logic                                  offset_done;
-  logic [NBITS-1:0][1:0][TRIM_BITS-1:0]  offset_trim;
   logic [TRIM_BITS-1:0]                  offset_zq_trim;
   logic                                  deskew_done;
-  logic [NBITS-1:0][DELAY_BITS-1:0]      deskew_code;
-  logic [NBITS-1:0][DELAY_BITS-1:0]      deskew_best_code;
-  logic [NBITS-1:0][DELAY_BITS:0]        deskew_width;
-  logic [NBITS-1:0]                      deskew_found;
-  logic [NBITS-1:0][LATENCY_BITS-1:0]    deskew_latency;
   logic                                  deskew_fail;
 
-  // The register block holds the trims that the slicers see. Offset calibration
-  // loads its trial trims into it every cycle, so trim_o comes from flops.
+  // The register block holds the ZQ comparator's trim and the bits hold the
+  // slicers'. Offset calibration loads its trial trims into them every cycle.
   logic trim_load;
-
-  // run widths saturate at 63 codes in the register
-  logic [NBITS-1:0][5:0] result_width;
-
-  for (genvar b = 0; b < NBITS; b++) begin : g_width
-    assign result_width[b] = (deskew_width[b] > 8'd63) ? 6'd63 : deskew_width[b][5:0];
-  end
 
   fundq_regs u_regs (
     .clk_i           (clk_i),
@@ -111,20 +99,17 @@ module fundq_logic import fundq_pkg::*; (
     .code_pu_o       (code_pu_o),
     .code_pd_o       (code_pd_o),
     .vref_code_o     (vref_code_o),
-    .delay_code_o    (reg_delay_code),
-    .trim_o          (reg_trim),
-    .zq_trim_o       (reg_zq_trim),
+    .zq_trim_o       (zq_trim_o),
+    .delay_we_o      (delay_we),
+    .trim_we_o       (trim_we),
+    .bit_wdata_o     (bit_wdata),
+    .read_trim_o     (read_trim),
+    .bit_rdata_i     (bit_rdata),
     .pu_we_i         (zq_pu_valid),
     .pd_we_i         (zq_pd_valid),
     .zq_result_i     (zq_result),
     .trim_we_i       (trim_load),
-    .trim_i          (offset_trim),
     .zq_trim_i       (offset_zq_trim),
-    .deskew_we_i     (deskew_done),
-    .delay_code_i    (deskew_best_code),
-    .width_i         (result_width),
-    .run_found_i     (deskew_found),
-    .latency_i       (deskew_latency),
     .status_i        (status),
     .err_count_i     (err_count_q),
     .train_cycles_i  (32'(train_cycles_q)),
@@ -294,161 +279,120 @@ module fundq_logic import fundq_pkg::*; (
     .result_o    (zq_result)
   );
 
-  // receive path: FIFO and checker per bit
-  logic [NBITS-1:0]                  fifo_restart;
-  logic [NBITS-1:0]                  rx_valid;
-  logic [NBITS-1:0][WORD_BITS-1:0]   rx_word;
-  logic [NBITS-1:0][WORD_BITS-1:0]   prbs_word;
-  logic [NBITS-1:0]                  locked;
-  logic [NBITS-1:0]                  checked;
-  logic [NBITS-1:0][3:0]             err_even;
-  logic [NBITS-1:0][3:0]             err_odd;
-  logic [NBITS-1:0]                  err_even_any;
-  logic [NBITS-1:0]                  err_odd_any;
-  logic [NBITS-1:0]                  clean_minus;
-  logic [NBITS-1:0]                  clean_plus;
+  // bits
+  ds_state_e                         ds_state_next;
+  logic                              ds_done_next;
+  ofs_state_e                        ofs_state_next;
+  logic [2:0]                        ofs_step_next;
+  bit_cmd_t                          bit_cmd;
+  logic                              dq_prbs;
+  logic [NBITS-1:0]                  ofs_counted;
+  logic [NBITS-1:0]                  ds_counted;
+  logic [NBITS-1:0]                  at_centre;
   logic [NBITS-1:0]                  measure_busy;
+  logic [NBITS-1:0]                  found;
+  logic [NBITS-1:0]                  bad;
   logic [NBITS-1:0]                  measured;
-  logic [NBITS-1:0][6:0]             latency;
-  logic                              checker_lock;
-  logic                              checker_measure;
-  logic                              fifo_restart_all;
+  logic [NBITS-1:0]                  locked;
+  logic [NBITS-1:0]                  clean;
+  logic [NBITS-1:0]                  shifted;
+  logic [NBITS-1:0][4:0]             bit_errors;
 
-  // one generator for the slice, each bit a window into its sequence
-  logic [6:0]             prbs_state_q;
+  // One generator for the slice, each bit a window into its sequence. The bits
+  // register their window a cycle late, so they get the next word's.
+  logic [6:0]             prbs_state_q, prbs_state_d;
   logic [PRBS_WINDOW-1:0] prbs_window;
+  logic [PRBS_WINDOW-1:0] prbs_window_next;
+
+  assign prbs_state_d = prbs7_next_word(prbs_state_q);
 
   always_ff @(posedge clk_i or negedge rst_n) begin
     if (!rst_n) begin
       prbs_state_q <= PRBS_SEED;
     end else begin
-      prbs_state_q <= prbs7_next_word(prbs_state_q);
+      prbs_state_q <= prbs_state_d;
     end
   end
 
-  assign prbs_window = prbs7_window(prbs_state_q);
+  assign prbs_window      = prbs7_window(prbs_state_q);
+  assign prbs_window_next = prbs7_window(prbs_state_d);
 
   for (genvar b = 0; b < NBITS; b++) begin : g_bit
-    // Hold the write side in reset while div8 is, because ck8 does not run
-    // then and the reset would otherwise never reach these flops.
-    logic div_en_q;
-    logic ck8_reset_n;
-
-    always_ff @(posedge clk_i or negedge rst_n) begin
-      if (!rst_n) begin
-        div_en_q <= 1'b0;
-      end else begin
-        div_en_q <= div_en_o[b];
-      end
-    end
-
-    assign ck8_reset_n = rst_ni && div_en_q;
-
-    sync_2ff u_rst_ck8_sync (.clk_i(ck8_i[b]), .rst_ni(ck8_reset_n), .d_i(1'b1), .q_o(rst_ck8_n[b]));
-
-    assign fifo_restart[b] = fifo_restart_all;
-
-    strobe_fifo u_fifo (
-      .wclk_i      (ck8_i[b]),
-      .wrst_ni     (rst_ck8_n[b]),
-      .wdata_i     (rx_word_i[b]),
-      .rclk_i      (clk_i),
-      .rrst_ni     (rst_n),
-      .restart_i   (fifo_restart[b]),
-      .rvalid_o    (rx_valid[b]),
-      .rdata_o     (rx_word[b])
-    );
-
-    assign prbs_word[b] = prbs_window[8*b +: WORD_BITS];
-
-    prbs7 u_prbs7 (
+    dq_bit u_bit (
       .clk_i          (clk_i),
       .rst_ni         (rst_n),
-      .tx_state_i     (prbs_window[8*b +: 7]),
-      .lock_i         (checker_lock),
-      .rx_valid_i     (rx_valid[b]),
-      .rx_word_i      (rx_word[b]),
-      .locked_o       (locked[b]),
-      .checked_o      (checked[b]),
-      .err_even_o     (err_even[b]),
-      .err_odd_o      (err_odd[b]),
-      .err_even_any_o (err_even_any[b]),
-      .err_odd_any_o  (err_odd_any[b]),
-      .clean_minus_o  (clean_minus[b]),
-      .clean_plus_o   (clean_plus[b]),
-      .measure_i      (checker_measure),
+      .ck8_i          (ck8_i[b]),
+      .rx_word_i      (rx_word_i[b]),
+      .cmd_i          (bit_cmd),
+      .prbs_sent_i    (dq_prbs),
+      .tx_state_i     (prbs_window_next[8*b +: 7]),
+      .offset_words_i (offset_words),
+      .deskew_words_i (deskew_words),
+      .min_run_i      (min_run),
+      .delay_we_i     (delay_we[b]),
+      .trim_we_i      (trim_we[b]),
+      .wdata_i        (bit_wdata),
+      .read_trim_i    (read_trim),
+      .delay_code_o   (delay_code_o[b]),
+      .trim_o         (trim_o[b]),
+      .div_en_o       (div_en_o[b]),
+      .rx_valid_o     (rx_valid_o[b]),
+      .rdata_o        (bit_rdata[b]),
+      .ofs_counted_o  (ofs_counted[b]),
+      .ds_counted_o   (ds_counted[b]),
+      .at_centre_o    (at_centre[b]),
       .measure_busy_o (measure_busy[b]),
+      .found_o        (found[b]),
+      .bad_o          (bad[b]),
       .measured_o     (measured[b]),
-      .latency_o      (latency[b])
+      .locked_o       (locked[b]),
+      .clean_o        (clean[b]),
+      .shifted_o      (shifted[b]),
+      .errors_o       (bit_errors[b])
     );
   end
-
-  assign rx_valid_o = rx_valid;
 
   // offset calibration
   offset_cal u_offset_cal (
-    .clk_i      (clk_i),
-    .rst_ni     (rst_n),
-    .start_i    (offset_start_q),
-    .abort_i    (abort),
-    .words_i    (offset_words),
-    .settle_i   (settle_wait),
-    .rx_valid_i (rx_valid),
-    .rx_word_i  (rx_word),
-    .zq_cmp_i   (zq_cmp),
-    .trim_o     (offset_trim),
-    .zq_trim_o  (offset_zq_trim),
-    .done_o     (offset_done)
+    .clk_i          (clk_i),
+    .rst_ni         (rst_n),
+    .start_i        (offset_start_q),
+    .abort_i        (abort),
+    .words_i        (offset_words),
+    .settle_i       (settle_wait),
+    .state_next_o   (ofs_state_next),
+    .step_next_o    (ofs_step_next),
+    .bits_counted_i (&ofs_counted),
+    .zq_cmp_i       (zq_cmp),
+    .zq_trim_o      (offset_zq_trim),
+    .done_o         (offset_done)
   );
 
   // deskew
-  logic             deskew_div_en;
-  logic             deskew_fifo_restart;
-
   deskew u_deskew (
     .clk_i          (clk_i),
     .rst_ni         (rst_n),
     .start_i        (deskew_start_q),
     .abort_i        (abort),
     .settle_i       (settle_wait),
-    .words_i        (deskew_words),
-    .min_run_i      (min_run),
-    .checked_i      (checked),
-    .err_even_i     (err_even_any),
-    .err_odd_i      (err_odd_any),
-    .measure_busy_i (measure_busy),
-    .measured_i     (measured),
-    .latency_i      (latency),
-    .lock_o         (checker_lock),
-    .measure_o      (checker_measure),
-    .code_o         (deskew_code),
-    .div_en_o       (deskew_div_en),
-    .fifo_restart_o (deskew_fifo_restart),
+    .state_next_o   (ds_state_next),
+    .done_next_o    (ds_done_next),
+    .counted_i      (&ds_counted),
+    .at_centre_i    (&at_centre),
+    .measure_busy_i (|measure_busy),
+    .found_i        (&found),
+    .bad_i          (|bad),
+    .measured_i     (&measured),
     .done_o         (deskew_done),
-    .fail_o         (deskew_fail),
-    .best_code_o    (deskew_best_code),
-    .best_width_o   (deskew_width),
-    .found_o        (deskew_found),
-    .latency_o      (deskew_latency)
+    .fail_o         (deskew_fail)
   );
 
   // idle and wake
-  logic [NBITS-1:0] clean;
-  logic [NBITS-1:0] shifted;
-  logic             link_active;
-  logic             link_waking;
-  logic             link_idle;
-  logic             link_dqs_toggle;
-  logic             link_drive_en;
-  logic             link_rx_en;
-  logic             link_gate;
-  logic             link_fifo_restart;
-  logic             wake_done;
-  logic             extra_edge;
-  logic             wake_timeout_flag;
-
-  assign clean   = checked & ~(err_even_any | err_odd_any);
-  assign shifted = clean_minus | clean_plus;
+  link_t link;
+  link_t link_next;
+  logic  wake_done;
+  logic  extra_edge;
+  logic  wake_timeout_flag;
 
   wake_seq u_wake_seq (
     .clk_i          (clk_i),
@@ -461,91 +405,116 @@ module fundq_logic import fundq_pkg::*; (
     .timeout_i      (wake_timeout),
     .clean_i        (clean),
     .shifted_i      (shifted),
-    .active_o       (link_active),
-    .waking_o       (link_waking),
-    .idle_o         (link_idle),
-    .dqs_toggle_o   (link_dqs_toggle),
-    .dq_drive_en_o  (link_drive_en),
-    .dqs_rx_en_o    (link_rx_en),
-    .dqs_gate_o     (link_gate),
-    .fifo_restart_o (link_fifo_restart),
+    .link_o         (link),
+    .link_next_o    (link_next),
     .wake_done_o    (wake_done),
     .extra_edge_o   (extra_edge),
     .timeout_o      (wake_timeout_flag),
     .wake_cycles_o  (wake_cycles)
   );
 
-  // drive the slice from the step in progress
-  logic rx_start;
-  logic offset_phase;
-  logic zq_trimmed;
-  logic deskew_phase;
-  logic dq_prbs;
-  logic dqs_toggle;
+  // Drive the slice from the step in progress. Every output to the analog side
+  // comes from a flop loaded with the drive of the next state, because a decode of
+  // a changing state can glitch an enable that the strobe's own clock samples.
+  typedef struct packed {
+    logic dqs_toggle;
+    logic dq_drive_en;
+    logic dq_odt_en;
+    logic cal;
+    logic dqs_rx_en;
+    logic dqs_gate;
+    logic div_en;
+    logic fifo_restart;
+    logic dq_prbs;
+  } drive_t;
 
-  assign rx_start     = train_q == TR_RX_START;
-  assign offset_phase = train_q == TR_RX_START || train_q == TR_OFFSET;
-  assign zq_trimmed   = train_q == TR_ZQ_TRIMMED;
-  assign deskew_phase = train_q == TR_DESKEW;
-  assign trim_load    = offset_phase || zq_trimmed;
+  // The strobe keeps running through the second ZQ calibration, which deskew
+  // needs, but the cal switch opens, because it also shorts the ZQ comparator.
+  function automatic drive_t drive_of(train_state_e train, logic [TIME_BITS-1:0] wait_count, logic trained,
+                                      link_t link_state, ds_state_e ds, logic traffic);
+    drive_t drive;
+    drive              = '0;
+    drive.fifo_restart = 1'b1;
+    unique case (train)
+      // DQ legs and DQ termination off, strobe running; div8 restarts on the running
+      // strobe, so its enable stays low until the first edges have reached it
+      TR_RX_START, TR_OFFSET, TR_ZQ_TRIMMED: begin
+        drive.dqs_toggle   = 1'b1;
+        drive.cal          = train != TR_ZQ_TRIMMED;
+        drive.dqs_rx_en    = 1'b1;
+        drive.dqs_gate     = 1'b1;
+        drive.div_en       = !(train == TR_RX_START
+                               && wait_count < TIME_BITS'(STROBE_START_WORDS + DIV_RESTART_CYCLES));
+        drive.fifo_restart = train == TR_RX_START;
+      end
+      TR_DESKEW: begin
+        drive.dqs_toggle   = 1'b1;
+        drive.dq_drive_en  = 1'b1;
+        drive.dq_odt_en    = 1'b1;
+        drive.dqs_rx_en    = 1'b1;
+        drive.dqs_gate     = 1'b1;
+        drive.div_en       = ds != DS_RESTART;
+        drive.fifo_restart = ds == DS_RESTART || ds == DS_SETTLE;
+        drive.dq_prbs      = 1'b1;
+      end
+      default: begin
+        if (trained) begin
+          drive.dqs_toggle   = link_state.dqs_toggle;
+          drive.dq_drive_en  = link_state.dq_drive_en;
+          drive.dq_odt_en    = 1'b1;
+          drive.dqs_rx_en    = link_state.dqs_rx_en;
+          drive.dqs_gate     = link_state.dqs_gate;
+          drive.div_en       = 1'b1;
+          drive.fifo_restart = link_state.fifo_restart;
+          drive.dq_prbs      = link_state.waking || (link_state.active && traffic);
+        end
+      end
+    endcase
+    return drive;
+  endfunction
 
-  always_comb begin
-    dqs_toggle       = 1'b0;
-    dq_drive_en_o    = 1'b0;
-    dq_odt_en_o      = 1'b0;
-    cal_o            = 1'b0;
-    dqs_rx_en_o      = 1'b0;
-    dqs_gate_o       = 1'b0;
-    div_en_o         = '0;
-    fifo_restart_all = 1'b1;
-    delay_code_o     = reg_delay_code;
-    dq_prbs          = 1'b0;
+  drive_t drive_next;
+  drive_t drive_q;
 
-    // The strobe keeps running through the second ZQ calibration, which deskew
-    // needs, but the cal switch opens, because it also shorts the ZQ comparator.
-    if (offset_phase || zq_trimmed) begin
-      // DQ legs and DQ termination off, strobe running
-      dqs_toggle       = 1'b1;
-      cal_o            = offset_phase;
-      dqs_rx_en_o      = 1'b1;
-      dqs_gate_o       = 1'b1;
-      // div8 restarts on the running strobe, so its enable stays low until the
-      // first edges have reached it
-      div_en_o         = (rx_start && wait_q < TIME_BITS'(STROBE_START_WORDS + DIV_RESTART_CYCLES)) ? '0 : '1;
-      fifo_restart_all = rx_start;
-    end else if (deskew_phase) begin
-      dqs_toggle       = 1'b1;
-      dq_drive_en_o    = 1'b1;
-      dq_odt_en_o      = 1'b1;
-      dqs_rx_en_o      = 1'b1;
-      dqs_gate_o       = 1'b1;
-      div_en_o         = {NBITS{deskew_div_en}};
-      fifo_restart_all = deskew_fifo_restart;
-      delay_code_o     = deskew_code;
-      dq_prbs          = 1'b1;
-    end else if (trained_q) begin
-      dqs_toggle       = link_dqs_toggle;
-      dq_drive_en_o    = link_drive_en;
-      dq_odt_en_o      = 1'b1;
-      dqs_rx_en_o      = link_rx_en;
-      dqs_gate_o       = link_gate;
-      div_en_o         = '1;
-      fifo_restart_all = link_fifo_restart;
-      dq_prbs          = link_waking || (link_active && traffic_en);
+  assign drive_next = drive_of(train_d, wait_d, trained_d, link_next, ds_state_next, traffic_en);
+
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      drive_q <= drive_of(TR_IDLE, '0, 1'b0, '0, DS_IDLE, 1'b0);
+    end else begin
+      drive_q <= drive_next;
     end
   end
 
-  assign trim_o    = reg_trim;
-  assign zq_trim_o = reg_zq_trim;
+  assign dq_drive_en_o = drive_q.dq_drive_en;
+  assign dq_odt_en_o   = drive_q.dq_odt_en;
+  assign cal_o         = drive_q.cal;
+  assign dqs_rx_en_o   = drive_q.dqs_rx_en;
+  assign dqs_gate_o    = drive_q.dqs_gate;
+  assign dq_prbs       = drive_q.dq_prbs;
+
+  // commands to the bits, registered at each bit's edge
+  always_comb begin
+    bit_cmd              = BIT_CMD_RESET;
+    bit_cmd.div_en       = drive_next.div_en;
+    bit_cmd.fifo_restart = drive_next.fifo_restart;
+    bit_cmd.trim_load    = train_d == TR_RX_START || train_d == TR_OFFSET || train_d == TR_ZQ_TRIMMED;
+    bit_cmd.ofs_state    = ofs_state_next;
+    bit_cmd.ofs_step     = ofs_step_next;
+    bit_cmd.ds_state     = ds_state_next;
+    bit_cmd.store        = ds_done_next;
+  end
+
+  assign trim_load = train_q == TR_RX_START || train_q == TR_OFFSET || train_q == TR_ZQ_TRIMMED;
 
   // transmit words
   logic [NBITS-1:0][WORD_BITS-1:0] tx_word;
   logic [WORD_BITS-1:0]            dqs_word;
 
-  assign dqs_word = dqs_toggle ? DQS_WORD : '0;
+  assign dqs_word = drive_q.dqs_toggle ? DQS_WORD : '0;
 
   for (genvar b = 0; b < NBITS; b++) begin : g_tx
-    assign tx_word[b] = dq_prbs ? prbs_word[b] : FILLER_WORD;
+    assign tx_word[b] = dq_prbs ? prbs_window[8*b +: WORD_BITS] : FILLER_WORD;
 
     ser16to8 u_ser (
       .clk_i       (clk_i),
@@ -566,21 +535,7 @@ module fundq_logic import fundq_pkg::*; (
     .byte_o      (dqs_byte_o)
   );
 
-  // Count errors only in words whose bits all left as PRBS. The stored
-  // latency L = 16 q + r places them q and q + 1 words back.
-  logic [14:0] sent_prbs_q;
-  logic [15:0] sent_prbs;
-  logic [NBITS-1:0] count_bit;
-
-  assign sent_prbs = {sent_prbs_q[14:0], dq_prbs};
-
-  for (genvar b = 0; b < NBITS; b++) begin : g_count
-    logic [3:0] words_back;
-    assign words_back   = deskew_latency[b][7:4];
-    assign count_bit[b] = sent_prbs[words_back]
-                       && (deskew_latency[b][3:0] == '0 || sent_prbs[words_back + 1'b1]);
-  end
-
+  // error count of the trained link, each bit's word count registered in the bit
   logic        counting;
   logic [2:0]  counting_q;
   logic        traffic_q;
@@ -588,20 +543,17 @@ module fundq_logic import fundq_pkg::*; (
   logic [8:0]  word_errors_q;
   logic        err_full;
 
-  assign counting = trained_q && link_active && traffic_en;
+  assign counting = trained_q && link.active && traffic_en;
 
-  // Each bit's count of the word is registered, the pairs and quads are summed and
-  // registered, then the rest, and the count takes the word's total three words
-  // later. Compare, popcount and tree in one word cycle left -0.98 ns at the slow
-  // corner, and two stages -0.32 ns.
-  logic [NBITS-1:0][4:0]   sum_bit, sum_bit_q;
+  // The pairs and quads are summed and registered, then the rest, and the count takes
+  // the word's total three words after the bits checked it. Compare, popcount and
+  // tree in one word cycle left -0.98 ns at the slow corner, and two stages -0.32 ns.
   logic [NBITS/2-1:0][5:0] sum_pair;
   logic [NBITS/4-1:0][6:0] sum_quad, sum_quad_q;
   logic [NBITS/8-1:0][7:0] sum_octet;
 
   always_comb begin
-    for (int b = 0; b < NBITS; b++) sum_bit[b] = count_bit[b] ? 5'(err_even[b]) + 5'(err_odd[b]) : '0;
-    for (int k = 0; k < NBITS / 2; k++) sum_pair[k] = 6'(sum_bit_q[2 * k]) + 6'(sum_bit_q[2 * k + 1]);
+    for (int k = 0; k < NBITS / 2; k++) sum_pair[k] = 6'(bit_errors[2 * k]) + 6'(bit_errors[2 * k + 1]);
     for (int k = 0; k < NBITS / 4; k++) sum_quad[k] = 7'(sum_pair[2 * k]) + 7'(sum_pair[2 * k + 1]);
     for (int k = 0; k < NBITS / 8; k++) sum_octet[k] = 8'(sum_quad_q[2 * k]) + 8'(sum_quad_q[2 * k + 1]);
     word_errors = 9'(sum_octet[0]) + 9'(sum_octet[1]);
@@ -622,18 +574,14 @@ module fundq_logic import fundq_pkg::*; (
 
   always_ff @(posedge clk_i or negedge rst_n) begin
     if (!rst_n) begin
-      sent_prbs_q   <= '0;
       traffic_q     <= 1'b0;
       err_count_q   <= '0;
-      sum_bit_q     <= '0;
       sum_quad_q    <= '0;
       word_errors_q <= '0;
       counting_q    <= '0;
     end else begin
-      sent_prbs_q   <= sent_prbs[14:0];
       traffic_q     <= traffic_en;
       err_count_q   <= err_count_d;
-      sum_bit_q     <= sum_bit;
       sum_quad_q    <= sum_quad;
       word_errors_q <= word_errors;
       counting_q    <= {counting_q[1:0], counting};
@@ -649,7 +597,7 @@ module fundq_logic import fundq_pkg::*; (
     status[STATUS_TIMEOUT]        = zq_timeout_flag || train_timeout_q || wake_timeout_flag;
     status[STATUS_ZQ_SAT]         = zq_sat;
     status[STATUS_EXTRA_EDGE]     = extra_edge;
-    status[STATUS_IDLE]           = link_idle;
+    status[STATUS_IDLE]           = link.idle;
     status[STATUS_WAKE_DONE]      = wake_done;
     status[STATUS_DESKEW_FAIL]    = deskew_fail_q;
     status[STATUS_CHECKER_LOCKED] = &locked;

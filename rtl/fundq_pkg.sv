@@ -78,6 +78,43 @@ package fundq_pkg;
   localparam int LATENCY_MIN_BITS   = 64;
   localparam int LATENCY_BITS       = 8;
 
+  // Offset calibration and deskew states, shared by the control's sequencers and the bits.
+  typedef enum logic [1:0] {OFS_IDLE, OFS_SETTLE, OFS_COUNT, OFS_DECIDE} ofs_state_e;
+
+  typedef enum logic [3:0] {
+    DS_IDLE, DS_START, DS_RESTART, DS_SETTLE, DS_LOCK, DS_CHECK, DS_NEXT, DS_WALK, DS_MEASURE, DS_MEASURE_WAIT
+  } ds_state_e;
+
+  // Commands from the control to every bit. The control sends each as it will stand
+  // in the next cycle, so the bit's input register holds it in step with the control.
+  typedef struct packed {
+    logic       div_en;
+    logic       fifo_restart;
+    logic       trim_load;
+    ofs_state_e ofs_state;
+    logic [2:0] ofs_step;
+    ds_state_e  ds_state;
+    logic       store;
+  } bit_cmd_t;
+
+  // div_en, fifo_restart, trim_load, ofs_state, ofs_step, ds_state, store
+  localparam bit_cmd_t BIT_CMD_RESET = {1'b0, 1'b1, 1'b0, OFS_IDLE, 3'd0, DS_IDLE, 1'b0};
+
+  // the link as the wake sequencer drives it
+  typedef struct packed {
+    logic active;
+    logic waking;
+    logic idle;
+    logic dqs_toggle;
+    logic dq_drive_en;
+    logic dqs_rx_en;
+    logic dqs_gate;
+    logic fifo_restart;
+  } link_t;
+
+  // a bit's local read port: BIT_b fields, or TRIM_b in the low 14 bits
+  localparam int BIT_RDATA_BITS = LATENCY_BITS + 1 + 6 + DELAY_BITS;
+
   // PRBS7, x^7 + x^6 + 1
   localparam int                    PRBS_PERIOD = 127;
   localparam logic [6:0]            PRBS_SEED   = 7'h7F;

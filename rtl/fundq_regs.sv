@@ -30,22 +30,21 @@ module fundq_regs import fundq_pkg::*; (
   output logic [CODE_BITS-1:0]                  code_pu_o,
   output logic [CODE_BITS-1:0]                  code_pd_o,
   output logic [CODE_BITS-1:0]                  vref_code_o,
-  output logic [NBITS-1:0][DELAY_BITS-1:0]      delay_code_o,
-  output logic [NBITS-1:0][1:0][TRIM_BITS-1:0]  trim_o,
   output logic [TRIM_BITS-1:0]                  zq_trim_o,
+
+  // the bits' own registers, written a cycle later and read through their ports
+  output logic [NBITS-1:0]                      delay_we_o,
+  output logic [NBITS-1:0]                      trim_we_o,
+  output logic [14:0]                           bit_wdata_o,
+  output logic                                  read_trim_o,
+  input  logic [NBITS-1:0][BIT_RDATA_BITS-1:0]  bit_rdata_i,
 
   // results written by the sequencers
   input  logic                                  pu_we_i,
   input  logic                                  pd_we_i,
   input  logic [CODE_BITS-1:0]                  zq_result_i,
   input  logic                                  trim_we_i,
-  input  logic [NBITS-1:0][1:0][TRIM_BITS-1:0]  trim_i,
   input  logic [TRIM_BITS-1:0]                  zq_trim_i,
-  input  logic                                  deskew_we_i,
-  input  logic [NBITS-1:0][DELAY_BITS-1:0]      delay_code_i,
-  input  logic [NBITS-1:0][5:0]                 width_i,
-  input  logic [NBITS-1:0]                      run_found_i,
-  input  logic [NBITS-1:0][LATENCY_BITS-1:0]    latency_i,
 
   // read only
   input  logic [STATUS_BITS-1:0]                status_i,
@@ -70,10 +69,12 @@ module fundq_regs import fundq_pkg::*; (
   logic [7:0]                              flush_words_q, flush_words_d;
   logic [TRIM_BITS-1:0]                    zq_trim_q, zq_trim_d;
 
-  // A read registers its address, then its data: reg_rdata_o follows reg_addr_i by
-  // two cycles. The address's input delay, its decode and the read mux in one cycle
-  // left -64 ps at the slow corner in the routed layout.
+  // A read registers its address twice, then its data: reg_rdata_o follows reg_addr_i
+  // by three cycles. The address's input delay, its decode and the read mux in one cycle
+  // left -64 ps at the slow corner in the routed layout, and a bit's register comes
+  // through the bit's own input and output registers.
   logic [7:0] read_addr_q;
+  logic [7:0] read_addr2_q;
 
   // decode the slot of an indexed register
   logic       bit_hit;
@@ -82,12 +83,12 @@ module fundq_regs import fundq_pkg::*; (
   logic [3:0] slot;
   logic [3:0] vref_offset;
 
-  assign slot        = read_addr_q[3:0];
-  assign vref_offset = 4'(read_addr_q - ADDR_VREF_TABLE);
-  assign bit_hit     = read_addr_q[7:4] == ADDR_BIT_BASE[7:4];
-  assign trim_hit    = read_addr_q[7:4] == ADDR_TRIM_BASE[7:4];
-  assign vref_hit    = read_addr_q >= ADDR_VREF_TABLE
-                    && read_addr_q < ADDR_VREF_TABLE + 8'(VREF_TABLE_SIZE);
+  assign slot        = read_addr2_q[3:0];
+  assign vref_offset = 4'(read_addr2_q - ADDR_VREF_TABLE);
+  assign bit_hit     = read_addr2_q[7:4] == ADDR_BIT_BASE[7:4];
+  assign trim_hit    = read_addr2_q[7:4] == ADDR_TRIM_BASE[7:4];
+  assign vref_hit    = read_addr2_q >= ADDR_VREF_TABLE
+                    && read_addr2_q < ADDR_VREF_TABLE + 8'(VREF_TABLE_SIZE);
 
   // writes from the bus, then results from the sequencers
   always_comb begin
@@ -179,103 +180,75 @@ module fundq_regs import fundq_pkg::*; (
     end
   end
 
-  // per-bit delay, deskew result and trims
-  logic [NBITS-1:0][31:0] bit_rdata;
-  logic [NBITS-1:0][31:0] trim_rdata;
-
+  // writes and reads of the bits' registers
   for (genvar b = 0; b < NBITS; b++) begin : g_bit
-    logic                    bit_we;
-    logic                    trim_we;
-    logic [DELAY_BITS-1:0]   delay_q, delay_d;
-    logic [5:0]              width_q, width_d;
-    logic                    found_q, found_d;
-    logic [LATENCY_BITS-1:0] latency_q, latency_d;
-    logic [TRIM_BITS-1:0]    even_q, even_d;
-    logic [TRIM_BITS-1:0]    odd_q, odd_d;
-
-    assign bit_we  = reg_we_i && reg_addr_i == ADDR_BIT_BASE + 8'(b);
-    assign trim_we = reg_we_i && reg_addr_i == ADDR_TRIM_BASE + 8'(b);
-
-    always_comb begin
-      delay_d   = bit_we ? reg_wdata_i[DELAY_BITS-1:0] : delay_q;
-      width_d   = width_q;
-      found_d   = found_q;
-      latency_d = latency_q;
-      even_d    = trim_we ? reg_wdata_i[6:0] : even_q;
-      odd_d     = trim_we ? reg_wdata_i[14:8] : odd_q;
-      if (deskew_we_i) begin
-        delay_d   = delay_code_i[b];
-        width_d   = width_i[b];
-        found_d   = run_found_i[b];
-        latency_d = latency_i[b];
-      end
-      if (trim_we_i) begin
-        even_d = trim_i[b][0];
-        odd_d  = trim_i[b][1];
-      end
-    end
-
-    always_ff @(posedge clk_i or negedge rst_ni) begin
-      if (!rst_ni) begin
-        delay_q   <= '0;
-        width_q   <= '0;
-        found_q   <= 1'b0;
-        latency_q <= '0;
-        even_q    <= '0;
-        odd_q     <= '0;
-      end else begin
-        delay_q   <= delay_d;
-        width_q   <= width_d;
-        found_q   <= found_d;
-        latency_q <= latency_d;
-        even_q    <= even_d;
-        odd_q     <= odd_d;
-      end
-    end
-
-    // the slip is the latency modulo one word
-    assign bit_rdata[b]  = {latency_q, 1'b0, found_q, width_q, 3'd0, 1'b0,
-                            latency_q[3:0], 1'b0, delay_q};
-    assign trim_rdata[b] = {17'd0, odd_q, 1'b0, even_q};
-    assign delay_code_o[b] = delay_q;
-    assign trim_o[b][0]    = even_q;
-    assign trim_o[b][1]    = odd_q;
+    assign delay_we_o[b] = reg_we_i && reg_addr_i == ADDR_BIT_BASE + 8'(b);
+    assign trim_we_o[b]  = reg_we_i && reg_addr_i == ADDR_TRIM_BASE + 8'(b);
   end
+
+  assign bit_wdata_o = reg_wdata_i[14:0];
+  assign read_trim_o = reg_addr_i[7:4] == ADDR_TRIM_BASE[7:4];
+
+  // BIT_b from a bit's fields; the slip is the latency modulo one word
+  logic [BIT_RDATA_BITS-1:0] bit_fields;
+  logic [LATENCY_BITS-1:0]   bit_latency;
+  logic                      bit_found;
+  logic [5:0]                bit_width;
+  logic [DELAY_BITS-1:0]     bit_delay;
+  logic [31:0]               bit_rdata;
+  logic [31:0]               trim_rdata;
+
+  assign bit_fields = bit_rdata_i[slot];
+  assign {bit_latency, bit_found, bit_width, bit_delay} = bit_fields;
+  assign bit_rdata  = {bit_latency, 1'b0, bit_found, bit_width, 3'd0, 1'b0, bit_latency[3:0], 1'b0, bit_delay};
+  assign trim_rdata = 32'(bit_fields[14:0]);
 
   // Vref table
   logic [VREF_TABLE_SIZE-1:0][CODE_BITS-1:0] vref_table;
+  logic [VREF_TABLE_SIZE-1:0][CODE_BITS-1:0] vref_table_next;
 
   for (genvar k = 0; k < VREF_TABLE_SIZE; k++) begin : g_vref
     logic                 entry_we;
-    logic [CODE_BITS-1:0] entry_q;
+    logic [CODE_BITS-1:0] entry_q, entry_d;
 
     assign entry_we = reg_we_i && reg_addr_i == ADDR_VREF_TABLE + 8'(k);
+    assign entry_d  = entry_we ? reg_wdata_i[CODE_BITS-1:0] : entry_q;
 
     always_ff @(posedge clk_i or negedge rst_ni) begin
       if (!rst_ni) begin
         entry_q <= VREF_CODE_RESET;
-      end else if (entry_we) begin
-        entry_q <= reg_wdata_i[CODE_BITS-1:0];
+      end else begin
+        entry_q <= entry_d;
       end
     end
 
-    assign vref_table[k] = entry_q;
+    assign vref_table[k]      = entry_q;
+    assign vref_table_next[k] = entry_d;
   end
 
-  // The Vref code follows the two upper bits of each ZQ code.
-  logic [3:0] vref_index;
-  assign vref_index = {pu_q[5:4], pd_q[5:4]};
+  // The Vref code follows the two upper bits of each ZQ code. Its flop takes the
+  // next table entry at the next codes, so the code reaches the DAC glitch-free
+  // and in the cycle it did when it was decoded.
+  logic [CODE_BITS-1:0] vref_code_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      vref_code_q <= VREF_CODE_RESET;
+    end else begin
+      vref_code_q <= vref_table_next[{pu_d[5:4], pd_d[5:4]}];
+    end
+  end
 
   // read data, registered
   logic [31:0] rdata_d;
 
   always_comb begin
     rdata_d = '0;
-    unique case (read_addr_q)
+    unique case (read_addr2_q)
       ADDR_CTRL:          rdata_d = {26'd0, tap_q, traffic_q, 3'b000};
       ADDR_STATUS:        rdata_d = 32'(status_i);
       ADDR_ZQ_CODES:      rdata_d = {18'd0, pd_q, 2'b00, pu_q};
-      ADDR_VREF_CODE:     rdata_d = 32'(vref_table[vref_index]);
+      ADDR_VREF_CODE:     rdata_d = 32'(vref_code_q);
       ADDR_ZQ_STEP_WAIT:  rdata_d = 32'(zq_step_wait_q);
       ADDR_ZQ_TIMEOUT:    rdata_d = 32'(zq_timeout_q);
       ADDR_OFFSET_WORDS:  rdata_d = 32'(offset_words_q);
@@ -291,10 +264,10 @@ module fundq_regs import fundq_pkg::*; (
       ADDR_ZQ_TRIM:       rdata_d = 32'(zq_trim_q);
       default: begin
         if (bit_hit) begin
-          rdata_d = bit_rdata[slot];
+          rdata_d = bit_rdata;
         end
         if (trim_hit) begin
-          rdata_d = trim_rdata[slot];
+          rdata_d = trim_rdata;
         end
         if (vref_hit) begin
           rdata_d = 32'(vref_table[vref_offset]);
@@ -305,11 +278,13 @@ module fundq_regs import fundq_pkg::*; (
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      read_addr_q <= '0;
-      reg_rdata_o <= '0;
+      read_addr_q  <= '0;
+      read_addr2_q <= '0;
+      reg_rdata_o  <= '0;
     end else begin
-      read_addr_q <= reg_addr_i;
-      reg_rdata_o <= rdata_d;
+      read_addr_q  <= reg_addr_i;
+      read_addr2_q <= read_addr_q;
+      reg_rdata_o  <= rdata_d;
     end
   end
 
@@ -329,7 +304,7 @@ module fundq_regs import fundq_pkg::*; (
   assign flush_words_o   = flush_words_q;
   assign code_pu_o       = pu_q;
   assign code_pd_o       = pd_q;
-  assign vref_code_o     = vref_table[vref_index];
+  assign vref_code_o     = vref_code_q;
   assign zq_trim_o       = zq_trim_q;
 
 endmodule

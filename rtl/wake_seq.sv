@@ -14,14 +14,9 @@ module wake_seq import fundq_pkg::*; (
   input  logic [NBITS-1:0]     clean_i,
   input  logic [NBITS-1:0]     shifted_i,
 
-  output logic                 active_o,
-  output logic                 waking_o,
-  output logic                 idle_o,
-  output logic                 dqs_toggle_o,
-  output logic                 dq_drive_en_o,
-  output logic                 dqs_rx_en_o,
-  output logic                 dqs_gate_o,
-  output logic                 fifo_restart_o,
+  // the link in this cycle, and as it will stand in the next
+  output link_t                link_o,
+  output link_t                link_next_o,
 
   output logic                 wake_done_o,
   output logic                 extra_edge_o,
@@ -166,40 +161,41 @@ module wake_seq import fundq_pkg::*; (
     end
   end
 
-  assign active_o       = state_q == W_ACTIVE;
-  assign waking_o       = state_q == W_RX_ON || state_q == W_WAKE;
-  assign idle_o         = state_q == W_IDLE;
   // Strobe, drivers and receiver in each state. W_OFF drives the link as
   // W_ACTIVE does, so the strobe runs on through the cycle after training.
-  always_comb begin
-    dqs_toggle_o   = 1'b0;
-    dq_drive_en_o  = 1'b0;
-    dqs_rx_en_o    = 1'b0;
-    dqs_gate_o     = 1'b0;
-    fifo_restart_o = 1'b0;
-    unique case (state_q)
+  function automatic link_t link_of(wake_state_e state);
+    link_t link;
+    link        = '0;
+    link.active = state == W_ACTIVE;
+    link.waking = state == W_RX_ON || state == W_WAKE;
+    link.idle   = state == W_IDLE;
+    unique case (state)
       W_OFF, W_ACTIVE, W_FLUSH, W_WAKE: begin
-        dqs_toggle_o  = 1'b1;
-        dq_drive_en_o = 1'b1;
-        dqs_rx_en_o   = 1'b1;
-        dqs_gate_o    = 1'b1;
+        link.dqs_toggle  = 1'b1;
+        link.dq_drive_en = 1'b1;
+        link.dqs_rx_en   = 1'b1;
+        link.dqs_gate    = 1'b1;
       end
       W_PARK: begin
-        dq_drive_en_o = 1'b1;
-        dqs_rx_en_o   = 1'b1;
-        dqs_gate_o    = 1'b1;
+        link.dq_drive_en = 1'b1;
+        link.dqs_rx_en   = 1'b1;
+        link.dqs_gate    = 1'b1;
       end
       W_RX_ON: begin
-        dq_drive_en_o  = 1'b1;
-        dqs_rx_en_o    = 1'b1;
-        fifo_restart_o = 1'b1;
+        link.dq_drive_en  = 1'b1;
+        link.dqs_rx_en    = 1'b1;
+        link.fifo_restart = 1'b1;
       end
       W_IDLE: begin
-        fifo_restart_o = 1'b1;
+        link.fifo_restart = 1'b1;
       end
       default: ;
     endcase
-  end
+    return link;
+  endfunction
+
+  assign link_o      = link_of(state_q);
+  assign link_next_o = link_of(state_d);
 
   assign wake_done_o    = done_q;
   assign extra_edge_o   = extra_q;

@@ -174,8 +174,20 @@ module zq_cal import fundq_pkg::*; (
     end
   end
 
+  // The replica's code comes from a flop loaded with the next trial, so it changes
+  // glitch-free and in the cycle it did when it was decoded.
+  logic [CODE_BITS-1:0] code_out_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      code_out_q <= '0;
+    end else begin
+      code_out_q <= (state_d == ZQ_IDLE) ? code_d : code_d | (CODE_BITS'(1) << bit_d);
+    end
+  end
+
   assign phase_o   = phase_q;
-  assign code_o    = (state_q == ZQ_IDLE) ? code_q : trial;
+  assign code_o    = code_out_q;
   assign swap_o    = swap_q;
   assign fail_o    = fail_q;
   assign timeout_o = timeout_q;

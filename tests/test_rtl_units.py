@@ -122,7 +122,7 @@ def test_reference_trim_known_answers():
 
 @pytest.fixture(scope="module")
 def offset_log(tmp_path_factory):
-    return simulate(tmp_path_factory.mktemp("offset"), "offset_cal_tb", ["offset_cal"])
+    return simulate(tmp_path_factory.mktemp("offset"), "offset_cal_tb", ["offset_cal", "offset_search"])
 
 
 def test_offset_search_finds_every_code(offset_log):

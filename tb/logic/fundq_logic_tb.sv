@@ -219,8 +219,8 @@ module fundq_logic_tb import fundq_pkg::*; ();
   task automatic read_register(logic [7:0] address, output logic [31:0] data);
     @(negedge clk);
     reg_addr = address;
-    // address and read data are registered
-    repeat (2) @(negedge clk);
+    // the address twice and the read data are registered
+    repeat (3) @(negedge clk);
     data = reg_rdata;
   endtask
 
@@ -455,10 +455,11 @@ module fundq_logic_tb import fundq_pkg::*; ();
     timeout_before = status[STATUS_TIMEOUT];
     write_control(1'b0, 1'b0, 1'b1, 1'b1);
     start_ps = $realtime;
-    // STATUS read every cycle, each value two cycles old (registered address and
-    // data); the first two reads still show the cycles before the request
+    // STATUS read every cycle, each value three cycles old (the address registered
+    // twice and the data once); the first three reads still show the cycles before
+    // the request
     reg_addr = ADDR_STATUS;
-    repeat (2) @(negedge clk);
+    repeat (3) @(negedge clk);
     do begin
       @(negedge clk);
       status = reg_rdata;

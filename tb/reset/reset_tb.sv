@@ -93,8 +93,8 @@ module reset_tb;
     for (int addr = 0; addr < 256; addr++) begin
       @(negedge clk_i);
       reg_addr_i = 8'(addr);
-      // address and read data are registered
-      repeat (2) @(negedge clk_i);
+      // the address twice and the read data are registered
+      repeat (3) @(negedge clk_i);
       count($sformatf("%s reg_rdata_o[0x%02x]", when, addr), unknown_bits(1024'(reg_rdata_o), 32));
     end
   endtask

@@ -168,8 +168,8 @@ module loopback_tb;
   task automatic read_reg(input logic [7:0] addr, output logic [31:0] data);
     @(negedge clk_i);
     reg_addr_i = addr;
-    // address and read data are registered
-    repeat (2) @(negedge clk_i);
+    // the address twice and the read data are registered
+    repeat (3) @(negedge clk_i);
     data = reg_rdata_o;
   endtask
 

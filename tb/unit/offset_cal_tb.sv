@@ -19,12 +19,34 @@ module offset_cal_tb;
   logic [NBITS-1:0][1:0][TRIM_BITS-1:0] trim;
   logic [TRIM_BITS-1:0]                 zq_trim;
 
+  ofs_state_e       state_next, state_q;
+  logic [2:0]       step_next, step_q;
+  logic [NBITS-1:0] counted;
+
   offset_cal u_offset_cal (
     .clk_i(clk), .rst_ni(rst_n), .start_i(start), .abort_i(1'b0),
     .words_i(8'd4), .settle_i(16'd2),
-    .rx_valid_i(rx_valid), .rx_word_i(rx_word), .zq_cmp_i(zq_cmp),
-    .trim_o(trim), .zq_trim_o(zq_trim), .done_o(done)
+    .state_next_o(state_next), .step_next_o(step_next), .bits_counted_i(&counted),
+    .zq_cmp_i(zq_cmp), .zq_trim_o(zq_trim), .done_o(done)
   );
+
+  // each bit's input register, then its two slicers' search
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q <= OFS_IDLE;
+      step_q  <= '0;
+    end else begin
+      state_q <= state_next;
+      step_q  <= step_next;
+    end
+  end
+
+  for (genvar b = 0; b < NBITS; b++) begin : g_bit
+    offset_search u_search (
+      .clk_i(clk), .rst_ni(rst_n), .state_i(state_q), .step_i(step_q), .words_i(8'd4),
+      .rx_valid_i(rx_valid[b]), .rx_word_i(rx_word[b]), .trim_o(trim[b]), .counted_o(counted[b])
+    );
+  end
 
   // trip point at trim 0 in trim steps, one per comparator (the last is ZQ)
   real trip [NCMP];

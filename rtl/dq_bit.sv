@@ -1,0 +1,389 @@
+// DQ bit slice of the logic
+
+module dq_bit import fundq_pkg::*; (
+  input  logic                         clk_i,
+  input  logic                         rst_ni,
+
+  // this bit's strobe domain
+  input  logic                         ck8_i,
+  input  logic [WORD_BITS-1:0]         rx_word_i,
+
+  // from the control, each registered at this edge
+  input  bit_cmd_t                     cmd_i,
+  input  logic                         prbs_sent_i,
+  input  logic [6:0]                   tx_state_i,
+  input  logic [WORDS_BITS-1:0]        offset_words_i,
+  input  logic [WORDS_BITS-1:0]        deskew_words_i,
+  input  logic [DELAY_BITS-1:0]        min_run_i,
+  input  logic                         delay_we_i,
+  input  logic                         trim_we_i,
+  input  logic [14:0]                  wdata_i,
+  input  logic                         read_trim_i,
+
+  // analog side
+  output logic [DELAY_BITS-1:0]        delay_code_o,
+  output logic [1:0][TRIM_BITS-1:0]    trim_o,
+  output logic                         div_en_o,
+  output logic                         rx_valid_o,
+
+  // to the control, each from a flop
+  output logic [BIT_RDATA_BITS-1:0]    rdata_o,
+  output logic                         ofs_counted_o,
+  output logic                         ds_counted_o,
+  output logic                         at_centre_o,
+  output logic                         measure_busy_o,
+  output logic                         found_o,
+  output logic                         bad_o,
+  output logic                         measured_o,
+  output logic                         locked_o,
+  output logic                         clean_o,
+  output logic                         shifted_o,
+  output logic [4:0]                   errors_o
+);
+
+  // inputs
+  bit_cmd_t              cmd_q;
+  logic                  prbs_sent_q;
+  logic [6:0]            tx_state_q;
+  logic [WORDS_BITS-1:0] offset_words_q;
+  logic [WORDS_BITS-1:0] deskew_words_q;
+  logic [DELAY_BITS-1:0] min_run_q;
+  logic                  delay_we_q;
+  logic                  trim_we_q;
+  logic [14:0]           wdata_q;
+  logic                  read_trim_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      cmd_q          <= BIT_CMD_RESET;
+      prbs_sent_q    <= 1'b0;
+      tx_state_q     <= '0;
+      offset_words_q <= '0;
+      deskew_words_q <= '0;
+      min_run_q      <= '0;
+      delay_we_q     <= 1'b0;
+      trim_we_q      <= 1'b0;
+      wdata_q        <= '0;
+      read_trim_q    <= 1'b0;
+    end else begin
+      cmd_q          <= cmd_i;
+      prbs_sent_q    <= prbs_sent_i;
+      tx_state_q     <= tx_state_i;
+      offset_words_q <= offset_words_i;
+      deskew_words_q <= deskew_words_i;
+      min_run_q      <= min_run_i;
+      delay_we_q     <= delay_we_i;
+      trim_we_q      <= trim_we_i;
+      wdata_q        <= wdata_i;
+      read_trim_q    <= read_trim_i;
+    end
+  end
+
+  // The write side is held in reset while div8 is, because ck8 does not run then
+  // and the reset would otherwise never reach these flops.
+  logic div_en_q;
+  logic ck8_reset_n;
+  logic rst_ck8_n;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      div_en_q <= 1'b0;
+    end else begin
+      div_en_q <= cmd_q.div_en;
+    end
+  end
+
+  assign ck8_reset_n = rst_ni && div_en_q;
+
+  sync_2ff u_rst_ck8_sync (.clk_i(ck8_i), .rst_ni(ck8_reset_n), .d_i(1'b1), .q_o(rst_ck8_n));
+
+  // strobe FIFO
+  logic                 rx_valid;
+  logic [WORD_BITS-1:0] rx_word;
+
+  strobe_fifo u_fifo (
+    .wclk_i    (ck8_i),
+    .wrst_ni   (rst_ck8_n),
+    .wdata_i   (rx_word_i),
+    .rclk_i    (clk_i),
+    .rrst_ni   (rst_ni),
+    .restart_i (cmd_q.fifo_restart),
+    .rvalid_o  (rx_valid),
+    .rdata_o   (rx_word)
+  );
+
+  // checker of both slicers
+  logic       locked;
+  logic       checked;
+  logic [3:0] err_even;
+  logic [3:0] err_odd;
+  logic       err_even_any;
+  logic       err_odd_any;
+  logic       clean_minus;
+  logic       clean_plus;
+  logic       searching;
+  logic       measured;
+  logic [6:0] latency;
+
+  prbs7 u_prbs7 (
+    .clk_i          (clk_i),
+    .rst_ni         (rst_ni),
+    .tx_state_i     (tx_state_q),
+    .lock_i         (cmd_q.ds_state == DS_LOCK),
+    .rx_valid_i     (rx_valid),
+    .rx_word_i      (rx_word),
+    .locked_o       (locked),
+    .checked_o      (checked),
+    .err_even_o     (err_even),
+    .err_odd_o      (err_odd),
+    .err_even_any_o (err_even_any),
+    .err_odd_any_o  (err_odd_any),
+    .clean_minus_o  (clean_minus),
+    .clean_plus_o   (clean_plus),
+    .measure_i      (cmd_q.ds_state == DS_MEASURE),
+    .measure_busy_o (searching),
+    .measured_o     (measured),
+    .latency_o      (latency)
+  );
+
+  // offset search of both slicers
+  logic [1:0][TRIM_BITS-1:0] trial_trim;
+
+  offset_search u_offset (
+    .clk_i      (clk_i),
+    .rst_ni     (rst_ni),
+    .state_i    (cmd_q.ofs_state),
+    .step_i     (cmd_q.ofs_step),
+    .words_i    (offset_words_q),
+    .rx_valid_i (rx_valid),
+    .rx_word_i  (rx_word),
+    .trim_o     (trial_trim),
+    .counted_o  (ofs_counted_o)
+  );
+
+  // deskew runs and the bit's delay code
+  logic [WORDS_BITS-1:0] count_q, count_d;
+  logic                  even_bad_q, even_bad_d;
+  logic                  odd_bad_q, odd_bad_d;
+  logic [DELAY_BITS-1:0] run_start_q, run_start_d;
+  logic [DELAY_BITS:0]   run_len_q, run_len_d;
+  logic                  run_edge_q, run_edge_d;
+  logic [DELAY_BITS-1:0] best_start_q, best_start_d;
+  logic [DELAY_BITS:0]   best_len_q, best_len_d;
+  logic [DELAY_BITS-1:0] delay_q, delay_d;
+
+  // centre of the widest run, the lower middle code when its width is even
+  function automatic logic [DELAY_BITS-1:0] centre_of(logic [DELAY_BITS-1:0] start, logic [DELAY_BITS:0] len);
+    // A stored run ends before code 127, so start plus half its width stays in range.
+    return (len == '0) ? '0 : start + DELAY_BITS'((len - 1'b1) >> 1);
+  endfunction
+
+  logic [DELAY_BITS-1:0] centre;
+  logic [DELAY_BITS-1:0] centre_next;
+  logic                  found;
+
+  assign centre      = centre_of(best_start_q, best_len_q);
+  assign centre_next = centre_of(best_start_d, best_len_d);
+  assign found       = best_len_q != '0 && best_len_q >= {1'b0, min_run_q};
+
+  always_comb begin
+    count_d      = count_q;
+    even_bad_d   = even_bad_q;
+    odd_bad_d    = odd_bad_q;
+    run_start_d  = run_start_q;
+    run_len_d    = run_len_q;
+    run_edge_d   = run_edge_q;
+    best_start_d = best_start_q;
+    best_len_d   = best_len_q;
+    delay_d      = delay_q;
+
+    // a forced code, refused while deskew runs
+    if (delay_we_q && cmd_q.ds_state == DS_IDLE) begin
+      delay_d = wdata_q[DELAY_BITS-1:0];
+    end
+
+    unique case (cmd_q.ds_state)
+      DS_START: begin
+        run_len_d    = '0;
+        run_edge_d   = 1'b0;
+        best_len_d   = '0;
+        best_start_d = '0;
+        delay_d      = '0;
+      end
+
+      DS_LOCK: begin
+        count_d    = '0;
+        even_bad_d = 1'b0;
+        odd_bad_d  = 1'b0;
+      end
+
+      DS_CHECK: begin
+        if (checked && count_q < deskew_words_q) begin
+          count_d    = count_q + 1'b1;
+          even_bad_d = even_bad_q | err_even_any;
+          odd_bad_d  = odd_bad_q | err_odd_any;
+        end
+      end
+
+      // A run that starts at code 0 or is still open at the last code touches an end
+      // of the sweep and never counts.
+      DS_NEXT: begin
+        if (!even_bad_q && !odd_bad_q) begin
+          if (run_len_q == '0) begin
+            run_start_d = delay_q;
+            run_edge_d  = delay_q == '0;
+          end
+          run_len_d = run_len_q + 1'b1;
+        end else begin
+          if (run_len_q > best_len_q && !run_edge_q) begin
+            best_len_d   = run_len_q;
+            best_start_d = run_start_q;
+          end
+          run_len_d = '0;
+        end
+        if (delay_q != DELAY_CODE_LAST) begin
+          delay_d = delay_q + 1'b1;
+        end
+      end
+
+      // Step down from 127 to the centre one code a word. A jump of the code under the
+      // running strobe would cut a strobe pulse in the line shorter than it carries.
+      DS_WALK: begin
+        if (delay_q != centre) begin
+          delay_d = delay_q - 1'b1;
+        end
+      end
+
+      default: ;
+    endcase
+  end
+
+  // results, loaded when deskew ends
+  logic [5:0]              width_q;
+  logic                    found_q;
+  logic [LATENCY_BITS-1:0] latency_q;
+
+  // run widths saturate at 63 codes in the register
+  logic [5:0] width;
+  assign width = (best_len_q > 8'd63) ? 6'd63 : best_len_q[5:0];
+
+  // trims: offset calibration's trials, or a forced code
+  logic [TRIM_BITS-1:0] even_q, even_d;
+  logic [TRIM_BITS-1:0] odd_q, odd_d;
+
+  always_comb begin
+    even_d = trim_we_q ? wdata_q[6:0] : even_q;
+    odd_d  = trim_we_q ? wdata_q[14:8] : odd_q;
+    if (cmd_q.trim_load) begin
+      even_d = trial_trim[0];
+      odd_d  = trial_trim[1];
+    end
+  end
+
+  // Count errors only in words whose bits all left as PRBS. The stored latency
+  // L = 16 q + r places them q and q + 1 words back; the flag of the word sent
+  // k words back stands at sent[k - 1], since it arrives a cycle late.
+  logic [14:0] sent_q;
+  logic [15:0] sent;
+  logic [3:0]  words_back;
+  logic        count_bit;
+
+  assign sent       = {sent_q, prbs_sent_q};
+  assign words_back = latency_q[7:4];
+  assign count_bit  = sent[words_back - 1'b1] && (latency_q[3:0] == '0 || sent[words_back]);
+
+  // registers and flags
+  logic [BIT_RDATA_BITS-1:0] rdata_q;
+  logic                      at_centre_q;
+  logic                      ds_counted_q;
+  logic                      busy_q;
+  logic                      found_out_q;
+  logic                      bad_q;
+  logic                      measured_q;
+  logic                      locked_q;
+  logic                      clean_q;
+  logic                      shifted_q;
+  logic [4:0]                errors_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      count_q      <= '0;
+      even_bad_q   <= 1'b0;
+      odd_bad_q    <= 1'b0;
+      run_start_q  <= '0;
+      run_len_q    <= '0;
+      run_edge_q   <= 1'b0;
+      best_start_q <= '0;
+      best_len_q   <= '0;
+      delay_q      <= '0;
+      width_q      <= '0;
+      found_q      <= 1'b0;
+      latency_q    <= '0;
+      even_q       <= '0;
+      odd_q        <= '0;
+      sent_q       <= '0;
+      rdata_q      <= '0;
+      at_centre_q  <= 1'b0;
+      ds_counted_q <= 1'b0;
+      busy_q       <= 1'b0;
+      found_out_q  <= 1'b0;
+      bad_q        <= 1'b0;
+      measured_q   <= 1'b0;
+      locked_q     <= 1'b0;
+      clean_q      <= 1'b0;
+      shifted_q    <= 1'b0;
+      errors_q     <= '0;
+    end else begin
+      count_q      <= count_d;
+      even_bad_q   <= even_bad_d;
+      odd_bad_q    <= odd_bad_d;
+      run_start_q  <= run_start_d;
+      run_len_q    <= run_len_d;
+      run_edge_q   <= run_edge_d;
+      best_start_q <= best_start_d;
+      best_len_q   <= best_len_d;
+      delay_q      <= delay_d;
+      even_q       <= even_d;
+      odd_q        <= odd_d;
+      sent_q       <= sent[14:0];
+      if (cmd_q.store) begin
+        width_q   <= width;
+        found_q   <= found;
+        latency_q <= (latency >= 7'(LATENCY_MIN_BITS)) ? {1'b0, latency}
+                                                       : {1'b0, latency} + LATENCY_BITS'(PRBS_PERIOD);
+      end
+      rdata_q      <= read_trim_q ? BIT_RDATA_BITS'({odd_q, 1'b0, even_q})
+                                  : {latency_q, found_q, width_q, delay_q};
+      // loaded from the next values, so the control reads them without a cycle's lag
+      at_centre_q  <= delay_d == centre_next;
+      ds_counted_q <= cmd_q.ds_state == DS_CHECK && !(count_q < deskew_words_q);
+      // set by the command, so the control never reads a search that has not begun
+      busy_q       <= cmd_q.ds_state == DS_MEASURE || searching;
+      found_out_q  <= found;
+      bad_q        <= even_bad_q || odd_bad_q;
+      measured_q   <= measured;
+      locked_q     <= locked;
+      clean_q      <= checked && !err_even_any && !err_odd_any;
+      shifted_q    <= clean_minus || clean_plus;
+      errors_q     <= count_bit ? 5'(err_even) + 5'(err_odd) : '0;
+    end
+  end
+
+  assign delay_code_o   = delay_q;
+  assign trim_o[0]      = even_q;
+  assign trim_o[1]      = odd_q;
+  assign div_en_o       = cmd_q.div_en;
+  assign rx_valid_o     = rx_valid;
+  assign rdata_o        = rdata_q;
+  assign ds_counted_o   = ds_counted_q;
+  assign at_centre_o    = at_centre_q;
+  assign measure_busy_o = busy_q;
+  assign found_o        = found_out_q;
+  assign bad_o          = bad_q;
+  assign measured_o     = measured_q;
+  assign locked_o       = locked_q;
+  assign clean_o        = clean_q;
+  assign shifted_o      = shifted_q;
+  assign errors_o       = errors_q;
+
+endmodule
