@@ -1,7 +1,11 @@
 Logic registers and sequences
 =============================
 
-The logic of the slice (``rtl/``) runs on the 750 MHz word clock ``clk_i``. It holds the register block, one PRBS7 generator shared by the 16 DQ bits (each bit reads the sequence 8 bits further on) and one checker per bit, the 16:8 serializers on ``clk_fast_i``, one strobe FIFO per bit from that bit's ``ck8`` into the word clock, and the sequencers for ZQ calibration, offset calibration, deskew and idle and wake. You drive it through a plain register port: ``reg_we_i`` writes ``reg_wdata_i`` to ``reg_addr_i`` on a rising edge of ``clk_i``, and ``reg_rdata_o`` shows the register at ``reg_addr_i`` two cycles later (the address and the read data are registered). Held on one address, it shows that register's value of the cycle before each edge.
+The logic of the slice (``rtl/``) runs on the 750 MHz word clock ``clk_i``. It is built as 16 bit slices (``dq_bit``) and one control (``fundq_logic``). A bit slice holds what exists once a DQ bit: its strobe FIFO from its own ``ck8`` into the word clock, the PRBS7 checker of its two slicers, the offset search of its two slicers, its deskew runs, and its own registers (its delay code, deskew result and trims). The control holds the register block, one PRBS7 generator shared by the 16 DQ bits (each bit reads the sequence 8 bits further on), the 16:8 serializers on ``clk_fast_i``, the sequencers for ZQ calibration, offset calibration, deskew and idle and wake, and the error count.
+
+Every signal between the control and a bit is registered at the bit's edge, in and out. The control sends each command as it will stand in the next cycle, so the bit's input register holds it in step with the control's own state, and the bit returns flags from registers loaded with their next values where the control reads them in the cycle of the command. Every output to the analog side comes from a flop, never from a decode of a state, because a decode that glitches while the strobe runs can clear div8 or the gate (``python3 -m fundq.outputs`` checks this on the synthesised netlist).
+
+You drive the logic through a plain register port: ``reg_we_i`` writes ``reg_wdata_i`` to ``reg_addr_i`` on a rising edge of ``clk_i``, and ``reg_rdata_o`` shows the register at ``reg_addr_i`` three cycles later (the address is registered twice and the read data once, and a bit's register comes through the bit's own input and output registers). Held on one address, it shows that register's value of the cycle before each edge, or of the cycle two before for a bit's register. A write to a bit's register (BIT_b, TRIM_b) takes effect a cycle later than one to the control's.
 
 A cold start is a write of ``train_start`` to CTRL, a wait until STATUS ``busy`` falls, a check of ``train_done``, ``cal_fail``, ``timeout`` and ``deskew_fail``, and a write of ``traffic_en``. Every wait of the sequencers has a time-out from a register, and a sequence that runs into one sets ``timeout``.
 
@@ -103,7 +107,7 @@ Addresses are word addresses. Fields not listed read 0 and ignore writes. Cycles
      - BIT_b
      - [6:0] [12:8] [21:16] [22] [31:24]
      - 0
-     - Delay code of bit b (``delay_code_o[b]``, writable for a forced code), latency slip in bits (0 to 15), deskew run width in codes (saturates at 63), run found, and the whole latency in bits. Deskew writes all five.
+     - Delay code of bit b (``delay_code_o[b]``, writable for a forced code while deskew is not running; a write during deskew is refused), latency slip in bits (0 to 15), deskew run width in codes (saturates at 63), run found, and the whole latency in bits. Deskew sweeps the delay code in this register and leaves it at the bit's centre, and writes the other four when it ends. A training stopped by its time-out during deskew leaves the code where the sweep stood.
    * - 0x20 + b
      - TRIM_b
      - [6:0] [14:8]
@@ -123,7 +127,7 @@ Addresses are word addresses. Fields not listed read 0 and ignore writes. Cycles
 The Vref table
 --------------
 
-The Vref code is read from a 16-entry table indexed by the two upper bits of the pull-up code and the two upper bits of the pull-down code, so the code follows the corner that the calibrated codes show. Every entry resets to 32, the ladder tap nearest 0.7 VDDQ. You write the table from the characterisation of the corner (the DAC's output against code and the low level of the driver against the termination at each pair of code ranges). The lookup has no register of its own, so ``vref_code_o`` changes in the same cycle as the codes.
+The Vref code is read from a 16-entry table indexed by the two upper bits of the pull-up code and the two upper bits of the pull-down code, so the code follows the corner that the calibrated codes show. Every entry resets to 32, the ladder tap nearest 0.7 VDDQ. You write the table from the characterisation of the corner (the DAC's output against code and the low level of the driver against the termination at each pair of code ranges). ``vref_code_o`` comes from a flop loaded with the table's entry at the next codes, so it changes in the same cycle as the codes.
 
 Training
 --------
@@ -132,9 +136,9 @@ Training runs ZQ calibration, then offset calibration, then ZQ calibration again
 
 ZQ calibration drives ``zq_phase_o``, ``zq_code_o`` and ``zq_swap_o`` and reads ``zq_cmp_i`` through a two-flop synchroniser. In phase 0 the pull-up replica is searched against the 240 Ω reference. A high node means that the pull-up is too strong, so the trial bit is dropped. In phase 1 the pull-down replica is searched against the pull-up replica at the calibrated pull-up code, which is written to ZQ_CODES at the end of phase 0 and so is on ``code_pu_o``. There a high node means that the pull-down is too weak, so the bit is kept. Each phase makes one 6-step binary search with the comparator straight (code a) and one with its inputs swapped (code b), reading ``zq_cmp_i`` XOR ``zq_swap_o``, and takes (a + b + 1) >> 1. A result of 0 or 63 sets ``zq_sat`` and repeats the two searches of that phase. When ZQ_TIMEOUT expires first, ``cal_fail`` and ``timeout`` are both set and training ends, so an open reference (code 0 in every search) ends with all three flags. The second calibration runs after offset calibration has written ZQ_TRIM, with DQS still toggling and the cal switches open. It is needed because the chopped pair cancels the comparator's offset only to first order: the node's voltage bends against the code, and an untrimmed offset of 30 mV leaves both codes three steps off (logic notes).
 
-Offset calibration turns off the DQ legs and the DQ termination (``dq_drive_en_o`` and ``dq_odt_en_o`` low), keeps DQS toggling, enables ``dqs_rx_en_o`` and ``dqs_gate_o``, restarts every div8 and closes every cal switch (``cal_o``). Every ``div_en_o`` stays low for 6 cycles from the start of DQS, because the first strobe edge reaches div8 about 2.8 cycles after DQS starts, and div8 takes its enable on its own strobe. It then searches all 32 slicers and the ZQ comparator at once. Step 0 reads the ones rate at trim 0 and sets the sign to 0 when the rate is above one half. Steps 1 to 6 try magnitude bits 5 to 0 and keep a bit when the rate stays on the side of step 0. Each step waits SETTLE_WAIT cycles and then counts OFFSET_WORDS words of each bit (8 decisions of each slicer a word) and OFFSET_WORDS samples of ``zq_cmp_i`` (one a cycle). The trims on ``trim_o`` and ``zq_trim_o`` are always the register block's: offset calibration loads its trial trims into TRIM and ZQ_TRIM every cycle until the second ZQ calibration ends, so a trial reaches the slicers a cycle after it is set, and each step waits one cycle more than SETTLE_WAIT for it. SETTLE_WAIT must cover the receive path from the slicer to the checker, about four words, because words counted before that carry the previous trial trim. A comparator's count is its ones less its zeros, so the field's 255 words fit in 11 bits.
+Offset calibration turns off the DQ legs and the DQ termination (``dq_drive_en_o`` and ``dq_odt_en_o`` low), keeps DQS toggling, enables ``dqs_rx_en_o`` and ``dqs_gate_o``, restarts every div8 and closes every cal switch (``cal_o``). Every ``div_en_o`` stays low for 6 cycles from the start of DQS, because the first strobe edge reaches div8 about 2.8 cycles after DQS starts, and div8 takes its enable on its own strobe. It then searches all 32 slicers and the ZQ comparator at once. Step 0 reads the ones rate at trim 0 and sets the sign to 0 when the rate is above one half. Steps 1 to 6 try magnitude bits 5 to 0 and keep a bit when the rate stays on the side of step 0. Each step waits SETTLE_WAIT cycles and then counts OFFSET_WORDS words of each bit (8 decisions of each slicer a word) and OFFSET_WORDS samples of ``zq_cmp_i`` (one a cycle). The trims on ``trim_o`` and ``zq_trim_o`` are always the registers': offset calibration loads its trial trims into each bit's TRIM and the control's ZQ_TRIM every cycle until the second ZQ calibration ends, so a trial reaches the slicers a cycle after it is set, and each step waits one cycle more than SETTLE_WAIT for it. SETTLE_WAIT must cover the receive path from the slicer to the checker, about four words, because words counted before that carry the previous trial trim. A comparator's count is its ones less its zeros, so the field's 255 words fit in 11 bits.
 
-Deskew sends PRBS7 on every bit and sweeps the delay code of all bits together from 0 to 127. At each code it holds ``div_en_o`` low for 2 cycles, raises it, holds the FIFOs in restart for SETTLE_WAIT cycles, seeds every checker from its first fresh word and checks DESKEW_WORDS words. A code passes for a bit when both the even and the odd slicer are error-free. The result of a bit is the centre of its widest run of passing codes that starts after code 0 and ends before code 127 (the lower of the two middle codes when the width is even). ``deskew_fail`` is set when a bit has no such run of at least MIN_RUN codes. Deskew then walks every bit's code from 127 to its own centre one code a cycle, so that no strobe pulse in the line is cut short, restarts div8 once more, seeds the checkers, checks DESKEW_WORDS more words and measures the latency there, so the slip belongs to the final code's own restart. Errors in that check also set ``deskew_fail``.
+Deskew sends PRBS7 on every bit and sweeps the delay code of all bits together from 0 to 127, each bit in its own BIT_b register. At each code it holds ``div_en_o`` low for 2 cycles, raises it, holds the FIFOs in restart for SETTLE_WAIT cycles, seeds every checker from its first fresh word and checks DESKEW_WORDS words. A code passes for a bit when both the even and the odd slicer are error-free. The result of a bit is the centre of its widest run of passing codes that starts after code 0 and ends before code 127 (the lower of the two middle codes when the width is even). ``deskew_fail`` is set when a bit has no such run of at least MIN_RUN codes. Deskew then walks every bit's code from 127 to its own centre one code a cycle, so that no strobe pulse in the line is cut short, restarts div8 once more, seeds the checkers, checks DESKEW_WORDS more words and measures the latency there, so the slip belongs to the final code's own restart. Errors in that check also set ``deskew_fail``.
 
 Bit order and latency
 ---------------------
@@ -150,7 +154,7 @@ Idle and wake
 
 After training the link is active: DQS toggles, every div8 runs, and DQ sends PRBS7 when ``traffic_en`` is set and filler words (all ones) when it is not. An ``idle_req`` sends FLUSH_WORDS filler words with DQS toggling, so the slicers, demux8 and the FIFOs are flushed. DQS then parks on a word boundary (``dqs_byte_o`` 0x00, DQS low and DQSB high). After FLUSH_WORDS more cycles the gate closes, ``dqs_rx_en_o`` and ``dq_drive_en_o`` fall, the FIFOs are held in restart and ``idle`` is set. The codes, the trims and the checkers' states are held, and ``div_en_o`` stays high, so every div8 keeps its count and is not restarted at wake.
 
-A ``wake_req`` enables ``dqs_rx`` and DQ with DQS still parked. After SETTLE_WAIT cycles the gate opens on the parked strobe, DQS starts toggling on a word boundary with PRBS7 on DQ, and the FIFOs restart. The wake ends when every bit has delivered one word that is error-free at the stored latency, which sets ``wake_done`` and fixes WAKE_CYCLES. A word that is error-free only at L - 2 or L + 2 bits (one strobe cycle) shows an extra strobe edge and sets ``extra_edge``. WAKE_TIMEOUT ends a wake that has not finished, sets ``timeout`` and leaves the link running, and you then train again.
+A ``wake_req`` enables ``dqs_rx`` and DQ with DQS still parked. After SETTLE_WAIT cycles the gate opens on the parked strobe, DQS starts toggling on a word boundary with PRBS7 on DQ, and the FIFOs restart. The wake ends when every bit has delivered one word that is error-free at the stored latency (each bit's flag a cycle after its check, through the bit's output register), which sets ``wake_done`` and fixes WAKE_CYCLES. A word that is error-free only at L - 2 or L + 2 bits (one strobe cycle) shows an extra strobe edge and sets ``extra_edge``. WAKE_TIMEOUT ends a wake that has not finished, sets ``timeout`` and leaves the link running, and you then train again.
 
 Port use
 --------

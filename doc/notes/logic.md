@@ -60,3 +60,17 @@ OFFSET_WORDS and DESKEW_WORDS became 8-bit fields (1 to 255 words), and offset c
 ## The lane's bit trained one UI later at tt
 
 In the CI run of a609b41, the first on the logic timed for the slow corner, bit 0 (the lane's bit) trained at code 105 at tt instead of 19, with a run 35 codes wide, and bits 4 and 8 also took code 105 while the other 13 bits stayed at 19 or 20. The lane carried it (0 errors in 256 bits, the same eye and slip 15), but its strobe crosses about 86 more codes of line, and the energy at tt rose from 0.377 to 0.396 pJ a bit. Cause: deskew takes the widest interior run, and at tt two runs one UI apart are within a code of each other, so a code at a run's edge that the model's slicer noise decides differently after the sequencers' new cycle counts picks the other run. Not fixed: the architecture's rule is the earliest interior run at least 0.5 UI wide (Deskew training), which is not built yet and stays in `signoff/pending` (drift_tracking).
+
+## The logic as bit slices and a control
+
+The logic is built as 16 instances of `dq_bit` and the control `fundq_logic` (registers, Training), so that the flow hardens one bit and places it 16 times (flow notes). Three faults of the flat logic had to be kept out of the split.
+
+| fault | cause | fix |
+|---|---|---|
+| a decode glitch on div_en, the gate or dqs_rx_en while the strobe runs | the enables to the analog side were decoded from state registers, and a state change that passes another state (the end of training, the end of every wake, DS_MEASURE to DS_MEASURE_WAIT) can drop them for a glitch; div8 samples its enable on the strobe, so one low sample clears it and moves ck8 a strobe cycle | every analog output comes from a flop loaded with its value for the next state (the drive of the slice, each bit's delay code, trims and div_en, the Vref code and the ZQ replica's code), so it changes in the cycle that it did before and never glitches; `tests/test_outputs.py` synthesises the logic and fails on any such port not driven by a flop's Q (145 of the 528 bits were not, before) |
+| a sequencer reading a bit's flag before the bit has seen the command | with a register each way at the bit's edge, a plain flag answers the command of two cycles before, so deskew's check would read the last code's "all counted" and pass every code, and the latency measurement would read "not busy" before the search began | the control sends each command as it will stand in the next cycle, so the bit's input register holds the control's state of that cycle; the bit's flags are registered from the state they answer (counted only while checking, busy set by the measure command itself, at-centre from the next code), so the control reads each in the same cycle as before |
+| the error mask pointing at the wrong words | the checkers moved into the bits while the transmit flag stayed in the control | each bit keeps its own history of the transmit flag, which reaches it a cycle late, and reads it one place earlier |
+
+The deskew sweep's code is each bit's own delay register, stepped by the bit on the control's command, and deskew gained one state (DS_START) in which every bit clears its runs and takes code 0. The read port gained a register: the control reads a bit's register through the bit's input and output registers, so every read takes three cycles (registers).
+
+In the logic bench (model, typical parameters), every code of every bit is unchanged at tt: ZQ 22/24, Vref 32, trims -8/-9, delay codes 105 and 19 with slip 15 (`make train`, seed 3, the same as before the split). Cold training takes 11.53 µs instead of 11.52 µs. The wake, read from STATUS each cycle, takes 24.0 ns instead of 22.7 ns: the bits' clean flags come a cycle later through their output registers. `make logic-sweep` gave 160 checks and no failure, the worst slicer 3.1, 6.0 and 3.0 ps from its eye centre at tt, ss and ff (5.3 ps at ss before). The blocks bench (`signoff sim signoff/fundq.toml blocks`, characterisation and training at each corner) trained every corner to the codes it gave before the split (ZQ 22/24, 56/50 and 8/7; the lane bit's delay code 105, 43 and 60 with slip 15; its trims -8/-9, -10/-12 and -6/-6), with no failed training check, cold training in 11.53, 11.49 and 11.47 µs and the wake in 24.0 ns at every corner.
