@@ -107,7 +107,7 @@ Addresses are word addresses. Fields not listed read 0 and ignore writes. Cycles
      - BIT_b
      - [6:0] [12:8] [21:16] [22] [31:24]
      - 0
-     - Delay code of bit b (``delay_code_o[b]``, writable for a forced code while deskew is not running; a write during deskew is refused), latency slip in bits (0 to 15), deskew run width in codes (saturates at 63), run found, and the whole latency in bits. Deskew sweeps the delay code in this register and leaves it at the bit's centre, and writes the other four when it ends. A training stopped by its time-out during deskew leaves the code where the sweep stood.
+     - Delay code of bit b (``delay_code_o[b]``, writable for a forced code while the slice is not trained and deskew is not running; a write at other times is refused, because a jump of the code under the running strobe can cut a pulse in the line and nothing would restart div8), latency slip in bits (0 to 15), deskew run width in codes (saturates at 63), run found, and the whole latency in bits. Deskew sweeps the delay code in this register and leaves it at the bit's centre, and writes the other four when it ends. A training stopped by its time-out during deskew leaves the code where the sweep stood.
    * - 0x20 + b
      - TRIM_b
      - [6:0] [14:8]
@@ -123,6 +123,11 @@ Addresses are word addresses. Fields not listed read 0 and ignore writes. Cycles
      - [5:0]
      - 32
      - The Vref table, entry i = 4 pu[5:4] + pd[5:4].
+   * - 0x50 + b
+     - WORDS_b (RO)
+     - [15:0]
+     - 0
+     - Words that bit b checked while the trained link counts errors (``traffic_en`` set and the link active), since ``traffic_en`` was last set. It stops at 65535. A bit whose strobe stops checks no word, so its error count stays 0 while this count stands still; you read every bit's count with ERR_COUNT.
 
 The Vref table
 --------------
@@ -134,11 +139,11 @@ Training
 
 Training runs ZQ calibration, then offset calibration, then ZQ calibration again with the ZQ comparator trimmed, then deskew. It stops at the first step that fails, and TRAIN_TIMEOUT stops it wherever it is.
 
-ZQ calibration drives ``zq_phase_o``, ``zq_code_o`` and ``zq_swap_o`` and reads ``zq_cmp_i`` through a two-flop synchroniser. In phase 0 the pull-up replica is searched against the 240 Ω reference. A high node means that the pull-up is too strong, so the trial bit is dropped. In phase 1 the pull-down replica is searched against the pull-up replica at the calibrated pull-up code, which is written to ZQ_CODES at the end of phase 0 and so is on ``code_pu_o``. There a high node means that the pull-down is too weak, so the bit is kept. Each phase makes one 6-step binary search with the comparator straight (code a) and one with its inputs swapped (code b), reading ``zq_cmp_i`` XOR ``zq_swap_o``, and takes (a + b + 1) >> 1. A result of 0 or 63 sets ``zq_sat`` and repeats the two searches of that phase. When ZQ_TIMEOUT expires first, ``cal_fail`` and ``timeout`` are both set and training ends, so an open reference (code 0 in every search) ends with all three flags. The second calibration runs after offset calibration has written ZQ_TRIM, with DQS still toggling and the cal switches open. It is needed because the chopped pair cancels the comparator's offset only to first order: the node's voltage bends against the code, and an untrimmed offset of 30 mV leaves both codes three steps off (logic notes).
+ZQ calibration drives ``zq_phase_o``, ``zq_code_o`` and ``zq_swap_o`` and reads ``zq_cmp_i`` through a two-flop synchroniser. In phase 0 the pull-up replica is searched against the 240 Ω reference. A high node means that the pull-up is too strong, so the trial bit is dropped. In phase 1 the pull-down replica is searched against the pull-up replica at the calibrated pull-up code, which is written to ZQ_CODES at the end of phase 0 and so is on ``code_pu_o``. There a high node means that the pull-down is too weak, so the bit is kept. Each phase makes one 6-step binary search with the comparator straight (code a) and one with its inputs swapped (code b), reading ``zq_cmp_i`` XOR ``zq_swap_o``, and takes (a + b + 1) >> 1. A result of 0 or 63 sets ``zq_sat`` and repeats the two searches of that phase. When ZQ_TIMEOUT expires first, ``cal_fail`` and ``timeout`` are both set and training ends with the drivers off (ZQ's done registers on the same edge as the two flags, so training never reads done without them), so an open reference (code 0 in every search) ends with all three flags. The second calibration runs after offset calibration has written ZQ_TRIM, with DQS still toggling and the cal switches open. It is needed because the chopped pair cancels the comparator's offset only to first order: the node's voltage bends against the code, and an untrimmed offset of 30 mV leaves both codes three steps off (logic notes).
 
 Offset calibration turns off the DQ legs and the DQ termination (``dq_drive_en_o`` and ``dq_odt_en_o`` low), keeps DQS toggling, enables ``dqs_rx_en_o`` and ``dqs_gate_o``, restarts every div8 and closes every cal switch (``cal_o``). Every ``div_en_o`` stays low for 6 cycles from the start of DQS, because the first strobe edge reaches div8 about 2.8 cycles after DQS starts, and div8 takes its enable on its own strobe. It then searches all 32 slicers and the ZQ comparator at once. Step 0 reads the ones rate at trim 0 and sets the sign to 0 when the rate is above one half. Steps 1 to 6 try magnitude bits 5 to 0 and keep a bit when the rate stays on the side of step 0. Each step waits SETTLE_WAIT cycles and then counts OFFSET_WORDS words of each bit (8 decisions of each slicer a word) and OFFSET_WORDS samples of ``zq_cmp_i`` (one a cycle). The trims on ``trim_o`` and ``zq_trim_o`` are always the registers': offset calibration loads its trial trims into each bit's TRIM and the control's ZQ_TRIM every cycle until the second ZQ calibration ends, so a trial reaches the slicers a cycle after it is set, and each step waits one cycle more than SETTLE_WAIT for it. SETTLE_WAIT must cover the receive path from the slicer to the checker, about four words, because words counted before that carry the previous trial trim. A comparator's count is its ones less its zeros, so the field's 255 words fit in 11 bits.
 
-Deskew sends PRBS7 on every bit and sweeps the delay code of all bits together from 0 to 127, each bit in its own BIT_b register. At each code it holds ``div_en_o`` low for 2 cycles, raises it, holds the FIFOs in restart for SETTLE_WAIT cycles, seeds every checker from its first fresh word and checks DESKEW_WORDS words. A code passes for a bit when both the even and the odd slicer are error-free. The result of a bit is the centre of its widest run of passing codes that starts after code 0 and ends before code 127 (the lower of the two middle codes when the width is even). ``deskew_fail`` is set when a bit has no such run of at least MIN_RUN codes. Deskew then walks every bit's code from 127 to its own centre one code a cycle, so that no strobe pulse in the line is cut short, restarts div8 once more, seeds the checkers, checks DESKEW_WORDS more words and measures the latency there, so the slip belongs to the final code's own restart. Errors in that check also set ``deskew_fail``.
+Deskew sends PRBS7 on every bit and sweeps the delay code of all bits together from 0 to 127, each bit in its own BIT_b register. At each code it holds ``div_en_o`` low for 2 cycles, raises it, holds the FIFOs in restart for SETTLE_WAIT cycles, seeds every checker from its first fresh word and checks DESKEW_WORDS words. A code passes for a bit when both the even and the odd slicer are error-free. The result of a bit is the centre of its widest run of passing codes that starts after code 0 and ends before code 127 (the lower of the two middle codes when the width is even). ``deskew_fail`` is set when a bit has no such run of at least MIN_RUN codes. Before the sweep, every bit's code steps down to 0 one code a cycle, because a new training finds the strobe running at the last training's codes. Deskew then walks every bit's code from 127 to its own centre one code a cycle, so that no strobe pulse in the line is cut short, restarts div8 once more, seeds the checkers, checks DESKEW_WORDS more words and measures the latency there, so the slip belongs to the final code's own restart. Errors in that check also set ``deskew_fail``.
 
 Bit order and latency
 ---------------------
@@ -154,7 +159,7 @@ Idle and wake
 
 After training the link is active: DQS toggles, every div8 runs, and DQ sends PRBS7 when ``traffic_en`` is set and filler words (all ones) when it is not. An ``idle_req`` sends FLUSH_WORDS filler words with DQS toggling, so the slicers, demux8 and the FIFOs are flushed. DQS then parks on a word boundary (``dqs_byte_o`` 0x00, DQS low and DQSB high). After FLUSH_WORDS more cycles the gate closes, ``dqs_rx_en_o`` and ``dq_drive_en_o`` fall, the FIFOs are held in restart and ``idle`` is set. The codes, the trims and the checkers' states are held, and ``div_en_o`` stays high, so every div8 keeps its count and is not restarted at wake.
 
-A ``wake_req`` enables ``dqs_rx`` and DQ with DQS still parked. After SETTLE_WAIT cycles the gate opens on the parked strobe, DQS starts toggling on a word boundary with PRBS7 on DQ, and the FIFOs restart. The wake ends when every bit has delivered one word that is error-free at the stored latency (each bit's flag a cycle after its check, through the bit's output register), which sets ``wake_done`` and fixes WAKE_CYCLES. A word that is error-free only at L - 2 or L + 2 bits (one strobe cycle) shows an extra strobe edge and sets ``extra_edge``. WAKE_TIMEOUT ends a wake that has not finished, sets ``timeout`` and leaves the link running, and you then train again.
+A ``wake_req`` enables ``dqs_rx`` and DQ with DQS still parked. After SETTLE_WAIT cycles the gate opens on the parked strobe, DQS starts toggling on a word boundary with PRBS7 on DQ, and the FIFOs restart. The wake ends when every bit has delivered one word that is error-free at the stored latency (each bit's flag a cycle after its check, through the bit's output register), which sets ``wake_done`` and fixes WAKE_CYCLES. A word that is error-free only at L - 2 or L + 2 bits (one strobe cycle) shows an extra strobe edge and sets ``extra_edge``. WAKE_TIMEOUT ends a wake that has not finished, sets ``timeout`` and leaves the link running, and you then train again. A new training clears ``wake_done``, ``extra_edge`` and the wake's ``timeout``.
 
 Port use
 --------

@@ -292,6 +292,9 @@ def logic_bench(params, folder, seed, all_corners=False):
     binary = build(folder, "logic")
     log(f"model: build took {children_cpu_s() - start:.1f} CPU s")
     runs = [("cold", params, []), ("open_reference", params, []), ("saturated", params, [])]
+    # the sequencing cases check flags and counts, not the eye, so they train on the sweep's word count
+    runs += [(name, params, [f"+deskew_words={SWEEP_DESKEW_WORDS}"])
+             for name in ("retrain", "forced_code", "silent_bit")]
     for corner_file in sweep_params(params) if all_corners else [Path(params)]:
         for step in range(PHASES):
             phase = step * UI_PS / PHASES

@@ -13,6 +13,7 @@ module deskew import fundq_pkg::*; (
   output logic                 done_next_o,
   input  logic                 counted_i,
   input  logic                 at_centre_i,
+  input  logic                 at_zero_i,
   input  logic                 measure_busy_i,
   input  logic                 found_i,
   input  logic                 bad_i,
@@ -48,8 +49,17 @@ module deskew import fundq_pkg::*; (
         end
       end
 
-      // every bit clears its runs and takes code 0
-      DS_START: state_d = DS_RESTART;
+      // every bit clears its runs
+      DS_START: state_d = DS_HOME;
+
+      // Every bit steps down to code 0 one code a word. A new training finds the
+      // strobe running at the last training's codes, and a jump of the code under the
+      // running strobe would cut a strobe pulse in the line shorter than it carries.
+      DS_HOME: begin
+        if (at_zero_i) begin
+          state_d = DS_RESTART;
+        end
+      end
 
       // hold div8 in reset after the code write
       DS_RESTART: begin

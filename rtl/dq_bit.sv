@@ -18,7 +18,7 @@ module dq_bit import fundq_pkg::*; (
   input  logic                         delay_we_i,
   input  logic                         trim_we_i,
   input  logic [14:0]                  wdata_i,
-  input  logic                         read_trim_i,
+  input  bit_read_e                    read_sel_i,
 
   // analog side
   output logic [DELAY_BITS-1:0]        delay_code_o,
@@ -31,6 +31,7 @@ module dq_bit import fundq_pkg::*; (
   output logic                         ofs_counted_o,
   output logic                         ds_counted_o,
   output logic                         at_centre_o,
+  output logic                         at_zero_o,
   output logic                         measure_busy_o,
   output logic                         found_o,
   output logic                         bad_o,
@@ -51,7 +52,7 @@ module dq_bit import fundq_pkg::*; (
   logic                  delay_we_q;
   logic                  trim_we_q;
   logic [14:0]           wdata_q;
-  logic                  read_trim_q;
+  bit_read_e             read_sel_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -64,7 +65,7 @@ module dq_bit import fundq_pkg::*; (
       delay_we_q     <= 1'b0;
       trim_we_q      <= 1'b0;
       wdata_q        <= '0;
-      read_trim_q    <= 1'b0;
+      read_sel_q     <= READ_BIT;
     end else begin
       cmd_q          <= cmd_i;
       prbs_sent_q    <= prbs_sent_i;
@@ -75,7 +76,7 @@ module dq_bit import fundq_pkg::*; (
       delay_we_q     <= delay_we_i;
       trim_we_q      <= trim_we_i;
       wdata_q        <= wdata_i;
-      read_trim_q    <= read_trim_i;
+      read_sel_q     <= read_sel_i;
     end
   end
 
@@ -197,8 +198,9 @@ module dq_bit import fundq_pkg::*; (
     best_len_d   = best_len_q;
     delay_d      = delay_q;
 
-    // a forced code, refused while deskew runs
-    if (delay_we_q && cmd_q.ds_state == DS_IDLE) begin
+    // A forced code, refused while deskew runs and while trained: a jump under the
+    // running strobe can cut a pulse in the line, and nothing would restart div8.
+    if (delay_we_q && cmd_q.ds_state == DS_IDLE && !cmd_q.trained) begin
       delay_d = wdata_q[DELAY_BITS-1:0];
     end
 
@@ -208,7 +210,12 @@ module dq_bit import fundq_pkg::*; (
         run_edge_d   = 1'b0;
         best_len_d   = '0;
         best_start_d = '0;
-        delay_d      = '0;
+      end
+
+      DS_HOME: begin
+        if (delay_q != '0) begin
+          delay_d = delay_q - 1'b1;
+        end
       end
 
       DS_LOCK: begin
@@ -292,9 +299,35 @@ module dq_bit import fundq_pkg::*; (
   assign words_back = latency_q[7:4];
   assign count_bit  = sent[words_back - 1'b1] && (latency_q[3:0] == '0 || sent[words_back]);
 
+  // Words checked while the trained link counts errors, since traffic_en was last set,
+  // so that a bit that stops checking cannot read as a clean one.
+  logic                    traffic_q;
+  logic [CHECKED_BITS-1:0] checked_q, checked_d;
+
+  always_comb begin
+    checked_d = checked_q;
+    if (cmd_q.traffic && !traffic_q) begin
+      checked_d = '0;
+    end else if (cmd_q.counting && checked && checked_q != '1) begin
+      checked_d = checked_q + 1'b1;
+    end
+  end
+
+  // local read port
+  logic [BIT_RDATA_BITS-1:0] read_data;
+
+  always_comb begin
+    unique case (read_sel_q)
+      READ_TRIM:  read_data = BIT_RDATA_BITS'({odd_q, 1'b0, even_q});
+      READ_WORDS: read_data = BIT_RDATA_BITS'(checked_q);
+      default:    read_data = {latency_q, found_q, width_q, delay_q};
+    endcase
+  end
+
   // registers and flags
   logic [BIT_RDATA_BITS-1:0] rdata_q;
   logic                      at_centre_q;
+  logic                      at_zero_q;
   logic                      ds_counted_q;
   logic                      busy_q;
   logic                      found_out_q;
@@ -322,8 +355,11 @@ module dq_bit import fundq_pkg::*; (
       even_q       <= '0;
       odd_q        <= '0;
       sent_q       <= '0;
+      traffic_q    <= 1'b0;
+      checked_q    <= '0;
       rdata_q      <= '0;
       at_centre_q  <= 1'b0;
+      at_zero_q    <= 1'b0;
       ds_counted_q <= 1'b0;
       busy_q       <= 1'b0;
       found_out_q  <= 1'b0;
@@ -346,16 +382,18 @@ module dq_bit import fundq_pkg::*; (
       even_q       <= even_d;
       odd_q        <= odd_d;
       sent_q       <= sent[14:0];
+      traffic_q    <= cmd_q.traffic;
+      checked_q    <= checked_d;
       if (cmd_q.store) begin
         width_q   <= width;
         found_q   <= found;
         latency_q <= (latency >= 7'(LATENCY_MIN_BITS)) ? {1'b0, latency}
                                                        : {1'b0, latency} + LATENCY_BITS'(PRBS_PERIOD);
       end
-      rdata_q      <= read_trim_q ? BIT_RDATA_BITS'({odd_q, 1'b0, even_q})
-                                  : {latency_q, found_q, width_q, delay_q};
+      rdata_q      <= read_data;
       // loaded from the next values, so the control reads them without a cycle's lag
       at_centre_q  <= delay_d == centre_next;
+      at_zero_q    <= delay_d == '0;
       ds_counted_q <= cmd_q.ds_state == DS_CHECK && !(count_q < deskew_words_q);
       // set by the command, so the control never reads a search that has not begun
       busy_q       <= cmd_q.ds_state == DS_MEASURE || searching;
@@ -377,6 +415,7 @@ module dq_bit import fundq_pkg::*; (
   assign rdata_o        = rdata_q;
   assign ds_counted_o   = ds_counted_q;
   assign at_centre_o    = at_centre_q;
+  assign at_zero_o      = at_zero_q;
   assign measure_busy_o = busy_q;
   assign found_o        = found_out_q;
   assign bad_o          = bad_q;

@@ -44,6 +44,7 @@ module fundq_logic import fundq_pkg::*; (
   logic                                  idle_req;
   logic                                  wake_req;
   logic                                  traffic_en;
+  logic                                  traffic_next;
   logic [TIME_BITS-1:0]                  zq_step_wait;
   logic [TIME_BITS-1:0]                  zq_timeout;
   logic [WORDS_BITS-1:0]                 offset_words;
@@ -56,7 +57,7 @@ module fundq_logic import fundq_pkg::*; (
   logic [NBITS-1:0]                      delay_we;
   logic [NBITS-1:0]                      trim_we;
   logic [14:0]                           bit_wdata;
-  logic                                  read_trim;
+  bit_read_e                             read_sel;
   logic [NBITS-1:0][BIT_RDATA_BITS-1:0]  bit_rdata;
   logic [STATUS_BITS-1:0]                status;
   logic [31:0]                           err_count_q, err_count_d;
@@ -86,6 +87,7 @@ module fundq_logic import fundq_pkg::*; (
     .idle_req_o      (idle_req),
     .wake_req_o      (wake_req),
     .traffic_en_o    (traffic_en),
+    .traffic_next_o  (traffic_next),
     .tap_o           (tap_o),
     .zq_step_wait_o  (zq_step_wait),
     .zq_timeout_o    (zq_timeout),
@@ -103,7 +105,7 @@ module fundq_logic import fundq_pkg::*; (
     .delay_we_o      (delay_we),
     .trim_we_o       (trim_we),
     .bit_wdata_o     (bit_wdata),
-    .read_trim_o     (read_trim),
+    .read_sel_o      (read_sel),
     .bit_rdata_i     (bit_rdata),
     .pu_we_i         (zq_pu_valid),
     .pd_we_i         (zq_pd_valid),
@@ -289,6 +291,7 @@ module fundq_logic import fundq_pkg::*; (
   logic [NBITS-1:0]                  ofs_counted;
   logic [NBITS-1:0]                  ds_counted;
   logic [NBITS-1:0]                  at_centre;
+  logic [NBITS-1:0]                  at_zero;
   logic [NBITS-1:0]                  measure_busy;
   logic [NBITS-1:0]                  found;
   logic [NBITS-1:0]                  bad;
@@ -332,7 +335,7 @@ module fundq_logic import fundq_pkg::*; (
       .delay_we_i     (delay_we[b]),
       .trim_we_i      (trim_we[b]),
       .wdata_i        (bit_wdata),
-      .read_trim_i    (read_trim),
+      .read_sel_i     (read_sel),
       .delay_code_o   (delay_code_o[b]),
       .trim_o         (trim_o[b]),
       .div_en_o       (div_en_o[b]),
@@ -341,6 +344,7 @@ module fundq_logic import fundq_pkg::*; (
       .ofs_counted_o  (ofs_counted[b]),
       .ds_counted_o   (ds_counted[b]),
       .at_centre_o    (at_centre[b]),
+      .at_zero_o      (at_zero[b]),
       .measure_busy_o (measure_busy[b]),
       .found_o        (found[b]),
       .bad_o          (bad[b]),
@@ -379,6 +383,7 @@ module fundq_logic import fundq_pkg::*; (
     .done_next_o    (ds_done_next),
     .counted_i      (&ds_counted),
     .at_centre_i    (&at_centre),
+    .at_zero_i      (&at_zero),
     .measure_busy_i (|measure_busy),
     .found_i        (&found),
     .bad_i          (|bad),
@@ -503,6 +508,9 @@ module fundq_logic import fundq_pkg::*; (
     bit_cmd.ofs_step     = ofs_step_next;
     bit_cmd.ds_state     = ds_state_next;
     bit_cmd.store        = ds_done_next;
+    bit_cmd.trained      = trained_d;
+    bit_cmd.traffic      = traffic_next;
+    bit_cmd.counting     = trained_d && link_next.active && traffic_next;
   end
 
   assign trim_load = train_q == TR_RX_START || train_q == TR_OFFSET || train_q == TR_ZQ_TRIMMED;

@@ -35,6 +35,7 @@ package fundq_pkg;
   localparam logic [7:0] ADDR_TRIM_BASE     = 8'h20;
   localparam logic [7:0] ADDR_ZQ_TRIM       = 8'h30;
   localparam logic [7:0] ADDR_VREF_TABLE    = 8'h31;
+  localparam logic [7:0] ADDR_WORDS_BASE    = 8'h50;
   localparam int         VREF_TABLE_SIZE    = 16;
 
   // CTRL and STATUS bits
@@ -82,7 +83,8 @@ package fundq_pkg;
   typedef enum logic [1:0] {OFS_IDLE, OFS_SETTLE, OFS_COUNT, OFS_DECIDE} ofs_state_e;
 
   typedef enum logic [3:0] {
-    DS_IDLE, DS_START, DS_RESTART, DS_SETTLE, DS_LOCK, DS_CHECK, DS_NEXT, DS_WALK, DS_MEASURE, DS_MEASURE_WAIT
+    DS_IDLE, DS_START, DS_HOME, DS_RESTART, DS_SETTLE, DS_LOCK, DS_CHECK, DS_NEXT, DS_WALK, DS_MEASURE,
+    DS_MEASURE_WAIT
   } ds_state_e;
 
   // Commands from the control to every bit. The control sends each as it will stand
@@ -95,10 +97,13 @@ package fundq_pkg;
     logic [2:0] ofs_step;
     ds_state_e  ds_state;
     logic       store;
+    logic       trained;
+    logic       traffic;
+    logic       counting;
   } bit_cmd_t;
 
-  // div_en, fifo_restart, trim_load, ofs_state, ofs_step, ds_state, store
-  localparam bit_cmd_t BIT_CMD_RESET = {1'b0, 1'b1, 1'b0, OFS_IDLE, 3'd0, DS_IDLE, 1'b0};
+  // div_en, fifo_restart, trim_load, ofs_state, ofs_step, ds_state, store, trained, traffic, counting
+  localparam bit_cmd_t BIT_CMD_RESET = {1'b0, 1'b1, 1'b0, OFS_IDLE, 3'd0, DS_IDLE, 1'b0, 1'b0, 1'b0, 1'b0};
 
   // the link as the wake sequencer drives it
   typedef struct packed {
@@ -112,8 +117,11 @@ package fundq_pkg;
     logic fifo_restart;
   } link_t;
 
-  // a bit's local read port: BIT_b fields, or TRIM_b in the low 14 bits
+  // a bit's local read port: BIT_b fields, TRIM_b or WORDS_b in the low bits
   localparam int BIT_RDATA_BITS = LATENCY_BITS + 1 + 6 + DELAY_BITS;
+  localparam int CHECKED_BITS   = 16;
+
+  typedef enum logic [1:0] {READ_BIT, READ_TRIM, READ_WORDS} bit_read_e;
 
   // PRBS7, x^7 + x^6 + 1
   localparam int                    PRBS_PERIOD = 127;

@@ -15,6 +15,7 @@ module fundq_regs import fundq_pkg::*; (
   output logic                                  idle_req_o,
   output logic                                  wake_req_o,
   output logic                                  traffic_en_o,
+  output logic                                  traffic_next_o,
   output logic [1:0]                            tap_o,
   output logic [TIME_BITS-1:0]                  zq_step_wait_o,
   output logic [TIME_BITS-1:0]                  zq_timeout_o,
@@ -36,7 +37,7 @@ module fundq_regs import fundq_pkg::*; (
   output logic [NBITS-1:0]                      delay_we_o,
   output logic [NBITS-1:0]                      trim_we_o,
   output logic [14:0]                           bit_wdata_o,
-  output logic                                  read_trim_o,
+  output bit_read_e                             read_sel_o,
   input  logic [NBITS-1:0][BIT_RDATA_BITS-1:0]  bit_rdata_i,
 
   // results written by the sequencers
@@ -79,6 +80,7 @@ module fundq_regs import fundq_pkg::*; (
   // decode the slot of an indexed register
   logic       bit_hit;
   logic       trim_hit;
+  logic       words_hit;
   logic       vref_hit;
   logic [3:0] slot;
   logic [3:0] vref_offset;
@@ -87,6 +89,7 @@ module fundq_regs import fundq_pkg::*; (
   assign vref_offset = 4'(read_addr2_q - ADDR_VREF_TABLE);
   assign bit_hit     = read_addr2_q[7:4] == ADDR_BIT_BASE[7:4];
   assign trim_hit    = read_addr2_q[7:4] == ADDR_TRIM_BASE[7:4];
+  assign words_hit   = read_addr2_q[7:4] == ADDR_WORDS_BASE[7:4];
   assign vref_hit    = read_addr2_q >= ADDR_VREF_TABLE
                     && read_addr2_q < ADDR_VREF_TABLE + 8'(VREF_TABLE_SIZE);
 
@@ -187,7 +190,13 @@ module fundq_regs import fundq_pkg::*; (
   end
 
   assign bit_wdata_o = reg_wdata_i[14:0];
-  assign read_trim_o = reg_addr_i[7:4] == ADDR_TRIM_BASE[7:4];
+  always_comb begin
+    unique case (reg_addr_i[7:4])
+      ADDR_TRIM_BASE[7:4]:  read_sel_o = READ_TRIM;
+      ADDR_WORDS_BASE[7:4]: read_sel_o = READ_WORDS;
+      default:              read_sel_o = READ_BIT;
+    endcase
+  end
 
   // BIT_b from a bit's fields; the slip is the latency modulo one word
   logic [BIT_RDATA_BITS-1:0] bit_fields;
@@ -269,6 +278,9 @@ module fundq_regs import fundq_pkg::*; (
         if (trim_hit) begin
           rdata_d = trim_rdata;
         end
+        if (words_hit) begin
+          rdata_d = 32'(bit_fields[CHECKED_BITS-1:0]);
+        end
         if (vref_hit) begin
           rdata_d = 32'(vref_table[vref_offset]);
         end
@@ -292,6 +304,7 @@ module fundq_regs import fundq_pkg::*; (
   assign idle_req_o      = pulse_q[CTRL_IDLE_REQ];
   assign wake_req_o      = pulse_q[CTRL_WAKE_REQ];
   assign traffic_en_o    = traffic_q;
+  assign traffic_next_o  = traffic_d;
   assign tap_o           = tap_q;
   assign zq_step_wait_o  = zq_step_wait_q;
   assign zq_timeout_o    = zq_timeout_q;

@@ -134,8 +134,12 @@ module wake_seq import fundq_pkg::*; (
       end
     end
 
+    // A new training clears the last wake's flags, so a clean one reads clean.
     if (!enable_i) begin
-      state_d = W_OFF;
+      state_d   = W_OFF;
+      done_d    = 1'b0;
+      extra_d   = 1'b0;
+      timeout_d = 1'b0;
     end
   end
 

@@ -35,6 +35,7 @@ module zq_cal import fundq_pkg::*; (
   logic                 sat_q, sat_d;
   logic                 fail_q, fail_d;
   logic                 timeout_q, timeout_d;
+  logic                 done_q, done_d;
 
   logic [CODE_BITS-1:0] trial;
   logic                 keep;
@@ -65,7 +66,7 @@ module zq_cal import fundq_pkg::*; (
     sat_d      = sat_q;
     fail_d     = fail_q;
     timeout_d  = timeout_q;
-    done_o     = 1'b0;
+    done_d     = 1'b0;
     pu_valid_o = 1'b0;
     pd_valid_o = 1'b0;
 
@@ -125,7 +126,7 @@ module zq_cal import fundq_pkg::*; (
               pd_valid_o = 1'b1;
               phase_d    = 1'b0;
               state_d    = ZQ_IDLE;
-              done_o     = 1'b1;
+              done_d     = 1'b1;
             end
           end
         end
@@ -138,11 +139,12 @@ module zq_cal import fundq_pkg::*; (
       state_d   = ZQ_IDLE;
       fail_d    = 1'b1;
       timeout_d = 1'b1;
-      done_o    = 1'b1;
+      done_d    = 1'b1;
     end
 
     if (abort_i) begin
       state_d = ZQ_IDLE;
+      done_d  = 1'b0;
     end
   end
 
@@ -159,6 +161,7 @@ module zq_cal import fundq_pkg::*; (
       sat_q     <= 1'b0;
       fail_q    <= 1'b0;
       timeout_q <= 1'b0;
+      done_q    <= 1'b0;
     end else begin
       state_q   <= state_d;
       phase_q   <= phase_d;
@@ -171,6 +174,7 @@ module zq_cal import fundq_pkg::*; (
       sat_q     <= sat_d;
       fail_q    <= fail_d;
       timeout_q <= timeout_d;
+      done_q    <= done_d;
     end
   end
 
@@ -189,6 +193,9 @@ module zq_cal import fundq_pkg::*; (
   assign phase_o   = phase_q;
   assign code_o    = code_out_q;
   assign swap_o    = swap_q;
+  // Done registers on the same edge as the fail and time-out flags, so a sequencer
+  // that sees done also sees why it ended.
+  assign done_o    = done_q;
   assign fail_o    = fail_q;
   assign timeout_o = timeout_q;
   assign sat_o     = sat_q;

@@ -87,8 +87,9 @@ def test_zq_chopped_search(zq_log, case, pu, pd):
     found = figures(zq_log)
     assert (found[f"{case}_code_pu"], found[f"{case}_code_pd"]) == (pu, pd)
     assert found[f"{case}_fail"] == found[f"{case}_timeout"] == found[f"{case}_sat"] == 0
-    # two phases, two searches, six steps of 11 wait cycles and a decision
-    assert found[f"{case}_cycles"] == 2 * 2 * 6 * 12
+    # two phases, two searches, six steps of 11 wait cycles and a decision, and done
+    # registered with the flags
+    assert found[f"{case}_cycles"] == 2 * 2 * 6 * 12 + 1
 
 
 def test_zq_open_reference_times_out(zq_log):

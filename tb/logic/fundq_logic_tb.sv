@@ -41,6 +41,8 @@ module fundq_logic_tb import fundq_pkg::*; ();
   logic                      dqs_rx_en;
   logic                      dqs_gate;
   logic [NBITS-1:0]          ck8;
+  logic [NBITS-1:0]          ck8_stopped = '0;
+  logic [NBITS-1:0]          ck8_logic;
   logic [NBITS-1:0][15:0]    rx_word;
   logic [NBITS-1:0]          rx_valid;
 
@@ -105,7 +107,7 @@ module fundq_logic_tb import fundq_pkg::*; ();
     .div_en_o      (div_en),
     .dqs_rx_en_o   (dqs_rx_en),
     .dqs_gate_o    (dqs_gate),
-    .ck8_i         (ck8),
+    .ck8_i         (ck8_logic),
     .rx_word_i     (rx_word),
     .rx_valid_o    (rx_valid)
   );
@@ -154,6 +156,9 @@ module fundq_logic_tb import fundq_pkg::*; ();
   end
 
   logic started = 1'b0;
+
+  // a bit whose strobe stops
+  assign ck8_logic = ck8 & ~ck8_stopped;
 
   // Count words that reach each bit during offset calibration, and capture words
   // while asked to. One process serves every bit to keep the event list short.
@@ -391,20 +396,36 @@ module fundq_logic_tb import fundq_pkg::*; ();
     return errors;
   endfunction
 
-  // PRBS7 traffic at the stored latency
-  task automatic check_traffic(string name, int words);
+  // PRBS7 traffic at the stored latency: no error, every checker locked, and every
+  // bit's count of checked words grown by the words sent at least
+  task automatic traffic_result(int words, output bit ok, output string detail);
     logic [31:0] errors_before;
     logic [31:0] errors_after;
     logic [31:0] status;
+    logic [31:0] count;
+    int checked_before [NBITS];
+    int short_bits = 0;
+    int first_short = -1;
     write_control(1'b0, 1'b0, 1'b0, 1'b1);
     wait_words(8);
     read_register(ADDR_ERR_COUNT, errors_before);
+    for (int b = 0; b < NBITS; b++) begin
+      read_register(ADDR_WORDS_BASE + 8'(b), count);
+      checked_before[b] = int'(count[15:0]);
+    end
     foreach (captured[b]) captured[b].delete();
     capturing = 1;
     wait_words(words);
     capturing = 0;
     read_register(ADDR_ERR_COUNT, errors_after);
     read_register(ADDR_STATUS, status);
+    for (int b = 0; b < NBITS; b++) begin
+      read_register(ADDR_WORDS_BASE + 8'(b), count);
+      if (int'(count[15:0]) - checked_before[b] < words) begin
+        short_bits++;
+        if (first_short < 0) first_short = b;
+      end
+    end
     begin
       int compared;
       int model_errors = 0;
@@ -416,9 +437,68 @@ module fundq_logic_tb import fundq_pkg::*; ();
       $display("note %s model-side self-seeded PRBS7 check of the words handed to the logic: %0d errors in %0d bits",
                case_name, model_errors, total);
     end
-    check(name, errors_after == errors_before && status[STATUS_CHECKER_LOCKED],
-          $sformatf("%0d errors in %0d words of 16 bits, checker_locked %0d", errors_after - errors_before, words,
-                    status[STATUS_CHECKER_LOCKED]));
+    ok = errors_after == errors_before && status[STATUS_CHECKER_LOCKED] && short_bits == 0;
+    detail = $sformatf("%0d errors in %0d words of 16 bits, checker_locked %0d, %0d bits checked fewer words%s",
+                       errors_after - errors_before, words, status[STATUS_CHECKER_LOCKED], short_bits,
+                       first_short < 0 ? "" : $sformatf(" (first: bit %0d)", first_short));
+  endtask
+
+  task automatic check_traffic(string name, int words);
+    bit ok;
+    string detail;
+    traffic_result(words, ok, detail);
+    check(name, ok, detail);
+  endtask
+
+  // A failed calibration ends the training: busy falls with the drivers off and no
+  // train_done.
+  task automatic check_stopped();
+    logic [31:0] status;
+    real start_ps = $realtime;
+    do read_register(ADDR_STATUS, status);
+    while (status[STATUS_BUSY] && $realtime - start_ps < WordPs * real'(TRAIN_TIMEOUT_RESET));
+    check("stopped_drivers_off", !status[STATUS_BUSY] && !status[STATUS_TRAIN_DONE] && !dq_drive_en && !dq_odt_en,
+          $sformatf("STATUS 0x%03x, dq_drive_en %0d, dq_odt_en %0d, %.2f us after the flags", status, dq_drive_en,
+                    dq_odt_en, ($realtime - start_ps) * 1e-6));
+  endtask
+
+  // a wake that times out, then a new training that must read clean
+  task automatic check_retrain();
+    logic [31:0] status;
+    real wake_ps;
+    real train_ps;
+    write_register(ADDR_WAKE_TIMEOUT, 32'd2);
+    idle_and_wake(1'b0, 0.0, 1'b0, status, wake_ps);
+    check("wake_timed_out", status[STATUS_TIMEOUT] && !status[STATUS_WAKE_DONE],
+          $sformatf("STATUS 0x%03x with WAKE_TIMEOUT 2", status));
+    write_register(ADDR_WAKE_TIMEOUT, 32'(WAKE_TIMEOUT_RESET));
+    train(RunToEnd, status, train_ps);
+    check("retrain_clean", status[STATUS_TRAIN_DONE] && !status[STATUS_TIMEOUT] && !status[STATUS_CAL_FAIL] &&
+          !status[STATUS_DESKEW_FAIL] && !status[STATUS_EXTRA_EDGE] && !status[STATUS_WAKE_DONE],
+          $sformatf("STATUS 0x%03x after %.2f us", status, train_ps * 1e-6));
+  endtask
+
+  // a forced delay code while trained is refused
+  task automatic check_forced_code();
+    logic [31:0] forced_before;
+    logic [31:0] forced_after;
+    read_register(ADDR_BIT_BASE, forced_before);
+    write_register(ADDR_BIT_BASE, 32'((forced_before[6:0] + 7'd17) % 128));
+    wait_words(4);
+    read_register(ADDR_BIT_BASE, forced_after);
+    check("forced_code_refused", forced_after[6:0] == forced_before[6:0],
+          $sformatf("bit 0 code %0d, %0d written, %0d read back", forced_before[6:0], (forced_before[6:0] + 7'd17) % 128,
+                    forced_after[6:0]));
+    check_traffic("traffic_after_write", TrafficWords / 4);
+  endtask
+
+  // a bit whose strobe stops must fail the traffic check
+  task automatic check_silent_bit();
+    bit ok;
+    string detail;
+    ck8_stopped[5] = 1'b1;
+    traffic_result(TrafficWords / 4, ok, detail);
+    check("silent_bit_caught", !ok, detail);
   endtask
 
   task automatic report_flags(logic [31:0] status);
@@ -531,7 +611,8 @@ module fundq_logic_tb import fundq_pkg::*; ();
     void'($value$plusargs("phase_ps=%f", phase_ps));
     void'($value$plusargs("deskew_words=%d", deskew_words));
     void'($value$plusargs("offset_words=%d", offset_words));
-    if (!(case_name inside {"cold", "train", "phase", "open_reference", "saturated"}))
+    if (!(case_name inside {"cold", "train", "phase", "open_reference", "saturated", "retrain", "forced_code",
+                            "silent_bit"}))
       $fatal(1, "fundq_logic_tb: unknown case %s", case_name);
     u_model.load(params);
     $display("case %s start, parameters %s, seed %0d, tap %0d", case_name, params, seed, tap_setting);
@@ -539,7 +620,7 @@ module fundq_logic_tb import fundq_pkg::*; ();
     reset_logic();
 
     // set up the case
-    trains = case_name inside {"cold", "train", "phase"};
+    trains = !(case_name inside {"open_reference", "saturated"});
     if (case_name == "phase") strobe_shift_ps = phase_ps;
     if (case_name == "open_reference") begin
       open_reference = 1'b1;
@@ -557,6 +638,13 @@ module fundq_logic_tb import fundq_pkg::*; ();
     report_flags(status);
     if (!trains) begin
       check_zq_failure(status, train_ps);
+      check_stopped();
+    end else if (case_name inside {"retrain", "forced_code", "silent_bit"}) begin
+      check("train_done", status[STATUS_TRAIN_DONE] && !status[STATUS_CAL_FAIL] && !status[STATUS_TIMEOUT] &&
+            !status[STATUS_DESKEW_FAIL], $sformatf("STATUS 0x%03x after %.2f us", status, train_ps * 1e-6));
+      if (case_name == "retrain") check_retrain();
+      if (case_name == "forced_code") check_forced_code();
+      if (case_name == "silent_bit") check_silent_bit();
     end else begin
       figure(case_name == "phase" ? "train_us" : "train_cold_us", train_ps * 1e-6);
       check("train_done", status[STATUS_TRAIN_DONE] && !status[STATUS_CAL_FAIL] && !status[STATUS_TIMEOUT] &&

@@ -74,3 +74,18 @@ The logic is built as 16 instances of `dq_bit` and the control `fundq_logic` (re
 The deskew sweep's code is each bit's own delay register, stepped by the bit on the control's command, and deskew gained one state (DS_START) in which every bit clears its runs and takes code 0. The read port gained a register: the control reads a bit's register through the bit's input and output registers, so every read takes three cycles (registers).
 
 In the logic bench (model, typical parameters), every code of every bit is unchanged at tt: ZQ 22/24, Vref 32, trims -8/-9, delay codes 105 and 19 with slip 15 (`make train`, seed 3, the same as before the split). Cold training takes 11.53 µs instead of 11.52 µs. The wake, read from STATUS each cycle, takes 24.0 ns instead of 22.7 ns: the bits' clean flags come a cycle later through their output registers. `make logic-sweep` gave 160 checks and no failure, the worst slicer 3.1, 6.0 and 3.0 ps from its eye centre at tt, ss and ff (5.3 ps at ss before). The blocks bench (`signoff sim signoff/fundq.toml blocks`, characterisation and training at each corner) trained every corner to the codes it gave before the split (ZQ 22/24, 56/50 and 8/7; the lane bit's delay code 105, 43 and 60 with slip 15; its trims -8/-9, -10/-12 and -6/-6), with no failed training check, cold training in 11.53, 11.49 and 11.47 µs and the wake in 24.0 ns at every corner.
+
+## Sequencing faults of the review of the logic
+
+Each fault below has a case of the logic bench that fails on the logic before its repair: the same case, run on a copy with the repair taken out, gave the figure in the table.
+
+| fault | case and figure before the repair | fix |
+|---|---|---|
+| A ZQ time-out let training go on: zq_cal raised done in the time-out cycle while its fail flag still read 0, so training went to the next step and ended with train_done and the drivers on uncalibrated codes | open_reference and saturated, `stopped_drivers_off`: STATUS 0x21e with dq_drive_en and dq_odt_en high, 24.8 and 44.2 µs after the flags | done registers on the same edge as fail and time-out; both cases wait for busy to fall and require no train_done with the drivers off |
+| A wake's time-out survived a new training, so the documented recovery never read clean | retrain (a wake with WAKE_TIMEOUT 2, then a new training), `retrain_clean`: STATUS 0x20a | the wake's done, extra-edge and time-out flags clear while the wake is disabled |
+| A delay write while trained jumped the code under the running strobe | forced_code, `forced_code_refused`: bit 0 code 19, 36 written, 36 read back | a write to BIT_b is refused while the slice is trained or deskew runs (registers) |
+| A bit whose strobe stopped made no comparisons, so its error count stayed 0 and the traffic check passed | silent_bit (bit 5's ck8 stopped after training), `silent_bit_caught` with the old traffic check: 0 errors, checker_locked 1 | each bit counts the words it checked while the link counts errors (WORDS_b); the traffic check requires every bit's count to grow by the words sent |
+
+The retrain case also found that a new training jumped every code from the last training's value to 0 under the running strobe at the start of deskew, which fired delay_line.min_pulse 14 times (a pulse of -35.6 ps at code 0) and slicer.clock_phase 26 times in the model. Cause: offset calibration and the second ZQ calibration run with DQS toggling, and deskew set code 0 in one step. Fix: deskew first steps every bit's code down to 0 one code a word (DS_HOME), as it walks to the centre at its end. The first training after reset starts at code 0, so no earlier run saw it.
+
+The logic bench then gave 77 checks and no failure (`make logic`, typical parameters), in 69 CPU s against 50 s before the new cases. The FIFO's start at a wake (review S4) is not repaired yet and stands in `signoff/pending`.
