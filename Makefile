@@ -6,7 +6,7 @@ SEED ?= 3
 
 .PHONY: all setup lane blocks delay offset logic reset train budget channel test signoff \
 	sim-lane sim-blocks sim-delay cases clean eyes crossed logic-sweep trim-sweep params wires2x \
-	converge segcheck zq-seeds leg-iv delay-plot bathtub touchstone flow flow-image training-plot datasheet
+	converge segcheck zq-seeds blocks-seeds leg-iv delay-plot bathtub touchstone flow flow-image training-plot datasheet
 
 all: test
 
@@ -64,6 +64,11 @@ segcheck: setup
 zq-seeds: setup
 	$(PYTHON) -m fundq.zqseeds
 
+SEEDS_CORNER ?= ss
+WIRESCALE ?= 1
+blocks-seeds: setup
+	$(PYTHON) -m fundq.blockseeds --corner $(SEEDS_CORNER) --wirescale $(WIRESCALE)
+
 leg-iv: setup
 	$(PYTHON) -m fundq.legiv --corner tt --code-pd 24 --code-pu 22 --out doc/leg_iv.png
 
@@ -72,7 +77,7 @@ delay-plot: setup
 
 bathtub: setup
 	$(PYTHON) -m fundq.bathtub model/params/tt.txt model/params/ss.txt --code-pd 24 50 --code-pu 22 56 \
-		--vref-code 32 32 --tap 1 --out doc/bathtub.png
+		--vref-code 32 32 --delay-code 105 43 --tap 1 --out doc/bathtub.png
 
 touchstone: setup
 	$(PYTHON) -m fundq.touchstone --corner tt --out doc/channel

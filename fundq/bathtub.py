@@ -22,7 +22,7 @@ def parse_codes(name, given, count):
     return given
 
 
-def bathtub(values, code_pd, code_pu, vref_code, tap):
+def bathtub(values, code_pd, code_pu, vref_code, tap, delay_code):
     """Sampling phases in UI from the centre of the main lobe, error rates and the width at 1e-12.
 
     The phases are those of stateye.margin, a UI of PHASE_STEP_PS steps centred
@@ -32,14 +32,15 @@ def bathtub(values, code_pd, code_pu, vref_code, tap):
         raise stateye.StatEyeError(f"no Vref code {vref_code} in the parameters")
     scale = stateye.swing_scale(values, code_pd, code_pu)
     threshold = values["vref_v"][vref_code]
-    width, rates = stateye.margin(values, threshold, tap, scale)
+    dj_ps = stateye.deterministic_jitter_ps(values, delay_code)
+    width, rates = stateye.margin(values, threshold, tap, scale, dj_ps=dj_ps)
     ui_ps = values["ui_ps"][0]
     count = int(round(ui_ps / stateye.PHASE_STEP_PS))
     if len(rates) != count:
         raise stateye.StatEyeError(f"{len(rates)} error rates where {count} phases were expected")
     phases_ui = (np.arange(count) * (ui_ps / count) - ui_ps / 2) / ui_ps
     return {"phase_ui": phases_ui, "rates": np.asarray(rates), "width_ui": width,
-            "scale": scale, "threshold_v": threshold, "codes": f"{code_pd}/{code_pu}/{vref_code}"}
+            "scale": scale, "threshold_v": threshold, "codes": f"{code_pd}/{code_pu}/{vref_code}", "dj_ps": dj_ps}
 
 
 def corner_of(path):
@@ -55,7 +56,8 @@ def save_plot(curves, tap, path):
     for name, curve in curves.items():
         log_rate = np.log10(np.maximum(curve["rates"], FLOOR))
         axis.plot(curve["phase_ui"], log_rate, linewidth=1.2,
-                  label=f"{name}, pd/pu/Vref {curve['codes']}: {curve['width_ui']:.3f} UI at 1e-12")
+                  label=f"{name}, pd/pu/Vref {curve['codes']}, DJ {curve['dj_ps']:.1f} ps: "
+                        f"{curve['width_ui']:.3f} UI at 1e-12")
     axis.axhline(math.log10(stateye.BER), color="grey", linewidth=0.8, linestyle="--")
     axis.text(0.5, math.log10(stateye.BER) + 0.3, "1e-12", ha="right", va="bottom", fontsize=7, color="grey")
     axis.set_xlim(-0.5, 0.5)
@@ -64,7 +66,8 @@ def save_plot(curves, tap, path):
     axis.set_ylabel("log10(BER)")
     axis.set_title(f"Model estimate: {stateye.RJ_PS:g} ps rms RJ, {stateye.NOISE_V * 1e3:g} mV rms noise,\n"
                    "ISI and crosstalk from the pulse tables, independent random bits,\n"
-                   f"trained Vref as threshold, {tap} of {stateye.LEGS} legs on the tap, no serializer jitter",
+                   f"trained Vref as threshold, {tap} of {stateye.LEGS} legs on the tap, dual-Dirac DJ of the\n"
+                   "serializer's jitter and the strobe path's duty-cycle error at the delay code",
                    fontsize=7)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, loc="upper center")
@@ -79,25 +82,28 @@ def main():
     parser.add_argument("--code-pd", type=int, nargs="+", required=True)
     parser.add_argument("--code-pu", type=int, nargs="+", required=True)
     parser.add_argument("--vref-code", type=int, nargs="+", required=True)
+    parser.add_argument("--delay-code", type=int, nargs="+", required=True)
     parser.add_argument("--tap", type=int, default=1)
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
     count = len(args.params)
     codes = zip(args.params, parse_codes("code-pd", args.code_pd, count),
-                parse_codes("code-pu", args.code_pu, count), parse_codes("vref-code", args.vref_code, count))
+                parse_codes("code-pu", args.code_pu, count), parse_codes("vref-code", args.vref_code, count),
+                parse_codes("delay-code", args.delay_code, count))
 
     curves = {}
     try:
-        for path, code_pd, code_pu, vref_code in codes:
+        for path, code_pd, code_pu, vref_code, delay_code in codes:
             name = corner_of(path)
             print(f"bathtub: {path}, pull-down {code_pd}, pull-up {code_pu}, Vref {vref_code}, tap {args.tap}",
                   file=sys.stderr, flush=True)
             values = characterise.read(path)
-            curve = bathtub(values, code_pd, code_pu, vref_code, args.tap)
+            curve = bathtub(values, code_pd, code_pu, vref_code, args.tap, delay_code)
             curves[name] = curve
             print(f"{name}_margin_1e12_ui = {curve['width_ui']:.4g}")
             print(f"{name}_threshold_v = {curve['threshold_v']:.4g}")
             print(f"{name}_swing_scale = {curve['scale']:.4g}")
+            print(f"{name}_dj_ps = {curve['dj_ps']:.4g}")
     except (characterise.CharacterisationError, stateye.StatEyeError, IndexError) as error:
         print(f"bathtub: {error}", file=sys.stderr)
         return 1

@@ -132,6 +132,11 @@ def run_blocks(corner, folder):
         if key in measured:
             figures[key] = measured[key]
 
+    # the line's narrowest carried pulse against the strobe's narrowest at the line's input
+    if "dqs_dcd_ps" in measured:
+        figures["strobe_min_pulse_ps"] = characterise.STROBE_T / 2 * 1e12 - abs(measured["dqs_dcd_ps"])
+        figures["line_pulse_margin_ps"] = figures["strobe_min_pulse_ps"] - values["delay_min_pulse_ps"]
+
     # training and wake on the model
     result = train(params, folder / "model")
     found, codes = training_figures(result)
@@ -150,11 +155,14 @@ def run_blocks(corner, folder):
     from fundq import stateye
     if "vref" not in codes:
         raise SimulationError("training reached no Vref code, so the statistical eye has no threshold")
-    found = stateye.lane_margin(params, codes["pd"], codes["pu"], codes["vref"], tap)
+    if "delay" not in codes:
+        raise SimulationError("training reached no delay code, so the statistical eye has no strobe duty-cycle error")
+    found = stateye.lane_margin(params, codes["pd"], codes["pu"], codes["vref"], tap, codes["delay"])
     log(f"blocks: estimated margin at 1e-12 {found['margin_1e12_ui']:.3f} UI, from the model's statistical eye with "
         f"{stateye.RJ_PS} ps rms random jitter and {stateye.NOISE_V * 1e3:g} mV rms noise, ISI and both neighbours' "
-        "crosstalk from the pulse tables, independent random bits, the trained Vref as the threshold, "
-        "no serializer jitter")
+        "crosstalk from the pulse tables, independent random bits, the trained Vref as the threshold, and "
+        f"{found['margin_dj_ps']:.1f} ps peak to peak of deterministic jitter (dual Dirac: the serializer's "
+        "jitter and the strobe path's duty-cycle error at the lane bit's code)")
     figures.update(found)
 
     # impedance on transistors at the codes that the logic found

@@ -655,8 +655,10 @@ def add_increments(line):
 
 # A wide reference pulse gives the line's delay, and then high pulses and low pulses
 # of each width follow, one to a slot. The transient starts from the zero state,
-# so the reference comes after a warm-up.
-LINE_PULSE_WIDTHS = (24e-12, 32e-12, 40e-12, 48e-12, 56e-12)
+# so the reference comes after a warm-up. The widths run past the strobe's half
+# period (83.3 ps), because a mismatch draw can need more than the 56 ps that the
+# lane's own draw reads at ss.
+LINE_PULSE_WIDTHS = tuple(width * 1e-12 for width in range(24, 105, 8))
 LINE_PULSE_WARM = 800e-12
 LINE_PULSE_REFERENCE = 160e-12
 LINE_PULSE_SLOT = 300e-12

@@ -62,7 +62,8 @@ PLOTS = [
      "the channel ladder's .ac run at tt (schematic)"),
     ("eye_tt.png", "lane eye at the slicer input, tt", "fundq/plots.py", "the lane bench of the run at tt (schematic)"),
     ("eye_ss.png", "lane eye at the slicer input, ss", "fundq/plots.py", "the lane bench of the run at ss (schematic)"),
-    ("bathtub.png", "bathtub of the statistical eye, 0.8 ps rms random jitter and 2 mV rms noise",
+    ("bathtub.png", "bathtub of the statistical eye, 0.8 ps rms random jitter, 2 mV rms noise and the serializer's "
+                    "jitter and the strobe path's duty-cycle error as dual-Dirac deterministic jitter",
      "fundq/bathtub.py", "the blocks bench's parameters and trained codes at tt and ss (model estimate)"),
     ("training.png", "codes against time through a cold training and a wake", "fundq/trainplot.py",
      "the model with the blocks bench's parameters at tt (model)"),
@@ -262,6 +263,7 @@ def plot_commands(spec, logs, doc):
                   "--code-pd", code("tt", "code_pd"), code("ss", "code_pd"),
                   "--code-pu", code("tt", "code_pu"), code("ss", "code_pu"),
                   "--vref-code", code("tt", "vref_code"), code("ss", "vref_code"),
+                  "--delay-code", code("tt", "delay_code_0"), code("ss", "delay_code_0"),
                   "--tap", code("tt", "tap_legs"), "--out", str(doc / "bathtub.png")],
         python + ["fundq.trainplot", "--params", str(params["tt"]), "--out", str(doc / "training.png")],
         python + ["fundq.legiv", "--corner", "tt", "--code-pd", code("tt", "code_pd"), "--code-pu", code("tt", "code_pu"),

@@ -147,9 +147,25 @@ def main_lobe_centre(values):
     return 0.5 * (start + end) * values["pulse_step_ps"][0]
 
 
+def deterministic_jitter_ps(values, delay_code):
+    """Peak-to-peak deterministic jitter: the serializer's measured jitter, its duty-cycle error
+    included, and the strobe path's duty-cycle error at the bit's delay code."""
+    for name in ("ser_jitter_pp_ps", "strobe_even_ps", "strobe_odd_ps"):
+        if name not in values:
+            raise StatEyeError(f"the parameters hold no {name}")
+    if not 0 <= delay_code < len(values["strobe_even_ps"]):
+        raise StatEyeError(f"no delay code {delay_code} in the strobe tables")
+    strobe_dcd = values["strobe_odd_ps"][delay_code] - values["strobe_even_ps"][delay_code]
+    return values["ser_jitter_pp_ps"][0] + abs(strobe_dcd)
+
+
 def margin(values, threshold_v, legs_on_tap, scale, ber=BER, rj_ps=RJ_PS, noise_v=NOISE_V,
-           neighbours=(True, True), step_ps=PHASE_STEP_PS):
-    """Width in UI of the widest run of sampling phases whose error rate, jitter included, is at most ber."""
+           neighbours=(True, True), step_ps=PHASE_STEP_PS, dj_ps=0.0):
+    """Width in UI of the widest run of sampling phases whose error rate, jitter included, is at most ber.
+
+    The jitter is random (a Gaussian of rj_ps rms) and deterministic (dual Dirac,
+    half the time dj_ps / 2 early and half the time as late).
+    """
     for name in ("ui_ps", "pulse_step_ps", "high_v", "pulse_v", "xtalk_near_v", "xtalk_far_v"):
         if name not in values:
             raise StatEyeError(f"the parameters hold no {name}")
@@ -165,6 +181,11 @@ def margin(values, threshold_v, legs_on_tap, scale, ber=BER, rj_ps=RJ_PS, noise_
         reach = (len(kernel) - 1) // 2
         padded = np.concatenate([rates[-reach:], rates, rates[:reach]])
         rates = np.convolve(padded, kernel, mode="valid")
+    if dj_ps < 0:
+        raise StatEyeError(f"deterministic jitter of {dj_ps} ps")
+    if dj_ps > 0:
+        shift = dj_ps / 2 / (ui_ps / count)
+        rates = 0.5 * (circular_shift(rates, shift) + circular_shift(rates, -shift))
     good = rates <= ber
     if good.all():
         return 1.0, rates
@@ -181,14 +202,24 @@ def margin(values, threshold_v, legs_on_tap, scale, ber=BER, rj_ps=RJ_PS, noise_
     return best / count, rates
 
 
-def lane_margin(params_path, code_pd, code_pu, vref_code, tap):
+def circular_shift(rates, shift):
+    """rates moved by a fractional number of phase steps, wrapping at the UI, by linear interpolation."""
+    count = len(rates)
+    position = (np.arange(count) - shift) % count
+    low = np.floor(position).astype(int)
+    fraction = position - low
+    return (1 - fraction) * rates[low] + fraction * rates[(low + 1) % count]
+
+
+def lane_margin(params_path, code_pd, code_pu, vref_code, tap, delay_code):
     """Estimated margin of the lane's bit, which has both neighbours, at its trained codes."""
     from fundq import characterise
     values = characterise.read(params_path)
     scale = swing_scale(values, code_pd, code_pu)
     threshold = values["vref_v"][vref_code]
-    width, _ = margin(values, threshold, tap, scale)
-    return {"margin_1e12_ui": width}
+    dj_ps = deterministic_jitter_ps(values, delay_code)
+    width, _ = margin(values, threshold, tap, scale, dj_ps=dj_ps)
+    return {"margin_1e12_ui": width, "margin_dj_ps": dj_ps}
 
 
 def main():
@@ -198,9 +229,10 @@ def main():
     parser.add_argument("--code-pu", type=int, required=True)
     parser.add_argument("--vref-code", type=int, required=True)
     parser.add_argument("--tap", type=int, default=1)
+    parser.add_argument("--delay-code", type=int, required=True)
     args = parser.parse_args()
     try:
-        found = lane_margin(args.params, args.code_pd, args.code_pu, args.vref_code, args.tap)
+        found = lane_margin(args.params, args.code_pd, args.code_pu, args.vref_code, args.tap, args.delay_code)
     except (StatEyeError, ValueError) as error:
         print(f"stateye: {error}", file=sys.stderr)
         return 1

@@ -651,6 +651,8 @@ def line_pulse_wave(corner, delay, carried):
     (48.0, lambda width, high: width >= 39e-12 if high else width >= 47e-12),
     (56.0, lambda width, high: width >= 39e-12 and not (width == 48e-12 and not high)),
     (24.0, lambda width, high: True),
+    (64.0, lambda width, high: width >= 63e-12),
+    (96.0, lambda width, high: width >= 95e-12 if high else width >= 39e-12),
 ])
 def test_line_pulse_known_narrowest(tmp_path, narrowest, carried):
     from fundq import spice

@@ -144,9 +144,11 @@ def simple():
 def test_bathtub_of_a_box_pulse(simple):
     # box pulse from 99 to 183 ps at mid-level, centred on 141 ps; code 56 is 0.599 V, code 20 is 240 ohm
     print("bathtub: box pulse, no tap, threshold midway between the levels")
-    curve = bathtub.bathtub(simple, 20, 20, 56, 0)
+    curve = bathtub.bathtub(simple, 20, 20, 56, 0, 10)
     ui_ps = simple["ui_ps"][0]
-    width, rates = stateye.margin(simple, simple["vref_v"][56], 0, 1.0)
+    # the simple tables' strobe edges at code 10 are 1 ps apart and the serializer has no jitter
+    assert curve["dj_ps"] == pytest.approx(1.0)
+    width, rates = stateye.margin(simple, simple["vref_v"][56], 0, 1.0, dj_ps=1.0)
     assert curve["width_ui"] == pytest.approx(width)
     assert list(curve["rates"]) == pytest.approx(list(rates))
     assert curve["phase_ui"][0] == pytest.approx(-0.5)
@@ -171,7 +173,7 @@ def test_bathtub_codes_per_file():
 def test_bathtub_unknown_vref_code_fails(simple):
     print("bathtub: Vref code beyond the table")
     with pytest.raises(stateye.StatEyeError):
-        bathtub.bathtub(simple, 20, 20, len(simple["vref_v"]), 0)
+        bathtub.bathtub(simple, 20, 20, len(simple["vref_v"]), 0, 10)
 
 
 # Touchstone

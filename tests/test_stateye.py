@@ -81,3 +81,45 @@ def test_flat_pulse_fails(simple):
     flat = dict(simple, pulse_v=[0.0] * len(simple["pulse_v"]))
     with pytest.raises(stateye.StatEyeError):
         stateye.margin(flat, 0.6, 0, 1.0)
+
+
+def dual_dirac_reach(rj_ps, ber=stateye.BER):
+    """As jitter_reach, with the Gaussian at each of two Diracs of half weight."""
+    x = 5.0
+    while 0.5 * 0.5 * 0.5 * math.erfc(x / math.sqrt(2)) > ber:
+        x += 0.001
+    return x * rj_ps
+
+
+@pytest.mark.parametrize("dj_ps", [4.0, 8.0])
+def test_dual_dirac_jitter_closes_the_box_by_its_peak_to_peak(simple, dj_ps):
+    # each Dirac moves an edge by dj / 2 inward, and its tail at half weight reaches a little less far
+    print(f"stateye: box pulse, 0.8 ps rms and {dj_ps} ps peak to peak of deterministic jitter")
+    width, _ = stateye.margin(simple, 0.6, 0, 1.0, dj_ps=dj_ps)
+    without, _ = stateye.margin(simple, 0.6, 0, 1.0)
+    expected = (183 - 99) - dj_ps - 2 * dual_dirac_reach(stateye.RJ_PS)
+    assert width * UI_PS == pytest.approx(expected, abs=1.5)
+    # against the same eye without it, to within the two reaches' difference and a phase step
+    lost = dj_ps - 2 * (jitter_reach(stateye.RJ_PS) - dual_dirac_reach(stateye.RJ_PS))
+    assert (without - width) * UI_PS == pytest.approx(lost, abs=0.5)
+
+
+def test_deterministic_jitter_of_the_tables(simple):
+    # no serializer jitter in the simple tables; odd edges 1 ps after even ones at code 10
+    print("stateye: deterministic jitter from the tables")
+    assert stateye.deterministic_jitter_ps(simple, 10) == pytest.approx(1.0)
+    jittery = dict(simple, ser_jitter_pp_ps=[8.5], strobe_odd_ps=[v - 3.0 for v in simple["strobe_even_ps"]])
+    assert stateye.deterministic_jitter_ps(jittery, 10) == pytest.approx(11.5)
+
+
+@pytest.mark.parametrize("broken", [{"ser_jitter_pp_ps": None}, {"delay_code": 128}])
+def test_deterministic_jitter_without_its_inputs_fails(simple, broken):
+    print(f"stateye: deterministic jitter with {broken}")
+    values = {key: value for key, value in simple.items() if key not in broken}
+    with pytest.raises(stateye.StatEyeError):
+        stateye.deterministic_jitter_ps(values, broken.get("delay_code", 10))
+
+
+def test_negative_deterministic_jitter_fails(simple):
+    with pytest.raises(stateye.StatEyeError):
+        stateye.margin(simple, 0.6, 0, 1.0, dj_ps=-1.0)
