@@ -657,8 +657,10 @@ def add_increments(line):
 # of each width follow, one to a slot. The transient starts from the zero state,
 # so the reference comes after a warm-up. The widths run past the strobe's half
 # period (83.3 ps), because a mismatch draw can need more than the 56 ps that the
-# lane's own draw reads at ss.
+# lane's own draw reads at ss. A second run steps by 1 ps below the first width
+# that passed, because the model's assertion holds the strobe to this figure.
 LINE_PULSE_WIDTHS = tuple(width * 1e-12 for width in range(24, 105, 8))
+LINE_PULSE_FINE_STEP = 1e-12
 LINE_PULSE_WARM = 800e-12
 LINE_PULSE_REFERENCE = 160e-12
 LINE_PULSE_SLOT = 300e-12
@@ -671,7 +673,7 @@ def line_pulse_estimate(corner):
     return (base + 127 * step) * grow
 
 
-def line_pulse_stimulus(corner):
+def line_pulse_stimulus(corner, widths=LINE_PULSE_WIDTHS):
     """The line's input; returns the deck's lines and each test pulse's (width, high, start)."""
     vdd = corner.vdd
     estimate = line_pulse_estimate(corner)
@@ -682,7 +684,7 @@ def line_pulse_stimulus(corner):
         if not high:
             changes.append((t, 1))
             t += LINE_PULSE_SLOT
-        for width in LINE_PULSE_WIDTHS:
+        for width in widths:
             pulses.append((width, high, t))
             changes += [(t, int(high)), (t + width, int(not high))]
             t += LINE_PULSE_SLOT
@@ -714,10 +716,10 @@ def line_pulse_figures(path, vdd, pulses, estimate):
         low, top = start + delay - 100e-12, start + delay + LINE_PULSE_SLOT - 100e-12
         counts = [len(e[(e >= low) & (e < top)]) for name in ("out", "outb") for e in edges[name]]
         carried[(width, high)] = counts == [1, 1, 1, 1]
-    passing = [w for w in LINE_PULSE_WIDTHS if all(carried[(v, high)] for v in LINE_PULSE_WIDTHS if v >= w
-                                                   for high in (True, False))]
+    widths = sorted({width for width, _, _ in pulses})
+    passing = [w for w in widths if all(carried[(v, high)] for v in widths if v >= w for high in (True, False))]
     if not passing:
-        raise spice.SimulationError(f"delay line: no pulse of up to {LINE_PULSE_WIDTHS[-1] * 1e12:g} ps "
+        raise spice.SimulationError(f"delay line: no pulse of up to {widths[-1] * 1e12:g} ps "
                                     "reached both outputs at code 127")
     return {"delay_min_pulse_ps": min(passing) * 1e12, "line_pulse_delay_ps": delay * 1e12}
 
@@ -729,7 +731,33 @@ def measure_line_pulse(corner, folder):
     stimulus, pulses, estimate = line_pulse_stimulus(corner)
     (folder / "line_pulse_stimulus.spice").write_text(stimulus)
     spice.run(spice.ROOT / "benches" / "char_line_pulse.sp", folder, expect=["line_pulse_done"])
-    return line_pulse_figures(folder / "line_pulse.raw", corner.vdd, pulses, estimate)
+    coarse = line_pulse_figures(folder / "line_pulse.raw", corner.vdd, pulses, estimate)
+
+    # the same deck again, in 1 ps steps below the narrowest coarse width that passed
+    widths = fine_widths(coarse["delay_min_pulse_ps"] * 1e-12)
+    if not widths:
+        return coarse
+    fine = prepare(folder / "fine", corner)
+    stimulus, pulses, estimate = line_pulse_stimulus(corner, widths)
+    (fine / "line_pulse_stimulus.spice").write_text(stimulus)
+    spice.run(spice.ROOT / "benches" / "char_line_pulse.sp", fine, expect=["line_pulse_done"])
+    try:
+        found = line_pulse_figures(fine / "line_pulse.raw", corner.vdd, pulses, estimate)
+    except spice.SimulationError as error:
+        if "no pulse" not in str(error):
+            raise
+        return coarse
+    return {**coarse, "delay_min_pulse_ps": found["delay_min_pulse_ps"]}
+
+
+def fine_widths(coarse):
+    """Widths in LINE_PULSE_FINE_STEP below a coarse width that passed, down to the coarse width before it."""
+    index = LINE_PULSE_WIDTHS.index(min(LINE_PULSE_WIDTHS, key=lambda width: abs(width - coarse)))
+    if index == 0:
+        return ()
+    below = LINE_PULSE_WIDTHS[index - 1]
+    count = int(round((LINE_PULSE_WIDTHS[index] - below) / LINE_PULSE_FINE_STEP))
+    return tuple(below + k * LINE_PULSE_FINE_STEP for k in range(1, count))
 
 
 # slicer and ZQ comparator trip points
@@ -1302,7 +1330,8 @@ def measure(corner, folder):
 
     values["delay_min_pulse_ps"] = results["line_pulse"]["delay_min_pulse_ps"]
     figures.update(results["line_pulse"])
-    notes.append(f"delay_min_pulse_ps is the narrowest of {', '.join(f'{w * 1e12:g}' for w in LINE_PULSE_WIDTHS)} ps "
+    notes.append(f"delay_min_pulse_ps is the narrowest of {', '.join(f'{w * 1e12:g}' for w in LINE_PULSE_WIDTHS)} ps, "
+                 f"then of {LINE_PULSE_FINE_STEP * 1e12:g} ps steps below the first of those that passed, "
                  "from which every wider high and low pulse reaches both outputs at code 127")
 
     values.update({key: results["rxdig"][key] for key in ("div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps")})

@@ -623,9 +623,9 @@ def test_slicer_clock_and_windows_trace_their_pulse_sources(tmp_path):
     assert np.ptp(table[:, 2]) == pytest.approx(0.7) and np.ptp(table[:, 4]) == pytest.approx(1.0)
 
 
-def line_pulse_wave(corner, delay, carried):
+def line_pulse_wave(corner, delay, carried, widths=characterise.LINE_PULSE_WIDTHS):
     """The pulse deck's waves for a line of known delay that carries the (width, high) pulses given."""
-    stimulus, pulses, estimate = characterise.line_pulse_stimulus(corner)
+    stimulus, pulses, estimate = characterise.line_pulse_stimulus(corner, widths)
     vdd = corner.vdd
     dt = 0.5e-12
     stop = pulses[-1][2] + characterise.LINE_PULSE_SLOT + estimate
@@ -691,3 +691,24 @@ def test_line_pulse_missing_raw_fails(tmp_path):
     from fundq import raw
     with pytest.raises(raw.RawError):
         characterise.line_pulse_figures(tmp_path / "none.raw", 0.7, [(24e-12, True, 1e-9)], 500e-12)
+
+
+@pytest.mark.parametrize("coarse, expected", [(64e-12, range(57, 64)), (32e-12, range(25, 32)), (24e-12, ())])
+def test_line_pulse_fine_widths(coarse, expected):
+    print(f"line pulse: fine widths below {coarse * 1e12:g} ps")
+    widths = characterise.fine_widths(coarse)
+    assert [round(w * 1e12, 6) for w in widths] == list(expected)
+
+
+def test_line_pulse_fine_run_gives_the_width(tmp_path):
+    from fundq import spice
+    corner = spice.make_corner("tt", "tt", 0.7, 25, 1, 1)
+    widths = characterise.fine_widths(64e-12)
+    print("line pulse: a fine run over 57 to 63 ps of a line that carries from 60 ps")
+    stimulus, pulses, estimate = characterise.line_pulse_stimulus(corner, widths)
+    assert sorted({width for width, _, _ in pulses}) == list(widths)
+    wave, pulses, estimate = line_pulse_wave(corner, 430e-12, lambda width, high: width >= 59.5e-12, widths)
+    write_raw(tmp_path / "line_pulse.raw", wave)
+    figures = characterise.line_pulse_figures(tmp_path / "line_pulse.raw", 0.7, pulses, estimate)
+    assert figures["delay_min_pulse_ps"] == pytest.approx(60.0)
+
