@@ -14,6 +14,7 @@ from fundq import offset, spice
 from fundq.spice import ROOT, log
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$", re.M)
+FAILED_CHECK = re.compile(r"^blocks: model check failed: (\S+?):", re.M)
 TIMEOUT_S = 3600
 
 # figures of each draw in the table, in order
@@ -31,6 +32,7 @@ COLUMNS = (("delay_min_pulse_ps", "narrowest line pulse", "{:.0f} ps"),
 class Result:
     seed: int
     figures: dict = field(default_factory=dict)
+    failed_checks: tuple = ()
     error: str = ""
 
     @property
@@ -64,6 +66,7 @@ def one(corner, wirescale, seed, folder):
         result.error = f"no result within {TIMEOUT_S} s"
         return result
     (folder / "blocks.log").write_text(done.stdout + done.stderr)
+    result.failed_checks = tuple(FAILED_CHECK.findall(done.stderr))
     try:
         result.figures = parse(done.stdout)
     except ValueError as error:
@@ -101,7 +104,8 @@ def document(corner, wirescale, results, cpu_s):
         cells = []
         for key, _, form in COLUMNS:
             cells.append(form.format(r.figures[key]) if key in r.figures else "")
-        verdict = "pass" if r.passed else f"MISS{': ' + r.error if r.error else ''}"
+        reasons = [r.error] if r.error else list(r.failed_checks)
+        verdict = "pass" if r.passed else "MISS" + (f": {', '.join(reasons)}" if reasons else "")
         lines.append(f"| {r.seed} | {' | '.join(cells)} | {verdict} |")
     misses = [r.seed for r in results if not r.passed]
     lines += ["", f"{len(results) - len(misses)} of {len(results)} draws pass"
