@@ -39,6 +39,20 @@ module fundq_logic import fundq_pkg::*; (
   sync_2ff u_rst_sync (.clk_i(clk_i), .rst_ni(rst_ni), .d_i(1'b1), .q_o(rst_n));
   sync_2ff u_rst_fast_sync (.clk_i(clk_fast_i), .rst_ni(rst_ni), .d_i(1'b1), .q_o(rst_fast_n));
 
+  // The fast side of each serializer leaves reset a fast cycle after the one before,
+  // from a chain of flops: one release for all 17 left -84 ps of recovery at the slow
+  // corner across the row at 1.5 GHz, and equal flops in its place would be merged
+  // by synthesis.
+  logic [NBITS:0] rst_fast_chain_q;
+
+  always_ff @(posedge clk_fast_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      rst_fast_chain_q <= '0;
+    end else begin
+      rst_fast_chain_q <= {rst_fast_chain_q[NBITS-1:0], rst_fast_n};
+    end
+  end
+
   // register block
   logic                                  train_start;
   logic                                  idle_req;
@@ -528,7 +542,7 @@ module fundq_logic import fundq_pkg::*; (
       .clk_i       (clk_i),
       .clk_fast_i  (clk_fast_i),
       .rst_ni      (rst_n),
-      .rst_fast_ni (rst_fast_n),
+      .rst_fast_ni (rst_fast_chain_q[b]),
       .word_i      (tx_word[b]),
       .byte_o      (tx_byte_o[b])
     );
@@ -538,7 +552,7 @@ module fundq_logic import fundq_pkg::*; (
     .clk_i       (clk_i),
     .clk_fast_i  (clk_fast_i),
     .rst_ni      (rst_n),
-    .rst_fast_ni (rst_fast_n),
+    .rst_fast_ni (rst_fast_chain_q[NBITS]),
     .word_i      (dqs_word),
     .byte_o      (dqs_byte_o)
   );
