@@ -89,3 +89,7 @@ Each fault below has a case of the logic bench that fails on the logic before it
 The retrain case also found that a new training jumped every code from the last training's value to 0 under the running strobe at the start of deskew, which fired delay_line.min_pulse 14 times (a pulse of -35.6 ps at code 0) and slicer.clock_phase 26 times in the model. Cause: offset calibration and the second ZQ calibration run with DQS toggling, and deskew set code 0 in one step. Fix: deskew first steps every bit's code down to 0 one code a word (DS_HOME), as it walks to the centre at its end. The first training after reset starts at code 0, so no earlier run saw it.
 
 The logic bench then gave 77 checks and no failure (`make logic`, typical parameters), in 69 CPU s against 50 s before the new cases. The FIFO's start at a wake (review S4) is not repaired yet and stands in `signoff/pending`.
+
+## Slow-corner paths of the hierarchical flow
+
+The first hierarchical run of the flow (flow notes) left two setup failures at the slow corner. In the bit, -26 ps ran from the deskew run registers through the centre's adder and the compare with the next delay code into the at-centre flag: the centre is now registered with the run it belongs to, and the flag and the walk compare with that flop. It lags a new widest run by one cycle only in the step from the last sweep code into the walk, where the code is 127 and a centre never is, so the flag reads as before. In the control, -84 ps of recovery ran from the one reset synchroniser of the 1.5 GHz domain to the 17 serializers' fast flops across the row: the serializers now leave reset one fast cycle after another, along a chain of 17 flops behind the synchroniser. Equal synchronisers for each serializer would have been merged into one by synthesis. The logic bench (77 checks, no failure), the reset test and the unit benches pass after both changes.
