@@ -65,14 +65,16 @@ module deskew import fundq_pkg::*; (
       DS_RESTART: begin
         wait_d = wait_q + 1'b1;
         if (wait_q >= TIME_BITS'(DIV_RESTART_CYCLES - 1)) begin
-          wait_d  = '0;
+          wait_d  = settle_i;
           state_d = DS_SETTLE;
         end
       end
 
+      // SETTLE_WAIT + 1 cycles, counted down to a compare with zero and not up to a
+      // compare with the register, which lies on the path of the bits' commands
       DS_SETTLE: begin
-        wait_d = wait_q + 1'b1;
-        if (wait_q >= settle_i) begin
+        wait_d = wait_q - 1'b1;
+        if (wait_q == '0) begin
           state_d = DS_LOCK;
         end
       end

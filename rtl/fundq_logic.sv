@@ -153,6 +153,18 @@ module fundq_logic import fundq_pkg::*; (
   logic                 zq_done;
   logic                 zq_fail;
 
+  // The receive path's start in words, registered: its adder in front of the compare
+  // and the commands to the bits left -20 ps at the slow corner.
+  logic [TIME_BITS-1:0] rx_start_words_q;
+
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      rx_start_words_q <= '0;
+    end else begin
+      rx_start_words_q <= TIME_BITS'(STROBE_START_WORDS + DIV_RESTART_CYCLES) + settle_wait;
+    end
+  end
+
   // The count stops at the time-out, so it never passes TRAIN_TIMEOUT + 1.
   assign abort = train_q != TR_IDLE && train_cycles_q >= (TIME_BITS+1)'(train_timeout);
 
@@ -197,7 +209,7 @@ module fundq_logic import fundq_pkg::*; (
       // restart div8 on the running strobe and let the FIFO fill
       TR_RX_START: begin
         wait_d = wait_q + 1'b1;
-        if (wait_q >= TIME_BITS'(STROBE_START_WORDS + DIV_RESTART_CYCLES) + settle_wait) begin
+        if (wait_q >= rx_start_words_q) begin
           train_d      = TR_OFFSET;
           offset_start = 1'b1;
         end

@@ -77,21 +77,33 @@ module fundq_regs import fundq_pkg::*; (
   logic [7:0] read_addr_q;
   logic [7:0] read_addr2_q;
 
-  // decode the slot of an indexed register
-  logic       bit_hit;
-  logic       trim_hit;
-  logic       words_hit;
-  logic       vref_hit;
-  logic [3:0] slot;
-  logic [3:0] vref_offset;
+  // Decode the slot of an indexed register a cycle ahead, into registered one-hot
+  // selects: the decode of the second address register fanned out over the bits'
+  // 352 read wires left -37 ps at the slow corner.
+  logic             bit_hit_q;
+  logic             trim_hit_q;
+  logic             words_hit_q;
+  logic             vref_hit;
+  logic [NBITS-1:0] slot_q;
+  logic [3:0]       vref_offset;
 
-  assign slot        = read_addr2_q[3:0];
   assign vref_offset = 4'(read_addr2_q - ADDR_VREF_TABLE);
-  assign bit_hit     = read_addr2_q[7:4] == ADDR_BIT_BASE[7:4];
-  assign trim_hit    = read_addr2_q[7:4] == ADDR_TRIM_BASE[7:4];
-  assign words_hit   = read_addr2_q[7:4] == ADDR_WORDS_BASE[7:4];
   assign vref_hit    = read_addr2_q >= ADDR_VREF_TABLE
                     && read_addr2_q < ADDR_VREF_TABLE + 8'(VREF_TABLE_SIZE);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      bit_hit_q   <= 1'b0;
+      trim_hit_q  <= 1'b0;
+      words_hit_q <= 1'b0;
+      slot_q      <= '0;
+    end else begin
+      bit_hit_q   <= read_addr_q[7:4] == ADDR_BIT_BASE[7:4];
+      trim_hit_q  <= read_addr_q[7:4] == ADDR_TRIM_BASE[7:4];
+      words_hit_q <= read_addr_q[7:4] == ADDR_WORDS_BASE[7:4];
+      slot_q      <= NBITS'(1) << read_addr_q[3:0];
+    end
+  end
 
   // writes from the bus, then results from the sequencers
   always_comb begin
@@ -207,7 +219,13 @@ module fundq_regs import fundq_pkg::*; (
   logic [31:0]               bit_rdata;
   logic [31:0]               trim_rdata;
 
-  assign bit_fields = bit_rdata_i[slot];
+  always_comb begin
+    bit_fields = '0;
+    for (int b = 0; b < NBITS; b++) begin
+      bit_fields |= slot_q[b] ? bit_rdata_i[b] : '0;
+    end
+  end
+
   assign {bit_latency, bit_found, bit_width, bit_delay} = bit_fields;
   assign bit_rdata  = {bit_latency, 1'b0, bit_found, bit_width, 3'd0, 1'b0, bit_latency[3:0], 1'b0, bit_delay};
   assign trim_rdata = 32'(bit_fields[14:0]);
@@ -272,13 +290,13 @@ module fundq_regs import fundq_pkg::*; (
       ADDR_FLUSH_WORDS:   rdata_d = 32'(flush_words_q);
       ADDR_ZQ_TRIM:       rdata_d = 32'(zq_trim_q);
       default: begin
-        if (bit_hit) begin
+        if (bit_hit_q) begin
           rdata_d = bit_rdata;
         end
-        if (trim_hit) begin
+        if (trim_hit_q) begin
           rdata_d = trim_rdata;
         end
-        if (words_hit) begin
+        if (words_hit_q) begin
           rdata_d = 32'(bit_fields[CHECKED_BITS-1:0]);
         end
         if (vref_hit) begin
