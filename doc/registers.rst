@@ -132,7 +132,7 @@ Addresses are word addresses. Fields not listed read 0 and ignore writes. Cycles
 The Vref table
 --------------
 
-The Vref code is read from a 16-entry table indexed by the two upper bits of the pull-up code and the two upper bits of the pull-down code, so the code follows the corner that the calibrated codes show. Every entry resets to 32, the ladder tap nearest 0.7 VDDQ. You write the table from the characterisation of the corner (the DAC's output against code and the low level of the driver against the termination at each pair of code ranges). ``vref_code_o`` comes from a flop loaded with the table's entry at the next codes, so it changes in the same cycle as the codes.
+The Vref code is read from a 16-entry table indexed by the two upper bits of the pull-up code and the two upper bits of the pull-down code, so the code follows the corner that the calibrated codes show. Every entry resets to 32, the ladder tap nearest 0.7 VDDQ. You write the table from the characterisation of the corner (the DAC's output against code and the low level of the driver against the termination at each pair of code ranges). ``vref_code_o`` comes from a flop loaded from the table at the codes, so it changes a cycle after them.
 
 Training
 --------

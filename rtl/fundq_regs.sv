@@ -232,7 +232,6 @@ module fundq_regs import fundq_pkg::*; (
 
   // Vref table
   logic [VREF_TABLE_SIZE-1:0][CODE_BITS-1:0] vref_table;
-  logic [VREF_TABLE_SIZE-1:0][CODE_BITS-1:0] vref_table_next;
 
   for (genvar k = 0; k < VREF_TABLE_SIZE; k++) begin : g_vref
     logic                 entry_we;
@@ -249,20 +248,19 @@ module fundq_regs import fundq_pkg::*; (
       end
     end
 
-    assign vref_table[k]      = entry_q;
-    assign vref_table_next[k] = entry_d;
+    assign vref_table[k] = entry_q;
   end
 
-  // The Vref code follows the two upper bits of each ZQ code. Its flop takes the
-  // next table entry at the next codes, so the code reaches the DAC glitch-free
-  // and in the cycle it did when it was decoded.
+  // The Vref code follows the two upper bits of each ZQ code, a cycle after them,
+  // from a flop, so it reaches the DAC glitch-free. Taken from the next codes, it
+  // left -52 ps at the slow corner behind ZQ's result adder.
   logic [CODE_BITS-1:0] vref_code_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       vref_code_q <= VREF_CODE_RESET;
     end else begin
-      vref_code_q <= vref_table_next[{pu_d[5:4], pd_d[5:4]}];
+      vref_code_q <= vref_table[{pu_q[5:4], pd_q[5:4]}];
     end
   end
 
