@@ -1,5 +1,4 @@
-# Constraints of fundq_logic, in ps and fF (asap7).
-# Read by the ORFS flow (flow/config.mk) and by the per-corner timing step (flow/corner_sta.tcl).
+# Constraints of fundq_logic, in ps and fF (asap7)
 
 set word_period 1333.333
 set fast_period 666.667
@@ -14,7 +13,9 @@ create_clock -name clk_i -period $word_period [get_ports clk_i]
 # No exception: the serializers' clk_i to clk_fast_i paths are timed as synchronous.
 create_clock -name clk_fast_i -period $fast_period [get_ports clk_fast_i]
 
-# ck8_i[b]: each bit's 750 MHz word clock from its div8, asynchronous to clk_i (exceptions below).
+# ck8_i[b]: each bit's 750 MHz word clock from its div8, asynchronous to clk_i. It
+# reaches only its dq_bit, whose own constraints (flow/dq_bit/constraint.sdc) hold the
+# strobe FIFO's crossings (exception below).
 for {set b 0} {$b < $nbits} {incr b} {
   create_clock -name ck8_$b -period $word_period [get_ports "ck8_i\[$b\]"]
 }
@@ -76,14 +77,11 @@ set_input_delay 0 -clock clk_i $async_inputs
 set_max_delay -ignore_clock_latency [expr {0.5 * $word_period}] -from $async_inputs
 set_false_path -hold -from $async_inputs
 
-# The strobe FIFO of bit b crosses from ck8_i[b] to clk_i: the Gray write pointer
-# through sync_2ff, and the word memory read two synchroniser flops after its write.
-# The crossing back, div_en into the write side's reset synchroniser, is released
-# through sync_2ff too. Each keeps a bound of one word period, skew aside, and has no
+# The bits' reset (u_rst_sync, on clk_i) reaches each bit's ck8 reset synchroniser,
+# which the bit's model times against ck8_i: the one path from clk_i to ck8_b at this
+# level, none runs back. It keeps a bound of one word period, skew aside, and has no
 # hold requirement.
 for {set b 0} {$b < $nbits} {incr b} {
-  set_max_delay -ignore_clock_latency $word_period -from [get_clocks ck8_$b] -to [get_clocks clk_i]
-  set_false_path -hold -from [get_clocks ck8_$b] -to [get_clocks clk_i]
   set_max_delay -ignore_clock_latency $word_period -from [get_clocks clk_i] -to [get_clocks ck8_$b]
   set_false_path -hold -from [get_clocks clk_i] -to [get_clocks ck8_$b]
 }

@@ -1,4 +1,4 @@
-"""Report parser of the logic's OpenROAD flow (fundq/flow.py), on excerpts in tests/cases/flow"""
+"""Report parser of the logic's hierarchical OpenROAD flow (fundq/flow.py), on excerpts in tests/cases/flow"""
 
 import shutil
 from pathlib import Path
@@ -14,67 +14,118 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def work_tree(tmp_path, route="route_clean.json", slow="sta_slow.rpt", fast="sta_fast.rpt"):
-    """A WORK_HOME laid out as the flow leaves it, with the named excerpts; None leaves one out."""
-    logs = tmp_path / "logs" / "asap7" / "fundq_logic" / "base"
-    reports = tmp_path / "reports" / "asap7" / "fundq_logic" / "base"
-    logs.mkdir(parents=True)
-    reports.mkdir(parents=True)
-    if route:
-        shutil.copy(CASES / route, logs / "5_2_route.json")
-    if slow:
-        shutil.copy(CASES / slow, reports / "fundq_sta_slow.rpt")
-    if fast:
-        shutil.copy(CASES / fast, reports / "fundq_sta_fast.rpt")
+def work_tree(tmp_path, bit_route="route_violations.json", top_route="route_clean.json",
+              bit_slow="sta_bit_slow.rpt", bit_fast="sta_bit_fast.rpt",
+              top_slow="sta_top_slow.rpt", top_fast="sta_top_fast.rpt",
+              bit_stat="synth_stat_bit.txt", top_stat="synth_stat_top.txt"):
+    """A WORK_HOME laid out as the flow leaves both levels, with the named excerpts; None leaves one out."""
+    files = {
+        ("bit", "logs", "5_2_route.json"): bit_route,
+        ("top", "logs", "5_2_route.json"): top_route,
+        ("bit", "reports", "fundq_sta_slow.rpt"): bit_slow,
+        ("bit", "reports", "fundq_sta_fast.rpt"): bit_fast,
+        ("top", "reports", "fundq_sta_slow.rpt"): top_slow,
+        ("top", "reports", "fundq_sta_fast.rpt"): top_fast,
+        ("bit", "reports", "synth_stat.txt"): bit_stat,
+        ("top", "reports", "synth_stat.txt"): top_stat,
+    }
+    nicknames = {"bit": "fundq_logic_dq_bit", "top": "fundq_logic"}
+    for (level, kind, name), source in files.items():
+        folder = tmp_path / kind / "asap7" / nicknames[level] / "base"
+        folder.mkdir(parents=True, exist_ok=True)
+        if source:
+            shutil.copy(CASES / source, folder / name)
     return tmp_path
 
 
+# corner reports
+
 def test_corner_report_known_answer():
-    setup, hold = flow.parse_corner_report(case("sta_slow.rpt"), "slow")
-    print(f"flow: slow excerpt gives setup {setup} ns, hold {hold} ns")
-    assert setup == pytest.approx(0.087123)
-    assert hold == pytest.approx(0.021456)
+    report = flow.parse_corner_report(case("sta_bit_slow.rpt"), "slow", "dq_bit")
+    print(f"flow: bit's slow excerpt gives {report}")
+    assert report.setup_ns == pytest.approx(0.1205)
+    assert report.hold_ns == pytest.approx(0.01225)
+    assert report.instances == 2345
+    assert report.blocks == {}
+
+
+def test_top_report_reads_its_blocks():
+    report = flow.parse_corner_report(case("sta_top_fast.rpt"), "fast", "fundq_logic")
+    print(f"flow: top's fast excerpt gives {report}")
+    assert report.setup_ns == pytest.approx(0.4025)
+    assert report.hold_ns == pytest.approx(0.009875)
+    assert report.blocks["dq_bit"]["count"] == 16
+    assert report.blocks["dq_bit"]["pins"][("outputs", "min")] == (592, 640)
+    flow.check_block_paths(report, "dq_bit", 16)
 
 
 def test_corner_report_in_nanoseconds():
-    setup, hold = flow.parse_corner_report(case("sta_nanoseconds.rpt"), "fast")
-    print(f"flow: a report in ns gives setup {setup} ns, hold {hold} ns")
-    assert setup == pytest.approx(0.25)
-    assert hold == pytest.approx(-0.0125)
+    report = flow.parse_corner_report(case("sta_bit_nanoseconds.rpt"), "fast", "dq_bit")
+    print(f"flow: a report in ns gives setup {report.setup_ns} ns, hold {report.hold_ns} ns")
+    assert report.setup_ns == pytest.approx(0.25)
+    assert report.hold_ns == pytest.approx(-0.0125)
 
 
-@pytest.mark.parametrize("name", ["sta_worst_first.rpt", "sta_worst_last.rpt"])
+@pytest.mark.parametrize("name", ["sta_bit_worst_first.rpt", "sta_bit_worst_last.rpt"])
 def test_worst_slack_is_picked_in_either_order(name):
-    setup, hold = flow.parse_corner_report(case(name), "slow")
-    print(f"flow: {name} gives setup {setup} ns, hold {hold} ns")
-    assert setup == pytest.approx(-0.0125)
-    assert hold == pytest.approx(-0.003)
+    report = flow.parse_corner_report(case(name), "slow", "dq_bit")
+    print(f"flow: {name} gives setup {report.setup_ns} ns, hold {report.hold_ns} ns")
+    assert report.setup_ns == pytest.approx(-0.0125)
+    assert report.hold_ns == pytest.approx(-0.003)
 
 
 @pytest.mark.parametrize("name, words", [
-    ("sta_garbled.rpt", "is not a number"),
-    ("sta_split_line.rpt", "cannot read"),
-    ("sta_no_hold.rpt", "no 'worst slack min'"),
-    ("sta_truncated.rpt", "ends before"),
-    ("sta_no_unit.rpt", "time unit"),
+    ("sta_bit_garbled.rpt", "is not a number"),
+    ("sta_bit_split_line.rpt", "cannot read"),
+    ("sta_bit_no_hold.rpt", "no 'worst slack min'"),
+    ("sta_bit_truncated.rpt", "ends before"),
+    ("sta_bit_no_unit.rpt", "time unit"),
+    ("sta_bit_no_instances.rpt", "instances"),
 ])
 def test_bad_corner_report_fails(name, words):
     with pytest.raises(flow.FlowError, match=words) as error:
-        flow.parse_corner_report(case(name), "slow")
+        flow.parse_corner_report(case(name), "slow", "dq_bit")
     print(f"flow: {name} fails: {error.value}")
 
 
 def test_corner_report_of_the_other_corner_fails():
     with pytest.raises(flow.FlowError, match="names corner") as error:
-        flow.parse_corner_report(case("sta_fast.rpt"), "slow")
+        flow.parse_corner_report(case("sta_bit_fast.rpt"), "slow", "dq_bit")
     print(f"flow: the fast report read as slow fails: {error.value}")
+
+
+def test_corner_report_of_the_other_level_fails():
+    with pytest.raises(flow.FlowError, match="names design") as error:
+        flow.parse_corner_report(case("sta_top_slow.rpt"), "slow", "dq_bit")
+    print(f"flow: the top's report read as the bit's fails: {error.value}")
 
 
 def test_empty_corner_report_fails():
     with pytest.raises(flow.FlowError) as error:
-        flow.parse_corner_report("", "slow")
+        flow.parse_corner_report("", "slow", "dq_bit")
     print(f"flow: an empty report fails: {error.value}")
 
+
+@pytest.mark.parametrize("name, words", [
+    ("sta_top_no_output_path.rpt", "no path through a dq_bit pin"),
+    ("sta_top_no_input_path.rpt", "no path through a dq_bit pin"),
+    ("sta_top_without_blocks.rpt", "0 instances of dq_bit"),
+    ("sta_top_fifteen_blocks.rpt", "15 instances of dq_bit"),
+])
+def test_top_report_without_block_paths_fails(name, words):
+    report = flow.parse_corner_report(case(name), "fast", "fundq_logic")
+    with pytest.raises(flow.FlowError, match=words) as error:
+        flow.check_block_paths(report, "dq_bit", 16)
+    print(f"flow: {name} fails: {error.value}")
+
+
+def test_garbled_block_line_fails():
+    with pytest.raises(flow.FlowError, match="cannot read") as error:
+        flow.parse_corner_report(case("sta_top_garbled_block.rpt"), "fast", "fundq_logic")
+    print(f"flow: a garbled block line fails: {error.value}")
+
+
+# route metrics
 
 @pytest.mark.parametrize("name, count", [("route_clean.json", 0), ("route_violations.json", 7)])
 def test_route_metrics_known_answer(name, count):
@@ -90,19 +141,93 @@ def test_bad_route_metrics_fail(name):
     print(f"flow: {name} fails: {error.value}")
 
 
+# synthesis statistics
+
+def test_synth_stat_known_answer():
+    bit = flow.parse_synth_stat(case("synth_stat_bit.txt"), "dq_bit")
+    top = flow.parse_synth_stat(case("synth_stat_top.txt"), "fundq_logic")
+    print(f"flow: synthesis gives {bit} for the bit, {top} for the top")
+    assert bit == (1217, {})
+    assert top == (6789, {"dq_bit": 16})
+
+
+@pytest.mark.parametrize("name, design, words", [
+    ("synth_stat_short.txt", "dq_bit", "add up"),
+    ("synth_stat_garbled.txt", "dq_bit", "not a number"),
+    ("synth_stat_bit.txt", "fundq_logic", "0 sections"),
+])
+def test_bad_synth_stat_fails(name, design, words):
+    with pytest.raises(flow.FlowError, match=words) as error:
+        flow.parse_synth_stat(case(name), design)
+    print(f"flow: {name} read for {design} fails: {error.value}")
+
+
+# timing models
+
+def test_models_known_answer():
+    tables, ratio = flow.check_models(case("model_slow.lib"), case("model_fast.lib"))
+    print(f"flow: the models compare {tables} clock-to-output tables, fast at most {ratio:.3f} of slow")
+    assert tables == 4
+    assert ratio == pytest.approx(0.5123, abs=1e-4)
+
+
+def test_clock_to_output_known_answer():
+    arcs = flow.clock_to_output(case("model_slow.lib"))
+    print(f"flow: the slow model's arcs are {sorted(arcs)}")
+    assert sorted(arcs) == [
+        ("checked_o", "clk_i", "rising_edge", "cell_fall"),
+        ("checked_o", "clk_i", "rising_edge", "cell_rise"),
+        ("err_even_o[3]", "clk_i", "rising_edge", "cell_fall"),
+        ("err_even_o[3]", "clk_i", "rising_edge", "cell_rise"),
+    ]
+    assert arcs[("checked_o", "clk_i", "rising_edge", "cell_rise")][0] == pytest.approx(246.24249)
+
+
+@pytest.mark.parametrize("slow, fast, words", [
+    ("model_slow.lib", "model_fast_two_corner.lib", "not below"),
+    ("model_slow.lib", "model_slow.lib", "not below"),
+    ("model_fast.lib", "model_slow.lib", "not below"),
+    ("model_slow.lib", "model_fast_no_arc.lib", "different clock-to-output arcs"),
+])
+def test_bad_models_fail(slow, fast, words):
+    with pytest.raises(flow.FlowError, match=words) as error:
+        flow.check_models(case(slow), case(fast))
+    print(f"flow: {fast} against {slow} fails: {error.value}")
+
+
+# whole runs
+
 def test_figures_of_a_whole_run(tmp_path):
-    found = flow.figures(work_tree(tmp_path))
+    found, levels = flow.figures(work_tree(tmp_path))
     print(f"flow: whole run gives {found}")
     assert found == {
-        "route_violations": 0,
+        "route_violations": 7,
         "setup_slack_slow_ns": pytest.approx(0.087123),
-        "hold_slack_slow_ns": pytest.approx(0.021456),
-        "setup_slack_fast_ns": pytest.approx(0.4025),
+        "setup_slack_fast_ns": pytest.approx(0.35),
+        "hold_slack_slow_ns": pytest.approx(0.01225),
         "hold_slack_fast_ns": pytest.approx(0.009875),
+        "bit_cells": 1217,
+        "bit_instances": 2345,
+        "top_cells": 6789,
+        "top_instances": 9876,
     }
+    assert levels["bit"]["route_violations"] == 7
+    assert levels["top"]["setup_slack_fast_ns"] == pytest.approx(0.4025)
 
 
-@pytest.mark.parametrize("missing", ["route", "slow", "fast"])
+def test_figures_take_the_other_level_when_it_is_worse(tmp_path):
+    found, _ = flow.figures(work_tree(tmp_path, bit_route="route_three.json", top_route="route_violations.json",
+                                      bit_slow="sta_bit_slow_low.rpt", bit_fast="sta_bit_fast_low.rpt"))
+    print(f"flow: whole run with the levels' order reversed gives {found}")
+    assert found["route_violations"] == 10
+    assert found["setup_slack_slow_ns"] == pytest.approx(0.05)
+    assert found["setup_slack_fast_ns"] == pytest.approx(0.4025)
+    assert found["hold_slack_slow_ns"] == pytest.approx(0.021456)
+    assert found["hold_slack_fast_ns"] == pytest.approx(0.005)
+
+
+@pytest.mark.parametrize("missing", ["bit_route", "top_route", "bit_slow", "bit_fast",
+                                     "top_slow", "top_fast", "bit_stat", "top_stat"])
 def test_missing_report_fails(tmp_path, missing):
     with pytest.raises(flow.FlowError, match="missing") as error:
         flow.figures(work_tree(tmp_path, **{missing: None}))
@@ -111,8 +236,53 @@ def test_missing_report_fails(tmp_path, missing):
 
 def test_reports_swapped_between_corners_fail(tmp_path):
     with pytest.raises(flow.FlowError, match="names corner") as error:
-        flow.figures(work_tree(tmp_path, slow="sta_fast.rpt", fast="sta_slow.rpt"))
+        flow.figures(work_tree(tmp_path, bit_slow="sta_bit_fast.rpt", bit_fast="sta_bit_slow.rpt"))
     print(f"flow: swapped reports fail: {error.value}")
+
+
+def test_reports_swapped_between_levels_fail(tmp_path):
+    with pytest.raises(flow.FlowError, match="names design") as error:
+        flow.figures(work_tree(tmp_path, bit_slow="sta_top_slow.rpt", top_slow="sta_bit_slow.rpt"))
+    print(f"flow: reports of the other level fail: {error.value}")
+
+
+def test_top_without_block_paths_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="no path through a dq_bit pin") as error:
+        flow.figures(work_tree(tmp_path, top_fast="sta_top_no_output_path.rpt"))
+    print(f"flow: a top report without block paths fails: {error.value}")
+
+
+def test_corners_counting_other_instances_fail(tmp_path):
+    with pytest.raises(flow.FlowError, match="instances") as error:
+        flow.figures(work_tree(tmp_path, bit_fast="sta_bit_other_instances.rpt"))
+    print(f"flow: corners of two layouts fail: {error.value}")
+
+
+def test_top_synthesis_without_its_bits_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="not 16 dq_bit") as error:
+        flow.figures(work_tree(tmp_path, top_stat="synth_stat_bit_as_top.txt"))
+    print(f"flow: a top synthesised without its bits fails: {error.value}")
+
+
+def test_peak_memory_of_a_level(tmp_path):
+    logs = tmp_path / "logs" / "asap7" / "fundq_logic_dq_bit" / "base"
+    logs.mkdir(parents=True)
+    (logs / "5_2_route.log").write_text(
+        "Elapsed time: 1:02.70[h:]min:sec. CPU time: user 161.81 sys 13.70 (279%). Peak memory: 2077048KB.\n")
+    (logs / "4_1_cts.log").write_text(
+        "Elapsed time: 0:07.96[h:]min:sec. CPU time: user 7.95 sys 0.68 (108%). Peak memory: 336404KB.\n")
+    found = flow.peak_memory_kb(tmp_path, flow.BIT_LEVEL)
+    print(f"flow: the bit's logs give a peak of {found} kB")
+    assert found == 2077048
+
+
+def test_level_without_memory_figure_fails(tmp_path):
+    logs = tmp_path / "logs" / "asap7" / "fundq_logic" / "base"
+    logs.mkdir(parents=True)
+    (logs / "1_synth.log").write_text("Elapsed time: 0:03.61[h:]min:sec.\n")
+    with pytest.raises(flow.FlowError, match="Peak memory") as error:
+        flow.peak_memory_kb(tmp_path, flow.TOP_LEVEL)
+    print(f"flow: logs without a peak fail: {error.value}")
 
 
 def test_failed_run_prints_no_figure(monkeypatch, capsys, tmp_path):
@@ -124,25 +294,27 @@ def test_failed_run_prints_no_figure(monkeypatch, capsys, tmp_path):
     out = capsys.readouterr().out
     print(f"flow: a failed run exits {status} and prints {out.split()}")
     assert status == 1
-    assert "cpu_s = " in out
-    for name in ("route_violations", "setup_slack", "hold_slack"):
+    assert "cpu_s = " in out and "wall_s = " in out
+    for name in ("route_violations", "slack", "cells", "instances", "memory"):
         assert name not in out
 
 
-def test_run_prints_the_five_figures(monkeypatch, capsys, tmp_path):
+def test_run_prints_the_figures(monkeypatch, capsys, tmp_path):
     tree = work_tree(tmp_path / "work")
 
     def fake(folder, threads, timeout_s):
-        return flow.figures(tree), (51234, ("7258", "53"))
+        values, levels = flow.figures(tree)
+        return values, levels, {"bit": 2077048, "top": 3500000}
 
     monkeypatch.setattr(flow, "run", fake)
     status = flow.main(["--folder", str(tmp_path / "unused")])
     out = capsys.readouterr().out
     print(f"flow: a good run exits {status} and prints:\n{out}")
     assert status == 0
-    assert "route_violations = 0" in out
-    assert "setup_slack_slow_ns = 0.087123" in out
-    assert "setup_slack_fast_ns = 0.402500" in out
-    assert "hold_slack_slow_ns = 0.021456" in out
-    assert "hold_slack_fast_ns = 0.009875" in out
+    for line in ("route_violations = 7", "setup_slack_slow_ns = 0.087123", "setup_slack_fast_ns = 0.350000",
+                 "hold_slack_slow_ns = 0.012250", "hold_slack_fast_ns = 0.009875", "bit_cells = 1217",
+                 "bit_instances = 2345", "top_cells = 6789", "top_instances = 9876"):
+        assert line in out.splitlines()
+    peak = [line for line in out.splitlines() if line.startswith("peak_memory_gb = ")]
+    assert len(peak) == 1 and float(peak[0].split("=")[1]) >= 3.5
     assert "cpu_s = " in out and "wall_s = " in out

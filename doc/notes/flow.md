@@ -1,80 +1,178 @@
 # OpenROAD flow notes
 
-`make flow` (or `python3 -m fundq.flow`, to become the sign-off bench `flow`) takes `fundq_logic` through the stock OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`) on asap7, in a build folder of its own (`build/flow`, or `$SIGNOFF_DIR/flow` under signoff), which it empties first. It never writes into `$FLOW_HOME`. The design configuration is `flow/config.mk`, the constraints `flow/constraint.sdc`, and the per-corner timing step `flow/corner_sta.tcl`. `make flow-image` draws the routed layout into `doc/logic_layout.png` with `flow/layout_image.py`.
+The logic is built hierarchically, as a multi-bit PHY's logic is: the bit slice `dq_bit` is hardened once through the stock OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`) on asap7, and the control `fundq_logic` is then built around 16 instances of it (`g_bit[0].u_bit` to `g_bit[15].u_bit`), in one row in the order of the pads. `make flow` (or `python3 -m fundq.flow`) runs the whole build in a build folder of its own (`build/flow`, or `$SIGNOFF_DIR/flow` under signoff), which it empties first, and never writes into `$FLOW_HOME`. `make flow-image` draws the routed top into `doc/logic_layout.png` with `flow/layout_image.py`.
 
-The bench prints `route_violations`, `setup_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_slow_ns` and `hold_slack_fast_ns`, with `cpu_s` and `wall_s`. Each figure is read from the flow's own files:
+| file | contents |
+|---|---|
+| `flow/config.mk` | the top's configuration (BLOCKS = dq_bit) |
+| `flow/constraint.sdc`, `flow/io.tcl`, `flow/macro_placement.tcl` | the top's constraints, pin edges and row of bits |
+| `flow/dq_bit/config.mk` | the bit's configuration, read by the flow's own block rule |
+| `flow/dq_bit/constraint.sdc`, `flow/dq_bit/io.tcl` | the bit's constraints and pin edges |
+| `flow/corner_sta.tcl` | the bench's timing step, one level at one corner |
+
+## How the bench runs
+
+1. `make build_macros` with the top's configuration: the flow's own block rule takes `dq_bit` from synthesis to its routed, extracted layout and a first pair of models.
+2. The abstract step (`do-generate_abstract`) is run again with the bit's configuration, once with `CORNERS=slow` and once with `CORNERS=fast`, so each model is written in a session of its own. The flow's two-corner session writes the fast model with the slow corner's clock-to-output delays, so its own pair is overwritten.
+3. The bench compares the two models' clock-to-output tables and fails unless every fast delay is at most 0.8 of the slow one (asap7's fast cells are about twice as fast). It then copies the slow model to `dq_bit_typ.lib`, which the top's synthesis reads. With CORNERS set the flow writes no typical model itself, so the top would fail in synthesis without the copy.
+4. `make finish` with the top's configuration. The platform adds the blocks' models to no corner list, so the top's configuration appends them: `SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES) $(ADDITIONAL_SLOW_LIBS)`, the same for fast.
+5. `flow/corner_sta.tcl` is run through the flow's `make run` at each level and each corner. It reads that level's `6_final.odb` and `6_final.spef` with that corner's Liberty alone (the bit's model of that corner included at the top) and the level's own SDC, with clocks propagated, and writes `fundq_sta_CORNER.rpt` beside the flow's reports.
+
+The stock flow's own reports (`6_finish.rpt`, `report_worst_slack`) give only the worst slack over both corners, which is why step 5 exists.
+
+## Figures
+
+The bench prints one `name = number` line for each figure.
 
 | figure | read from |
 |---|---|
-| route_violations | `detailedroute__route__drc_errors` in `logs/asap7/fundq_logic/base/5_2_route.json`, the detailed router's last count |
-| setup_slack_CORNER_ns, hold_slack_CORNER_ns | `worst slack max` and `worst slack min` in `reports/asap7/fundq_logic/base/fundq_sta_CORNER.rpt`, scaled by the report's own `time unit` line |
+| route_violations | `detailedroute__route__drc_errors` in each level's `logs/asap7/NICKNAME/base/5_2_route.json`, the two summed |
+| setup_slack_CORNER_ns, hold_slack_CORNER_ns | `worst slack max` and `worst slack min` in each level's `fundq_sta_CORNER.rpt`, scaled by the report's own `time unit` line, the worse of the two levels |
+| bit_cells, top_cells | the asap7 cells under the design's `cells` total in each level's `synth_stat.txt` (the top's 16 dq_bit are not counted) |
+| bit_instances, top_instances | the `instances` line of each level's corner reports (every instance of the routed database but fill cells) |
+| peak_memory_gb | the largest resident set of any of the flow's tools (the bench's `ru_maxrss` and the flow's `Peak memory` lines) |
+| cpu_s, wall_s | the bench's own CPU time and its tools', and its wall time |
 
-With CORNERS set, the stock flow loads both corners in one session. Its reports (`6_finish.rpt`, `report_worst_slack`) and its metrics give only the worst slack over both corners, not one figure per corner. So `flow/corner_sta.tcl` is the flow's reporting step for the bench: run through the flow's own `make run`, once for each corner, it reads `6_final.odb` and the flow's extracted `6_final.spef` with that corner's Liberty alone and the same SDC, with clocks propagated. A missing report, a line that starts `worst slack` but does not parse, a report without its corner, its time unit or its closing line, a flow that fails, a time-out (130 minutes for the whole run) and a SIGTERM all fail the bench with exit status 1, and it then prints no figure but `cpu_s` and `wall_s`. `tests/test_flow.py` holds the parser's cases (`tests/cases/flow/`).
+The nicknames are `fundq_logic_dq_bit` and `fundq_logic`. A report must name its design, its corner, its time unit and its instance count once each, and end with `end of report`. The two corners of a level must count the same instances. At the top, each report must count 16 dq_bit and name, for the bits' inputs and outputs at max and at min, at least one pin that a path reaches (a finite slack on the pin), or the bench fails: without the models in the corner lists every path across a dq_bit pin goes unchecked while the slack rows pass. The top's synthesis must hold exactly 16 dq_bit beside its asap7 cells.
+
+A missing report, a line that does not parse, a report without one of its lines, a model check that fails, a flow that fails, a time-out (45 minutes for the whole run) and a SIGTERM all fail the bench with exit status 1, and it then prints no figure but `cpu_s` and `wall_s`. `tests/test_flow.py` holds the parsers' cases (`tests/cases/flow/`).
+
+## Floorplan
+
+| level | die, um | placement |
+|---|---|---|
+| dq_bit | 12.96 x 72, core inset 1.08 | pads' side (rx_word_i, ck8_i, delay_code_o, trim_o, div_en_o, rx_valid_o) on the bottom edge, the control's side on the top edge, routed on M2 to M5 |
+| fundq_logic | 226.8 x 97.74, core inset 2.52 and 2.43 | the 16 bits in one row, bit 0 on the left, at a pitch of 13.824 um from x = 3.456 um, y = 4.608 um; the bits' analog ports on the bottom edge under them; the control above the row; M6 and M7 over the bits |
+
+Both die sizes are fixed, so that the top can be planned before the bit is built. The bit's core holds its 2,500 cells (run 15) at 49 % utilization. Every bit's origin is on a grid of 0.576 um, the least common multiple of the track pitches of M3 to M7, so that its pins fall on the top's tracks. The top's inset of about 2.5 um gives room for the BLOCKS grid's ring, which did not fit the default margin (PDN-0351).
 
 ## Clocks and constraints
 
-The SDC is in ps and fF.
+Both SDC files are in ps and fF, with 20 ps of setup and 10 ps of hold uncertainty on every clock, `set_timing_derate -early 0.95` and `-late 1.05`, inputs driven by BUFx4_ASAP7_75t_R and 4 fF on every output.
 
-| clock or port | constraint |
-|---|---|
-| `clk_i` | 750 MHz word clock, period 1333.333 ps |
-| `clk_fast_i` | 1.5 GHz, period 666.667 ps, from the same source and rising with `clk_i` on every second edge: no exception, so the serializers' `clk_i` to `clk_fast_i` paths are timed as synchronous (setup to the mid-word edge, hold on the shared edge) |
-| `ck8_i[b]`, b = 0 to 15 | 750 MHz, one clock `ck8_b` for each bit's div8 |
-| `ck8_b` to `clk_i` | the strobe FIFO's Gray write pointer into its sync_2ff and the word memory read two synchroniser flops after the write: `set_max_delay -ignore_clock_latency` of one word period, `set_false_path -hold` |
-| `clk_i` to `ck8_b` | div_en into the write side's reset synchroniser: the same bound, no hold check |
-| `rst_ni`, `zq_cmp_i` | asynchronous, each taken through a synchroniser: input delay 0 on `clk_i`, `set_max_delay -ignore_clock_latency` of half a word period, no hold check |
-| `reg_we_i`, `reg_addr_i`, `reg_wdata_i` | input delay 400 ps max, 133.3 ps min on `clk_i` (30 % and 10 % of the period) |
-| `rx_word_i` bits 16 b to 16 b + 15 | input delay 400 ps max, 133.3 ps min on `ck8_b` (demux8 of bit b loads its word on ck8) |
-| `tx_byte_o`, `dqs_byte_o` | output delay 200 ps max (30 %), 0 min, on `clk_fast_i` |
-| every other output | output delay 400 ps max (30 %), 0 min, on `clk_i` |
-| all clocks | uncertainty 20 ps setup, 10 ps hold |
-| derate | `set_timing_derate -early 0.95`, `set_timing_derate -late 1.05` |
-| ports | inputs driven by BUFx4_ASAP7_75t_R, 4 fF on every output |
+| level | clock or port | constraint |
+|---|---|---|
+| top | `clk_i` | 750 MHz word clock, period 1333.333 ps |
+| top | `clk_fast_i` | 1.5 GHz, period 666.667 ps, from the same source, rising with `clk_i` on every second edge. No exception, so the serializers' `clk_i` to `clk_fast_i` paths are timed as synchronous. All 17 ser16to8 are in the control, so this crossing never enters a bit. |
+| top | `ck8_i[b]`, b = 0 to 15 | 750 MHz, one clock `ck8_b` for each bit's div8, which reaches only its bit; no path runs from `ck8_b` to `clk_i` at this level |
+| top | `clk_i` to `ck8_b` | the bits' reset (`u_rst_sync`) into each bit's ck8 reset synchroniser, which the bit's model times against its `ck8_i`: `set_max_delay -ignore_clock_latency` of one word period, `set_false_path -hold` |
+| top | `rst_ni`, `zq_cmp_i` | asynchronous, each taken through a synchroniser: input delay 0 on `clk_i`, `set_max_delay -ignore_clock_latency` of half a word period, `set_false_path -hold` |
+| top | `reg_we_i`, `reg_addr_i`, `reg_wdata_i` | input delay 400 ps max, 133.3 ps min on `clk_i` (30 % and 10 % of the period) |
+| top | `rx_word_i` bits 16 b to 16 b + 15 | input delay 400 ps max, 133.3 ps min on `ck8_b` |
+| top | `tx_byte_o`, `dqs_byte_o` | output delay 200 ps max (30 %), 0 min, on `clk_fast_i` |
+| top | every other output | output delay 400 ps max (30 %), 0 min, on `clk_i` |
+| bit | `clk_i` | 750 MHz, period 1333.333 ps, the same net as the top's `clk_i` |
+| bit | `ck8_i` | 750 MHz, period 1333.333 ps, asynchronous to `clk_i` |
+| bit | `ck8_i` to `clk_i` | the strobe FIFO's Gray write pointer into its sync_2ff, and the word memory read two synchroniser flops after the write: `set_max_delay -ignore_clock_latency` of one word period, `set_false_path -hold` |
+| bit | `clk_i` to `ck8_i` | div_en into the write side's reset synchroniser: the same bound, no hold check |
+| bit | `rst_ni` | asynchronous reset, released through a synchroniser in each domain: input delay 0 on `clk_i`, `set_max_delay -ignore_clock_latency` of half a word period, `set_false_path -hold` |
+| bit | `rx_word_i` | input delay 400 ps max, 133.3 ps min on `ck8_i` |
+| bit | every other input | input delay 400 ps max, 133.3 ps min on `clk_i` (the control's logic and the top's wire) |
+| bit | every output | output delay 400 ps max, 0 min, on `clk_i` |
+
+The bit's model holds only setup, hold and clock-to-output arcs and the clock pins' insertion delays, because every signal between the control and a bit is registered at the bit's edge. The paths between the control and the bits are timed at the top, with the models of the corner in use.
 
 ## Settings
 
+Settings of both levels unless the level is named.
+
 | variable | value | why |
 |---|---|---|
-| SYNTH_HDL_FRONTEND | slang | Yosys's built-in read_slang, the package first, then the other `rtl/*.sv` |
+| BLOCKS (top) | dq_bit | the flow's own hierarchical build, with the bit's configuration in `flow/dq_bit/config.mk` |
+| DESIGN_NICKNAME | fundq_logic (top), fundq_logic_dq_bit (bit) | the flow names the block's folders after the top's nickname before it sets its default, and passes no nickname to a block's own configuration |
+| SYNTH_HDL_FRONTEND | slang | Yosys's built-in read_slang, the package first, then the other `rtl/*.sv`; at the top the flow black-boxes dq_bit from its model |
 | CORNER | WC | synthesis maps to the slow Liberty (the platform's default is the fast one) |
-| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES) | timing repair, hold included, sees both corners |
-| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 20, 15 (ps) | timing is repaired once, at the clock tree with placement parasitics, at both corners, with margins for routing's parasitics |
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES), with $(ADDITIONAL_SLOW_LIBS) and $(ADDITIONAL_FAST_LIBS) at the top | timing repair, hold included, sees both corners, and at the top the bits' arcs too |
+| PDN_TCL | BLOCK_grid_strategy.tcl (bit), BLOCKS_grid_strategy.tcl (top) | the platform's grids for a block (M5 pins) and for a top with blocks (M6 onto the blocks' M5) |
+| MAX_ROUTING_LAYER | M5 (bit), M7 (top) | the bit routes under the top's grid, and the top routes over the bits on M6 and M7 |
+| MACRO_PLACEMENT_TCL (top) | `flow/macro_placement.tcl` | the row of bits in the order of the pads, fixed before the control is placed |
+| MACRO_PLACE_HALO, MACRO_ROWS_HALO_X, MACRO_ROWS_HALO_Y (top) | 1 1, 1, 2 | rows end 1 um beside a bit and 2 um above and below it |
+| IO_CONSTRAINTS | `flow/dq_bit/io.tcl`, `flow/io.tcl` | the analog side faces the pads at both levels |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 50, 15 (ps) | timing is repaired once, at the clock tree with placement parasitics, at both corners, with margins for routing's parasitics, which cost up to 50 ps on the bit's longest path |
+| DONT_BUFFER_PORTS (top) | 1 | 640 of the ports run straight from a pad to a bit's flop, and their buffers crowded the gaps between the bits |
 | ABC_CLOCK_PERIOD_IN_PS | 1333 | the flow reads the period out of the SDC with sed, which misses a period set through a Tcl variable |
-| CORE_UTILIZATION, PLACE_DENSITY | 45, 0.60 | |
-| NUM_CORES | 8 (`--threads`) | every thread of an 8-core machine; run 2 used 4 beside other runs |
+| PLACE_DENSITY | 0.60 | |
+| NUM_CORES | 8 (`--threads`) | every thread of an 8-core machine |
 | REMOVE_ABC_BUFFERS, GPL_TIMING_DRIVEN, SKIP_INCREMENTAL_REPAIR, SKIP_LAST_GASP, SKIP_REPORT_METRICS | 1, 0, 1, 1, 1 | run time: the floorplan only drops synthesis's buffers, placement is not timing-driven, nothing is repaired after global routing, and the stages' own metric reports are skipped |
-| DETAILED_ROUTE_ARGS | the stock arguments (`-droute_end_iter 64 -verbose 1 -drc_report_iter_step 5`) and `-no_pin_access` | no cell changes after global routing, so the detailed router takes the pin access that global routing found instead of finding it again (5 to 9 minutes) |
+| DETAILED_ROUTE_ARGS | the stock arguments (`-droute_end_iter 64 -verbose 1 -drc_report_iter_step 5`) and `-no_pin_access` | no cell changes after global routing, so the detailed router takes the pin access that global routing found instead of finding it again |
 
-The bench sets `TMPDIR=/tmp` for Yosys, whose abc is known to hang without it when TERM is unset (not met here, since it was set from the start). It drops the caller's MAKEFLAGS, so a `make flow CORNER=ss` cannot reach the flow's own CORNER, and a SIGTERM (signoff's time-out) ends the flow's tools with it.
+The bench sets `TMPDIR=/tmp` for Yosys, whose abc is known to hang without it when TERM is unset. It drops the caller's MAKEFLAGS, so a `make flow CORNER=ss` cannot reach the flow's own CORNER, and a SIGTERM (signoff's time-out) ends the flow's tools with it.
 
-`make lvs` is left out: as installed it fails on asap7, which has neither a CDL_FILE nor a KLAYOUT_LVS_FILE (see Failures met).
+`make lvs` is left out: as installed it fails on asap7, which has neither a CDL_FILE nor a KLAYOUT_LVS_FILE.
 
 ## Results
 
-| run | logic | settings | wall time and CPU | what it gave |
+The flat flow (runs 1 to 6, 40,511 cells and 47,086 instances at the last) took 70 to 83 minutes and 17,000 to 22,000 CPU s on 8 threads, 50 to 58 minutes of it detailed routing, and up to 15 GB. The hierarchical runs below are numbered on from those. Every run was made in a scratch copy of the tree, run 7 on a stand-in of the bit (the committed logic of that time, with the g_bit loop's strobe FIFO, PRBS7 checker and ck8 reset synchroniser wrapped into a dq_bit with registered inputs and outputs), runs 8 to 14 on the logic of 6e2406d (16 dq_bit and the control) and run 15 on that of aaaee64. Times are the bench's own (`wall_s`, `cpu_s`), or the flow's logs where a run was stopped.
+
+| run | settings | bit | top | figures |
 |---|---|---|---|---|
-| 1, stock run | 45,103 cells, the error counter in one cycle | as in Settings, without the run-time settings | 33 min to the start of global routing (synthesis 3.5, floorplan 4.2, placement 13.3, clock tree 12.1), then 11.8 min of pin access | stopped (SIGTERM) in the timing repair after global routing |
-| 2, `signoff sim signoff/fundq.toml flow`, fresh clone, empty HOME | as run 1 | run-time settings, repair after global routing, 4 threads | 34.5 min to the end of global routing (pin access 9.5, timing repair 14.0) | setup -5.36 ns (slow) and -1.85 ns (fast) after global routing, hold met; the detailed router was stopped (SIGTERM) 37 min into its first pass at 12.8 GB |
-| 3, fault run (`python3 -m fundq.flow` in a patched clone) | as run 1 | run 2's with the fault | 33.1 min to the end of global routing | fast hold -5.02 ps after global routing; stopped in the detailed router's second pass, 78.6 min in |
-| 4, `python3 -m fundq.flow --threads 8` in a copy of the tree | 39,897 cells: registered starts, error pipeline, trims held in the register block, 8-bit word counts (logic notes) | run 2's, 8 threads | 22 min to the end of global routing (pin access 5.6 min, repair 3 min) | the repair after global routing stopped at -48.6 ps (the wake's state); stopped (SIGTERM) 90 % into the detailed router's first pass, at 12.7 GB, to leave the memory to run 5 |
-| 5, the same in another copy | 40,182 cells: run 4's, and the checkers' error flags and the wake's time-out count | Settings above: repair at the clock tree, nothing after global routing, one pin access, 8 threads | 83.4 min, 22,134 CPU s: synthesis 2.5, floorplan 0.9, placement 5.6, clock tree 1.9, global routing 9.6 (pin access 8.6, beside run 4), detailed routing 57.7 (passes of 9,828, 823, 435, 7 and 0 violations; its last 30 minutes beside a CI run, at the lowest priority), reports 2.7 | 0 route violations; setup -0.064 ns slow, +0.258 ns fast; hold +0.043 ns slow, +0.012 ns fast |
-| 6, the same in another copy | 40,511 cells: run 5's, and the read address registered | as run 5 | 70.0 min, 16,833 CPU s, beside two CI runs at the lowest priority: synthesis 1.5, floorplan 0.6, placement 4.5, clock tree 1.3 (repair left -50.7 ps at the wake's wait on placement parasitics), global routing 7.1 (pin access 6.4), detailed routing 49.9 (passes of 9,404, 859, 367, 6 and 0 violations; up to 15 GB), reports 2.9 | 0 route violations; setup -0.028 ns slow (the wake's flush and settle waits: the count's adder and a 16-bit compare), +0.266 ns fast; hold +0.046 ns slow, +0.015 ns fast |
+| 7, stand-in | 5 threads, bit 16.2 x 54 um | 1,217 cells, 173 s | 22,339 cells; stopped at macro placement, then after the clock tree | the flow's two-corner fast model at 0.99 of the slow clock-to-output (243.7 against 246.2 ps at 1.44 fF), the one-corner sessions' at 0.54 |
+| 8 | 5 threads, bit 21.6 x 43.2 um, top 367.92 x 69.93 um, ports buffered | 2,456 cells, 239 s, 0 violations | 6,270 cells; stopped in detailed placement (DPL-0036) | none |
+| 9 | run 8's, the row 30 cell rows up (top 78.03 um tall), bits off the track grid | as run 8 | first routing pass 6,929 violations (2,646 of them M6 eolKeepOut), 7.4 GB at 5 threads; stopped in the second pass | none |
+| 10 | run 9's, bits on the 0.576 um grid | as run 8 | first pass 2,781 violations, none on M6; stopped in the second pass | none |
+| 11, `python3 -m fundq.flow --threads 5` | bit 16.2 x 57.6 um, top 282.24 x 81.27 um, ports unbuffered, setup margin 20 ps | 3,366 instances, 255 s, 615 CPU s, 2.4 GB | 8,263 instances, 922 s, 3,361 CPU s (detailed routing 704 s and 2,958 CPU s), 5.8 GB | 1,243 s, 4,052 CPU s; 0 route violations; setup -0.084 ns slow (top), +0.255 ns fast; hold +0.023 ns slow, +0.013 ns fast |
+| 12, `python3 -m fundq.flow --threads 8` | Settings above: bit 12.96 x 72 um, top 226.8 x 97.74 um, setup margin 50 ps | 2,456 cells, 3,464 instances, 190 s, 526 CPU s, 3.0 GB | 6,270 cells, 8,080 instances, 568 s, 3,231 CPU s (detailed routing 412 s and 2,867 CPU s), 6.3 GB | 815 s, 3,823 CPU s, 6.30 GB; 0 route violations; setup -0.061 ns slow, +0.270 ns fast; hold +0.026 ns slow, +0.017 ns fast |
+| 13, fault, `python3 -m fundq.flow --threads 8` in a patched copy | run 12's with `tests/faults/flow_no_fast_hold.patch` | 3,464 instances, 200 s, 766 CPU s, 2.9 GB | 7,990 instances, 473 s, 2,834 CPU s, 6.1 GB | 728 s, 3,664 CPU s, 6.10 GB; 0 route violations; setup -0.051 ns slow, +0.284 ns fast; hold +0.025 ns slow, -0.000383 ns fast |
+| 14, `python3 -m fundq.flow --threads 8` | run 12's, with the top's exception from `clk_i` to `ck8_b` | 2,456 cells, 3,464 instances, 210 s, 586 CPU s, 3.0 GB | 6,270 cells, 8,071 instances, 511 s, 2,857 CPU s (detailed routing 351 s and 2,475 CPU s), 6.4 GB | 783 s, 3,515 CPU s, 6.38 GB; 0 route violations; setup -0.037 ns slow, +0.267 ns fast; hold +0.026 ns slow, +0.016 ns fast |
+| 15, `python3 -m fundq.flow --threads 8` | run 14's, on the logic of aaaee64 (the bit's deskew centre registered, the serializers' fast resets released along a chain, the bits' checked-word counts) | 2,500 cells, 3,504 instances, 247 s, 807 CPU s, 6.2 GB | 6,340 cells, 8,198 instances, 578 s, 3,269 CPU s (detailed routing 391 s and 2,802 CPU s), 6.5 GB | 893 s, 4,155 CPU s, 6.54 GB; 0 route violations; setup -0.052 ns slow, +0.267 ns fast; hold +0.023 ns slow, +0.011 ns fast |
 
-Run 5 is the first routed layout of the logic. Its three setup failures at the slow corner all run from `reg_addr_i` (400 ps of input delay) through the read mux's decode into `reg_rdata_o`'s register; the repair at the clock tree had left +4.6 ps on placement parasitics, and routing's longer input wires took the rest. The logic now registers the read address too (logic notes), and run 6 met that path. Its own three failures at the slow corner, -28 ps at worst, run from the wake's wait count through its adder and a 16-bit compare into the wake's state; the logic now counts those waits down (logic notes), and no run of the flow on that has been made. `doc/logic_layout.png` shows run 6's routes. The fast corner's hold of +12 ps is the 15 ps margin of the repair at the clock tree less what routing moved.
+Run 15 is the bench as it stands, on the latest logic. It meets the budgets of wall time (893 s against 900, with nothing to spare), memory (6.5 GB against 8) and cells (2,500 and 6,340 against 2,500 and 7,000), but not of CPU (4,155 s against 4,000). Run 14, on the logic before, took 783 s and 3,515 CPU s. Detailed routing of the top is over two thirds of the CPU: its first pass leaves about 3,000 violations, mostly on M2 to M4 in the control, and the passes after it cost as much again or more.
 
-Detailed routing is the flow's cost: its first pass alone took 111 CPU minutes (16.9 minutes on 8 threads) for 47,086 instances, of which 4,474 are tie cells (one on the unused set input of every flip-flop with an asynchronous reset, as the flow's repair_tie_fanout places them) and 1,660 tap cells, and it used up to 15 GB. The whole flow took 22,134 CPU s in run 5 and 16,833 CPU s in run 6, about as much as every other bench of the sign-off configuration together (20,504 CPU s in the CI run of a609b41), so with the flow and its planted fault CI would need 55,000 to 65,000 CPU s, about 2 hours of 8 cores. The flow is therefore not yet a bench of the sign-off configuration, and its 15-minute budget is out of reach at this size of logic (signoff/pending).
+Its slack at the slow corner fails at the top, on paths of the logic that the repair at the clock tree could not mend, and which of them fails moves from run to run by a few tens of picoseconds:
+
+| run | endpoint | slack, slow | path |
+|---|---|---|---|
+| 15 | `u_regs.vref_code_o[2]`, `[3]`, `[1]` | -52.2 ps, -51.1 ps, -50.1 ps | from `u_zq_cal.swap_o` through a ripple of half adders and a net buffered as a chain of 5 buffers into the register's next value (1.23 ns of path) |
+| 14 | `u_regs.reg_rdata_o[4]`, `u_regs.reg_rdata_o[5]` | -37.0 ps, -29.1 ps | from `u_regs.read_addr2_q[0]`, the read mux's bit select, which fans out across the whole row of bits; the repair buffers it as a chain of 15 buffers (over 500 ps) |
+| 14 | `g_bit[14].u_bit/cmd_i[12]` | -20.2 ps | from `u_regs.settle_wait_o[1]` through the compare of `wait_q` with `STROBE_START_WORDS + DIV_RESTART_CYCLES + settle_wait` (a ripple of half adders) into the next value of div_en, sent to all 16 bits in the same cycle |
+| 12 | `g_tx[13].u_ser.high_q[2]` and the other serializers' flops | -60.5 ps | recovery at `clk_fast_i` from `u_rst_fast_sync.stage_q[1]`: one synchroniser releases every ser16to8 across the die, and the repair buffers that net as a chain of 12 buffers (481 ps of slew at `load_slew1085/A` against 320); +77.3 ps in run 14 |
+| 12 | `g_bit[14].u_bit/cmd_i[12]`, `g_bit[15].u_bit/cmd_i[12]` | -27.0 ps, -26.4 ps | as run 14's, from `u_regs.settle_wait_o[2]` |
+
+The report of run 14 also lists a few nets over the 320 ps slew limit (at most 375 ps), on the same buffer chains.
+
+In run 11 the bit failed too, by 26 ps at `at_centre_o` from `run_len_q[6]` (an adder chain and a compare of 1.3 ns); the setup margin of 50 ps at the repair met it in runs 12 and 14 (+17 ps), and with the centre registered the bit has +61 ps in run 15. `doc/logic_layout.png` shows run 15's top.
 
 ## The planted fault
 
-`tests/faults/flow_no_fast_hold.patch` sets `CORNERS = slow`: every OpenROAD step then loads the slow Liberty alone, and the repair at the clock tree never sees the fast corner. The bench's own timing step still reads the fast Liberty.
+`tests/faults/flow_no_fast_hold.patch` sets `CORNERS = slow` in both configurations: every OpenROAD step of either level then loads the slow Liberty alone, and the repair at the clock tree never sees the fast corner. The bench still writes the bit's model at both corners, each in a session of its own, and its own timing step still reads the fast Liberty at each level, so the patched flow runs to its figures instead of failing for want of a fast model.
 
-The patched flow (run 3) was started once in a copy of the project, before the error counter was split and while the repair still ran after global routing, and was stopped in detailed routing (see Results), so it printed no hold_slack_fast_ns: a routed figure of the fault is still to be measured. Its [[fault]] entry waits for the flow to become a bench of the sign-off configuration.
+The patched flow was run once on the logic of 6e2406d, with run 12's files (run 13). It printed `hold_slack_fast_ns = -0.000383`, against +0.017 ns without the fault (run 12). The worst endpoint in the top's fast report is `u_ser_dqs.word_q[12]$_DFF_PN0_`, from `drive_q[8]$_DFF_PN0_` through one inverter, both on `clk_i`: the two flops hang on different leaves of the flops' own tree, which the clock tree builder keeps apart from the bits' clock pins (`clkbuf_leaf_12_clk_i_regs` and `clkbuf_leaf_15_clk_i_regs`), and 43.9 ps of data path do not cover the capture clock's 35 ps of lateness with 10 ps of hold uncertainty and 15.4 ps of hold time, less 16.3 ps of reconvergence credit. With both corners the top's repair inserted 271 hold buffers (run 12), with the slow corner alone 208. The bit's figures did not move (fast hold +0.019 ns against +0.020 ns): its 55 hold buffers are needed at the slow corner too.
 
-What it did reach: with both corners, the repair after global routing found 287 hold violations and inserted 83 hold buffers (run 2); with the fault, it found 249 at the slow corner alone and inserted 55 (run 3). After global routing, read by the per-corner step's commands with global-route parasitics and the fast Liberty alone, run 3's fast hold slack is -5.02 ps at three endpoints, the second flops of bit 15's Gray write-pointer synchronisers (`g_bit[15].u_fifo.g_sync[0..2].u_sync.stage_q[1]`, -5.02, -3.86 and -2.23 ps), against +15.07 ps in run 2 at the same stage. The worst is sync_2ff's direct Q to D in the `clk_i` domain: its two flops hang on different leaves of the tree, the capture clock comes 31 ps later, and the 43.5 ps of the data path do not cover that with 10 ps of hold uncertainty and 14 ps of hold time at the fast corner, less 6.4 ps of reconvergence credit (48.5 ps). A trial on run 1's placement, with the clock tree built and hold repaired at the slow corner alone, gave -4.19 ps on the same kind of endpoint (bit 4). These are a few picoseconds, so the routed figure may move; it has to be read from a finished run.
-
-Stopping run 3 with SIGTERM also checked the bench's ending on a real flow: make and the detailed router ended with it, and it printed only `cpu_s = 4347.36` and `wall_s = 4717.61` and exited 1.
+The catch is a fraction of a picosecond: any change of placement or routing can turn it positive, so the patched flow has to be run again whenever the logic or the flow changes.
 
 ## Failures met
+
+### The block's folders named after an empty nickname
+
+Met in run 7: `No rule to make target '.../results/asap7/_dq_bit/base/dq_bit.lef'`. Cause: the flow builds the block's paths from the top's DESIGN_NICKNAME when it reads the configuration, before it gives the nickname its default. Fix: the top's configuration sets DESIGN_NICKNAME = fundq_logic.
+
+### The bits' names escaped in the database
+
+Met in run 7: the macro placement found no instance named `g_bit[0].u_bit`, because the database keeps the generate block's brackets escaped (`g_bit\[0\].u_bit`). Fix: `flow/macro_placement.tcl` accepts both spellings.
+
+### The fast model with slow delays
+
+Met in run 7, as the architecture expects: the flow's own two-corner abstract session wrote a fast model whose clock-to-output was 0.99 of the slow one's, against 0.51 to 0.54 from a session of one corner. Fix: the bench writes each corner's model in a session of its own and fails when a fast delay is above 0.8 of the slow one.
+
+### Port buffers between the bits
+
+Met in run 8: detailed placement failed (DPL-0036) on the input and output buffers of the 640 analog ports, which the flow had placed in the 1 um gaps between the bits. Fix: the row of bits stands above the core's bottom edge, and the top's ports are left unbuffered (DONT_BUFFER_PORTS), since half of them run straight from a pad to a bit's flop.
+
+### Bits off the routing tracks
+
+Met in run 9: the first routing pass left 6,929 violations, 2,646 of them end-of-line keep-outs on M6 around the bits, and the second pass took over 5 minutes. Cause: the bits' origins sat off the top's track grid, so their pins and tracks missed the top's. Fix: every origin on a grid of 0.576 um, the least common multiple of the pitches of M3 to M7; run 10's first pass left 2,781, none on M6.
+
+### Detailed routing of the top
+
+Met in run 11: the top's detailed routing took 2,958 of the bench's 4,052 CPU s, for 81 mm of wire, mostly on M2 and M4 across a die 282 um wide. Narrower, taller bits (12.96 um instead of 16.2) shortened the row by a fifth; run 12's routing took 2,867 CPU s, so the gain came mostly from the 8 threads' shorter wall time, and the CPU budget is met with little to spare.
+
+### Setup lost in routing
+
+Met in run 11: -26 ps in the bit at `at_centre_o`, which the repair at the clock tree had brought to its 20 ps margin on placement parasitics (+20.6 ps in run 8), and -84 ps at the top at the serializers' reset recovery. Routing's parasitics cost the bit's path about 47 ps. The margin is now 50 ps at both levels, which met the bit's path in run 12; the top's two failing paths are the logic's (see Results).
+
+### The bits' reset timed as a synchronous crossing
+
+Met in the reports of run 12: at the top, 16 paths run from `u_rst_sync` (on `clk_i`) to `g_bit[b].u_bit/rst_ni`, which the bit's model times against its `ck8_i`, and they were timed as synchronous, with a hold check. Fix: the top's SDC bounds them by one word period without clock latency and drops their hold check, as the bit's own SDC does inside. Run 14 is the first with it.
 
 ### The error counter's path
 
@@ -90,7 +188,7 @@ Global routing's pin_access took 9.5 to 11.8 minutes (37 to 41 CPU minutes with 
 
 ### The bench's time-out in the middle of detailed routing
 
-Run 2 would have met the bench's own bound of 80 minutes in detailed routing. The bound is now 130 minutes.
+Run 2 would have met the bench's own bound of 80 minutes in detailed routing, which was then raised to 130 minutes. The hierarchical bench's bound is 45 minutes.
 
 ### A flow left running after its bench was ended
 
@@ -110,13 +208,12 @@ Met in run 6: -28 ps at the slow corner at the wake's state, from its wait count
 
 ### The layout picture a flat tint
 
-`flow/layout_image.py` drew every level of the final GDS with the platform's layer properties, and the cells and the fill covered the die in one flat tint (881 kB). Fix: it copies the top cell's own shapes on M3 to M7, the routes and the power grid, without the cells and the vias, and draws them in five solid colours in a palette of 32 (42 kB for runs 5 and 6).
+`flow/layout_image.py` drew every level of the final GDS with the platform's layer properties, and the cells and the fill covered the die in one flat tint (881 kB). Fix: it takes the top cell's own shapes on M3 to M7, the routes and the power grid, without the cells and the vias, and draws them in five solid colours in a small palette (42 kB for runs 5 and 6). For the hierarchical top it draws them with matplotlib on axes in um, with the 16 bits outlined and numbered and an edge of each wire's own colour, because wires a few tens of nm wide vanished at 0.3 um a pixel (29 kB for run 14).
 
 ### Warnings on the fast Liberty
 
-In the flow's two-corner sessions, OpenSTA warns (STA-1111) that the fast SIMPLE library's XOR2, XNOR2 and HAxp5 timing groups are not found in the slow one. The bench's figures come from one-corner sessions, which do not pair the two libraries.
+In the flow's two-corner sessions, OpenSTA warns (STA-1111) that the fast SIMPLE library's XOR2, XNOR2 and HAxp5 timing groups are not found in the slow one. The bench's figures come from one-corner sessions, which do not pair the two libraries. Both of the bit's models name their library dq_bit, so the top's two-corner sessions also warn STA-1140 (library dq_bit already exists) when they read the second one.
 
 ### make lvs
 
 The asap7 platform of this installation sets neither CDL_FILE nor KLAYOUT_LVS_FILE, so the flow's `make lvs` stops at once. It is left out of the bench.
-
