@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was given, with the specification, to reviewers who had no part in it. They worked concrete cases through it by reading and hand calculation, without simulation, and reported only faults that they could show. The plan was fixed before any design work, and a second reading of the plan added the cases R1 to R5. The table keeps each fault with its severity, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``. The second table keeps the faults that the review of the first lane (L1 to L11) and the review of the changed plan (P1 to P5) found, and the third those of the review of the trained lane (T1 to T16) and of the plan changed after it (Q1 to Q5).
+The plan of the slice was given, with the specification, to reviewers who had no part in it. They worked concrete cases through it by reading and hand calculation, without simulation, and reported only faults that they could show. The plan was fixed before any design work, and a second reading of the plan added the cases R1 to R5. The table keeps each fault with its severity, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``. The second table keeps the faults that the review of the first lane (L1 to L11) and the review of the changed plan (P1 to P5) found, the third those of the review of the trained lane (T1 to T16) and of the plan changed after it (Q1 to Q5), and the fourth those of the review of the logic, the flat flow and the plan for a hierarchical flow (S1 to S6, H1 to H6, V1, V2, X1 and X2).
 
 Severity: *high* breaks a binding row or the data, *medium* costs margin or hides a fault from a check, *low* costs effort.
 
@@ -319,3 +319,94 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - high
      - Convergence first, then the converged CPU per bit, then segments; no more ngspice threads than cores; a target out of reach stays pending with its figures.
      - the CI log (every bench's CPU and the sum); ``signoff/pending`` items ci_time and lane_wall, with the three attempts in the lane notes
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Enables to the analog side were decoded from state registers, so a state change that passes another state could glitch div_en or the gate while the strobe runs.
+     - high
+     - Every output to the analog side comes from a flop loaded with its value for the next state.
+     - ``tests/test_outputs.py`` (``python3 -m fundq.outputs``): every bit of the 18 analog ports is a flop's Q in the synthesised netlist (145 of 528 were not before); logic notes, The logic as bit slices and a control
+   * - S2
+     - A ZQ time-out let training go on to train_done with the drivers on uncalibrated codes.
+     - high
+     - ZQ's done registers with its fail and time-out flags.
+     - logic bench, open_reference and saturated cases, ``stopped_drivers_off`` (failed on the logic before the repair)
+   * - S3
+     - A wake's time-out flag survived a new training.
+     - medium
+     - The wake's flags clear while the wake is disabled.
+     - logic bench, retrain case, ``retrain_clean`` (failed before the repair)
+   * - S4
+     - At a wake the FIFO's read side starts where the synchronised write pointer falls, so a few ps of drift can land it a word off.
+     - high
+     - Start the read side a fixed number of cycles after the wake from the stored latency.
+     - not built; item fifo_start_at_wake
+   * - S5
+     - A delay write while trained jumped the code under the running strobe.
+     - medium
+     - A write to BIT_b is refused while trained or during deskew.
+     - logic bench, forced_code case (failed before the repair)
+   * - S6
+     - A bit whose strobe stops reads as a clean one.
+     - high
+     - Each bit counts its checked words (WORDS_b), and the traffic check requires every bit's count.
+     - logic bench, silent_bit case (the old traffic check passed it) and every traffic check
+   * - H1
+     - The installed flow carries no two-corner block model into the top on asap7, so paths across dq_bit's pins went unchecked.
+     - high
+     - The top appends the bit's slow and fast models to its corner lists and gives synthesis the slow one; the bench fails when a top report has no path through a dq_bit pin.
+     - flow bench (flow notes, runs 14 to 17); ``tests/test_flow.py``
+   * - H2
+     - The word clock to 1.5 GHz crossing would sit inside the bit, timed nowhere.
+     - high
+     - All 17 ser16to8 stay in the control; dq_bit has the word clock and its own ck8 only.
+     - RTL (``rtl/dq_bit.sv``); flow bench
+   * - H3
+     - The planted flow fault would crash the bench instead of being caught.
+     - medium
+     - The bit's model is written at both corners whatever the repair used; the fault entry follows a patched run with a negative fast hold slack.
+     - the fault's run 17 on c3735f3 (flow notes): fast hold -1.6 ps at the removal check of ``g_tx[14].u_ser.toggle_seen_q``, against +15.5 ps in run 16 without it; its ``[[fault]]`` entry fails ``spec:flow_hold_fast``
+   * - H4
+     - The flow and CI budgets did not close.
+     - medium
+     - dq_bit 2,500 cells or fewer, the control 7,000 or fewer, the flow's fault in CI's faults phase.
+     - flow bench's cell counts: dq_bit 2,500 and the control 5,964 cells in run 16; its budget of 4,000 CPU s is missed (4,155 in run 15) and listed in ``signoff/pending``; the CI log
+   * - H5
+     - A registered boundary breaks deskew's one-cycle handshakes.
+     - high
+     - The control sends each command as it will stand in the next cycle and the bits register their flags from the state they answer; each bit keeps its own history of the transmit flag.
+     - logic bench (every case trains and checks traffic); the trained codes unchanged at tt, ss and ff (logic notes)
+   * - H6
+     - The flow's two-corner session writes the fast block model with slow clock-to-output delays.
+     - high
+     - Each corner's model is written in a session of its own; the bench and a test fail when the fast model's clock-to-output is not below the slow one's.
+     - flow bench; ``tests/test_flow.py``
+   * - V1
+     - The statistical eye left out the serializer's jitter.
+     - medium
+     - The serializer's jitter and the strobe path's duty-cycle error at the lane bit's code enter as dual-Dirac deterministic jitter.
+     - ``tests/test_stateye.py`` (a box eye closes by the peak-to-peak); bench blocks, margin_1e12_ui and margin_dj_ps
+   * - V2
+     - Five of eleven block models assert nothing.
+     - low
+     - Assertions in driver_leg, ser, vref_dac, zq and the slice model.
+     - not built; item block_model_assertions_rest
+   * - X1
+     - The line's narrowest-pulse search stopped at 56 ps, so a draw that needs more stops the lane bench.
+     - high
+     - Widths of 24 to 104 ps in 8 ps steps, then 1 ps steps below the first that passed; the blocks bench prints the margin to the strobe's narrowest pulse.
+     - ``make blocks-seeds`` at ss (``doc/blocks_seeds_ss_w1.md``); ``tests/test_characterise.py``
+   * - X2
+     - At doubled wires and ss, div8's word clock crowds demux8's load.
+     - high
+     - Restore demux8's load clearance at 2x.
+     - not built; item demux8_clearance_2x
+

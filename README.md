@@ -129,13 +129,14 @@ The eye width at 100 mV is printed beside the row's width at zero height and jud
 | `make params CORNER=tt` | rewrites `model/params/tt.txt` from a characterisation run |
 | `make wires2x` | reruns blocks, delay, offset and the lane at tt, ss and ff with doubled wire loads and writes `doc/wires2x.md` beside the 1x figures of a `signoff run` of the same commit (`WIRES2X=--rerun-1x` reruns 1x too); about five CPU hours |
 | `make crossed` | every block's shortest bench at the crossed corners, rewrites `doc/crossed_corners.md` (about 3 CPU hours) |
-| `make test` | the tests of the measurements, the model's reader, the logic's unit benches and the reset test (CI runs this) |
+| `make test` | the tests of the measurements, the model's reader, the logic's unit benches, the reset test and the check that every analog output of the synthesised logic comes from a flop (CI runs this) |
 | `make budget CORNER=ss` | the channel's pulse check and the eye estimates with each tap (model); it writes the plot `doc/channel_loss.png` |
 | `make converge CORNER=ss` | trains, then runs a short window of the lane at several time steps and tolerances against a 1 ps run (strobe edges and slicer input) |
 | `make segcheck CORNER=tt` | trains, then runs the lane as two short segments and as one run over the same bits, and compares decisions, slicer input and strobe edges |
+| `make blocks-seeds SEEDS_CORNER=ss WIRESCALE=1` | the blocks bench on each of the offset bench's 16 mismatch seeds; writes `doc/blocks_seeds_ss_w1.md` (about 5,000 CPU s) |
 | `make zq-seeds` | ZQ calibration and the impedance at the trained codes over the offset bench's 16 mismatch seeds at tt, ss and ff; writes `doc/zq_seeds.md` |
-| `make flow` | the logic through OpenROAD-flow-scripts on asap7 at the slow and fast corners with a 5 % derate: prints route violations and the worst setup and hold slack at each corner (about 85 minutes on 8 cores and up to 15 GB, not yet in CI) |
-| `make flow-image` | draws the routes (M3 to M7) of the last `make flow` into `doc/logic_layout.png` |
+| `make flow` | the logic through OpenROAD-flow-scripts' hierarchical build on asap7: dq_bit hardened once, then the control around 16 of it, each level timed at the slow and fast corners with a 5 % derate; prints route violations, the worst setup and hold slack of either level at each corner, each level's cells and instances and the peak memory (about 15 minutes on 8 cores, under 7 GB; bench `flow` of the sign-off) |
+| `make flow-image` | draws the routed top of the last `make flow`, with its 16 bits, into `doc/logic_layout.png` |
 | `make datasheet` | writes `doc/datasheet.md` from the last `signoff run` of this commit and remakes its plots from that run's folders |
 | `make bathtub` | the model's statistical eye at tt and ss against sampling phase, written to `doc/bathtub.png` (estimate) |
 | `make training-plot` | codes against model time through a cold training and a wake, written to `doc/training.png` |
