@@ -102,7 +102,7 @@ The bench sets `TMPDIR=/tmp` for Yosys, whose abc is known to hang without it wh
 
 ## Results
 
-The flat flow (runs 1 to 6, 40,511 cells and 47,086 instances at the last) took 70 to 83 minutes and 17,000 to 22,000 CPU s on 8 threads, 50 to 58 minutes of it detailed routing, and up to 15 GB. The hierarchical runs below are numbered on from those. Every run was made in a scratch copy of the tree, run 7 on a stand-in of the bit (the committed logic of that time, with the g_bit loop's strobe FIFO, PRBS7 checker and ck8 reset synchroniser wrapped into a dq_bit with registered inputs and outputs), runs 8 to 14 on the logic of 6e2406d (16 dq_bit and the control) and run 15 on that of aaaee64. Times are the bench's own (`wall_s`, `cpu_s`), or the flow's logs where a run was stopped.
+The flat flow (runs 1 to 6, 40,511 cells and 47,086 instances at the last) took 70 to 83 minutes and 17,000 to 22,000 CPU s on 8 threads, 50 to 58 minutes of it detailed routing, and up to 15 GB. The hierarchical runs below are numbered on from those. Every run was made in a scratch copy of the tree, run 7 on a stand-in of the bit (the committed logic of that time, with the g_bit loop's strobe FIFO, PRBS7 checker and ck8 reset synchroniser wrapped into a dq_bit with registered inputs and outputs), runs 8 to 14 on the logic of 6e2406d (16 dq_bit and the control), run 15 on that of aaaee64, and runs 16 and 17 in clones of c3735f3, side by side on the same 8 cores. Times are the bench's own (`wall_s`, `cpu_s`), or the flow's logs where a run was stopped.
 
 | run | settings | bit | top | figures |
 |---|---|---|---|---|
@@ -115,13 +115,16 @@ The flat flow (runs 1 to 6, 40,511 cells and 47,086 instances at the last) took 
 | 13, fault, `python3 -m fundq.flow --threads 8` in a patched copy | run 12's with `tests/faults/flow_no_fast_hold.patch` | 3,464 instances, 200 s, 766 CPU s, 2.9 GB | 7,990 instances, 473 s, 2,834 CPU s, 6.1 GB | 728 s, 3,664 CPU s, 6.10 GB; 0 route violations; setup -0.051 ns slow, +0.284 ns fast; hold +0.025 ns slow, -0.000383 ns fast |
 | 14, `python3 -m fundq.flow --threads 8` | run 12's, with the top's exception from `clk_i` to `ck8_b` | 2,456 cells, 3,464 instances, 210 s, 586 CPU s, 3.0 GB | 6,270 cells, 8,071 instances, 511 s, 2,857 CPU s (detailed routing 351 s and 2,475 CPU s), 6.4 GB | 783 s, 3,515 CPU s, 6.38 GB; 0 route violations; setup -0.037 ns slow, +0.267 ns fast; hold +0.026 ns slow, +0.016 ns fast |
 | 15, `python3 -m fundq.flow --threads 8` | run 14's, on the logic of aaaee64 (the bit's deskew centre registered, the serializers' fast resets released along a chain, the bits' checked-word counts) | 2,500 cells, 3,504 instances, 247 s, 807 CPU s, 6.2 GB | 6,340 cells, 8,198 instances, 578 s, 3,269 CPU s (detailed routing 391 s and 2,802 CPU s), 6.5 GB | 893 s, 4,155 CPU s, 6.54 GB; 0 route violations; setup -0.052 ns slow, +0.267 ns fast; hold +0.023 ns slow, +0.011 ns fast |
+| 16, `python3 -m fundq.flow --threads 8` in a clone of c3735f3, beside run 17 | the committed files, on the logic with the read selects decoded a cycle ahead, the receive start's sum registered, deskew's settle counted down and the Vref code from the registered codes | 2,500 cells, 3,504 instances, 2.8 GB | 5,964 cells, 7,784 instances, 6.4 GB | 1,678 s, 6,189 CPU s (two flows on 8 cores), 6.39 GB; 0 route violations; setup +0.060 ns slow in the bit, -0.168 ns slow at the top, +0.251 ns fast; hold +0.023 ns slow, +0.016 ns fast |
+| 17, fault, in a patched clone of c3735f3, beside run 16 | run 16's with `tests/faults/flow_no_fast_hold.patch` | 2,500 cells, 3,502 instances, 2.8 GB | 5,964 cells, 7,764 instances, 6.3 GB | 1,562 s, 5,957 CPU s, 6.34 GB; 0 route violations; setup -0.169 ns slow, +0.265 ns fast; hold +0.022 ns slow, -0.0016 ns fast |
 
-Run 15 is the bench as it stands, on the latest logic. It meets the budgets of wall time (893 s against 900, with nothing to spare), memory (6.5 GB against 8) and cells (2,500 and 6,340 against 2,500 and 7,000), but not of CPU (4,155 s against 4,000). Run 14, on the logic before, took 783 s and 3,515 CPU s. Detailed routing of the top is over two thirds of the CPU: its first pass leaves about 3,000 violations, mostly on M2 to M4 in the control, and the passes after it cost as much again or more.
+Run 15 is the last run of the bench alone on the machine. It meets the budgets of wall time (893 s against 900, with nothing to spare), memory (6.5 GB against 8) and cells (2,500 and 6,340 against 2,500 and 7,000), but not of CPU (4,155 s against 4,000). Run 14, on the logic before, took 783 s and 3,515 CPU s. Detailed routing of the top is over two thirds of the CPU: its first pass leaves about 3,000 violations, mostly on M2 to M4 in the control, and the passes after it cost as much again or more.
 
 Its slack at the slow corner fails at the top, on paths of the logic that the repair at the clock tree could not mend, and which of them fails moves from run to run by a few tens of picoseconds:
 
 | run | endpoint | slack, slow | path |
 |---|---|---|---|
+| 16 | `g_bit[14].u_bit`, `g_bit[15].u_bit`, `g_bit[13].u_bit` (command inputs) | -167.6 ps, -167.0 ps, -165.3 ps | from `u_deskew.wait_q[1]` through deskew's next state and the next drive of the slice to the bits' command inputs across the row, on nets up to 449 ps of slew against 320; the paths of runs 14 and 15 below met |
 | 15 | `u_regs.vref_code_o[2]`, `[3]`, `[1]` | -52.2 ps, -51.1 ps, -50.1 ps | from `u_zq_cal.swap_o` through a ripple of half adders and a net buffered as a chain of 5 buffers into the register's next value (1.23 ns of path) |
 | 14 | `u_regs.reg_rdata_o[4]`, `u_regs.reg_rdata_o[5]` | -37.0 ps, -29.1 ps | from `u_regs.read_addr2_q[0]`, the read mux's bit select, which fans out across the whole row of bits; the repair buffers it as a chain of 15 buffers (over 500 ps) |
 | 14 | `g_bit[14].u_bit/cmd_i[12]` | -20.2 ps | from `u_regs.settle_wait_o[1]` through the compare of `wait_q` with `STROBE_START_WORDS + DIV_RESTART_CYCLES + settle_wait` (a ripple of half adders) into the next value of div_en, sent to all 16 bits in the same cycle |
@@ -138,7 +141,9 @@ In run 11 the bit failed too, by 26 ps at `at_centre_o` from `run_len_q[6]` (an 
 
 The patched flow was run once on the logic of 6e2406d, with run 12's files (run 13). It printed `hold_slack_fast_ns = -0.000383`, against +0.017 ns without the fault (run 12). The worst endpoint in the top's fast report is `u_ser_dqs.word_q[12]$_DFF_PN0_`, from `drive_q[8]$_DFF_PN0_` through one inverter, both on `clk_i`: the two flops hang on different leaves of the flops' own tree, which the clock tree builder keeps apart from the bits' clock pins (`clkbuf_leaf_12_clk_i_regs` and `clkbuf_leaf_15_clk_i_regs`), and 43.9 ps of data path do not cover the capture clock's 35 ps of lateness with 10 ps of hold uncertainty and 15.4 ps of hold time, less 16.3 ps of reconvergence credit. With both corners the top's repair inserted 271 hold buffers (run 12), with the slow corner alone 208. The bit's figures did not move (fast hold +0.019 ns against +0.020 ns): its 55 hold buffers are needed at the slow corner too.
 
-The catch is a fraction of a picosecond: any change of placement or routing can turn it positive, so the patched flow has to be run again whenever the logic or the flow changes.
+The patched flow was run again on the logic of c3735f3 (run 17, beside run 16). It printed `hold_slack_fast_ns = -0.0016`, against +0.0155 ns without the fault (run 16), at the removal check of `g_tx[14].u_ser.toggle_seen_q$_DFF_PN0_` from `rst_fast_chain_q[14]$_DFF_PN0_` on `clk_fast_i`, so the fault's `[[fault]]` entry in `signoff/fundq.toml` fails `spec:flow_hold_fast`. The bit's fast hold stayed at +18 ps.
+
+Both catches are a picosecond or two: a change of placement or routing can turn them positive, so the patched flow has to be run again whenever the logic or the flow changes.
 
 ## Failures met
 
