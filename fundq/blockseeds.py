@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from fundq import offset, spice
+from fundq.zqseeds import commit
 from fundq.spice import ROOT, log
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$", re.M)
@@ -78,13 +79,6 @@ def one(corner, wirescale, seed, folder):
         result.error = "the run printed no training_failed_checks"
     log(f"blockseeds: seed {seed}: {'pass' if result.passed else 'MISS'} {result.error}")
     return result
-
-
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return done.stdout.strip() + (" with changes" if dirty else "")
 
 
 def document(corner, wirescale, results, cpu_s):
