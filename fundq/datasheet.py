@@ -70,7 +70,8 @@ PLOTS = [
     ("leg_iv.png", "driver legs with and without their diode", "fundq/legiv.py",
      "the leg bench at tt, at the codes that the blocks bench trained (schematic)"),
     ("delay_codes.png", "delay line against its code", "fundq/delayplot.py", "the delay bench of the run at tt (schematic)"),
-    ("logic_layout.png", "the logic's routes, M3 to M7", "flow/layout_image.py", "make flow, run 6 of the flow notes (layout), not part of the run"),
+    ("logic_layout.png", "the logic's routed top with its 16 dq_bit, M3 to M7", "flow/layout_image.py",
+     "the flow bench's 6_final.gds of the same run (layout), by make flow-image"),
 ]
 
 

@@ -38,36 +38,37 @@ The bit order that every block follows is in `doc/bit_order.rst`, and the review
 
 ## Results
 
-Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `.ci/run` (`signoff run signoff/fundq.toml`) on a clean clone of commit a609b41 with an empty HOME, except where the run column names another. That run ended SIGNOFF OPEN: every row passed but the five rows of the logic's OpenROAD flow, which runs as `make flow` but is not yet a bench of the sign-off configuration and stands in `signoff/pending`; the three planted faults were each caught. `doc/datasheet.md` holds every row at every corner with its limit, its margin and its run, written from that run by `make datasheet`. A lane run of 256 compared bits proves no low error rate, and the margin at 1e-12 is an estimate from the model.
+Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `.ci/run` (`signoff run signoff/fundq.toml`) on a clean clone of commit 4c874a6 with an empty HOME, except where the run column names another. That run ended SIGNOFF OPEN: 31 of 32 rows passed, and the one open row, the flow's setup slack at the slow corner, stands in `signoff/pending` with its figure; the four planted faults were each caught (the flow's at a fast hold slack of -1.6 ps). `doc/datasheet.md` holds every row at every corner with its limit, its margin and its run, written from that run by `make datasheet`. A lane run of 256 compared bits proves no low error rate, and the margin at 1e-12 is an estimate from the model.
 
 ### Lane and training
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, 254 bits or more | bench lane, two segments of 15.8 ns, 416 bits sent, mismatch draw, trained codes, 1.25 ps step |
-| eye at the slicer input, height | 175.3 mV | 158.7 mV | 188.6 mV | 100 mV at ss | same run, 256 UI folded |
+| eye at the slicer input, height | 175.3 mV | 158.6 mV | 188.6 mV | 100 mV at ss | same run, 256 UI folded |
 | eye at the slicer input, width at zero height | 0.81 UI | 0.79 UI | 0.81 UI | 0.5 UI at ss | same run |
 | eye width at 100 mV of height | 0.55 UI | 0.48 UI | 0.60 UI | (reported) | same run |
 | energy per bit, with termination, the clock and data buffers and 1/16 of the strobe path | 0.396 pJ | 0.341 pJ | 0.436 pJ | 1.2 pJ at tt | same run; at tt the strobe of the lane's bit crosses the line at code 105, one UI later than at code 19 in the run of 083fd5a (0.377 pJ) |
 | model against lane, eye height / width | 3.6 % / 2.2 % | 6.8 % / 3.8 % | 2.1 % / 2.1 % | 20 % | same run, the model's replay of each segment's bits |
 | trained slip / found slip | 15 / 15 | 15 / 15 | 15 / 15 | equal | same run |
-| cold training of 16 bits, ZQ calibrated twice | 11.52 µs | 11.49 µs | 11.47 µs | 40 µs | bench blocks (model) |
+| cold training of 16 bits, ZQ calibrated twice | 11.53 µs | 11.50 µs | 11.48 µs | 40 µs | bench blocks (model) |
 | failed checks of the model's training and wake, block-model assertions included | 0 of 10 | 0 of 10 | 0 of 10 | 0 (row `training_checks` of `signoff/fundq.toml`) | bench blocks (model) |
-| wake to the first error-free word, read from STATUS each cycle | 22.7 ns | 22.7 ns | 22.7 ns | 40 ns | bench blocks (model) |
-| timing margin at 1e-12, estimate (stretch row) | 0.611 UI | 0.605 UI | 0.611 UI | 0.25 UI, gates nothing | bench blocks, the model's statistical eye (`fundq/stateye.py`): 0.8 ps rms random jitter, 2 mV rms noise, ISI and both neighbours' crosstalk from the pulse tables, independent random bits, the trained Vref as the threshold, no serializer jitter |
+| wake to the first error-free word, read from STATUS each cycle | 24.0 ns | 24.0 ns | 24.0 ns | 40 ns | bench blocks (model) |
+| timing margin at 1e-12, estimate (stretch row) | 0.557 UI | 0.473 UI | 0.581 UI | 0.25 UI, gates nothing | bench blocks, the model's statistical eye (`fundq/stateye.py`): 0.8 ps rms random jitter, 2 mV rms noise, deterministic jitter as a dual Dirac of 4.1, 10.7 and 3.0 ps peak to peak (the serializer's measured jitter and the strobe path's duty-cycle error at the lane bit's code), ISI and both neighbours' crosstalk from the pulse tables, independent random bits, the trained Vref as the threshold |
 | ZQ codes pull-up / pull-down | 22 / 24 | 56 / 50 | 8 / 7 | | bench blocks (model) |
 | legs' trim ratio g63/g0, pull-down / pull-up | 2.11 / 2.27 | 2.12 / 2.13 | 2.04 / 2.25 | 3.2 in the architecture, listed in `signoff/pending` | bench blocks (model's leg tables) |
 | distance of the pull-up / pull-down code from 63 | 41 / 39 | 7 / 13 | 55 / 56 | | bench blocks (model) |
 | Vref code | 32 | 32 | 32 | | bench blocks (model) |
 | lane bit's trims even / odd | -8 / -9 | -10 / -12 | -6 / -6 | | bench blocks (model) |
-| lane bit's delay code / slip | 105 / 15 | 43 / 15 | 60 / 15 | | bench blocks (model); at tt the widest run, one UI after the run at code 19 that 12 of the 16 bits take (logic notes) |
+| lane bit's delay code / slip | 105 / 15 | 42 / 15 | 60 / 15 | | bench blocks (model); at tt the widest run, one UI after the run at code 19 that most of the 16 bits take (logic notes); 43 at ss before the sequencing repairs moved the cycles in which each code is checked |
 | pull-down over 0.2 to 0.8 VDDQ at the trained codes | 36.7 to 41.5 Ω | 37.4 to 43.9 Ω | 37.7 to 41.9 Ω | 34 to 46 Ω | bench blocks, transistor legs |
 | pull-down over the offset bench's 16 mismatch seeds | 36.7 to 41.5 Ω | 37.4 to 44.2 Ω | 37.7 to 41.9 Ω | 34 to 46 Ω | `make zq-seeds` on 25761dc, `doc/zq_seeds.md` (comparators schematic, training model, legs schematic) |
 | termination over 0.2 to 0.8 VDDQ at the trained codes | 56.4 to 63.5 Ω | 57.1 to 64.0 Ω | 58.0 to 61.0 Ω | 51 to 69 Ω | bench blocks, transistor legs |
 | termination over the offset bench's 16 mismatch seeds | 56.4 to 63.5 Ω | 57.1 to 64.4 Ω | 58.0 to 61.0 Ω | 51 to 69 Ω | `make zq-seeds`, as above |
-| logic bench | 64 checks, 0 failures, open reference flagged | | | 0 failures | bench logic (model, the committed typical parameters) |
-| code-0 strobe phase swept over one UI, trained point within 0.1 UI | 8 of 8 phases, worst 3.1 ps | 8 of 8 phases, worst 5.3 ps | 8 of 8 phases, worst 3.0 ps | 8.3 ps | `make logic-sweep` outside CI on 947eab7 with the parameters committed in 0c24047, 160 checks, no failure (model) |
+| logic bench | 77 checks, 0 failures, open reference flagged | | | 0 failures | bench logic (model, the committed typical parameters), with the sequencing cases of a timed-out ZQ, a retraining after a timed-out wake, a forced code while trained and a bit whose strobe stops |
+| code-0 strobe phase swept over one UI, trained point within 0.1 UI | 8 of 8 phases, worst 3.1 ps | 8 of 8 phases, worst 6.0 ps | 8 of 8 phases, worst 3.0 ps | 8.3 ps | `make logic-sweep` outside CI on 6e2406d (the logic as bit slices) with the parameters committed in 0c24047, 160 checks, no failure (model) |
 | unknown outputs after reset | 0 | | | 0 | bench reset (Icarus) |
+| analog outputs of the logic not driven by a flop | 0 of 528 bits | | | 0 | `tests/test_outputs.py` (Yosys netlist of the RTL) |
 
 ### Blocks
 
@@ -85,15 +86,28 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | lane slicers' offsets at trim 0, even / odd | 21.7 / 23.7 mV | 21.2 / 23.7 mV | 22.2 / 24.2 mV | | bench blocks, mismatch draw |
 | div8 ck8 delay from the strobe edge | 35.0 ps | 48.5 ps | 27.1 ps | within 83.3 ps | bench blocks |
 | demux8 margin on ck8 | 42 ps | 30 ps | 42 ps | | bench blocks, 12 ps search step |
-| narrowest pulse through the lane's delay line at code 127 | 48 ps | 56 ps | 40 ps | | bench blocks, pulses of 24 to 56 ps in 8 ps steps, both kinds |
+| narrowest pulse through the lane's delay line at code 127, and its margin to the strobe's narrowest pulse | 42 ps, 40.4 ps | 55 ps, 27.2 ps | 35 ps, 47.3 ps | | bench blocks, pulses of 24 to 104 ps in 8 ps steps, then 1 ps steps below the first that passed, both kinds |
+| the same over the offset bench's 16 seeds at ss | | 55 to 63 ps, margin 16.7 to 27.6 ps; 3 draws fail a training check | | | `make blocks-seeds` on 4578bfd, `doc/blocks_seeds_ss_w1.md`, listed in `signoff/pending` (strobe_pulse_on_draws) |
 | serializer jitter p-p | 2.8 ps | 8.5 ps | 2.3 ps | 4 ps at ss (architecture) | bench blocks |
-| CPU of the benches blocks / delay / offset / lane | 656 / 804 / 398 / 4204 s | 671 / 758 / 374 / 3955 s | 679 / 678 / 372 / 4070 s | 600 / 900 / 600 s, lane under 30 minutes of wall time | same run, every bench and corner at once on 8 cores; blocks over its CPU by the narrowest-pulse run of the line (about 60 s), and the lane at every corner over its time, listed in `signoff/pending` |
+| CPU of the benches blocks / delay / offset / lane | 324 / 310 / 271 / 2801 s | 294 / 276 / 266 / 2671 s | 339 / 429 / 271 / 2846 s | 600 / 900 / 600 s, lane under 30 minutes of wall time | same run, every bench and corner at once on 8 cores, beside the flow; the lane at every corner over its time, listed in `signoff/pending` |
 
-That `.ci/run` took 79 minutes on 8 cores (tests 3, spec 63, faults 13) and 20,504 CPU s over its 21 bench runs (5.70 CPU hours), which it prints bench by bench at its end; runs 5 and 6 of the flow (flow notes) shared the machine with it at the lowest priority, run 5's detailed router for its first 30 minutes and run 6 from minute 40. A second clean-clone run, of 6c7de2c (the logic's read address registered), gave the same figures with nothing beside it in 63 minutes (tests 3, spec 51, faults 9) and 18,760 CPU s; the run of 083fd5a before took 92 minutes beside another flow run. The architecture asks for 50 minutes and a lane bench under 30; both stand in `signoff/pending` with their figures, because the lane's converged time step of 1.25 ps costs 1.6 times the CPU a simulated ns of the 2 ps step (lane notes, Time step). With 2 cores the same run would take about 3.4 hours.
+That `.ci/run` took 60 minutes on 8 cores with nothing beside it (tests 1.1, spec 38.6, faults 19.9) and 25,558 CPU s over its 23 bench runs (7.10 CPU hours), which it prints bench by bench at its end. The flow took 6,348 CPU s of it and the flow's planted fault 5,842 CPU s, each run of it 20 to 30 minutes beside the other benches. The run before it, of 6c7de2c without the flow, took 63 minutes and 18,760 CPU s. The architecture asks for 50 minutes and a lane bench under 30; both stand in `signoff/pending` with their figures, because the lane's converged time step of 1.25 ps costs 1.6 times the CPU a simulated ns of the 2 ps step (lane notes, Time step). With 2 cores the same run would take about 3.6 hours.
 
 ### The logic's layout
 
-`make flow` takes the logic through OpenROAD-flow-scripts on asap7, synthesised at the slow corner, repaired once at the clock tree at slow and fast with a 5 % derate, and prints route violations and each corner's worst setup and hold slack read from the flow's own reports. The logic synthesised to 40,511 cells in run 6. Its routed layouts (OpenROAD flow notes, runs 5 and 6) have 0 route violations, setup -0.064 and -0.028 ns at slow and +0.258 and +0.266 ns at fast, and hold +0.043 and +0.046 ns at slow and +0.012 and +0.015 ns at fast. Each slow setup miss is mended in the logic (the register read after run 5, the wake's waits after run 6); the flow has not been run on the last change. Those runs took 83 and 70 minutes and 22,134 and 16,833 CPU s on 8 threads, most of it in detailed routing, so the flow is not yet a bench of the sign-off configuration: with its planted fault it would triple the CPU of CI. The five flow rows, the flow's planted fault and its 15-minute budget stay open in `signoff/pending`. `doc/logic_layout.png` shows run 6's routes on M3 to M7 (`make flow-image`). `make lvs` of the flow is left out, because it fails as installed.
+The logic is 16 bit slices (`rtl/dq_bit.sv`) and one control (`rtl/fundq_logic.sv`), registered at every bit's edge in and out, with every output to the analog side from a flop. `make flow`, the sign-off's bench `flow`, runs OpenROAD-flow-scripts' own hierarchical build on asap7: dq_bit is hardened once on M2 to M5, its timing model written at the slow and the fast corner each in a session of its own, and the control is built around 16 instances of it in one row in the order of the pads, with the bit's models in both corners' Liberty lists. Each level is timed at each corner with a 5 % derate, and each figure is the worse of the two levels.
+
+| figure | CI run of 4c874a6 | limit |
+|---|---|---|
+| route violations, both levels | 0 | 0 |
+| setup slack, slow / fast | -0.168 ns (top) / +0.251 ns | 0 ns, slow listed in `signoff/pending` |
+| hold slack, slow / fast | +0.023 ns / +0.016 ns | 0 ns |
+| cells, dq_bit / control | 2,500 / 5,964 | 2,500 / 7,000 (architecture) |
+| instances, dq_bit / top | 3,504 / 7,784 | |
+| peak memory | 6.4 GB | 8 GB (architecture) |
+| wall time and CPU | 1,811 s and 6,348 CPU s beside the other benches; 893 s and 4,155 CPU s alone (run 15 of the flow notes, aaaee64) | 15 minutes and 4,000 CPU s (architecture), listed in `signoff/pending` |
+
+The top's slow setup miss runs from deskew's wait count through the next state of its sequencer to the bits' command inputs across the row (flow notes, run 16). `doc/logic_layout.png` shows run 15's routed top with its 16 bits (`make flow-image`). `make lvs` of the flow is left out, because it fails as installed.
 
 ### Doubled wire loads
 
@@ -101,7 +115,7 @@ That `.ci/run` took 79 minutes on 8 cores (tests 3, spec 63, faults 13) and 20,5
 
 ![eye at ss](doc/eye_ss.png)
 
-The eyes at tt and ss (`doc/eye_tt.png`, `doc/eye_ss.png`) are v(pad) - v(vref) of the two counted segments of the lane runs of that clean-clone run of 083fd5a (schematic, 256 bits in the eye), folded on the eye centre by `fundq/plots.py`, which `make datasheet` runs on the run's folders. The datasheet also shows the channel's loss, the model's bathtub, a training trace, the legs' V/I with and without their diode and the delay line's code sweep.
+The eyes at tt and ss (`doc/eye_tt.png`, `doc/eye_ss.png`) are v(pad) - v(vref) of the two counted segments of the lane runs of that clean-clone run of 4c874a6 (schematic, 256 bits in the eye), folded on the eye centre by `fundq/plots.py`, which `make datasheet` runs on the run's folders. The datasheet also shows the channel's loss, the model's bathtub, a training trace, the legs' V/I with and without their diode and the delay line's code sweep.
 
 The eye width at 100 mV is printed beside the row's width at zero height and judges nothing. The energy splits as the lane's log prints it, one line a supply. The crossed corners are in `doc/crossed_corners.md`, and what is not met or not built stands in `signoff/pending`.
 
