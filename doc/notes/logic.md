@@ -88,7 +88,7 @@ Each fault below has a case of the logic bench that fails on the logic before it
 
 The retrain case also found that a new training jumped every code from the last training's value to 0 under the running strobe at the start of deskew, which fired delay_line.min_pulse 14 times (a pulse of -35.6 ps at code 0) and slicer.clock_phase 26 times in the model. Cause: offset calibration and the second ZQ calibration run with DQS toggling, and deskew set code 0 in one step. Fix: deskew first steps every bit's code down to 0 one code a word (DS_HOME), as it walks to the centre at its end. The first training after reset starts at code 0, so no earlier run saw it.
 
-The logic bench then gave 77 checks and no failure (`make logic`, typical parameters), in 69 CPU s against 50 s before the new cases. The FIFO's start at a wake (review S4) is not repaired yet and stands in `signoff/pending`.
+The logic bench then gave 77 checks and no failure (`make logic`, typical parameters), in 69 CPU s against 50 s before the new cases. With deskew's new first state and the other cycle changes, each code is checked a cycle or two later against the model's seeded slicer noise, and the lane's bit at ss trains at code 42 instead of 43 in the blocks bench (clean-clone CI run of 4c874a6); every other code of the lane's bit at tt, ss and ff is unchanged, and the sampling-point check keeps every slicer within 0.1 UI of its eye centre. The FIFO's start at a wake (review S4) is not repaired yet and stands in `signoff/pending`.
 
 ## Slow-corner paths of the hierarchical flow
 
