@@ -93,3 +93,5 @@ The logic bench then gave 77 checks and no failure (`make logic`, typical parame
 ## Slow-corner paths of the hierarchical flow
 
 The first hierarchical run of the flow (flow notes) left two setup failures at the slow corner. In the bit, -26 ps ran from the deskew run registers through the centre's adder and the compare with the next delay code into the at-centre flag: the centre is now registered with the run it belongs to, and the flag and the walk compare with that flop. It lags a new widest run by one cycle only in the step from the last sweep code into the walk, where the code is 127 and a centre never is, so the flag reads as before. In the control, -84 ps of recovery ran from the one reset synchroniser of the 1.5 GHz domain to the 17 serializers' fast flops across the row: the serializers now leave reset one fast cycle after another, along a chain of 17 flops behind the synchroniser. Equal synchronisers for each serializer would have been merged into one by synthesis. The logic bench (77 checks, no failure), the reset test and the unit benches pass after both changes.
+
+Runs 14 and 15 of the flow (flow notes) left three more paths at the slow corner, each mended in the logic: the read mux's bit select fanned out from the second address register over the bits' 352 read wires (-37 ps at `reg_rdata_o`), so the slot and the kind of a bit register are now decoded a cycle ahead into registered one-hot selects; the receive path's start compared the wait with an adder of SETTLE_WAIT in front of the bits' next div_en (-20 ps), so the sum is registered, and deskew's settle counts down to zero; and the Vref code's flop took the next ZQ codes behind ZQ's result adder (-52 ps), so it now takes the registered codes, a cycle later. The run after these (run 16, c3735f3) met all three and failed instead by -168 ps on the commands from deskew's next state to the bits across the row, which stays open (`signoff/pending`, flow_setup_slow). Each change left the logic bench at 77 checks with no failure and every trained code at tt unchanged.
