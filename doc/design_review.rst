@@ -347,8 +347,8 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
    * - S4
      - At a wake the FIFO's read side starts where the synchronised write pointer falls, so a few ps of drift can land it a word off.
      - high
-     - Start the read side a fixed number of cycles after the wake from the stored latency.
-     - not built; item fifo_start_at_wake
+     - Once trained, the read side is not restarted at a wake. It skips one read for every word sent with the strobe parked, at the stored latency, so it resumes exactly as many cycles after the park as the strobe was parked; the fill test stays as an underflow and overflow guard on reads.
+     - logic bench, wake_drift case, ``wake_strobe_early`` and ``wake_strobe_late`` (failed before the repair)
    * - S5
      - A delay write while trained jumped the code under the running strobe.
      - medium

@@ -157,9 +157,9 @@ ERR_COUNT counts only words whose bits all left the transmitter as PRBS7, found 
 Idle and wake
 -------------
 
-After training the link is active: DQS toggles, every div8 runs, and DQ sends PRBS7 when ``traffic_en`` is set and filler words (all ones) when it is not. An ``idle_req`` sends FLUSH_WORDS filler words with DQS toggling, so the slicers, demux8 and the FIFOs are flushed. DQS then parks on a word boundary (``dqs_byte_o`` 0x00, DQS low and DQSB high). After FLUSH_WORDS more cycles the gate closes, ``dqs_rx_en_o`` and ``dq_drive_en_o`` fall, the FIFOs are held in restart and ``idle`` is set. The codes, the trims and the checkers' states are held, and ``div_en_o`` stays high, so every div8 keeps its count and is not restarted at wake.
+After training the link is active: DQS toggles, every div8 runs, and DQ sends PRBS7 when ``traffic_en`` is set and filler words (all ones) when it is not. An ``idle_req`` sends FLUSH_WORDS filler words with DQS toggling, so the slicers, demux8 and the FIFOs are flushed. DQS then parks on a word boundary (``dqs_byte_o`` 0x00, DQS low and DQSB high). After FLUSH_WORDS more cycles the gate closes, ``dqs_rx_en_o`` and ``dq_drive_en_o`` fall and ``idle`` is set. The codes, the trims and the checkers' states are held, and ``div_en_o`` stays high, so every div8 keeps its count and is not restarted at wake.
 
-A ``wake_req`` enables ``dqs_rx`` and DQ with DQS still parked. After SETTLE_WAIT cycles the gate opens on the parked strobe, DQS starts toggling on a word boundary with PRBS7 on DQ, and the FIFOs restart. The wake ends when every bit has delivered one word that is error-free at the stored latency (each bit's flag a cycle after its check, through the bit's output register), which sets ``wake_done`` and fixes WAKE_CYCLES. A word that is error-free only at L - 2 or L + 2 bits (one strobe cycle) shows an extra strobe edge and sets ``extra_edge``. WAKE_TIMEOUT ends a wake that has not finished, sets ``timeout`` and leaves the link running, and you then train again. A new training clears ``wake_done``, ``extra_edge`` and the wake's ``timeout``.
+A ``wake_req`` enables ``dqs_rx`` and DQ with DQS still parked. After SETTLE_WAIT cycles the gate opens on the parked strobe, DQS starts toggling on a word boundary with PRBS7 on DQ, and the FIFOs read on at the stored latency. The wake ends when every bit has delivered one word that is error-free at the stored latency (each bit's flag a cycle after its check, through the bit's output register), which sets ``wake_done`` and fixes WAKE_CYCLES. A word that is error-free only at L - 2 or L + 2 bits (one strobe cycle) shows an extra strobe edge and sets ``extra_edge``. WAKE_TIMEOUT ends a wake that has not finished, sets ``timeout`` and leaves the link running, and you then train again. A new training clears ``wake_done``, ``extra_edge`` and the wake's ``timeout``.
 
 Port use
 --------
@@ -184,9 +184,9 @@ Port use
 Hazards
 -------
 
-A FIFO starts reading once it holds two words and then reads every cycle, so its latency is set when it starts. The latency is the same at every start while the phase of ``ck8`` against ``clk_i`` stays where it was, which holds at wake because div8 is not restarted. A ``ck8`` phase within the synchroniser's resolution window of a ``clk_i`` edge can start one word later, and the wake then times out instead of finishing.
+A FIFO starts reading once it holds two words and then reads every cycle, so its latency is set when it starts. During training each start is followed by the latency measurement. Once trained the FIFO is never restarted: it skips one read for every word that was sent with DQS parked, at the stored latency, so after a wake it reads on at exactly the latency of training, wherever ``ck8`` falls against ``clk_i``. A read that finds the FIFO empty or overfull restarts it, and the wake then times out unless the strobe came back at its latency.
 
 Verification
 ------------
 
-The unit testbenches in ``tb/unit`` run in Icarus from ``tests/test_rtl_units.py``: the generator against ``fundq/prbs.py`` (64 words of bits 0 and 3), the checker with 1 even and 3 odd errors, a known latency of 37 bits, the stream 2 bits early and late and a stuck-low input, ZQ calibration with offsets of both signs in both phases and with an open reference, offset calibration on 33 comparators whose trip points take both signs and both ends of the range, and the FIFO between unrelated clocks and across a restart. ``python3 -m fundq.reset`` runs the reset test in ``tb/reset``, and ``tests/test_reset.py`` shows that it counts an unreset register. ``tb/unit/loopback_tb.sv`` closes the logic around a simple digital model of the strobe path for a whole training, traffic, idle and wake. It is a bring-up aid with a coarse model, not the logic bench.
+The unit testbenches in ``tb/unit`` run in Icarus from ``tests/test_rtl_units.py``: the generator against ``fundq/prbs.py`` (64 words of bits 0 and 3), the checker with 1 even and 3 odd errors, a known latency of 37 bits, the stream 2 bits early and late and a stuck-low input, ZQ calibration with offsets of both signs in both phases and with an open reference, offset calibration on 33 comparators whose trip points take both signs and both ends of the range, and the FIFO between unrelated clocks, across a restart and across a parked ck8 with its reads skipped. ``python3 -m fundq.reset`` runs the reset test in ``tb/reset``, and ``tests/test_reset.py`` shows that it counts an unreset register. ``tb/unit/loopback_tb.sv`` closes the logic around a simple digital model of the strobe path for a whole training, traffic, idle and wake. It is a bring-up aid with a coarse model, not the logic bench.

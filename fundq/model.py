@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -23,8 +24,7 @@ MODEL_FILES = ["fundq_params.sv", "transport_delay.sv", "driver_leg_model.sv", "
                "zq_model.sv", "slicer_model.sv", "ser_model.sv", "channel_model.sv", "dqs_rx_model.sv",
                "delay_line_model.sv", "div8_model.sv", "demux8_model.sv", "fundq_slice_model.sv"]
 REPLAY_FILES = ["fundq_params.sv", "transport_delay.sv", "driver_leg_model.sv", "channel_model.sv"]
-ASSERTION_FILES = ["fundq_params.sv", "transport_delay.sv", "dqs_rx_model.sv", "delay_line_model.sv",
-                   "div8_model.sv", "demux8_model.sv", "slicer_model.sv"]
+ASSERTION_FILES = MODEL_FILES
 TOPS = {"logic": ("logic_tb", "fundq_logic_tb"), "replay": ("replay_tb", "replay_tb"),
         "assertions": ("assertions_tb", "block_assertions_tb")}
 
@@ -286,6 +286,14 @@ def stale(path):
     log(f"model: {path} matches its inputs in the tree, made from a {'clean' if clean else 'dirty'} tree")
 
 
+def wake_row_ns():
+    """The specification's bound on the wake, from the limits."""
+    rows = [row for row in tomllib.loads(spice.LIMITS.read_text()).get("spec", []) if row.get("name") == "wake"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise ModelError(f"{spice.LIMITS} holds no single wake row with a max")
+    return float(rows[0]["max"])
+
+
 def logic_bench(params, folder, seed, all_corners=False):
     """Every case of the logic bench; returns the checks and the open-reference flag."""
     start = children_cpu_s()
@@ -295,6 +303,7 @@ def logic_bench(params, folder, seed, all_corners=False):
     # the sequencing cases check flags and counts, not the eye, so they train on the sweep's word count
     runs += [(name, params, [f"+deskew_words={SWEEP_DESKEW_WORDS}"])
              for name in ("retrain", "forced_code", "silent_bit")]
+    runs.append(("wake_drift", params, [f"+deskew_words={SWEEP_DESKEW_WORDS}", f"+wake_row_ns={wake_row_ns():g}"]))
     for corner_file in sweep_params(params) if all_corners else [Path(params)]:
         for step in range(PHASES):
             phase = step * UI_PS / PHASES

@@ -11,6 +11,7 @@ module dq_bit import fundq_pkg::*; (
   // from the control, each registered at this edge
   input  bit_cmd_t                     cmd_i,
   input  logic                         prbs_sent_i,
+  input  logic                         strobe_sent_i,
   input  logic [6:0]                   tx_state_i,
   input  logic [WORDS_BITS-1:0]        offset_words_i,
   input  logic [WORDS_BITS-1:0]        deskew_words_i,
@@ -45,6 +46,7 @@ module dq_bit import fundq_pkg::*; (
   // inputs
   bit_cmd_t              cmd_q;
   logic                  prbs_sent_q;
+  logic                  strobe_sent_q;
   logic [6:0]            tx_state_q;
   logic [WORDS_BITS-1:0] offset_words_q;
   logic [WORDS_BITS-1:0] deskew_words_q;
@@ -58,6 +60,7 @@ module dq_bit import fundq_pkg::*; (
     if (!rst_ni) begin
       cmd_q          <= BIT_CMD_RESET;
       prbs_sent_q    <= 1'b0;
+      strobe_sent_q  <= 1'b0;
       tx_state_q     <= '0;
       offset_words_q <= '0;
       deskew_words_q <= '0;
@@ -69,6 +72,7 @@ module dq_bit import fundq_pkg::*; (
     end else begin
       cmd_q          <= cmd_i;
       prbs_sent_q    <= prbs_sent_i;
+      strobe_sent_q  <= strobe_sent_i;
       tx_state_q     <= tx_state_i;
       offset_words_q <= offset_words_i;
       deskew_words_q <= deskew_words_i;
@@ -99,6 +103,7 @@ module dq_bit import fundq_pkg::*; (
   sync_2ff u_rst_ck8_sync (.clk_i(ck8_i), .rst_ni(ck8_reset_n), .d_i(1'b1), .q_o(rst_ck8_n));
 
   // strobe FIFO
+  logic                 skip_q;
   logic                 rx_valid;
   logic [WORD_BITS-1:0] rx_word;
 
@@ -109,6 +114,7 @@ module dq_bit import fundq_pkg::*; (
     .rclk_i    (clk_i),
     .rrst_ni   (rst_ni),
     .restart_i (cmd_q.fifo_restart),
+    .skip_i    (skip_q),
     .rvalid_o  (rx_valid),
     .rdata_o   (rx_word)
   );
@@ -300,6 +306,17 @@ module dq_bit import fundq_pkg::*; (
   assign words_back = latency_q[7:4];
   assign count_bit  = sent[words_back - 1'b1] && (latency_q[3:0] == '0 || sent[words_back]);
 
+  // Once trained, the read side skips a cycle for every word sent with the strobe
+  // parked, so a wake resumes at the stored latency wherever ck8 falls against the
+  // word clock. The word read in the next cycle completed on the strobe word q or
+  // q + 1 back (the strobe path is the longer), so the flag is taken a word early: a
+  // skip a word early reads the last word before the park after the wake, unchecked,
+  // while one a word late would read an unwritten slot.
+  logic [14:0] strobed_q;
+  logic [15:0] strobed;
+
+  assign strobed = {strobed_q, strobe_sent_q};
+
   // Words checked while the trained link counts errors, since traffic_en was last set,
   // so that a bit that stops checking cannot read as a clean one.
   logic                    traffic_q;
@@ -357,6 +374,8 @@ module dq_bit import fundq_pkg::*; (
       even_q       <= '0;
       odd_q        <= '0;
       sent_q       <= '0;
+      strobed_q    <= '0;
+      skip_q       <= 1'b0;
       traffic_q    <= 1'b0;
       checked_q    <= '0;
       rdata_q      <= '0;
@@ -385,6 +404,8 @@ module dq_bit import fundq_pkg::*; (
       even_q       <= even_d;
       odd_q        <= odd_d;
       sent_q       <= sent[14:0];
+      strobed_q    <= strobed[14:0];
+      skip_q       <= cmd_q.trained && !strobed[words_back - 3'd4];
       traffic_q    <= cmd_q.traffic;
       checked_q    <= checked_d;
       if (cmd_q.store) begin

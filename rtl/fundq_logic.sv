@@ -314,6 +314,7 @@ module fundq_logic import fundq_pkg::*; (
   logic [2:0]                        ofs_step_next;
   bit_cmd_t                          bit_cmd;
   logic                              dq_prbs;
+  logic                              dqs_toggle;
   logic [NBITS-1:0]                  ofs_counted;
   logic [NBITS-1:0]                  ds_counted;
   logic [NBITS-1:0]                  at_centre;
@@ -354,6 +355,7 @@ module fundq_logic import fundq_pkg::*; (
       .rx_word_i      (rx_word_i[b]),
       .cmd_i          (bit_cmd),
       .prbs_sent_i    (dq_prbs),
+      .strobe_sent_i  (dqs_toggle),
       .tx_state_i     (prbs_window_next[8*b +: 7]),
       .offset_words_i (offset_words),
       .deskew_words_i (deskew_words),
@@ -496,7 +498,7 @@ module fundq_logic import fundq_pkg::*; (
           drive.dqs_rx_en    = link_state.dqs_rx_en;
           drive.dqs_gate     = link_state.dqs_gate;
           drive.div_en       = 1'b1;
-          drive.fifo_restart = link_state.fifo_restart;
+          drive.fifo_restart = 1'b0;
           drive.dq_prbs      = link_state.waking || (link_state.active && traffic);
         end
       end
@@ -523,6 +525,7 @@ module fundq_logic import fundq_pkg::*; (
   assign dqs_rx_en_o   = drive_q.dqs_rx_en;
   assign dqs_gate_o    = drive_q.dqs_gate;
   assign dq_prbs       = drive_q.dq_prbs;
+  assign dqs_toggle    = drive_q.dqs_toggle;
 
   // commands to the bits, registered at each bit's edge
   always_comb begin
@@ -545,7 +548,7 @@ module fundq_logic import fundq_pkg::*; (
   logic [NBITS-1:0][WORD_BITS-1:0] tx_word;
   logic [WORD_BITS-1:0]            dqs_word;
 
-  assign dqs_word = drive_q.dqs_toggle ? DQS_WORD : '0;
+  assign dqs_word = dqs_toggle ? DQS_WORD : '0;
 
   for (genvar b = 0; b < NBITS; b++) begin : g_tx
     assign tx_word[b] = dq_prbs ? prbs_window[8*b +: WORD_BITS] : FILLER_WORD;

@@ -114,7 +114,6 @@ package fundq_pkg;
     logic dq_drive_en;
     logic dqs_rx_en;
     logic dqs_gate;
-    logic fifo_restart;
   } link_t;
 
   // a bit's local read port: BIT_b fields, TRIM_b or WORDS_b in the low bits

@@ -10,6 +10,7 @@ module strobe_fifo import fundq_pkg::*; (
   input  logic                 rclk_i,
   input  logic                 rrst_ni,
   input  logic                 restart_i,
+  input  logic                 skip_i,
   output logic                 rvalid_o,
   output logic [WORD_BITS-1:0] rdata_o
 );
@@ -62,8 +63,9 @@ module strobe_fifo import fundq_pkg::*; (
 
   assign fill = wptr_sync - rptr_q;
 
-  // Once streaming, read every cycle, so the latency stays as it was at
-  // the start. A level of zero means the write clock has stopped.
+  // Once streaming, read every cycle whose word was strobed, so the latency stays as
+  // it was at the start, through a parked strobe too. A level of zero at a read means
+  // the write clock has stopped.
   always_comb begin
     state_d     = state_q;
     rptr_d      = rptr_q;
@@ -83,7 +85,9 @@ module strobe_fifo import fundq_pkg::*; (
         end
       end
       READ_STREAM: begin
-        if (fill == '0 || fill > (PtrBits+1)'(FIFO_DEPTH)) begin
+        if (skip_i) begin
+          rptr_d = rptr_q;
+        end else if (fill == '0 || fill > (PtrBits+1)'(FIFO_DEPTH)) begin
           rptr_d  = wptr_sync;
           state_d = READ_FILL;
         end else begin

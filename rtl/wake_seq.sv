@@ -186,12 +186,8 @@ module wake_seq import fundq_pkg::*; (
         link.dqs_gate    = 1'b1;
       end
       W_RX_ON: begin
-        link.dq_drive_en  = 1'b1;
-        link.dqs_rx_en    = 1'b1;
-        link.fifo_restart = 1'b1;
-      end
-      W_IDLE: begin
-        link.fifo_restart = 1'b1;
+        link.dq_drive_en = 1'b1;
+        link.dqs_rx_en   = 1'b1;
       end
       default: ;
     endcase

@@ -166,3 +166,13 @@ def test_fifo_restart(fifo_log):
     assert found["restart_words"] >= 190
     assert found["restart_order_errors"] == 0
     assert found["restart_gaps"] == 0
+
+
+def test_fifo_park_skips_without_restart(fifo_log):
+    # every read skipped while ck8 was parked, then the words go on in order with no
+    # refill, so the latency holds
+    found = figures(fifo_log)
+    assert found["park_skipped"] == 12
+    assert found["park_gaps"] == 0
+    assert found["park_order_errors"] == 0
+    assert found["park_words"] >= 95

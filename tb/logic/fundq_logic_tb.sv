@@ -10,6 +10,8 @@ module fundq_logic_tb import fundq_pkg::*; ();
   localparam int  TrafficWords = 256;
   localparam int  WakeCheckWords = 64;
   localparam real WakeShiftPs = -10.0;
+  localparam real DriftPs [2] = '{-10.0, 10.0};
+  localparam real SyncEdgePs = 4.0;
   localparam int  WakeBoundWords = 750;
   localparam real SlicerNoiseV = 1.0e-3;
 
@@ -44,6 +46,7 @@ module fundq_logic_tb import fundq_pkg::*; ();
   logic [NBITS-1:0]          ck8_stopped = '0;
   logic [NBITS-1:0]          ck8_logic;
   logic [NBITS-1:0][15:0]    rx_word;
+  logic [NBITS-1:0][15:0]    rx_word_logic;
   logic [NBITS-1:0]          rx_valid;
 
   // model controls
@@ -60,6 +63,7 @@ module fundq_logic_tb import fundq_pkg::*; ();
   int                        tap_setting = 1;
   int                        deskew_words = 0;
   int                        offset_words = 0;
+  real                       wake_row_ns = 0.0;
   int                        cal_words [NBITS];
 
   // codes against model time, with +trace
@@ -108,7 +112,7 @@ module fundq_logic_tb import fundq_pkg::*; ();
     .dqs_rx_en_o   (dqs_rx_en),
     .dqs_gate_o    (dqs_gate),
     .ck8_i         (ck8_logic),
-    .rx_word_i     (rx_word),
+    .rx_word_i     (rx_word_logic),
     .rx_valid_o    (rx_valid)
   );
 
@@ -157,8 +161,45 @@ module fundq_logic_tb import fundq_pkg::*; ();
 
   logic started = 1'b0;
 
+  // In the wake_drift case each bit's ck8 and word reach the logic through a delay
+  // of the bench's own, which sets where ck8 falls against the word clock.
+  logic [NBITS-1:0]       ck8_late;
+  logic [NBITS-1:0][15:0] rx_word_late;
+  real                    ck8_delay_ps [NBITS];
+  real                    ck8_logic_rise_ps [NBITS];
+  real                    ck8_target_ps [NBITS];
+  bit                     ck8_delayed = 0;
+  bit                     spreading = 0;
+
+  for (genvar b = 0; b < NBITS; b++) begin : g_late
+    transport_delay #(.Width(17)) u_late (.q_o({ck8_late[b], rx_word_late[b]}));
+    bit restarted = 0;
+
+    initial ck8_delay_ps[b] = 0.0;
+
+    // The delay is set once, from 0, at the first ck8 edge after deskew's final
+    // restart, so every edge queued before it leaves first.
+    always @(posedge div_en[b]) if (spreading && u_logic.u_deskew.final_q) restarted = 1;
+
+    always @(ck8[b] or rx_word[b]) begin
+      if (ck8_delayed) begin
+        if (ck8[b] && restarted) begin
+          real move_ps;
+          move_ps = ck8_target_ps[b] - after_word_edge($realtime);
+          ck8_delay_ps[b] = move_ps - WordPs * $floor(move_ps / WordPs);
+          restarted = 0;
+        end
+        u_late.schedule({ck8[b], rx_word[b]}, $realtime + ck8_delay_ps[b]);
+      end
+    end
+
+    always @(posedge ck8_logic[b]) ck8_logic_rise_ps[b] = $realtime;
+
+    assign rx_word_logic[b] = ck8_delayed ? rx_word_late[b] : rx_word[b];
+  end
+
   // a bit whose strobe stops
-  assign ck8_logic = ck8 & ~ck8_stopped;
+  assign ck8_logic = (ck8_delayed ? ck8_late : ck8) & ~ck8_stopped;
 
   // Count words that reach each bit during offset calibration, and capture words
   // while asked to. One process serves every bit to keep the event list short.
@@ -501,6 +542,63 @@ module fundq_logic_tb import fundq_pkg::*; ();
     check("silent_bit_caught", !ok, detail);
   endtask
 
+  // where a rising edge falls after the word clock's rising edge, in (-W/2, W/2]
+  function automatic real after_word_edge(real at_ps);
+    real phase_ps = (at_ps - FastHalfPs) - WordPs * $floor((at_ps - FastHalfPs) / WordPs);
+    return phase_ps > 0.5 * WordPs ? phase_ps - WordPs : phase_ps;
+  endfunction
+
+  // Train with every bit's ck8 moved to its own eighth of the word period, bits 0 to
+  // 7 just after the word clock's edge and 8 to 15 just before it, then wake with
+  // every strobe 10 ps earlier and 10 ps later than at training.
+  task automatic spread_phases();
+    for (int b = 0; b < NBITS; b++)
+      ck8_target_ps[b] = real'(b % 8) * WordPs / 8.0 + (b < 8 ? SyncEdgePs : -SyncEdgePs);
+    ck8_delayed = 1;
+    spreading = 1;
+  endtask
+
+  task automatic check_wake_drift();
+    logic [31:0] status;
+    logic [31:0] errors_before;
+    logic [31:0] errors_after;
+    real wake_ps;
+    real shift_ps = 0.0;
+    int after_bits = 0;
+    int before_bits = 0;
+    int missed_bits = 0;
+    string phases = "";
+
+    for (int b = 0; b < NBITS; b++) begin
+      real phase_ps = after_word_edge(ck8_logic_rise_ps[b]);
+      real miss_ps = after_word_edge(phase_ps - ck8_target_ps[b] + FastHalfPs);
+      if (phase_ps > 0.0 && phase_ps < -WakeShiftPs) after_bits++;
+      if (phase_ps <= 0.0 && phase_ps > WakeShiftPs) before_bits++;
+      if (miss_ps > -WakeShiftPs || miss_ps < WakeShiftPs) missed_bits++;
+      phases = {phases, $sformatf(" %.1f", phase_ps)};
+    end
+    $display("note ck8 after the word clock's edge, bits 0 to 15 (ps):%s", phases);
+    check("phases_spread", missed_bits == 0 && after_bits > 0 && before_bits > 0,
+          $sformatf("%0d bits off their eighth of the word; %0d within %.0f ps after the word clock's edge, %0d before",
+                    missed_bits, after_bits, -WakeShiftPs, before_bits));
+    check_traffic("traffic_spread", TrafficWords / 4);
+
+    // wake with the strobe moved each way
+    foreach (DriftPs[i]) begin
+      string name = DriftPs[i] < 0.0 ? "wake_strobe_early" : "wake_strobe_late";
+      idle_and_wake(1'b0, DriftPs[i] - shift_ps, 1'b0, status, wake_ps);
+      shift_ps = DriftPs[i];
+      read_register(ADDR_ERR_COUNT, errors_before);
+      wait_words(WakeCheckWords);
+      read_register(ADDR_ERR_COUNT, errors_after);
+      read_register(ADDR_STATUS, status);
+      check(name, status[STATUS_WAKE_DONE] && !status[STATUS_TIMEOUT] && !status[STATUS_EXTRA_EDGE] &&
+            wake_ps * 1e-3 <= wake_row_ns && errors_after == errors_before,
+            $sformatf("STATUS 0x%03x after %.1f ns against %.0f ns, %0d errors in %0d words after wake", status,
+                      wake_ps * 1e-3, wake_row_ns, errors_after - errors_before, WakeCheckWords));
+    end
+  endtask
+
   task automatic report_flags(logic [31:0] status);
     figure("cal_fail", status[STATUS_CAL_FAIL]);
     figure("timeout", status[STATUS_TIMEOUT]);
@@ -611,8 +709,10 @@ module fundq_logic_tb import fundq_pkg::*; ();
     void'($value$plusargs("phase_ps=%f", phase_ps));
     void'($value$plusargs("deskew_words=%d", deskew_words));
     void'($value$plusargs("offset_words=%d", offset_words));
+    if (!$value$plusargs("wake_row_ns=%f", wake_row_ns) && case_name == "wake_drift")
+      $fatal(1, "fundq_logic_tb: the wake_drift case needs +wake_row_ns");
     if (!(case_name inside {"cold", "train", "phase", "open_reference", "saturated", "retrain", "forced_code",
-                            "silent_bit"}))
+                            "silent_bit", "wake_drift"}))
       $fatal(1, "fundq_logic_tb: unknown case %s", case_name);
     u_model.load(params);
     $display("case %s start, parameters %s, seed %0d, tap %0d", case_name, params, seed, tap_setting);
@@ -622,6 +722,7 @@ module fundq_logic_tb import fundq_pkg::*; ();
     // set up the case
     trains = !(case_name inside {"open_reference", "saturated"});
     if (case_name == "phase") strobe_shift_ps = phase_ps;
+    if (case_name == "wake_drift") spread_phases();
     if (case_name == "open_reference") begin
       open_reference = 1'b1;
       stop_mask = 32'(1 << STATUS_CAL_FAIL | 1 << STATUS_TIMEOUT);
@@ -639,12 +740,13 @@ module fundq_logic_tb import fundq_pkg::*; ();
     if (!trains) begin
       check_zq_failure(status, train_ps);
       check_stopped();
-    end else if (case_name inside {"retrain", "forced_code", "silent_bit"}) begin
+    end else if (case_name inside {"retrain", "forced_code", "silent_bit", "wake_drift"}) begin
       check("train_done", status[STATUS_TRAIN_DONE] && !status[STATUS_CAL_FAIL] && !status[STATUS_TIMEOUT] &&
             !status[STATUS_DESKEW_FAIL], $sformatf("STATUS 0x%03x after %.2f us", status, train_ps * 1e-6));
       if (case_name == "retrain") check_retrain();
       if (case_name == "forced_code") check_forced_code();
       if (case_name == "silent_bit") check_silent_bit();
+      if (case_name == "wake_drift") check_wake_drift();
     end else begin
       figure(case_name == "phase" ? "train_us" : "train_cold_us", train_ps * 1e-6);
       check("train_done", status[STATUS_TRAIN_DONE] && !status[STATUS_CAL_FAIL] && !status[STATUS_TIMEOUT] &&

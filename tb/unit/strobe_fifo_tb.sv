@@ -11,6 +11,7 @@ module strobe_fifo_tb;
   logic rst_n = 1'b1;
   initial #1 rst_n = 1'b0;
   logic restart = 1'b1;
+  logic skip = 1'b0;
   logic running = 1'b0;
 
   always #666 rclk = ~rclk;
@@ -31,7 +32,7 @@ module strobe_fifo_tb;
 
   strobe_fifo u_fifo (
     .wclk_i(wclk), .wrst_ni(rst_n), .wdata_i(wdata),
-    .rclk_i(rclk), .rrst_ni(rst_n), .restart_i(restart),
+    .rclk_i(rclk), .rrst_ni(rst_n), .restart_i(restart), .skip_i(skip),
     .rvalid_o(rvalid), .rdata_o(rdata)
   );
 
@@ -41,6 +42,14 @@ module strobe_fifo_tb;
   int          gaps = 0;
   logic [15:0] last = '0;
   logic        started = 1'b0;
+  logic        skip_seen = 1'b0;
+  int          skipped = 0;
+
+  // the read data lags the skip by a cycle
+  always @(posedge rclk) begin
+    skip_seen <= skip;
+    if (skip_seen) skipped++;
+  end
 
   always @(posedge rclk) begin
     if (rvalid) begin
@@ -48,7 +57,7 @@ module strobe_fifo_tb;
       last = rdata;
       started = 1'b1;
       words++;
-    end else if (started && !restart) begin
+    end else if (started && !restart && !skip_seen) begin
       gaps++;
     end
   end
@@ -78,6 +87,23 @@ module strobe_fifo_tb;
     $display("restart_words = %0d", words);
     $display("restart_order_errors = %0d", order_errors);
     $display("restart_gaps = %0d", gaps);
+
+    // park ck8 for 12 cycles and skip 12 reads, three cycles later, without a restart
+    order_errors = 0;
+    gaps = 0;
+    words = 0;
+    running = 1'b0;
+    repeat (3) @(posedge rclk);
+    skip = 1'b1;
+    repeat (9) @(posedge rclk);
+    running = 1'b1;
+    repeat (3) @(posedge rclk);
+    skip = 1'b0;
+    repeat (100) @(posedge rclk);
+    $display("park_words = %0d", words);
+    $display("park_order_errors = %0d", order_errors);
+    $display("park_gaps = %0d", gaps);
+    $display("park_skipped = %0d", skipped);
     $display("done = 1");
     $finish;
   end

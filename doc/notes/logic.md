@@ -88,7 +88,13 @@ Each fault below has a case of the logic bench that fails on the logic before it
 
 The retrain case also found that a new training jumped every code from the last training's value to 0 under the running strobe at the start of deskew, which fired delay_line.min_pulse 14 times (a pulse of -35.6 ps at code 0) and slicer.clock_phase 26 times in the model. Cause: offset calibration and the second ZQ calibration run with DQS toggling, and deskew set code 0 in one step. Fix: deskew first steps every bit's code down to 0 one code a word (DS_HOME), as it walks to the centre at its end. The first training after reset starts at code 0, so no earlier run saw it.
 
-The logic bench then gave 77 checks and no failure (`make logic`, typical parameters), in 69 CPU s against 50 s before the new cases. With deskew's new first state and the other cycle changes, each code is checked a cycle or two later against the model's seeded slicer noise, and the lane's bit at ss trains at code 42 instead of 43 in the blocks bench (clean-clone CI run of 4c874a6); every other code of the lane's bit at tt, ss and ff is unchanged, and the sampling-point check keeps every slicer within 0.1 UI of its eye centre. The FIFO's start at a wake (review S4) is not repaired yet and stands in `signoff/pending`.
+The logic bench then gave 77 checks and no failure (`make logic`, typical parameters), in 69 CPU s against 50 s before the new cases. With deskew's new first state and the other cycle changes, each code is checked a cycle or two later against the model's seeded slicer noise, and the lane's bit at ss trains at code 42 instead of 43 in the blocks bench (clean-clone CI run of 4c874a6); every other code of the lane's bit at tt, ss and ff is unchanged, and the sampling-point check keeps every slicer within 0.1 UI of its eye centre.
+
+## The FIFO's start at a wake
+
+At a wake every FIFO's read side restarted and began reading once the synchronised write pointer stood two words ahead. Where ck8 fell a few ps from the word clock's edge, the synchroniser saw the pointer a cycle earlier or later than at training, so the read began a word off the latency that the checker had stored, no clean word came and the wake timed out. The wake_drift case of the logic bench sets each bit's ck8 to its own eighth of the word period against the word clock from deskew's final restart (bit 0 4.2 ps after the word clock's edge, bit 8 3.8 ps before it, typical parameters), then wakes with every strobe 10 ps earlier and 10 ps later. On the logic before the repair both wakes failed: timed out after 82.7 ns and after the bench's bound of 1000 ns, with 536 and 537 errors in the 64 words that followed.
+
+Fix: once trained, the read side is never restarted. Each bit keeps a history of the words sent with the strobe toggling, beside that of the PRBS words, and the FIFO skips a read for every word sent with the strobe parked, at the stored latency. The reads therefore resume exactly as many cycles after the park as the strobe was parked, wherever ck8 falls against the word clock. The flag is taken one word early, because the word read completed on the strobe word q or q + 1 back (the strobe path is the longer), and a skip one word early only reads the last word before the park after the wake, unchecked, while one a word late would read an unwritten slot. The fill test still guards every read against underflow and overflow. After the repair both wakes end in 25.3 ns with no error in 64 words at the typical, slow and fast parameters, and the unit FIFO bench parks ck8 for 12 cycles, skips 12 reads and reads on with no refill.
 
 ## Slow-corner paths of the hierarchical flow
 
