@@ -397,8 +397,8 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
    * - V2
      - Five of eleven block models assert nothing.
      - low
-     - Assertions in driver_leg, ser, vref_dac, zq and the slice model.
-     - not built; item block_model_assertions_rest
+     - Assertions in driver_leg, ser, vref_dac, zq and the slice model: no leg with pull-up and pull-down on at once, bytes launched in order, the reference settled before a slicer decides on it, the ZQ replica moved only after its comparator settled, every code inside its range.
+     - the model's assertion bench, one firing case for each (tests/test_model_assertions.py); none fires in the logic bench or the training at ss and ff
    * - X1
      - The line's narrowest-pulse search stopped at 56 ps, so a draw that needs more stops the lane bench.
      - high

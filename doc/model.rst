@@ -82,10 +82,83 @@ Each block model asserts what its transistors must hold. A violated assertion pr
    * - ``slicer.clock_phase``
      - each phase of the slicer's clock is at least 0.75 UI, because the trip tables were measured with phases of one UI
      - the slicer characterisation
+   * - ``ser.phase_order``
+     - every byte is launched 8 UI after the one before, within 1 ps, because the 2:1 and 4:1 stages take their phases from the 1.5 GHz clock and the channel counts UIs on an unbroken grid
+     - the circuit
+   * - ``driver_leg.pu_pd_overlap``
+     - no leg has its pull-up and its pull-down switched on at once
+     - the circuit
+   * - ``driver_leg.code_range``
+     - the leg's code is 0 to 63
+     - the leg tables
+   * - ``vref_dac.settled_before_use``
+     - no slicer clock edge with ``cal`` low comes before vref has settled to half an LSB, with the ladder's output followed as one pole of 310 ns, so that a step of n codes takes 310 ns × ln(2n)
+     - transients of the vref_dac circuit alone at ss, 215 to 1364 ns for steps of 1 to 63 codes down to code 0, the slowest pole taken at every corner (model notes)
+   * - ``zq.cmp_settled``
+     - inside a search, the replica moves no sooner than 0.5 ns plus two word cycles after the last change of the comparator's inputs
+     - a transient of the pull-up leg on the pad against 240 Ω (within 1 mV 161 ps after a code step at ss, model notes), and the comparator's next decision at 6 GHz with its 55 ps from clock to output at ss
+   * - ``zq.code_range``
+     - the replica's code is 0 to 63
+     - the leg tables
+   * - ``slice.code_range``
+     - the tap is 0 to 2, every leg and Vref code 0 to 63, every delay code 0 to 127 and every trim −63 to +63
+     - the tables and the driver's settings
 
-Codes need no assertion of their own: every code is as wide as its table, and the reader requires an entry at every index.
+The slice turns on the transmitter's pull-downs with ``dq_drive_en``, the far end's pull-ups with ``dq_odt_en``, and the ZQ replica's pull-up in phase 0 and its pull-down in phase 1. The model's transmitter pulls down only, as the channel equation above does, so none of these legs can overlap as the slice drives them. The assertion guards the wiring of any new leg.
 
-``tb/model/block_assertions_tb.sv`` drives the five models directly. Its clean case runs the strobe path from DQS to ck8 and fires none, and each other case breaks one rule and fires that assertion alone (``tests/test_model_assertions.py``).
+Every slicer decides on one edge of its bit's strobe, the even slicer on the rising and the odd slicer on the falling edge, so the reference DAC's model counts every edge of every bit's slicer clock as a use of vref. With ``cal`` high both slicer inputs are tied to vref, and such edges do not count.
+
+The model cannot see which reading of the ZQ comparator the logic uses. The logic reads the comparator through a two-flop synchroniser on the word clock and moves the replica only after a reading, so the reading behind a move was taken at least two word cycles (2.67 ns) before it. The comparator's inputs are the replica's code, phase and swap, its trim, ``cal`` and the calibrated pull-up. The logic parks the replica at code 0, so a move from code 0 starts a search and is not judged. A move less than two word cycles after the last change cannot rest on a reading of that step, and is the search's time-out, so it is not judged either.
+
+The slice's ports are as wide as their tables, so only the tap, whose field also holds 3, can leave its range there. The leg and ZQ models take their codes as integers and check them, so that a testbench that drives a block alone is checked too.
+
+``tb/model/block_assertions_tb.sv`` drives the block models directly, with a slice of two bits for the slice's own assertion. Its clean case runs the strobe path from DQS to ck8, twelve bytes through the serializer and a ZQ search in steps of 4 ns, and fires none. Each other case breaks one rule and fires that assertion alone (``tests/test_model_assertions.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what it does
+     - fires
+   * - ``narrow_pulse``
+     - a 10 ps pulse into the delay line
+     - ``delay_line.min_pulse``
+   * - ``early_use``
+     - gate and div8 take the strobe 100 ps after the receiver's enable
+     - ``dqs_rx.settled_before_use``
+   * - ``restart_unseen``
+     - div8's enable low and high again with the strobe stopped
+     - ``div8.restart_seen``
+   * - ``ck8_at_edge``
+     - ck8 moves 2 ps after demux8's falling clock
+     - ``demux8.ck8_clear``
+   * - ``short_phase``
+     - a 30 ps decision phase at the slicer
+     - ``slicer.clock_phase``
+   * - ``late_byte``
+     - one edge of the 1.5 GHz clock a UI late
+     - ``ser.phase_order``
+   * - ``leg_overlap``
+     - a leg's pull-down switched on while its pull-up is on
+     - ``driver_leg.pu_pd_overlap``
+   * - ``leg_code``
+     - a leg at code 64
+     - ``driver_leg.code_range``
+   * - ``vref_unsettled``
+     - a slicer decision 1 ns after the Vref code moved
+     - ``vref_dac.settled_before_use``
+   * - ``zq_early_read``
+     - a replica move 3 ns after the one before, which puts the reading 0.33 ns after it
+     - ``zq.cmp_settled``
+   * - ``zq_trim_in_search``
+     - the comparator's trim written inside a search, and the replica moved 3 ns later
+     - ``zq.cmp_settled``
+   * - ``zq_code``
+     - the replica at code 64
+     - ``zq.code_range``
+   * - ``bad_tap``
+     - the slice's tap at 3
+     - ``slice.code_range``
 
 The assertions found two faults of the training, both mended in the logic. div8's first enable came 1.3 ns before the first strobe edge reached it, so the transistor div8 would have kept the count it powered up with. Its enable now stays low for four words more (``STROBE_START_WORDS``), the strobe's 3.7 ns from its start to div8 at tt and a word to spare. Deskew jumped every code from 127 to its centre under the running strobe, which cut one pulse of both clocks to −125 ps at tt. It now walks each code to its centre one code a word, which adds at most 127 words (0.17 µs) to training.
 

@@ -53,6 +53,34 @@ module fundq_slice_model #(
   logic               strobe;
   logic               strobe_gated;
 
+  // Check every code against its table and the tap against the driver's settings.
+  // With the present port widths only the tap can leave its range, and the other
+  // checks catch a port that no longer matches its table.
+  always @(tap_i or code_pu_i or code_pd_i or zq_code_i or vref_code_i or trim_i or zq_trim_i or delay_code_i) begin
+    automatic int trim_last = fundq_params::TrimCodes / 2;
+    code_in_range("tap", -1, int'(tap_i), 0, 2);
+    code_in_range("code_pu", -1, int'(code_pu_i), 0, fundq_params::LegCodes - 1);
+    code_in_range("code_pd", -1, int'(code_pd_i), 0, fundq_params::LegCodes - 1);
+    code_in_range("zq_code", -1, int'(zq_code_i), 0, fundq_params::LegCodes - 1);
+    code_in_range("vref_code", -1, int'(vref_code_i), 0, fundq_params::VrefCodes - 1);
+    code_in_range("zq_trim", -1, signed_trim(zq_trim_i), -trim_last, trim_last);
+    for (int b = 0; b < Bits; b++) begin
+      code_in_range("delay_code", b, int'(delay_code_i[b]), 0, fundq_params::DelayCodes - 1);
+      code_in_range("even trim", b, signed_trim(trim_i[b][0]), -trim_last, trim_last);
+      code_in_range("odd trim", b, signed_trim(trim_i[b][1]), -trim_last, trim_last);
+    end
+  end
+
+  function automatic void code_in_range(string name, int b, int code, int low, int high);
+    if (code < low || code > high)
+      fundq_params::assertion_failed("slice.code_range", $sformatf("%s%s at %0d, outside %0d to %0d", name,
+                                                                   b < 0 ? "" : $sformatf(" of bit %0d", b), code, low, high));
+  endfunction
+
+  function automatic int signed_trim(logic [6:0] trim);
+    return trim[6] ? -int'(trim[5:0]) : int'(trim[5:0]);
+  endfunction
+
   // transmit
   assign lanes = {dqs_byte_i, tx_byte_i};
 
@@ -66,8 +94,23 @@ module fundq_slice_model #(
     .jitter_ps_o (jitter_ps)
   );
 
-  driver_leg_model #(.PullUp(1'b0)) u_leg_pd (.code_i(code_pd_i), .scale_i(1.0), .g_s_o(g_pd_s));
-  driver_leg_model #(.PullUp(1'b1)) u_leg_pu (.code_i(code_pu_i), .scale_i(pull_up_scale_i), .g_s_o(g_pu_s));
+  // The model's transmitter pulls down only and takes its high level from the far
+  // end's termination, whose legs pull up only.
+  driver_leg_model #(.PullUp(1'b0)) u_leg_pd (
+    .code_i      (int'(code_pd_i)),
+    .scale_i     (1.0),
+    .pull_up_i   (1'b0),
+    .pull_down_i (dq_drive_en_i),
+    .g_s_o       (g_pd_s)
+  );
+
+  driver_leg_model #(.PullUp(1'b1)) u_leg_pu (
+    .code_i      (int'(code_pu_i)),
+    .scale_i     (pull_up_scale_i),
+    .pull_up_i   (dq_odt_en_i),
+    .pull_down_i (1'b0),
+    .g_s_o       (g_pu_s)
+  );
 
   channel_model #(.Bits(Bits)) u_channel (
     .index_i     (launch_index),
@@ -82,13 +125,27 @@ module fundq_slice_model #(
     .dqs_o       (dqs_pad)
   );
 
-  // ZQ replica legs and comparator
-  driver_leg_model #(.PullUp(1'b0)) u_zq_leg_pd (.code_i(zq_code_i), .scale_i(1.0), .g_s_o(g_zq_pd_s));
-  driver_leg_model #(.PullUp(1'b1)) u_zq_leg_pu (.code_i(zq_code_i), .scale_i(pull_up_scale_i), .g_s_o(g_zq_pu_s));
+  // ZQ replica leg, its pull-up against the reference in phase 0 and its pull-down
+  // against the calibrated pull-up in phase 1
+  driver_leg_model #(.PullUp(1'b0)) u_zq_leg_pd (
+    .code_i      (int'(zq_code_i)),
+    .scale_i     (1.0),
+    .pull_up_i   (!zq_phase_i),
+    .pull_down_i (zq_phase_i),
+    .g_s_o       (g_zq_pd_s)
+  );
+
+  driver_leg_model #(.PullUp(1'b1)) u_zq_leg_pu (
+    .code_i      (int'(zq_code_i)),
+    .scale_i     (pull_up_scale_i),
+    .pull_up_i   (!zq_phase_i),
+    .pull_down_i (zq_phase_i),
+    .g_s_o       (g_zq_pu_s)
+  );
 
   zq_model u_zq (
     .phase_i           (zq_phase_i),
-    .code_i            (zq_code_i),
+    .code_i            (int'(zq_code_i)),
     .swap_i            (zq_swap_i),
     .trim_i            (zq_trim_i),
     .cal_i,
@@ -98,8 +155,6 @@ module fundq_slice_model #(
     .node_v_o          (zq_node_v),
     .cmp_o             (zq_cmp_o)
   );
-
-  vref_dac_model u_vref (.code_i(vref_code_i), .vref_o(vref_v));
 
   // strobe receiver
   dqs_rx_model u_dqs_rx (
@@ -120,6 +175,9 @@ module fundq_slice_model #(
   longint             tag [Bits][2];
   longint             word_tag [Bits];
   logic [Bits-1:0]    ck8_seen = '0;
+
+  // reference of every slicer
+  vref_dac_model #(.Clocks(Bits)) u_vref (.code_i(vref_code_i), .ck_i(slicer_clock), .cal_i, .vref_o(vref_v));
 
   // Sample the pad of every bit whose delayed strobe moved. One process serves all
   // bits, so that the pulse sum is compiled once.

@@ -15,6 +15,9 @@ module ser_model #(
   output real                   jitter_ps_o [Lanes][8]
 );
 
+  // The bench places its clock edges to the femtosecond, so this only absorbs rounding.
+  localparam real GridPs = 1.0;
+
   longint count = 0;
   longint unsigned state;
 
@@ -22,12 +25,24 @@ module ser_model #(
 
   // launch bit i of the byte LatencyUi + i UI after the clock edge
   always @(posedge clk_fast_i) begin
+    real launch_ps;
+    launch_ps = $realtime + LatencyUi * fundq_params::ui_ps;
     if (count == 0) state = seed_i ^ 64'hD1B54A32D192ED03;
+
+    // Each byte must follow the one before by exactly eight UIs. The 2:1 and 4:1 stages
+    // take their phases from this clock, so a short or a late edge sends the slots out
+    // of order, and the channel counts UIs on an unbroken grid from the first launch.
+    if (count > 0 && (launch_ps - launch_ps_o > 8.0 * fundq_params::ui_ps + GridPs ||
+                      launch_ps - launch_ps_o < 8.0 * fundq_params::ui_ps - GridPs))
+      fundq_params::assertion_failed("ser.phase_order",
+                                     $sformatf("byte %0d launched %.1f ps after the one before, a byte is %.1f ps",
+                                               count, launch_ps - launch_ps_o, 8.0 * fundq_params::ui_ps));
+
     for (int lane = 0; lane < Lanes; lane++) begin
       for (int i = 0; i < 8; i++) jitter_ps_o[lane][i] = fundq_params::ser_jitter_pp_ps * (uniform() - 0.5);
     end
     byte_o = byte_i;
-    launch_ps_o = $realtime + LatencyUi * fundq_params::ui_ps;
+    launch_ps_o = launch_ps;
     index_o = 8 * count;
     count++;
   end

@@ -38,6 +38,8 @@ def test_clean_strobe_path_fires_none(binary):
     # the chain ran: slicer decisions and ck8 from div8 after its restart
     assert figures["decisions"] > 20
     assert figures["ck8_rises"] >= 2
+    # and the serializer launched every byte of its clock
+    assert figures["launches"] == 12
 
 
 @pytest.mark.parametrize("case, name", [
@@ -46,6 +48,14 @@ def test_clean_strobe_path_fires_none(binary):
     ("restart_unseen", "div8.restart_seen"),
     ("ck8_at_edge", "demux8.ck8_clear"),
     ("short_phase", "slicer.clock_phase"),
+    ("late_byte", "ser.phase_order"),
+    ("leg_overlap", "driver_leg.pu_pd_overlap"),
+    ("leg_code", "driver_leg.code_range"),
+    ("vref_unsettled", "vref_dac.settled_before_use"),
+    ("zq_early_read", "zq.cmp_settled"),
+    ("zq_trim_in_search", "zq.cmp_settled"),
+    ("zq_code", "zq.code_range"),
+    ("bad_tap", "slice.code_range"),
 ])
 def test_each_assertion_fires_alone(binary, case, name):
     fired, _ = run(binary, case)

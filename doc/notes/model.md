@@ -39,3 +39,26 @@ The logic bench sweeps the code-0 strobe phase on the typical delay table only, 
 | typical table only, scheduler at -O2 (the bench as it stands) | 84 to 100 | within the budget, ss and ff left to `make logic-sweep` |
 
 Each phase case costs 4 to 5 CPU s and the build about 35 s, so the 16 cases of ss and ff need about 75 s beyond a bench that already takes 84 s. The sweep stays a make target and its row in the pending list.
+
+## Assertions of the serializer, legs, reference DAC and ZQ
+
+The serializer, the driver legs, the reference DAC, the ZQ comparator and the slice itself now assert what their circuits must hold (model reference, Assertions). The parameter files hold no settle of the reference DAC or of the ZQ replica, so both were taken from ngspice transients of the circuit alone at the corner's supply and models, in scratch decks that are not kept in the project:
+
+| step | corner | settled to | time |
+|---|---|---|---|
+| vref_dac, code 1 to 0 | ss | half an LSB | 215 ns |
+| vref_dac, code 4 to 0 | ss | half an LSB | 636 ns |
+| vref_dac, code 16 to 0 | ss | half an LSB | 1035 ns |
+| vref_dac, code 63 to 0 | ss | half an LSB | 1364 ns |
+| vref_dac, code 0 to 63 | ss | half an LSB | 782 ns |
+| vref_dac, code 33 to 32 and 62 to 63 | ss | half an LSB | 141 and 106 ns |
+| vref_dac, code 63 to 0 | tt, ff | half an LSB | 776 and 443 ns |
+| pull-up leg, code 0 to 32, on the pad against 240 Ω | ss, tt, ff | 1 mV | 161, 127 and 93 ps |
+
+The DAC's steps down to code 0 fit one pole of 282 to 310 ns (t / ln 2n for a step of n codes), the slowest at the bottom of the ladder, where the switch tree has the least gate drive. The model follows the ladder's output as one pole of 310 ns at every corner. A first version held every slicer decision to 1.33 µs after any change of the code. On a scratch copy of the logic bench that filled the Vref table with distinct codes, the code moved by one LSB at the end of the first ZQ calibration, 0.70 µs before the second calibration runs the slicers with the cal switches open, and that version fired 7576 times, although one LSB settles in 215 ns at ss. With the pole the same run passes with 468 ns to spare at tt. The table holds 32 in every entry after reset, so the code moves only once in the logic bench, from the flop's power-up 0 to 32 at reset, and it settles 0.71 µs before the first slicer decision with cal open. A Vref table whose entries differ by more than about 4 codes would, by the same pole, not settle at ss in the 0.70 µs that the logic leaves before the second calibration, and the assertion would fire. No run has such a table yet.
+
+At the default registers the ZQ time-out stops the search one word cycle after a move of the replica (20.02 µs into the open_reference and saturated cases), and a reading through the synchroniser cannot have caused that move. Moves less than two word cycles after the last change are therefore not judged. In the cold, retrain, phase, open_reference and saturated cases every judged move came 53.3 ns (40 word cycles) after the change before it, against the 3.17 ns that the assertion requires.
+
+Verilator runs an always block with an event list whose body only stores values as logic of its inputs, and the first reference DAC model recorded no code change at all that way. The models that only note the time of a change wait on it in an `initial forever` loop.
+
+With the new assertions the logic bench on `model/params/tt.txt` gave 83 checks and no failure, and training on `ss.txt` and `ff.txt` passed all 10 of its checks each, with no assertion fired in any run.
