@@ -311,11 +311,14 @@ module dq_bit import fundq_pkg::*; (
   // word clock. The word read in the next cycle completed on the strobe word q or
   // q + 1 back (the strobe path is the longer), so the flag is taken a word early: a
   // skip a word early reads the last word before the park after the wake, unchecked,
-  // while one a word late would read an unwritten slot.
-  logic [14:0] strobed_q;
-  logic [15:0] strobed;
+  // while one a word late would read an unwritten slot. With the stored latency in 64
+  // to 190 bits and the skip's own flop a cycle ahead, the flag stands at q - 4, 0 to 7.
+  logic [6:0] strobed_q;
+  logic [7:0] strobed;
+  logic [2:0] strobed_back;
 
-  assign strobed = {strobed_q, strobe_sent_q};
+  assign strobed      = {strobed_q, strobe_sent_q};
+  assign strobed_back = 3'(words_back - 4'd4);
 
   // Words checked while the trained link counts errors, since traffic_en was last set,
   // so that a bit that stops checking cannot read as a clean one.
@@ -404,8 +407,8 @@ module dq_bit import fundq_pkg::*; (
       even_q       <= even_d;
       odd_q        <= odd_d;
       sent_q       <= sent[14:0];
-      strobed_q    <= strobed[14:0];
-      skip_q       <= cmd_q.trained && !strobed[words_back - 3'd4];
+      strobed_q    <= strobed[6:0];
+      skip_q       <= cmd_q.trained && !strobed[strobed_back];
       traffic_q    <= cmd_q.traffic;
       checked_q    <= checked_d;
       if (cmd_q.store) begin
