@@ -117,6 +117,10 @@ The flat flow (runs 1 to 6, 40,511 cells and 47,086 instances at the last) took 
 | 15, `python3 -m fundq.flow --threads 8` | run 14's, on the logic of aaaee64 (the bit's deskew centre registered, the serializers' fast resets released along a chain, the bits' checked-word counts) | 2,500 cells, 3,504 instances, 247 s, 807 CPU s, 6.2 GB | 6,340 cells, 8,198 instances, 578 s, 3,269 CPU s (detailed routing 391 s and 2,802 CPU s), 6.5 GB | 893 s, 4,155 CPU s, 6.54 GB; 0 route violations; setup -0.052 ns slow, +0.267 ns fast; hold +0.023 ns slow, +0.011 ns fast |
 | 16, `python3 -m fundq.flow --threads 8` in a clone of c3735f3, beside run 17 | the committed files, on the logic with the read selects decoded a cycle ahead, the receive start's sum registered, deskew's settle counted down and the Vref code from the registered codes | 2,500 cells, 3,504 instances, 2.8 GB | 5,964 cells, 7,784 instances, 6.4 GB | 1,678 s, 6,189 CPU s (two flows on 8 cores), 6.39 GB; 0 route violations; setup +0.060 ns slow in the bit, -0.168 ns slow at the top, +0.251 ns fast; hold +0.023 ns slow, +0.016 ns fast |
 | 17, fault, in a patched clone of c3735f3, beside run 16 | run 16's with `tests/faults/flow_no_fast_hold.patch` | 2,500 cells, 3,502 instances, 2.8 GB | 5,964 cells, 7,764 instances, 6.3 GB | 1,562 s, 5,957 CPU s, 6.34 GB; 0 route violations; setup -0.169 ns slow, +0.265 ns fast; hold +0.022 ns slow, -0.0016 ns fast |
+| 18, in a clone of 90f5f67, beside run 19 | the committed files, on the logic with the FIFO's skip at wake (a 16-word strobe history) | 2,574 cells, 3,614 instances, 4.3 GB | 5,872 cells, 7,683 instances, 6.4 GB | 0 route violations; setup +0.058 ns slow in the bit, -0.108 ns slow at the top, +0.271 ns fast; hold +0.027 ns slow, +0.017 ns fast |
+| 19, fault, in a patched clone of 90f5f67, beside run 18 | run 18's with `tests/faults/flow_no_fast_hold.patch` | 2,574 cells, 3,612 instances, 2.9 GB | 5,872 cells, 7,646 instances, 6.5 GB | 0 route violations; setup -0.127 ns slow, +0.271 ns fast; hold +0.024 ns slow, +0.004 ns fast |
+| 20, fault, in a patched clone of 2b1b80b, beside run 21 | the committed files (the strobe history cut to eight words) with `tests/faults/flow_no_fast_hold.patch` | 2,561 cells, 3,578 instances, 4.4 GB | 5,872 cells, 7,637 instances, 6.4 GB | 0 route violations; setup -0.089 ns slow, +0.277 ns fast; hold +0.020 ns slow in the bit, +0.008 ns fast at the top |
+| 21, fault, in a patched clone of 2b1b80b, beside run 20 | the committed files with `tests/faults/flow_no_cts_repair.patch` | 2,561 cells, 3,522 instances, 3.0 GB | 5,872 cells, 7,425 instances, 6.4 GB | 0 route violations; setup -0.074 ns slow in the bit, -0.107 ns at the top, +0.254 ns fast; hold -0.158 ns slow, -0.050 ns fast (top) |
 
 Run 15 is the last run of the bench alone on the machine. It meets the budgets of wall time (893 s against 900, with nothing to spare), memory (6.5 GB against 8) and cells (2,500 and 6,340 against 2,500 and 7,000), but not of CPU (4,155 s against 4,000). Run 14, on the logic before, took 783 s and 3,515 CPU s. Detailed routing of the top is over two thirds of the CPU: its first pass leaves about 3,000 violations, mostly on M2 to M4 in the control, and the passes after it cost as much again or more.
 
@@ -144,6 +148,10 @@ The patched flow was run once on the logic of 6e2406d, with run 12's files (run 
 The patched flow was run again on the logic of c3735f3 (run 17, beside run 16). It printed `hold_slack_fast_ns = -0.0016`, against +0.0155 ns without the fault (run 16), at the removal check of `g_tx[14].u_ser.toggle_seen_q$_DFF_PN0_` from `rst_fast_chain_q[14]$_DFF_PN0_` on `clk_fast_i`, so the fault's `[[fault]]` entry in `signoff/fundq.toml` fails `spec:flow_hold_fast`. The bit's fast hold stayed at +18 ps.
 
 Both catches are a picosecond or two: a change of placement or routing can turn them positive, so the patched flow has to be run again whenever the logic or the flow changes.
+
+That happened with the FIFO's skip at wake. On the logic of 90f5f67 and of 2b1b80b the patched flow gave +0.004 and +0.008 ns of fast hold at the top (runs 19 and 20): the repair at the slow corner, with its 15 ps hold margin, leaves no fast-corner hold failure on these netlists for the fast corner's own repair to mend. The fault stays in `signoff/fundq.toml` and is listed as a miss in `signoff/pending`.
+
+The second planted fault, `tests/faults/flow_no_cts_repair.patch`, sets `SKIP_CTS_REPAIR_TIMING = 1` at both levels, as a run cut short to save flow time would. The repair at the clock tree is then skipped at either level, and with the incremental repair after global routing already off nothing repairs hold. Run 21 printed `hold_slack_fast_ns = -0.050` and -0.158 ns at the slow corner at the top, a catch of tens of picoseconds rather than one or two.
 
 ## Failures met
 
