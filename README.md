@@ -38,7 +38,7 @@ The bit order that every block follows is in `doc/bit_order.rst`, and the review
 
 ## Results
 
-Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `.ci/run` (`signoff run signoff/fundq.toml`) on a clean clone of commit 4c874a6 with an empty HOME, except where the run column names another. That run ended SIGNOFF OPEN: 31 of 32 rows passed, and the one open row, the flow's setup slack at the slow corner, stands in `signoff/pending` with its figure; the four planted faults were each caught (the flow's at a fast hold slack of -1.6 ps). `doc/datasheet.md` holds every row at every corner with its limit, its margin and its run, written from that run by `make datasheet`. A lane run of 256 compared bits proves no low error rate, and the margin at 1e-12 is an estimate from the model.
+Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `.ci/run` (`signoff run signoff/fundq.toml`) on a clean clone of commit 4f8c165 with an empty HOME, except where the run column names another. That run ended SIGNOFF OPEN: 31 of 32 rows passed, and the one open row, the flow's setup slack at the slow corner, stands in `signoff/pending` with its figure. Four of the five planted faults were caught (the flow's skipped repair at the clock tree at a fast hold slack of -50 ps). The fifth, the fast corner left out of the flow's repair, is no longer caught (+0.008 ns in its patched run) and stands in `signoff/pending` as a listed miss. `doc/datasheet.md` holds every row at every corner with its limit, its margin and its run, written from that run by `make datasheet`. A lane run of 256 compared bits proves no low error rate, and the margin at 1e-12 is an estimate from the model.
 
 ### Lane and training
 
@@ -65,7 +65,7 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | pull-down over the offset bench's 16 mismatch seeds | 36.7 to 41.5 Ω | 37.4 to 44.2 Ω | 37.7 to 41.9 Ω | 34 to 46 Ω | `make zq-seeds` on 25761dc, `doc/zq_seeds.md` (comparators schematic, training model, legs schematic) |
 | termination over 0.2 to 0.8 VDDQ at the trained codes | 56.4 to 63.5 Ω | 57.1 to 64.0 Ω | 58.0 to 61.0 Ω | 51 to 69 Ω | bench blocks, transistor legs |
 | termination over the offset bench's 16 mismatch seeds | 56.4 to 63.5 Ω | 57.1 to 64.4 Ω | 58.0 to 61.0 Ω | 51 to 69 Ω | `make zq-seeds`, as above |
-| logic bench | 77 checks, 0 failures, open reference flagged | | | 0 failures | bench logic (model, the committed typical parameters), with the sequencing cases of a timed-out ZQ, a retraining after a timed-out wake, a forced code while trained and a bit whose strobe stops |
+| logic bench | 83 checks, 0 failures, open reference flagged | | | 0 failures | bench logic (model, the committed typical parameters), with the sequencing cases of a timed-out ZQ, a retraining after a timed-out wake, a forced code while trained, a bit whose strobe stops, and a wake with every bit's ck8 at its own eighth of the word and the strobe moved by -10 and +10 ps (25.3 ns each) |
 | code-0 strobe phase swept over one UI, trained point within 0.1 UI | 8 of 8 phases, worst 3.1 ps | 8 of 8 phases, worst 6.0 ps | 8 of 8 phases, worst 3.0 ps | 8.3 ps | `make logic-sweep` outside CI on 6e2406d (the logic as bit slices) with the parameters committed in 0c24047, 160 checks, no failure (model) |
 | unknown outputs after reset | 0 | | | 0 | bench reset (Icarus) |
 | analog outputs of the logic not driven by a flop | 0 of 528 bits | | | 0 | `tests/test_outputs.py` (Yosys netlist of the RTL) |
@@ -89,23 +89,23 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 | narrowest pulse through the lane's delay line at code 127, and its margin to the strobe's narrowest pulse | 42 ps, 40.4 ps | 55 ps, 27.2 ps | 35 ps, 47.3 ps | | bench blocks, pulses of 24 to 104 ps in 8 ps steps, then 1 ps steps below the first that passed, both kinds |
 | the same over the offset bench's 16 seeds at ss | | 55 to 63 ps, margin 16.7 to 27.6 ps; 3 draws fail a training check | | | `make blocks-seeds` on 4578bfd, `doc/blocks_seeds_ss_w1.md`, listed in `signoff/pending` (strobe_pulse_on_draws) |
 | serializer jitter p-p | 2.8 ps | 8.5 ps | 2.3 ps | 4 ps at ss (architecture) | bench blocks |
-| CPU of the benches blocks / delay / offset / lane | 324 / 310 / 271 / 2801 s | 294 / 276 / 266 / 2671 s | 339 / 429 / 271 / 2846 s | 600 / 900 / 600 s, lane under 30 minutes of wall time | same run, every bench and corner at once on 8 cores, beside the flow; the lane at every corner over its time, listed in `signoff/pending` |
+| CPU of the benches blocks / delay / offset / lane | 340 / 326 / 239 / 2607 s | 335 / 304 / 237 / 2528 s | 352 / 351 / 248 / 2782 s | 600 / 900 / 600 s, lane under 30 minutes of wall time | same run, every bench and corner at once on 8 cores, beside the flow; the lane at every corner over its time, listed in `signoff/pending` |
 
-That `.ci/run` took 60 minutes on 8 cores with nothing beside it (tests 1.1, spec 38.6, faults 19.9) and 25,558 CPU s over its 23 bench runs (7.10 CPU hours), which it prints bench by bench at its end. The flow took 6,348 CPU s of it and the flow's planted fault 5,842 CPU s, each run of it 20 to 30 minutes beside the other benches. The run before it, of 6c7de2c without the flow, took 63 minutes and 18,760 CPU s. The architecture asks for 50 minutes and a lane bench under 30; both stand in `signoff/pending` with their figures, because the lane's converged time step of 1.25 ps costs 1.6 times the CPU a simulated ns of the 2 ps step (lane notes, Time step). With 2 cores the same run would take about 3.6 hours.
+That `.ci/run` took 69 minutes on 8 cores with no other simulation beside it (tests 1.5, spec 36.7, faults 30.6) and 30,105 CPU s over its 24 bench runs (8.36 CPU hours), which it prints bench by bench at its end. The flow took 5,696 CPU s of it and the flow's two planted faults 6,082 and 5,756 CPU s, the two faults side by side in the faults phase. The run before it, of 4c874a6 with one flow fault, took 60 minutes and 25,558 CPU s. The architecture asks for 50 minutes and a lane bench under 30; both stand in `signoff/pending` with their figures, because the lane's converged time step of 1.25 ps costs 1.6 times the CPU a simulated ns of the 2 ps step (lane notes, Time step). With 2 cores the same run would take about 3.6 hours.
 
 ### The logic's layout
 
 The logic is 16 bit slices (`rtl/dq_bit.sv`) and one control (`rtl/fundq_logic.sv`), registered at every bit's edge in and out, with every output to the analog side from a flop. `make flow`, the sign-off's bench `flow`, runs OpenROAD-flow-scripts' own hierarchical build on asap7: dq_bit is hardened once on M2 to M5, its timing model written at the slow and the fast corner each in a session of its own, and the control is built around 16 instances of it in one row in the order of the pads, with the bit's models in both corners' Liberty lists. Each level is timed at each corner with a 5 % derate, and each figure is the worse of the two levels.
 
-| figure | CI run of 4c874a6 | limit |
+| figure | CI run of 4f8c165 | limit |
 |---|---|---|
 | route violations, both levels | 0 | 0 |
-| setup slack, slow / fast | -0.168 ns (top) / +0.251 ns | 0 ns, slow listed in `signoff/pending` |
-| hold slack, slow / fast | +0.023 ns / +0.016 ns | 0 ns |
-| cells, dq_bit / control | 2,500 / 5,964 | 2,500 / 7,000 (architecture) |
-| instances, dq_bit / top | 3,504 / 7,784 | |
-| peak memory | 6.4 GB | 8 GB (architecture) |
-| wall time and CPU | 1,811 s and 6,348 CPU s beside the other benches; 893 s and 4,155 CPU s alone (run 15 of the flow notes, aaaee64) | 15 minutes and 4,000 CPU s (architecture), listed in `signoff/pending` |
+| setup slack, slow / fast | -0.091 ns (top) / +0.275 ns | 0 ns, slow listed in `signoff/pending` |
+| hold slack, slow / fast | +0.023 ns / +0.018 ns | 0 ns |
+| cells, dq_bit / control | 2,561 / 5,872 | 2,500 / 7,000 (architecture), dq_bit listed in `signoff/pending` |
+| instances, dq_bit / top | 3,576 / 7,656 | |
+| peak memory | 6.6 GB | 8 GB (architecture) |
+| wall time and CPU | 1,621 s and 5,696 CPU s beside the other benches; 893 s and 4,155 CPU s alone (run 15 of the flow notes, aaaee64) | 15 minutes and 4,000 CPU s (architecture), listed in `signoff/pending` |
 
 The top's slow setup miss runs from deskew's wait count through the next state of its sequencer to the bits' command inputs across the row (flow notes, run 16). `doc/logic_layout.png` shows run 15's routed top with its 16 bits (`make flow-image`). `make lvs` of the flow is left out, because it fails as installed.
 
@@ -115,7 +115,7 @@ The top's slow setup miss runs from deskew's wait count through the next state o
 
 ![eye at ss](doc/eye_ss.png)
 
-The eyes at tt and ss (`doc/eye_tt.png`, `doc/eye_ss.png`) are v(pad) - v(vref) of the two counted segments of the lane runs of that clean-clone run of 4c874a6 (schematic, 256 bits in the eye), folded on the eye centre by `fundq/plots.py`, which `make datasheet` runs on the run's folders. The datasheet also shows the channel's loss, the model's bathtub, a training trace, the legs' V/I with and without their diode and the delay line's code sweep.
+The eyes at tt and ss (`doc/eye_tt.png`, `doc/eye_ss.png`) are v(pad) - v(vref) of the two counted segments of the lane runs of the clean-clone run of 4f8c165, the same to the byte as those of 4c874a6 (schematic, 256 bits in the eye), folded on the eye centre by `fundq/plots.py`, which `make datasheet` runs on the run's folders. The datasheet also shows the channel's loss, the model's bathtub, a training trace, the legs' V/I with and without their diode and the delay line's code sweep.
 
 The eye width at 100 mV is printed beside the row's width at zero height and judges nothing. The energy splits as the lane's log prints it, one line a supply. The crossed corners are in `doc/crossed_corners.md`, and what is not met or not built stands in `signoff/pending`.
 
@@ -148,6 +148,7 @@ The eye width at 100 mV is printed beside the row's width at zero height and jud
 | `make converge CORNER=ss` | trains, then runs a short window of the lane at several time steps and tolerances against a 1 ps run (strobe edges and slicer input) |
 | `make segcheck CORNER=tt` | trains, then runs the lane as two short segments and as one run over the same bits, and compares decisions, slicer input and strobe edges |
 | `make blocks-seeds SEEDS_CORNER=ss WIRESCALE=1` | the blocks bench on each of the offset bench's 16 mismatch seeds; writes `doc/blocks_seeds_ss_w1.md` (about 5,000 CPU s) |
+| `make strobe-seeds SEEDS_CORNER=ss` | the delay bench and the strobe path's characterisation on each of the offset bench's 16 mismatch seeds, one make target a run under `build/strobe_seeds/ss/` (`make -j3` runs three at once, `JOB="srun -n1"` puts each run behind a scheduler's prefix); writes `doc/strobe_seeds_ss.md` with each draw's steps and duty-cycle errors and the worst of each |
 | `make zq-seeds` | ZQ calibration and the impedance at the trained codes over the offset bench's 16 mismatch seeds at tt, ss and ff; writes `doc/zq_seeds.md` |
 | `make flow` | the logic through OpenROAD-flow-scripts' hierarchical build on asap7: dq_bit hardened once, then the control around 16 of it, each level timed at the slow and fast corners with a 5 % derate; prints route violations, the worst setup and hold slack of either level at each corner, each level's cells and instances and the peak memory (about 15 minutes on 8 cores, under 7 GB; bench `flow` of the sign-off) |
 | `make flow-image` | draws the routed top of the last `make flow`, with its 16 bits, into `doc/logic_layout.png` |
