@@ -40,6 +40,10 @@ The bit order that every block follows is in `doc/bit_order.rst`, and the review
 
 Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `.ci/run` (`signoff run signoff/fundq.toml`) on a clean clone of commit 4f8c165 with an empty HOME, except where the run column names another. That run ended SIGNOFF OPEN: 31 of 32 rows passed, and the one open row, the flow's setup slack at the slow corner, stands in `signoff/pending` with its figure. Four of the five planted faults were caught (the flow's skipped repair at the clock tree at a fast hold slack of -50 ps). The fifth, the fast corner left out of the flow's repair, is no longer caught (+0.008 ns in its patched run) and stands in `signoff/pending` as a listed miss. `doc/datasheet.md` holds every row at every corner with its limit, its margin and its run, written from that run by `make datasheet`. A lane run of 256 compared bits proves no low error rate, and the margin at 1e-12 is an estimate from the model.
 
+### Release run
+
+`signoff run signoff/fundq.toml --release`, run once on a clean clone of 4f8c165 beside other work, ended SIGNOFF FAIL (exit 1), because a release allows nothing open. It listed the same two items as the CI run: the flow's setup slack at the slow corner (-0.091 ns, spec 31 of 32) and the planted fault flow_no_fast_hold, no longer caught (faults 4 of 5). Every other row and fault passed. The slice is not signed off. The items that are not built yet (the receiver mask, the strobe wire, drift tracking and the rest of `signoff/pending`) are not rows of the sign-off yet and were not judged.
+
 ### Lane and training
 
 | figure | tt | ss | ff | limit | run |
@@ -148,7 +152,7 @@ The eye width at 100 mV is printed beside the row's width at zero height and jud
 | `make converge CORNER=ss` | trains, then runs a short window of the lane at several time steps and tolerances against a 1 ps run (strobe edges and slicer input) |
 | `make segcheck CORNER=tt` | trains, then runs the lane as two short segments and as one run over the same bits, and compares decisions, slicer input and strobe edges |
 | `make blocks-seeds SEEDS_CORNER=ss WIRESCALE=1` | the blocks bench on each of the offset bench's 16 mismatch seeds; writes `doc/blocks_seeds_ss_w1.md` (about 5,000 CPU s) |
-| `make strobe-seeds SEEDS_CORNER=ss` | the delay bench and the strobe path's characterisation on each of the offset bench's 16 mismatch seeds, one make target a run under `build/strobe_seeds/ss/` (`make -j3` runs three at once, `JOB="srun -n1"` puts each run behind a scheduler's prefix); writes `doc/strobe_seeds_ss.md` with each draw's steps and duty-cycle errors and the worst of each |
+| `make strobe-seeds SEEDS_CORNER=ss` | the delay bench and the strobe path's characterisation on each of the offset bench's 16 mismatch seeds, one make target a run under `build/strobe_seeds/ss/` (`make -j3` runs three at once, `JOB="srun -n1"` puts each run behind a scheduler's prefix); writes `doc/strobe_seeds_ss.md` with each draw's steps and duty-cycle errors and the worst of each (about 5,100 CPU s at ss) |
 | `make zq-seeds` | ZQ calibration and the impedance at the trained codes over the offset bench's 16 mismatch seeds at tt, ss and ff; writes `doc/zq_seeds.md` |
 | `make flow` | the logic through OpenROAD-flow-scripts' hierarchical build on asap7: dq_bit hardened once, then the control around 16 of it, each level timed at the slow and fast corners with a 5 % derate; prints route violations, the worst setup and hold slack of either level at each corner, each level's cells and instances and the peak memory (about 15 minutes on 8 cores, under 7 GB; bench `flow` of the sign-off) |
 | `make flow-image` | draws the routed top of the last `make flow`, with its 16 bits, into `doc/logic_layout.png` |
