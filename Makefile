@@ -6,7 +6,7 @@ SEED ?= 3
 
 .PHONY: all setup lane blocks delay offset logic reset train budget channel test signoff \
 	sim-lane sim-blocks sim-delay cases clean eyes crossed logic-sweep trim-sweep params wires2x \
-	converge segcheck zq-seeds blocks-seeds leg-iv delay-plot bathtub touchstone flow flow-image training-plot datasheet
+	converge segcheck zq-seeds blocks-seeds strobe-seeds leg-iv delay-plot bathtub touchstone flow flow-image training-plot datasheet
 
 all: test
 
@@ -68,6 +68,25 @@ SEEDS_CORNER ?= ss
 WIRESCALE ?= 1
 blocks-seeds: setup
 	$(PYTHON) -m fundq.blockseeds --corner $(SEEDS_CORNER) --wirescale $(WIRESCALE)
+
+# strobe path over the offset bench's seeds, one target a run
+# Each recipe records the run's exit status in its file and always succeeds, so a
+# crashed run reaches the table as a failed draw instead of stopping make.
+JOB ?=
+OFFSET_SEEDS := $(shell $(PYTHON) -c 'from fundq.offset import SEEDS; print(*SEEDS)' 2>/dev/null)
+STROBE_TAG = $(SEEDS_CORNER)$(if $(filter-out 1,$(WIRESCALE)),_w$(WIRESCALE))
+STROBE_DIR = build/strobe_seeds/$(STROBE_TAG)
+STROBE_RUNS = $(foreach kind,delay strobe,$(foreach seed,$(OFFSET_SEEDS),$(STROBE_DIR)/$(kind)_seed$(seed).txt))
+
+strobe-seeds: $(STROBE_RUNS) | setup
+	$(PYTHON) -m fundq.strobeseeds table --corner $(SEEDS_CORNER) --wirescale $(WIRESCALE) \
+		--runs $(STROBE_DIR) --out doc/strobe_seeds_$(STROBE_TAG).md
+
+$(STROBE_DIR)/%.txt: | setup
+	@mkdir -p $(@D)
+	FUNDQ_WIRESCALE=$(WIRESCALE) $(JOB) $(PYTHON) -m fundq.strobeseeds run $(firstword $(subst _seed, ,$*)) \
+		--seed $(lastword $(subst _seed, ,$*)) --corner $(SEEDS_CORNER) --dir $(STROBE_DIR)/$* \
+		> $@.part 2> $(STROBE_DIR)/$*.log; echo "exit_status = $$?" >> $@.part; mv $@.part $@
 
 leg-iv: setup
 	$(PYTHON) -m fundq.legiv --corner tt --code-pd 24 --code-pu 22 --out doc/leg_iv.png

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fundq import cases, energy, eye, lane, mismatch, prbs, raw, spice
+from fundq import cases, characterise, energy, eye, lane, mismatch, prbs, raw, spice
 from fundq.bitorder import LATENCY_UI
 from fundq.spice import ROOT, SimulationError, log
 
@@ -27,6 +27,7 @@ TX_PASS_NS = 3.4
 TX_WINDOW_UI = (7, 0.1e-9)
 WORD_SAMPLE = 50e-12
 EYE_LEVEL_V = 0.100
+STREAMS = ("prbs7_victim.txt",) + tuple(name for name, _, _ in cases.AGGRESSORS)
 LOCK_SPAN_BITS = 32
 SKEW_LIMIT = 0.1 * lane.UI
 CODE_KEYS = ("pu", "pd", "vref", "trim_even", "trim_odd", "delay", "slip", "tap")
@@ -89,9 +90,11 @@ def stand_in_codes(corner):
 
 
 def victim_and_aggressors(count, offset=0):
-    """The victim's and each aggressor's bits, every stream advanced by `offset` bits of its own sequence."""
-    streams = [cases.read_case(CASES / name)
-               for name in ("prbs7_victim.txt", "prbs7_aggressor42.txt", "prbs7_aggressor85.txt")]
+    """The victim's, the near and the far aggressor's bits, every stream from bit `offset` of its own sequence.
+
+    Each case file holds whole periods of its sequence, so a stream wraps onto itself.
+    """
+    streams = [cases.read_case(CASES / name) for name in STREAMS]
     return tuple([stream[(offset + k) % len(stream)] for k in range(count)] for stream in streams)
 
 
@@ -220,31 +223,34 @@ def aggressor_lag(t, waves, timing, vdd):
     return circular_phase(edges, origin(timing) + timing.tx_delay - timing.agg_lag, lane.UI)
 
 
-def aggressor_offset(t, v_victim, v_aggressor, victim, timing, vdd, window):
-    """Offset in bits of an aggressor's stream against the victim's at the pads, and its skew.
+def aggressor_alignment(t, v_victim, v_aggressor, sent, timing, vdd, window):
+    """UIs in which an aggressor's pad differs from its own bits, UIs read, and its edges' skew.
 
-    The aggressor pad is read in the middle of every victim bit, and the offset
-    is the one place in the victim's PRBS7 where the whole read matches.
+    Bit n of every stream reaches its transmit pad in the victim's UI n,
+    which starts at origin + tx_delay + n UI. The aggressor's pad is read in
+    the middle of each such UI inside the window and compared with its own
+    bit n. The skew is the phase of its pad edges less that of the victim's.
     """
     delay = timing.tx_delay
     first = int(np.ceil((window[0] - origin(timing) - delay) / lane.UI))
     last = int(np.floor((window[1] - origin(timing) - delay) / lane.UI)) - 1
     if last - first < 48:
-        raise SimulationError("too few bits in the window to place an aggressor")
+        raise SimulationError("too few bits in the window to check an aggressor")
+    if last >= len(sent) or first < 0:
+        raise SimulationError(f"the window needs the aggressor's bits {first} to {last}, and {len(sent)} were sent")
     index = np.arange(first, last + 1)
     read = np.interp(origin(timing) + delay + (index + 0.5) * lane.UI, t, v_aggressor) > 0.7 * vdd
-    pattern = np.array(victim[:prbs.PERIOD])
-    matches = [offset for offset in range(prbs.PERIOD)
-               if np.array_equal(read, pattern[(index + offset) % prbs.PERIOD] == 1)]
-    if len(matches) != 1:
-        raise SimulationError(f"the aggressor pad matches the victim's PRBS7 at {len(matches)} offsets")
+    expected = np.asarray(sent)[index] == 1
+    if read.all() or not read.any():
+        raise SimulationError("the aggressor pad does not switch in the window")
+    mismatches = int(np.sum(read != expected))
     phases = []
     for v in (v_aggressor, v_victim):
         edges = pad_edges(t, v, vdd)
         edges = edges[(edges > window[0]) & (edges < window[1])]
         phases.append(circular_phase(edges, origin(timing) + delay, lane.UI))
     skew = (phases[0] - phases[1] + lane.UI / 2) % lane.UI - lane.UI / 2
-    return matches[0], skew
+    return mismatches, len(index), skew
 
 
 def span(last_bit):
@@ -331,12 +337,18 @@ class SegmentResult:
     trace: eye.Trace
     energy_pj: float
     energy_bits: int
-    offsets: dict
+    skews: dict
     supplies_pj: dict
+    edges: dict = None
+
+
+def clock_edges(t, clock, vdd):
+    """Rising edges of a slicer's clock pin through vdd/2, the instants at which it starts to decide."""
+    return raw.crossings(t, clock, vdd / 2, rising=True, hysteresis=0.1 * vdd)
 
 
 def segment_figures(wave, victim, codes, timing, vdd, segment):
-    """Words at the trained slip, eye trace, aggressor offsets and energy of one segment."""
+    """Words at the trained slip, eye trace, slicer clock edges, aggressor alignment and energy of one segment."""
     t = wave["time"]
     name = f"segment {segment.index}"
 
@@ -355,14 +367,20 @@ def segment_figures(wave, victim, codes, timing, vdd, segment):
         raise SimulationError(f"{name}: the first counted bit is bit {start} of the segment, so its ISI "
                               f"holds less than {CHANNEL_MEMORY_UI} UI of the sequence")
 
-    # aggressors against the victim at the transmit pads
+    # each aggressor against its own bits and the victim's edges at the transmit pads
     window = eye_window(timing)
-    offsets = {}
-    for side, node in (("near", "v(pad_agg0)"), ("far", "v(pad_agg2)")):
-        offset, skew = aggressor_offset(t, wave["v(pad_tx)"], wave[node], victim, timing, vdd, window)
+    _, near, far = victim_and_aggressors(len(victim), segment.offset)
+    skews = {}
+    for side, node, sent in (("near", "v(pad_agg0)", near), ("far", "v(pad_agg2)", far)):
+        mismatches, read, skew = aggressor_alignment(t, wave["v(pad_tx)"], wave[node], sent, timing, vdd, window)
+        log(f"lane: {name}: {side} aggressor {mismatches} of {read} bits off its own sequence, "
+            f"edges {skew * 1e12:+.1f} ps from the victim's")
+        if mismatches:
+            raise SimulationError(f"{name}: the {side} aggressor's pad differs from its own bits in {mismatches} "
+                                  f"of {read} UIs, so it is not aligned bit for bit with the victim")
         if abs(skew) > SKEW_LIMIT:
             raise SimulationError(f"{name}: aggressor {node} is {skew * 1e12:.1f} ps off the victim's edges")
-        offsets[side] = offset
+        skews[side] = skew
 
     # energy over the eye's whole UIs
     bits = round((window[1] - window[0]) / lane.UI)
@@ -371,7 +389,9 @@ def segment_figures(wave, victim, codes, timing, vdd, segment):
     shares = {supply.name: energy.delivered_energy_pj(t, supply.v, supply.i, window[0], window[1], supply.name)
               / supply.share for supply in supplies}
     trace = eye.Trace(t, wave["v(pad_rx)"] - wave["v(vref)"], np.asarray(victim), window)
-    return SegmentResult(segment, result.errors, result.bits, start, slip, trace, energy_pj, bits, offsets, shares)
+    edges = {"even": clock_edges(t, wave["v(clk_e)"], vdd), "odd": clock_edges(t, wave["v(clk_o)"], vdd)}
+    return SegmentResult(segment, result.errors, result.bits, start, slip, trace, energy_pj, bits, skews, shares,
+                         edges)
 
 
 def join_segments(results):
@@ -379,17 +399,14 @@ def join_segments(results):
 
     Every segment has the same timing and its streams advanced by whole words,
     so each must find its first word at the same place in its own streams;
-    one that does not started out of step, and the run fails.
+    one that does not started out of step, and the run fails. Each segment
+    has checked its aggressors against their own bits already.
     """
     if not results:
         raise SimulationError("no segment to join")
     starts = {r.segment.index: r.start for r in results}
     if len(set(starts.values())) != 1:
         raise SimulationError(f"segments start out of step: first word at sent bits {starts}")
-    for side, expected in (("near", results[0].offsets["near"]), ("far", results[0].offsets["far"])):
-        found = {r.segment.index: r.offsets[side] for r in results}
-        if set(found.values()) != {expected}:
-            raise SimulationError(f"the {side} aggressor's offset differs between segments: {found}")
     offsets = [r.segment.offset for r in results]
     if any(b.segment.offset - a.segment.offset != a.bits for a, b in zip(results, results[1:])):
         raise SimulationError(f"segments do not follow one another: stream offsets {offsets}")
@@ -398,8 +415,8 @@ def join_segments(results):
                "words": sum(r.bits for r in results) // prbs.WORD_BITS,
                "segments": len(results),
                "slip_found_bits": results[0].slip_found,
-               "aggressor_near_offset_bits": results[0].offsets["near"],
-               "aggressor_far_offset_bits": results[0].offsets["far"],
+               "aggressor_near_skew_ps": max((r.skews["near"] for r in results), key=abs) * 1e12,
+               "aggressor_far_skew_ps": max((r.skews["far"] for r in results), key=abs) * 1e12,
                "energy_pj_per_bit": sum(r.energy_pj for r in results) / sum(r.energy_bits for r in results)}
     energy_bits = sum(r.energy_bits for r in results)
     for name in results[0].supplies_pj:
@@ -412,6 +429,45 @@ def join_segments(results):
 
 def lane_eye(results, timing):
     return eye.measure_eyes([r.trace for r in results], range(0, 8), ui=lane.UI, origin=origin(timing))
+
+
+def sample_delays(params):
+    """Clock-to-sample delay of the even and the odd slicer in seconds, from the run's parameter file."""
+    if params is None:
+        raise SimulationError("no parameter file, so no clock-to-sample delay for the receiver mask")
+    delays = characterise.read(params)["slicer_sample_ps"]
+    return delays[0] * 1e-12, delays[1] * 1e-12
+
+
+def slicer_masks(runs, timing, slip, delays, level=EYE_LEVEL_V):
+    """Each slicer's mask at its own sampling instants: its clock pin's rising edges plus its clock-to-sample delay.
+
+    `runs` holds each segment's eye trace and its slicers' clock edges. The
+    even slicer decides the sent bits n with n + slip even and the odd slicer
+    the others, as the checker reads the words. Without a slip, each slicer
+    takes the bits that give it the taller eye.
+    """
+    if slip is not None and (not isinstance(slip, (int, np.integer)) or not 0 <= slip < prbs.WORD_BITS):
+        raise SimulationError(f"slip {slip!r} is outside 0 to 15")
+    masks = {}
+    for side, delay, parity in (("even", delays[0], 0), ("odd", delays[1], 1)):
+        traces = []
+        for index, (trace, edges) in enumerate(runs):
+            if not edges or side not in edges:
+                raise SimulationError(f"segment {index} holds no clock edges of the {side} slicer")
+            traces.append(eye.SlicerTrace(trace.t, trace.v, trace.bits, trace.window, edges[side]))
+        parity = None if slip is None else (slip + parity) % 2
+        masks[side] = eye.slicer_mask(traces, delay, level, parity, range(0, 8), ui=lane.UI, origin=origin(timing))
+    return masks
+
+
+def mask_figures(masks):
+    figures = {}
+    for side in ("even", "odd"):
+        figures[f"mask_width_{side}_ui"] = masks[side].width_ui
+        figures[f"mask_height_{side}_mv"] = masks[side].height_mv
+    figures["mask_width_ui"], figures["mask_height_mv"] = eye.worse_slicer(masks["even"], masks["odd"])
+    return figures
 
 
 def model_error_pct(model, lane_value, name):
@@ -487,6 +543,18 @@ def run_lane(corner, folder, codes, behavioural=(), params=None, figures=None, p
     figures["eye_width_100mv_ui"] = eye.width_at(measured, EYE_LEVEL_V)
     log(f"lane: eye {measured.height_mv:.1f} mV at {measured.delay_ps:.1f} ps from the launch of its bit, "
         f"{figures['bits']} bits in {len(plan)} segments")
+
+    # receiver mask at each slicer's own sampling instants
+    delays = sample_delays(params)
+    figures["slicer_sample_even_ps"], figures["slicer_sample_odd_ps"] = delays[0] * 1e12, delays[1] * 1e12
+    slip = codes.slip if codes.slip is not None else results[0].slip_found
+    masks = slicer_masks([(r.trace, r.edges) for r in results], timing, slip, delays)
+    figures.update(mask_figures(masks))
+    for side in ("even", "odd"):
+        mask = masks[side]
+        log(f"lane: {side} slicer at {delays[side == 'odd'] * 1e12:.2f} ps after its clock edges, "
+            f"{mask.instants} instants: {mask.height_mv:.1f} mV high there, {EYE_LEVEL_V * 1e3:.0f} mV box "
+            f"{mask.width_ui:.3f} UI wide centred at {mask.centre_mv:+.1f} mV")
 
     # model replay of the same bits
     if params is None:

@@ -1,21 +1,31 @@
-"""PRBS7 case files"""
+"""PRBS case files"""
 
 import sys
 from pathlib import Path
 
-from fundq.prbs import AGGRESSOR_OFFSETS, PERIOD, SEED, prbs7_bits
+from fundq.prbs import PERIOD, POLYNOMIALS, SEED, prbs7_bits, prbs_bits
 
 FOLDER = Path(__file__).resolve().parent.parent / "tests" / "cases"
 LENGTH = 4 * PERIOD
+
+# Each aggressor runs a polynomial of its own, because another seed of the victim's
+# x^7 + x^6 + 1 is only a shift of the victim. A file holds one whole period, so a
+# stream read on past its end wraps onto its own sequence.
+AGGRESSORS = (("prbs9_near.txt", 9, "near"), ("prbs11_far.txt", 11, "far"))
+
+
+def polynomial(order):
+    order, inner = POLYNOMIALS[order]
+    return f"x^{order} + x^{inner} + 1, b[n] = b[n-{inner}] xor b[n-{order}]"
 
 
 def cases():
     """File name, comment and bits of the victim and of each aggressor."""
     found = [("prbs7_victim.txt", f"PRBS7 victim, seed 0x{SEED:02x}", prbs7_bits(LENGTH))]
-    for offset in AGGRESSOR_OFFSETS:
-        found.append((f"prbs7_aggressor{offset}.txt",
-                      f"PRBS7 aggressor, victim's sequence advanced by {offset} bits",
-                      prbs7_bits(LENGTH, offset=offset)))
+    for name, order, side in AGGRESSORS:
+        period = (1 << order) - 1
+        found.append((name, f"PRBS{order} {side} aggressor, {polynomial(order)}, all-ones seed, one period",
+                      prbs_bits(order, period)))
     return found
 
 
@@ -30,6 +40,8 @@ def read_case(path):
         if line.strip() not in ("0", "1"):
             raise ValueError(f"{path}:{number}: {line!r} is not a bit")
         bits.append(int(line))
+    if not bits:
+        raise ValueError(f"{path}: no bits")
     return bits
 
 

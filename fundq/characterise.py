@@ -26,6 +26,7 @@ ENTRIES = [
     ("zq_ref_ohm", 1, False),
     ("zq_offset_v", 1, False),
     ("slicer_offset_v", 2, False),
+    ("slicer_sample_ps", 2, False),
     ("trim_v", 127, True),
     ("vref_v", 64, True),
     ("strobe_even_ps", 128, True),
@@ -863,6 +864,136 @@ def trim_table(trip):
     return table
 
 
+# clock-to-sample delay of the lane's slicers
+
+# Each search moves one data edge against the slicer's clock edge, a cycle at a
+# time, by a step that halves every cycle: later when the slicer saw the new
+# level, earlier when it saw the old one. The edge steps between the slicer's
+# trip point at trim 0 plus and minus the overdrive, so it ends where the
+# decision flips. Times are from the rising edge of the bench clock source.
+SAMPLE_PERIOD = 166.667e-12
+SAMPLE_FIRST = 150e-12
+SAMPLE_LEAD = 30e-12
+SAMPLE_START = 32e-12
+SAMPLE_FIRST_STEP = 16e-12
+SAMPLE_STEPS = 8
+SAMPLE_RETURN = 100e-12
+SAMPLE_WINDOW_A = 105e-12
+SAMPLE_WINDOW_B = 122e-12
+SAMPLE_EDGE = 20e-12
+SAMPLE_OVERDRIVE_V = 0.020
+SAMPLE_TMAX = 0.5e-12
+SAMPLE_LOADS = {"xse": 2, "xso": 1}
+
+
+def sample_searches():
+    """(name, instance, data edge polarity) of every search in the deck."""
+    return [("er", "xse", 1), ("ef", "xse", -1), ("or", "xso", 1), ("of", "xso", -1)]
+
+
+def sample_deck(searches, trip):
+    """Clock drivers, data sources and slicers of the sampling searches, and the final cycle's clock edge."""
+    period = SAMPLE_PERIOD
+    lines = ["* sampling searches, written by fundq/characterise.py for each run"]
+
+    # bench clock at 6 GHz, and the search windows from the second cycle on
+    lines += [f"Bck ckraw 0 V='vdd*(1 - trapezoid(cycle_phase(time, {SAMPLE_FIRST:.6e}, {period:.6e}), "
+              f"12p, 12p, {period / 2 - 12e-12:.6e}))'",
+              "Xckroot 0 vddb ckraw ckn INVx4_ASAP7_75t_R"]
+    for window, at in (("window_a", SAMPLE_WINDOW_A), ("window_b", SAMPLE_WINDOW_B)):
+        lines.append(f"B{window} {window} 0 V='trapezoid(cycle_phase(time, {SAMPLE_FIRST + period + at:.6e}, "
+                     f"{period:.6e}), 2p, 2p, 12p)'")
+
+    # step of each cycle's move, in V where 1 mV stands for 1 ps
+    points = [(0.0, SAMPLE_FIRST_STEP * 1e9)]
+    for k in range(1, SAMPLE_STEPS):
+        t = SAMPLE_FIRST + k * period + SAMPLE_WINDOW_B + 20e-12
+        points += [(t - 1e-12, SAMPLE_FIRST_STEP / 2 ** (k - 1) * 1e9), (t + 1e-12, SAMPLE_FIRST_STEP / 2 ** k * 1e9)]
+    lines.append(stimulus_source("Bstep", "step", points))
+    for name, instance, polarity in searches:
+        offset = trip["se" if instance == "xse" else "so"]
+        delay = f"({SAMPLE_START:.6e} + v(held_{name})*1e-9)"
+        phase = f"cycle_phase(time, {SAMPLE_FIRST - SAMPLE_LEAD:.6e}, {period:.6e})"
+        rise = f"{SAMPLE_LEAD:.6e} + {delay} - {SAMPLE_EDGE / 2:.6e}"
+        width = f"{SAMPLE_RETURN:.6e} - {delay} - {SAMPLE_EDGE / 2:.6e}"
+        shape = f"(2*trapezoid({phase} - ({rise}), {SAMPLE_EDGE:.6e}, {SAMPLE_EDGE:.6e}, {width}) - 1)"
+        lines += [f"* search {name}: {instance}, {'rising' if polarity > 0 else 'falling'} data edge",
+                  f"Xckd_{name} 0 vddb ckn ckd_{name} INVx4_ASAP7_75t_R",
+                  f"Nckn_{name} ck_{name} ckd_{name} 0 0 nmos_rvt l=20n nfin=8",
+                  f"Nckp_{name} ck_{name} ckd_{name} vdds vdds pmos_rvt l=20n nfin=13",
+                  f"Cw_ck_{name} ck_{name} 0 '0.15f*wirescale*cscale'"]
+        for load in range(SAMPLE_LOADS[instance]):
+            lines += [f"Nld{load}n_{name} ld{load}_{name} ck_{name} 0 0 nmos_rvt l=20n nfin=2",
+                      f"Nld{load}p_{name} ld{load}_{name} ck_{name} vdds vdds pmos_rvt l=20n nfin=2"]
+        sign = "+" if polarity > 0 else "-"
+        lines += [f"Vpol_{name} pol_{name} 0 {polarity}",
+                  f"Xsearch_{name} q_{name} held_{name} vdds window_a window_b step pol_{name} edge_search",
+                  f"Bsrc_{name} src_{name} 0 V='v(ref_data) + {offset:.6e} {sign} {SAMPLE_OVERDRIVE_V:g}*{shape}'",
+                  f"Rin_{name} src_{name} inp_{name} 30",
+                  f"Xpad_{name} inp_{name} pad",
+                  f"Rref_{name} ref_data inm_{name} '4k*rscale'",
+                  f"Cref_{name} inm_{name} 0 '1p*cscale'",
+                  f".ic v(inm_{name})='0.7*vdd'",
+                  f"Xs_{name} inp_{name} inm_{name} ck_{name} lo lo lo lo lo lo lo lo q_{name} qb_{name} vdds 0 "
+                  f"slicer_{instance}",
+                  f"Xload_{name} 0 vddb q_{name} ql_{name} INVx2_ASAP7_75t_R"]
+    saved = " ".join(f"v(inp_{name}) v(inm_{name}) v(ck_{name}) v(held_{name})" for name, *_ in searches)
+    lines.append(f".save {saved}")
+    last = SAMPLE_FIRST + (SAMPLE_STEPS + 1) * period
+    stop = last + period
+    lines.append(f".tran {SAMPLE_TMAX * 1e12:g}p {stop * 1e9:.4f}n 0 {SAMPLE_TMAX * 1e12:g}p uic")
+    return "\n".join(lines) + "\n", last
+
+
+def measure_sampling(corner, folder, trip, draw=None):
+    """Clock-to-sample delay of xse and xso, each the mean over a rising and a falling data edge, in ps."""
+    return run_sampling(corner, prepare(folder, corner, draw), trip)
+
+
+def run_sampling(corner, folder, trip):
+    """The sampling searches in a prepared folder, whose mismatch.spice holds slicer_xse and slicer_xso."""
+    searches = sample_searches()
+    deck, last = sample_deck(searches, trip)
+    (folder / "sample_searches.spice").write_text(deck)
+    spice.log(f"characterise: {len(searches)} sampling searches at {corner.name}")
+    spice.run(spice.ROOT / "benches" / "char_sample.sp", folder, timeout=3600, expect=["sample_done"])
+    from fundq import raw
+    names = [f"v({node}_{name})" for name, *_ in searches for node in ("inp", "inm", "ck", "held")]
+    wave = raw.read_raw(folder / "char_sample.raw", names=names)
+    found = {}
+    for name, instance, polarity in searches:
+        offset = trip["se" if instance == "xse" else "so"]
+        found[name] = sample_delay(wave["time"].real, (wave[f"v(inp_{name})"] - wave[f"v(inm_{name})"]).real,
+                                   wave[f"v(ck_{name})"].real, wave[f"v(held_{name})"].real, offset, polarity,
+                                   corner.vdd, last, name)
+        spice.log(f"characterise: search {name} settled {found[name]:.2f} ps after the clock edge")
+    return {"even": (found["er"] + found["ef"]) / 2, "odd": (found["or"] + found["of"]) / 2,
+            "even_split": found["er"] - found["ef"], "odd_split": found["or"] - found["of"]}
+
+
+def sample_delay(t, v, clock, held, trip, polarity, vdd, last, name="search"):
+    """Data edge of the final cycle at the slicer's trip point less the clock pin's rising edge, in ps.
+
+    `last` is the final cycle's rising edge of the bench clock source. The
+    search must end inside its range, which the held edge shift shows.
+    """
+    t = np.asarray(t, dtype=float)
+    reach = 2 * SAMPLE_FIRST_STEP - SAMPLE_FIRST_STEP / 2 ** (SAMPLE_STEPS - 2)
+    shift = float(np.interp(last, t, held)) * 1e-9
+    if not abs(shift) < reach:
+        raise spice.SimulationError(f"sampling search {name} ran to the end of its range "
+                                    f"({shift * 1e12:+.1f} ps from its start)")
+    from fundq import raw
+    clocks = raw.crossings(t, clock, vdd / 2, rising=True, hysteresis=0.1 * vdd)
+    clocks = clocks[(clocks > last - SAMPLE_LEAD) & (clocks < last + SAMPLE_PERIOD / 2)]
+    edges = raw.crossings(t, np.asarray(v) - trip, 0.0, rising=polarity > 0, hysteresis=SAMPLE_OVERDRIVE_V / 2)
+    edges = edges[(edges > last - SAMPLE_LEAD) & (edges < last + SAMPLE_RETURN)]
+    if len(clocks) != 1 or len(edges) != 1:
+        raise spice.SimulationError(f"sampling search {name}: {len(clocks)} clock edges and {len(edges)} data "
+                                    "edges in its final cycle, one of each is needed")
+    return float((edges[0] - clocks[0]) * 1e12)
+
+
 # channel pulse responses
 
 PULSE_STEP = 2e-12
@@ -1268,6 +1399,12 @@ def measure_vref(corner, folder):
 
 # the whole characterisation
 
+def measure_slicer_timing(corner, folder):
+    """Trip points of the slicer searches, then the sampling searches about those trip points."""
+    trip = measure_slicers(corner, folder / "slicer")
+    return trip, measure_sampling(corner, folder / "sample", trip)
+
+
 def run_jobs(jobs, workers=2):
     """Run (name, function) jobs two at a time; the first failure is raised after all end."""
     from concurrent.futures import ThreadPoolExecutor
@@ -1288,7 +1425,7 @@ def measure(corner, folder):
     """Every entry of the parameter file at one corner, with notes and figures."""
     folder = Path(folder)
     jobs = [("strobe", lambda: measure_strobe(corner, folder / "strobe")),
-            ("slicers", lambda: measure_slicers(corner, folder / "slicer")),
+            ("slicers", lambda: measure_slicer_timing(corner, folder)),
             ("rxdig", lambda: measure_rxdig(corner, folder / "rxdig")),
             ("ser", lambda: measure_ser(corner, folder / "ser")),
             ("pulses", lambda: measure_pulses(corner, folder / "pulse")),
@@ -1305,9 +1442,14 @@ def measure(corner, folder):
     figures.update(leg_figures)
     values["vref_v"] = results["vref"]
 
-    trip = results["slicers"]
+    trip, sampling = results["slicers"]
     values["zq_offset_v"] = trip["zq"]
     values["slicer_offset_v"] = [trip["se"], trip["so"]]
+    values["slicer_sample_ps"] = [sampling["even"], sampling["odd"]]
+    figures.update({f"slicer_sample_{key}_ps": value for key, value in sampling.items()})
+    notes.append(f"slicer_sample_ps is the data edge at the pad, where the decision of xse and of xso flips, after "
+                 f"the rising edge at its clock pin, mean of a rising and a falling edge of the data stepping "
+                 f"{SAMPLE_OVERDRIVE_V * 1e3:g} mV either side of its trip point at trim 0")
     values["trim_v"] = trim_table(trip)
     notes.append("trim_v is measured on xse at magnitudes " + ", ".join(str(m) for m in TRIM_MAGNITUDES[1:])
                  + " of each sign and is linear in the magnitude between them")

@@ -1,4 +1,4 @@
-"""PRBS7 words and checker"""
+"""PRBS words and checker"""
 
 from collections import namedtuple
 
@@ -9,7 +9,9 @@ from fundq.raw import crossings
 PERIOD = 127
 WORD_BITS = 16
 SEED = 0x7F
-AGGRESSOR_OFFSETS = (42, 85)
+
+# x^a + x^b + 1 as the taps (a, b) of b[n] = b[n-b] xor b[n-a]
+POLYNOMIALS = {7: (7, 6), 9: (9, 5), 11: (11, 9), 15: (15, 14)}
 
 CheckResult = namedtuple("CheckResult", "errors bits")
 
@@ -35,9 +37,32 @@ def prbs7_bits(count, seed=SEED, offset=0):
     return bits[offset:offset + count]
 
 
-def aggressor_bits(count, offset, seed=SEED):
-    """The victim's PRBS7 advanced by `offset` bits, edge-aligned with it."""
-    return prbs7_bits(count, seed, offset)
+def lfsr_bits(count, taps, seed=None, offset=0):
+    """`count` bits of b[n] = b[n-taps[1]] xor b[n-taps[0]], in time order.
+
+    The register is taps[0] bits long and the seed is its first bits sent,
+    bit k of the seed being b[k]; the default seed is all ones. With `offset`,
+    the sequence starts `offset` bits later.
+    """
+    order, inner = taps
+    if not 0 < inner < order:
+        raise PrbsError(f"taps {taps!r} need 0 < {inner} < {order}")
+    seed = (1 << order) - 1 if seed is None else seed
+    if not 0 < seed < 1 << order:
+        raise PrbsError(f"seed {seed!r} must be a nonzero {order}-bit value")
+    if count < 0 or offset < 0:
+        raise PrbsError("bit count and offset must not be negative")
+    bits = [(seed >> k) & 1 for k in range(order)]
+    while len(bits) < offset + count:
+        bits.append(bits[-inner] ^ bits[-order])
+    return bits[offset:offset + count]
+
+
+def prbs_bits(order, count, seed=None, offset=0):
+    """`count` bits of the PRBS of that order, with the taps of POLYNOMIALS."""
+    if order not in POLYNOMIALS:
+        raise PrbsError(f"no PRBS{order} polynomial, only {sorted(POLYNOMIALS)}")
+    return lfsr_bits(count, POLYNOMIALS[order], seed, offset)
 
 
 def words_to_bits(words):

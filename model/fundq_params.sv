@@ -20,6 +20,7 @@ package fundq_params;
   real zq_ref_ohm;
   real zq_offset_v;
   real slicer_offset_v [2];
+  real slicer_sample_ps [2];
   real trim_v [TrimCodes];
   real vref_v [VrefCodes];
   real strobe_even_ps [DelayCodes];
@@ -88,7 +89,7 @@ package fundq_params;
       "leg_pd_g_s", "leg_pu_g_s", "vref_v": return 64;
       "trim_v": return TrimCodes;
       "strobe_even_ps", "strobe_odd_ps": return DelayCodes;
-      "slicer_offset_v": return 2;
+      "slicer_offset_v", "slicer_sample_ps": return 2;
       "pulse_v", "xtalk_near_v", "xtalk_far_v": return PulseMax;
       "vdd_v", "ui_ps", "leg_pd_flat_pct", "leg_pu_flat_pct", "zq_ref_ohm", "zq_offset_v",
       "dqs_settle_ns", "delay_min_pulse_ps", "div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps",
@@ -108,6 +109,7 @@ package fundq_params;
       "zq_ref_ohm": zq_ref_ohm = value;
       "zq_offset_v": zq_offset_v = value;
       "slicer_offset_v": slicer_offset_v[index] = value;
+      "slicer_sample_ps": slicer_sample_ps[index] = value;
       "trim_v": trim_v[index] = value;
       "vref_v": vref_v[index] = value;
       "strobe_even_ps": strobe_even_ps[index] = value;
@@ -179,10 +181,10 @@ package fundq_params;
     string line;
     string names [$] = '{"vdd_v", "ui_ps", "leg_pd_g_s", "leg_pu_g_s", "leg_pd_flat_pct",
                          "leg_pu_flat_pct", "zq_ref_ohm", "zq_offset_v", "slicer_offset_v",
-                         "trim_v", "vref_v", "strobe_even_ps", "strobe_odd_ps", "dqs_settle_ns",
-                         "delay_min_pulse_ps", "div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps",
-                         "ser_jitter_pp_ps", "pulse_step_ps", "pulse_v", "xtalk_near_v",
-                         "xtalk_far_v", "high_v"};
+                         "slicer_sample_ps", "trim_v", "vref_v", "strobe_even_ps", "strobe_odd_ps",
+                         "dqs_settle_ns", "delay_min_pulse_ps", "div8_restart_cycles", "div8_ck8_ps",
+                         "demux8_margin_ps", "ser_jitter_pp_ps", "pulse_step_ps", "pulse_v",
+                         "xtalk_near_v", "xtalk_far_v", "high_v"};
     real values [$];
     int near_length;
     int far_length;

@@ -130,9 +130,10 @@ def test_aggressors_leave_their_pads_with_the_victim():
     deck = lane.stimulus(victim, aggressor0, aggressor2, VDD, timing)
     n = np.arange(20, 360)
     centres = bench.origin(timing) + timing.tx_delay + (n + 0.5) * UI
-    for name, offset in (("Bagg0", 42), ("Bagg2", 85)):
+    for name, order in (("Bagg0", 9), ("Bagg2", 11)):
+        # bit n of each aggressor's own sequence sits in the victim's UI n
         read = level_at(deck, name, centres) > VDD / 2
-        expected = np.array(prbs.prbs7_bits(400 + offset))[n + offset] == 1
+        expected = np.array(prbs.prbs_bits(order, 400))[n] == 1
         assert np.array_equal(read, expected), name
         # the edges sit on the victim's bit boundaries at the pad
         t, _ = pwl_points(deck, name)
@@ -181,28 +182,44 @@ def test_transmit_delay_needs_a_switching_pad():
         bench.transmit_delay(t, np.full_like(t, VDD), victim, lane.Timing(t_stop=3.4e-9), VDD)
 
 
-@pytest.mark.parametrize("slip", [0, 1])
-def test_aggressor_offset_at_the_pads(slip):
+@pytest.mark.parametrize("slip", [0, 1, -1])
+def test_aggressor_alignment_at_the_pads(slip):
     # slip 1 is the first lane's fault: the aggressor one bit ahead of its place
     victim, aggressor0, aggressor2 = bench.victim_and_aggressors(400)
     timing = lane.Timing(tx_delay=97 * PS)
     start = bench.origin(timing) + timing.tx_delay
     t, v_victim = pod(victim, start)
     window = (5e-9, 30e-9)
-    for stream, offset in ((aggressor0, 42), (aggressor2, 85)):
+    for stream in (aggressor0, aggressor2):
         shifted = stream[slip:] + stream[:slip]
         _, v_aggressor = pod(shifted, start - 4 * PS, t=t)
-        found, skew = bench.aggressor_offset(t, v_victim, v_aggressor, victim, timing, VDD, window)
-        assert found == offset + slip
+        mismatches, read, skew = bench.aggressor_alignment(t, v_victim, v_aggressor, stream, timing, VDD, window)
+        print(f"aggressor {slip:+d} bits off: {mismatches} of {read} bits differ, skew {skew / PS:+.2f} ps")
+        assert read > 250
+        assert (mismatches == 0) if slip == 0 else (mismatches > read // 4)
         assert skew == pytest.approx(-4 * PS, abs=0.5 * PS)
 
 
-def test_aggressor_offset_refuses_a_stuck_pad():
-    victim, _, _ = bench.victim_and_aggressors(400)
+def test_aggressor_alignment_reads_the_skew():
+    victim, aggressor0, _ = bench.victim_and_aggressors(400)
+    timing = lane.Timing(tx_delay=97 * PS)
+    start = bench.origin(timing) + timing.tx_delay
+    t, v_victim = pod(victim, start)
+    _, v_aggressor = pod(aggressor0, start + 0.15 * UI, t=t)
+    mismatches, _, skew = bench.aggressor_alignment(t, v_victim, v_aggressor, aggressor0, timing, VDD, (5e-9, 30e-9))
+    assert mismatches == 0
+    assert abs(skew) > bench.SKEW_LIMIT
+
+
+def test_aggressor_alignment_refuses_a_stuck_pad_and_short_streams():
+    victim, aggressor0, _ = bench.victim_and_aggressors(400)
     timing = lane.Timing(tx_delay=97 * PS)
     t, v_victim = pod(victim, bench.origin(timing) + timing.tx_delay)
     with pytest.raises(SimulationError):
-        bench.aggressor_offset(t, v_victim, np.full_like(t, VDD), victim, timing, VDD, (5e-9, 30e-9))
+        bench.aggressor_alignment(t, v_victim, np.full_like(t, VDD), aggressor0, timing, VDD, (5e-9, 30e-9))
+    _, v_aggressor = pod(aggressor0, bench.origin(timing) + timing.tx_delay, t=t)
+    with pytest.raises(SimulationError):
+        bench.aggressor_alignment(t, v_victim, v_aggressor, aggressor0[:200], timing, VDD, (5e-9, 30e-9))
 
 
 # div_en timing

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from fundq.cases import FOLDER, LENGTH, read_case
-from fundq.prbs import (PrbsError, aggressor_bits, bits_to_words, check_words, prbs7_bits,
-                        prbs7_words, sample_words, words_to_bits)
+from fundq.cases import AGGRESSORS, FOLDER, LENGTH, read_case
+from fundq.prbs import (POLYNOMIALS, PrbsError, bits_to_words, check_words, lfsr_bits, prbs7_bits, prbs7_words,
+                        prbs_bits, sample_words, words_to_bits)
 
 # first bits of x^7 + x^6 + 1 from the all-ones seed
 KNOWN_START = "111111100000010000011000010100011110010001011001"
@@ -32,14 +32,63 @@ def test_period_and_balance():
 def test_offset_advances_sequence():
     victim = prbs7_bits(400)
     assert prbs7_bits(100, offset=42) == victim[42:142]
-    assert aggressor_bits(100, 85) == victim[85:185]
-    assert aggressor_bits(100, 42) != victim[:100]
+    assert prbs_bits(7, 100, offset=85) == victim[85:185]
 
 
 def test_bad_seed():
     for seed in (0, 128, -1):
         with pytest.raises(PrbsError):
             prbs7_bits(10, seed=seed)
+
+
+# other polynomials
+
+# The PN9 whitening bytes of the CC1101 datasheet (Data Whitening), bits first in time at
+# the LSB. Its register reads x^9 + x^5 + 1 the other way round, b[n] = b[n-4] xor b[n-9].
+PN9_BYTES = [0xFF, 0xE1, 0x1D, 0x9A, 0xED, 0x85, 0x33, 0x24, 0xEA, 0x7A, 0xD2, 0x39, 0x70, 0x97, 0x57, 0x0A]
+
+
+def test_lfsr_against_the_published_pn9():
+    bits = lfsr_bits(8 * len(PN9_BYTES), (9, 4))
+    found = [sum(bits[8 * k + j] << j for j in range(8)) for k in range(len(PN9_BYTES))]
+    assert found == PN9_BYTES
+
+
+def test_prbs9_is_pn9_reversed_in_time():
+    # reading the polynomial the other way round reverses the sequence
+    prbs9 = prbs_bits(9, 511)
+    reversed_pn9 = lfsr_bits(511, (9, 4))[::-1]
+    shifts = [k for k in range(511) if prbs9[k:] + prbs9[:k] == reversed_pn9]
+    assert len(shifts) == 1
+
+
+@pytest.mark.parametrize("order", [7, 9, 11, 15])
+def test_taps_period_and_balance(order):
+    taps = POLYNOMIALS[order]
+    period = (1 << order) - 1
+    bits = prbs_bits(order, 2 * period + order)
+    print(f"PRBS{order}: taps {taps}, period {period}")
+    assert all(bits[n] == bits[n - taps[1]] ^ bits[n - taps[0]] for n in range(order, len(bits)))
+    assert bits[period:2 * period] == bits[:period]
+    assert sum(bits[:period]) == (period + 1) // 2
+    # maximal length: every nonzero state of the register occurs once a period
+    if order <= 11:
+        states = {tuple(bits[n:n + order]) for n in range(period)}
+        assert len(states) == period and (0,) * order not in states
+
+
+def test_prbs_taps_are_read_as_test_equipment_reads_them():
+    # x^9 + x^5 + 1 feeds back the bits sent 5 and 9 UIs earlier, x^11 + x^9 + 1 those 9 and 11 earlier
+    assert POLYNOMIALS[9] == (9, 5) and POLYNOMIALS[11] == (11, 9)
+    bits = prbs_bits(11, 200)
+    assert any(bits[n] != bits[n - 2] ^ bits[n - 11] for n in range(11, 200))
+
+
+def test_prbs_refuses_bad_arguments():
+    for call in (lambda: prbs_bits(8, 10), lambda: prbs_bits(9, 10, seed=0), lambda: prbs_bits(9, 10, seed=512),
+                 lambda: lfsr_bits(10, (4, 9)), lambda: prbs_bits(9, -1)):
+        with pytest.raises(PrbsError):
+            call()
 
 
 # words
@@ -126,20 +175,35 @@ def test_empty_stream():
 
 # case files
 
-@pytest.mark.parametrize("name, offset", [("prbs7_victim.txt", 0),
-                                          ("prbs7_aggressor42.txt", 42),
-                                          ("prbs7_aggressor85.txt", 85)])
-def test_case_files_match_generator(name, offset):
-    path = FOLDER / name
+def test_victim_case_file_matches_generator():
+    path = FOLDER / "prbs7_victim.txt"
     first = path.read_text().splitlines()[0]
     assert first.startswith("#") and "generated" in first and "fundq/cases.py" in first
     bits = read_case(path)
     assert len(bits) == LENGTH == 508
-    assert bits == prbs7_bits(508, offset=offset)
-    if offset:
-        victim = read_case(FOLDER / "prbs7_victim.txt")
-        assert bits[:508 - offset] == victim[offset:]
-        assert bits != victim
+    assert bits == prbs7_bits(508)
+
+
+@pytest.mark.parametrize("name, order, side", AGGRESSORS)
+def test_aggressor_case_files_match_generator(name, order, side):
+    path = FOLDER / name
+    first = path.read_text().splitlines()[0]
+    print(first)
+    assert first.startswith("#") and "generated" in first and "fundq/cases.py" in first
+    assert f"PRBS{order}" in first and side in first and "one period" in first
+    bits = read_case(path)
+    assert len(bits) == (1 << order) - 1
+    assert bits == prbs_bits(order, len(bits))
+
+
+def test_aggressors_are_other_polynomials_than_the_victims():
+    # no shift of the victim's PRBS7 matches an aggressor over 64 bits
+    victim = prbs7_bits(127 + 64)
+    for name, order, _ in AGGRESSORS:
+        aggressor = read_case(FOLDER / name)[:64]
+        matches = [shift for shift in range(127) if victim[shift:shift + 64] == aggressor]
+        print(f"{name}: PRBS{order} matches the victim at shifts {matches}")
+        assert not matches
 
 
 def test_garbled_case_file(tmp_path):

@@ -84,15 +84,15 @@ def test_plan_follows_word_by_word():
 
 
 def test_streams_advance_together():
-    names = ("prbs7_victim.txt", "prbs7_aggressor42.txt", "prbs7_aggressor85.txt")
-    files = [cases.read_case(bench.CASES / name) for name in names]
-    for offset in (0, 16, 112, 500):
+    files = [cases.read_case(bench.CASES / name) for name in bench.STREAMS]
+    assert [len(stream) for stream in files] == [508, 511, 2047]
+    for offset in (0, 16, 112, 500, 2040):
         print(f"every stream from bit {offset} of its own sequence")
         for stream, bits in zip(files, bench.victim_and_aggressors(200, offset)):
             assert bits == [stream[(offset + k) % len(stream)] for k in range(200)]
 
 
-def result(index, offset, start=35, near=42, far=85, errors=0):
+def result(index, offset, start=35, near=1e-12, far=-2e-12, errors=0):
     t = np.arange(0, 3e-9, 1e-12)
     trace = eye.Trace(t, np.zeros_like(t), np.zeros(10, dtype=int), (0.0, 1e-9))
     return bench.SegmentResult(bench.Segment(index, offset), errors, 128, start, 15, trace, 12.8, 128,
@@ -100,12 +100,15 @@ def result(index, offset, start=35, near=42, far=85, errors=0):
 
 
 def test_join_adds_errors_bits_and_energy():
-    joined = bench.join_segments([result(0, 0), result(1, 128, errors=3)])
+    joined = bench.join_segments([result(0, 0), result(1, 128, errors=3, near=-3e-12)])
     assert joined["errors"] == 3 and joined["bits"] == 256 and joined["words"] == 16
     assert joined["energy_pj_per_bit"] == pytest.approx(0.1)
+    # the skew of each aggressor furthest from the victim's edges, with its sign
+    assert joined["aggressor_near_skew_ps"] == pytest.approx(-3.0)
+    assert joined["aggressor_far_skew_ps"] == pytest.approx(-2.0)
 
 
-@pytest.mark.parametrize("second", [dict(start=36), dict(near=43), dict(far=84)])
+@pytest.mark.parametrize("second", [dict(start=36), dict(start=34)])
 def test_join_refuses_a_segment_out_of_step(second):
     print(f"second segment with {second}")
     with pytest.raises(SimulationError):

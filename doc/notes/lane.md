@@ -7,8 +7,9 @@ The lane bench (`benches/lane.sp`, driven by `fundq/bench.py` and `fundq/lane.py
 1. Codes. `fundq.blocks.blocks` trains the 16-bit model at the corner, and the lane takes the pull-down and pull-up codes, the Vref code, the even and odd slicer trims, the delay code, the slip and the tap from it. The bench fails when training is not available. Outside signoff, `python3 -m fundq.bench lane --stand-in` runs at the first lane's codes instead (leg codes from the leg search, Vref code 32, the delay code of the old timing pass, zero trims, and the slip found in the run). Such a run only exercises the deck. It prints `codes_trained = 0`, and none of its figures is the trained lane's.
 2. Mismatch. One draw of 10 mV sigma (`delvtrand`) is placed on every device of the slice in the deck, including the kit inverters that stand for the slice's clock and byte buffers and the inputs of the other fifteen delay lines on the strobe wire. The seed is `SIGNOFF_SEED`, or 1 outside signoff. The draw of a device depends only on the seed and its instance path, and the instances carry the names that the characterisation uses (`xse`, `xso`, `xdqs`, `xdl`, `xdiv`, `xde`, `xdo`), so the model is trained on the same offsets that the lane carries.
 3. Transmit pass. The DQ transmitter, its clock and byte buffers, the channel, the DQ termination and the aggressor sources run alone for 3.4 ns. Two delays are measured: from a bit's launch at the serializer to its edge at the transmit pad (the fraction of a UI from the pad crossings, the whole UIs from the pad's eye against the bits sent), and from an aggressor source's edge to its own pad crossing.
-4. Counted segments. The aggressor sources are placed by those delays, so that aggressor bit n crosses its pad with victim bit n. The near aggressor (dq0) then carries the victim's PRBS7 advanced by 42 bits and the far one (dq2) by 85 bits at the pads. The counted run is two segments of eight words that run side by side (see "Segments"). Each is 15.8 ns long, and together they compare 256 bits.
-5. Model replay. `fundq.model.replay` drives the model's channel with each segment's victim and aggressor bits, the first bit at the transmit pad at the time the transmit pass found, and the lane measures the model's receive-pad voltage with the same windows, latencies and bit grid as its own eye. The replay uses the parameter file that training wrote at the corner (`params.txt` in the blocks folder of the run). A stand-in run uses the committed file of the corner if there is one, and otherwise leaves the two error figures out, so their rows fail.
+4. Counted segments. The aggressor sources are placed by those delays, so that aggressor bit n crosses its pad with victim bit n. The near aggressor (dq0) carries PRBS9 and the far one (dq2) PRBS11, each from its own case file (`tests/cases/prbs9_near.txt`, `prbs11_far.txt`, written by `fundq/cases.py`), so neither is a shift of the victim's PRBS7. Each segment reads every aggressor's pad in the middle of the victim's UIs and fails unless it carries its own bit n in UI n and its edges lie within 0.1 UI of the victim's. The counted run is two segments of eight words that run side by side (see "Segments"). Each is 15.8 ns long, and together they compare 256 bits.
+5. Receiver mask. Each slicer's bits are folded at its own sampling instants, the rising edges at its clock pin (clk_e for the even slicer, clk_o for the odd one) plus its clock-to-sample delay from the run's parameter file, and the width of a 100 mV box centred there is measured (measurement notes, The receiver mask is read at each slicer's own instant). A parameter file without the delay fails the bench.
+6. Model replay. `fundq.model.replay` drives the model's channel with each segment's victim and aggressor bits, the first bit at the transmit pad at the time the transmit pass found, and the lane measures the model's receive-pad voltage with the same windows, latencies and bit grid as its own eye. The replay uses the parameter file that training wrote at the corner (`params.txt` in the blocks folder of the run). A stand-in run uses the committed file of the corner if there is one, and otherwise leaves the two error figures out, so their rows fail.
 
 | figure | meaning |
 |---|---|
@@ -17,7 +18,11 @@ The lane bench (`benches/lane.sp`, driven by `fundq/bench.py` and `fundq/lane.py
 | slip_trained_bits, slip_found_bits | slip from training, and the slip at which the words fit the bits sent best |
 | eye_height_mv, eye_width_ui | eye of v(pad_rx) - v(vref) over the union of the segments' windows, width at zero height |
 | eye_width_100mv_ui | width over which the eye stays open by at least 100 mV |
-| aggressor_near_offset_bits, aggressor_far_offset_bits | offset of each aggressor's stream against the victim's, read at the pads (42 and 85) |
+| aggressor_near_skew_ps, aggressor_far_skew_ps | each aggressor's pad edges against the victim's, the segment furthest off (0.1 UI at most) |
+| slicer_sample_even_ps, slicer_sample_odd_ps | clock-to-sample delay of each slicer, from the run's characterisation |
+| mask_height_even_mv, mask_height_odd_mv | each slicer's eye height at its own sampling instant |
+| mask_width_even_ui, mask_width_odd_ui | width of the 100 mV box centred on each slicer's instant |
+| mask_width_ui, mask_height_mv | the worse slicer's figures; row mask_width_ss asks 0.5 UI at ss |
 | energy_pj_per_bit | every supply of the slice, the strobe side divided by 16 |
 | transmit_delay_ps | serializer launch to transmit pad, from the transmit pass |
 | model_eye_height_mv, model_eye_width_ui | the model's eye for the same bits |
@@ -36,6 +41,20 @@ The slip is the logic's (the BIT_b register): the latency in bits from the words
 ## Checker
 
 The checker compares every bit of every word at the trained slip and never reseeds. Received word 0 may start at any of the 32 sent bits that end 15 bits before the last bit that could reach it in time, and the trained slip leaves two of them. Of those two, the one that fits word 0 best is taken once, and every later word is compared there. A slip one bit off or swapped even and odd slicers therefore show as errors in about half of the bits, never as a new lock. The slip at which the words fit best over all 32 places is printed beside it.
+
+## Receiver mask
+
+The mask row judges the eye where each slicer decides. Its sampling instant is the rising edge at its clock pin plus its clock-to-sample delay, which the characterisation measures on the lane's own slicer instances at the corner (measurement notes, The clock-to-sample delay is measured at the pad). Training on the model centres the strobe edge, not the instant, on the eye, so the instant lies the clock-to-sample delay after the centre unless the eye happens to sit later.
+
+The lanes of the `.ci/run` of 4f8c165 (schematic, seed 1, trained codes, the former PRBS7 aggressors) were folded afresh on each slicer's own clock edges with `fundq.bench.slicer_masks`. The table gives where each slicer's eye sits after its edge: the middle of its opening at zero height, its tallest point, and the width of the 100 mV box for an instant 9.5 ps after the edge.
+
+| corner | slicer | centre at zero height | tallest | box centred 9.5 ps after the edge |
+|---|---|---|---|---|
+| tt | even / odd | 2.8 / 1.9 ps | 8.5 / 6.8 ps | 0.421 / 0.399 UI |
+| ss | even / odd | 8.0 / 3.4 ps | 12.5 / 6.8 ps | 0.480 / 0.383 UI |
+| ff | even / odd | 2.1 / 3.1 ps | 7.5 / 8.3 ps | 0.435 / 0.444 UI |
+
+At tt and ff both eyes are centred 2 to 3 ps after the edge, and at ss the odd slicer's eye sits 4.6 ps ahead of the even one's, about the serializer's duty-cycle error at ss. Placed at its best instant, the box is 0.545 and 0.544 UI wide at tt, 0.602 and 0.586 UI at ff, but only 0.485 (even) and 0.483 UI (odd) at ss. The ss eye therefore misses the row's 0.5 UI wherever its slicers sample, and an instant 9.5 ps after the edge costs the odd slicer another 0.1 UI.
 
 ## Stimulus
 
@@ -78,7 +97,7 @@ The error goes as the square of the step (0.90 ps/ps² at tt), so 2 ps, where th
 
 The counted run is split into segments that start on a word boundary and run side by side, one ngspice thread each (`fundq.bench.segment_plan`). Segment k runs the deck of a whole lane from rest with every stream (the victim's PRBS7 and each aggressor's sequence) advanced by 128k bits of its own sequence, so its lead-in bits are the bits before its own counted words and the channel holds the same history as in one long run. Each segment has the same timing: div8 restarts on div_en at word 2, the first two words after the restart are dropped, and the next eight are compared at the trained slip. The channel's pulse tail beyond 24 UI is 0.03 mV, so a compared bit needs 24 bits of the sequence before it to carry the ISI of a long run, and a segment whose first compared bit comes earlier fails. With one dropped word the first compared bit was bit 18 at ss (see "First compared bit inside the channel's memory"), so two are dropped. The eye folds the 128 UIs after 3.4 ns of every segment, and the energy is counted over the same UIs.
 
-The segments are joined only when they are in step: each must find its first word at the same bit of its own streams, read the aggressors at 42 and 85 bits, and start 128 bits after the one before. Otherwise the bench fails. `tests/test_segments.py` runs the channel with its victim and aggressors as two segments and as one run over the same bits: the receive-pad voltage at the middle of every counted UI agrees within 0.5 mV with the same decisions, and a segment whose victim or either aggressor starts out of step by 1, 3 or 16 bits is seen (4.7 mV, 5.2 mV and 325 mV against 0.03 mV in step). On transistors, `python3 -m fundq.segcheck --corner tt` (`make segcheck`) ran the lane at the trained codes as two segments of two words and as one run over the same 64 bits (schematic, 1.25 ps, seed 1, one word dropped after the restart as the lane had it then): none of the 32 decisions of either segment differs, the slicer input agrees within 0.081 mV and the strobe edges within 0.044 ps. That run took 902 CPU s for each 6.72 ns segment and 1261 CPU s for the 9.39 ns run, about 134 CPU s a simulated ns with eight runs on the eight cores.
+The segments are joined only when they are in step: each must find its first word at the same bit of its own streams, each must have found its aggressors' own bits at their pads, and each must start 128 bits after the one before. Otherwise the bench fails. `tests/test_segments.py` runs the channel with its victim and aggressors as two segments and as one run over the same bits: the receive-pad voltage at the middle of every counted UI agrees within 0.5 mV with the same decisions, and a segment whose victim or either aggressor starts out of step by 1, 3 or 16 bits is seen (4.7 mV, 5.2 mV and 325 mV against 0.03 mV in step). On transistors, `python3 -m fundq.segcheck --corner tt` (`make segcheck`) ran the lane at the trained codes as two segments of two words and as one run over the same 64 bits (schematic, 1.25 ps, seed 1, one word dropped after the restart as the lane had it then): none of the 32 decisions of either segment differs, the slicer input agrees within 0.081 mV and the strobe edges within 0.044 ps. That run took 902 CPU s for each 6.72 ns segment and 1261 CPU s for the 9.39 ns run, about 134 CPU s a simulated ns with eight runs on the eight cores.
 
 A segment lasts until div8's restart, 0.7 ns for the first ck8 edge after div_en (0.38 ns at tt and 0.49 ns at ss), two dropped words and eight compared ones, 15.8 ns in all. Two segments of eight words cost less CPU than three or four shorter ones, because every segment pays for about 6 ns of lead-in. Each bench asks for at most two ngspice threads at a time (a third of the cores for each lane corner), and every ngspice run of the project takes one of as many lock files as there are cores (`fundq.spice.core_slot`), so the benches together never run more ngspice threads than the machine has cores.
 

@@ -1,6 +1,6 @@
 # Measurement notes
 
-The lane's measurement code is in fundq/raw.py, prbs.py, eye.py and energy.py. These notes record the problems found while it was tested and two hazards that it is built against.
+The lane's measurement code is in fundq/raw.py, prbs.py, eye.py and energy.py. These notes record the problems found while it was tested and the hazards that it is built against.
 
 ## Stuck-low outputs and the self-seeding checker
 
@@ -17,6 +17,22 @@ With `uic`, ngspice writes its first point at 5 fs, not at 0. The eye and energy
 ## The polynomial names the taps
 
 x^7 + x^6 + 1 is read here as feedback from the bits sent 6 and 7 UIs earlier, b[n] = b[n-6] xor b[n-7], which is how test equipment reads it. Read as a characteristic polynomial it would give b[n] = b[n-1] xor b[n-7], the same sequence reversed in time. A checker built on one never locks to words from the other, so the logic's generator must use the same taps. From the all-ones seed the sequence starts 1111111 0000001 0000011.
+
+The aggressors' polynomials are read the same way: PRBS9 is x^9 + x^5 + 1, b[n] = b[n-5] xor b[n-9], and PRBS11 is x^11 + x^9 + 1, b[n] = b[n-9] xor b[n-11]. The PN9 whitening sequence of radio transceivers (the CC1101 datasheet, Data Whitening) uses the same polynomial read the other way round, so its first 16 bytes come out of `lfsr_bits` with the taps (9, 4), and PRBS9 is that sequence reversed in time. `tests/test_prbs.py` holds both checks.
+
+## An aggressor's offset cannot be searched for
+
+The first aggressors were the victim's own PRBS7 shifted by 42 and 85 bits, and the lane found each one's place by searching the victim's sequence for the bits read at its pad. A second seed of x^7 + x^6 + 1 is only another shift, so only 127 victim and aggressor patterns ever occurred. The aggressors now run PRBS9 (near, dq0) and PRBS11 (far, dq2), each from a case file that holds one whole period, and no shift of the victim matches them. A search in the victim's sequence would find nothing, so each aggressor is checked against its own bits instead: its pad is read in the middle of each of the victim's UIs, and every read must equal its own bit n in the victim's UI n. Its pad edges must also lie within 0.1 UI of the victim's. An aggressor one bit off fails about half of its reads (`tests/test_bench.py`).
+
+## The receiver mask is read at each slicer's own instant
+
+The eye rows fold all bits at the eye's best phase, which no slicer uses. A slicer decides on its own clock edge, and it decides a little after that edge, so the mask is folded per slicer. The even slicer's instants are the rising edges of clk_e at its clock pin in the lane's waveform plus its clock-to-sample delay, and the odd slicer's are the rising edges of clk_o plus its own delay. Each slicer folds only the bits it decides: sent bit n goes to the even slicer when n + slip is even, as the checker reads the words. Then the height is the lowest 1 minus the highest 0 at the instants, and the width is that of the widest rectangle of 100 mV centred in time on the instants, placed where it fits in voltage and fixed across its width. This is stricter than the run of phases over which the height stays above 100 mV. The worse slicer's width and height are the row's figures.
+
+Several mistakes would still give a plausible figure, so the known-answer cases in `tests/test_mask.py` are built to expose them. Their even and odd UIs swing differently (±120 and ±90 mV), the odd slicer sits 6 ps off its centre, the two slicers have different delays, and clk_e falls 6 ps after clk_o rises. A swapped clock, a falling edge taken for a rising one, swapped delays, a delay of twice its value or of the wrong sign, or the wrong bits for a slicer then moves the width by at least 0.05 UI or closes the eye.
+
+## The clock-to-sample delay is measured at the pad
+
+The characterisation (`benches/char_sample.sp`, `measure_sampling` in `fundq/characterise.py`) finds, for xse and xso with the lane's mismatch draw, the time after the rising edge at the slicer's clock pin at which a data edge at its input pad flips the decision. Each slicer's clock is driven by a copy of the delay line's output inverter and loaded like the lane's clk_e (demux8 and div8) or clk_o (demux8). The data steps 20 mV either side of the slicer's own trip point at trim 0, through 30 ohm and the pad, so the slicer's offset does not move the result. A successive approximation moves the data edge a cycle at a time by 16 ps, then 8, down to 0.125 ps. The edge is read where the pad voltage crosses the trip point, because the lane folds v(pad_rx) - v(vref), and the slicer's kickback at its clock edge is on that node in both. Rising and falling data edges are searched apart and averaged, and their difference is printed. `tests/test_sampling.py` runs the same deck on an ideal sampler 9 ps behind its clock pin and expects 9 ps back.
 
 ## A pad current the wrong way crashed the impedance bench
 
