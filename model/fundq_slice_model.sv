@@ -180,13 +180,17 @@ module fundq_slice_model #(
   vref_dac_model #(.Clocks(Bits)) u_vref (.code_i(vref_code_i), .ck_i(slicer_clock), .cal_i, .vref_o(vref_v));
 
   // Sample the pad of every bit whose delayed strobe moved. One process serves all
-  // bits, so that the pulse sum is compiled once.
+  // bits, so that the pulse sum is compiled once. A slicer decides on the pad
+  // voltage its clock-to-sample delay after the edge at its clock pin. The
+  // channel's delay is far longer, so no bit launched after the edge reaches
+  // the pad by then.
   always @(slicer_clock) begin
     for (int b = 0; b < Bits; b++) begin
       if (slicer_clock[b] != slicer_seen[b]) begin
         automatic int side = slicer_clock[b] ? 0 : 1;
-        inp_v[b][side] = cal_i ? vref_v : u_channel.pad_v(b, $realtime);
-        tag[b][side] = u_channel.ui_sampled($realtime);
+        automatic real instant_ps = $realtime + fundq_params::slicer_sample_ps[side];
+        inp_v[b][side] = cal_i ? vref_v : u_channel.pad_v(b, instant_ps);
+        tag[b][side] = u_channel.ui_sampled(instant_ps);
       end
     end
     slicer_even = slicer_clock;
@@ -303,7 +307,7 @@ module fundq_slice_model #(
     real ui_ps = fundq_params::ui_ps;
     centre_ps = u_channel.eye_centre_ps(b, vref_v + trip_v[b][side], width_ps);
     if (centre_ps < 0.0) return 1.0e9;
-    instant_ps = u_channel.dqs_delay_ps + strobe_shift_ps_i +
+    instant_ps = u_channel.dqs_delay_ps + strobe_shift_ps_i + fundq_params::slicer_sample_ps[side] +
                  (side == 0 ? fundq_params::strobe_even_ps[delay_code_i[b]] : fundq_params::strobe_odd_ps[delay_code_i[b]]);
     offset_ps = instant_ps - centre_ps;
     offset_ps -= ui_ps * $floor(offset_ps / ui_ps + 0.5);
