@@ -223,7 +223,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - Height at the best phase and width at zero height pass, but a 100 mV by 0.5 UI mask at the trained phase is 0.48 UI wide at ss, and the aggressors are shifts of the victim's PRBS7.
      - high
      - The lane prints the mask at each slicer's trained instant, with aggressors on other polynomials.
-     - not built; item receiver_mask
+     - lane at ss, row mask_width_ss (``tests/test_mask.py``, ``tests/test_sampling.py``); on 42049ac the worse slicer's box is 0.360 UI, so the row stands in ``signoff/pending`` (fundq:spec:mask_width_ss, lane notes)
    * - T3
      - The strobe wire is 100 Ω and 20 fF and stays at 1x with doubled wires. At 200 fF and ss, dqs_rx never settled.
      - high
@@ -313,7 +313,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - The mask's phase and the aggressors' independence were ill-defined.
      - medium
      - Each slicer's own bits at its own sampling instant, aggressors on other polynomials, segments that carry each stream's own state.
-     - segments carry each stream's own state (``tests/test_segments.py``); the mask is not built, item receiver_mask
+     - segments carry each stream's own state (``tests/test_segments.py``); the mask at each slicer's own instant and the PRBS9 and PRBS11 aggressors with their alignment check in the lane at every corner (``tests/test_mask.py``, ``tests/test_bench.py``)
    * - Q5
      - CI would not fit with the drift bench at the planned cost.
      - high

@@ -56,6 +56,22 @@ The lanes of the `.ci/run` of 4f8c165 (schematic, seed 1, trained codes, the for
 
 At tt and ff both eyes are centred 2 to 3 ps after the edge, and at ss the odd slicer's eye sits 4.6 ps ahead of the even one's, about the serializer's duty-cycle error at ss. Placed at its best instant, the box is 0.545 and 0.544 UI wide at tt, 0.602 and 0.586 UI at ff, but only 0.485 (even) and 0.483 UI (odd) at ss. The ss eye therefore misses the row's 0.5 UI wherever its slicers sample, and an instant 9.5 ps after the edge costs the odd slicer another 0.1 UI.
 
+### Attempts at the ss mask
+
+The row mask_width_ss stays open (`signoff/pending`). Each attempt below names its run.
+
+1. Training centres the sampling instant, not the clock edge (42049ac). The slice model decides on the pad voltage its clock-to-sample delay after each slicer's clock edge (6.6 and 7.5 ps at ss), so the model's training moves the strobe that much earlier. `signoff sim signoff/fundq.toml lane --corner ss` on 42049ac (schematic, seed 1, wirescale 1, PRBS9 and PRBS11 aggressors, 256 bits, 0 errors) gave the even slicer's box 0.360 UI at 152 mV and the odd one's 0.442 UI at 155 mV, against 0.495 UI at 100 mV for the eye at its best phase. Folding the same run's segments with every instant moved by a common shift (`fundq.bench.slicer_masks`, 2 ps steps) puts each slicer's widest box later than where it samples:
+
+| shift of both instants | even box | odd box |
+|---|---|---|
+| 0 ps (as trained) | 0.360 UI | 0.442 UI |
+| +2 ps | 0.408 UI | 0.474 UI |
+| +4 ps | 0.456 UI | 0.463 UI |
+| +6 ps | 0.500 UI | 0.415 UI |
+| +8 ps | 0.480 UI | 0.367 UI |
+
+The two slicers' best instants lie about 3.5 ps apart, close to the serializer's duty-cycle error at ss (4.6 to 4.8 ps, serializer notes), which the model does not carry, so one shared delay code cannot centre both. With both centred the odd box would still be about 0.48 UI, because the serializer's 8.5 ps of jitter at ss closes the eye's sides. Per-slicer centring and the serializer's jitter are the next two attempts.
+
 ## Stimulus
 
 Every source that drives the kit's devices in the lane, delay, offset and characterisation benches is breakless: a B-source `pwl(time, ...)` from `fundq/stimulus.py`, or in the hand-written decks (`benches/offset.sp`, `benches/char_slicer.sp`) a B-source of `trapezoid(cycle_phase(time, ...))`, which takes a PULSE source's own arguments and gives exactly its waveform. DC sources that a bench alters or whose current it reads stay V sources. Each bench was checked on a short run against the old stimulus, side by side on the same machine, at seed 1 (schematic):
