@@ -36,9 +36,9 @@ A cell holds the figure and its verdict against the limit. A bench that did not 
 | ser2to1, ser4to1 | main stream errors in 64 bits | <= 0 | bench check | 0 pass | 0 pass | 0 pass | 0 pass | 0 pass | 0 pass | 0 pass |
 | ser2to1, ser4to1 | post stream errors in 64 bits | <= 0 | bench check | 0 pass | 0 pass | 0 pass | 0 pass | 0 pass | 0 pass | 0 pass |
 | ser2to1, ser4to1 | edges missing | <= 0 | bench check | 0 pass | 0 pass | 0 pass | 0 pass | 0 pass | 0 pass | 0 pass |
-| ser4to1 | data jitter p-p | <= 4 ps | architecture | 3.29 pass | 3.294 pass | 8.158 miss | 2.866 pass | 2.613 pass | 8.178 miss | 2.764 pass |
-| ser4to1 | duty-cycle distortion | <= 4 ps | architecture | 1.127 pass | 0.6315 pass | 4.761 miss | 1.229 pass | 0.414 pass | 4.628 miss | 1.006 pass |
-| ser4to1 | post stream skew from one UI (ps) |  |  | 0.1208 | 0.1732 | 0.2154 | 0.1087 | 0.1364 | 0.1827 | 0.13 |
+| ser4to1 | data jitter p-p | <= 4 ps | architecture | 1.144 pass | 1.466 pass | 2.331 pass | 1.448 pass | 1.233 pass | 2.258 pass | 1.343 pass |
+| ser4to1 | duty-cycle distortion | <= 4 ps | architecture | 0.01451 pass | 0.08099 pass | 0.7741 pass | 0.4544 pass | 0.1608 pass | 0.6641 pass | 0.3455 pass |
+| ser4to1 | post stream skew from one UI (ps) |  |  | 0.08972 | 0.09374 | 0.1199 | 0.079 | 0.09364 | 0.1169 | 0.08078 |
 | vref_dac | monotonic over 64 codes | >= 1 | architecture | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass | 1 pass |
 | vref_dac | lowest tap (VDDQ) |  |  | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
 | vref_dac | highest tap (VDDQ) |  |  | 0.9 | 0.8997 | 0.8997 | 0.9 | 0.9 | 0.8997 | 0.9 |
@@ -72,7 +72,7 @@ A cell holds the figure and its verdict against the limit. A bench that did not 
 | channel | 24 s | 19 s | 15 s | 22 s | 20 s | 17 s | 18 s |
 | pad | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
 | driver | 48 s | 55 s | 45 s | 48 s | 43 s | 30 s | 43 s |
-| ser | 171 s | 133 s | 125 s | 125 s | 143 s | 106 s | 136 s |
+| ser | 60 s | 62 s | 59 s | 58 s | 60 s | 58 s | 58 s |
 | vref_dac | 54 s | 40 s | 40 s | 57 s | 49 s | 36 s | 41 s |
 | dqs_rx | 17 s | 12 s | 11 s | 14 s | 12 s | 17 s | 10 s |
 | rxdig | 243 s | 254 s | 281 s | 288 s | 273 s | 283 s | 309 s |
@@ -88,7 +88,7 @@ Each bench and corner ran once. The SHA-256 prefixes are those of the files that
 | channel | ss_cold_high, ff_hot_low, ss_passives_low, ff_passives_high, tt, ss, ff | `python3 -m fundq.crossed --blocks channel pad driver ser vref_dac dqs_rx` | 2026-12-20 | cd16221 | benches/channel_ac.sp 8df5e4f97d60, channel/channel.sp c95906a728d7, fundq/channel.py 476d6757698f |
 | pad | ss_cold_high, ff_hot_low, ss_passives_low, ff_passives_high, tt, ss, ff | `python3 -m fundq.crossed --blocks channel pad driver ser vref_dac dqs_rx` | 2026-12-20 | cd16221 | benches/pad.sp b3d4d711730e, circuits/pad.sp 7af913771fa2 |
 | driver | ss_cold_high, ff_hot_low, ss_passives_low, ff_passives_high, tt, ss, ff | `python3 -m fundq.crossed --blocks driver` | 2026-12-20 | a228a52 | benches/driver_z.sp 9d2e55088086, benches/leg.sp fe9b1090e651, circuits/driver.sp 278dbd5cdaf2, circuits/driver_leg_pd.sp c3d0ccffcde3, circuits/driver_leg_pu.sp 026e4c2fb604, circuits/predriver.sp 92b8615193b5, fundq/driver.py 79a628eca030 |
-| ser | ss_cold_high, ff_hot_low, ss_passives_low, ff_passives_high, tt, ss, ff | `python3 -m fundq.crossed --blocks channel pad driver ser vref_dac dqs_rx` | 2026-12-20 | cd16221 | benches/ser.sp c89bc498b6b7, circuits/ser2to1.sp aa718a2587c0, circuits/ser4to1.sp 32faa0a9ec91 |
+| ser | ss_cold_high, ff_hot_low, ss_passives_low, ff_passives_high, tt, ss, ff | `python3 -m fundq.crossed --blocks ser` | 2026-12-22 | 318922e | benches/ser.sp c89bc498b6b7, circuits/ser2to1.sp aa718a2587c0, circuits/ser4to1.sp d2ed6c5b8739 |
 | vref_dac | ss_cold_high, ff_hot_low, ss_passives_low, ff_passives_high | `python3 -m fundq.crossed --blocks channel pad driver ser vref_dac dqs_rx` | 2026-12-20 | cd16221 | benches/vref_dac.sp 953716fa4f57, circuits/slicer.sp 86a3397c0ec9, circuits/vref_dac.sp 045db90cbc8e |
 | dqs_rx | ss_cold_high, ff_hot_low, ss_passives_low, ff_passives_high, tt, ss, ff | `python3 -m fundq.crossed --blocks channel pad driver ser vref_dac dqs_rx` | 2026-12-20 | cd16221 | benches/dqs_rx.sp 0a970969da3b, circuits/dqs_rx.sp bd66b4be70b9 |
 | rxdig | ss_cold_high, ff_hot_low, ss_passives_low, ff_passives_high, tt, ss, ff | `python3 -m fundq.crossed --blocks rxdig` | 2026-12-20 | e4f9076 | benches/rxdig.sp 00c5eb150339, circuits/demux8.sp 135434324502, circuits/div8.sp 12e6bc4106a5 |
@@ -104,7 +104,3 @@ Each miss is listed with the cause that simulation found where one was found. Th
 
 - predriver, gate slew spread, at ff_hot_low: 4.526 ps against <= 3 ps (the gp falling edge is slow at 100 C and 0.665 V, where the pad already moves while gp falls and the PMOS switch's Miller charge holds gp, and a faster gp path turns the pull-up on before the pull-down is off)
 - predriver, gate slew spread, at ss_passives_low: 4.995 ps against <= 3 ps (the gp falling edge is slow at 100 C and 0.665 V, where the pad already moves while gp falls and the PMOS switch's Miller charge holds gp, and a faster gp path turns the pull-up on before the pull-down is off)
-- ser4to1, data jitter p-p, at ss_passives_low: 8.158 ps against <= 4 ps (the lvt three-stacks of ser4to1 are slow at 100 C and 0.665 V whatever the passives, and dout falls 4.6 ps after its rising edges at ss)
-- ser4to1, duty-cycle distortion, at ss_passives_low: 4.761 ps against <= 4 ps (the lvt three-stacks of ser4to1 are slow at 100 C and 0.665 V whatever the passives, and dout falls 4.6 ps after its rising edges at ss)
-- ser4to1, data jitter p-p, at ss: 8.178 ps against <= 4 ps (the lvt three-stacks of ser4to1 are slow at 100 C and 0.665 V whatever the passives, and dout falls 4.6 ps after its rising edges at ss)
-- ser4to1, duty-cycle distortion, at ss: 4.628 ps against <= 4 ps (the lvt three-stacks of ser4to1 are slow at 100 C and 0.665 V whatever the passives, and dout falls 4.6 ps after its rising edges at ss)

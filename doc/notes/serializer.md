@@ -28,7 +28,9 @@ The flip-flops and the latch have no keepers. Each storage node holds for half a
 
 ## ser4to1
 
-q0 and q1 are retimed on ph270 and q2 and q3 on ph90, so each input settles at least one UI before its window. Window j sends qj. It opens when phase j rises and closes when phase j-1 falls (ph0 for window 0 means ph0 opens it and ph270 closes it). Each window is a tri-state inverter with two clock devices and one data device in series on each side, and the four share one node that an inverter buffers to dout. The node under each opening clock device is preset from the data by a minimum device, so that the charge that it shares with the mux node at the window edge does not depend on earlier bits.
+q0 and q1 are retimed on ph270 and q2 and q3 on ph90, so each input settles at least one UI before its window. Window j sends qj. It opens when phase j rises and closes when phase j-1 falls (ph0 for window 0 means ph0 opens it and ph270 closes it). Each window is a tri-state inverter with two clock devices and one data device in series on each side, and the four share one node (x) that an inverter buffers to dout. The node under each opening clock device is preset from the data by a minimum device, so that the charge that it shares with the mux node at the window edge does not depend on earlier bits.
+
+A second set of four windows, fed with the inverted retimed data, drives the complement node xb, and two cross-coupled 2-fin inverters tie x and xb together. When x falls through an NMOS stack, xb rises through a PMOS stack, and the pair makes each node follow the other, so every edge of x is set by one NMOS and one PMOS three-stack. The balance of dout's rising and falling edges therefore does not move with the ratio of PMOS to NMOS drive over process and temperature. The window devices are 3 fins and lvt, and the mux phase buffers (4 fins) drive 24 fins of window clock gates. The output inverter is the same 4-fin lvt inverter as before, so the pre-driver is driven as before and its load on dout is unchanged.
 
 | port | direction | use |
 |---|---|---|
@@ -66,7 +68,7 @@ fundq/bitorder.py holds the mapping. bytes_for_stream gives the bytes for a stre
 | d6 | low | q0 | 0 | 16 |
 | d7 | low | q1 | 1 | 17 |
 
-dout crosses about 0.4 to 0.65 UI after the phase edge that opens the window (see ser_latency_ui below), and the post output follows the main one by one UI.
+dout crosses about 0.4 to 0.7 UI after the phase edge that opens the window (see ser_latency_ui below), and the post output follows the main one by one UI.
 
 ## Testbench
 
@@ -74,20 +76,22 @@ benches/ser.sp drives ser2to1 and both ser4to1 instances from bench clocks and P
 
     python3 -m fundq.spice benches/ser.sp --corner tt --dir build/runs/ser-tt
 
+The following figures are schematic, from `python3 -m fundq.crossed --blocks ser` at commit 318922e with wirescale 1. The crossed corners are in the generated table "Crossed corners".
+
 | figure | tt | ss | ff |
 |---|---|---|---|
 | ser_errors (of 64) | 0 | 0 | 0 |
 | post_errors (of 65) | 0 | 0 | 0 |
-| ser_dcd_ps | 0.41 | 4.63 | 1.01 |
-| ser_jitter_pp_ps | 2.61 | 8.18 | 2.76 |
-| post_jitter_pp_ps | 2.63 | 8.55 | 2.87 |
-| post_skew_ps | 0.14 | 0.18 | 0.13 |
-| ser_latency_ui | 10.50 | 10.65 | 10.41 |
-| ser_energy_pj_per_bit | 0.0062 | 0.0052 | 0.0078 |
+| ser_dcd_ps | 0.16 | 0.66 | 0.35 |
+| ser_jitter_pp_ps | 1.23 | 2.26 | 1.34 |
+| post_jitter_pp_ps | 1.35 | 2.57 | 1.44 |
+| post_skew_ps | 0.09 | 0.12 | 0.08 |
+| ser_latency_ui | 10.52 | 10.69 | 10.42 |
+| ser_energy_pj_per_bit | 0.0086 | 0.0069 | 0.0112 |
 
-The energy covers ser2to1, both ser4to1 and their own clock buffers, but not the bench drivers. With the behavioural twins (`--behavioural ser2to1,ser4to1`) the same bench gives no errors on either output, 0.12 ps p-p of jitter and a latency of 10.10 UI, and the twins draw no supply current.
+The energy covers ser2to1, both ser4to1 and their own clock buffers, but not the bench drivers. At 12 Gb/s it is an average supply current of 148 µA at tt, 125 µA at ss and 183 µA at ff, against 106, 93 and 127 µA with the single mux of commit 42049ac. The complement mux adds about 0.0024 pJ a bit at tt, which is 0.6 % of the lane's 0.396 pJ. With the behavioural twins (`--behavioural ser2to1,ser4to1`) the same bench gives no errors on either output, 0.12 ps p-p of jitter and a latency of 10.10 UI, and the twins draw no supply current.
 
-Each input presents the following charge-based capacitance at tt (swing 0.7 V, flops open):
+Each input presents the following charge-based capacitance at tt (swing 0.7 V, flops open). The figures were measured on the single mux. The input devices are the same in the current cell, so they still hold, but they were not measured again.
 
 | input | fF |
 |---|---|
@@ -96,9 +100,9 @@ Each input presents the following charge-based capacitance at tt (swing 0.7 V, f
 | ser4to1 q0 to q3 | 0.38 |
 | ser4to1 phases | 0.23 |
 
-Each run takes about 2.7 minutes of CPU time.
+Each run took 58 to 62 CPU s in the crossed-corner run of 318922e.
 
-The target of 4 ps p-p for DCD and data jitter is met at tt and ff and missed at ss, where the bench gives 8.2 ps p-p with 4.6 ps of DCD. At ss the rising and falling crossings of dout each still spread by about 3 ps, with the bit two UI before the edge, because the mux node has not quite settled within one UI. The mux phases also move by about 1 ps p-p with the data, through the gates of the window devices.
+The target of 4 ps p-p for DCD and data jitter is met at all seven corners. The worst corner is ss_passives_low, with 2.33 ps p-p and 0.77 ps of DCD. The model's parameter files carry ser_jitter_pp_ps from benches/char_ser.sp at the same commit (1.23 ps at tt, 2.38 ps at ss and 1.31 ps at ff).
 
 ## Design notes
 
@@ -118,7 +122,25 @@ A third attempt kept the sizes and gave the speed path of the mux slvt devices: 
 | ss | 2.93 | 0.34 | 8.18 / 4.63 |
 | ff | 4.37 | 2.40 | 2.76 / 1.01 |
 
-It meets 4 ps at ss and ss_passives_low but misses it at ff_hot_low, ff_passives_high and ff, and at tt the jitter rises from 2.6 to 3.9 ps, so the change was not adopted and ser4to1 is as before. Every run delivered all 64 bits on both outputs. The slvt stacks settle within a UI at ss, and what is left is the balance of the rising and falling edges over temperature: the wider PMOS windows that centre the edges at ss leave 1.7 to 2.5 ps of DCD at the other five corners, and at tt and ff the falling edge was already the early one in the edge-timed runs of the all-slvt version. A fix would need a rising and falling balance that does not move with temperature, for example an output stage whose threshold tracks the windows' P to N ratio. The ss target stays open.
+It meets 4 ps at ss and ss_passives_low but misses it at ff_hot_low, ff_passives_high and ff, and at tt the jitter rises from 2.6 to 3.9 ps, so the change was not adopted. Every run delivered all 64 bits on both outputs. The slvt stacks settle within a UI at ss, and what is left is the balance of the rising and falling edges over temperature: the wider PMOS windows that centre the edges at ss leave 1.7 to 2.5 ps of DCD at the other five corners, and at tt and ff the falling edge was already the early one in the edge-timed runs of the all-slvt version. A fix would need a rising and falling balance that does not move with temperature, for example an output stage whose threshold tracks the windows' P to N ratio.
+
+The fourth design added the complement mux on xb and the cross-coupled pair described under ser4to1. The rising edges of dout follow the NMOS stacks and the falling edges the PMOS stacks, and no sizing of either one keeps the two balanced from 0 to 100 °C. With a second mux that drives the opposite edge on xb, and xb tied to x, each edge of x is pulled by both kinds of stack at once. The trials swapped a work copy of ser4to1 into the cell list of commit 42049ac and ran a copy of benches/ser.sp that also prints the mean and spread of the rising and of the falling crossings. Jitter p-p and DCD are in ps, and energy in pJ a bit at ss:
+
+| version | speed path | window fins | mux phase buffer fins | cross-coupled fins | ss, p-p / DCD | other corners | energy at ss |
+|---|---|---|---|---|---|---|---|
+| single mux, as drawn | lvt | 4 | 4 | none | 8.18 / 4.63 | ss with wirescale 2: 9.04 / 4.35 | 0.0052 |
+| single mux, third design | slvt | 4 | 4 | none | 4.91 / 1.81 | | 0.0056 |
+| d1 | slvt | 4 | 8 | 2 | 2.97 / 1.06 | tt 1.56 / 0.20, ff 1.30 / 0.13, ff_passives_high 1.34 / 0.19 | 0.0089 |
+| d2 | lvt | 4 | 8 | 2 | 3.08 / 1.42 | | 0.0080 |
+| d3 | slvt | 3 | 6 | 2 | 2.47 / 0.38 | | 0.0079 |
+| d4 | slvt | 4 | 6 | 1 | 3.43 / 1.25 | | 0.0082 |
+| d5 | lvt | 3 | 6 | 2 | 2.45 / 0.70 | ff_passives_high 1.51 / 0.45 | 0.0072 |
+| d6 | lvt | 4 | 6 | 3 | 2.38 / 0.92 | | 0.0079 |
+| d7 | slvt | 3 | 4 | 2 | 2.35 / 0.33 | | 0.0074 |
+| d8 | lvt | 3 | 4 | 2 | 2.26 / 0.66 | ff_passives_high 1.45 / 0.45, ss with wirescale 2: 2.33 / 0.36 | 0.0069 |
+| d9 | lvt | 2 | 4 | 2 | 2.20 / 0.44 | tt 1.97 / 0.77, ff_passives_high 1.95 / 0.85, ss with wirescale 2: 3.10 / 0.86 | 0.0063 |
+
+Every version delivered all 64 bits on both outputs. A weaker pair (d4) left more of the old DCD. The slvt versions (d3, d7) gave about 0.3 ps less DCD at ss than lvt ones of the same sizes, which the budget does not need. d8 was kept because it is lvt throughout like the rest of the cell and it keeps 1.7 ps of margin at ss with doubled wire loads, where d9 with 2-fin windows leaves 0.9 ps. d8 is the cell in circuits/ser4to1.sp (commit 318922e). Its figures at tt, ss and ff are given under Testbench, and those at all seven corners are in the generated table "Crossed corners".
 
 The first bench drove its nets through kit BUFx2 cells. On this machine a BUFx2 with a light load stalls ngspice's transient at the first few femtoseconds, so the bench now uses INVx2 drivers fed with complemented sources.
 
