@@ -142,6 +142,16 @@ The fourth design added the complement mux on xb and the cross-coupled pair desc
 
 Every version delivered all 64 bits on both outputs. A weaker pair (d4) left more of the old DCD. The slvt versions (d3, d7) gave about 0.3 ps less DCD at ss than lvt ones of the same sizes, which the budget does not need. d8 was kept because it is lvt throughout like the rest of the cell and it keeps 1.7 ps of margin at ss with doubled wire loads, where d9 with 2-fin windows leaves 0.9 ps. d8 is the cell in circuits/ser4to1.sp (commit 318922e). Its figures at tt, ss and ff are given under Testbench, and those at all seven corners are in the generated table "Crossed corners".
 
+The crossed-corner rows carry no mismatch. The bench was also run at commit 318922e with a threshold draw on every device of ser4to1, taken as fundq/mismatch.py takes it (10 mV per device, seeds 1 to 3). The main and the post instance carry the same draw. Jitter p-p and DCD are in ps:
+
+| seed | d8 at tt | d8 at ss | single mux as drawn, at tt |
+|---|---|---|---|
+| 1 | 2.77 / 1.14 | 3.16 / 0.82 | 4.24 / 1.49 |
+| 2 | 2.59 / 0.97 | 4.85 / 2.37 | 5.24 / 2.05 |
+| 3 | 2.61 / 1.06 | 4.85 / 2.50 | 2.98 / 0.09 |
+
+At ss two of the three draws miss 4 ps. With the draw on every device except the two of the output inverter, seed 2 at ss gives 3.05 ps p-p with 0.60 ps of DCD, and with the draw on the output inverter and the cross-coupled pair alone it gives 4.15 ps with 2.58 ps. The output inverter's threshold offset therefore sets most of the DCD, because it moves the rising and the falling crossings of x in opposite directions and x is slowest at ss. The slvt version d7 (3.40, 4.46 and 4.07 ps p-p at ss) and d6 (2.66, 4.67 and 4.72 ps) gave about the same. The draw gives every device 10 mV whatever its size, so in this model a wider output inverter cannot reduce it.
+
 The first bench drove its nets through kit BUFx2 cells. On this machine a BUFx2 with a light load stalls ngspice's transient at the first few femtoseconds, so the bench now uses INVx2 drivers fed with complemented sources.
 
 The first behavioural twins used conditional B-source expressions and stalled the transient at their edges. Smooth tanh levels fixed them.
