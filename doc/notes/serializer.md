@@ -137,7 +137,7 @@ The fourth design added the complement mux on xb and the cross-coupled pair desc
 | d5 | lvt | 3 | 6 | 2 | 2.45 / 0.70 | ff_passives_high 1.51 / 0.45 | 0.0072 |
 | d6 | lvt | 4 | 6 | 3 | 2.38 / 0.92 | | 0.0079 |
 | d7 | slvt | 3 | 4 | 2 | 2.35 / 0.33 | | 0.0074 |
-| d8 | lvt | 3 | 4 | 2 | 2.26 / 0.66 | ff_passives_high 1.45 / 0.45, ss with wirescale 2: 2.33 / 0.36 | 0.0069 |
+| d8 | lvt | 3 | 4 | 2 | 2.26 / 0.66 | ff_passives_high 1.45 / 0.45, with wirescale 2: ss 2.33 / 0.36, ss_passives_low 2.25 / 0.56, ff_passives_high 1.78 / 0.82 | 0.0069 |
 | d9 | lvt | 2 | 4 | 2 | 2.20 / 0.44 | tt 1.97 / 0.77, ff_passives_high 1.95 / 0.85, ss with wirescale 2: 3.10 / 0.86 | 0.0063 |
 
 Every version delivered all 64 bits on both outputs. A weaker pair (d4) left more of the old DCD. The slvt versions (d3, d7) gave about 0.3 ps less DCD at ss than lvt ones of the same sizes, which the budget does not need. d8 was kept because it is lvt throughout like the rest of the cell and it keeps 1.7 ps of margin at ss with doubled wire loads, where d9 with 2-fin windows leaves 0.9 ps. d8 is the cell in circuits/ser4to1.sp (commit 318922e). Its figures at tt, ss and ff are given under Testbench, and those at all seven corners are in the generated table "Crossed corners".
