@@ -150,7 +150,7 @@ The crossed-corner rows carry no mismatch. The bench was also run at commit 3189
 | 2 | 2.59 / 0.97 | 4.85 / 2.37 | 5.24 / 2.05 |
 | 3 | 2.61 / 1.06 | 4.85 / 2.50 | 2.98 / 0.09 |
 
-At ss two of the three draws miss 4 ps. With the draw on every device except the two of the output inverter, seed 2 at ss gives 3.05 ps p-p with 0.60 ps of DCD, and with the draw on the output inverter and the cross-coupled pair alone it gives 4.15 ps with 2.58 ps. The output inverter's threshold offset therefore sets most of the DCD, because it moves the rising and the falling crossings of x in opposite directions and x is slowest at ss. The slvt version d7 (3.40, 4.46 and 4.07 ps p-p at ss) and d6 (2.66, 4.67 and 4.72 ps) gave about the same. The draw gives every device 10 mV whatever its size, so in this model a wider output inverter cannot reduce it.
+At ss two of the three draws miss 4 ps. With the draw on every device except the two of the output inverter, seed 2 at ss gives 3.05 ps p-p with 0.60 ps of DCD, and with the draw on the output inverter and the cross-coupled pair alone it gives 4.15 ps with 2.58 ps. The output inverter's threshold offset therefore sets most of the DCD, because it moves the rising and the falling crossings of x in opposite directions and x is slowest at ss. The slvt version d7 (3.40, 4.46 and 4.07 ps p-p at ss) and d6 (2.66, 4.67 and 4.72 ps) gave about the same. A 3-fin or 4-fin cross-coupled pair on d8 cut the DCD of seed 2 at ss to 1.91 and 1.48 ps but left 4.36 and 4.42 ps p-p. The draw gives every device 10 mV whatever its size, so in this model a wider output inverter cannot reduce it.
 
 The first bench drove its nets through kit BUFx2 cells. On this machine a BUFx2 with a light load stalls ngspice's transient at the first few femtoseconds, so the bench now uses INVx2 drivers fed with complemented sources.
 
