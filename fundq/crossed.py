@@ -127,10 +127,6 @@ CAUSES = {
                            "on before the pull-down is off",
     "leg_pu_flat_pct": "with 0.8x resistors the series resistor's share of the leg shrinks and the triode "
                        "device's rise over the swing shows",
-    "ser_jitter_pp_ps": "the lvt three-stacks of ser4to1 are slow at 100 C and 0.665 V whatever the passives, "
-                        "and dout falls 4.6 ps after its rising edges at ss",
-    "ser_dcd_ps": "the lvt three-stacks of ser4to1 are slow at 100 C and 0.665 V whatever the passives, "
-                  "and dout falls 4.6 ps after its rising edges at ss",
     "trim_neg_mv": "the trim capacitors are a smaller share of the integration node with 1.2x wire capacitors, "
                    "and the bench's trip search resolves 2 mV",
 }

@@ -27,7 +27,7 @@ With `--merge`, the table also takes the earlier results of other benches and co
 | channel | channel | benches/channel_ac.sp through fundq/channel.py | about 20 s |
 | pad | pad | benches/pad.sp | under 1 s |
 | driver | driver legs, predriver, driver | benches/leg.sp with the leg code search, then benches/driver_z.sp at the codes found at that corner | about 50 to 60 s |
-| ser | ser2to1, ser4to1 | benches/ser.sp | about 2 to 3 min |
+| ser | ser2to1, ser4to1 | benches/ser.sp | about 1 min |
 | vref_dac | vref_dac | benches/vref_dac.sp | about 1 min |
 | dqs_rx | dqs_rx | benches/dqs_rx.sp | about 15 s |
 | rxdig | div8, demux8 | benches/rxdig.sp | about 4 min |
@@ -79,9 +79,7 @@ That fix was made as the third attempt: the NOR's series PMOS and the gp inverte
 
 ### Serializer jitter and duty-cycle distortion when hot
 
-ser4to1 misses the architecture's 4 ps p-p of data jitter and 4 ps of duty-cycle distortion at the locked ss corner (8.18 ps and 4.63 ps) and at ss_passives_low (8.16 ps and 4.76 ps). At ss_cold_high it gives 3.29 ps and 1.13 ps, so the miss follows the hot die and the low supply, not the passives. This is a miss of the locked ss corner that the crossed corners only repeat. The serializers still deliver every bit of the 64-bit pattern at every corner, and the lane had no errors at ss.
-
-The third attempt gave the window devices, the mux phase buffers and the output inverter slvt devices, and made the window PMOS devices 5 fins. It gives 2.93 ps p-p and 0.34 ps of DCD at ss and 2.89 ps with 0.20 ps at ss_passives_low, but the DCD moves to the cold and fast corners, and the jitter reaches 4.09 ps at ff_hot_low, 4.44 ps at ff_passives_high and 4.37 ps at ff (2.76 to 3.29 ps before), and 3.89 ps at tt, where it was 2.61 ps. It was not adopted, and the serializer notes give the trials. The miss stands at ss and ss_passives_low.
+ser4to1 missed the architecture's 4 ps p-p of data jitter and 4 ps of duty-cycle distortion at the locked ss corner (8.18 ps and 4.63 ps) and at ss_passives_low (8.16 ps and 4.76 ps), while it gave 3.29 ps and 1.13 ps at ss_cold_high, so the miss followed the hot die and the low supply. Three sizings of the single mux moved the miss between the hot and the cold corners. The fourth design adds a complement mux, cross-coupled with the first, so every edge of the mux node is pulled by one NMOS and one PMOS three-stack at once and the balance of the output's edges no longer follows the P to N ratio over temperature. `python3 -m fundq.crossed --blocks ser` on 318922e, its rows merged into the table, gives 2.33 ps p-p and 0.77 ps of DCD at ss_passives_low and 2.26 ps and 0.66 ps at ss, the worst of the seven corners, with every bit delivered (schematic, no mismatch, the table's ser rows). The serializer notes give the trials and the figures under the threshold draw.
 
 ### Pull-up leg flatness at ss_passives_low
 
