@@ -18,7 +18,7 @@ Vq        vddq   0 {vdd}
 Rdqs_far  dqs_far  dqs_rx  '27*rscale'
 Rdqsb_far dqsb_far dqsb_rx '27*rscale'
 
-* strobe receiver and the wire across the slice, the lane's own instances
+* strobe receiver and its tree across the slice, the lane's own instances
 Xben 0 vdd_b en_src en_s INVx2_ASAP7_75t_R
 Xdqs dqs_rx dqsb_rx en_s strobe vdd_s 0 dqs_rx_xdqs
 .include strobe_wire.spice

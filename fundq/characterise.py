@@ -223,7 +223,7 @@ def read(path):
 
 # lane instances with their mismatch draw
 
-INSTANCES = [("xse", "slicer"), ("xso", "slicer"), ("xzq", "slicer"), ("xdqs", "dqs_rx"),
+INSTANCES = [("xse", "slicer"), ("xso", "slicer"), ("xzq", "slicer"), ("xdqs", "dqs_rx"), ("xtree", "dqs_tree"),
              ("xdl", "delay_line"), ("xdiv", "div8"), ("xde", "demux8"), ("xdo", "demux8")]
 
 
@@ -233,9 +233,10 @@ def seed():
 
 def prepare(folder, corner, draw=None):
     """A run folder with the corner's header, cells and the lane's mismatch draw (or that of seed `draw`)."""
-    from fundq import mismatch
+    from fundq import lane, mismatch
     folder = spice.prepare(folder, corner)
-    text, _ = mismatch.draw((folder / "cells.spice").read_text(), INSTANCES, draw or seed())
+    cells = (folder / "cells.spice").read_text()
+    text, _ = mismatch.draw(cells + lane.tree_text(cells), INSTANCES, draw or seed())
     (folder / "mismatch.spice").write_text(text)
     return folder
 
@@ -271,9 +272,10 @@ USABLE_DCD_PS = 10.0
 FLIGHT = 245e-12
 SLOT_LEAD = 60e-12
 SLOT_TAIL = 40e-12
-# Slots are sized from an upper estimate of the path delay at each code; a
-# slot whose edges run past its end fails the run rather than being measured.
-SLOT_DELAY = {"tt": (240e-12, 2.3e-12), "ss": (400e-12, 4.0e-12), "ff": (200e-12, 1.8e-12)}
+# Slots are sized from an upper estimate of the path delay at each code, grown by
+# a fifth for each added unit of wirescale; a slot whose edges run past its end
+# fails the run rather than being measured.
+SLOT_DELAY = {"tt": (300e-12, 2.3e-12), "ss": (480e-12, 4.0e-12), "ff": (245e-12, 1.8e-12)}
 REPLAY_TOLERANCE = 0.5e-3
 # The largest time step, shared by the path and the line runs so that the line's
 # increments and the path's code-0 delay come from the same step. It is the lane's
@@ -285,8 +287,10 @@ STROBE_TMAX = {"tt": 1.25e-12, "ss": 1.25e-12, "ff": 1.25e-12}
 STROBE_CODES = [0, 127]
 
 
-def strobe_slots(corner_name, codes):
+def strobe_slots(corner_name, codes, wirescale=1.0):
     base, step = SLOT_DELAY.get(corner_name, SLOT_DELAY["ss"])
+    grow = 1 + 0.2 * max(wirescale - 1, 0)
+    base, step = base * grow, step * grow
     t = TOGGLE_END + FLIGHT + base + step * (codes[0] if codes else 0) + SLOT_TAIL
     slots = []
     for code in codes:
@@ -299,7 +303,7 @@ def strobe_slots(corner_name, codes):
 def strobe_stimulus(corner, codes):
     """DQS toggling through the enable, then one burst a delay code, and the codes."""
     vdd = corner.vdd
-    slots = strobe_slots(corner.name, codes)
+    slots = strobe_slots(corner.name, codes, corner.params.get("wirescale", 1.0))
     half = STROBE_T / 2
     changes = [(0.0, 0)]
     t = 100e-12
@@ -357,12 +361,12 @@ def replay_source(name, node, t, v):
     return stimulus_source(name, node, list(zip(t, v)))
 
 
-def paired_delays(reference, edges, window):
-    """Delay of each edge in window from the latest reference crossing before it."""
+def paired_delays(reference, edges, window, lag=0.0):
+    """Delay of each edge in window from the latest reference crossing at least lag before it."""
     out = []
     for t in edges:
         if window[0] <= t < window[1]:
-            before = reference[reference < t]
+            before = reference[reference < t - lag]
             if len(before):
                 out.append((t, t - before[-1]))
     return out
@@ -389,7 +393,7 @@ def measure_strobe(corner, folder, codes=STROBE_CODES):
         replay.append(replay_source(f"B{node}_far", f"{node}_far", time[keep], v[keep]))
     spice.log(f"characterise: far-end DQS replayed with {len(keep)} points a line")
     (folder / "strobe_stimulus.spice").write_text(path + "\n".join(replay) + "\n")
-    (folder / "strobe_wire.spice").write_text(lane.wire_deck())
+    (folder / "strobe_wire.spice").write_text(lane.wire_deck(tree_cell="dqs_tree_xtree"))
 
     # path at its codes
     spice.log(f"characterise: strobe path, codes {', '.join(str(c) for c in codes)} at {corner.name}")
@@ -432,6 +436,15 @@ def every_code(path, line, base):
     return {code: tuple(path[base][k] + line[code][k] - line[base][k] for k in (0, 1)) for code in range(128)}
 
 
+def burst_delay(reference, edges, slot):
+    """Last reference edge of a burst to the last edge that it caused; 0 if the burst lost more than its first pulse."""
+    _, start, end = slot
+    ours, theirs = reference[(reference >= start) & (reference < end)], edges[(edges >= start) & (edges < end)]
+    if len(ours) != BURST_CYCLES or not BURST_CYCLES - 1 <= len(theirs) <= BURST_CYCLES:
+        return 0.0
+    return float(theirs[-1] - ours[-1])
+
+
 def strobe_figures(path, vdd, slots):
     """Strobe tables, settle and duty-cycle error from the strobe path's waveforms."""
     from fundq import raw
@@ -453,9 +466,12 @@ def strobe_figures(path, vdd, slots):
     figures = {}
 
     # settle and duty-cycle error at the wire end while DQS toggles
+    # The tree can hold the wire end more than a strobe period behind the pad, so each
+    # edge is paired with the pad edge that the first burst's edge count points to.
+    lag = max(burst_delay(pad_rise, edges["w16"][0], slots[0]) - STROBE_T / 2, 0.0)
     window = (en[0], TOGGLE_END + FLIGHT + 100e-12)
-    rises = paired_delays(pad_rise, edges["w16"][0], window)
-    falls = paired_delays(pad_fall, edges["w16"][1], window)
+    rises = paired_delays(pad_rise, edges["w16"][0], window, lag)
+    falls = paired_delays(pad_fall, edges["w16"][1], window, lag)
     expected = int((TOGGLE_END + FLIGHT - EN_AT) / STROBE_T) - 2
     if len(rises) < expected or len(falls) < expected:
         spice.log(f"characterise: the strobe gave {len(rises)} rising and {len(falls)} falling edges "
@@ -503,15 +519,15 @@ def strobe_figures(path, vdd, slots):
         if not (len(r) == len(f) == BURST_CYCLES) or not start + 20e-12 < r[0] < start + 150e-12:
             raise spice.SimulationError(f"strobe path: code {code} burst gave {len(r)} rising and "
                                         f"{len(f)} falling crossings at the pad, not {BURST_CYCLES} in place")
-        # The first pulse after the park arrives narrow and a long line may swallow it, so
-        # only the last cycle of the burst is timed, and it must have come through whole.
+        # The first pulse after the park arrives narrow, and the tree at ss with doubled wires
+        # or a long line may swallow it, so only the last cycle of the burst is timed, and it
+        # must have come through whole.
         counts = {name: (len(inside(edges[name][0])), len(inside(edges[name][1])))
                   for name in ("w16", "clk_e", "clk_o")}
-        if counts["w16"] != (BURST_CYCLES, BURST_CYCLES) or any(
-                not BURST_CYCLES - 1 <= count <= BURST_CYCLES for name in ("clk_e", "clk_o") for count in counts[name]):
+        if any(not BURST_CYCLES - 1 <= count <= BURST_CYCLES for name in counts for count in counts[name]):
             raise spice.SimulationError(f"strobe path: code {code} gave rising and falling edge counts {counts} "
                                         f"for {BURST_CYCLES} strobe cycles")
-        if counts["clk_e"] != (BURST_CYCLES, BURST_CYCLES) or counts["clk_o"] != (BURST_CYCLES, BURST_CYCLES):
+        if any(count != (BURST_CYCLES, BURST_CYCLES) for count in counts.values()):
             swallowed.append(code)
         last_pulse = inside(edges["w16"][1])[-1] - inside(edges["w16"][0])[-1]
         if not last_pulse > 0.8 * STROBE_T / 2:
@@ -526,7 +542,7 @@ def strobe_figures(path, vdd, slots):
         spice.log(f"characterise: strobe code {code}: even {table[code][0]:.2f} ps, odd {table[code][1]:.2f} ps")
     figures["strobe_first_pulse_lost_codes"] = len(swallowed)
     if swallowed:
-        spice.log(f"characterise: the first pulse of the burst did not reach the slicer clocks at codes "
+        spice.log(f"characterise: the first pulse of the burst did not reach the wire end or the slicer clocks at codes "
                   f"{', '.join(str(c) for c in swallowed)}")
     if 0 in table and steady["clk_e"] is not None and steady["clk_o"] is not None:
         figures["strobe_sum_error_ps"] = max(abs(table[0][0] - steady["clk_e"] * 1e12),
@@ -594,7 +610,7 @@ def line_stimulus(corner, codes, cycle):
         times += [start + LINE_LEAD + offset for offset in offsets]
         values += list(levels)
     lines = ["* wire end and delay codes, written by fundq/characterise.py for each run",
-             f".param wire_segment_ohm={lane.WIRE_OHM / lane.WIRE_SEGMENTS:g}",
+             f".param wire_segment_ohm={lane.TAP_OHM:g}",
              replay_source("Bw16", "w16_src", times, values)]
     for bit in range(7):
         steps = [(0.0, 0)] + [(start, bits_of(code, 7)[bit]) for code, start, _ in slots]

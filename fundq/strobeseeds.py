@@ -169,7 +169,7 @@ def run_strobe(corner, folder, seed):
         raise SimulationError("dqs_rx never settled, so the strobe path has no duty-cycle error")
 
     # read both slicer clocks at codes 0 and 127 again from the path run
-    slots = characterise.strobe_slots(corner.name, characterise.STROBE_CODES)
+    slots = characterise.strobe_slots(corner.name, characterise.STROBE_CODES, corner.params.get("wirescale", 1.0))
     path, _ = characterise.strobe_figures(folder / "strobe.raw", corner.vdd, slots)
     for code in characterise.STROBE_CODES:
         even, odd = path[code]

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import run_ngspice
-from fundq import characterise, spice, stimulus
+from fundq import characterise, lane, spice, stimulus
 
 
 def complete():
@@ -143,7 +143,7 @@ def test_simplify_keeps_corners():
     assert len(keep) <= 6
 
 
-def strobe_wave(vdd, slots, delays, wire=(40e-12, 42e-12), never=False):
+def strobe_wave(vdd, slots, delays, wire=(40e-12, 42e-12), never=False, lost=0):
     """Waveforms of the strobe deck for known delays: pad to wire end, then wire end to each clock."""
     dt = 0.5e-12
     stop = slots[-1][2]
@@ -158,6 +158,9 @@ def strobe_wave(vdd, slots, delays, wire=(40e-12, 42e-12), never=False):
         rises += [start + characterise.SLOT_LEAD + k * characterise.STROBE_T for k in range(characterise.BURST_CYCLES)]
     rises = np.array(rises)
     falls = rises + half
+    # the first `lost` pulses of every burst never reach the wire end
+    first = [start + characterise.SLOT_LEAD for _, start, _ in slots]
+    kept = np.array([not any(f <= r < f + (lost - 0.5) * characterise.STROBE_T for f in first) for r in rises])
 
     def square(rising, falling):
         v = np.zeros(len(t))
@@ -166,6 +169,7 @@ def strobe_wave(vdd, slots, delays, wire=(40e-12, 42e-12), never=False):
         return v
 
     pad = square(rises, falls) / vdd * 0.4 - 0.2
+    rises, falls = rises[kept], falls[kept]
     wire_v = square(rises + wire[0], falls + wire[1])
     code_at = np.zeros(len(t))
     for code, start, end in slots:
@@ -221,6 +225,37 @@ def test_strobe_tables_known_delays(tmp_path, swap):
         assert table[code][1] == pytest.approx(odd * 1e12, abs=0.3)
     assert figures["dqs_dcd_ps"] == pytest.approx(2.0, abs=0.3)
     assert figures["dqs_settle_ns"] < 0.2
+
+
+def test_strobe_tables_when_the_wire_end_lags_more_than_a_period(tmp_path):
+    print("the tree holds the wire end 190 ps behind the pad, past one strobe period")
+    vdd = 0.7
+    codes = [0, 127]
+    slots = characterise.strobe_slots("tt", codes)
+    delays = lambda code, kind: 100e-12 + 2e-12 * code
+    write_raw(tmp_path / "strobe.raw", strobe_wave(vdd, slots, delays, wire=(190e-12, 192e-12)))
+    table, figures = characterise.strobe_figures(tmp_path / "strobe.raw", vdd, slots)
+    assert figures["dqs_path_rise_ps"] == pytest.approx(190.0, abs=0.3)
+    assert figures["dqs_path_fall_ps"] == pytest.approx(192.0, abs=0.3)
+    for code in codes:
+        assert table[code][0] == pytest.approx(190.0 + 100.0 + 2.0 * code, abs=0.3)
+        assert table[code][1] == pytest.approx(192.0 + 100.0 + 2.0 * code, abs=0.3)
+
+
+def test_strobe_burst_may_lose_only_its_first_pulse(tmp_path):
+    vdd = 0.7
+    codes = [0, 127]
+    slots = characterise.strobe_slots("tt", codes)
+    delays = lambda code, kind: 100e-12 + 2e-12 * code
+    print("first pulse of every burst lost at the wire end: timed on the last cycle and counted")
+    write_raw(tmp_path / "one.raw", strobe_wave(vdd, slots, delays, wire=(190e-12, 192e-12), lost=1))
+    table, figures = characterise.strobe_figures(tmp_path / "one.raw", vdd, slots)
+    assert figures["strobe_first_pulse_lost_codes"] == 2
+    assert table[127][0] == pytest.approx(190.0 + 100.0 + 254.0, abs=0.3)
+    print("two pulses lost: the burst is not timed")
+    write_raw(tmp_path / "two.raw", strobe_wave(vdd, slots, delays, wire=(190e-12, 192e-12), lost=2))
+    with pytest.raises(spice.SimulationError):
+        characterise.strobe_figures(tmp_path / "two.raw", vdd, slots)
 
 
 def test_strobe_that_never_toggles_is_a_figure(tmp_path):
@@ -514,7 +549,7 @@ def test_line_stimulus_steps_codes_at_slot_starts():
     assert times[1] == pytest.approx(slots[0][1] + characterise.LINE_LEAD, abs=1e-15)
     times, levels = stimulus.points_of(text, "Bcd0")
     assert levels[0] == 0.0 and 0.7 in levels
-    assert "wire_segment_ohm=6.25" in text
+    assert f"wire_segment_ohm={lane.TAP_OHM:g}" in text and lane.TAP_OHM == 89.0
 
 
 def test_rxdig_divider_ratio_is_checked():
