@@ -13,7 +13,7 @@ Vss vss 0 0
 Xsrc1 vss vdd src srcb INVx2_ASAP7_75t_R
 Xsrc2 vss vdd srcb drive INVx4_ASAP7_75t_R
 Rwire drive in '50*rscale'
-Cwire drive vss '5f*cscale'
+Cwire drive vss '5f*wirescale*cscale'
 
 * code bits from register flops through their output resistance
 Rc0 c0src code0 '2k*rscale'
