@@ -107,6 +107,8 @@ let power = vector(2)
 let park_v = vector(2)
 let park_uw = vector(2)
 let early = vector(2)
+let tree_dcd = vector(2)
+let tree_delay = vector(2)
 
 let case = 0
 while case < cases
@@ -149,13 +151,43 @@ while case < cases
   echo "high minus low time $&skew ps"
   let dcd[case] = abs(skew)
 
-  * delay from the input crossing to the far end of the wire
+  * the same at the receiver's output, so that the tree's own share is known
+  let high = 0
+  let low = 0
+  let k = 1
+  let t_rise = -1
+  meas tran t_rise when near=$&half rise=1 td=$&window
+  while k <= 4
+    let t_fall = -1
+    let t_next = -1
+    meas tran t_fall when near=$&half fall=1 td=$&t_rise
+    meas tran t_next when near=$&half rise=1 td=$&t_fall
+    if t_fall < 0 or t_next < 0
+      echo "error: receiver edge $&k missing"
+      quit 1
+    end
+    let high = high + t_fall - t_rise
+    let low = low + t_next - t_fall
+    let t_rise = t_next
+    let k = k + 1
+  end
+  let tree_dcd[case] = skew - (high - low)/4*1e12
+
+  * delay from the input crossing to the far end, through the receiver's output
+  * Each half is under a period at every corner, while the whole can exceed one.
   let t_in = -1
+  let t_mid = -1
   let t_out = -1
   meas tran t_in when diffin=0 rise=1 td=$&window
-  meas tran t_out when far=$&half rise=1 td=$&t_in
+  meas tran t_mid when near=$&half rise=1 td=$&t_in
+  meas tran t_out when far=$&half rise=1 td=$&t_mid
+  if t_in < 0 or t_mid < 0 or t_out < 0
+    echo "error: no strobe edge after the input crossing"
+    quit 1
+  end
   let final = t_out - t_in
   let delay[case] = final*1e12
+  let tree_delay[case] = (t_out - t_mid)*1e12
 
   * settle at the first rising edge that stays within 2 ps of its final phase
   let t_en = -1
@@ -210,6 +242,32 @@ while case < cases
   let case = case + 1
 end
 
+* skew between the nearest bit of the tree (bit 1) and the furthest (bit 0), case a
+let skews = vector(2)
+let n = 0
+while n < 2
+  let t_src = -1
+  let t_near = -1
+  let t_far = -1
+  if n = 0
+    meas tran t_src when v(stra)=$&half rise=1 td=$&window
+    meas tran t_near when v(a1)=$&half rise=1 td=$&t_src
+    meas tran t_far when v(fara)=$&half rise=1 td=$&t_src
+  else
+    meas tran t_src when v(stra)=$&half fall=1 td=$&window
+    meas tran t_near when v(a1)=$&half fall=1 td=$&t_src
+    meas tran t_far when v(fara)=$&half fall=1 td=$&t_src
+  end
+  if t_src < 0 or t_near < 0 or t_far < 0
+    echo "error: no tree edge for the skew"
+    quit 1
+  end
+  let skews[n] = (t_far - t_near)*1e12
+  let n = n + 1
+end
+let skew_rise = skews[0]
+let skew_fall = skews[1]
+
 * figures of both cases
 let dcd_a = dcd[0]
 let dcd_b = dcd[1]
@@ -235,5 +293,13 @@ echo "fig dqsrx_park_uw = $&park_uwa"
 echo "fig dqsrx_powerup_v = $&early_a"
 echo "fig dqsrx_cin_high_ff = $cin_high"
 echo "fig dqsrx_cin_low_ff = $cin_low"
+let tree_dcd_a = tree_dcd[0]
+let tree_dcd_b = tree_dcd[1]
+let tree_delay_a = tree_delay[0]
+echo "fig tree_delay_ps = $&tree_delay_a"
+echo "fig tree_dcd_ps = $&tree_dcd_a"
+echo "fig tree_small_dcd_ps = $&tree_dcd_b"
+echo "fig tree_skew_rise_ps = $&skew_rise"
+echo "fig tree_skew_fall_ps = $&skew_fall"
 .endc
 .end
