@@ -21,7 +21,7 @@ The block needs no operating point. From all nodes at 0 V with the supply steppe
 
 ## Testbench
 
-benches/dqs_rx.sp drives two copies of the receiver, each from a pair of antiphase 6 GHz sources with 20 ps edges through 25 ohm. The first pair swings from 0.35 to 0.60 V and the second from 0.40 to 0.55 V. Each strobe drives a 16-section RC ladder (100 ohm and 20 fF in all) with a one-fin inverter and 0.15 fF of wire at every tap. The deck starts from rest with uic, raises en at 0.1 ns and drops it at 3.0 ns, and the inputs stop toggling at 3.17 ns so that the parked current is measured with static inputs. Before the transient, an operating point and a 1 GHz AC analysis give the input capacitance with en high.
+benches/dqs_rx.sp drives two copies of the receiver, each from a pair of antiphase 6 GHz sources with 20 ps edges through 25 ohm. The first pair swings from 0.35 to 0.60 V and the second from 0.40 to 0.55 V. Each strobe drives the strobe tree (Strobe tree note) with a one-fin inverter at every bit. The trees have supplies of their own, which are held off for the operating point and stepped on with the transient. The deck starts from rest with uic, raises en at 0.1 ns and drops it at 3.0 ns, and the inputs stop toggling at 3.17 ns so that the parked current is measured with static inputs. Before the transient, an operating point and a 1 GHz AC analysis give the input capacitance with en high.
 
 Run it with:
 
@@ -29,18 +29,23 @@ Run it with:
 python3 -m fundq.spice benches/dqs_rx.sp --corner tt --dir build/runs/dqsrx-tt
 ```
 
-Every timing figure is taken at the far end of the ladder at vdd/2. The bench stops with an error if an edge is missing, if the strobe does not settle within 16 cycles, or if the strobe rises above a quarter of vdd before en.
+Every timing figure is taken at bit 0 of the tree at vdd/2. The bench stops with an error if an edge is missing, if the strobe does not settle within 16 cycles, or if the strobe rises above a quarter of vdd before en.
 
 | figure | meaning |
 |---|---|
 | dqsrx_dcd_ps | magnitude of high time minus low time, averaged over four periods from 1.9 ns |
-| dqsrx_delay_ps | input differential crossing to the strobe crossing |
+| dqsrx_delay_ps | input differential crossing to the strobe crossing, through the receiver's output |
 | dqsrx_settle_ns | en crossing to the first rising edge that stays within 2 ps of its final phase |
-| dqsrx_power_uw | receiver supply power over the same four periods, including the wire and load gates |
+| dqsrx_power_uw | receiver and tree supply power over the same four periods |
 | dqsrx_small_* | the same four figures with the 0.40 to 0.55 V input |
 | dqsrx_park_v, dqsrx_park_uw | strobe level and supply power with en low and static inputs |
-| dqsrx_powerup_v | highest strobe level between power-up and en |
+| dqsrx_powerup_v | highest level of the receiver's output from 50 ps after power-up to en |
 | dqsrx_cin_high_ff, dqsrx_cin_low_ff | input capacitance of dqs at 0.60 V and of dqsb at 0.40 V |
+| tree_delay_ps | receiver's output to bit 0, rising |
+| tree_dcd_ps, tree_small_dcd_ps | high time minus low time at bit 0 less the same at the receiver's output |
+| tree_skew_rise_ps, tree_skew_fall_ps | arrival at bit 0 (furthest) less that at bit 1 (nearest) |
+
+The results below were run with the earlier load, a 16-section ladder of 100 ohm and 20 fF in all. The Strobe tree note gives the bench's figures with the tree.
 
 ## Results
 

@@ -1,6 +1,6 @@
 # Strobe receive path
 
-The forwarded DQS pair enters dqs_rx, which drives one strobe wire across the slice. Each bit has its own delay_line on that wire. The line's out clocks the even slicer, the even demux8 and div8, and its outb clocks the odd slicer and the odd demux8. div8 makes the 750 MHz word clock ck8 from out, and both demux8 instances of the bit hand their words to the FIFO on ck8.
+The forwarded DQS pair enters dqs_rx, which drives the strobe tree across the slice (Strobe tree note). Each bit has its own delay_line at a leaf of the tree. The line's out clocks the even slicer, the even demux8 and div8, and its outb clocks the odd slicer and the odd demux8. div8 makes the 750 MHz word clock ck8 from out, and both demux8 instances of the bit hand their words to the FIFO on ck8.
 
 ## Clock edges
 
@@ -52,8 +52,8 @@ The model's strobe tables (strobe_even_ps and strobe_odd_ps) hold, for every del
 
 | run | deck | what it contains | what it gives |
 |---|---|---|---|
-| path | benches/char_strobe.sp | the channel ladder's far-end DQS pair replayed into dqs_rx, the strobe wire and the delay line, one burst at code 0 and one at code 127 | dqs_rx settle, its duty-cycle error, the pad-to-wire-end delay while DQS toggles, the whole path at codes 0 and 127 |
-| line | benches/char_line.sp | the delay line alone with its slicer, div8 and demux8 gate loads, driven through the wire's last segment (6.25 Ω) by one period of the wire end, recorded in the path run while DQS toggled | the line's rise and fall delays at codes 0 to 7, 56, 112, 120 and 127, one pulse a code after an unmeasured warm-up pulse |
+| path | benches/char_strobe.sp | the channel ladder's far-end DQS pair replayed into dqs_rx, the strobe tree and the delay line, one burst at code 0 and one at code 127 | dqs_rx settle, its duty-cycle error, the pad-to-wire-end delay while DQS toggles, the whole path at codes 0 and 127 |
+| line | benches/char_line.sp | the delay line alone with its slicer, div8 and demux8 gate loads, driven through the tree's last fishbone section (89 Ω) by one period of the wire end, recorded in the path run while DQS toggled | the line's rise and fall delays at codes 0 to 7, 56, 112, 120 and 127, one pulse a code after an unmeasured warm-up pulse |
 
 Every code's delay is the path delay at code 0 plus the line's increment from code 0 to that code. The increment follows the line's structure: the binary loads sit on the first loaded pair and each thermometer segment on a pair of its own. The thermometer part (code / 8) is measured at levels 0, 7, 14 and 15 and is linear between them. Level 14 is needed because the last segment, next to the output stage, adds about 1 ps more than the others. The binary part (code mod 8) is measured at level 0 and used at every level, because the binary loads do not add (code 7 adds about 0.9 ps more than codes 1, 2 and 4 together at tt). Two checks guard the sum, and the characterisation fails on either:
 
