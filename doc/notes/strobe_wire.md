@@ -65,9 +65,23 @@ The insertion delay at the trained code is read from the committed tables at the
 
 At tt the tree moves code 0 past the earliest eye centre that training found before, so deskew picks the centre one strobe period later, and 163 ps more of the delay line's drifting delay stands in the path. At ss and ff the trained delay hardly moves, because the codes fell by about the tree's delay.
 
+The lane at ss (`signoff sim signoff/fundq.toml lane --corner ss`, seed 1, wirescale 1) was run on the tree at 177b973 and, for comparison, on 03f8396 before it.
+
+| figure | before (03f8396) | after (177b973) |
+|---|---|---|
+| errors in 256 bits | 0 | 0 |
+| eye height (mV) | 162.6 | 162.6 |
+| eye width (UI) | 0.798 | 0.798 |
+| trained delay code, lane bit | 40 | 51 |
+| receiver mask, even slicer (UI) | 0.360 | 0.379 |
+| receiver mask, odd slicer (UI) | 0.442 | 0.492 |
+| energy at ss (pJ/bit) | 0.340 | 0.354 |
+
+The mask row (0.5 UI at ss) is missed before and after. The eye at 100 mV is 0.495 UI wide at its best phase in both runs, so no sampling instant can meet it.
+
 The blocks bench at ss (`signoff sim signoff/fundq.toml blocks --corner ss`, commit 8db11d6, seed 1, wirescale 1) met every row, with 0 failed training checks, a cold training of 11.5 µs, a wake of 24 ns and a dqs_rx settle of 0.194 ns. The logic bench on the new typical parameters gave 0 failures in 83 checks.
 
-Not run: the lane with the tree at tt and ff, the blocks bench at tt and ff, the doubled-wire study, the strobe path over the offset bench's seeds, and the delay bench.
+Not run with the tree: the lane and the blocks bench at tt and ff, the doubled-wire study, the strobe path over the offset bench's seeds, and the delay bench.
 
 ## Design notes
 
