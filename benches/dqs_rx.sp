@@ -10,6 +10,9 @@ dqs receiver testbench
 * supplies stepped on at zero, each receiver on its own source
 Vrxa vrxa 0 'vdd'
 Vrxb vrxb 0 'vdd'
+* The trees' supplies are off for the operating point, which fails at ff with them on.
+Vtreea vtreea 0 dc 0 pwl(0 0 1p 'vdd')
+Vtreeb vtreeb 0 dc 0 pwl(0 0 1p 'vdd')
 Vload vload 0 'vdd'
 Vss vss 0 0
 
@@ -31,49 +34,51 @@ Xen vss vload enb en INVx2_ASAP7_75t_R
 Xrxa dqsa dqsba en stra vrxa vss dqs_rx
 Xrxb dqsb dqsbb en strb vrxb vss dqs_rx
 
-* one section of strobe wire with one delay-line input
-.subckt section in out vdd vss
-Rwire in out '100/16*rscale'
-Cwire out vss '20f/16*cscale'
-Ninn stage out vss vss nmos_rvt l=20n nfin=1
-Ninp stage out vdd vdd pmos_rvt l=20n nfin=1
-Cw_in out vss '0.15f*wirescale*cscale'
-Cstage stage vss '0.75f*cscale'
-.ends section
+* strobe tree, which the cells need not hold
+.include circuits/dqs_tree.sp
 
-* strobe wires, sixteen sections each
-Xa1 stra a1 vload vss section
-Xa2 a1 a2 vload vss section
-Xa3 a2 a3 vload vss section
-Xa4 a3 a4 vload vss section
-Xa5 a4 a5 vload vss section
-Xa6 a5 a6 vload vss section
-Xa7 a6 a7 vload vss section
-Xa8 a7 a8 vload vss section
-Xa9 a8 a9 vload vss section
-Xa10 a9 a10 vload vss section
-Xa11 a10 a11 vload vss section
-Xa12 a11 a12 vload vss section
-Xa13 a12 a13 vload vss section
-Xa14 a13 a14 vload vss section
-Xa15 a14 a15 vload vss section
-Xa16 a15 fara vload vss section
-Xb1 strb b1 vload vss section
-Xb2 b1 b2 vload vss section
-Xb3 b2 b3 vload vss section
-Xb4 b3 b4 vload vss section
-Xb5 b4 b5 vload vss section
-Xb6 b5 b6 vload vss section
-Xb7 b6 b7 vload vss section
-Xb8 b7 b8 vload vss section
-Xb9 b8 b9 vload vss section
-Xb10 b9 b10 vload vss section
-Xb11 b10 b11 vload vss section
-Xb12 b11 b12 vload vss section
-Xb13 b12 b13 vload vss section
-Xb14 b13 b14 vload vss section
-Xb15 b14 b15 vload vss section
-Xb16 b15 farb vload vss section
+* one delay-line input at a bit of the tree
+.subckt tap in vdd vss
+Ninn stage in vss vss nmos_rvt l=20n nfin=1
+Ninp stage in vdd vdd pmos_rvt l=20n nfin=1
+Cstage stage vss '0.75f*cscale'
+.ends tap
+
+* strobe trees, far end at an outer bit
+Xtreea stra fara a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 vtreea vss dqs_tree
+Xtreeb strb farb b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 vtreeb vss dqs_tree
+Xta0 fara vload vss tap
+Xtb0 farb vload vss tap
+Xta1 a1 vload vss tap
+Xta2 a2 vload vss tap
+Xta3 a3 vload vss tap
+Xta4 a4 vload vss tap
+Xta5 a5 vload vss tap
+Xta6 a6 vload vss tap
+Xta7 a7 vload vss tap
+Xta8 a8 vload vss tap
+Xta9 a9 vload vss tap
+Xta10 a10 vload vss tap
+Xta11 a11 vload vss tap
+Xta12 a12 vload vss tap
+Xta13 a13 vload vss tap
+Xta14 a14 vload vss tap
+Xta15 a15 vload vss tap
+Xtb1 b1 vload vss tap
+Xtb2 b2 vload vss tap
+Xtb3 b3 vload vss tap
+Xtb4 b4 vload vss tap
+Xtb5 b5 vload vss tap
+Xtb6 b6 vload vss tap
+Xtb7 b7 vload vss tap
+Xtb8 b8 vload vss tap
+Xtb9 b9 vload vss tap
+Xtb10 b10 vload vss tap
+Xtb11 b11 vload vss tap
+Xtb12 b12 vload vss tap
+Xtb13 b13 vload vss tap
+Xtb14 b14 vload vss tap
+Xtb15 b15 vload vss tap
 
 .control
 set noaskquit
@@ -102,18 +107,22 @@ let power = vector(2)
 let park_v = vector(2)
 let park_uw = vector(2)
 let early = vector(2)
+let tree_dcd = vector(2)
+let tree_delay = vector(2)
 
 let case = 0
 while case < cases
   if case = 0
     let far = v(fara)
+    let near = v(stra)
     let diffin = v(dqsa) - v(dqsba)
-    let supply = i(vrxa)
+    let supply = i(vrxa) + i(vtreea)
     echo "case a: 0.35 to 0.60 V"
   else
     let far = v(farb)
+    let near = v(strb)
     let diffin = v(dqsb) - v(dqsbb)
-    let supply = i(vrxb)
+    let supply = i(vrxb) + i(vtreeb)
     echo "case b: 0.40 to 0.55 V"
   end
 
@@ -142,13 +151,43 @@ while case < cases
   echo "high minus low time $&skew ps"
   let dcd[case] = abs(skew)
 
-  * delay from the input crossing to the far end of the wire
+  * the same at the receiver's output, so that the tree's own share is known
+  let high = 0
+  let low = 0
+  let k = 1
+  let t_rise = -1
+  meas tran t_rise when near=$&half rise=1 td=$&window
+  while k <= 4
+    let t_fall = -1
+    let t_next = -1
+    meas tran t_fall when near=$&half fall=1 td=$&t_rise
+    meas tran t_next when near=$&half rise=1 td=$&t_fall
+    if t_fall < 0 or t_next < 0
+      echo "error: receiver edge $&k missing"
+      quit 1
+    end
+    let high = high + t_fall - t_rise
+    let low = low + t_next - t_fall
+    let t_rise = t_next
+    let k = k + 1
+  end
+  let tree_dcd[case] = skew - (high - low)/4*1e12
+
+  * delay from the input crossing to the far end, through the receiver's output
+  * Each half is under a period at every corner, while the whole can exceed one.
   let t_in = -1
+  let t_mid = -1
   let t_out = -1
   meas tran t_in when diffin=0 rise=1 td=$&window
-  meas tran t_out when far=$&half rise=1 td=$&t_in
+  meas tran t_mid when near=$&half rise=1 td=$&t_in
+  meas tran t_out when far=$&half rise=1 td=$&t_mid
+  if t_in < 0 or t_mid < 0 or t_out < 0
+    echo "error: no strobe edge after the input crossing"
+    quit 1
+  end
   let final = t_out - t_in
   let delay[case] = final*1e12
+  let tree_delay[case] = (t_out - t_mid)*1e12
 
   * settle at the first rising edge that stays within 2 ps of its final phase
   let t_en = -1
@@ -185,8 +224,10 @@ while case < cases
   let power[case] = -supply_avg*v(vload)[0]*1e6
 
   * strobe held low through power-up until the enable
-  * The supply step lifts it by about 0.1 V for a few ps, far below any load threshold.
-  meas tran early_max max far from=0 to=$&t_en
+  * The level is read at the receiver from 50 ps. The supply step couples through the
+  * tree's root onto the receiver's output for some 30 ps, and the tree's far end stays
+  * high for some 60 ps until the low level has passed its four inverters.
+  meas tran early_max max near from=50p to=$&t_en
   let early[case] = early_max
   if early_max > 0.25*v(vload)[0]
     echo "error: strobe rose to $&early_max V before the enable"
@@ -200,6 +241,32 @@ while case < cases
   let park_uw[case] = -park_avg*v(vload)[0]*1e6
   let case = case + 1
 end
+
+* skew between the nearest bit of the tree (bit 1) and the furthest (bit 0), case a
+let skews = vector(2)
+let n = 0
+while n < 2
+  let t_src = -1
+  let t_near = -1
+  let t_far = -1
+  if n = 0
+    meas tran t_src when v(stra)=$&half rise=1 td=$&window
+    meas tran t_near when v(a1)=$&half rise=1 td=$&t_src
+    meas tran t_far when v(fara)=$&half rise=1 td=$&t_src
+  else
+    meas tran t_src when v(stra)=$&half fall=1 td=$&window
+    meas tran t_near when v(a1)=$&half fall=1 td=$&t_src
+    meas tran t_far when v(fara)=$&half fall=1 td=$&t_src
+  end
+  if t_src < 0 or t_near < 0 or t_far < 0
+    echo "error: no tree edge for the skew"
+    quit 1
+  end
+  let skews[n] = (t_far - t_near)*1e12
+  let n = n + 1
+end
+let skew_rise = skews[0]
+let skew_fall = skews[1]
 
 * figures of both cases
 let dcd_a = dcd[0]
@@ -226,5 +293,13 @@ echo "fig dqsrx_park_uw = $&park_uwa"
 echo "fig dqsrx_powerup_v = $&early_a"
 echo "fig dqsrx_cin_high_ff = $cin_high"
 echo "fig dqsrx_cin_low_ff = $cin_low"
+let tree_dcd_a = tree_dcd[0]
+let tree_dcd_b = tree_dcd[1]
+let tree_delay_a = tree_delay[0]
+echo "fig tree_delay_ps = $&tree_delay_a"
+echo "fig tree_dcd_ps = $&tree_dcd_a"
+echo "fig tree_small_dcd_ps = $&tree_dcd_b"
+echo "fig tree_skew_rise_ps = $&skew_rise"
+echo "fig tree_skew_fall_ps = $&skew_fall"
 .endc
 .end
