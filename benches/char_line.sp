@@ -42,11 +42,17 @@ Nde_n ck_de clk_e 0 0 nmos_rvt l=20n nfin=2
 Nde_p ck_de clk_e vdd_rx vdd_rx pmos_rvt l=20n nfin=2
 Ndo_n ck_do clk_o 0 0 nmos_rvt l=20n nfin=2
 Ndo_p ck_do clk_o vdd_rx vdd_rx pmos_rvt l=20n nfin=2
+Ndes_n ck_des clk_o 0 0 nmos_rvt l=20n nfin=2
+Ndes_p ck_des clk_o vdd_rx vdd_rx pmos_rvt l=20n nfin=2
+Ndos_n ck_dos clk_o 0 0 nmos_rvt l=20n nfin=2
+Ndos_p ck_dos clk_o vdd_rx vdd_rx pmos_rvt l=20n nfin=2
 Cw_ck_se ck_se 0 '0.15f*wirescale*cscale'
 Cw_ck_so ck_so 0 '0.15f*wirescale*cscale'
 Cw_ck_div ck_div 0 '0.15f*wirescale*cscale'
 Cw_ck_de ck_de 0 '0.15f*wirescale*cscale'
 Cw_ck_do ck_do 0 '0.15f*wirescale*cscale'
+Cw_ck_des ck_des 0 '0.15f*wirescale*cscale'
+Cw_ck_dos ck_dos 0 '0.15f*wirescale*cscale'
 
 .options reltol=1e-3
 .control

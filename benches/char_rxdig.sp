@@ -18,8 +18,8 @@ Xen 0 vdd_b en_src en8 INVx2_ASAP7_75t_R
 
 * the lane's own divider and demultiplexers
 Xdiv out en8 ck8 vdd_rx 0 div8_xdiv
-Xde qe out ck8 e0 e1 e2 e3 e4 e5 e6 e7 vdd_rx 0 demux8_xde
-Xdo qo outb ck8 o0 o1 o2 o3 o4 o5 o6 o7 vdd_rx 0 demux8_xdo
+Xde qe out outb ck8 e0 e1 e2 e3 e4 e5 e6 e7 vdd_rx 0 demux8_xde
+Xdo qo outb outb ck8 o0 o1 o2 o3 o4 o5 o6 o7 vdd_rx 0 demux8_xdo
 
 * FIFO inputs as loads
 Xle0 0 vdd_b e0 le0 INVx1_ASAP7_75t_R

@@ -26,7 +26,8 @@ Xdqs dqs_rx dqsb_rx en_s strobe vdd_s 0 dqs_rx_xdqs
 * delay line of the lane's bit
 Xdl w16 cd0 cd1 cd2 cd3 cd4 cd5 cd6 clk_e clk_o vdd_rx 0 delay_line_xdl
 
-* next stage as gate loads: slicer clock input, div8 and demux8 clock inverters
+* next stage as gate loads: slicer clock input, div8 and demux8 clock inverters, and the
+* ck8 sampling clock inverter of each demux8 on clk_o
 * The slicer's clock drives a six-fin tail and six fins of precharge devices.
 Nslice_en ck_se clk_e 0 0 nmos_lvt l=20n nfin=6
 Nslice_ep ck_se clk_e vdd_rx vdd_rx pmos_lvt l=20n nfin=6
@@ -38,11 +39,17 @@ Nde_n ck_de clk_e 0 0 nmos_rvt l=20n nfin=2
 Nde_p ck_de clk_e vdd_rx vdd_rx pmos_rvt l=20n nfin=2
 Ndo_n ck_do clk_o 0 0 nmos_rvt l=20n nfin=2
 Ndo_p ck_do clk_o vdd_rx vdd_rx pmos_rvt l=20n nfin=2
+Ndes_n ck_des clk_o 0 0 nmos_rvt l=20n nfin=2
+Ndes_p ck_des clk_o vdd_rx vdd_rx pmos_rvt l=20n nfin=2
+Ndos_n ck_dos clk_o 0 0 nmos_rvt l=20n nfin=2
+Ndos_p ck_dos clk_o vdd_rx vdd_rx pmos_rvt l=20n nfin=2
 Cw_ck_se ck_se 0 '0.15f*wirescale*cscale'
 Cw_ck_so ck_so 0 '0.15f*wirescale*cscale'
 Cw_ck_div ck_div 0 '0.15f*wirescale*cscale'
 Cw_ck_de ck_de 0 '0.15f*wirescale*cscale'
 Cw_ck_do ck_do 0 '0.15f*wirescale*cscale'
+Cw_ck_des ck_des 0 '0.15f*wirescale*cscale'
+Cw_ck_dos ck_dos 0 '0.15f*wirescale*cscale'
 
 .options reltol=1e-3
 .control

@@ -28,7 +28,7 @@ Rc6 c6src code6 '2k*rscale'
 Xline in code0 code1 code2 code3 code4 code5 code6 out outb vline vss delay_line
 
 * next stages as equal gate loads: slicer clock input (tail and precharge devices),
-* and the two-fin clock inverters of div8 and demux8
+* the two-fin clock inverters of div8 and demux8, and each demux8's ck8 sampling inverter on outb
 Nload_se_n vss out vss vss nmos_lvt l=20n nfin=6
 Nload_se_p vdd out vdd vdd pmos_lvt l=20n nfin=6
 Nload_div_n vss out vss vss nmos_rvt l=20n nfin=2
@@ -39,6 +39,10 @@ Nload_so_n vss outb vss vss nmos_lvt l=20n nfin=6
 Nload_so_p vdd outb vdd vdd pmos_lvt l=20n nfin=6
 Nload_do_n vss outb vss vss nmos_rvt l=20n nfin=2
 Nload_do_p vdd outb vdd vdd pmos_rvt l=20n nfin=2
+Nload_des_n vss outb vss vss nmos_rvt l=20n nfin=2
+Nload_des_p vdd outb vdd vdd pmos_rvt l=20n nfin=2
+Nload_dos_n vss outb vss vss nmos_rvt l=20n nfin=2
+Nload_dos_p vdd outb vdd vdd pmos_rvt l=20n nfin=2
 Cw_out out vss '2f*wirescale*cscale'
 Cw_outb outb vss '2f*wirescale*cscale'
 

@@ -1,25 +1,47 @@
 * demux 1 to 8
-.subckt demux8 d ck ck8 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
+.subckt demux8 d ck cks ck8 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
 
 * local clock
 Nckin ckb ck vss vss nmos_rvt l=20n nfin=2 $ two fins, small load on the delay line
 Nckip ckb ck vdd vdd pmos_rvt l=20n nfin=2 $ two fins, small load on the delay line
-Nckcn ckc ckb vss vss nmos_rvt l=20n nfin=2 $ drives ten flops
-Nckcp ckc ckb vdd vdd pmos_rvt l=20n nfin=2 $ drives ten flops
+Nckcn ckc ckb vss vss nmos_rvt l=20n nfin=4 $ eleven flops, at 4 fins so that their clock-to-output fits a short high phase
+Nckcp ckc ckb vdd vdd pmos_rvt l=20n nfin=4 $ eleven flops, at 4 fins so that their clock-to-output fits a short high phase
+Ncksin cksb cks vss vss nmos_rvt l=20n nfin=2 $ two fins, small load on the delay line
+Ncksip cksb cks vdd vdd pmos_rvt l=20n nfin=2 $ two fins, small load on the delay line
+Nckscn cksc cksb vss vss nmos_rvt l=20n nfin=2 $ p0 alone, two fins for a sharp sampling edge
+Nckscp cksc cksb vdd vdd pmos_rvt l=20n nfin=2 $ p0 alone, two fins for a sharp sampling edge
 
 * shift on the falling edge, earliest bit towards r0
-Nr7_t1n r7_m ckc d vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr7_t1p r7_m ckb d vdd pmos_rvt l=20n nfin=1 $ minimum size
+* The ck8 sample on the rising strobe edge puts the load one strobe cycle later, so the word
+* is taken from r0 to r7 and r8 holds the newest bit.
+Nr8_t1n r8_m ckc d vss nmos_rvt l=20n nfin=1 $ minimum size
+Nr8_t1p r8_m ckb d vdd pmos_rvt l=20n nfin=1 $ minimum size
+Nr8_i1n r8_mb r8_m vss vss nmos_rvt l=20n nfin=1 $ minimum size
+Nr8_i1p r8_mb r8_m vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
+Nr8_i2n r8_mf r8_mb vss vss nmos_rvt l=20n nfin=1 $ keeper
+Nr8_i2p r8_mf r8_mb vdd vdd pmos_rvt l=20n nfin=1 $ keeper
+Nr8_t2n r8_m ckb r8_mf vss nmos_rvt l=20n nfin=1 $ keeper switch
+Nr8_t2p r8_m ckc r8_mf vdd pmos_rvt l=20n nfin=1 $ keeper switch
+Nr8_t3n r8_s ckb r8_mb vss nmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr8_t3p r8_s ckc r8_mb vdd pmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr8_i3n r8 r8_s vss vss nmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
+Nr8_i3p r8 r8_s vdd vdd pmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
+Nr8_i4n r8_sf r8 vss vss nmos_rvt l=20n nfin=1 $ keeper
+Nr8_i4p r8_sf r8 vdd vdd pmos_rvt l=20n nfin=1 $ keeper
+Nr8_t4n r8_s ckc r8_sf vss nmos_rvt l=20n nfin=1 $ keeper switch
+Nr8_t4p r8_s ckb r8_sf vdd pmos_rvt l=20n nfin=1 $ keeper switch
+Nr7_t1n r7_m ckc r8 vss nmos_rvt l=20n nfin=1 $ minimum size
+Nr7_t1p r7_m ckb r8 vdd pmos_rvt l=20n nfin=1 $ minimum size
 Nr7_i1n r7_mb r7_m vss vss nmos_rvt l=20n nfin=1 $ minimum size
 Nr7_i1p r7_mb r7_m vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
 Nr7_i2n r7_mf r7_mb vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr7_i2p r7_mf r7_mb vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr7_t2n r7_m ckb r7_mf vss nmos_rvt l=20n nfin=1 $ keeper switch
 Nr7_t2p r7_m ckc r7_mf vdd pmos_rvt l=20n nfin=1 $ keeper switch
-Nr7_t3n r7_s ckb r7_mb vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr7_t3p r7_s ckc r7_mb vdd pmos_rvt l=20n nfin=1 $ minimum size
-Nr7_i3n r7 r7_s vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr7_i3p r7 r7_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
+Nr7_t3n r7_s ckb r7_mb vss nmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr7_t3p r7_s ckc r7_mb vdd pmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr7_i3n r7 r7_s vss vss nmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
+Nr7_i3p r7 r7_s vdd vdd pmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
 Nr7_i4n r7_sf r7 vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr7_i4p r7_sf r7 vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr7_t4n r7_s ckc r7_sf vss nmos_rvt l=20n nfin=1 $ keeper switch
@@ -32,10 +54,10 @@ Nr6_i2n r6_mf r6_mb vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr6_i2p r6_mf r6_mb vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr6_t2n r6_m ckb r6_mf vss nmos_rvt l=20n nfin=1 $ keeper switch
 Nr6_t2p r6_m ckc r6_mf vdd pmos_rvt l=20n nfin=1 $ keeper switch
-Nr6_t3n r6_s ckb r6_mb vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr6_t3p r6_s ckc r6_mb vdd pmos_rvt l=20n nfin=1 $ minimum size
-Nr6_i3n r6 r6_s vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr6_i3p r6 r6_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
+Nr6_t3n r6_s ckb r6_mb vss nmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr6_t3p r6_s ckc r6_mb vdd pmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr6_i3n r6 r6_s vss vss nmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
+Nr6_i3p r6 r6_s vdd vdd pmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
 Nr6_i4n r6_sf r6 vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr6_i4p r6_sf r6 vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr6_t4n r6_s ckc r6_sf vss nmos_rvt l=20n nfin=1 $ keeper switch
@@ -48,10 +70,10 @@ Nr5_i2n r5_mf r5_mb vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr5_i2p r5_mf r5_mb vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr5_t2n r5_m ckb r5_mf vss nmos_rvt l=20n nfin=1 $ keeper switch
 Nr5_t2p r5_m ckc r5_mf vdd pmos_rvt l=20n nfin=1 $ keeper switch
-Nr5_t3n r5_s ckb r5_mb vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr5_t3p r5_s ckc r5_mb vdd pmos_rvt l=20n nfin=1 $ minimum size
-Nr5_i3n r5 r5_s vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr5_i3p r5 r5_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
+Nr5_t3n r5_s ckb r5_mb vss nmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr5_t3p r5_s ckc r5_mb vdd pmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr5_i3n r5 r5_s vss vss nmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
+Nr5_i3p r5 r5_s vdd vdd pmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
 Nr5_i4n r5_sf r5 vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr5_i4p r5_sf r5 vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr5_t4n r5_s ckc r5_sf vss nmos_rvt l=20n nfin=1 $ keeper switch
@@ -64,10 +86,10 @@ Nr4_i2n r4_mf r4_mb vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr4_i2p r4_mf r4_mb vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr4_t2n r4_m ckb r4_mf vss nmos_rvt l=20n nfin=1 $ keeper switch
 Nr4_t2p r4_m ckc r4_mf vdd pmos_rvt l=20n nfin=1 $ keeper switch
-Nr4_t3n r4_s ckb r4_mb vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr4_t3p r4_s ckc r4_mb vdd pmos_rvt l=20n nfin=1 $ minimum size
-Nr4_i3n r4 r4_s vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr4_i3p r4 r4_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
+Nr4_t3n r4_s ckb r4_mb vss nmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr4_t3p r4_s ckc r4_mb vdd pmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr4_i3n r4 r4_s vss vss nmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
+Nr4_i3p r4 r4_s vdd vdd pmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
 Nr4_i4n r4_sf r4 vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr4_i4p r4_sf r4 vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr4_t4n r4_s ckc r4_sf vss nmos_rvt l=20n nfin=1 $ keeper switch
@@ -80,10 +102,10 @@ Nr3_i2n r3_mf r3_mb vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr3_i2p r3_mf r3_mb vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr3_t2n r3_m ckb r3_mf vss nmos_rvt l=20n nfin=1 $ keeper switch
 Nr3_t2p r3_m ckc r3_mf vdd pmos_rvt l=20n nfin=1 $ keeper switch
-Nr3_t3n r3_s ckb r3_mb vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr3_t3p r3_s ckc r3_mb vdd pmos_rvt l=20n nfin=1 $ minimum size
-Nr3_i3n r3 r3_s vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr3_i3p r3 r3_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
+Nr3_t3n r3_s ckb r3_mb vss nmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr3_t3p r3_s ckc r3_mb vdd pmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr3_i3n r3 r3_s vss vss nmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
+Nr3_i3p r3 r3_s vdd vdd pmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
 Nr3_i4n r3_sf r3 vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr3_i4p r3_sf r3 vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr3_t4n r3_s ckc r3_sf vss nmos_rvt l=20n nfin=1 $ keeper switch
@@ -96,10 +118,10 @@ Nr2_i2n r2_mf r2_mb vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr2_i2p r2_mf r2_mb vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr2_t2n r2_m ckb r2_mf vss nmos_rvt l=20n nfin=1 $ keeper switch
 Nr2_t2p r2_m ckc r2_mf vdd pmos_rvt l=20n nfin=1 $ keeper switch
-Nr2_t3n r2_s ckb r2_mb vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr2_t3p r2_s ckc r2_mb vdd pmos_rvt l=20n nfin=1 $ minimum size
-Nr2_i3n r2 r2_s vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr2_i3p r2 r2_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
+Nr2_t3n r2_s ckb r2_mb vss nmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr2_t3p r2_s ckc r2_mb vdd pmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr2_i3n r2 r2_s vss vss nmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
+Nr2_i3p r2 r2_s vdd vdd pmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
 Nr2_i4n r2_sf r2 vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr2_i4p r2_sf r2 vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr2_t4n r2_s ckc r2_sf vss nmos_rvt l=20n nfin=1 $ keeper switch
@@ -112,10 +134,10 @@ Nr1_i2n r1_mf r1_mb vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr1_i2p r1_mf r1_mb vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr1_t2n r1_m ckb r1_mf vss nmos_rvt l=20n nfin=1 $ keeper switch
 Nr1_t2p r1_m ckc r1_mf vdd pmos_rvt l=20n nfin=1 $ keeper switch
-Nr1_t3n r1_s ckb r1_mb vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr1_t3p r1_s ckc r1_mb vdd pmos_rvt l=20n nfin=1 $ minimum size
-Nr1_i3n r1 r1_s vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr1_i3p r1 r1_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
+Nr1_t3n r1_s ckb r1_mb vss nmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr1_t3p r1_s ckc r1_mb vdd pmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr1_i3n r1 r1_s vss vss nmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
+Nr1_i3p r1 r1_s vdd vdd pmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
 Nr1_i4n r1_sf r1 vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr1_i4p r1_sf r1 vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr1_t4n r1_s ckc r1_sf vss nmos_rvt l=20n nfin=1 $ keeper switch
@@ -128,62 +150,86 @@ Nr0_i2n r0_mf r0_mb vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr0_i2p r0_mf r0_mb vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr0_t2n r0_m ckb r0_mf vss nmos_rvt l=20n nfin=1 $ keeper switch
 Nr0_t2p r0_m ckc r0_mf vdd pmos_rvt l=20n nfin=1 $ keeper switch
-Nr0_t3n r0_s ckb r0_mb vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr0_t3p r0_s ckc r0_mb vdd pmos_rvt l=20n nfin=1 $ minimum size
-Nr0_i3n r0 r0_s vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr0_i3p r0 r0_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
+Nr0_t3n r0_s ckb r0_mb vss nmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr0_t3p r0_s ckc r0_mb vdd pmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
+Nr0_i3n r0 r0_s vss vss nmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
+Nr0_i3p r0 r0_s vdd vdd pmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
 Nr0_i4n r0_sf r0 vss vss nmos_rvt l=20n nfin=1 $ keeper
 Nr0_i4p r0_sf r0 vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Nr0_t4n r0_s ckc r0_sf vss nmos_rvt l=20n nfin=1 $ keeper switch
 Nr0_t4p r0_s ckb r0_sf vdd pmos_rvt l=20n nfin=1 $ keeper switch
 
-* sample the word clock on the falling edge
-Np1_t1n p1_m ckc ck8 vss nmos_rvt l=20n nfin=1 $ minimum size
-Np1_t1p p1_m ckb ck8 vdd pmos_rvt l=20n nfin=1 $ minimum size
-Np1_i1n p1_mb p1_m vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Np1_i1p p1_mb p1_m vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
+* sample the word clock on the rising strobe edge
+* cks is the odd strobe phase in both instances, so p0 samples ck8 a whole strobe period after
+* div8 launched it. Sampled on the even falling edge, ck8 had less than half a period.
+Np0_t1n p0_m cksc ck8 vss nmos_rvt l=20n nfin=2 $ two fins, the even p1 takes p0 half a cycle later
+Np0_t1p p0_m cksb ck8 vdd pmos_rvt l=20n nfin=2 $ two fins, the even p1 takes p0 half a cycle later
+Np0_i1n p0_mb p0_m vss vss nmos_rvt l=20n nfin=2 $ two fins, the even p1 takes p0 half a cycle later
+Np0_i1p p0_mb p0_m vdd vdd pmos_rvt l=20n nfin=2 $ two fins, the even p1 takes p0 half a cycle later
+Np0_i2n p0_mf p0_mb vss vss nmos_rvt l=20n nfin=1 $ keeper
+Np0_i2p p0_mf p0_mb vdd vdd pmos_rvt l=20n nfin=1 $ keeper
+Np0_t2n p0_m cksb p0_mf vss nmos_rvt l=20n nfin=1 $ keeper switch
+Np0_t2p p0_m cksc p0_mf vdd pmos_rvt l=20n nfin=1 $ keeper switch
+Np0_t3n p0_s cksb p0_mb vss nmos_rvt l=20n nfin=2 $ two fins, the even p1 takes p0 half a cycle later
+Np0_t3p p0_s cksc p0_mb vdd pmos_rvt l=20n nfin=2 $ two fins, the even p1 takes p0 half a cycle later
+Np0_i3n p0 p0_s vss vss nmos_rvt l=20n nfin=2 $ two fins, the even p1 takes p0 half a cycle later
+Np0_i3p p0 p0_s vdd vdd pmos_rvt l=20n nfin=2 $ two fins, the even p1 takes p0 half a cycle later
+Np0_i4n p0_sf p0 vss vss nmos_rvt l=20n nfin=1 $ keeper
+Np0_i4p p0_sf p0 vdd vdd pmos_rvt l=20n nfin=1 $ keeper
+Np0_t4n p0_s cksc p0_sf vss nmos_rvt l=20n nfin=1 $ keeper switch
+Np0_t4p p0_s cksb p0_sf vdd pmos_rvt l=20n nfin=1 $ keeper switch
+
+* retime onto the falling edge of ck
+* In the odd instance p1 takes p0 on the same edge. Only a falling p0 moves the load, and it passes
+* the master's NMOS stack, which shuts on ck itself before p0 moves. The stack opens on ckc, because
+* an NMOS on ck alone let p0 through master and slave at once on the other edge at ff.
+Np1_t1n p1_x ck p0 vss nmos_rvt l=20n nfin=4 $ on ck itself, shuts before p0 moves; four fins as a stack of two
+Np1_t1m p1_m ckc p1_x vss nmos_rvt l=20n nfin=4 $ on ckc, opens only after the slave has shut
+Np1_t1p p1_m ckb p0 vdd pmos_rvt l=20n nfin=2 $ two fins, load settles within the odd high phase
+Np1_i1n p1_mb p1_m vss vss nmos_rvt l=20n nfin=2 $ two fins, load settles within the odd high phase
+Np1_i1p p1_mb p1_m vdd vdd pmos_rvt l=20n nfin=2 $ two fins, load settles within the odd high phase
 Np1_i2n p1_mf p1_mb vss vss nmos_rvt l=20n nfin=1 $ keeper
 Np1_i2p p1_mf p1_mb vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Np1_t2n p1_m ckb p1_mf vss nmos_rvt l=20n nfin=1 $ keeper switch
 Np1_t2p p1_m ckc p1_mf vdd pmos_rvt l=20n nfin=1 $ keeper switch
-Np1_t3n p1_s ckb p1_mb vss nmos_rvt l=20n nfin=1 $ minimum size
-Np1_t3p p1_s ckc p1_mb vdd pmos_rvt l=20n nfin=1 $ minimum size
-Np1_i3n p1 p1_s vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Np1_i3p p1 p1_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
+Np1_t3n p1_s ckb p1_mb vss nmos_rvt l=20n nfin=2 $ two fins, load settles within the odd high phase
+Np1_t3p p1_s ckc p1_mb vdd pmos_rvt l=20n nfin=2 $ two fins, load settles within the odd high phase
+Np1_i3n p1 p1_s vss vss nmos_rvt l=20n nfin=2 $ two fins, load settles within the odd high phase
+Np1_i3p p1 p1_s vdd vdd pmos_rvt l=20n nfin=2 $ two fins, load settles within the odd high phase
 Np1_i4n p1_sf p1 vss vss nmos_rvt l=20n nfin=1 $ keeper
 Np1_i4p p1_sf p1 vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Np1_t4n p1_s ckc p1_sf vss nmos_rvt l=20n nfin=1 $ keeper switch
 Np1_t4p p1_s ckb p1_sf vdd pmos_rvt l=20n nfin=1 $ keeper switch
-Np2_t1n p2_m ckc p1 vss nmos_rvt l=20n nfin=1 $ minimum size
-Np2_t1p p2_m ckb p1 vdd pmos_rvt l=20n nfin=1 $ minimum size
-Np2_i1n p2_mb p2_m vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Np2_i1p p2_mb p2_m vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
+Np2_t1n p2_m ckc p1 vss nmos_rvt l=20n nfin=2 $ two fins, load settles within the odd high phase
+Np2_t1p p2_m ckb p1 vdd pmos_rvt l=20n nfin=2 $ two fins, load settles within the odd high phase
+Np2_i1n p2_mb p2_m vss vss nmos_rvt l=20n nfin=2 $ two fins, load settles within the odd high phase
+Np2_i1p p2_mb p2_m vdd vdd pmos_rvt l=20n nfin=2 $ two fins, load settles within the odd high phase
 Np2_i2n p2_mf p2_mb vss vss nmos_rvt l=20n nfin=1 $ keeper
 Np2_i2p p2_mf p2_mb vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Np2_t2n p2_m ckb p2_mf vss nmos_rvt l=20n nfin=1 $ keeper switch
 Np2_t2p p2_m ckc p2_mf vdd pmos_rvt l=20n nfin=1 $ keeper switch
-Np2_t3n p2_s ckb p2_mb vss nmos_rvt l=20n nfin=1 $ minimum size
-Np2_t3p p2_s ckc p2_mb vdd pmos_rvt l=20n nfin=1 $ minimum size
-Np2_i3n p2 p2_s vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Np2_i3p p2 p2_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
+Np2_t3n p2_s ckb p2_mb vss nmos_rvt l=20n nfin=2 $ two fins, load settles within the odd high phase
+Np2_t3p p2_s ckc p2_mb vdd pmos_rvt l=20n nfin=2 $ two fins, load settles within the odd high phase
+Np2_i3n p2 p2_s vss vss nmos_rvt l=20n nfin=2 $ two fins, load settles within the odd high phase
+Np2_i3p p2 p2_s vdd vdd pmos_rvt l=20n nfin=2 $ two fins, load settles within the odd high phase
 Np2_i4n p2_sf p2 vss vss nmos_rvt l=20n nfin=1 $ keeper
 Np2_i4p p2_sf p2 vdd vdd pmos_rvt l=20n nfin=1 $ keeper
 Np2_t4n p2_s ckc p2_sf vss nmos_rvt l=20n nfin=1 $ keeper switch
 Np2_t4p p2_s ckb p2_sf vdd pmos_rvt l=20n nfin=1 $ keeper switch
 
-* load on the next rising edge after ck8 falls
-Nldn1 load p1 vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Nldn2 load p2_s vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Nldp1 load p1 ld_x vdd pmos_rvt l=20n nfin=1 $ minimum size
-Nldp2 ld_x p2_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
-Ngaten1 gckb ckc gate_x vss nmos_rvt l=20n nfin=1 $ minimum size
-Ngaten2 gate_x load vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Ngatep1 gckb ckc vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
-Ngatep2 gckb load vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
-Ngckn gck gckb vss vss nmos_rvt l=20n nfin=2 $ drives eight flops
-Ngckp gck gckb vdd vdd pmos_rvt l=20n nfin=2 $ drives eight flops
-Ngckin gckn gck vss vss nmos_rvt l=20n nfin=2 $ drives eight flops
-Ngckip gckn gck vdd vdd pmos_rvt l=20n nfin=2 $ drives eight flops
+* load on the next rising edge after p1 sees ck8 fall
+Nldn1 load p1 vss vss nmos_rvt l=20n nfin=2 $ two fins, settles before the gate opens
+Nldn2 load p2_s vss vss nmos_rvt l=20n nfin=2 $ two fins, settles before the gate opens
+Nldp1 load p1 ld_x vdd pmos_rvt l=20n nfin=2 $ two fins, settles before the gate opens
+Nldp2 ld_x p2_s vdd vdd pmos_rvt l=20n nfin=2 $ two fins, settles before the gate opens
+Ngaten1 gckb ckc gate_x vss nmos_rvt l=20n nfin=2 $ two fins, drives the gated clock driver
+Ngaten2 gate_x load vss vss nmos_rvt l=20n nfin=2 $ two fins, drives the gated clock driver
+Ngatep1 gckb ckc vdd vdd pmos_rvt l=20n nfin=2 $ two fins, drives the gated clock driver
+Ngatep2 gckb load vdd vdd pmos_rvt l=20n nfin=2 $ two fins, drives the gated clock driver
+Ngckn gck gckb vss vss nmos_rvt l=20n nfin=4 $ eight flops, four fins for a sharp load edge
+Ngckp gck gckb vdd vdd pmos_rvt l=20n nfin=4 $ eight flops, four fins for a sharp load edge
+Ngckin gckn gck vss vss nmos_rvt l=20n nfin=4 $ eight flops, four fins for a sharp load edge
+Ngckip gckn gck vdd vdd pmos_rvt l=20n nfin=4 $ eight flops, four fins for a sharp load edge
 
 * word register
 Nw0_t1n w0_m gckn r0 vss nmos_rvt l=20n nfin=1 $ minimum size
@@ -318,6 +364,14 @@ Nw7_t4p w7_s gck w7_sf vdd pmos_rvt l=20n nfin=1 $ keeper switch
 * wire loads
 Cw_ckb ckb vss '0.15f*wirescale*cscale'
 Cw_ckc ckc vss '0.15f*wirescale*cscale'
+Cw_cksb cksb vss '0.15f*wirescale*cscale'
+Cw_cksc cksc vss '0.15f*wirescale*cscale'
+Cw_r8_m r8_m vss '0.15f*wirescale*cscale'
+Cw_r8_mb r8_mb vss '0.15f*wirescale*cscale'
+Cw_r8_mf r8_mf vss '0.15f*wirescale*cscale'
+Cw_r8_s r8_s vss '0.15f*wirescale*cscale'
+Cw_r8 r8 vss '0.15f*wirescale*cscale'
+Cw_r8_sf r8_sf vss '0.15f*wirescale*cscale'
 Cw_r7_m r7_m vss '0.15f*wirescale*cscale'
 Cw_r7_mb r7_mb vss '0.15f*wirescale*cscale'
 Cw_r7_mf r7_mf vss '0.15f*wirescale*cscale'
@@ -366,6 +420,13 @@ Cw_r0_mf r0_mf vss '0.15f*wirescale*cscale'
 Cw_r0_s r0_s vss '0.15f*wirescale*cscale'
 Cw_r0 r0 vss '0.15f*wirescale*cscale'
 Cw_r0_sf r0_sf vss '0.15f*wirescale*cscale'
+Cw_p0_m p0_m vss '0.15f*wirescale*cscale'
+Cw_p0_mb p0_mb vss '0.15f*wirescale*cscale'
+Cw_p0_mf p0_mf vss '0.15f*wirescale*cscale'
+Cw_p0_s p0_s vss '0.15f*wirescale*cscale'
+Cw_p0 p0 vss '0.15f*wirescale*cscale'
+Cw_p0_sf p0_sf vss '0.15f*wirescale*cscale'
+Cw_p1_x p1_x vss '0.15f*wirescale*cscale'
 Cw_p1_m p1_m vss '0.15f*wirescale*cscale'
 Cw_p1_mb p1_mb vss '0.15f*wirescale*cscale'
 Cw_p1_mf p1_mf vss '0.15f*wirescale*cscale'
