@@ -5,24 +5,13 @@
 module div8_model (
   input  logic ck_i,
   input  logic en_i,
-  output logic ck8_o,
-  output logic ck8_sample_o
+  output logic ck8_o
 );
 
   int count = 0;
   int low_edges = 0;
 
   transport_delay #(.Width(1)) u_out (.q_o(ck8_o));
-  transport_delay #(.Width(1)) u_sample (.q_o(ck8_sample_o));
-
-  // Give demux8 its own copy of ck8. Its flops sample ck8 through their own clock
-  // buffer, so the race is not set by div8_ck8_ps. The characterisation finds the
-  // strobe high time at which the even demux8 sees ck8 one clock late, and that
-  // falling edge stands demux8_margin_ps before half a strobe period.
-  function automatic real sample_ps();
-    real at_ps = fundq_params::ui_ps - fundq_params::demux8_margin_ps;
-    return at_ps > 0.0 ? at_ps : 0.0;
-  endfunction
 
   // A restart needs a rising strobe edge while the enable is low, because the
   // transistors see the enable only on that edge.
@@ -40,16 +29,13 @@ module div8_model (
       count = 0;
       low_edges++;
       u_out.schedule(1'b0, $realtime + fundq_params::div8_ck8_ps);
-      u_sample.schedule(1'b0, $realtime + sample_ps());
     end else begin
       count++;
       if (count >= restart && (count - restart) % 8 == 0) begin
         u_out.schedule(1'b1, $realtime + fundq_params::div8_ck8_ps);
-        u_sample.schedule(1'b1, $realtime + sample_ps());
       end
       if (count >= restart && (count - restart) % 8 == 4) begin
         u_out.schedule(1'b0, $realtime + fundq_params::div8_ck8_ps);
-        u_sample.schedule(1'b0, $realtime + sample_ps());
       end
     end
   end

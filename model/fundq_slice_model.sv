@@ -251,30 +251,30 @@ module fundq_slice_model #(
       .trip_v_o (trip_v[b][1])
     );
 
-    logic ck8_sample;
-
-    div8_model u_div8 (.ck_i(out[1]), .en_i(div_en_i[b]), .ck8_o(ck8_o[b]), .ck8_sample_o(ck8_sample));
+    div8_model u_div8 (.ck_i(out[1]), .en_i(div_en_i[b]), .ck8_o(ck8_o[b]));
 
     demux8_model u_demux_even (
       .ck_i  (out[1]),
+      .cks_i (~out[1]),
       .d_i   (q_even),
       .tag_i (tag_even),
-      .ck8_i (ck8_sample),
+      .ck8_i (ck8_o[b]),
       .q_o   (word_even),
       .tag_o (word_tag_even)
     );
 
     demux8_model u_demux_odd (
       .ck_i  (~out[1]),
+      .cks_i (~out[1]),
       .d_i   (q_odd),
       .tag_i (tag_odd),
-      .ck8_i (ck8_sample),
+      .ck8_i (ck8_o[b]),
       .q_o   (word_odd),
       .tag_o (word_tag_odd)
     );
 
-    // Bit 2k is even q[k] and bit 2k + 1 odd q[k]. When the strobe's falling edge
-    // comes before the demux8 sampling point, the even word loads one clock late,
+    // Bit 2k is even q[k] and bit 2k + 1 odd q[k]. When the strobe's high time is
+    // shorter than demux8's retiming of ck8, the even word loads one clock late,
     // which is the ck8 race of the bit-order table.
     always_comb begin
       for (int k = 0; k < 8; k++) begin

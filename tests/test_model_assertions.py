@@ -47,6 +47,7 @@ def test_clean_strobe_path_fires_none(binary):
     ("early_use", "dqs_rx.settled_before_use"),
     ("restart_unseen", "div8.restart_seen"),
     ("ck8_at_edge", "demux8.ck8_clear"),
+    ("short_high", "demux8.retime_clear"),
     ("short_phase", "slicer.clock_phase"),
     ("late_byte", "ser.phase_order"),
     ("leg_overlap", "driver_leg.pu_pd_overlap"),

@@ -23,7 +23,6 @@ module block_assertions_tb;
   // receive logic
   logic       div_en = 1'b0;
   logic       ck8;
-  logic       ck8_sample;
   logic       demux_ck_drive = 1'b0;
   logic       ck8_drive = 1'b0;
   logic       demux_ck;
@@ -69,7 +68,7 @@ module block_assertions_tb;
 
   assign line_in   = direct ? line_drive : {gated, strobe};
   assign demux_ck  = direct ? demux_ck_drive : line_out[1];
-  assign demux_ck8 = direct ? ck8_drive : ck8_sample;
+  assign demux_ck8 = direct ? ck8_drive : ck8;
   assign slicer_ck = direct ? slicer_ck_drive : line_out[0];
 
   dqs_rx_model u_dqs_rx (
@@ -84,9 +83,10 @@ module block_assertions_tb;
 
   delay_line_model u_line (.in_i(line_in), .code_i(7'd10), .shift_ps_i(0.0), .out_o(line_out));
 
-  div8_model u_div8 (.ck_i(line_out[1]), .en_i(div_en), .ck8_o(ck8), .ck8_sample_o(ck8_sample));
+  div8_model u_div8 (.ck_i(line_out[1]), .en_i(div_en), .ck8_o(ck8));
 
-  demux8_model u_demux (.ck_i(demux_ck), .d_i(q), .tag_i(64'd0), .ck8_i(demux_ck8), .q_o(word), .tag_o(word_tag));
+  demux8_model u_demux (.ck_i(demux_ck), .cks_i(~demux_ck), .d_i(q), .tag_i(64'd0), .ck8_i(demux_ck8), .q_o(word),
+                        .tag_o(word_tag));
 
   slicer_model #(.Side(0)) u_slicer (
     .ck_i     (slicer_ck),
@@ -289,12 +289,19 @@ module block_assertions_tb;
         #(1000.0);
       end
 
-      // ck8 moves 2 ps after demux8's falling clock
+      // ck8 moves 2 ps after demux8 samples it
       "ck8_at_edge": begin
         direct = 1'b1;
         #(1000.0) demux_ck_drive = 1'b1;
-        #(HalfPs) demux_ck_drive = 1'b0;
         #(2.0) ck8_drive = 1'b1;
+        #(1000.0);
+      end
+
+      // a clock high for 24 ps, half a ps past p0's retiming at a 60 ps margin
+      "short_high": begin
+        direct = 1'b1;
+        #(1000.0) demux_ck_drive = 1'b1;
+        #(HalfPs - 59.5) demux_ck_drive = 1'b0;
         #(1000.0);
       end
 
