@@ -1064,7 +1064,8 @@ RX_SLICER_PS = 40e-12
 RX_EDGE = 12e-12
 RX_TMAX = 2e-12
 RX_MARGIN_SPAN = 48e-12
-RX_MARGIN_STEP = 12e-12
+# Bisection down to 2 ps, five runs after the nominal one
+RX_MARGIN_STEP = 2e-12
 
 
 def rxdig_stimulus(corner, high=RX_T / 2, cycles=RX_CYCLES):
@@ -1077,7 +1078,9 @@ def rxdig_stimulus(corner, high=RX_T / 2, cycles=RX_CYCLES):
         out += [(RX_FIRST + k * RX_T, 1), (RX_FIRST + k * RX_T + half, 0)]
     bits = prbs.prbs7_bits(2 * cycles)
     even, odd = bits[0::2], bits[1::2]
-    even_changes = [(0.0, even[0])] + [(RX_FIRST + k * RX_T + RX_SLICER_PS, even[k]) for k in range(cycles)]
+    # Keep the even data inside a shortened high time, so that only the word load can part the words.
+    even_at = min(RX_SLICER_PS, half / 2)
+    even_changes = [(0.0, even[0])] + [(RX_FIRST + k * RX_T + even_at, even[k]) for k in range(cycles)]
     odd_changes = [(0.0, odd[0])] + [(RX_FIRST + k * RX_T + half + RX_SLICER_PS, odd[k]) for k in range(cycles)]
     invert = lambda changes: [(t, 1 - level) for t, level in changes]
     lines = ["* strobe, data and enable, written by fundq/characterise.py for each run",
@@ -1125,7 +1128,9 @@ def measure_rxdig(corner, folder):
     ck8 = ck8[ck8 > RX_EN]
     cycles = min(RX_CYCLES, int((ck8[1] - RX_FIRST) / RX_T) + 1)
 
-    # ck8 sampling edge of the even demux8, found by shortening the strobe's high time
+    # Shortest strobe high time that keeps the words together. The even demux8 retimes
+    # its ck8 sample from the rising edge onto its falling edge, and the odd one
+    # loads its word on the falling edge, so both part below it.
     def aligned(high):
         spice.log(f"characterise: demux8 with a strobe high time of {high * 1e12:.2f} ps, {cycles} cycles")
         run_wave, run_even, run_odd = run_rxdig(corner, folder / "duty", high, cycles)
@@ -1191,7 +1196,7 @@ def rxdig_figures(wave, vdd, even, odd):
     from fundq import raw
     t = wave["time"].real
     edge = lambda name, rising: raw.crossings(t, wave[f"v({name})"].real, vdd / 2, rising=rising, hysteresis=0.1 * vdd)
-    out_rise, out_fall = edge("out", True), edge("out", False)
+    out_rise = edge("out", True)
     outb_fall = edge("outb", False)
     ck8_rise, ck8_fall = edge("ck8", True), edge("ck8", False)
 
@@ -1217,11 +1222,9 @@ def rxdig_figures(wave, vdd, even, odd):
     figures["div8_ck8_ps"] = float(np.mean(rising)) * 1e12
     figures["div8_ck8_fall_ps"] = float(np.mean(falling)) * 1e12
 
-    # ck8 against the edges on which each demux8 samples it
+    # ck8 against the edge on which both demux8 sample it
     changes = np.concatenate([ck8_rise, ck8_fall])
-    margin = lambda edges: min(float(np.min(np.abs(edges - c))) for c in changes)
-    figures["demux8_ck8_margin_even_ps"] = margin(out_fall) * 1e12
-    figures["demux8_ck8_margin_odd_ps"] = margin(outb_fall) * 1e12
+    figures["demux8_ck8_margin_ps"] = min(float(np.min(np.abs(outb_fall - c))) for c in changes) * 1e12
 
     # words at the FIFO's ck8 rising edges, and how close a word change comes to them
     words = {"e": [], "o": []}
@@ -1240,8 +1243,7 @@ def rxdig_figures(wave, vdd, even, odd):
     for side, stream in (("e", even), ("o", odd)):
         if not words[side] or find_words(words[side], stream) is None:
             raise spice.SimulationError(f"demux8 {side}: words {words[side]} are not consecutive bytes of its stream")
-    figures["demux8_edge_margin_ps"] = min(figures["demux8_ck8_margin_even_ps"], figures["demux8_ck8_margin_odd_ps"],
-                                           figures["demux8_word_margin_ps"])
+    figures["demux8_edge_margin_ps"] = min(figures["demux8_ck8_margin_ps"], figures["demux8_word_margin_ps"])
     figures["demux8_pair_offset_bits"] = pair_offset(wave, vdd, even, odd)
     return figures
 

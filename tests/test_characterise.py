@@ -306,9 +306,19 @@ def test_rxdig_known_timing():
     assert figures["div8_restart_cycles"] == 3
     assert figures["div8_ck8_ps"] == pytest.approx(56.0, abs=0.5)
     assert figures["div8_ck8_fall_ps"] == pytest.approx(48.0, abs=0.5)
-    assert figures["demux8_ck8_margin_even_ps"] == pytest.approx(83.333 - 56.0, abs=0.6)
-    assert figures["demux8_edge_margin_ps"] == pytest.approx(83.333 - 56.0, abs=0.6)
+    # both demux8 sample ck8 as outb falls, which is when out rises, so the fall is nearest
+    assert figures["demux8_ck8_margin_ps"] == pytest.approx(48.0, abs=0.6)
+    assert figures["demux8_edge_margin_ps"] == pytest.approx(48.0, abs=0.6)
     assert figures["demux8_pair_offset_bits"] == 0
+
+
+def test_rxdig_ck8_margin_follows_the_clock():
+    print("demux8 ck8 margin moves with a later ck8")
+    vdd = 0.7
+    even = [int(x) for x in "1011001110001011010011100101101001"]
+    odd = [int(x) for x in "0110100111010001101100101110100101"]
+    late = characterise.rxdig_figures(rxdig_wave(vdd, even, odd, ck8_delay=(80e-12, 72e-12)), vdd, even, odd)
+    assert late["demux8_ck8_margin_ps"] == pytest.approx(72.0, abs=0.6)
 
 
 def test_demux8_sampling_margin_search():
@@ -325,6 +335,50 @@ def test_demux8_sampling_margin_search():
         assert found
         assert margin == pytest.approx(nominal - boundary, abs=step)
         assert len(runs) <= 6
+
+
+def test_demux8_sampling_margin_with_the_project_step():
+    print("demux8 sampling margin to within 1 ps with the characterisation's own span and step")
+    nominal, span, step = characterise.RX_T / 2, characterise.RX_MARGIN_SPAN, characterise.RX_MARGIN_STEP
+    assert step <= 2e-12
+    found_margins = []
+    for boundary in (55.0e-12, 57.0e-12, 70.9e-12):
+        runs = []
+
+        def aligned(high):
+            runs.append(high)
+            return high > boundary
+
+        margin, found = characterise.sampling_margin(aligned, nominal, span, step)
+        assert found
+        assert margin == pytest.approx(nominal - boundary, abs=1e-12)
+        assert len(runs) <= 6
+        found_margins.append(margin)
+    # boundaries 2 ps apart give margins 2 ps apart
+    assert found_margins[0] - found_margins[1] == pytest.approx(2e-12, abs=1e-12)
+
+
+def test_rxdig_stimulus_keeps_even_data_inside_a_short_high_time():
+    print("even slicer data changes inside the strobe's high time at every searched width")
+    import re
+
+    class Corner:
+        vdd = 0.7
+
+    for high in (characterise.RX_T / 2, 40e-12, characterise.RX_T / 2 - characterise.RX_MARGIN_SPAN):
+        text, even, _ = characterise.rxdig_stimulus(Corner, high)
+        block = re.search(r"^Beven even_src 0 V=pwl\(time,(.*?)\)$", text, re.M | re.S)
+        assert block, "no even data source in the stimulus"
+        body = re.sub(r"^\+", " ", block.group(1), flags=re.M)
+        numbers = [float(v) for v in body.replace(",", " ").split()]
+        points = list(zip(numbers[0::2], numbers[1::2]))
+        # mid-points of the data edges, against the strobe's rising edge of their cycle
+        mids = [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:]) if a[1] != b[1]]
+        assert len(mids) >= 3, "too few even data edges in the stimulus"
+        for t in mids:
+            after_rise = (t - characterise.RX_FIRST) % characterise.RX_T
+            assert after_rise == pytest.approx(min(characterise.RX_SLICER_PS, high / 2), abs=0.2e-12)
+            assert after_rise < high
 
 
 def test_demux8_sampling_margin_beyond_span_is_not_found():
