@@ -40,10 +40,10 @@ Blocks
      - a rising edge is delayed by ``strobe_even_ps``\ [code], a falling edge by ``strobe_odd_ps``\ [code]
    * - ``div8_model``
      - div8
-     - the first ck8 edge comes ``div8_restart_cycles`` strobe rises after the enable is seen high, then every eighth rise, ``div8_ck8_ps`` after the strobe, and demux8 sees each ck8 edge one UI less ``demux8_margin_ps`` after the strobe
+     - the first ck8 edge comes ``div8_restart_cycles`` strobe rises after the enable is seen high, then every eighth rise, ``div8_ck8_ps`` after the strobe
    * - ``demux8_model``
      - demux8
-     - shifts and samples its copy of ck8 on the falling edge of its clock, and loads the word on the next rising edge once ck8 has been seen to fall
+     - samples ck8 on the falling edge of ``cks`` (the strobe's rising edge) and retimes it onto the falling edge of its own clock one UI less ``demux8_margin_ps`` after the strobe, shifts nine bits on that edge, and loads the oldest eight on the next rising edge once the retimed ck8 has been seen to fall
    * - ``fundq_slice_model``
      - the slice
      - 16 DQ bits and the strobe path, with the ports of ``fundq_logic`` turned around
@@ -52,7 +52,7 @@ In the channel equation, t_n is the launch of UI n at the transmit pad and w_n t
 
 The DQS pair sees the same pulse without crosstalk. Its rising crossing after the launch of a high bit is found once from the pulse table with the toggling 1010 pattern, and every strobe edge is placed at that offset after its launch. The first edge after a park is placed the same way, although the real channel would move it by a few picoseconds. The strobe's duty-cycle error has no entry of its own, because the two strobe tables already run from the pad crossings through dqs_rx. The blocks bench prints it as ``dqs_dcd_ps`` when the strobe has settled, and prints none when it has not.
 
-The demux8 flops sample ck8 through their own clock buffer, so the pad-level delay ``div8_ck8_ps`` does not decide which strobe edge sees a ck8 change. At ss, for example, ck8 rises 80 ps after the strobe, later than the strobe's falling edge at codes where the delay line shortens the high time below 80 ps, and yet the transistor demux8 keeps its even and odd words together down to a high time of about 60 ps. The characterisation therefore shortens the strobe's high time in the div8 and demux8 testbench until the even word loads one clock late, and writes the distance of that edge from half a strobe period as ``demux8_margin_ps``. The model gives demux8 a copy of ck8 that changes at that edge, so the even and odd words part in the model exactly when the strobe's falling edge comes earlier than in the circuit. A negative margin parts them at every code, which is the ck8 race of the bit-order table.
+Both demux8 sample ck8 on the strobe's rising edge, a whole strobe period after div8 launched it, and the even one retimes that sample onto its own falling edge. The retiming, not ``div8_ck8_ps``, therefore decides which strobe edge sees a ck8 change. The characterisation shortens the strobe's high time in the div8 and demux8 testbench, in a bisection down to 2 ps, until the words part, and writes the distance of that edge from half a strobe period as ``demux8_margin_ps``. The model's demux8 passes its ck8 sample to the falling clock at that edge, so the even and odd words part in the model when the strobe's falling edge comes earlier than in the circuit. A negative margin parts them at every code, which is the ck8 race of the bit-order table.
 
 The comparator's swap exchanges its inputs, so its output is inverted while ``zq_swap`` is high and its offset acts on the other side. With ``cal`` high every slicer and the ZQ comparator see a zero input. Every slicer adds 1 mV rms of Gaussian noise to its input, seeded from the run's seed and the slicer's place, so that offset calibration sees a ones rate between 0 and 1 near the trip point.
 
@@ -77,7 +77,10 @@ Each block model asserts what its transistors must hold. A violated assertion pr
      - the enable was low over at least one rising strobe edge before it rises, because div8 takes its enable through two flops on its own strobe
      - the circuit
    * - ``demux8.ck8_clear``
-     - demux8's copy of ck8 changes at least 6 ps away from the falling clock on which it is sampled, half the 12 ps step of the search that finds ``demux8_margin_ps``
+     - ck8 changes at least 10 ps away from the falling ``cks`` on which demux8 samples it (with ``cks`` made late at ff, the words held with ck8 7 ps after it and parted at 2 ps)
+     - the div8 and demux8 testbench
+   * - ``demux8.retime_clear``
+     - the retimed ck8 sample reaches the falling clock at least 1 ps away from it, half the 2 ps step of the search that finds ``demux8_margin_ps``
      - the div8 and demux8 characterisation
    * - ``slicer.clock_phase``
      - each phase of the slicer's clock is at least 0.75 UI, because the trip tables were measured with phases of one UI
@@ -130,8 +133,11 @@ The slice's ports are as wide as their tables, so only the tap, whose field also
      - div8's enable low and high again with the strobe stopped
      - ``div8.restart_seen``
    * - ``ck8_at_edge``
-     - ck8 moves 2 ps after demux8's falling clock
+     - ck8 moves 2 ps after demux8 samples it
      - ``demux8.ck8_clear``
+   * - ``short_high``
+     - demux8's clock high for 24 ps, half a picosecond past the retiming at a 60 ps margin
+     - ``demux8.retime_clear``
    * - ``short_phase``
      - a 30 ps decision phase at the slicer
      - ``slicer.clock_phase``
