@@ -17,9 +17,9 @@ Xodd 0 vdd_b odd_src qo INVx2_ASAP7_75t_R
 Xen 0 vdd_b en_src en8 INVx2_ASAP7_75t_R
 
 * the lane's own divider and demultiplexers
-Xdiv out en8 ck8 vdd_rx 0 div8_xdiv
-Xde qe out outb ck8 e0 e1 e2 e3 e4 e5 e6 e7 vdd_rx 0 demux8_xde
-Xdo qo outb outb ck8 o0 o1 o2 o3 o4 o5 o6 o7 vdd_rx 0 demux8_xdo
+Xdiv out en8 ck8 ck8e vdd_rx 0 div8_xdiv
+Xde qe out outb ck8e e0 e1 e2 e3 e4 e5 e6 e7 vdd_rx 0 demux8_xde
+Xdo qo outb outb ck8e o0 o1 o2 o3 o4 o5 o6 o7 vdd_rx 0 demux8_xdo
 
 * FIFO inputs as loads
 Xle0 0 vdd_b e0 le0 INVx1_ASAP7_75t_R
@@ -42,7 +42,7 @@ Xlck8 0 vdd_b ck8 lck8 INVx2_ASAP7_75t_R
 
 .options reltol=1e-3
 .control
-save time v(out) v(outb) v(en8) v(ck8) v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7)
+save time v(out) v(outb) v(en8) v(ck8) v(ck8e) v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7)
 + v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7)
 run
 write rxdig.raw

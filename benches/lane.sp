@@ -140,9 +140,9 @@ Xdl w16 cd0 cd1 cd2 cd3 cd4 cd5 cd6 clk_e clk_o vdd_rx 0 delay_line
 * div_en from the logic, launched on the word clock
 Xb8 0 vdd_b en8_src en8 INVx2_ASAP7_75t_R
 Cwen8 en8 0 '0.15f*wirescale*cscale'
-Xdiv clk_e en8 ck8 vdd_rx 0 div8
-Xde qe clk_e clk_o ck8 e0 e1 e2 e3 e4 e5 e6 e7 vdd_rx 0 demux8
-Xdo qo clk_o clk_o ck8 o0 o1 o2 o3 o4 o5 o6 o7 vdd_rx 0 demux8
+Xdiv clk_e en8 ck8 ck8e vdd_rx 0 div8
+Xde qe clk_e clk_o ck8e e0 e1 e2 e3 e4 e5 e6 e7 vdd_rx 0 demux8
+Xdo qo clk_o clk_o ck8e o0 o1 o2 o3 o4 o5 o6 o7 vdd_rx 0 demux8
 
 * FIFO inputs as loads
 Xle0 0 vdd_b e0 le0 INVx1_ASAP7_75t_R

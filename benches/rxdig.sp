@@ -52,9 +52,9 @@ Xen_a vss vdd en_src en_mid INVx1_ASAP7_75t_R
 Xen_b vss vdd en_mid en INVx2_ASAP7_75t_R
 
 * blocks under test
-Xdiv out en ck8 vdd vss div8
-Xeven d_even out outb ck8 e0 e1 e2 e3 e4 e5 e6 e7 vdd vss demux8
-Xodd d_odd outb outb ck8 o0 o1 o2 o3 o4 o5 o6 o7 vdd vss demux8
+Xdiv out en ck8 ck8e vdd vss div8
+Xeven d_even out outb ck8e e0 e1 e2 e3 e4 e5 e6 e7 vdd vss demux8
+Xodd d_odd outb outb ck8e o0 o1 o2 o3 o4 o5 o6 o7 vdd vss demux8
 
 * next stage: FIFO clock and data inputs
 Xfifo_ck vss vdd ck8 fifo_ckb INVx1_ASAP7_75t_R

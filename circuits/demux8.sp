@@ -4,34 +4,16 @@
 * local clock
 Nckin ckb ck vss vss nmos_rvt l=20n nfin=2 $ two fins, small load on the delay line
 Nckip ckb ck vdd vdd pmos_rvt l=20n nfin=2 $ two fins, small load on the delay line
-Nckcn ckc ckb vss vss nmos_rvt l=20n nfin=4 $ eleven flops, at 4 fins so that their clock-to-output fits a short high phase
-Nckcp ckc ckb vdd vdd pmos_rvt l=20n nfin=4 $ eleven flops, at 4 fins so that their clock-to-output fits a short high phase
+Nckcn ckc ckb vss vss nmos_rvt l=20n nfin=4 $ ten flops, at 4 fins so that their clock-to-output fits a short high phase
+Nckcp ckc ckb vdd vdd pmos_rvt l=20n nfin=4 $ ten flops, at 4 fins so that their clock-to-output fits a short high phase
 Ncksin cksb cks vss vss nmos_rvt l=20n nfin=2 $ two fins, small load on the delay line
 Ncksip cksb cks vdd vdd pmos_rvt l=20n nfin=2 $ two fins, small load on the delay line
 Nckscn cksc cksb vss vss nmos_rvt l=20n nfin=2 $ p0 alone, two fins for a sharp sampling edge
 Nckscp cksc cksb vdd vdd pmos_rvt l=20n nfin=2 $ p0 alone, two fins for a sharp sampling edge
 
 * shift on the falling edge, earliest bit towards r0
-* The ck8 sample on the rising strobe edge puts the load one strobe cycle later, so the word
-* is taken from r0 to r7 and r8 holds the newest bit.
-Nr8_t1n r8_m ckc d vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr8_t1p r8_m ckb d vdd pmos_rvt l=20n nfin=1 $ minimum size
-Nr8_i1n r8_mb r8_m vss vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr8_i1p r8_mb r8_m vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
-Nr8_i2n r8_mf r8_mb vss vss nmos_rvt l=20n nfin=1 $ keeper
-Nr8_i2p r8_mf r8_mb vdd vdd pmos_rvt l=20n nfin=1 $ keeper
-Nr8_t2n r8_m ckb r8_mf vss nmos_rvt l=20n nfin=1 $ keeper switch
-Nr8_t2p r8_m ckc r8_mf vdd pmos_rvt l=20n nfin=1 $ keeper switch
-Nr8_t3n r8_s ckb r8_mb vss nmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
-Nr8_t3p r8_s ckc r8_mb vdd pmos_rvt l=20n nfin=2 $ two fins, the odd word loads half a cycle after its shift
-Nr8_i3n r8 r8_s vss vss nmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
-Nr8_i3p r8 r8_s vdd vdd pmos_rvt l=20n nfin=2 $ two fins, drives the next stage and a word flop
-Nr8_i4n r8_sf r8 vss vss nmos_rvt l=20n nfin=1 $ keeper
-Nr8_i4p r8_sf r8 vdd vdd pmos_rvt l=20n nfin=1 $ keeper
-Nr8_t4n r8_s ckc r8_sf vss nmos_rvt l=20n nfin=1 $ keeper switch
-Nr8_t4p r8_s ckb r8_sf vdd pmos_rvt l=20n nfin=1 $ keeper switch
-Nr7_t1n r7_m ckc r8 vss nmos_rvt l=20n nfin=1 $ minimum size
-Nr7_t1p r7_m ckb r8 vdd pmos_rvt l=20n nfin=1 $ minimum size
+Nr7_t1n r7_m ckc d vss nmos_rvt l=20n nfin=1 $ minimum size
+Nr7_t1p r7_m ckb d vdd pmos_rvt l=20n nfin=1 $ minimum size
 Nr7_i1n r7_mb r7_m vss vss nmos_rvt l=20n nfin=1 $ minimum size
 Nr7_i1p r7_mb r7_m vdd vdd pmos_rvt l=20n nfin=1 $ minimum size
 Nr7_i2n r7_mf r7_mb vss vss nmos_rvt l=20n nfin=1 $ keeper
@@ -160,8 +142,10 @@ Nr0_t4n r0_s ckc r0_sf vss nmos_rvt l=20n nfin=1 $ keeper switch
 Nr0_t4p r0_s ckb r0_sf vdd pmos_rvt l=20n nfin=1 $ keeper switch
 
 * sample the word clock on the rising strobe edge
-* cks is the odd strobe phase in both instances, so p0 samples ck8 a whole strobe period after
-* div8 launched it. Sampled on the even falling edge, ck8 had less than half a period.
+* ck8 here is div8's early copy, one strobe cycle ahead of the FIFO's, and cks is the odd strobe
+* phase in both instances. p0 therefore samples it a whole strobe period after div8 launched it,
+* and p1 sees it on the same edge as the FIFO's ck8 was seen before. Sampled on the even falling
+* edge, ck8 had less than half a period.
 Np0_t1n p0_m cksc ck8 vss nmos_rvt l=20n nfin=2 $ two fins, the even p1 takes p0 half a cycle later
 Np0_t1p p0_m cksb ck8 vdd pmos_rvt l=20n nfin=2 $ two fins, the even p1 takes p0 half a cycle later
 Np0_i1n p0_mb p0_m vss vss nmos_rvt l=20n nfin=2 $ two fins, the even p1 takes p0 half a cycle later
@@ -366,12 +350,6 @@ Cw_ckb ckb vss '0.15f*wirescale*cscale'
 Cw_ckc ckc vss '0.15f*wirescale*cscale'
 Cw_cksb cksb vss '0.15f*wirescale*cscale'
 Cw_cksc cksc vss '0.15f*wirescale*cscale'
-Cw_r8_m r8_m vss '0.15f*wirescale*cscale'
-Cw_r8_mb r8_mb vss '0.15f*wirescale*cscale'
-Cw_r8_mf r8_mf vss '0.15f*wirescale*cscale'
-Cw_r8_s r8_s vss '0.15f*wirescale*cscale'
-Cw_r8 r8 vss '0.15f*wirescale*cscale'
-Cw_r8_sf r8_sf vss '0.15f*wirescale*cscale'
 Cw_r7_m r7_m vss '0.15f*wirescale*cscale'
 Cw_r7_mb r7_mb vss '0.15f*wirescale*cscale'
 Cw_r7_mf r7_mf vss '0.15f*wirescale*cscale'

@@ -1,5 +1,5 @@
 * divide by eight
-.subckt div8 ck en ck8 vdd vss
+.subckt div8 ck en ck8 ck8e vdd vss
 
 * local clock
 * The flops take ckc and ckd, so that ckb drives little beyond ckc. The slave of j0 opens its PMOS on ckb,
@@ -140,8 +140,16 @@ Nout0n ck8a j0_s vss vss nmos_rvt l=20n nfin=2 $ light load on the slave node
 Nout0p ck8a j0_s vdd vdd pmos_rvt l=20n nfin=2 $ light load on the slave node
 Nout1n ck8b ck8a vss vss nmos_rvt l=20n nfin=4 $ taper of two
 Nout1p ck8b ck8a vdd vdd pmos_rvt l=20n nfin=4 $ taper of two
-Nout2n ck8 ck8b vss vss nmos_rvt l=20n nfin=8 $ two demux8, the FIFO clock and wire
-Nout2p ck8 ck8b vdd vdd pmos_rvt l=20n nfin=8 $ two demux8, the FIFO clock and wire
+Nout2n ck8 ck8b vss vss nmos_rvt l=20n nfin=8 $ the FIFO clock and wire
+Nout2p ck8 ck8b vdd vdd pmos_rvt l=20n nfin=8 $ the FIFO clock and wire
+
+* early word clock for demux8
+* j3's slave node holds the value that j0 takes on the next rising edge, so ck8e leads ck8 by one
+* strobe cycle. It stays high while the counter is cleared, where ck8 stays low.
+Nearly0n ck8x j3_s vss vss nmos_rvt l=20n nfin=1 $ one fin, light load on the counter's feedback node
+Nearly0p ck8x j3_s vdd vdd pmos_rvt l=20n nfin=1 $ one fin, light load on the counter's feedback node
+Nearly1n ck8e ck8x vss vss nmos_rvt l=20n nfin=2 $ two demux8 and wire
+Nearly1p ck8e ck8x vdd vdd pmos_rvt l=20n nfin=2 $ two demux8 and wire
 
 * wire loads
 Cw_ckb ckb vss '0.15f*wirescale*cscale'
@@ -198,4 +206,6 @@ Cw_j3_sf j3_sf vss '0.15f*wirescale*cscale'
 Cw_ck8a ck8a vss '0.15f*wirescale*cscale'
 Cw_ck8b ck8b vss '0.15f*wirescale*cscale'
 Cw_ck8 ck8 vss '0.15f*wirescale*cscale'
+Cw_ck8x ck8x vss '0.15f*wirescale*cscale'
+Cw_ck8e ck8e vss '0.15f*wirescale*cscale'
 .ends div8

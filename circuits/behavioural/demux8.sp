@@ -1,5 +1,5 @@
 * demux8 behavioural
-.subckt demux8 d ck ck8 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
+.subckt demux8 d ck cks ck8 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
 
 * shift on the falling edge
 Br7m r7m vss i = -(v(vdd,vss)*(0.5*(1+tanh((v(d,vss)-0.5*v(vdd,vss))/50m)))-v(r7m,vss))*0.33m*0.5*(1+tanh((v(ck,vss)-0.5*v(vdd,vss))/50m))
@@ -51,8 +51,14 @@ Br0s r0 vss i = -(v(vdd,vss)*0.5*(1+tanh((v(r0m,vss)-0.5*v(vdd,vss))/50m))-v(r0,
 Cr0s r0 vss 1f
 Rr0s r0 vss 1g
 
-* sample the word clock on the falling edge
-Bp1m p1m vss i = -(v(vdd,vss)*(0.5*(1+tanh((v(ck8,vss)-0.5*v(vdd,vss))/50m)))-v(p1m,vss))*0.33m*0.5*(1+tanh((v(ck,vss)-0.5*v(vdd,vss))/50m))
+* sample the word clock on the falling cks, then on the falling edge
+Bp0m p0m vss i = -(v(vdd,vss)*(0.5*(1+tanh((v(ck8,vss)-0.5*v(vdd,vss))/50m)))-v(p0m,vss))*0.33m*0.5*(1+tanh((v(cks,vss)-0.5*v(vdd,vss))/50m))
+Cp0m p0m vss 1f
+Rp0m p0m vss 1g
+Bp0s p0 vss i = -(v(vdd,vss)*0.5*(1+tanh((v(p0m,vss)-0.5*v(vdd,vss))/50m))-v(p0,vss))*0.33m*0.5*(1-tanh((v(cks,vss)-0.5*v(vdd,vss))/50m))
+Cp0s p0 vss 1f
+Rp0s p0 vss 1g
+Bp1m p1m vss i = -(v(vdd,vss)*(0.5*(1+tanh((v(p0,vss)-0.5*v(vdd,vss))/50m)))-v(p1m,vss))*0.33m*0.5*(1+tanh((v(ck,vss)-0.5*v(vdd,vss))/50m))
 Cp1m p1m vss 1f
 Rp1m p1m vss 1g
 Bp1s p1 vss i = -(v(vdd,vss)*0.5*(1+tanh((v(p1m,vss)-0.5*v(vdd,vss))/50m))-v(p1,vss))*0.33m*0.5*(1-tanh((v(ck,vss)-0.5*v(vdd,vss))/50m))

@@ -1,5 +1,5 @@
 * div8 behavioural
-.subckt div8 ck en ck8 vdd vss
+.subckt div8 ck en ck8 ck8e vdd vss
 
 * two-flop enable synchroniser
 Bsync1m sync1m vss i = -(v(vdd,vss)*(0.5*(1+tanh((v(en,vss)-0.5*v(vdd,vss))/50m)))-v(sync1m,vss))*0.33m*0.5*(1-tanh((v(ck,vss)-0.5*v(vdd,vss))/50m))
@@ -45,4 +45,9 @@ Rj3s j3 vss 1g
 Bck8 ck8i vss v = v(vdd,vss)*0.5*(1+tanh((v(j0,vss)-0.5*v(vdd,vss))/50m))
 Rck8 ck8i ck8 1k
 Cck8 ck8 vss 20f
+
+* early copy for demux8, the value j0 takes on the next rising edge
+Bck8e ck8ei vss v = v(vdd,vss)*(1-0.5*(1+tanh((v(j3,vss)-0.5*v(vdd,vss))/50m)))
+Rck8e ck8ei ck8e 1k
+Cck8e ck8e vss 5f
 .ends div8
