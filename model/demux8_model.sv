@@ -13,27 +13,27 @@ module demux8_model (
 );
 
   // p0 takes ck8 through its own clock buffer. At ff with cks made late at the pins,
-  // the words held with ck8 7 ps after cks and parted at 2 ps.
+  // p0 still took the old ck8 when ck8 moved 0.9 ps after cks.
   localparam real Ck8ClearPs = 10.0;
   // Inside half the 2 ps step of the characterisation's search, the model cannot
   // tell on which clock the transistors retime p0.
   localparam real RetimeClearPs = 1.0;
 
-  logic [8:0] shift = '0;
+  logic [7:0] shift = '0;
   real        sample_ps = -1.0e9;
   real        ck8_ps = -1.0e9;
   real        p0_ps = -1.0e9;
   real        p0_last_ps = -1.0e9;
   logic       p0_seen;
   logic [1:0] seen = '0;
-  longint     tags [9];
+  longint     tags [8];
 
   transport_delay #(.Width(1)) u_p0 (.q_o(p0_seen));
 
   initial q_o = '0;
 
-  // The retimed copy of p0 reaches p1 at the strobe high time below which the even
-  // word loads one clock late.
+  // ck8 here is div8's early copy. The retimed copy of p0 reaches p1 at the strobe
+  // high time below which the even word loads one clock late.
   function automatic real retime_ps();
     return fundq_params::ui_ps - fundq_params::demux8_margin_ps;
   endfunction
@@ -65,22 +65,20 @@ module demux8_model (
     u_p0.schedule(ck8_i, p0_ps);
   end
 
-  // shift on the falling clock, q0 the earliest bit and shift[8] the newest
+  // shift on the falling clock, q0 the earliest bit
   always @(negedge ck_i) begin
     retime_clear(p0_last_ps);
     retime_clear(p0_ps);
-    shift = {d_i, shift[8:1]};
-    for (int i = 0; i < 8; i++) tags[i] = tags[i + 1];
-    tags[8] = tag_i;
+    shift = {d_i, shift[7:1]};
+    for (int i = 0; i < 7; i++) tags[i] = tags[i + 1];
+    tags[7] = tag_i;
     seen = {seen[0], p0_seen};
   end
 
-  // Load on the next rising clock once p1 has seen ck8 fall. The load comes a strobe
-  // cycle after the one that sampled ck8 on the falling clock would, so the word
-  // leaves out the newest bit.
+  // load on the next rising clock once p1 has seen ck8 fall
   always @(posedge ck_i) begin
     if (seen == 2'b10) begin
-      q_o = shift[7:0];
+      q_o = shift;
       tag_o = tags[7];
       seen = 2'b00;
     end

@@ -251,14 +251,16 @@ module fundq_slice_model #(
       .trip_v_o (trip_v[b][1])
     );
 
-    div8_model u_div8 (.ck_i(out[1]), .en_i(div_en_i[b]), .ck8_o(ck8_o[b]));
+    logic ck8e;
+
+    div8_model u_div8 (.ck_i(out[1]), .en_i(div_en_i[b]), .ck8_o(ck8_o[b]), .ck8e_o(ck8e));
 
     demux8_model u_demux_even (
       .ck_i  (out[1]),
       .cks_i (~out[1]),
       .d_i   (q_even),
       .tag_i (tag_even),
-      .ck8_i (ck8_o[b]),
+      .ck8_i (ck8e),
       .q_o   (word_even),
       .tag_o (word_tag_even)
     );
@@ -268,7 +270,7 @@ module fundq_slice_model #(
       .cks_i (~out[1]),
       .d_i   (q_odd),
       .tag_i (tag_odd),
-      .ck8_i (ck8_o[b]),
+      .ck8_i (ck8e),
       .q_o   (word_odd),
       .tag_o (word_tag_odd)
     );

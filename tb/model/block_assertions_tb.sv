@@ -23,6 +23,7 @@ module block_assertions_tb;
   // receive logic
   logic       div_en = 1'b0;
   logic       ck8;
+  logic       ck8e;
   logic       demux_ck_drive = 1'b0;
   logic       ck8_drive = 1'b0;
   logic       demux_ck;
@@ -68,7 +69,7 @@ module block_assertions_tb;
 
   assign line_in   = direct ? line_drive : {gated, strobe};
   assign demux_ck  = direct ? demux_ck_drive : line_out[1];
-  assign demux_ck8 = direct ? ck8_drive : ck8;
+  assign demux_ck8 = direct ? ck8_drive : ck8e;
   assign slicer_ck = direct ? slicer_ck_drive : line_out[0];
 
   dqs_rx_model u_dqs_rx (
@@ -83,7 +84,7 @@ module block_assertions_tb;
 
   delay_line_model u_line (.in_i(line_in), .code_i(7'd10), .shift_ps_i(0.0), .out_o(line_out));
 
-  div8_model u_div8 (.ck_i(line_out[1]), .en_i(div_en), .ck8_o(ck8));
+  div8_model u_div8 (.ck_i(line_out[1]), .en_i(div_en), .ck8_o(ck8), .ck8e_o(ck8e));
 
   demux8_model u_demux (.ck_i(demux_ck), .cks_i(~demux_ck), .d_i(q), .tag_i(64'd0), .ck8_i(demux_ck8), .q_o(word),
                         .tag_o(word_tag));
