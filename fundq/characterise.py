@@ -1109,7 +1109,7 @@ def run_rxdig(corner, folder, high=RX_T / 2, cycles=RX_CYCLES):
     stimulus, even, odd = rxdig_stimulus(corner, high, cycles)
     (folder / "rxdig_stimulus.spice").write_text(stimulus)
     spice.run(spice.ROOT / "benches" / "char_rxdig.sp", folder, expect=["rxdig_done"])
-    names = ["v(out)", "v(outb)", "v(en8)", "v(ck8)"] + [f"v({side}{k})" for side in "eo" for k in range(8)]
+    names = ["v(out)", "v(outb)", "v(en8)", "v(ck8)", "v(ck8e)"] + [f"v({side}{k})" for side in "eo" for k in range(8)]
     return raw.read_raw(folder / "rxdig.raw", names=names), even, odd
 
 
@@ -1222,8 +1222,16 @@ def rxdig_figures(wave, vdd, even, odd):
     figures["div8_ck8_ps"] = float(np.mean(rising)) * 1e12
     figures["div8_ck8_fall_ps"] = float(np.mean(falling)) * 1e12
 
-    # ck8 against the edge on which both demux8 sample it
-    changes = np.concatenate([ck8_rise, ck8_fall])
+    # div8's early ck8 against the edge on which both demux8 sample it
+    early_rise, early_fall = edge("ck8e", True), edge("ck8e", False)
+    early_rise, early_fall = early_rise[early_rise > en[0]], early_fall[early_fall > en[0]]
+    if not len(early_rise) or not len(early_fall):
+        raise spice.SimulationError("div8's early ck8 did not rise and fall after its enable")
+    if not all(np.any(np.abs(ck8_fall - RX_T - e) < RX_T / 2) for e in early_fall):
+        raise spice.SimulationError("div8's early ck8 does not lead ck8 by one strobe cycle")
+    figures["div8_ck8e_ps"] = float(np.mean([c - out_rise[out_rise < c][-1] for c in early_rise])) * 1e12
+    figures["div8_ck8e_fall_ps"] = float(np.mean([c - out_rise[out_rise < c][-1] for c in early_fall])) * 1e12
+    changes = np.concatenate([early_rise, early_fall])
     figures["demux8_ck8_margin_ps"] = min(float(np.min(np.abs(outb_fall - c))) for c in changes) * 1e12
 
     # words at the FIFO's ck8 rising edges, and how close a word change comes to them

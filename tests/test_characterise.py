@@ -284,7 +284,10 @@ def rxdig_wave(vdd, even, odd, ck8_delay=(56e-12, 48e-12), restart=3, ratio=8):
     while start < t[-1]:
         ck8[(t >= start) & (t < start - ck8_delay[0] + 4 * T + ck8_delay[1])] = vdd
         start += ratio * T
-    wave = {"time": t, "v(out)": out, "v(outb)": vdd - out, "v(en8)": en, "v(ck8)": ck8}
+    # div8's early copy leads by one strobe cycle and is high while the counter is cleared
+    ck8e = np.interp(t + T, t, ck8, right=ck8[-1])
+    ck8e[t < first + ck8_delay[0] - T] = vdd
+    wave = {"time": t, "v(out)": out, "v(outb)": vdd - out, "v(en8)": en, "v(ck8)": ck8, "v(ck8e)": ck8e}
     loads = first + 5 * T + np.arange(0, 40) * 8 * T
     for side, stream, shift in (("e", even, 0.0), ("o", odd, T / 2)):
         for k in range(8):
@@ -306,6 +309,8 @@ def test_rxdig_known_timing():
     assert figures["div8_restart_cycles"] == 3
     assert figures["div8_ck8_ps"] == pytest.approx(56.0, abs=0.5)
     assert figures["div8_ck8_fall_ps"] == pytest.approx(48.0, abs=0.5)
+    assert figures["div8_ck8e_ps"] == pytest.approx(56.0, abs=0.5)
+    assert figures["div8_ck8e_fall_ps"] == pytest.approx(48.0, abs=0.5)
     # both demux8 sample ck8 as outb falls, which is when out rises, so the fall is nearest
     assert figures["demux8_ck8_margin_ps"] == pytest.approx(48.0, abs=0.6)
     assert figures["demux8_edge_margin_ps"] == pytest.approx(48.0, abs=0.6)
@@ -319,6 +324,23 @@ def test_rxdig_ck8_margin_follows_the_clock():
     odd = [int(x) for x in "0110100111010001101100101110100101"]
     late = characterise.rxdig_figures(rxdig_wave(vdd, even, odd, ck8_delay=(80e-12, 72e-12)), vdd, even, odd)
     assert late["demux8_ck8_margin_ps"] == pytest.approx(72.0, abs=0.6)
+
+
+def test_rxdig_early_ck8_missing_or_late_fails():
+    print("div8's early ck8 must be in the run and lead ck8 by one strobe cycle")
+    vdd = 0.7
+    even = [int(x) for x in "1011001110001011010011100101101001"]
+    odd = [int(x) for x in "0110100111010001101100101110100101"]
+    from fundq import spice
+    wave = rxdig_wave(vdd, even, odd)
+    missing = dict(wave)
+    del missing["v(ck8e)"]
+    with pytest.raises(KeyError):
+        characterise.rxdig_figures(missing, vdd, even, odd)
+    late = dict(wave)
+    late["v(ck8e)"] = wave["v(ck8)"]
+    with pytest.raises(spice.SimulationError):
+        characterise.rxdig_figures(late, vdd, even, odd)
 
 
 def test_demux8_sampling_margin_search():
