@@ -40,10 +40,10 @@ Blocks
      - a rising edge is delayed by ``strobe_even_ps``\ [code], a falling edge by ``strobe_odd_ps``\ [code]
    * - ``div8_model``
      - div8
-     - the first ck8 edge comes ``div8_restart_cycles`` strobe rises after the enable is seen high, then every eighth rise, ``div8_ck8_ps`` after the strobe
+     - the first ck8 edge comes ``div8_restart_cycles`` strobe rises after the enable is seen high, then every eighth rise, ``div8_ck8_ps`` after the strobe, and an early copy for demux8 leads it by one rise with the same delay
    * - ``demux8_model``
      - demux8
-     - samples ck8 on the falling edge of ``cks`` (the strobe's rising edge) and retimes it onto the falling edge of its own clock one UI less ``demux8_margin_ps`` after the strobe, shifts nine bits on that edge, and loads the oldest eight on the next rising edge once the retimed ck8 has been seen to fall
+     - samples div8's early ck8 on the falling edge of ``cks`` (the strobe's rising edge), retimes it onto the falling edge of its own clock one UI less ``demux8_margin_ps`` after the strobe, shifts on that edge, and loads the word on the next rising edge once the retimed ck8 has been seen to fall
    * - ``fundq_slice_model``
      - the slice
      - 16 DQ bits and the strobe path, with the ports of ``fundq_logic`` turned around
@@ -52,7 +52,7 @@ In the channel equation, t_n is the launch of UI n at the transmit pad and w_n t
 
 The DQS pair sees the same pulse without crosstalk. Its rising crossing after the launch of a high bit is found once from the pulse table with the toggling 1010 pattern, and every strobe edge is placed at that offset after its launch. The first edge after a park is placed the same way, although the real channel would move it by a few picoseconds. The strobe's duty-cycle error has no entry of its own, because the two strobe tables already run from the pad crossings through dqs_rx. The blocks bench prints it as ``dqs_dcd_ps`` when the strobe has settled, and prints none when it has not.
 
-Both demux8 sample ck8 on the strobe's rising edge, a whole strobe period after div8 launched it, and the even one retimes that sample onto its own falling edge. The retiming, not ``div8_ck8_ps``, therefore decides which strobe edge sees a ck8 change. The characterisation shortens the strobe's high time in the div8 and demux8 testbench, in a bisection down to 2 ps, until the words part, and writes the distance of that edge from half a strobe period as ``demux8_margin_ps``. The model's demux8 passes its ck8 sample to the falling clock at that edge, so the even and odd words part in the model when the strobe's falling edge comes earlier than in the circuit. A negative margin parts them at every code, which is the ck8 race of the bit-order table.
+div8 gives demux8 an early copy of ck8, one strobe cycle ahead, from its counter. Both demux8 sample it on the strobe's rising edge, a whole strobe period after div8 launched it, and retime that sample onto their own falling edge, so the words load on the same edges as before. The retiming, not ``div8_ck8_ps``, therefore decides which strobe edge sees a ck8 change. The characterisation shortens the strobe's high time in the div8 and demux8 testbench, in a bisection down to 2 ps, until the words part, and writes the distance of that edge from half a strobe period as ``demux8_margin_ps``. The model's demux8 passes its ck8 sample to the falling clock at that edge, so the even and odd words part in the model when the strobe's falling edge comes earlier than in the circuit. A negative margin parts them at every code, which is the ck8 race of the bit-order table.
 
 The comparator's swap exchanges its inputs, so its output is inverted while ``zq_swap`` is high and its offset acts on the other side. With ``cal`` high every slicer and the ZQ comparator see a zero input. Every slicer adds 1 mV rms of Gaussian noise to its input, seeded from the run's seed and the slicer's place, so that offset calibration sees a ones rate between 0 and 1 near the trip point.
 
@@ -77,7 +77,7 @@ Each block model asserts what its transistors must hold. A violated assertion pr
      - the enable was low over at least one rising strobe edge before it rises, because div8 takes its enable through two flops on its own strobe
      - the circuit
    * - ``demux8.ck8_clear``
-     - ck8 changes at least 10 ps away from the falling ``cks`` on which demux8 samples it (with ``cks`` made late at ff, the words held with ck8 7 ps after it and parted at 2 ps)
+     - div8's early ck8 changes at least 10 ps away from the falling ``cks`` on which demux8 samples it (with ``cks`` made late at ff, p0 still took the old value when ck8 moved 0.9 ps after it)
      - the div8 and demux8 testbench
    * - ``demux8.retime_clear``
      - the retimed ck8 sample reaches the falling clock at least 1 ps away from it, half the 2 ps step of the search that finds ``demux8_margin_ps``
