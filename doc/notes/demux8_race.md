@@ -36,6 +36,10 @@ The margin is how far the strobe's high time can shrink below half a period befo
 | ss, 1x | 48.6 ps | 65.7 ps | 35.25 ps | 38.25 ps |
 | ss, 2x | 59.2 ps | 85.2 ps | 18.75 ps | 26.25 ps |
 
+The blocks bench at ss on the draw of seed 1 (`signoff sim signoff/fundq.toml blocks --corner ss`, and with `--at wirescale=2`, at commit 80e93de) characterised the same margins, 38.25 ps at 1x and 26.25 ps at 2x, and its training and wake on the model failed none of their ten checks at either wire load. At tt and ff the words never parted within the search's 48 ps span, so the parameter files of 402e691 hold 47.25 ps there, which is a lower bound. The logic bench (`signoff sim signoff/fundq.toml logic --corner tt`, 402e691, model) passed its 83 checks. The lane bench, the transistor deck of the whole lane, was not run on this change.
+
+On the held-out draw of seed 3 with doubled wires at ss (`python3 -m fundq.bench blocks --corner ss` with SIGNOFF_SEED=3 and FUNDQ_WIRESCALE=2, outside signoff, at 402e691), demux8's margin was 24.75 ps with ck8 55.8 ps after the strobe, and training and wake failed none of their ten checks.
+
 At ss with doubled wires the model's strobe high time of about 71 ps (the failing run's copy of ck8 at 65.3 ps stood 5.6 ps before its falling clock) now stands about 14 ps above the 57.1 ps at which the even word would load late, where the old circuit left about 6 ps. The early ck8 comes up to 26 ps after ck8 and still lies more than 80 ps before the next sampling edge. The model gives it ck8's delay. At the nominal high time the new demux8 kept its words together at tt, ss and ff. The crossed-corner study's div8 and demux8 bench (`benches/rxdig.sp`) found no bit changing within 300 ps of ck8 at tt, ss and ff.
 
 The search's even slicer data moves with the shortened high time, to at most half of it after the rising edge. With the data at a fixed 40 ps, a high time near 40 ps would put the data change on the even shift edge itself and part the words for a reason that has nothing to do with demux8's load.
