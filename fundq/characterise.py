@@ -1080,7 +1080,8 @@ RX_SLICER_PS = 40e-12
 RX_EDGE = 12e-12
 RX_TMAX = 2e-12
 RX_MARGIN_SPAN = 48e-12
-RX_MARGIN_STEP = 12e-12
+# Bisection down to 2 ps, five runs after the nominal one
+RX_MARGIN_STEP = 2e-12
 
 
 def rxdig_stimulus(corner, high=RX_T / 2, cycles=RX_CYCLES):
@@ -1093,7 +1094,9 @@ def rxdig_stimulus(corner, high=RX_T / 2, cycles=RX_CYCLES):
         out += [(RX_FIRST + k * RX_T, 1), (RX_FIRST + k * RX_T + half, 0)]
     bits = prbs.prbs7_bits(2 * cycles)
     even, odd = bits[0::2], bits[1::2]
-    even_changes = [(0.0, even[0])] + [(RX_FIRST + k * RX_T + RX_SLICER_PS, even[k]) for k in range(cycles)]
+    # Keep the even data inside a shortened high time, so that only the word load can part the words.
+    even_at = min(RX_SLICER_PS, half / 2)
+    even_changes = [(0.0, even[0])] + [(RX_FIRST + k * RX_T + even_at, even[k]) for k in range(cycles)]
     odd_changes = [(0.0, odd[0])] + [(RX_FIRST + k * RX_T + half + RX_SLICER_PS, odd[k]) for k in range(cycles)]
     invert = lambda changes: [(t, 1 - level) for t, level in changes]
     lines = ["* strobe, data and enable, written by fundq/characterise.py for each run",
@@ -1122,7 +1125,7 @@ def run_rxdig(corner, folder, high=RX_T / 2, cycles=RX_CYCLES):
     stimulus, even, odd = rxdig_stimulus(corner, high, cycles)
     (folder / "rxdig_stimulus.spice").write_text(stimulus)
     spice.run(spice.ROOT / "benches" / "char_rxdig.sp", folder, expect=["rxdig_done"])
-    names = ["v(out)", "v(outb)", "v(en8)", "v(ck8)"] + [f"v({side}{k})" for side in "eo" for k in range(8)]
+    names = ["v(out)", "v(outb)", "v(en8)", "v(ck8)", "v(ck8e)"] + [f"v({side}{k})" for side in "eo" for k in range(8)]
     return raw.read_raw(folder / "rxdig.raw", names=names), even, odd
 
 
@@ -1141,7 +1144,9 @@ def measure_rxdig(corner, folder):
     ck8 = ck8[ck8 > RX_EN]
     cycles = min(RX_CYCLES, int((ck8[1] - RX_FIRST) / RX_T) + 1)
 
-    # ck8 sampling edge of the even demux8, found by shortening the strobe's high time
+    # Shortest strobe high time that keeps the words together. The even demux8 retimes
+    # its ck8 sample from the rising edge onto its falling edge, and the odd one
+    # loads its word on the falling edge, so both part below it.
     def aligned(high):
         spice.log(f"characterise: demux8 with a strobe high time of {high * 1e12:.2f} ps, {cycles} cycles")
         run_wave, run_even, run_odd = run_rxdig(corner, folder / "duty", high, cycles)
@@ -1207,7 +1212,7 @@ def rxdig_figures(wave, vdd, even, odd):
     from fundq import raw
     t = wave["time"].real
     edge = lambda name, rising: raw.crossings(t, wave[f"v({name})"].real, vdd / 2, rising=rising, hysteresis=0.1 * vdd)
-    out_rise, out_fall = edge("out", True), edge("out", False)
+    out_rise = edge("out", True)
     outb_fall = edge("outb", False)
     ck8_rise, ck8_fall = edge("ck8", True), edge("ck8", False)
 
@@ -1233,11 +1238,17 @@ def rxdig_figures(wave, vdd, even, odd):
     figures["div8_ck8_ps"] = float(np.mean(rising)) * 1e12
     figures["div8_ck8_fall_ps"] = float(np.mean(falling)) * 1e12
 
-    # ck8 against the edges on which each demux8 samples it
-    changes = np.concatenate([ck8_rise, ck8_fall])
-    margin = lambda edges: min(float(np.min(np.abs(edges - c))) for c in changes)
-    figures["demux8_ck8_margin_even_ps"] = margin(out_fall) * 1e12
-    figures["demux8_ck8_margin_odd_ps"] = margin(outb_fall) * 1e12
+    # div8's early ck8 against the edge on which both demux8 sample it
+    early_rise, early_fall = edge("ck8e", True), edge("ck8e", False)
+    early_rise, early_fall = early_rise[early_rise > en[0]], early_fall[early_fall > en[0]]
+    if not len(early_rise) or not len(early_fall):
+        raise spice.SimulationError("div8's early ck8 did not rise and fall after its enable")
+    if not all(np.any(np.abs(ck8_fall - RX_T - e) < RX_T / 2) for e in early_fall):
+        raise spice.SimulationError("div8's early ck8 does not lead ck8 by one strobe cycle")
+    figures["div8_ck8e_ps"] = float(np.mean([c - out_rise[out_rise < c][-1] for c in early_rise])) * 1e12
+    figures["div8_ck8e_fall_ps"] = float(np.mean([c - out_rise[out_rise < c][-1] for c in early_fall])) * 1e12
+    changes = np.concatenate([early_rise, early_fall])
+    figures["demux8_ck8_margin_ps"] = min(float(np.min(np.abs(outb_fall - c))) for c in changes) * 1e12
 
     # words at the FIFO's ck8 rising edges, and how close a word change comes to them
     words = {"e": [], "o": []}
@@ -1256,8 +1267,7 @@ def rxdig_figures(wave, vdd, even, odd):
     for side, stream in (("e", even), ("o", odd)):
         if not words[side] or find_words(words[side], stream) is None:
             raise spice.SimulationError(f"demux8 {side}: words {words[side]} are not consecutive bytes of its stream")
-    figures["demux8_edge_margin_ps"] = min(figures["demux8_ck8_margin_even_ps"], figures["demux8_ck8_margin_odd_ps"],
-                                           figures["demux8_word_margin_ps"])
+    figures["demux8_edge_margin_ps"] = min(figures["demux8_ck8_margin_ps"], figures["demux8_word_margin_ps"])
     figures["demux8_pair_offset_bits"] = pair_offset(wave, vdd, even, odd)
     return figures
 
