@@ -40,6 +40,8 @@ The blocks bench at ss on the draw of seed 1 (`signoff sim signoff/fundq.toml bl
 
 On the held-out draw of seed 3 with doubled wires at ss (`python3 -m fundq.bench blocks --corner ss` with SIGNOFF_SEED=3 and FUNDQ_WIRESCALE=2, outside signoff, at 402e691), demux8's margin was 24.75 ps with ck8 55.8 ps after the strobe, and training and wake failed none of their ten checks.
 
+The blocks bench over the offset bench's first six draws at ss with doubled wires (`python3 -m fundq.blockseeds --corner ss --wirescale 2 --seeds 6`, 402e691) gave demux8 margins of 26, 23 and 25 ps on seeds 1 to 3 and fired no demux8 assertion. Seeds 1 and 3 passed. Seed 2 failed one training check on the strobe path (`delay_line.min_pulse` and `slicer.clock_phase`, as at 1x), and on seeds 4, 5 and 6 the characterisation stopped on the strobe table before demux8 was measured (`strobe_odd_ps` not monotonic at code 120), as seed 4 already did before div8's early word clock was added.
+
 At ss with doubled wires the model's strobe high time of about 71 ps (the failing run's copy of ck8 at 65.3 ps stood 5.6 ps before its falling clock) now stands about 14 ps above the 57.1 ps at which the even word would load late, where the old circuit left about 6 ps. The early ck8 comes up to 26 ps after ck8 and still lies more than 80 ps before the next sampling edge. The model gives it ck8's delay. At the nominal high time the new demux8 kept its words together at tt, ss and ff. The crossed-corner study's div8 and demux8 bench (`benches/rxdig.sp`) found no bit changing within 300 ps of ck8 at tt, ss and ff.
 
 The search's even slicer data moves with the shortened high time, to at most half of it after the rising edge. With the data at a fixed 40 ps, a high time near 40 ps would put the data change on the even shift edge itself and part the words for a reason that has nothing to do with demux8's load.
