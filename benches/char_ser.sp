@@ -1,7 +1,8 @@
-characterisation: serializer jitter, main and post streams
+characterisation: serializer jitter and odd-UI shift, DQ main and post and DQS streams
 .include header.spice
 .include cells.spice
 .include kitcells.spice
+.include mismatch.spice
 .include ser_stimulus.spice
 
 * supplies, the serializers on their own source
@@ -24,10 +25,26 @@ Xdrive_d5 0 vbench d5_s d5 INVx2_ASAP7_75t_R
 Xdrive_d6 0 vbench d6_s d6 INVx2_ASAP7_75t_R
 Xdrive_d7 0 vbench d7_s d7 INVx2_ASAP7_75t_R
 
-* serializers as the lane has them
-Xser2 d0 d1 d2 d3 d4 d5 d6 d7 ck ckb q0 q1 q2 q3 vser 0 ser2to1
-Xmain q0 q1 q2 q3 ph0 ph90 ph180 ph270 dout q1r vser 0 ser4to1
-Xpost q3 q0 q1r q2 ph0 ph90 ph180 ph270 dpost q1r_post vser 0 ser4to1
+* serializers as the lane has them, with the lane's draw
+Xser  d0 d1 d2 d3 d4 d5 d6 d7 ck ckb q0 q1 q2 q3 vser 0 ser2to1_xser
+Xmain q0 q1 q2 q3 ph0 ph90 ph180 ph270 dout q1r vser 0 ser4to1_xmain
+Xpost q3 q0 q1r q2 ph0 ph90 ph180 ph270 dpost q1r_post vser 0 ser4to1_xpost
+
+* DQS serializer on clock buffers of its own as in the lane, its byte tied to the strobe pattern
+Xsck   0 vbench ck_s    cks    INVx4_ASAP7_75t_R
+Xsckb  0 vbench ckb_s   ckbs   INVx4_ASAP7_75t_R
+Xsp0   0 vbench ph0_s   ph0s   INVx4_ASAP7_75t_R
+Xsp90  0 vbench ph90_s  ph90s  INVx4_ASAP7_75t_R
+Xsp180 0 vbench ph180_s ph180s INVx4_ASAP7_75t_R
+Xsp270 0 vbench ph270_s ph270s INVx4_ASAP7_75t_R
+Cwcks   cks    0 '0.15f*wirescale*cscale'
+Cwckbs  ckbs   0 '0.15f*wirescale*cscale'
+Cwp0s   ph0s   0 '0.15f*wirescale*cscale'
+Cwp90s  ph90s  0 '0.15f*wirescale*cscale'
+Cwp180s ph180s 0 '0.15f*wirescale*cscale'
+Cwp270s ph270s 0 '0.15f*wirescale*cscale'
+Xsers  s0 s1 s2 s3 s4 s5 s6 s7 cks ckbs sq0 sq1 sq2 sq3 vser 0 ser2to1_xsers
+Xmains sq0 sq1 sq2 sq3 ph0s ph90s ph180s ph270s sdat sq1r vser 0 ser4to1_xmains
 
 * load each output like the pre-driver input
 Xload_dout0 0 vbench dout dout_load0 INVx2_ASAP7_75t_R
@@ -36,10 +53,17 @@ Xload_dout2 0 vbench dout dout_load2 INVx2_ASAP7_75t_R
 Xload_dpost0 0 vbench dpost dpost_load0 INVx2_ASAP7_75t_R
 Xload_dpost1 0 vbench dpost dpost_load1 INVx2_ASAP7_75t_R
 Xload_dpost2 0 vbench dpost dpost_load2 INVx2_ASAP7_75t_R
+* sdat feeds the DQS and the DQSB pre-drivers
+Xload_sdat0 0 vbench sdat sdat_load0 INVx2_ASAP7_75t_R
+Xload_sdat1 0 vbench sdat sdat_load1 INVx2_ASAP7_75t_R
+Xload_sdat2 0 vbench sdat sdat_load2 INVx2_ASAP7_75t_R
+Xload_sdat3 0 vbench sdat sdat_load3 INVx2_ASAP7_75t_R
+Xload_sdat4 0 vbench sdat sdat_load4 INVx2_ASAP7_75t_R
+Xload_sdat5 0 vbench sdat sdat_load5 INVx2_ASAP7_75t_R
 
 .options reltol=1e-3
 .control
-save time v(dout) v(dpost)
+save time v(dout) v(dpost) v(sdat) v(dout_load0) v(sdat_load0)
 run
 write ser.raw
 rusage time

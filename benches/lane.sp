@@ -3,6 +3,7 @@ lane: one DQ bit and its strobe at 12 Gb/s
 .include cells.spice
 .include kitcells.spice
 .include circuits/driver.sp
+.include circuits/dca.sp
 .include channel/channel.sp
 .include lane_stimulus.spice
 .include lane_codes.spice
@@ -136,7 +137,9 @@ Xdqs dqs_rx dqsb_rx en_s strobe vdd_s 0 dqs_rx
 .include lane_wire.spice
 
 * this bit: delay line, divider, demultiplexers
-Xdl w16 cd0 cd1 cd2 cd3 cd4 cd5 cd6 clk_e clk_o vdd_rx 0 delay_line
+Xdl w16 cd0 cd1 cd2 cd3 cd4 cd5 cd6 clk_el clk_ol vdd_rx 0 delay_line
+* slicer clocks, the odd edge moved by the trained adjuster code
+Xdca clk_el clk_ol dc0 dc1 dc2 dc3 clk_e clk_o vdd_rx 0 dca
 * div_en from the logic, launched on the word clock
 Xb8 0 vdd_b en8_src en8 INVx2_ASAP7_75t_R
 Cwen8 en8 0 '0.15f*wirescale*cscale'

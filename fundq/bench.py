@@ -16,6 +16,8 @@ from fundq.spice import ROOT, SimulationError, log
 
 CASES = ROOT / "tests" / "cases"
 DRIVER = ROOT / "circuits" / "driver.sp"
+# The adjuster is no signoff cell yet; the lane includes it and draws it from its own file.
+DCA = ROOT / "circuits" / "dca.sp"
 PARAMS = ROOT / "model" / "params"
 LEAD_IN_WORDS = 2
 LEAD_IN_NS = 3.4
@@ -30,7 +32,7 @@ EYE_LEVEL_V = 0.100
 STREAMS = ("prbs7_victim.txt",) + tuple(name for name, _, _ in cases.AGGRESSORS)
 LOCK_SPAN_BITS = 32
 SKEW_LIMIT = 0.1 * lane.UI
-CODE_KEYS = ("pu", "pd", "vref", "trim_even", "trim_odd", "delay", "slip", "tap")
+CODE_KEYS = ("pu", "pd", "vref", "trim_even", "trim_odd", "delay", "slip", "tap", "dca")
 
 # Codes of the first lane (leg search, reference code 32, timing pass, no trims).
 # They only exercise the deck outside signoff and are no trained result.
@@ -150,7 +152,8 @@ def simulate_lane(corner, folder, codes, timing, bits, behavioural=(), transmit=
     if transmit:
         text = lane.transmit_deck(text)
     deck, names = lane.write(folder, text, victim, aggressor0,
-                             aggressor2, codes, timing, corner.vdd, DRIVER.read_text(), mismatch_seed(), solver)
+                             aggressor2, codes, timing, corner.vdd, DRIVER.read_text() + "\n" + DCA.read_text(),
+                             mismatch_seed(), solver)
     log(f"lane: {folder.name}: {bits} bits from bit {offset}, {timing.t_stop * 1e9:.2f} ns at {corner.name}, "
         f"codes {vars(codes)}, mismatch seed {mismatch_seed()} on {len(names)} instances")
     if rewrite is not None:

@@ -65,7 +65,7 @@ def training_figures(result):
         raise SimulationError(f"training returned no {', '.join(missing)}")
     figures = {key: result[key] for key in ("train_cold_us", "wake_ns", "code_pu", "code_pd")}
     lane_keys = {"vref_code": "vref_code", "trim_even_0": "trim_even", "trim_odd_0": "trim_odd",
-                 "delay_code_0": "delay_code", "slip_0": "slip_bits"}
+                 "delay_code_0": "delay_code", "slip_0": "slip_bits", "dca_code_0": "dca_code"}
     for key, name in lane_keys.items():
         if key in result:
             figures[name] = result[key]
@@ -75,7 +75,7 @@ def training_figures(result):
         if key in result:
             figures[key] = result[key]
     for bit in range(BITS):
-        for key in ("delay_code", "slip", "trim_even", "trim_odd", "deskew_width"):
+        for key in ("delay_code", "slip", "trim_even", "trim_odd", "deskew_width", "dca_code"):
             if f"{key}_{bit}" in result:
                 figures[f"{key}_{bit}"] = result[f"{key}_{bit}"]
     # every failed check counts, the run's bound included

@@ -37,6 +37,9 @@ ENTRIES = [
     ("div8_ck8_ps", 1, False),
     ("demux8_margin_ps", 1, False),
     ("ser_jitter_pp_ps", 1, False),
+    ("ser_odd_ps", 2, False),
+    ("dca_even_ps", 1, False),
+    ("dca_odd_ps", 16, True),
     ("pulse_step_ps", 1, False),
     ("pulse_v", None, False),
     ("xtalk_near_v", None, False),
@@ -1257,6 +1260,11 @@ SER_BYTES = 3
 # A stretch of PRBS7 with isolated bits and a run of seven, 14 edges in 24 bits
 SER_OFFSET = 110
 SER_TMAX = 2e-12
+# the strobe pattern, high in the even UIs
+SER_STROBE = [1, 0] * 4
+# the DQ and the DQS serializers under their lane names, so that they take the lane's draw
+SER_INSTANCES = [("xser", "ser2to1"), ("xmain", "ser4to1"), ("xpost", "ser4to1"),
+                 ("xsers", "ser2to1"), ("xmains", "ser4to1")]
 
 
 def ser_stimulus(corner):
@@ -1280,6 +1288,11 @@ def ser_stimulus(corner):
         levels = [(0.0, data[0] >> bit & 1)] + [(SER_T0 + n * 8 * SER_UI + SER_LAUNCH + SER_EDGE / 2, data[n] >> bit & 1)
                                                 for n in range(count)]
         lines.append(pwl_levels(f"Bd{bit}", f"d{bit}_s", invert(levels), vdd, SER_EDGE))
+
+    # the DQS serializer's byte is tied as in the lane
+    strobe = bitorder.bytes_for_stream(SER_STROBE * 4)[1]
+    for bit in range(8):
+        lines.append(f"Vs{bit} s{bit} 0 {vdd if strobe >> bit & 1 else 0}")
     stop = SER_T0 + (count * 8 + 4) * SER_UI
     lines.append(f".tran {SER_TMAX * 1e12:g}p {stop * 1e9:.4f}n 0 {SER_TMAX * 1e12:g}p uic")
     return "\n".join(lines) + "\n", bits
@@ -1292,42 +1305,186 @@ def grid_offsets(times, ui):
     return (np.asarray(times) - centre + ui / 2) % ui - ui / 2, centre
 
 
+def stream_timing(t, v, vdd, expected, first, start):
+    """Jitter and odd-UI shift of one serializer stream, with every bit checked.
+
+    The odd shift is the mean grid offset of the edges that start an odd bit of
+    the byte less that of the edges that start an even bit, so a positive figure
+    means the odd UIs leave late. Bit 0 of `expected` is launched at about
+    `first`, and the bit latency that fits the stream best (within two UIs) counts.
+    """
+    from fundq import raw
+    edges = np.concatenate([raw.crossings(t, v, vdd / 2, rising=r, hysteresis=0.1 * vdd) for r in (True, False)])
+    edges = np.sort(edges[edges > start])
+    if len(edges) < 8:
+        raise spice.SimulationError(f"{len(edges)} edges in the stream, 8 or more are needed")
+    offsets, centre = grid_offsets(edges, SER_UI)
+
+    # every bit at mid-UI against the stream, at the latency that fits
+    sample = centre + SER_UI / 2 + np.round((first - centre) / SER_UI) * SER_UI
+    best = None
+    for slip in range(-2, 3):
+        at = sample + (np.arange(len(expected)) + slip) * SER_UI
+        got = (raw.interpolate(t, v, at) > vdd / 2).astype(int).tolist()
+        errors = sum(a != b for a, b in zip(got, expected))
+        if best is None or errors < best[0]:
+            best = (errors, slip)
+    errors, slip = best
+    if errors:
+        raise spice.SimulationError(f"{errors} bit errors in {len(expected)} bits")
+
+    # split the edges by the parity of the bit that each one starts
+    index = np.rint((edges - sample) / SER_UI + 0.5).astype(int) - slip
+    odd = index % 2 == 1
+    if np.count_nonzero(odd) < 3 or np.count_nonzero(~odd) < 3:
+        raise spice.SimulationError("fewer than three edges start an even or an odd bit")
+    return {"jitter_pp_ps": float(offsets.max() - offsets.min()) * 1e12,
+            "odd_ps": float(offsets[odd].mean() - offsets[~odd].mean()) * 1e12}
+
+
 def measure_ser(corner, folder):
-    """Data jitter p-p of the main and post streams, with every bit checked."""
-    from fundq import bitorder, raw
+    """Jitter and odd-UI shift of the DQ and DQS serializers on the lane's draw."""
+    from fundq import bitorder, mismatch, raw
     folder = spice.prepare(folder, corner)
+    text, _ = mismatch.draw((folder / "cells.spice").read_text(), SER_INSTANCES, seed())
+    (folder / "mismatch.spice").write_text(text)
     stimulus, bits = ser_stimulus(corner)
     (folder / "ser_stimulus.spice").write_text(stimulus)
     spice.log(f"characterise: serializers, {8 * SER_BYTES} bits at {corner.name}")
     spice.run(spice.ROOT / "benches" / "char_ser.sp", folder, expect=["ser_done"])
-    wave = raw.read_raw(folder / "ser.raw", names=["v(dout)", "v(dpost)"])
+    names = ["dout", "dpost", "dout_load0", "sdat_load0"]
+    wave = raw.read_raw(folder / "ser.raw", names=[f"v({name})" for name in names])
     t = wave["time"].real
-    vdd = corner.vdd
-    figures = {}
     start = SER_T0 + (bitorder.LATENCY_UI + 8 * SER_LEAD_BYTES - 2) * SER_UI
-    for name, shift in (("dout", 0), ("dpost", 1)):
-        v = wave[f"v({name})"].real
-        edges = np.concatenate([raw.crossings(t, v, vdd / 2, rising=r, hysteresis=0.1 * vdd) for r in (True, False)])
-        edges = edges[edges > start]
-        if len(edges) < 8:
-            raise spice.SimulationError(f"{name} gave {len(edges)} edges")
-        offsets, centre = grid_offsets(edges, SER_UI)
-        figures[f"{name}_jitter_pp_ps"] = float(offsets.max() - offsets.min()) * 1e12
+    expected = bits[8 * SER_LEAD_BYTES:8 * (SER_LEAD_BYTES + SER_BYTES)]
+    strobe = SER_STROBE * SER_BYTES
+    invert = lambda stream: [1 - bit for bit in stream]
 
-        # every bit at mid-UI against the stream, at the latency that fits
+    # Jitter is read on the serializer's output, the odd shift behind a load inverter.
+    # At ss the output can stall near mid-swing when the windows hand over, so the
+    # crossing at VDD/2 moves with a threshold that the pre-driver does not share.
+    figures = {}
+    for name, shift, sent in (("dout", 0, expected), ("dpost", 1, expected),
+                              ("dout_load0", 0, invert(expected)), ("sdat_load0", 0, invert(strobe))):
         first = SER_T0 + (bitorder.LATENCY_UI + 8 * SER_LEAD_BYTES + shift) * SER_UI
-        sample = centre + SER_UI / 2 + np.round((first - centre) / SER_UI) * SER_UI
-        expected = bits[8 * SER_LEAD_BYTES:8 * (SER_LEAD_BYTES + SER_BYTES)]
-        best = None
-        for slip in range(-2, 3):
-            at = sample + (np.arange(len(expected)) + slip) * SER_UI
-            got = (raw.interpolate(t, v, at) > vdd / 2).astype(int).tolist()
-            errors = sum(a != b for a, b in zip(got, expected))
-            best = errors if best is None else min(best, errors)
-        if best:
-            raise spice.SimulationError(f"{name}: {best} bit errors in {len(expected)} bits")
+        try:
+            found = stream_timing(t, wave[f"v({name})"].real, corner.vdd, sent, first, start)
+        except spice.SimulationError as error:
+            raise spice.SimulationError(f"{name}: {error}")
+        figures[f"{name}_jitter_pp_ps"] = found["jitter_pp_ps"]
+        figures[f"{name}_odd_ps"] = found["odd_ps"]
     figures["ser_jitter_pp_ps"] = figures["dout_jitter_pp_ps"]
+    figures["ser_odd_dq_ps"] = figures["dout_load0_odd_ps"]
+    figures["ser_odd_dqs_ps"] = figures["sdat_load0_odd_ps"]
     return figures
+
+
+# duty-cycle adjuster
+
+DCA_CODES = 16
+DCA_MID = 8
+DCA_T = 2 / 12e9
+DCA_EDGE = 20e-12
+# A code gets three strobe cycles and only its last one is measured, so the code's
+# change and the edge it disturbs have settled by then.
+DCA_CYCLES = 3
+DCA_LEAD = 0.4e-9
+DCA_TMAX = 1e-12
+DCA_CIRCUIT = spice.ROOT / "circuits" / "dca.sp"
+
+
+def dca_slots():
+    """(code, start, end) of every slot, the code stepped at its start."""
+    length = DCA_CYCLES * DCA_T
+    return [(code, DCA_LEAD + code * length, DCA_LEAD + (code + 1) * length) for code in range(DCA_CODES)]
+
+
+def dca_stimulus(corner):
+    """Complementary strobe into both inputs, the code stepped once a slot."""
+    vdd = corner.vdd
+    slots = dca_slots()
+    stop = slots[-1][2]
+    cycles = int(np.ceil(stop / DCA_T)) + 1
+    rise = [(k * DCA_T + DCA_T / 4, 1) for k in range(cycles)]
+    fall = [(k * DCA_T + 3 * DCA_T / 4, 0) for k in range(cycles)]
+    even = [(0.0, 0)] + sorted(rise + fall)
+    invert = lambda changes: [(t, 1 - level) for t, level in changes]
+    lines = ["* strobe and adjuster codes, written by fundq/characterise.py for each run",
+             pwl_levels("Bine", "ine_src", invert(even), vdd, DCA_EDGE),
+             pwl_levels("Bino", "ino_src", even, vdd, DCA_EDGE)]
+    for bit in range(4):
+        steps = [(0.0, bits_of(slots[0][0], 4)[bit])] + [(start, bits_of(code, 4)[bit]) for code, start, _ in slots]
+        lines.append(pwl_levels(f"Bdc{bit}", f"dc{bit}_src", steps, vdd))
+    lines.append(f".tran {DCA_TMAX * 1e12:g}p {(stop + DCA_T) * 1e9:.4f}n uic")
+    return "\n".join(lines) + "\n", slots
+
+
+def dca_figures(t, waves, vdd, slots):
+    """Rising and falling delay of each output in the last cycle of every slot, in ps.
+
+    `waves` holds ine, ino, clk_e and clk_o. The even delay is ine to clk_e and
+    the odd one ino to clk_o; a slot whose last cycle does not hold exactly one
+    edge of each kind on every node fails.
+    """
+    from fundq import raw
+    for name in ("ine", "ino", "clk_e", "clk_o"):
+        if name not in waves:
+            raise spice.SimulationError(f"adjuster: no {name} in the run")
+    edges = {name: [raw.crossings(t, waves[name], vdd / 2, rising=rising, hysteresis=0.1 * vdd)
+                    for rising in (True, False)] for name in ("ine", "ino", "clk_e", "clk_o")}
+    found = {}
+    for code, start, end in slots:
+        begin = end - DCA_T
+        delays = {}
+        for pin, out in (("ine", "clk_e"), ("ino", "clk_o")):
+            for k, edge in enumerate(("rise", "fall")):
+                sent = edges[pin][k][(edges[pin][k] >= begin) & (edges[pin][k] < end)]
+                if len(sent) != 1:
+                    raise spice.SimulationError(f"adjuster: code {code} has {len(sent)} {edge} edges on {pin} "
+                                                "in its last cycle")
+                late = edges[out][k][(edges[out][k] > sent[0]) & (edges[out][k] < sent[0] + DCA_T / 2)]
+                if len(late) != 1:
+                    raise spice.SimulationError(f"adjuster: code {code} lost the {edge} edge from {pin} to {out}")
+                delays[f"{out}_{edge}"] = float(late[0] - sent[0]) * 1e12
+        found[code] = delays
+    if sorted(found) != list(range(DCA_CODES)):
+        raise spice.SimulationError("adjuster: the run does not hold every code once")
+    return found
+
+
+def dca_tables(found):
+    """Entries and figures from the delays of every code.
+
+    dca_even_ps is the mean rising delay of clk_e over all codes, and
+    dca_odd_ps[code] the rising delay of clk_o, each slicer's sampling edge.
+    """
+    even = [found[code]["clk_e_rise"] for code in range(DCA_CODES)]
+    odd = [found[code]["clk_o_rise"] for code in range(DCA_CODES)]
+    steps = np.diff(odd)
+    fall_shift = [found[code]["clk_o_fall"] - found[code]["clk_e_fall"] for code in range(DCA_CODES)]
+    mean_even = float(np.mean(even))
+    figures = {"dca_step_min_ps": float(steps.min()), "dca_step_max_ps": float(steps.max()),
+               "dca_shift_low_ps": odd[0] - mean_even, "dca_shift_high_ps": odd[-1] - mean_even,
+               "dca_mid_skew_ps": odd[DCA_MID] - mean_even, "dca_even_spread_ps": float(np.ptp(even)),
+               "dca_mid_fall_skew_ps": fall_shift[DCA_MID]}
+    return {"dca_even_ps": mean_even, "dca_odd_ps": odd}, figures
+
+
+def measure_dca(corner, folder):
+    """The adjuster's delays at every code on the lane's draw of xdca."""
+    from fundq import mismatch, raw
+    folder = spice.prepare(folder, corner)
+    # The adjuster is no signoff cell yet, so its subcircuit comes from its own file.
+    library = (folder / "cells.spice").read_text() + "\n" + DCA_CIRCUIT.read_text()
+    text, _ = mismatch.draw(library, [("xdca", "dca")], seed())
+    (folder / "mismatch.spice").write_text(text)
+    stimulus, slots = dca_stimulus(corner)
+    (folder / "dca_stimulus.spice").write_text(stimulus)
+    spice.log(f"characterise: duty-cycle adjuster, {DCA_CODES} codes at {corner.name}")
+    spice.run(spice.ROOT / "benches" / "char_dca.sp", folder, expect=["dca_done"])
+    wave = raw.read_raw(folder / "dca.raw", names=["v(ine)", "v(ino)", "v(clk_e)", "v(clk_o)"])
+    waves = {name: wave[f"v({name})"].real for name in ("ine", "ino", "clk_e", "clk_o")}
+    return dca_tables(dca_figures(wave["time"].real, waves, corner.vdd, slots))
 
 
 # driver legs and reference DAC
@@ -1428,6 +1585,7 @@ def measure(corner, folder):
             ("slicers", lambda: measure_slicer_timing(corner, folder)),
             ("rxdig", lambda: measure_rxdig(corner, folder / "rxdig")),
             ("ser", lambda: measure_ser(corner, folder / "ser")),
+            ("dca", lambda: measure_dca(corner, folder / "dca")),
             ("pulses", lambda: measure_pulses(corner, folder / "pulse")),
             ("legs", lambda: measure_legs(corner, folder / "leg")),
             ("vref", lambda: measure_vref(corner, folder / "vref")),
@@ -1479,7 +1637,17 @@ def measure(corner, folder):
     values.update({key: results["rxdig"][key] for key in ("div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps")})
     figures.update(results["rxdig"])
     values["ser_jitter_pp_ps"] = results["ser"]["ser_jitter_pp_ps"]
+    values["ser_odd_ps"] = [results["ser"]["ser_odd_dq_ps"], results["ser"]["ser_odd_dqs_ps"]]
+    notes.append(f"ser_odd_ps is how much later the odd UIs of the byte leave than the even ones, DQ then DQS, "
+                 f"behind a pre-driver's load inverter, from {8 * SER_BYTES} bits of PRBS7 and of the strobe pattern on "
+                 f"the lane's draw of "
+                 f"{', '.join(name for name, _ in SER_INSTANCES)}; ser_jitter_pp_ps still holds that shift")
     figures.update(results["ser"])
+    dca, dca_figures_found = results["dca"]
+    values.update(dca)
+    figures.update(dca_figures_found)
+    notes.append(f"dca_even_ps is the rising delay of the adjuster's even side, mean over its codes, and dca_odd_ps "
+                 f"that of its odd side at each code, code {DCA_MID} the matched one, on the lane's draw of xdca")
     values.update(results["pulses"])
     notes.append("pulse tables start at the launch of the bit (mid-edge of a 20 ps edge behind 40 ohm at the transmit pad)")
     return values, notes, figures

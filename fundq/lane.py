@@ -57,6 +57,7 @@ class Codes:
     delay: int = 0
     tap: int = 0
     slip: Optional[int] = None
+    dca: int = 8
 
 
 @dataclass
@@ -171,6 +172,10 @@ def codes_deck(codes, vdd):
         tie(f"to{k}", b)
     for k, b in enumerate(bits_of(codes.delay, 7)):
         tie(f"cd{k}", b)
+    if not 0 <= codes.dca < 16:
+        raise DeckError(f"adjuster code {codes.dca} is outside 0 to 15")
+    for k, b in enumerate(bits_of(codes.dca, 4)):
+        tie(f"dc{k}", b)
     for leg in range(7):
         tie(f"post{leg}", leg < codes.tap)
 

@@ -31,6 +31,7 @@ package fundq_params;
   real div8_ck8_ps;
   real demux8_margin_ps;
   real ser_jitter_pp_ps;
+  real ser_odd_ps [2];
   real pulse_step_ps;
   real pulse_v [PulseMax];
   real xtalk_near_v [PulseMax];
@@ -89,7 +90,7 @@ package fundq_params;
       "leg_pd_g_s", "leg_pu_g_s", "vref_v": return 64;
       "trim_v": return TrimCodes;
       "strobe_even_ps", "strobe_odd_ps": return DelayCodes;
-      "slicer_offset_v", "slicer_sample_ps": return 2;
+      "slicer_offset_v", "slicer_sample_ps", "ser_odd_ps": return 2;
       "pulse_v", "xtalk_near_v", "xtalk_far_v": return PulseMax;
       "vdd_v", "ui_ps", "leg_pd_flat_pct", "leg_pu_flat_pct", "zq_ref_ohm", "zq_offset_v",
       "dqs_settle_ns", "delay_min_pulse_ps", "div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps",
@@ -120,6 +121,7 @@ package fundq_params;
       "div8_ck8_ps": div8_ck8_ps = value;
       "demux8_margin_ps": demux8_margin_ps = value;
       "ser_jitter_pp_ps": ser_jitter_pp_ps = value;
+      "ser_odd_ps": ser_odd_ps[index] = value;
       "pulse_step_ps": pulse_step_ps = value;
       "pulse_v": pulse_v[index] = value;
       "xtalk_near_v": xtalk_near_v[index] = value;
@@ -183,7 +185,7 @@ package fundq_params;
                          "leg_pu_flat_pct", "zq_ref_ohm", "zq_offset_v", "slicer_offset_v",
                          "slicer_sample_ps", "trim_v", "vref_v", "strobe_even_ps", "strobe_odd_ps",
                          "dqs_settle_ns", "delay_min_pulse_ps", "div8_restart_cycles", "div8_ck8_ps",
-                         "demux8_margin_ps", "ser_jitter_pp_ps", "pulse_step_ps", "pulse_v",
+                         "demux8_margin_ps", "ser_jitter_pp_ps", "ser_odd_ps", "pulse_step_ps", "pulse_v",
                          "xtalk_near_v", "xtalk_far_v", "high_v"};
     real values [$];
     int near_length;
@@ -269,6 +271,10 @@ package fundq_params;
       fail($sformatf("div8_restart_cycles %g is not a whole count of one or more", div8_restart_cycles));
     if (dqs_settle_ns < 0) fail("dqs_settle_ns is negative");
     if (ser_jitter_pp_ps < 0) fail("ser_jitter_pp_ps is negative");
+    foreach (ser_odd_ps[i]) begin
+      if (ser_odd_ps[i] < -0.25 * ui_ps || ser_odd_ps[i] > 0.25 * ui_ps)
+        fail($sformatf("ser_odd_ps %0d at %g ps is beyond a quarter UI", i, ser_odd_ps[i]));
+    end
     if (trim_v[63] != 0.0) fail($sformatf("trim_v at code 0 (index 63) is %g, not 0", trim_v[63]));
     foreach (strobe_even_ps[i]) begin
       if (!(strobe_even_ps[i] > 0.0) || !(strobe_odd_ps[i] > 0.0))

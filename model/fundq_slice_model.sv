@@ -33,6 +33,7 @@ module fundq_slice_model #(
   input  logic                      open_reference_i,
   input  real                       pull_up_scale_i,
   input  real                       strobe_shift_ps_i,
+  input  real                       ser_odd_extra_ps_i,
   input  logic                      extra_edge_i,
   output longint                    delivered_ui_o [Bits]
 );
@@ -88,6 +89,7 @@ module fundq_slice_model #(
     .clk_fast_i,
     .byte_i      (lanes),
     .seed_i,
+    .odd_extra_ps_i (ser_odd_extra_ps_i),
     .byte_o      (launched),
     .index_o     (launch_index),
     .launch_ps_o (launch_ps),

@@ -9,6 +9,7 @@ module ser_model #(
   input  logic                  clk_fast_i,
   input  logic [Lanes-1:0][7:0] byte_i,
   input  longint                seed_i,
+  input  real                   odd_extra_ps_i,
   output logic [Lanes-1:0][7:0] byte_o,
   output longint                index_o,
   output real                   launch_ps_o,
@@ -38,14 +39,23 @@ module ser_model #(
                                      $sformatf("byte %0d launched %.1f ps after the one before, a byte is %.1f ps",
                                                count, launch_ps - launch_ps_o, 8.0 * fundq_params::ui_ps));
 
+    // odd UIs of the byte leave late by the serializer's own split, the last lane by the DQS one
     for (int lane = 0; lane < Lanes; lane++) begin
-      for (int i = 0; i < 8; i++) jitter_ps_o[lane][i] = fundq_params::ser_jitter_pp_ps * (uniform() - 0.5);
+      for (int i = 0; i < 8; i++) begin
+        jitter_ps_o[lane][i] = fundq_params::ser_jitter_pp_ps * (uniform() - 0.5) + odd_shift_ps(lane, i);
+      end
     end
     byte_o = byte_i;
     launch_ps_o = launch_ps;
     index_o = 8 * count;
     count++;
   end
+
+  // a bench's added split moves the DQ lanes only
+  function automatic real odd_shift_ps(int lane, int i);
+    if (i % 2 == 0) return 0.0;
+    return lane == Lanes - 1 ? fundq_params::ser_odd_ps[1] : fundq_params::ser_odd_ps[0] + odd_extra_ps_i;
+  endfunction
 
   function automatic real uniform();
     state = state * 64'd6364136223846793005 + 64'd1442695040888963407;
