@@ -25,9 +25,9 @@ Addresses are word addresses. Fields not listed read 0 and ignore writes. Cycles
      - function
    * - 0x00
      - CTRL
-     - [0] [1] [2] [3] [5:4]
+     - [0] [1] [2] [3] [5:4] [6]
      - 0
-     - ``train_start``, ``idle_req`` and ``wake_req`` start their sequence and clear themselves (they read 0). ``traffic_en`` sends PRBS7 on every DQ bit after training and counts its errors in ERR_COUNT. ``tap`` is the post-cursor tap in legs (``tap_o``).
+     - ``train_start``, ``idle_req`` and ``wake_req`` start their sequence and clear themselves (they read 0). ``traffic_en`` sends PRBS7 on every DQ bit after training and counts its errors in ERR_COUNT. ``tap`` is the post-cursor tap in legs (``tap_o``). ``odd_hold`` keeps every adjuster at mid-scale through deskew, which then centres both slicers of a bit together on one delay code.
    * - 0x01
      - STATUS (RO)
      - [9:0]
@@ -110,9 +110,9 @@ Addresses are word addresses. Fields not listed read 0 and ignore writes. Cycles
      - Delay code of bit b (``delay_code_o[b]``, writable for a forced code while the slice is not trained and deskew is not running; a write at other times is refused, because a jump of the code under the running strobe can cut a pulse in the line and nothing would restart div8), latency slip in bits (0 to 15), deskew run width in codes (saturates at 63), run found, and the whole latency in bits. Deskew sweeps the delay code in this register and leaves it at the bit's centre, and writes the other four when it ends. A training stopped by its time-out during deskew leaves the code where the sweep stood.
    * - 0x20 + b
      - TRIM_b
-     - [6:0] [14:8]
-     - 0
-     - Even and odd slicer trims of bit b (``trim_o[b][0]``, ``trim_o[b][1]``), sign in bit 6, writable.
+     - [6:0] [14:8] [19:16]
+     - 0, 0, 8
+     - Even and odd slicer trims of bit b (``trim_o[b][0]``, ``trim_o[b][1]``), sign in bit 6, writable, and the duty-cycle adjuster code of bit b (``dca_code_o[b]``). Code 8 places the odd slicer's clock edge as the even one's, and each code below or above moves it about 1.6 ps (tt) earlier or later. A write sets all three fields. The adjuster field takes a write only while deskew is not running, and deskew sets it.
    * - 0x30
      - ZQ_TRIM
      - [6:0]
@@ -143,7 +143,7 @@ ZQ calibration drives ``zq_phase_o``, ``zq_code_o`` and ``zq_swap_o`` and reads 
 
 Offset calibration turns off the DQ legs and the DQ termination (``dq_drive_en_o`` and ``dq_odt_en_o`` low), keeps DQS toggling, enables ``dqs_rx_en_o`` and ``dqs_gate_o``, restarts every div8 and closes every cal switch (``cal_o``). Every ``div_en_o`` stays low for 6 cycles from the start of DQS, because the first strobe edge reaches div8 about 2.8 cycles after DQS starts, and div8 takes its enable on its own strobe. It then searches all 32 slicers and the ZQ comparator at once. Step 0 reads the ones rate at trim 0 and sets the sign to 0 when the rate is above one half. Steps 1 to 6 try magnitude bits 5 to 0 and keep a bit when the rate stays on the side of step 0. Each step waits SETTLE_WAIT cycles and then counts OFFSET_WORDS words of each bit (8 decisions of each slicer a word) and OFFSET_WORDS samples of ``zq_cmp_i`` (one a cycle). The trims on ``trim_o`` and ``zq_trim_o`` are always the registers': offset calibration loads its trial trims into each bit's TRIM and the control's ZQ_TRIM every cycle until the second ZQ calibration ends, so a trial reaches the slicers a cycle after it is set, and each step waits one cycle more than SETTLE_WAIT for it. SETTLE_WAIT must cover the receive path from the slicer to the checker, about four words, because words counted before that carry the previous trial trim. A comparator's count is its ones less its zeros, so the field's 255 words fit in 11 bits.
 
-Deskew sends PRBS7 on every bit and sweeps the delay code of all bits together from 0 to 127, each bit in its own BIT_b register. At each code it holds ``div_en_o`` low for 2 cycles, raises it, holds the FIFOs in restart for SETTLE_WAIT cycles, seeds every checker from its first fresh word and checks DESKEW_WORDS words. A code passes for a bit when both the even and the odd slicer are error-free. The result of a bit is the centre of its widest run of passing codes that starts after code 0 and ends before code 127 (the lower of the two middle codes when the width is even). ``deskew_fail`` is set when a bit has no such run of at least MIN_RUN codes. Before the sweep, every bit's code steps down to 0 one code a cycle, because a new training finds the strobe running at the last training's codes. Deskew then walks every bit's code from 127 to its own centre one code a cycle, so that no strobe pulse in the line is cut short, restarts div8 once more, seeds the checkers, checks DESKEW_WORDS more words and measures the latency there, so the slip belongs to the final code's own restart. Errors in that check also set ``deskew_fail``.
+Deskew sends PRBS7 on every bit and sweeps the delay code of all bits together from 0 to 127, each bit in its own BIT_b register. At each code it holds ``div_en_o`` low for 2 cycles, raises it, holds the FIFOs in restart for SETTLE_WAIT cycles, seeds every checker from its first fresh word and checks DESKEW_WORDS words. A code passes for a bit when both the even and the odd slicer are error-free. Every adjuster stands at code 8 through the sweep. The result of a bit is the centre of its widest run of passing codes that starts after code 0 and ends before code 127 (the lower of the two middle codes when the width is even). ``deskew_fail`` is set when a bit has no such run of at least MIN_RUN codes. Before the sweep, every bit's code steps down to 0 one code a cycle, because a new training finds the strobe running at the last training's codes. Each slicer's own bits also follow the PRBS7 recurrence, so each bit checks the even and the odd bits of its words against their own past as well. This check needs no seed, so an error of one slicer never shows on the other, and it gives each slicer its own run of passing codes: the one that holds the bit's widest run. Unless ``odd_hold`` is set, the bit's result is then the centre of the even slicer's run, and its adjuster code is 8 plus 5/8 of the odd run's centre less the even run's centre in half codes, rounded and held to 0 to 15 (one delay code is 1.18 to 1.21 adjuster steps at tt, ss and ff). A split that would need more than two codes beyond that range pairs the runs of different UIs, and the bit then keeps the centre of its own run with the adjuster at 8. Deskew then walks every bit's code from 127 to its own centre one code a cycle, so that no strobe pulse in the line is cut short, restarts div8 once more, seeds the checkers, checks DESKEW_WORDS more words and measures the latency there, so the slip belongs to the final code's own restart. Errors in that check also set ``deskew_fail``.
 
 Bit order and latency
 ---------------------

@@ -304,6 +304,8 @@ def logic_bench(params, folder, seed, all_corners=False):
     runs += [(name, params, [f"+deskew_words={SWEEP_DESKEW_WORDS}"])
              for name in ("retrain", "forced_code", "silent_bit")]
     runs.append(("wake_drift", params, [f"+deskew_words={SWEEP_DESKEW_WORDS}", f"+wake_row_ns={wake_row_ns():g}"]))
+    # a 12 ps split between each bit's even and odd eyes, trained with the adjusters and with them held
+    runs += [(name, params, [f"+deskew_words={SWEEP_DESKEW_WORDS}"]) for name in ("odd_split", "odd_split_hold")]
     for corner_file in sweep_params(params) if all_corners else [Path(params)]:
         for step in range(PHASES):
             phase = step * UI_PS / PHASES

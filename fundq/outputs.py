@@ -27,7 +27,7 @@ TIMEOUT_S = 600
 # every port of fundq_logic that reaches a transistor block
 ANALOG_PORTS = ("tx_byte_o", "dqs_byte_o", "tap_o", "code_pu_o", "code_pd_o", "dq_drive_en_o", "dq_odt_en_o",
                 "zq_phase_o", "zq_code_o", "zq_swap_o", "vref_code_o", "cal_o", "trim_o", "zq_trim_o",
-                "delay_code_o", "div_en_o", "dqs_rx_en_o", "dqs_gate_o")
+                "delay_code_o", "dca_code_o", "div_en_o", "dqs_rx_en_o", "dqs_gate_o")
 
 
 class OutputCheckError(RuntimeError):

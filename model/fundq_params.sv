@@ -8,6 +8,8 @@ package fundq_params;
   localparam int TrimCodes = 127;
   localparam int VrefCodes = 64;
   localparam int DelayCodes = 128;
+  localparam int DcaCodes = 16;
+  localparam int DcaMid = 8;
   localparam int PulseMax = 8192;
   localparam real UiNominalPs = 83.333;
 
@@ -32,6 +34,8 @@ package fundq_params;
   real demux8_margin_ps;
   real ser_jitter_pp_ps;
   real ser_odd_ps [2];
+  real dca_even_ps;
+  real dca_odd_ps [DcaCodes];
   real pulse_step_ps;
   real pulse_v [PulseMax];
   real xtalk_near_v [PulseMax];
@@ -90,11 +94,12 @@ package fundq_params;
       "leg_pd_g_s", "leg_pu_g_s", "vref_v": return 64;
       "trim_v": return TrimCodes;
       "strobe_even_ps", "strobe_odd_ps": return DelayCodes;
+      "dca_odd_ps": return DcaCodes;
       "slicer_offset_v", "slicer_sample_ps", "ser_odd_ps": return 2;
       "pulse_v", "xtalk_near_v", "xtalk_far_v": return PulseMax;
       "vdd_v", "ui_ps", "leg_pd_flat_pct", "leg_pu_flat_pct", "zq_ref_ohm", "zq_offset_v",
       "dqs_settle_ns", "delay_min_pulse_ps", "div8_restart_cycles", "div8_ck8_ps", "demux8_margin_ps",
-      "ser_jitter_pp_ps", "pulse_step_ps", "high_v": return 1;
+      "ser_jitter_pp_ps", "dca_even_ps", "pulse_step_ps", "high_v": return 1;
       default: return 0;
     endcase
   endfunction
@@ -122,6 +127,8 @@ package fundq_params;
       "demux8_margin_ps": demux8_margin_ps = value;
       "ser_jitter_pp_ps": ser_jitter_pp_ps = value;
       "ser_odd_ps": ser_odd_ps[index] = value;
+      "dca_even_ps": dca_even_ps = value;
+      "dca_odd_ps": dca_odd_ps[index] = value;
       "pulse_step_ps": pulse_step_ps = value;
       "pulse_v": pulse_v[index] = value;
       "xtalk_near_v": xtalk_near_v[index] = value;
@@ -185,7 +192,8 @@ package fundq_params;
                          "leg_pu_flat_pct", "zq_ref_ohm", "zq_offset_v", "slicer_offset_v",
                          "slicer_sample_ps", "trim_v", "vref_v", "strobe_even_ps", "strobe_odd_ps",
                          "dqs_settle_ns", "delay_min_pulse_ps", "div8_restart_cycles", "div8_ck8_ps",
-                         "demux8_margin_ps", "ser_jitter_pp_ps", "ser_odd_ps", "pulse_step_ps", "pulse_v",
+                         "demux8_margin_ps", "ser_jitter_pp_ps", "ser_odd_ps", "dca_even_ps", "dca_odd_ps",
+                         "pulse_step_ps", "pulse_v",
                          "xtalk_near_v", "xtalk_far_v", "high_v"};
     real values [$];
     int near_length;
@@ -256,6 +264,9 @@ package fundq_params;
     values = {};
     foreach (vref_v[i]) values.push_back(vref_v[i]);
     check_rising("vref_v", values);
+    values = {};
+    foreach (dca_odd_ps[i]) values.push_back(dca_odd_ps[i]);
+    check_rising("dca_odd_ps", values);
 
     // scalars in range
     check_positive("vdd_v", vdd_v);

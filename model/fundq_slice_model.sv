@@ -22,6 +22,7 @@ module fundq_slice_model #(
   input  logic [Bits-1:0][1:0][6:0] trim_i,
   input  logic [6:0]                zq_trim_i,
   input  logic [Bits-1:0][6:0]      delay_code_i,
+  input  logic [Bits-1:0][3:0]      dca_code_i,
   input  logic [Bits-1:0]           div_en_i,
   input  logic                      dqs_rx_en_i,
   input  logic                      dqs_gate_i,
@@ -57,7 +58,8 @@ module fundq_slice_model #(
   // Check every code against its table and the tap against the driver's settings.
   // With the present port widths only the tap can leave its range, and the other
   // checks catch a port that no longer matches its table.
-  always @(tap_i or code_pu_i or code_pd_i or zq_code_i or vref_code_i or trim_i or zq_trim_i or delay_code_i) begin
+  always @(tap_i or code_pu_i or code_pd_i or zq_code_i or vref_code_i or trim_i or zq_trim_i or delay_code_i or
+           dca_code_i) begin
     automatic int trim_last = fundq_params::TrimCodes / 2;
     code_in_range("tap", -1, int'(tap_i), 0, 2);
     code_in_range("code_pu", -1, int'(code_pu_i), 0, fundq_params::LegCodes - 1);
@@ -67,6 +69,7 @@ module fundq_slice_model #(
     code_in_range("zq_trim", -1, signed_trim(zq_trim_i), -trim_last, trim_last);
     for (int b = 0; b < Bits; b++) begin
       code_in_range("delay_code", b, int'(delay_code_i[b]), 0, fundq_params::DelayCodes - 1);
+      code_in_range("dca_code", b, int'(dca_code_i[b]), 0, fundq_params::DcaCodes - 1);
       code_in_range("even trim", b, signed_trim(trim_i[b][0]), -trim_last, trim_last);
       code_in_range("odd trim", b, signed_trim(trim_i[b][1]), -trim_last, trim_last);
     end
@@ -183,14 +186,14 @@ module fundq_slice_model #(
 
   // Sample the pad of every bit whose delayed strobe moved. One process serves all
   // bits, so that the pulse sum is compiled once. A slicer decides on the pad
-  // voltage its clock-to-sample delay after the edge at its clock pin. The
-  // channel's delay is far longer, so no bit launched after the edge reaches
-  // the pad by then.
+  // voltage its clock-to-sample delay after the edge at its clock pin, which the
+  // adjuster places after the line's edge. The channel's delay is far longer, so
+  // no bit launched after the edge reaches the pad by then.
   always @(slicer_clock) begin
     for (int b = 0; b < Bits; b++) begin
       if (slicer_clock[b] != slicer_seen[b]) begin
         automatic int side = slicer_clock[b] ? 0 : 1;
-        automatic real instant_ps = $realtime + fundq_params::slicer_sample_ps[side];
+        automatic real instant_ps = $realtime + adjuster_ps(b, side) + fundq_params::slicer_sample_ps[side];
         inp_v[b][side] = cal_i ? vref_v : u_channel.pad_v(b, instant_ps);
         tag[b][side] = u_channel.ui_sampled(instant_ps);
       end
@@ -300,8 +303,16 @@ module fundq_slice_model #(
     u_channel.prepare();
   endfunction
 
+  // line output to the slicer's clock pin through the adjuster
+  function automatic real adjuster_ps(int b, int side);
+    return side == 0 ? fundq_params::dca_even_ps : fundq_params::dca_odd_ps[dca_code_i[b]];
+  endfunction
+
   // Signed distance of a slicer's sampling instant from its eye centre, folded into one
-  // UI. Call eye_profile(b) first for the bit's traffic at the present codes.
+  // UI. Call eye_profile(b) first for the bit's traffic at the present codes. The
+  // profile folds every bit on one grid. An odd DQ UI that leaves late lengthens the
+  // even UI before it and shortens itself, which moves both eye centres by half the
+  // shift, while the strobe's late odd UI moves the odd slicer's edge alone.
   function automatic real sample_offset_ps(int b, int side, output real width_ps);
     real centre_ps;
     real instant_ps;
@@ -309,7 +320,9 @@ module fundq_slice_model #(
     real ui_ps = fundq_params::ui_ps;
     centre_ps = u_channel.eye_centre_ps(b, vref_v + trip_v[b][side], width_ps);
     if (centre_ps < 0.0) return 1.0e9;
+    centre_ps += 0.5 * fundq_params::ser_odd_ps[0];
     instant_ps = u_channel.dqs_delay_ps + strobe_shift_ps_i + fundq_params::slicer_sample_ps[side] +
+                 adjuster_ps(b, side) + (side == 1 ? fundq_params::ser_odd_ps[1] + ser_odd_extra_ps_i : 0.0) +
                  (side == 0 ? fundq_params::strobe_even_ps[delay_code_i[b]] : fundq_params::strobe_odd_ps[delay_code_i[b]]);
     offset_ps = instant_ps - centre_ps;
     offset_ps -= ui_ps * $floor(offset_ps / ui_ps + 0.5);

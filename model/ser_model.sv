@@ -39,7 +39,7 @@ module ser_model #(
                                      $sformatf("byte %0d launched %.1f ps after the one before, a byte is %.1f ps",
                                                count, launch_ps - launch_ps_o, 8.0 * fundq_params::ui_ps));
 
-    // odd UIs of the byte leave late by the serializer's own split, the last lane by the DQS one
+    // odd UIs of the byte leave late by the serializer's own shift, the last lane by the DQS one
     for (int lane = 0; lane < Lanes; lane++) begin
       for (int i = 0; i < 8; i++) begin
         jitter_ps_o[lane][i] = fundq_params::ser_jitter_pp_ps * (uniform() - 0.5) + odd_shift_ps(lane, i);
@@ -51,10 +51,10 @@ module ser_model #(
     count++;
   end
 
-  // a bench's added split moves the DQ lanes only
+  // a bench's added shift moves the strobe's odd UIs only
   function automatic real odd_shift_ps(int lane, int i);
     if (i % 2 == 0) return 0.0;
-    return lane == Lanes - 1 ? fundq_params::ser_odd_ps[1] : fundq_params::ser_odd_ps[0] + odd_extra_ps_i;
+    return lane == Lanes - 1 ? fundq_params::ser_odd_ps[1] + odd_extra_ps_i : fundq_params::ser_odd_ps[0];
   endfunction
 
   function automatic real uniform();

@@ -16,13 +16,15 @@ module dq_bit import fundq_pkg::*; (
   input  logic [WORDS_BITS-1:0]        offset_words_i,
   input  logic [WORDS_BITS-1:0]        deskew_words_i,
   input  logic [DELAY_BITS-1:0]        min_run_i,
+  input  logic                         odd_hold_i,
   input  logic                         delay_we_i,
   input  logic                         trim_we_i,
-  input  logic [14:0]                  wdata_i,
+  input  logic [BIT_WDATA_BITS-1:0]    wdata_i,
   input  bit_read_e                    read_sel_i,
 
   // analog side
   output logic [DELAY_BITS-1:0]        delay_code_o,
+  output logic [DCA_BITS-1:0]          dca_code_o,
   output logic [1:0][TRIM_BITS-1:0]    trim_o,
   output logic                         div_en_o,
   output logic                         rx_valid_o,
@@ -51,9 +53,10 @@ module dq_bit import fundq_pkg::*; (
   logic [WORDS_BITS-1:0] offset_words_q;
   logic [WORDS_BITS-1:0] deskew_words_q;
   logic [DELAY_BITS-1:0] min_run_q;
+  logic                  odd_hold_q;
   logic                  delay_we_q;
   logic                  trim_we_q;
-  logic [14:0]           wdata_q;
+  logic [BIT_WDATA_BITS-1:0] wdata_q;
   bit_read_e             read_sel_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -65,6 +68,7 @@ module dq_bit import fundq_pkg::*; (
       offset_words_q <= '0;
       deskew_words_q <= '0;
       min_run_q      <= '0;
+      odd_hold_q     <= 1'b0;
       delay_we_q     <= 1'b0;
       trim_we_q      <= 1'b0;
       wdata_q        <= '0;
@@ -77,6 +81,7 @@ module dq_bit import fundq_pkg::*; (
       offset_words_q <= offset_words_i;
       deskew_words_q <= deskew_words_i;
       min_run_q      <= min_run_i;
+      odd_hold_q     <= odd_hold_i;
       delay_we_q     <= delay_we_i;
       trim_we_q      <= trim_we_i;
       wdata_q        <= wdata_i;
@@ -188,11 +193,71 @@ module dq_bit import fundq_pkg::*; (
   // The centre is registered with the run it belongs to, so the walk and its flag
   // compare with a flop and not through the centre's adder (-26 ps at the slow corner).
   // It lags a new best run by a cycle only in the step from DS_NEXT to DS_WALK, where
-  // the code is 127 and a centre never is.
+  // the code is 127 and a centre never is. The even slicer's centre lags by a cycle
+  // more, for the same reason harmless.
   logic [DELAY_BITS-1:0] centre_q;
   logic                  found;
 
   assign found = best_len_q != '0 && best_len_q >= {1'b0, min_run_q};
+
+  // Each slicer's bits alone follow the PRBS7 recurrence, because the sequence taken
+  // every other bit is the same sequence. A check of each slicer's bits against its own
+  // past needs no seed, so one slicer's errors never show on the other. The bit's
+  // checker cannot tell them apart: it seeds from both slicers' bits.
+  logic [1:0][6:0] side_hist_q, side_hist_d;
+  logic            side_primed_q, side_primed_d;
+  logic [1:0]      side_err;
+  logic [1:0]      side_bad_q, side_bad_d;
+
+  always_comb begin
+    for (int side = 0; side < 2; side++) begin
+      logic [14:0] stream;
+      stream = {rx_word[14 + side], rx_word[12 + side], rx_word[10 + side], rx_word[8 + side],
+                rx_word[6 + side], rx_word[4 + side], rx_word[2 + side], rx_word[side], side_hist_q[side]};
+      side_err[side] = 1'b0;
+      for (int n = 7; n < 15; n++) side_err[side] = side_err[side] | (stream[n] ^ stream[n - 6] ^ stream[n - 7]);
+      // a stuck-low slicer satisfies the recurrence, but zero is no PRBS7 state
+      if (stream == '0) side_err[side] = 1'b1;
+      side_hist_d[side] = rx_valid ? stream[14:8] : side_hist_q[side];
+    end
+  end
+
+  // Each slicer's own run that holds the bit's widest run, kept as the sum of its first
+  // and last codes, which is twice its centre. The slicer's run is still open when the
+  // bit's run closes on the other slicer's errors, so its end is taken when it closes.
+  // A slicer whose own run does not hold the bit's run is not found.
+  logic [1:0]                   side_open_q, side_open_d;
+  logic [1:0]                   side_pending_q, side_pending_d;
+  logic [1:0]                   side_found_q, side_found_d;
+  logic [1:0][DELAY_BITS-1:0]   side_start_q, side_start_d;
+  logic [1:0][DELAY_BITS:0]     side_sum_q, side_sum_d;
+  logic                         new_best;
+  logic                         sides_found;
+  logic signed [DELAY_BITS+1:0] side_split;
+  logic signed [DELAY_BITS+4:0] dca_step;
+  logic [DCA_BITS-1:0]          dca_trained;
+  logic [DCA_BITS-1:0]          dca_q, dca_d;
+
+  assign new_best    = (even_bad_q || odd_bad_q) && run_len_q > best_len_q && !run_edge_q;
+  // A split of more than a whole range beyond the adjuster's pairs one slicer's run with the other's in
+  // the next UI, so the bit then keeps its own centre and the adjuster stays at mid-scale.
+  assign sides_found = side_found_q[0] && side_found_q[1] && dca_step <= 12'sd15 && dca_step >= -12'sd16;
+
+  // The odd eye's centre less the even one's, in half line codes. One line code is
+  // 1.18 to 1.21 adjuster codes at tt, ss and ff, so the adjuster moves by 5/8 of
+  // the half codes, rounded, and stops at the ends of its range.
+  assign side_split = $signed({1'b0, side_sum_q[1]}) - $signed({1'b0, side_sum_q[0]});
+  assign dca_step   = ($signed(side_split) * 5 + 4) >>> 3;
+
+  always_comb begin
+    if (dca_step > 12'sd7) begin
+      dca_trained = 4'd15;
+    end else if (dca_step < -12'sd8) begin
+      dca_trained = 4'd0;
+    end else begin
+      dca_trained = DCA_BITS'(dca_step + 12'sd8);
+    end
+  end
 
   always_comb begin
     count_d      = count_q;
@@ -204,11 +269,24 @@ module dq_bit import fundq_pkg::*; (
     best_start_d = best_start_q;
     best_len_d   = best_len_q;
     delay_d      = delay_q;
+    side_open_d    = side_open_q;
+    side_pending_d = side_pending_q;
+    side_found_d   = side_found_q;
+    side_start_d   = side_start_q;
+    side_sum_d     = side_sum_q;
+    side_primed_d  = side_primed_q;
+    side_bad_d     = side_bad_q;
+    dca_d        = dca_q;
 
     // A forced code, refused while deskew runs and while trained: a jump under the
     // running strobe can cut a pulse in the line, and nothing would restart div8.
     if (delay_we_q && cmd_q.ds_state == DS_IDLE && !cmd_q.trained) begin
       delay_d = wdata_q[DELAY_BITS-1:0];
+    end
+
+    // a forced adjuster code, written with the trims
+    if (trim_we_q && cmd_q.ds_state == DS_IDLE) begin
+      dca_d = wdata_q[19:16];
     end
 
     unique case (cmd_q.ds_state)
@@ -217,6 +295,10 @@ module dq_bit import fundq_pkg::*; (
         run_edge_d   = 1'b0;
         best_len_d   = '0;
         best_start_d = '0;
+        side_open_d    = '0;
+        side_pending_d = '0;
+        side_found_d   = '0;
+        dca_d        = DCA_MID;
       end
 
       DS_HOME: begin
@@ -226,9 +308,11 @@ module dq_bit import fundq_pkg::*; (
       end
 
       DS_LOCK: begin
-        count_d    = '0;
-        even_bad_d = 1'b0;
-        odd_bad_d  = 1'b0;
+        count_d       = '0;
+        even_bad_d    = 1'b0;
+        odd_bad_d     = 1'b0;
+        side_bad_d    = '0;
+        side_primed_d = 1'b0;
       end
 
       DS_CHECK: begin
@@ -236,6 +320,11 @@ module dq_bit import fundq_pkg::*; (
           count_d    = count_q + 1'b1;
           even_bad_d = even_bad_q | err_even_any;
           odd_bad_d  = odd_bad_q | err_odd_any;
+        end
+        // the words that the bit's checker counts, each after a counted word
+        if (rx_valid) begin
+          side_primed_d = checked;
+          if (checked && side_primed_q && count_q < deskew_words_q) side_bad_d = side_bad_q | side_err;
         end
       end
 
@@ -255,6 +344,25 @@ module dq_bit import fundq_pkg::*; (
           end
           run_len_d = '0;
         end
+        for (int side = 0; side < 2; side++) begin
+          if (!side_bad_q[side] && !side_open_q[side]) begin
+            side_open_d[side]  = 1'b1;
+            side_start_d[side] = delay_q;
+          end
+          if (side_bad_q[side] && side_open_q[side]) begin
+            side_open_d[side] = 1'b0;
+          end
+          if (new_best) begin
+            side_pending_d[side] = side_open_q[side] && !side_bad_q[side] && side_start_q[side] <= run_start_q;
+            side_found_d[side]   = 1'b0;
+          end
+          if ((new_best && side_start_q[side] <= run_start_q || side_pending_q[side]) && side_open_q[side] &&
+              side_bad_q[side]) begin
+            side_sum_d[side]     = {1'b0, side_start_q[side]} + {1'b0, delay_q} - 1'b1;
+            side_pending_d[side] = 1'b0;
+            side_found_d[side]   = 1'b1;
+          end
+        end
         if (delay_q != DELAY_CODE_LAST) begin
           delay_d = delay_q + 1'b1;
         end
@@ -265,6 +373,9 @@ module dq_bit import fundq_pkg::*; (
       DS_WALK: begin
         if (delay_q != centre_q) begin
           delay_d = delay_q - 1'b1;
+        end
+        if (!odd_hold_q && sides_found) begin
+          dca_d = dca_trained;
         end
       end
 
@@ -339,7 +450,7 @@ module dq_bit import fundq_pkg::*; (
 
   always_comb begin
     unique case (read_sel_q)
-      READ_TRIM:  read_data = BIT_RDATA_BITS'({odd_q, 1'b0, even_q});
+      READ_TRIM:  read_data = BIT_RDATA_BITS'({dca_q, 1'b0, odd_q, 1'b0, even_q});
       READ_WORDS: read_data = BIT_RDATA_BITS'(checked_q);
       default:    read_data = {latency_q, found_q, width_q, delay_q};
     endcase
@@ -370,6 +481,15 @@ module dq_bit import fundq_pkg::*; (
       best_start_q <= '0;
       best_len_q   <= '0;
       centre_q     <= '0;
+      side_hist_q    <= '0;
+      side_primed_q  <= 1'b0;
+      side_bad_q     <= '0;
+      side_open_q    <= '0;
+      side_pending_q <= '0;
+      side_found_q   <= '0;
+      side_start_q   <= '0;
+      side_sum_q     <= '0;
+      dca_q        <= DCA_MID;
       delay_q      <= '0;
       width_q      <= '0;
       found_q      <= 1'b0;
@@ -402,7 +522,16 @@ module dq_bit import fundq_pkg::*; (
       run_edge_q   <= run_edge_d;
       best_start_q <= best_start_d;
       best_len_q   <= best_len_d;
-      centre_q     <= centre_of(best_start_d, best_len_d);
+      centre_q     <= (!odd_hold_q && sides_found) ? side_sum_q[0][DELAY_BITS:1] : centre_of(best_start_d, best_len_d);
+      side_hist_q    <= side_hist_d;
+      side_primed_q  <= side_primed_d;
+      side_bad_q     <= side_bad_d;
+      side_open_q    <= side_open_d;
+      side_pending_q <= side_pending_d;
+      side_found_q   <= side_found_d;
+      side_start_q   <= side_start_d;
+      side_sum_q     <= side_sum_d;
+      dca_q        <= dca_d;
       delay_q      <= delay_d;
       even_q       <= even_d;
       odd_q        <= odd_d;
@@ -435,6 +564,7 @@ module dq_bit import fundq_pkg::*; (
   end
 
   assign delay_code_o   = delay_q;
+  assign dca_code_o     = dca_q;
   assign trim_o[0]      = even_q;
   assign trim_o[1]      = odd_q;
   assign div_en_o       = cmd_q.div_en;

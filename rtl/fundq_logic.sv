@@ -24,6 +24,7 @@ module fundq_logic import fundq_pkg::*; (
   output logic [NBITS-1:0][1:0][6:0]            trim_o,
   output logic [6:0]                            zq_trim_o,
   output logic [NBITS-1:0][6:0]                 delay_code_o,
+  output logic [NBITS-1:0][DCA_BITS-1:0]        dca_code_o,
   output logic [NBITS-1:0]                      div_en_o,
   output logic                                  dqs_rx_en_o,
   output logic                                  dqs_gate_o,
@@ -67,10 +68,11 @@ module fundq_logic import fundq_pkg::*; (
   logic [TIME_BITS-1:0]                  wake_timeout;
   logic [TIME_BITS-1:0]                  train_timeout;
   logic [DELAY_BITS-1:0]                 min_run;
+  logic                                  odd_hold;
   logic [7:0]                            flush_words;
   logic [NBITS-1:0]                      delay_we;
   logic [NBITS-1:0]                      trim_we;
-  logic [14:0]                           bit_wdata;
+  logic [BIT_WDATA_BITS-1:0]             bit_wdata;
   bit_read_e                             read_sel;
   logic [NBITS-1:0][BIT_RDATA_BITS-1:0]  bit_rdata;
   logic [STATUS_BITS-1:0]                status;
@@ -103,6 +105,7 @@ module fundq_logic import fundq_pkg::*; (
     .traffic_en_o    (traffic_en),
     .traffic_next_o  (traffic_next),
     .tap_o           (tap_o),
+    .odd_hold_o      (odd_hold),
     .zq_step_wait_o  (zq_step_wait),
     .zq_timeout_o    (zq_timeout),
     .offset_words_o  (offset_words),
@@ -360,11 +363,13 @@ module fundq_logic import fundq_pkg::*; (
       .offset_words_i (offset_words),
       .deskew_words_i (deskew_words),
       .min_run_i      (min_run),
+      .odd_hold_i     (odd_hold),
       .delay_we_i     (delay_we[b]),
       .trim_we_i      (trim_we[b]),
       .wdata_i        (bit_wdata),
       .read_sel_i     (read_sel),
       .delay_code_o   (delay_code_o[b]),
+      .dca_code_o     (dca_code_o[b]),
       .trim_o         (trim_o[b]),
       .div_en_o       (div_en_o[b]),
       .rx_valid_o     (rx_valid_o[b]),

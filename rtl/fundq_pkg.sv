@@ -10,8 +10,11 @@ package fundq_pkg;
   localparam int TRIM_BITS  = 7;
   localparam int TIME_BITS  = 16;
   localparam int WORDS_BITS = 8;
+  localparam int DCA_BITS   = 4;
+  localparam int BIT_WDATA_BITS = 20;
 
   localparam logic [DELAY_BITS-1:0] DELAY_CODE_LAST = 7'd127;
+  localparam logic [DCA_BITS-1:0]   DCA_MID         = 4'd8;
   localparam logic [CODE_BITS-1:0]  CODE_MAX        = 6'd63;
 
   // register addresses
@@ -43,6 +46,7 @@ package fundq_pkg;
   localparam int CTRL_IDLE_REQ    = 1;
   localparam int CTRL_WAKE_REQ    = 2;
   localparam int CTRL_TRAFFIC_EN  = 3;
+  localparam int CTRL_ODD_HOLD    = 6;
 
   localparam int STATUS_BUSY           = 0;
   localparam int STATUS_TRAIN_DONE     = 1;

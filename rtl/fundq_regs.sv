@@ -17,6 +17,7 @@ module fundq_regs import fundq_pkg::*; (
   output logic                                  traffic_en_o,
   output logic                                  traffic_next_o,
   output logic [1:0]                            tap_o,
+  output logic                                  odd_hold_o,
   output logic [TIME_BITS-1:0]                  zq_step_wait_o,
   output logic [TIME_BITS-1:0]                  zq_timeout_o,
   output logic [WORDS_BITS-1:0]                 offset_words_o,
@@ -36,7 +37,7 @@ module fundq_regs import fundq_pkg::*; (
   // the bits' own registers, written a cycle later and read through their ports
   output logic [NBITS-1:0]                      delay_we_o,
   output logic [NBITS-1:0]                      trim_we_o,
-  output logic [14:0]                           bit_wdata_o,
+  output logic [BIT_WDATA_BITS-1:0]             bit_wdata_o,
   output bit_read_e                             read_sel_o,
   input  logic [NBITS-1:0][BIT_RDATA_BITS-1:0]  bit_rdata_i,
 
@@ -57,6 +58,7 @@ module fundq_regs import fundq_pkg::*; (
   logic [2:0]                              pulse_q, pulse_d;
   logic                                    traffic_q, traffic_d;
   logic [1:0]                              tap_q, tap_d;
+  logic                                    odd_hold_q, odd_hold_d;
   logic [CODE_BITS-1:0]                    pu_q, pu_d;
   logic [CODE_BITS-1:0]                    pd_q, pd_d;
   logic [TIME_BITS-1:0]                    zq_step_wait_q, zq_step_wait_d;
@@ -110,6 +112,7 @@ module fundq_regs import fundq_pkg::*; (
     pulse_d         = '0;
     traffic_d       = traffic_q;
     tap_d           = tap_q;
+    odd_hold_d      = odd_hold_q;
     pu_d            = pu_q;
     pd_d            = pd_q;
     zq_step_wait_d  = zq_step_wait_q;
@@ -129,6 +132,7 @@ module fundq_regs import fundq_pkg::*; (
           pulse_d   = reg_wdata_i[CTRL_WAKE_REQ:CTRL_TRAIN_START];
           traffic_d = reg_wdata_i[CTRL_TRAFFIC_EN];
           tap_d     = reg_wdata_i[5:4];
+          odd_hold_d = reg_wdata_i[CTRL_ODD_HOLD];
         end
         ADDR_ZQ_CODES: begin
           pu_d = reg_wdata_i[5:0];
@@ -164,6 +168,7 @@ module fundq_regs import fundq_pkg::*; (
       pulse_q         <= '0;
       traffic_q       <= 1'b0;
       tap_q           <= '0;
+      odd_hold_q      <= 1'b0;
       pu_q            <= ZQ_CODE_RESET;
       pd_q            <= ZQ_CODE_RESET;
       zq_step_wait_q  <= ZQ_STEP_WAIT_RESET;
@@ -180,6 +185,7 @@ module fundq_regs import fundq_pkg::*; (
       pulse_q         <= pulse_d;
       traffic_q       <= traffic_d;
       tap_q           <= tap_d;
+      odd_hold_q      <= odd_hold_d;
       pu_q            <= pu_d;
       pd_q            <= pd_d;
       zq_step_wait_q  <= zq_step_wait_d;
@@ -201,7 +207,7 @@ module fundq_regs import fundq_pkg::*; (
     assign trim_we_o[b]  = reg_we_i && reg_addr_i == ADDR_TRIM_BASE + 8'(b);
   end
 
-  assign bit_wdata_o = reg_wdata_i[14:0];
+  assign bit_wdata_o = reg_wdata_i[BIT_WDATA_BITS-1:0];
   always_comb begin
     unique case (reg_addr_i[7:4])
       ADDR_TRIM_BASE[7:4]:  read_sel_o = READ_TRIM;
@@ -228,7 +234,7 @@ module fundq_regs import fundq_pkg::*; (
 
   assign {bit_latency, bit_found, bit_width, bit_delay} = bit_fields;
   assign bit_rdata  = {bit_latency, 1'b0, bit_found, bit_width, 3'd0, 1'b0, bit_latency[3:0], 1'b0, bit_delay};
-  assign trim_rdata = 32'(bit_fields[14:0]);
+  assign trim_rdata = 32'(bit_fields[19:0]);
 
   // Vref table
   logic [VREF_TABLE_SIZE-1:0][CODE_BITS-1:0] vref_table;
@@ -270,7 +276,7 @@ module fundq_regs import fundq_pkg::*; (
   always_comb begin
     rdata_d = '0;
     unique case (read_addr2_q)
-      ADDR_CTRL:          rdata_d = {26'd0, tap_q, traffic_q, 3'b000};
+      ADDR_CTRL:          rdata_d = {25'd0, odd_hold_q, tap_q, traffic_q, 3'b000};
       ADDR_STATUS:        rdata_d = 32'(status_i);
       ADDR_ZQ_CODES:      rdata_d = {18'd0, pd_q, 2'b00, pu_q};
       ADDR_VREF_CODE:     rdata_d = 32'(vref_code_q);
@@ -322,6 +328,7 @@ module fundq_regs import fundq_pkg::*; (
   assign traffic_en_o    = traffic_q;
   assign traffic_next_o  = traffic_d;
   assign tap_o           = tap_q;
+  assign odd_hold_o      = odd_hold_q;
   assign zq_step_wait_o  = zq_step_wait_q;
   assign zq_timeout_o    = zq_timeout_q;
   assign offset_words_o  = offset_words_q;

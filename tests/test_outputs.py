@@ -32,8 +32,8 @@ def test_logic_drives_the_analog_side_from_flops():
     done = run()
     assert done.returncode == 0, done.stderr
     assert figure(done.stdout, "analog_outputs_not_from_flops") == 0
-    # 16 bytes and the strobe byte of 8 bits, 16 x 14 trim bits, 16 x 7 delay bits and the rest
-    assert figure(done.stdout, "analog_outputs") == 528
+    # 16 bytes and the strobe byte of 8 bits, 16 x 14 trim bits, 16 x 7 delay bits, 16 x 4 adjuster bits and the rest
+    assert figure(done.stdout, "analog_outputs") == 592
 
 
 def test_flopped_case_passes(tmp_path):

@@ -14,6 +14,8 @@ module fundq_logic_tb import fundq_pkg::*; ();
   localparam real SyncEdgePs = 4.0;
   localparam int  WakeBoundWords = 750;
   localparam real SlicerNoiseV = 1.0e-3;
+  localparam real OddSplitPs = 12.0;
+  localparam real AlignToleranceUi = 0.05;
 
   // logic ports
   logic                      clk = 1'b0;
@@ -39,6 +41,7 @@ module fundq_logic_tb import fundq_pkg::*; ();
   logic [NBITS-1:0][1:0][6:0] trim;
   logic [6:0]                zq_trim;
   logic [NBITS-1:0][6:0]     delay_code;
+  logic [NBITS-1:0][3:0]     dca_code;
   logic [NBITS-1:0]          div_en;
   logic                      dqs_rx_en;
   logic                      dqs_gate;
@@ -54,6 +57,8 @@ module fundq_logic_tb import fundq_pkg::*; ();
   logic                      open_reference = 1'b0;
   real                       pull_up_scale = 1.0;
   real                       strobe_shift_ps = 0.0;
+  real                       ser_odd_extra_ps = 0.0;
+  bit                        odd_hold = 1'b0;
   logic                      extra_edge = 1'b0;
   longint                    delivered_ui [NBITS];
 
@@ -108,6 +113,7 @@ module fundq_logic_tb import fundq_pkg::*; ();
     .trim_o        (trim),
     .zq_trim_o     (zq_trim),
     .delay_code_o  (delay_code),
+    .dca_code_o    (dca_code),
     .div_en_o      (div_en),
     .dqs_rx_en_o   (dqs_rx_en),
     .dqs_gate_o    (dqs_gate),
@@ -134,6 +140,7 @@ module fundq_logic_tb import fundq_pkg::*; ();
     .trim_i            (trim),
     .zq_trim_i         (zq_trim),
     .delay_code_i      (delay_code),
+    .dca_code_i        (dca_code),
     .div_en_i          (div_en),
     .dqs_rx_en_i       (dqs_rx_en),
     .dqs_gate_i        (dqs_gate),
@@ -143,6 +150,7 @@ module fundq_logic_tb import fundq_pkg::*; ();
     .open_reference_i  (open_reference),
     .pull_up_scale_i   (pull_up_scale),
     .strobe_shift_ps_i (strobe_shift_ps),
+    .ser_odd_extra_ps_i (ser_odd_extra_ps),
     .extra_edge_i      (extra_edge),
     .delivered_ui_o    (delivered_ui)
   );
@@ -271,7 +279,7 @@ module fundq_logic_tb import fundq_pkg::*; ();
   endtask
 
   task automatic write_control(bit start, bit idle, bit wake, bit traffic);
-    write_register(ADDR_CTRL, {26'd0, 2'(tap_setting), traffic, wake, idle, start});
+    write_register(ADDR_CTRL, {25'd0, odd_hold, 2'(tap_setting), traffic, wake, idle, start});
   endtask
 
   function automatic int signed_trim(logic [6:0] code);
@@ -353,6 +361,7 @@ module fundq_logic_tb import fundq_pkg::*; ();
     real residual_v;
     real step_v;
     real worst_offset_ps = 0.0;
+    real worst_apart_ps = 0.0;
     real worst_residual_v = 0.0;
     int far_bits = 0;
     int loose_trims = 0;
@@ -400,11 +409,14 @@ module fundq_logic_tb import fundq_pkg::*; ();
     // sampling points
     for (int b = 0; b < NBITS; b++) begin
       real width_ps;
+      real sides_ps [2];
+      real apart_ps;
       read_register(ADDR_BIT_BASE + 8'(b), value);
       u_model.u_channel.eye_profile(b);
       for (int side = 0; side < 2; side++) begin
         real offset_ps = u_model.sample_offset_ps(b, side, width_ps);
         real magnitude_ps = offset_ps < 0 ? -offset_ps : offset_ps;
+        sides_ps[side] = offset_ps;
         if (magnitude_ps > worst_offset_ps) worst_offset_ps = magnitude_ps;
         if (magnitude_ps > CentreToleranceUi * fundq_params::ui_ps) begin
           far_bits++;
@@ -412,6 +424,9 @@ module fundq_logic_tb import fundq_pkg::*; ();
                    case_name, b, side, value[6:0], offset_ps, width_ps);
         end
       end
+      apart_ps = sides_ps[1] - sides_ps[0];
+      if (apart_ps < 0) apart_ps = -apart_ps;
+      if (apart_ps > worst_apart_ps) worst_apart_ps = apart_ps;
       if (report) begin
         figure($sformatf("delay_code_%0d", b), value[6:0]);
         figure($sformatf("slip_%0d", b), value[11:8]);
@@ -419,8 +434,24 @@ module fundq_logic_tb import fundq_pkg::*; ();
         figure($sformatf("run_found_%0d", b), value[22]);
       end
     end
-    check({prefix, "sampling_point"}, far_bits == 0,
-          $sformatf("%0d of 32 slicers beyond 0.1 UI of the eye centre, worst %.1f ps", far_bits, worst_offset_ps));
+    if (case_name != "odd_split_hold")
+      check({prefix, "sampling_point"}, far_bits == 0,
+            $sformatf("%0d of 32 slicers beyond 0.1 UI of the eye centre, worst %.1f ps", far_bits, worst_offset_ps));
+
+    // each bit's two slicers at their own centres, the odd one moved by its adjuster
+    for (int b = 0; b < NBITS; b++) begin
+      read_register(ADDR_TRIM_BASE + 8'(b), value);
+      if (report) figure($sformatf("dca_code_%0d", b), value[19:16]);
+    end
+    figure("even_odd_apart_ps", worst_apart_ps);
+    if (case_name == "odd_split_hold")
+      check({prefix, "even_odd_apart"}, worst_apart_ps > AlignToleranceUi * fundq_params::ui_ps,
+            $sformatf("adjusters held at mid-scale, worst bit's slicers %.1f ps apart from their own centres",
+                      worst_apart_ps));
+    else if (case_name == "odd_split")
+      check({prefix, "even_odd_alignment"}, worst_apart_ps <= AlignToleranceUi * fundq_params::ui_ps,
+            $sformatf("worst bit's slicers %.1f ps apart from their own centres, %.1f ps allowed", worst_apart_ps,
+                      AlignToleranceUi * fundq_params::ui_ps));
   endtask
 
   // errors of a self-seeded PRBS7 check, seeded from the first seven bits received
@@ -712,7 +743,7 @@ module fundq_logic_tb import fundq_pkg::*; ();
     if (!$value$plusargs("wake_row_ns=%f", wake_row_ns) && case_name == "wake_drift")
       $fatal(1, "fundq_logic_tb: the wake_drift case needs +wake_row_ns");
     if (!(case_name inside {"cold", "train", "phase", "open_reference", "saturated", "retrain", "forced_code",
-                            "silent_bit", "wake_drift"}))
+                            "silent_bit", "wake_drift", "odd_split", "odd_split_hold"}))
       $fatal(1, "fundq_logic_tb: unknown case %s", case_name);
     u_model.load(params);
     $display("case %s start, parameters %s, seed %0d, tap %0d", case_name, params, seed, tap_setting);
@@ -722,6 +753,14 @@ module fundq_logic_tb import fundq_pkg::*; ();
     // set up the case
     trains = !(case_name inside {"open_reference", "saturated"});
     if (case_name == "phase") strobe_shift_ps = phase_ps;
+
+    // The strobe's odd UIs leave OddSplitPs late in all, so that each odd slicer samples
+    // that much later in its own eye than the even one, on top of the corner's own split.
+    if (case_name inside {"odd_split", "odd_split_hold"}) begin
+      ser_odd_extra_ps = OddSplitPs - fundq_params::ser_odd_ps[1];
+      odd_hold = case_name == "odd_split_hold";
+      $display("note %s: strobe odd UIs moved %.1f ps", case_name, ser_odd_extra_ps);
+    end
     if (case_name == "wake_drift") spread_phases();
     if (case_name == "open_reference") begin
       open_reference = 1'b1;
@@ -748,15 +787,15 @@ module fundq_logic_tb import fundq_pkg::*; ();
       if (case_name == "silent_bit") check_silent_bit();
       if (case_name == "wake_drift") check_wake_drift();
     end else begin
-      figure(case_name == "phase" ? "train_us" : "train_cold_us", train_ps * 1e-6);
+      figure(case_name inside {"phase", "odd_split", "odd_split_hold"} ? "train_us" : "train_cold_us", train_ps * 1e-6);
       check("train_done", status[STATUS_TRAIN_DONE] && !status[STATUS_CAL_FAIL] && !status[STATUS_TIMEOUT] &&
             !status[STATUS_DESKEW_FAIL], $sformatf("STATUS 0x%03x after %.2f us", status, train_ps * 1e-6));
-      if (case_name != "phase") begin
+      if (case_name inside {"cold", "train"}) begin
         for (int b = 0; b < NBITS; b++) if (cal_words[b] == 0) quiet_bits++;
         check("offset_words", quiet_bits == 0, $sformatf("%0d of 16 bits got no word during offset calibration", quiet_bits));
       end
       check_training("", case_name != "phase");
-      if (case_name != "phase") begin
+      if (case_name inside {"cold", "train"}) begin
         check_traffic("prbs_traffic", TrafficWords);
         check_wakes(case_name == "cold");
       end

@@ -150,6 +150,7 @@ module block_assertions_tb;
     .trim_i            ('0),
     .zq_trim_i         (7'd0),
     .delay_code_i      ('0),
+    .dca_code_i        ({2{4'd8}}),
     .div_en_i          (2'b00),
     .dqs_rx_en_i       (1'b0),
     .dqs_gate_i        (1'b0),
@@ -159,6 +160,7 @@ module block_assertions_tb;
     .open_reference_i  (1'b0),
     .pull_up_scale_i   (1.0),
     .strobe_shift_ps_i (0.0),
+    .ser_odd_extra_ps_i (0.0),
     .extra_edge_i      (1'b0),
     .delivered_ui_o    (slice_delivered)
   );

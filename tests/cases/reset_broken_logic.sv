@@ -24,6 +24,7 @@ module fundq_logic import fundq_pkg::*; (
   output logic [NBITS-1:0][1:0][6:0]            trim_o,
   output logic [6:0]                            zq_trim_o,
   output logic [NBITS-1:0][6:0]                 delay_code_o,
+  output logic [NBITS-1:0][3:0]                 dca_code_o,
   output logic [NBITS-1:0]                      div_en_o,
   output logic                                  dqs_rx_en_o,
   output logic                                  dqs_gate_o,
