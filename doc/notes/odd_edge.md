@@ -49,6 +49,8 @@ The adjuster is not yet a signoff cell, so benches/lane.sp and benches/char_dca.
 
 During the sweep every adjuster stands at code 8. Beside the bit's PRBS7 checker, each bit checks the even bits and the odd bits of each counted word against their own past. The sequence taken every other bit is the same PRBS7 sequence, so each slicer's bits follow the recurrence alone, and the check needs no seed. This matters because the bit's checker seeds from both slicers' bits: an error of one slicer during seeding shows as errors on both, so its flags cannot tell the slicers apart. For each slicer, deskew keeps its own run of passing codes that holds the bit's widest run, as the sum of its first and last codes. The bit's code is then the even slicer's centre, and the adjuster code is 8 plus 5/8 of the odd centre less the even centre in half codes, rounded and held to 0 to 15. A split of more than a whole range beyond the adjuster's pairs runs of different UIs. The bit then keeps the centre of its own run and the adjuster stays at 8, as it does when you set CTRL odd_hold.
 
+The addition is not small. A plain Yosys mapping of dq_bit onto the kit's slow RVT libraries (synth, dfflibmap and abc, not the flow) gives 2,225 cells for the logic before the adjuster (03f8396) and 2,627 with it, 402 more. About 60 of them are flops: the two 7-bit histories, each slicer's run start and centre sum, the adjuster code and the wider write data. The flow itself was not run.
+
 ## Model
 
 The slicer samples its pad voltage at the line's edge plus dca_even_ps (even slicer) or dca_odd_ps at the bit's code (odd slicer), plus its clock-to-sample delay. The slice model asserts the code range. div8 and the demux8 instances in the model still run on the line's edges, so the odd demux8's shift against ck8 (at most the adjuster's range) is not modelled.
@@ -63,7 +65,7 @@ Two cases move the strobe's odd UIs so that the odd slicers sample 12 ps later i
 | ss | 3.9 ps | 3 to 6 | 9.2 ps |
 | ff | 1.5 ps | 0 to 2 | 10.8 ps |
 
-These come from the model (Verilator, seed 3) on the parameter files of commit c72873d, with `python3 -m fundq.model logic --params model/params/C.txt`. The whole logic bench passes at tt (0 failures). At ff one check fails, wake_drift.phases_spread: the bench places ck8 4 ps either side of the word clock's edge for bits 0 and 8, and both landed after it (8.2 and 0.2 ps), where the logic before the adjuster leaves one on each side with the same parameter file. No word was lost; the cause is open. At ss every trained case fails its model assertions (see below), and phase_ss_1 puts one slicer 8.4 ps from its centre against 8.3 ps.
+These come from the model (Verilator, seed 3) on the parameter files of commit c72873d, with `python3 -m fundq.model logic --params model/params/C.txt`. The two cases add 7.3 CPU s to the bench, which took 94.7 CPU s at tt with its build. The whole logic bench passes at tt (0 failures). At ff one check fails, wake_drift.phases_spread: the bench places ck8 4 ps either side of the word clock's edge for bits 0 and 8, and both landed after it (8.2 and 0.2 ps), where the logic before the adjuster leaves one on each side with the same parameter file. No word was lost; the cause is open. At ss every trained case fails its model assertions (see below), and phase_ss_1 puts one slicer 8.4 ps from its centre against 8.3 ps.
 
 ## Failure: the strobe's low phase at ss
 
