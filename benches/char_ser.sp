@@ -1,7 +1,8 @@
-characterisation: serializer jitter and odd-UI shift, DQ main and post and DQS streams
+characterisation: serializer jitter and odd-UI shift, DQ main and post streams and the DQS pair
 .include header.spice
 .include cells.spice
 .include kitcells.spice
+.include circuits/driver.sp
 .include mismatch.spice
 .include ser_stimulus.spice
 
@@ -46,6 +47,27 @@ Cwp270s ph270s 0 '0.15f*wirescale*cscale'
 Xsers  s0 s1 s2 s3 s4 s5 s6 s7 cks ckbs sq0 sq1 sq2 sq3 vser 0 ser2to1_xsers
 Xmains sq0 sq1 sq2 sq3 ph0s ph90s ph180s ph270s sdat sq1r vser 0 ser4to1_xmains
 
+* DQS and DQSB pre-drivers and drivers as in the lane, into bench terminations
+Vq vddq 0 {vdd}
+Xpres  sdat 0
++ vser vser vser vser vser vser 0
++ vser vser vser vser vser vser 0
++ 0 0 0 0 0 0 0
++ sgp0 sgp1 sgp2 sgp3 sgp4 sgp5 sgp6 sgn0 sgn1 sgn2 sgn3 sgn4 sgn5 sgn6 vser 0 predriver_xpres
+Xdrvs  sgp0 sgp1 sgp2 sgp3 sgp4 sgp5 sgp6 sgn0 sgn1 sgn2 sgn3 sgn4 sgn5 sgn6
++ cpu0 cpu1 cpu2 cpu3 cpu4 cpu5 cpd0 cpd1 cpd2 cpd3 cpd4 cpd5 dqs_tx vddq 0 driver_xdrvs
+Xpresb  0 sdat
++ vser vser vser vser vser vser 0
++ vser vser vser vser vser vser 0
++ vser vser vser vser vser vser vser
++ sbgp0 sbgp1 sbgp2 sbgp3 sbgp4 sbgp5 sbgp6 sbgn0 sbgn1 sbgn2 sbgn3 sbgn4 sbgn5 sbgn6 vser 0 predriver_xpresb
+Xdrvsb  sbgp0 sbgp1 sbgp2 sbgp3 sbgp4 sbgp5 sbgp6 sbgn0 sbgn1 sbgn2 sbgn3 sbgn4 sbgn5 sbgn6
++ cpu0 cpu1 cpu2 cpu3 cpu4 cpu5 cpd0 cpd1 cpd2 cpd3 cpd4 cpd5 dqsb_tx vddq 0 driver_xdrvsb
+Xpad_dqs_tx  dqs_tx  pad
+Xpad_dqsb_tx dqsb_tx pad
+Rterm_dqs  dqs_tx  vddq 50
+Rterm_dqsb dqsb_tx vddq 50
+
 * load each output like the pre-driver input
 Xload_dout0 0 vbench dout dout_load0 INVx2_ASAP7_75t_R
 Xload_dout1 0 vbench dout dout_load1 INVx2_ASAP7_75t_R
@@ -53,17 +75,10 @@ Xload_dout2 0 vbench dout dout_load2 INVx2_ASAP7_75t_R
 Xload_dpost0 0 vbench dpost dpost_load0 INVx2_ASAP7_75t_R
 Xload_dpost1 0 vbench dpost dpost_load1 INVx2_ASAP7_75t_R
 Xload_dpost2 0 vbench dpost dpost_load2 INVx2_ASAP7_75t_R
-* sdat feeds the DQS and the DQSB pre-drivers
-Xload_sdat0 0 vbench sdat sdat_load0 INVx2_ASAP7_75t_R
-Xload_sdat1 0 vbench sdat sdat_load1 INVx2_ASAP7_75t_R
-Xload_sdat2 0 vbench sdat sdat_load2 INVx2_ASAP7_75t_R
-Xload_sdat3 0 vbench sdat sdat_load3 INVx2_ASAP7_75t_R
-Xload_sdat4 0 vbench sdat sdat_load4 INVx2_ASAP7_75t_R
-Xload_sdat5 0 vbench sdat sdat_load5 INVx2_ASAP7_75t_R
 
 .options reltol=1e-3
 .control
-save time v(dout) v(dpost) v(sdat) v(dout_load0) v(sdat_load0)
+save time v(dout) v(dpost) v(sdat) v(dout_load0) v(dqs_tx) v(dqsb_tx)
 run
 write ser.raw
 rusage time

@@ -1262,9 +1262,13 @@ SER_OFFSET = 110
 SER_TMAX = 2e-12
 # the strobe pattern, high in the even UIs
 SER_STROBE = [1, 0] * 4
-# the DQ and the DQS serializers under their lane names, so that they take the lane's draw
+# the DQ serializers and the DQS transmitter under their lane names, so that they take the lane's draw
 SER_INSTANCES = [("xser", "ser2to1"), ("xmain", "ser4to1"), ("xpost", "ser4to1"),
-                 ("xsers", "ser2to1"), ("xmains", "ser4to1")]
+                 ("xsers", "ser2to1"), ("xmains", "ser4to1"), ("xpres", "predriver"), ("xdrvs", "driver"),
+                 ("xpresb", "predriver"), ("xdrvsb", "driver")]
+# pull-down and pull-up codes of the DQS drivers, the first lane's codes of each process
+SER_DRIVER_CODES = {"tt": (24, 18), "ss": (50, 45), "ff": (8, 6)}
+DRIVER_CIRCUIT = spice.ROOT / "circuits" / "driver.sp"
 
 
 def ser_stimulus(corner):
@@ -1289,10 +1293,14 @@ def ser_stimulus(corner):
                                                 for n in range(count)]
         lines.append(pwl_levels(f"Bd{bit}", f"d{bit}_s", invert(levels), vdd, SER_EDGE))
 
-    # the DQS serializer's byte is tied as in the lane
+    # the DQS serializer's byte and the drivers' codes are tied as in the lane
     strobe = bitorder.bytes_for_stream(SER_STROBE * 4)[1]
     for bit in range(8):
         lines.append(f"Vs{bit} s{bit} 0 {vdd if strobe >> bit & 1 else 0}")
+    pd, pu = SER_DRIVER_CODES[corner.process]
+    for bit in range(6):
+        lines.append(f"Vcpd{bit} cpd{bit} 0 {vdd if pd >> bit & 1 else 0}")
+        lines.append(f"Vcpu{bit} cpu{bit} 0 {0 if pu >> bit & 1 else vdd}")
     stop = SER_T0 + (count * 8 + 4) * SER_UI
     lines.append(f".tran {SER_TMAX * 1e12:g}p {stop * 1e9:.4f}n 0 {SER_TMAX * 1e12:g}p uic")
     return "\n".join(lines) + "\n", bits
@@ -1346,36 +1354,41 @@ def measure_ser(corner, folder):
     """Jitter and odd-UI shift of the DQ and DQS serializers on the lane's draw."""
     from fundq import bitorder, mismatch, raw
     folder = spice.prepare(folder, corner)
-    text, _ = mismatch.draw((folder / "cells.spice").read_text(), SER_INSTANCES, seed())
+    library = (folder / "cells.spice").read_text() + "\n" + DRIVER_CIRCUIT.read_text()
+    text, _ = mismatch.draw(library, SER_INSTANCES, seed())
     (folder / "mismatch.spice").write_text(text)
     stimulus, bits = ser_stimulus(corner)
     (folder / "ser_stimulus.spice").write_text(stimulus)
     spice.log(f"characterise: serializers, {8 * SER_BYTES} bits at {corner.name}")
     spice.run(spice.ROOT / "benches" / "char_ser.sp", folder, expect=["ser_done"])
-    names = ["dout", "dpost", "dout_load0", "sdat_load0"]
+    names = ["dout", "dpost", "dout_load0", "dqs_tx", "dqsb_tx"]
     wave = raw.read_raw(folder / "ser.raw", names=[f"v({name})" for name in names])
     t = wave["time"].real
+    # the DQS pair's difference, centred on the threshold that stream_timing uses
+    streams = {name: wave[f"v({name})"].real for name in names[:3]}
+    streams["dqs_pair"] = wave["v(dqs_tx)"].real - wave["v(dqsb_tx)"].real + corner.vdd / 2
     start = SER_T0 + (bitorder.LATENCY_UI + 8 * SER_LEAD_BYTES - 2) * SER_UI
     expected = bits[8 * SER_LEAD_BYTES:8 * (SER_LEAD_BYTES + SER_BYTES)]
     strobe = SER_STROBE * SER_BYTES
     invert = lambda stream: [1 - bit for bit in stream]
 
-    # Jitter is read on the serializer's output, the odd shift behind a load inverter.
-    # At ss the output can stall near mid-swing when the windows hand over, so the
-    # crossing at VDD/2 moves with a threshold that the pre-driver does not share.
+    # Jitter is read on the serializer's output, the DQ odd shift behind a load inverter
+    # and the DQS one at the pair's crossing at the pads. At ss the serializer's output
+    # can stall near mid-swing when the windows hand over, so a crossing at VDD/2 there
+    # moves with a threshold that the pre-driver does not share.
     figures = {}
     for name, shift, sent in (("dout", 0, expected), ("dpost", 1, expected),
-                              ("dout_load0", 0, invert(expected)), ("sdat_load0", 0, invert(strobe))):
+                              ("dout_load0", 0, invert(expected)), ("dqs_pair", 0, strobe)):
         first = SER_T0 + (bitorder.LATENCY_UI + 8 * SER_LEAD_BYTES + shift) * SER_UI
         try:
-            found = stream_timing(t, wave[f"v({name})"].real, corner.vdd, sent, first, start)
+            found = stream_timing(t, streams[name], corner.vdd, sent, first, start)
         except spice.SimulationError as error:
             raise spice.SimulationError(f"{name}: {error}")
         figures[f"{name}_jitter_pp_ps"] = found["jitter_pp_ps"]
         figures[f"{name}_odd_ps"] = found["odd_ps"]
     figures["ser_jitter_pp_ps"] = figures["dout_jitter_pp_ps"]
     figures["ser_odd_dq_ps"] = figures["dout_load0_odd_ps"]
-    figures["ser_odd_dqs_ps"] = figures["sdat_load0_odd_ps"]
+    figures["ser_odd_dqs_ps"] = figures["dqs_pair_odd_ps"]
     return figures
 
 
@@ -1638,9 +1651,9 @@ def measure(corner, folder):
     figures.update(results["rxdig"])
     values["ser_jitter_pp_ps"] = results["ser"]["ser_jitter_pp_ps"]
     values["ser_odd_ps"] = [results["ser"]["ser_odd_dq_ps"], results["ser"]["ser_odd_dqs_ps"]]
-    notes.append(f"ser_odd_ps is how much later the odd UIs of the byte leave than the even ones, DQ then DQS, "
-                 f"behind a pre-driver's load inverter, from {8 * SER_BYTES} bits of PRBS7 and of the strobe pattern on "
-                 f"the lane's draw of "
+    notes.append(f"ser_odd_ps is how much later the odd UIs of the byte leave than the even ones, DQ behind a "
+                 f"pre-driver's load inverter and DQS at the pair's crossing at the pads, from {8 * SER_BYTES} bits of "
+                 f"PRBS7 and of the strobe pattern on the lane's draw of "
                  f"{', '.join(name for name, _ in SER_INSTANCES)}; ser_jitter_pp_ps still holds that shift")
     figures.update(results["ser"])
     dca, dca_figures_found = results["dca"]
