@@ -4,17 +4,17 @@ The even and the odd slicer of a bit share one delay code, so a duty-cycle error
 
 ## Serializer odd-UI shift
 
-The characterisation now runs the DQ and the DQS serializers on the lane's mismatch draw (instances xser, xmain, xpost, xsers and xmains, the names they have in the lane). The DQS serializer has clock buffers of its own and its byte tied to the strobe pattern, as in the lane. ser_odd_ps holds how much later the odd UIs of a byte leave than the even ones, DQ first and DQS second. The shift is read behind a load inverter, because at ss the serializer output stalls near mid-swing while one window hands over to the next, and a crossing at VDD/2 there moves with a threshold that the pre-driver does not share.
+The characterisation now runs the DQ serializers and the DQS transmitter on the lane's mismatch draw (instances xser, xmain, xpost, xsers, xmains, xpres, xdrvs, xpresb and xdrvsb, the names they have in the lane). The DQS serializer has clock buffers of its own and its byte tied to the strobe pattern, and it drives the DQS and DQSB pre-drivers and drivers into 50 Ω bench terminations at the first lane's driver codes, as in the lane. ser_odd_ps holds how much later the odd UIs of a byte leave than the even ones, DQ first and DQS second. The DQ shift is read behind a load inverter on the serializer's output, the DQS shift at the crossing of the pair at the pads.
 
 In the model, every odd UI of a DQ lane is launched ser_odd_ps[0] late and every odd UI of the strobe ser_odd_ps[1] late. These two shifts act differently. A late odd DQ UI lengthens the even UI before it and shortens itself, so both eye centres move by half the shift and only the eye widths differ. A late odd strobe UI moves the odd slicer's clock edge alone, and this is the split that the adjuster removes.
 
 | corner | DQ odd shift | DQS odd shift | DQ jitter p-p |
 |---|---|---|---|
-| tt | -0.53 ps | 2.19 ps | 3.91 ps |
-| ss | -1.64 ps | 17.68 ps | 7.27 ps |
-| ff | -0.04 ps | 0.12 ps | 4.43 ps |
+| tt | -0.53 ps | 0.28 ps | 3.90 ps |
+| ss | -1.64 ps | 3.16 ps | 7.28 ps |
+| ff | -0.04 ps | -0.42 ps | 4.43 ps |
 
-These are schematic figures from `python3 -m fundq.characterise --corner C` at commit c72873d, seed 1, wirescale 1. ser_jitter_pp_ps is still read on the serializer output and still holds the shift, so the model's spread is a little pessimistic.
+These are schematic figures from `python3 -m fundq.characterise --corner C` at commit 0a53aba, seed 1, wirescale 1. ser_jitter_pp_ps is still read on the serializer output and still holds the shift, so the model's spread is a little pessimistic.
 
 ## Adjuster circuit
 
@@ -41,7 +41,7 @@ The characterisation runs benches/char_dca.sp on the lane's draw of xdca. Kit in
 | odd less even at code 8, rising | -1.11 ps | -1.61 ps | -0.80 ps |
 | odd less even at code 8, falling | +0.39 ps | +0.54 ps | +0.37 ps |
 
-Shifts are against the even side's delay. The figures come from the same characterisation runs as the table above (schematic, commit c72873d, seed 1, wirescale 1). One delay code is 1.18 to 1.21 adjuster steps at the three corners.
+Shifts are against the even side's delay. The figures come from the same characterisation runs as the table above (schematic, commit 0a53aba, seed 1, wirescale 1), and the runs of c72873d gave the same. One delay code is 1.18 to 1.21 adjuster steps at the three corners.
 
 The adjuster is not yet a signoff cell, so benches/lane.sp and benches/char_dca.sp include circuits/dca.sp themselves, and the characterisation and the lane draw its mismatch from that file.
 
@@ -65,11 +65,13 @@ Two cases move the strobe's odd UIs so that the odd slicers sample 12 ps later i
 | ss | 3.9 ps | 3 to 6 | 9.2 ps |
 | ff | 1.5 ps | 0 to 2 | 10.8 ps |
 
-These come from the model (Verilator, seed 3) on the parameter files of commit c72873d, with `python3 -m fundq.model logic --params model/params/C.txt`. The two cases add 7.3 CPU s to the bench, which took 94.7 CPU s at tt with its build. The whole logic bench passes at tt (0 failures). At ff one check fails, wake_drift.phases_spread: the bench places ck8 4 ps either side of the word clock's edge for bits 0 and 8, and both landed after it (8.2 and 0.2 ps), where the logic before the adjuster leaves one on each side with the same parameter file. No word was lost; the cause is open. At ss every trained case fails its model assertions (see below), and phase_ss_1 puts one slicer 8.4 ps from its centre against 8.3 ps.
+These come from the model (Verilator, seed 3) on the parameter files of commit 0a53aba, with `python3 -m fundq.model logic --params model/params/C.txt`, 96 checks at each corner. The two cases add 7.3 CPU s to the bench, which took 55.5 CPU s at tt with its build. In the cold case the trained adjuster codes are 7 to 10 at tt, 7 to 9 at ss and 8 to 11 at ff, and the worst bit's slicers sit 4.0 ps (tt), 2.6 ps (ss) and 2.6 ps (ff) apart against their own centres.
 
-## Failure: the strobe's low phase at ss
+The whole logic bench passes at tt and ff. At ss one check fails, wake_drift.phases_spread, a check that the bench itself placed ck8 on both sides of the word clock's edge: bits 0 and 8 landed 1.4 and 9.4 ps before it, none after. No word was lost. On the parameter files of c72873d the same check failed at ff instead (8.2 and 0.2 ps, both after), while the logic before the adjuster met it there. The bench sets each bit's ck8 delay from the edge after deskew's final restart, so it depends on the trained codes. The cause is open.
 
-With the DQS serializer's 17.7 ps odd shift in the model at ss, the strobe is high for about 101 ps and low for about 66 ps. At every trained case at ss, slicer.clock_phase fires (a reset phase of 62.2 ps against 0.75 UI, 62.5 ps), about 38,000 times a case. The adjuster moves both edges of the odd clock together, so it cannot lengthen a phase. The cause is in the DQS serializer at ss: without any mismatch its odd shift is 22.7 ps, and on seed 7 it is 5.8 ps (char_ser runs outside signoff at ss, wirescale 1). The serializer's windows hand over slowly enough at ss that its output stalls near mid-swing between UIs. This is open. The fix belongs in ser4to1, and a transistor lane at ss should confirm the strobe duty that the char bench shows.
+## Failure: the DQS shift read on the serializer's output
+
+The first version read the DQS shift behind a load inverter on the serializer's output, like the DQ one. At ss it gave 17.7 ps on the lane's draw (22.7 ps with no mismatch, 5.8 ps on seed 7). In the model that made the strobe high for about 101 ps and low for about 66 ps, and every trained case at ss fired slicer.clock_phase (a phase of 62.2 ps against 0.75 UI, 62.5 ps) about 38,000 times. The cause was the point of measurement: at ss the serializer's output swings only 0.20 to 0.58 V with the strobe pattern and stalls near mid-swing while one window hands over to the next, so its crossing moves with the threshold of whatever reads it. A run of the DQS transmitter alone at ss (serializer, both pre-drivers and drivers, 50 Ω terminations, seed 1) gave 3.4 ps at the crossing of the pair at the pads. The fix reads the DQS shift there, in the characterisation's own bench, which gives 3.16 ps at ss. The serializer's slow hand-over at ss remains, and the pre-driver's threshold now decides how much of it reaches the pads.
 
 ## What was not run
 
