@@ -228,7 +228,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - The strobe wire is 100 Ω and 20 fF and stays at 1x with doubled wires. At 200 fF and ss, dqs_rx never settled.
      - high
      - R and C from a floorplan estimate scaled with wirescale, and repeaters or a tree sized at ss with doubled wires.
-     - not built; item strobe_wire
+     - ``circuits/dqs_tree.sp`` (strobe-wire notes): blocks and lane at tt, ss and ff in CI; blocks at ss at 1x and lane at ss on 177b973 (0 errors in 256 bits); the doubled-wire study not rerun, item wires2x_stale
    * - T4
      - The strobe path sees one mismatch draw only, while its smallest step is 0.77 to 0.95 ps and dqs_rx's duty-cycle error is about 2.5 ps sigma by estimate.
      - medium
@@ -293,7 +293,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - The even and odd slicers of a bit can sample 12.5 ps apart on another draw, and the model does not see it.
      - high
      - Serializer duty-cycle error into the model and a fine odd-edge adjustment per bit, trained by deskew.
-     - not built; item slicer_phase_split
+     - ``circuits/dca.sp``, ``ser_odd_ps`` and the adjuster tables in the model, deskew's per-slicer runs (odd-edge notes); logic-bench cases odd_split and odd_split_hold; lane at ss, row mask_width_ss; the held-out draw not run, item slicer_phase_split
    * - Q1
      - Rescaling cold to hot pushes early codes below 0.
      - high
@@ -408,5 +408,5 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - At doubled wires and ss, div8's word clock crowds demux8's load.
      - high
      - Restore demux8's load clearance at 2x.
-     - not built; item demux8_clearance_2x
+     - demux8 samples div8's early word clock ck8e on the rising strobe (demux8 notes): blocks at ss with wirescale 2 on seed 1 (margin 26.25 ps) and the held-out seed 3 (24.75 ps), 0 of 10 training checks failed; the 16 seeds at 2x not run, item blocks_seeds_2x
 

@@ -90,7 +90,7 @@ def training_figures(result):
     figures["training_failed_checks"] = len(failed)
     codes = {"pu": int(result["code_pu"]), "pd": int(result["code_pd"])}
     for key, name in (("vref_code", "vref"), ("trim_even_0", "trim_even"), ("trim_odd_0", "trim_odd"),
-                      ("delay_code_0", "delay"), ("slip_0", "slip")):
+                      ("delay_code_0", "delay"), ("slip_0", "slip"), ("dca_code_0", "dca")):
         if key in result:
             codes[name] = int(result[key])
     return figures, codes

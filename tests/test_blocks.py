@@ -8,7 +8,7 @@ from fundq.spice import SimulationError
 
 def result(**extra):
     found = {"train_cold_us": 11.3, "wake_ns": 21.3, "code_pu": 22, "code_pd": 24, "vref_code": 32,
-             "trim_even_0": 5, "trim_odd_0": 70, "delay_code_0": 19, "slip_0": 15, "bound": 0.0,
+             "trim_even_0": 5, "trim_odd_0": 70, "delay_code_0": 19, "slip_0": 15, "dca_code_0": 6, "bound": 0.0,
              "checks": 10.0, "failed_checks": []}
     found.update(extra)
     return found
@@ -19,7 +19,7 @@ def test_clean_training_counts_no_failure():
     figures, codes = blocks.training_figures(result())
     assert figures["training_failed_checks"] == 0
     assert figures["training_checks"] == 10
-    assert codes["pd"] == 24 and codes["delay"] == 19
+    assert codes["pd"] == 24 and codes["delay"] == 19 and codes["dca"] == 6
 
 
 @pytest.mark.parametrize("failed", [

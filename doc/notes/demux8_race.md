@@ -45,3 +45,5 @@ The blocks bench over the offset bench's first six draws at ss with doubled wire
 At ss with doubled wires the model's strobe high time of about 71 ps (the failing run's copy of ck8 at 65.3 ps stood 5.6 ps before its falling clock) now stands about 14 ps above the 57.1 ps at which the even word would load late, where the old circuit left about 6 ps. The early ck8 comes up to 26 ps after ck8 and still lies more than 80 ps before the next sampling edge. The model gives it ck8's delay. At the nominal high time the new demux8 kept its words together at tt, ss and ff. The crossed-corner study's div8 and demux8 bench (`benches/rxdig.sp`) found no bit changing within 300 ps of ck8 at tt, ss and ff.
 
 The search's even slicer data moves with the shortened high time, to at most half of it after the rising edge. With the data at a fixed 40 ps, a high time near 40 ps would put the data change on the even shift edge itself and part the words for a reason that has nothing to do with demux8's load.
+
+The odd-edge adjuster (odd-edge notes) now sits between the line and these clocks. div8 and the even demux8 take its even output and `cks` its odd output, so `cks` moves against div8's clock with the adjuster's code, by -18.9 to +14.2 ps at ss. The characterisation's testbench has no adjuster, so the margins above hold at code 8 only.

@@ -1,6 +1,6 @@
 # Strobe receive path
 
-The forwarded DQS pair enters dqs_rx, which drives the strobe tree across the slice (Strobe tree note). Each bit has its own delay_line at a leaf of the tree. The line's out clocks the even slicer, the even demux8 and div8, and its outb clocks the odd slicer and the odd demux8. div8 makes the 750 MHz word clock ck8 from out, and both demux8 instances of the bit hand their words to the FIFO on ck8.
+The forwarded DQS pair enters dqs_rx, which drives the strobe tree across the slice (Strobe tree note). Each bit has its own delay_line at a leaf of the tree, followed by its odd-edge adjuster (odd-edge notes). The adjuster's even output (out below) clocks the even slicer, the even demux8 and div8, and its odd output (outb) clocks the odd slicer and the odd demux8. div8 makes the 750 MHz word clock ck8 from out, and both demux8 instances of the bit hand their words to the FIFO on ck8.
 
 ## Clock edges
 
@@ -11,13 +11,14 @@ Every edge below is an edge of the bit's own delay-line output. T is one strobe 
 | even slicer | out rising | evaluates the even bit |
 | odd slicer | outb rising (out falling) | evaluates the odd bit |
 | div8 | out rising | synchroniser and Johnson counter advance, ck8 follows after the flop and buffer delay |
-| even demux8 | out falling | shifts d in, samples ck8 |
+| even demux8 | out falling | shifts d in, retimes div8's early word clock ck8e |
 | even demux8 | out rising | loads the word, once in eight cycles |
-| odd demux8 | outb falling (out rising) | shifts d in, samples ck8 |
+| odd demux8 | outb falling (out rising) | shifts d in, retimes ck8e |
 | odd demux8 | outb rising (out falling) | loads the word, once in eight cycles |
+| both demux8 | outb rising | sample ck8e |
 | FIFO | ck8 rising | takes both words |
 
-Each demux8 samples ck8 on its shift edge into two flops and loads its word register on the next rising edge of its own ck after it has seen ck8 fall. The load enable comes from flops only, so it is stable for a whole half cycle on either side of the load edge, and the word register never samples ck8 itself. The even demux8 samples ck8 half a period after div8 changes it. The odd demux8 samples ck8 on the out rising edge that launches it, so its hold margin is the clock-to-ck8 delay of div8 (about five gate delays) less the out-to-outb skew of the delay line (2 ps or less).
+Each demux8 samples div8's early word clock ck8e, which leads ck8 by one strobe cycle, on the rising edge of outb, retimes it on its own shift edge, and loads its word register on the next rising edge of its own clock. The load enable comes from flops only, and the word register never samples a word clock itself. The demux8 notes give the race that this replaced.
 
 With ck8 rising after out edge 0, the even word loads on out edge 5 and the odd word half a period later. The FIFO must take the words on the ck8 rising edge, about 2.4 T after the odd load and 5 T before the next one.
 
