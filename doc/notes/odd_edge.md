@@ -67,7 +67,7 @@ Two cases move the strobe's odd UIs so that the odd slicers sample 12 ps later i
 
 These come from the model (Verilator, seed 3) on the parameter files of commit 0a53aba, with `python3 -m fundq.model logic --params model/params/C.txt`, 96 checks at each corner. The two cases add 7.3 CPU s to the bench, which took 55.5 CPU s at tt with its build. In the cold case the trained adjuster codes are 7 to 10 at tt, 7 to 9 at ss and 8 to 11 at ff, and the worst bit's slicers sit 4.0 ps (tt), 2.6 ps (ss) and 2.6 ps (ff) apart against their own centres.
 
-The whole logic bench passes at tt and ff. At ss one check fails, wake_drift.phases_spread, a check that the bench itself placed ck8 on both sides of the word clock's edge: bits 0 and 8 landed 1.4 and 9.4 ps before it, none after. No word was lost. On the parameter files of c72873d the same check failed at ff instead (8.2 and 0.2 ps, both after), while the logic before the adjuster met it there. The bench sets each bit's ck8 delay from the edge after deskew's final restart, so it depends on the trained codes. The cause is open.
+On the parameter files of 0a53aba the whole logic bench passed at tt and ff, and at ss one check failed, wake_drift.phases_spread, a check that the bench itself placed ck8 on both sides of the word clock's edge: bits 0 and 8 landed 1.4 and 9.4 ps before it, none after. No word was lost. On the parameter files of c72873d the same check failed at ff instead (8.2 and 0.2 ps, both after). The bench sets each bit's ck8 delay from the edge after deskew's final restart, so it depends on the trained codes. On the parameter files of 97c4bf8 (with the strobe tree and the retimed demux8) wake_drift and odd_split pass at tt, ss and ff (bits 0 and 8 at 4.1 and -3.9 ps at ss), and the whole logic bench passes its 96 checks on the typical file (model, run outside signoff). Why the placement missed on the earlier files was not found.
 
 ## Failure: the DQS shift read on the serializer's output
 
