@@ -378,20 +378,26 @@ def test_rxdig_early_ck8_missing_or_late_fails():
         characterise.rxdig_figures(late, vdd, even, odd)
 
 
+def search_margin(boundary, nominal, span, step):
+    """Margin that the search finds where the words hold above `boundary`, and the runs it took."""
+    runs = []
+
+    def aligned(high):
+        runs.append(high)
+        return high > boundary
+
+    margin, found = characterise.sampling_margin(aligned, nominal, span, step)
+    assert found
+    return margin, len(runs)
+
+
 def test_demux8_sampling_margin_search():
     print("demux8 sampling margin from a known boundary, on both sides of nominal")
     nominal, span, step = 83.333e-12, 48e-12, 3e-12
     for boundary in (60e-12, 90e-12):
-        runs = []
-
-        def aligned(high):
-            runs.append(high)
-            return high > boundary
-
-        margin, found = characterise.sampling_margin(aligned, nominal, span, step)
-        assert found
+        margin, runs = search_margin(boundary, nominal, span, step)
         assert margin == pytest.approx(nominal - boundary, abs=step)
-        assert len(runs) <= 6
+        assert runs <= 6
 
 
 def test_demux8_sampling_margin_with_the_project_step():
@@ -400,16 +406,9 @@ def test_demux8_sampling_margin_with_the_project_step():
     assert step <= 2e-12
     found_margins = []
     for boundary in (55.0e-12, 57.0e-12, 70.9e-12):
-        runs = []
-
-        def aligned(high):
-            runs.append(high)
-            return high > boundary
-
-        margin, found = characterise.sampling_margin(aligned, nominal, span, step)
-        assert found
+        margin, runs = search_margin(boundary, nominal, span, step)
         assert margin == pytest.approx(nominal - boundary, abs=1e-12)
-        assert len(runs) <= 6
+        assert runs <= 6
         found_margins.append(margin)
     # boundaries 2 ps apart give margins 2 ps apart
     assert found_margins[0] - found_margins[1] == pytest.approx(2e-12, abs=1e-12)
