@@ -72,6 +72,17 @@ The row mask_width_ss stays open (`signoff/pending`). Each attempt below names i
 
 The two slicers' best instants lie about 3.5 ps apart, close to the serializer's duty-cycle error at ss (4.6 to 4.8 ps, serializer notes), which the model does not carry, so one shared delay code cannot centre both. With both centred the odd box would still be about 0.48 UI, because the serializer's 8.5 ps of jitter at ss closes the eye's sides. Per-slicer centring and the serializer's jitter are the next two attempts.
 
+2. The serializer's complement mux (serializer notes), the serializers' odd-UI shift and the odd-edge adjuster trained per slicer (odd-edge notes), with the strobe tree (strobe-wire notes) and the retimed demux8 (demux8 notes). `signoff sim signoff/fundq.toml lane --corner ss` on 97c4bf8 (schematic, seed 1, wirescale 1, 256 bits, 0 errors, adjuster code 9) gave the even box 0.399 UI at 152 mV and the odd one 0.432 UI at 160 mV; the eye at its best phase is 0.498 UI wide at 100 mV. The same run folded with both instants shifted:
+
+| shift of both instants | even box | odd box |
+|---|---|---|
+| 0 ps (as trained) | 0.399 UI | 0.432 UI |
+| +2 ps | 0.447 UI | 0.480 UI |
+| +4 ps | 0.477 UI | 0.488 UI |
+| +6 ps | 0.464 UI | 0.442 UI |
+
+The two slicers' widest boxes now sit at the same shift, so the adjuster has removed their split, but both lie about 4 ps later than where training put them, and even there the box is 0.48 to 0.49 UI. At tt the same commit gave 0.416 and 0.483 UI (lane at tt, adjuster code 10). Two causes remain: a common bias of about 4 ps between the model's eye centre, on which training centres the instants, and the transistor eye's, seen in both runs; and an eye that is under 0.5 UI wide at 100 mV at ss at any instant.
+
 ## Stimulus
 
 Every source that drives the kit's devices in the lane, delay, offset and characterisation benches is breakless: a B-source `pwl(time, ...)` from `fundq/stimulus.py`, or in the hand-written decks (`benches/offset.sp`, `benches/char_slicer.sp`) a B-source of `trapezoid(cycle_phase(time, ...))`, which takes a PULSE source's own arguments and gives exactly its waveform. DC sources that a bench alters or whose current it reads stay V sources. Each bench was checked on a short run against the old stimulus, side by side on the same machine, at seed 1 (schematic):
