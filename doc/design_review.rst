@@ -233,7 +233,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - The strobe path sees one mismatch draw only, while its smallest step is 0.77 to 0.95 ps and dqs_rx's duty-cycle error is about 2.5 ps sigma by estimate.
      - medium
      - The delay bench and the strobe characterisation over 16 seeds as a make target.
-     - not built; item strobe_path_seeds
+     - ``make strobe-seeds SEEDS_CORNER=ss`` on 97c4bf8 (``doc/strobe_seeds_ss.md``): every draw misses the step or the duty-cycle limit, item strobe_path_seeds
    * - T5
      - The legs' trim ratio g63/g0 is 2.1 and 2.3 against 3.2, and the ss codes sit at 49 to 56 of 63.
      - medium
