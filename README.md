@@ -15,13 +15,13 @@ The slice trains itself. The logic (`rtl/`) calibrates the driver and terminatio
  pad -> slicer (rising strobe)  -> demux8 --\
      -> slicer (falling strobe) -> demux8 ---> 16 bits at 750 MHz on ck8
  vref_dac -> slicer references
- DQS pads -> dqs_rx -> strobe wire (16 taps) -> delay_line (this bit) -> slicer clocks, demux8, div8 -> ck8
+ DQS pads -> dqs_rx -> dqs_tree (16 leaves) -> delay_line (this bit) -> dca -> slicer clocks, demux8, div8 -> ck8
 ```
 
 | block | file | what it does |
 |---|---|---|
 | ser2to1 | `circuits/ser2to1.sp` | bytes at 1.5 GHz to 4-bit words at 3 GHz |
-| ser4to1 | `circuits/ser4to1.sp` | 4:1 on four 3 GHz phases, q0 and q1 retimed on ph270, q2 and q3 on ph90 |
+| ser4to1 | `circuits/ser4to1.sp` | 4:1 on four 3 GHz phases, q0 and q1 retimed on ph270, q2 and q3 on ph90, a cross-coupled complement mux for balanced edges |
 | predriver | `circuits/predriver.sp` | per-leg gates, each leg on the main bit or the inverse of the post bit |
 | driver_leg_pd, driver_leg_pu | `circuits/driver_leg_pd.sp`, `circuits/driver_leg_pu.sp` | one 240 Ω linearised leg with a 6-bit finger trim |
 | driver | `circuits/driver.sp` | 7 + 7 legs (parent level) |
@@ -29,9 +29,11 @@ The slice trains itself. The logic (`rtl/`) calibrates the driver and terminatio
 | vref_dac | `circuits/vref_dac.sp` | 6-bit ladder, 0.50 to 0.90 VDDQ |
 | slicer | `circuits/slicer.sp` | StrongARM with SR latch, signed trim, cal switch |
 | dqs_rx | `circuits/dqs_rx.sp` | DQS pair to a CMOS strobe |
+| dqs_tree | `circuits/dqs_tree.sp` | repeater tree that carries the strobe across the row of 18 pads to the 16 bits |
 | delay_line | `circuits/delay_line.sp` | 7-bit strobe delay, 4 thermometer MSBs and 3 binary LSBs |
-| div8 | `circuits/div8.sp` | word clock ck8, restarted from a synchronised enable |
-| demux8 | `circuits/demux8.sp` | 1:8, shifts on one strobe edge and loads on the other |
+| dca | `circuits/dca.sp` | 4-bit adjuster of the odd strobe edge against the even one, trained per bit |
+| div8 | `circuits/div8.sp` | word clock ck8 and its early copy ck8e, restarted from a synchronised enable |
+| demux8 | `circuits/demux8.sp` | 1:8, shifts on one strobe edge and loads on the other, ck8e sampled on the rising odd edge |
 | channel | `channel/channel.sp` | RLGC ladder with skin and dielectric branches, the project's board model |
 
 The bit order that every block follows is in `doc/bit_order.rst`, and the review of the plan in `doc/design_review.rst`.
@@ -152,7 +154,7 @@ The eye width at 100 mV is printed beside the row's width at zero height and jud
 | `make converge CORNER=ss` | trains, then runs a short window of the lane at several time steps and tolerances against a 1 ps run (strobe edges and slicer input) |
 | `make segcheck CORNER=tt` | trains, then runs the lane as two short segments and as one run over the same bits, and compares decisions, slicer input and strobe edges |
 | `make blocks-seeds SEEDS_CORNER=ss WIRESCALE=1` | the blocks bench on each of the offset bench's 16 mismatch seeds; writes `doc/blocks_seeds_ss_w1.md` (about 5,000 CPU s) |
-| `make strobe-seeds SEEDS_CORNER=ss` | the delay bench and the strobe path's characterisation on each of the offset bench's 16 mismatch seeds, one make target a run under `build/strobe_seeds/ss/` (`make -j3` runs three at once, `JOB="srun -n1"` puts each run behind a scheduler's prefix); writes `doc/strobe_seeds_ss.md` with each draw's steps and duty-cycle errors and the worst of each (about 5,100 CPU s at ss) |
+| `make strobe-seeds SEEDS_CORNER=ss` | the delay bench and the strobe path's characterisation on each of the offset bench's 16 mismatch seeds, one make target a run under `build/strobe_seeds/ss/` (`make -j3` runs three at once, `JOB="srun -n1"` puts each run behind a scheduler's prefix); writes `doc/strobe_seeds_ss.md` with each draw's steps and duty-cycle errors and the worst of each (5,678 CPU s at ss) |
 | `make zq-seeds` | ZQ calibration and the impedance at the trained codes over the offset bench's 16 mismatch seeds at tt, ss and ff; writes `doc/zq_seeds.md` |
 | `make flow` | the logic through OpenROAD-flow-scripts' hierarchical build on asap7: dq_bit hardened once, then the control around 16 of it, each level timed at the slow and fast corners with a 5 % derate; prints route violations, the worst setup and hold slack of either level at each corner, each level's cells and instances and the peak memory (about 15 minutes on 8 cores, under 7 GB; bench `flow` of the sign-off) |
 | `make flow-image` | draws the routed top of the last `make flow`, with its 16 bits, into `doc/logic_layout.png` |
