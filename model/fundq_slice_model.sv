@@ -186,14 +186,14 @@ module fundq_slice_model #(
 
   // Sample the pad of every bit whose delayed strobe moved. One process serves all
   // bits, so that the pulse sum is compiled once. A slicer decides on the pad
-  // voltage its clock-to-sample delay after the edge at its clock pin, which the
-  // adjuster places after the line's edge. The channel's delay is far longer, so
-  // no bit launched after the edge reaches the pad by then.
+  // voltage its clock-to-sample delay after the edge at its clock pin. The
+  // channel's delay is far longer, so no bit launched after the edge reaches the
+  // pad by then.
   always @(slicer_clock) begin
     for (int b = 0; b < Bits; b++) begin
       if (slicer_clock[b] != slicer_seen[b]) begin
         automatic int side = slicer_clock[b] ? 0 : 1;
-        automatic real instant_ps = $realtime + adjuster_ps(b, side) + fundq_params::slicer_sample_ps[side];
+        automatic real instant_ps = $realtime + fundq_params::slicer_sample_ps[side];
         inp_v[b][side] = cal_i ? vref_v : u_channel.pad_v(b, instant_ps);
         tag[b][side] = u_channel.ui_sampled(instant_ps);
       end
@@ -220,10 +220,12 @@ module fundq_slice_model #(
     longint     word_tag_odd;
 
     delay_line_model u_delay (
-      .in_i       ({strobe_gated, strobe}),
-      .code_i     (delay_code_i[b]),
-      .shift_ps_i (strobe_shift_ps_i),
-      .out_o      (out)
+      .in_i             ({strobe_gated, strobe}),
+      .code_i           (delay_code_i[b]),
+      .shift_ps_i       (strobe_shift_ps_i),
+      .even_adjust_ps_i (adjuster_ps(b, 0)),
+      .odd_adjust_ps_i  (adjuster_ps(b, 1)),
+      .out_o            (out)
     );
 
     assign slicer_clock[b] = out[0];

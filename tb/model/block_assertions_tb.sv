@@ -82,7 +82,8 @@ module block_assertions_tb;
     .gated_o      (gated)
   );
 
-  delay_line_model u_line (.in_i(line_in), .code_i(7'd10), .shift_ps_i(0.0), .out_o(line_out));
+  delay_line_model u_line (.in_i(line_in), .code_i(7'd10), .shift_ps_i(0.0), .even_adjust_ps_i(0.0), .odd_adjust_ps_i(0.0),
+                          .out_o(line_out));
 
   div8_model u_div8 (.ck_i(line_out[1]), .en_i(div_en), .ck8_o(ck8), .ck8e_o(ck8e));
 
