@@ -40,7 +40,32 @@ The bit order that every block follows is in `doc/bit_order.rst`, and the review
 
 ## Results
 
-Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. The columns come from one `.ci/run` (`signoff run signoff/fundq.toml`) on a clean clone of commit 4f8c165 with an empty HOME, except where the run column names another. That run ended SIGNOFF OPEN: 31 of 32 rows passed, and the one open row, the flow's setup slack at the slow corner, stands in `signoff/pending` with its figure. Four of the five planted faults were caught (the flow's skipped repair at the clock tree at a fast hold slack of -50 ps). The fifth, the fast corner left out of the flow's repair, is no longer caught (+0.008 ns in its patched run) and stands in `signoff/pending` as a listed miss. `doc/datasheet.md` holds every row at every corner with its limit, its margin and its run, written from that run by `make datasheet`. A lane run of 256 compared bits proves no low error rate, and the margin at 1e-12 is an estimate from the model.
+Every figure below is schematic (ngspice on the kit's models, with estimated wire loads and, where it says so, the lane's mismatch draw of seed 1) unless it says model. A lane run of 256 compared bits proves no low error rate, and the margin at 1e-12 is an estimate from the model.
+
+### Latest CI run
+
+The last `.ci/run` (`signoff run signoff/fundq.toml`) ran on a clean clone of fc3adf4 with an empty HOME and ended SIGNOFF FAIL. The lane at ff trained a slip of 13 while its words fitted at 15 (0 errors there), because the slice model still clocked div8 and demux8 ahead of the new odd-edge adjuster; the model is mended in 820cafe (odd-edge notes), on which the lane at ff, rerun alone, compared 256 bits with no error at a trained and found slip of 15. No whole CI run of 820cafe or later was made. Apart from that lane, every row passed or stands open in `signoff/pending`: the flow's setup at the slow corner (-0.088 ns) and the new receiver mask at ss (0.399 UI against 0.5). Four of the five planted faults were caught, and flow_no_fast_hold stays a listed miss. The run took about 79 minutes on 8 cores (spec 38.6, faults 35.3) and 31,542 CPU s, with `make strobe-seeds` beside it for its first minutes and the ff lane of 820cafe for its last 25.
+
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| PRBS7 errors / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, 254 bits or more | bench lane; tt and ss from the CI of fc3adf4, ff from `signoff sim signoff/fundq.toml lane --corner ff` on 820cafe |
+| trained slip / found slip | 14 / 14 | 14 / 14 | 15 / 15 | equal | same runs |
+| eye height / width at zero height | 181.6 mV / 0.82 UI | 164.3 mV / 0.81 UI | 194.0 mV / 0.82 UI | 100 mV and 0.5 UI at ss | same runs |
+| eye width at 100 mV, best phase | 0.55 UI | 0.50 UI | 0.58 UI | (reported) | same runs |
+| receiver mask, 100 mV box at the trained instant, even / odd slicer | 0.416 / 0.483 UI | 0.399 / 0.432 UI | 0.507 / 0.530 UI | 0.5 UI at ss, listed in `signoff/pending` | same runs (lane notes, Receiver mask) |
+| energy per bit | 0.401 pJ | 0.361 pJ | 0.452 pJ | 1.2 pJ at tt | same runs |
+| model against lane, eye height / width | 1.4 % / 0.5 % | 4.8 % / 0.6 % | 0.2 % / 0.5 % | 20 % | same runs |
+| failed training checks, cold training, wake | 0 of 10, 11.53 µs, 24 ns | 0 of 10, 11.51 µs, 24 ns | 0 of 10, 11.53 µs, 24 ns | 0, 40 µs, 40 ns | bench blocks (model), CI of fc3adf4 |
+| lane bit's delay code / adjuster code | 21 / 10 | 34 / 9 | 21 / 10 | | bench blocks (model), CI of fc3adf4 |
+| serializer jitter p-p, lane's draw | 3.08 ps | 3.58 ps | 2.60 ps | 4 ps (architecture) | bench blocks, CI of fc3adf4 |
+| div8 ck8 delay / demux8 margin | 35.1 / 47.25 ps | 48.6 / 38.25 ps | 27.1 / 47.25 ps | | bench blocks, 2 ps search (47.25 ps is the search's bound), CI of fc3adf4 |
+| strobe delay range, largest step, duty-cycle error | 245.5 ps, 3.59 ps, 1.33 ps | 320.2 ps, 4.20 ps, 1.24 ps | 201.4 ps, 3.33 ps, 1.21 ps | 100 ps, 5 ps, 3 ps | bench delay, CI of fc3adf4 |
+| timing margin at 1e-12, estimate | 0.569 UI | 0.533 UI | 0.569 UI | 0.25 UI, gates nothing | bench blocks, model's statistical eye, CI of fc3adf4 |
+| flow: route violations, setup slow / fast, hold slow / fast | 0, -0.088 / +0.276 ns, +0.029 / +0.014 ns | | | 0, 0 ns | bench flow, CI of fc3adf4; slow setup listed in `signoff/pending` |
+| flow: cells dq_bit / control, peak memory, wall time | 2,954 / 5,947, 6.6 GB, 1,704 s and 5,514 CPU s | | | 2,500 / 7,000, 8 GB, 15 minutes (architecture), listed in `signoff/pending` | same run |
+| logic bench | 96 checks, 0 failures | | | 0 failures | bench logic (model), CI of fc3adf4 |
+
+The tables below and `doc/datasheet.md` are from the clean-clone CI run of 4f8c165, before the strobe tree, the complement-mux serializer, the odd-edge adjuster and the retimed demux8, except where the run column names another.
 
 ### Release run
 
