@@ -228,7 +228,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - The strobe wire is 100 Ω and 20 fF and stays at 1x with doubled wires. At 200 fF and ss, dqs_rx never settled.
      - high
      - R and C from a floorplan estimate scaled with wirescale, and repeaters or a tree sized at ss with doubled wires.
-     - ``circuits/dqs_tree.sp`` (strobe-wire notes): blocks and lane at tt, ss and ff in CI; blocks at ss at 1x and lane at ss on 177b973 (0 errors in 256 bits); the doubled-wire study not rerun, item wires2x_stale
+     - ``circuits/dqs_tree.sp`` (strobe-wire notes): blocks at tt, ss and ff and the lane at tt and ss in the CI run of fc3adf4, the lane at ff on 820cafe (0 errors in 256 bits each); the doubled-wire study not rerun, item wires2x_stale
    * - T4
      - The strobe path sees one mismatch draw only, while its smallest step is 0.77 to 0.95 ps and dqs_rx's duty-cycle error is about 2.5 ps sigma by estimate.
      - medium

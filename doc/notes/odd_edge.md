@@ -55,7 +55,7 @@ The addition is not small. A plain Yosys mapping of dq_bit onto the kit's slow R
 
 The line model delays each rising edge again by dca_even_ps and each falling edge by dca_odd_ps at the bit's code, so the slicers, div8 and both demux8 instances take their clocks behind the adjuster as drawn, and each slicer samples its pad voltage its clock-to-sample delay after that edge. The slice model asserts the code range.
 
-In the first version only the slicers' sampling instants were moved by the adjuster, while div8 and demux8 ran on the line's edges. The model then framed the words 24.7 ps of the adjuster's delay earlier against the data than the transistors do. In the clean-clone CI run of fc3adf4 the lane at ff trained a slip of 13 while its words fitted at 15, so the compared words failed, with 0 errors at the found slip (tt and ss trained 14 and found 14). With div8 and demux8 behind the adjuster, training on that run's ff, tt and ss parameter files gives slips 15, 14 and 14 at unchanged codes (model, outside signoff, commit 820cafe).
+In the first version only the slicers' sampling instants were moved by the adjuster, while div8 and demux8 ran on the line's edges. The model then framed the words 24.7 ps of the adjuster's delay earlier against the data than the transistors do. In the clean-clone CI run of fc3adf4 the lane at ff trained a slip of 13 while its words fitted at 15, so the compared words failed, with 0 errors at the found slip (tt and ss trained 14 and found 14). With div8 and demux8 behind the adjuster, training on that run's ff, tt and ss parameter files gives slips 15, 14 and 14 at unchanged codes (model, outside signoff, commit 820cafe), and the lane at ff on 820cafe (`signoff sim signoff/fundq.toml lane --corner ff`, schematic, seed 1) compared 256 bits with no error at a trained and found slip of 15.
 
 ## Logic bench
 
