@@ -34,9 +34,6 @@ Xen vss vload enb en INVx2_ASAP7_75t_R
 Xrxa dqsa dqsba en stra vrxa vss dqs_rx
 Xrxb dqsb dqsbb en strb vrxb vss dqs_rx
 
-* strobe tree, which the cells need not hold
-.include circuits/dqs_tree.sp
-
 * one delay-line input at a bit of the tree
 .subckt tap in vdd vss
 Ninn stage in vss vss nmos_rvt l=20n nfin=1

@@ -239,7 +239,7 @@ def prepare(folder, corner, draw=None):
     from fundq import lane, mismatch
     folder = spice.prepare(folder, corner)
     cells = (folder / "cells.spice").read_text()
-    text, _ = mismatch.draw(cells + lane.tree_text(cells), INSTANCES, draw or seed())
+    text, _ = mismatch.draw(cells, INSTANCES, draw or seed())
     (folder / "mismatch.spice").write_text(text)
     return folder
 

@@ -1,6 +1,5 @@
 """Lane deck: stimulus, codes, strobe wire and mismatch for benches/lane.sp"""
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Optional
@@ -188,25 +187,16 @@ def codes_deck(codes, vdd):
     return "\n".join(lines) + "\n"
 
 
-def tree_text(cells_text=""):
-    """The strobe tree's subcircuit, unless the cells text already defines it."""
-    if re.search(r"^\.subckt\s+dqs_tree\b", cells_text, re.M | re.I):
-        return ""
-    return TREE.read_text()
-
-
-def wire_deck(cells_text="", tree_cell="dqs_tree"):
+def wire_deck(tree_cell="dqs_tree"):
     """Strobe tree from dqs_rx to the slice's 16 delay-line inputs.
 
-    The tree's own subcircuit comes along unless the cells text holds it or a
-    drawn copy (tree_cell) stands in. The lane's bit is bit 0, an outer bit of
-    the row, at node w16. Each of the other bits is its delay line's one-fin
+    The tree is a cell, or a drawn copy of it (tree_cell). The lane's bit is
+    bit 0, an outer bit of the row, at node w16. Each of the other bits is its delay line's one-fin
     input inverter with the first stage's gate as its load, so the tree sees
     the same load as with whole delay lines at a fraction of the simulation time.
     """
     taps = ["w16"] + [f"w{k}" for k in range(1, TREE_BITS)]
     lines = ["* strobe tree, written by fundq/lane.py",
-             tree_text(cells_text).rstrip() if tree_cell == "dqs_tree" else "",
              ".subckt strobe_tap in vdd",
              "Ntapn out in 0 0 nmos_rvt l=20n nfin=1",
              "Ntapp out in vdd vdd pmos_rvt l=20n nfin=1",
@@ -216,7 +206,7 @@ def wire_deck(cells_text="", tree_cell="dqs_tree"):
              f"Xtree strobe {' '.join(taps)} vdd_s 0 {tree_cell}"]
     for k in range(1, TREE_BITS):
         lines.append(f"Xother{k} w{k} vdd_o strobe_tap")
-    return "\n".join(line for line in lines if line) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def instances(deck_text, ip_cells, kit_cells):
@@ -335,7 +325,7 @@ def write(folder, deck_text, victim, aggressor0, aggressor2, codes, timing, vdd,
     (folder / "lane_codes.spice").write_text(codes_deck(codes, vdd))
     cells = (folder / "cells.spice").read_text()
     kit = (folder / "kitcells.spice").read_text()
-    drawn, deck, wire, names = draw(deck_text, wire_deck(cells), cells, kit, driver_text, seed)
+    drawn, deck, wire, names = draw(deck_text, wire_deck(), cells, kit, driver_text, seed)
     (folder / "lane_mismatch.spice").write_text(drawn)
     (folder / "lane_wire.spice").write_text(wire)
     (folder / "lane.sp").write_text(deck)

@@ -111,11 +111,10 @@ def test_wire_deck_places_the_lane_bit_at_w16():
     words = line.split()
     assert words[1] == "strobe" and words[2] == "w16" and words[-1] == "dqs_tree"
     assert words[2:18] == ["w16"] + [f"w{k}" for k in range(1, 16)]
-    assert ".subckt dqs_tree" in deck
+    assert ".subckt" not in deck.replace(".subckt strobe_tap", "")
     assert len(re.findall(r"^Xother\d+ w\d+ vdd_o strobe_tap$", deck, re.M)) == 15
 
 
 def test_wire_deck_leaves_the_tree_to_a_drawn_copy_or_the_cells():
     assert ".subckt dqs_tree" not in lane.wire_deck(tree_cell="dqs_tree_xtree")
     assert lane.wire_deck(tree_cell="dqs_tree_xtree").count("dqs_tree_xtree") == 1
-    assert ".subckt dqs_tree" not in lane.wire_deck(cells_text=TREE.read_text())
