@@ -69,7 +69,7 @@ The tables below and `doc/datasheet.md` are from the clean-clone CI run of 4f8c1
 
 ### Release run
 
-`signoff run signoff/fundq.toml --release`, run once on a clean clone of 4f8c165 beside other work, ended SIGNOFF FAIL (exit 1), because a release allows nothing open. It listed the same two items as the CI run: the flow's setup slack at the slow corner (-0.091 ns, spec 31 of 32) and the planted fault flow_no_fast_hold, no longer caught (faults 4 of 5). Every other row and fault passed. The slice is not signed off. The items that are not built yet (the receiver mask, the strobe wire, drift tracking and the rest of `signoff/pending`) are not rows of the sign-off yet and were not judged.
+`signoff run signoff/fundq.toml --release`, run once on a clean clone of 4f8c165 beside other work, ended SIGNOFF FAIL (exit 1), because a release allows nothing open. It listed the same two items as the CI run: the flow's setup slack at the slow corner (-0.091 ns, spec 31 of 32) and the planted fault flow_no_fast_hold, no longer caught (faults 4 of 5). Every other row and fault passed. The slice is not signed off. The items that were not built then (the receiver mask, the strobe wire, drift tracking and the rest of `signoff/pending` at that commit) were not rows of the sign-off and were not judged. No release run was made of a later commit.
 
 ### Lane and training
 
