@@ -31,6 +31,7 @@ BIT_COUNT = 16
 CORNERS = ("slow", "fast")
 THREADS = 8
 TIMEOUT_S = 45 * 60
+BIT_TIMEOUT_S = 20 * 60
 
 # The asap7 cells' delays at the fast corner are about half those at the slow one. A
 # fast model whose clock-to-output is above 0.8 of the slow one's carries slow delays.
@@ -51,11 +52,14 @@ INSTANCES = re.compile(r"^instances (\d+)\s*$")
 BLOCK_COUNT = re.compile(r"^block (\S+) (\d+)\s*$")
 BLOCK_PINS = re.compile(r"^block (\S+) (inputs|outputs) timed (max|min) (\d+) of (\d+) worst (\S+)\s*$")
 END_LINE = "end of report"
+PATH_SLACK = re.compile(r"^(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 DRC_KEY = "detailedroute__route__drc_errors"
 AREA = r"\d+(\.\d*)?([eE][-+]?\d+)?"
 PEAK_MEMORY = re.compile(r"Peak memory: (\d+)KB")
 
-CornerReport = namedtuple("CornerReport", "setup_ns hold_ns instances blocks")
+CornerReport = namedtuple("CornerReport", "setup_ns hold_ns instances blocks paths")
+TimingPath = namedtuple("TimingPath", "slack_ns startpoint endpoint group")
+SLACKS = tuple(f"{kind}_slack_{corner}_ns" for kind in ("setup", "hold") for corner in CORNERS)
 
 
 class FlowError(RuntimeError):
@@ -93,7 +97,8 @@ def parse_corner_report(text, corner, design, source="report"):
     so but does not parse fails), and end with 'end of report'. Where a side is given
     more than once, the worst counts. Block lines are read into blocks, by master:
     the instance count and, for each of inputs and outputs at max and min, the pins
-    timed and the pins counted.
+    timed and the pins counted. The worst of report_checks' paths at max and at min
+    are read into paths, for the log only.
     """
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     if not lines or lines[-1] != END_LINE:
@@ -143,7 +148,31 @@ def parse_corner_report(text, corner, design, source="report"):
         if not found[side]:
             raise FlowError(f"{source}: no 'worst slack {side}' line")
     to_ns = unit_s / 1e-9
-    return CornerReport(min(found["max"]) * to_ns, min(found["min"]) * to_ns, int(instances), blocks)
+    return CornerReport(min(found["max"]) * to_ns, min(found["min"]) * to_ns, int(instances), blocks,
+                        worst_paths(lines, to_ns))
+
+
+def worst_paths(lines, to_ns):
+    """{'max' or 'min': TimingPath} of the worst path of each side in report_checks' output."""
+    worst = {}
+    path = {}
+    for line in lines:
+        words = line.split()
+        if line.startswith("Startpoint:"):
+            path = {"startpoint": words[1] if len(words) > 1 else ""}
+        elif line.startswith("Endpoint:") and path:
+            path["endpoint"] = words[1] if len(words) > 1 else ""
+        elif line.startswith("Path Group:") and path:
+            path["group"] = line.split(":", 1)[1].strip()
+        elif line.startswith("Path Type:") and path:
+            path["side"] = line.split(":", 1)[1].strip()
+        elif PATH_SLACK.match(line) and path.get("side") in ("max", "min") and "endpoint" in path:
+            slack = float(PATH_SLACK.match(line).group(1)) * to_ns
+            side = path["side"]
+            if side not in worst or slack < worst[side].slack_ns:
+                worst[side] = TimingPath(slack, path["startpoint"], path["endpoint"], path.get("group", ""))
+            path = {}
+    return worst
 
 
 def check_block_paths(report, master, count, source="report"):
@@ -308,6 +337,7 @@ def level_figures(work, level):
     stat = reports / "synth_stat.txt"
     out["cells"], out["other_cells"] = parse_synth_stat(read_file(stat), level.design, str(stat))
     counts = set()
+    out["paths"] = {}
     for corner in CORNERS:
         path = reports / f"fundq_sta_{corner}.rpt"
         report = parse_corner_report(read_file(path), corner, level.design, str(path))
@@ -315,6 +345,7 @@ def level_figures(work, level):
             check_block_paths(report, BIT, BIT_COUNT, str(path))
         out[f"setup_slack_{corner}_ns"] = report.setup_ns
         out[f"hold_slack_{corner}_ns"] = report.hold_ns
+        out["paths"][corner] = report.paths
         counts.add(report.instances)
     if len(counts) != 1:
         raise FlowError(f"{level.name}: the corners' reports count {sorted(counts)} instances")
@@ -336,6 +367,16 @@ def figures(work):
         out[f"{name}_cells"] = found["cells"]
         out[f"{name}_instances"] = found["instances"]
     return out, levels
+
+
+def bit_figures(work):
+    """The bit's bench figures from its own reports under work."""
+    found = level_figures(work, BIT_LEVEL)
+    out = {"route_violations": found["route_violations"]}
+    out.update((key, found[key]) for key in SLACKS)
+    out["cells"] = found["cells"]
+    out["instances"] = found["instances"]
+    return out, {"bit": found}
 
 
 def peak_memory_kb(work, level):
@@ -429,7 +470,8 @@ def write_models(env, work, deadline):
     shutil.copy(slow, model_path(work, "typ"))
 
 
-def run(work, threads, timeout_s):
+def start(work, threads, timeout_s):
+    """The emptied work folder, the flow's environment and the run's deadline."""
     work = Path(work).resolve()
     for needed in (TOP_CONFIG, BIT_CONFIG, CORNER_STA):
         if not needed.is_file():
@@ -438,8 +480,19 @@ def run(work, threads, timeout_s):
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    env = environment(work, threads)
-    deadline = time.monotonic() + timeout_s
+    return work, environment(work, threads), time.monotonic() + timeout_s
+
+
+def time_level(env, work, level, deadline):
+    """flow/corner_sta.tcl on one level's routed layout at each corner."""
+    for corner in CORNERS:
+        make(env, work, level.config, ["run"], work / f"{level.name}_sta_{corner}.log", deadline,
+             extra=[f"RUN_SCRIPT={CORNER_STA}", f"RUN_LOG_NAME_STEM=fundq_sta_{corner}"],
+             more_env={"FUNDQ_STA_CORNER": corner})
+
+
+def run(work, threads, timeout_s):
+    work, env, deadline = start(work, threads, timeout_s)
 
     # Build the bit through the flow's own block rule, then its models, then the top.
     make(env, work, TOP_CONFIG, ["build_macros"], work / "bit_flow.log", deadline)
@@ -448,36 +501,66 @@ def run(work, threads, timeout_s):
 
     # time each level at each corner
     for level in LEVELS:
-        for corner in CORNERS:
-            make(env, work, level.config, ["run"], work / f"{level.name}_sta_{corner}.log", deadline,
-                 extra=[f"RUN_SCRIPT={CORNER_STA}", f"RUN_LOG_NAME_STEM=fundq_sta_{corner}"],
-                 more_env={"FUNDQ_STA_CORNER": corner})
+        time_level(env, work, level, deadline)
 
     values, levels = figures(work)
     memory = {level.name: peak_memory_kb(work, level) for level in LEVELS}
     return values, levels, memory
 
 
-def default_folder():
+def run_bit(work, threads, timeout_s):
+    work, env, deadline = start(work, threads, timeout_s)
+
+    # Build the bit as the block rule does (generate_abstract with the bit's configuration).
+    make(env, work, BIT_CONFIG, ["generate_abstract"], work / "bit_flow.log", deadline)
+    write_models(env, work, deadline)
+    time_level(env, work, BIT_LEVEL, deadline)
+
+    values, levels = bit_figures(work)
+    return values, levels, {"bit": peak_memory_kb(work, BIT_LEVEL)}
+
+
+def default_folder(name):
     signoff = os.environ.get("SIGNOFF_DIR")
-    return str(Path(signoff) / "flow") if signoff else str(ROOT / "build" / "flow")
+    return str(Path(signoff) / name) if signoff else str(ROOT / "build" / name)
+
+
+def log_level(name, found, memory_kb):
+    log(f"flow: {name}: {found['route_violations']} route violations, "
+        f"setup {found['setup_slack_slow_ns']:.3f} / {found['setup_slack_fast_ns']:.3f} ns, "
+        f"hold {found['hold_slack_slow_ns']:.3f} / {found['hold_slack_fast_ns']:.3f} ns (slow / fast), "
+        f"{found['cells']} cells, {found['instances']} instances, peak {memory_kb / 1e6:.2f} GB")
+    for corner in CORNERS:
+        for side, kind in (("max", "setup"), ("min", "hold")):
+            path = found["paths"][corner].get(side)
+            if path is None:
+                log(f"flow: {name} {corner} {kind}: no path in the report")
+            else:
+                log(f"flow: {name} {corner} {kind}: worst {path.slack_ns:.4f} ns at {path.endpoint} "
+                    f"from {path.startpoint} ({path.group})")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--folder", default=default_folder(),
-                        help="the flow's WORK_HOME, emptied first (default build/flow, or $SIGNOFF_DIR/flow)")
+    parser.add_argument("--bit", action="store_true",
+                        help="build and time dq_bit alone, as the hierarchical flow builds it")
+    parser.add_argument("--folder", default=None,
+                        help="the flow's WORK_HOME, emptied first (default build/flow or build/flow_bit, "
+                             "or the same under $SIGNOFF_DIR)")
     parser.add_argument("--threads", type=int, default=THREADS, help="NUM_CORES of the flow")
-    parser.add_argument("--timeout", type=float, default=TIMEOUT_S, help="bound on the whole run, in s")
+    parser.add_argument("--timeout", type=float, default=None,
+                        help=f"bound on the whole run, in s (default {TIMEOUT_S}, or {BIT_TIMEOUT_S} with --bit)")
     args = parser.parse_args(argv)
+    folder = args.folder or default_folder("flow_bit" if args.bit else "flow")
+    timeout_s = args.timeout or (BIT_TIMEOUT_S if args.bit else TIMEOUT_S)
 
     # A time-out of the caller (signoff) ends the flow's tools too, not only this process.
     previous = signal.signal(signal.SIGTERM, terminate)
     start_wall = time.monotonic()
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start_usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = None
     try:
-        result = run(args.folder, args.threads, args.timeout)
+        result = (run_bit if args.bit else run)(folder, args.threads, timeout_s)
     except (FlowError, subprocess.SubprocessError, OSError) as error:
         log(f"flow: FAILED: {error}")
         return 1
@@ -485,25 +568,18 @@ def main(argv=None):
         signal.signal(signal.SIGTERM, previous)
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         own = resource.getrusage(resource.RUSAGE_SELF)
-        cpu = (used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
+        cpu = (used.ru_utime + used.ru_stime - start_usage.ru_utime - start_usage.ru_stime
                + own.ru_utime + own.ru_stime)
         print(f"cpu_s = {cpu:.2f}", flush=True)
         print(f"wall_s = {time.monotonic() - start_wall:.2f}", flush=True)
     values, levels, memory = result
     for name, found in levels.items():
-        log(f"flow: {name}: {found['route_violations']} route violations, "
-            f"setup {found['setup_slack_slow_ns']:.3f} / {found['setup_slack_fast_ns']:.3f} ns, "
-            f"hold {found['hold_slack_slow_ns']:.3f} / {found['hold_slack_fast_ns']:.3f} ns (slow / fast), "
-            f"{found['cells']} cells, {found['instances']} instances, peak {memory[name] / 1e6:.2f} GB")
+        log_level(name, found, memory[name])
+
     # ru_maxrss is in kB on Linux
     peak_kb = max(resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss, *memory.values())
-    print(f"route_violations = {values['route_violations']}", flush=True)
-    for kind in ("setup", "hold"):
-        for corner in CORNERS:
-            print(f"{kind}_slack_{corner}_ns = {values[f'{kind}_slack_{corner}_ns']:.6f}", flush=True)
-    for name in ("bit", "top"):
-        print(f"{name}_cells = {values[f'{name}_cells']}", flush=True)
-        print(f"{name}_instances = {values[f'{name}_instances']}", flush=True)
+    for name, value in values.items():
+        print(f"{name} = {value:.6f}" if name in SLACKS else f"{name} = {value}", flush=True)
     print(f"peak_memory_gb = {peak_kb / 1e6:.3f}", flush=True)
     return 0
 
