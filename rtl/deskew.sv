@@ -8,7 +8,7 @@ module deskew import fundq_pkg::*; (
   input  logic [TIME_BITS-1:0] settle_i,
 
   // The runs, codes and checkers sit in the bits, which follow this sequencer's state
-  // a cycle behind its next value and answer with registered flags.
+  // CMD_LAG cycles behind and answer with registered flags.
   output ds_state_e            state_next_o,
   output logic                 done_next_o,
   input  logic                 counted_i,
@@ -110,10 +110,17 @@ module deskew import fundq_pkg::*; (
       end
 
       // the final code has had its own restart; measure the latency there
-      DS_MEASURE: state_d = DS_MEASURE_WAIT;
+      DS_MEASURE: begin
+        wait_d  = '0;
+        state_d = DS_MEASURE_WAIT;
+      end
 
+      // The busy flag answers the bits' state CMD_LAG + 1 cycles back, so its first
+      // CMD_LAG cycles here still read the bits before the search began.
       DS_MEASURE_WAIT: begin
-        if (!measure_busy_i) begin
+        if (wait_q < TIME_BITS'(CMD_LAG)) begin
+          wait_d = wait_q + 1'b1;
+        end else if (!measure_busy_i) begin
           fail_d  = !found_i || bad_i || !measured_i;
           state_d = DS_IDLE;
           done_d  = 1'b1;

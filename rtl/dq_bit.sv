@@ -190,12 +190,14 @@ module dq_bit import fundq_pkg::*; (
     return (len == '0) ? '0 : start + DELAY_BITS'((len - 1'b1) >> 1);
   endfunction
 
-  // The centre is registered with the run it belongs to, so the walk and its flag
-  // compare with a flop and not through the centre's adder (-26 ps at the slow corner).
-  // It lags a new best run by a cycle only in the step from DS_NEXT to DS_WALK, where
-  // the code is 127 and a centre never is. The even slicer's centre lags by a cycle
-  // more, for the same reason harmless.
+  // The centre and the adjuster's code are pipelined, a register a stage, behind the
+  // runs, which change only in DS_NEXT. The walk holds its first WALK_HOLD words at
+  // code 127, where a centre never is, until the pipeline has settled.
+  localparam int WALK_HOLD = 3;
+
+  logic [DELAY_BITS-1:0] run_centre_q;
   logic [DELAY_BITS-1:0] centre_q;
+  logic [1:0]            walk_hold_q, walk_hold_d;
   logic                  found;
 
   assign found = best_len_q != '0 && best_len_q >= {1'b0, min_run_q};
@@ -232,30 +234,40 @@ module dq_bit import fundq_pkg::*; (
   logic [1:0][DELAY_BITS-1:0]   side_start_q, side_start_d;
   logic [1:0][DELAY_BITS:0]     side_sum_q, side_sum_d;
   logic                         new_best;
-  logic                         sides_found;
-  logic signed [DELAY_BITS+1:0] side_split;
+  logic signed [DELAY_BITS+1:0] side_split_q;
+  logic                         both_found_q;
   logic signed [DELAY_BITS+4:0] dca_step;
-  logic [DCA_BITS-1:0]          dca_trained;
+  logic                         sides_found_q;
+  logic [DCA_BITS-1:0]          dca_trained_q;
   logic [DCA_BITS-1:0]          dca_q, dca_d;
 
-  assign new_best    = (even_bad_q || odd_bad_q) && run_len_q > best_len_q && !run_edge_q;
-  // A split of more than a whole range beyond the adjuster's pairs one slicer's run with the other's in
-  // the next UI, so the bit then keeps its own centre and the adjuster stays at mid-scale.
-  assign sides_found = side_found_q[0] && side_found_q[1] && dca_step <= 12'sd15 && dca_step >= -12'sd16;
+  assign new_best = (even_bad_q || odd_bad_q) && run_len_q > best_len_q && !run_edge_q;
 
   // The odd eye's centre less the even one's, in half line codes. One line code is
   // 1.18 to 1.21 adjuster codes at tt, ss and ff, so the adjuster moves by 5/8 of
   // the half codes, rounded, and stops at the ends of its range.
-  assign side_split = $signed({1'b0, side_sum_q[1]}) - $signed({1'b0, side_sum_q[0]});
-  assign dca_step   = ($signed(side_split) * 5 + 4) >>> 3;
+  assign dca_step = ($signed(side_split_q) * 5 + 4) >>> 3;
 
-  always_comb begin
-    if (dca_step > 12'sd7) begin
-      dca_trained = 4'd15;
-    end else if (dca_step < -12'sd8) begin
-      dca_trained = 4'd0;
+  // split, then scaled and clamped
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      side_split_q  <= '0;
+      both_found_q  <= 1'b0;
+      sides_found_q <= 1'b0;
+      dca_trained_q <= DCA_MID;
     end else begin
-      dca_trained = DCA_BITS'(dca_step + 12'sd8);
+      side_split_q <= $signed({1'b0, side_sum_q[1]}) - $signed({1'b0, side_sum_q[0]});
+      both_found_q <= side_found_q[0] && side_found_q[1];
+      // A split of more than a whole range beyond the adjuster's pairs one slicer's run with the
+      // other's in the next UI, so the bit then keeps its own centre and the adjuster stays at mid-scale.
+      sides_found_q <= both_found_q && dca_step <= 12'sd15 && dca_step >= -12'sd16;
+      if (dca_step > 12'sd7) begin
+        dca_trained_q <= 4'd15;
+      end else if (dca_step < -12'sd8) begin
+        dca_trained_q <= 4'd0;
+      end else begin
+        dca_trained_q <= DCA_BITS'(dca_step + 12'sd8);
+      end
     end
   end
 
@@ -277,6 +289,7 @@ module dq_bit import fundq_pkg::*; (
     side_primed_d  = side_primed_q;
     side_bad_d     = side_bad_q;
     dca_d        = dca_q;
+    walk_hold_d  = walk_hold_q;
 
     // A forced code, refused while deskew runs and while trained: a jump under the
     // running strobe can cut a pulse in the line, and nothing would restart div8.
@@ -366,16 +379,21 @@ module dq_bit import fundq_pkg::*; (
         if (delay_q != DELAY_CODE_LAST) begin
           delay_d = delay_q + 1'b1;
         end
+        walk_hold_d = 2'(WALK_HOLD);
       end
 
       // Step down from 127 to the centre one code a word. A jump of the code under the
       // running strobe would cut a strobe pulse in the line shorter than it carries.
       DS_WALK: begin
-        if (delay_q != centre_q) begin
-          delay_d = delay_q - 1'b1;
-        end
-        if (!odd_hold_q && sides_found) begin
-          dca_d = dca_trained;
+        if (walk_hold_q != '0) begin
+          walk_hold_d = walk_hold_q - 1'b1;
+        end else begin
+          if (delay_q != centre_q) begin
+            delay_d = delay_q - 1'b1;
+          end
+          if (!odd_hold_q && sides_found_q) begin
+            dca_d = dca_trained_q;
+          end
         end
       end
 
@@ -480,7 +498,9 @@ module dq_bit import fundq_pkg::*; (
       run_edge_q   <= 1'b0;
       best_start_q <= '0;
       best_len_q   <= '0;
+      run_centre_q <= '0;
       centre_q     <= '0;
+      walk_hold_q  <= '0;
       side_hist_q    <= '0;
       side_primed_q  <= 1'b0;
       side_bad_q     <= '0;
@@ -522,7 +542,9 @@ module dq_bit import fundq_pkg::*; (
       run_edge_q   <= run_edge_d;
       best_start_q <= best_start_d;
       best_len_q   <= best_len_d;
-      centre_q     <= (!odd_hold_q && sides_found) ? side_sum_q[0][DELAY_BITS:1] : centre_of(best_start_d, best_len_d);
+      run_centre_q <= centre_of(best_start_q, best_len_q);
+      centre_q     <= (!odd_hold_q && sides_found_q) ? side_sum_q[0][DELAY_BITS:1] : run_centre_q;
+      walk_hold_q  <= walk_hold_d;
       side_hist_q    <= side_hist_d;
       side_primed_q  <= side_primed_d;
       side_bad_q     <= side_bad_d;

@@ -316,6 +316,7 @@ module fundq_logic import fundq_pkg::*; (
   ofs_state_e                        ofs_state_next;
   logic [2:0]                        ofs_step_next;
   bit_cmd_t                          bit_cmd;
+  bit_cmd_t                          bit_cmd_q;
   logic                              dq_prbs;
   logic                              dqs_toggle;
   logic [NBITS-1:0]                  ofs_counted;
@@ -331,24 +332,26 @@ module fundq_logic import fundq_pkg::*; (
   logic [NBITS-1:0]                  shifted;
   logic [NBITS-1:0][4:0]             bit_errors;
 
-  // One generator for the slice, each bit a window into its sequence. The bits
-  // register their window a cycle late, so they get the next word's.
+  // One generator for the slice, each bit a window into its sequence. The window goes
+  // out through a flop here and the bit's input register, so it is taken two words
+  // ahead and the bit holds the word being sent.
   logic [6:0]             prbs_state_q, prbs_state_d;
   logic [PRBS_WINDOW-1:0] prbs_window;
-  logic [PRBS_WINDOW-1:0] prbs_window_next;
+  logic [PRBS_WINDOW-1:0] prbs_window_ahead_q;
 
   assign prbs_state_d = prbs7_next_word(prbs_state_q);
 
   always_ff @(posedge clk_i or negedge rst_n) begin
     if (!rst_n) begin
-      prbs_state_q <= PRBS_SEED;
+      prbs_state_q        <= PRBS_SEED;
+      prbs_window_ahead_q <= prbs7_window(prbs7_next_word(PRBS_SEED));
     end else begin
-      prbs_state_q <= prbs_state_d;
+      prbs_state_q        <= prbs_state_d;
+      prbs_window_ahead_q <= prbs7_window(prbs7_next_word(prbs_state_d));
     end
   end
 
-  assign prbs_window      = prbs7_window(prbs_state_q);
-  assign prbs_window_next = prbs7_window(prbs_state_d);
+  assign prbs_window = prbs7_window(prbs_state_q);
 
   for (genvar b = 0; b < NBITS; b++) begin : g_bit
     dq_bit u_bit (
@@ -356,10 +359,10 @@ module fundq_logic import fundq_pkg::*; (
       .rst_ni         (rst_n),
       .ck8_i          (ck8_i[b]),
       .rx_word_i      (rx_word_i[b]),
-      .cmd_i          (bit_cmd),
+      .cmd_i          (bit_cmd_q),
       .prbs_sent_i    (dq_prbs),
       .strobe_sent_i  (dqs_toggle),
-      .tx_state_i     (prbs_window_next[8*b +: 7]),
+      .tx_state_i     (prbs_window_ahead_q[8*b +: 7]),
       .offset_words_i (offset_words),
       .deskew_words_i (deskew_words),
       .min_run_i      (min_run),
@@ -532,7 +535,17 @@ module fundq_logic import fundq_pkg::*; (
   assign dq_prbs       = drive_q.dq_prbs;
   assign dqs_toggle    = drive_q.dqs_toggle;
 
-  // commands to the bits, registered at each bit's edge
+  // Commands to the bits, registered here and again at each bit's edge. The broadcast
+  // spans the row of 16 bits, and straight from the sequencers' next state it left
+  // -168 ps at the slow corner, so it gets a whole word cycle from this flop.
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      bit_cmd_q <= BIT_CMD_RESET;
+    end else begin
+      bit_cmd_q <= bit_cmd;
+    end
+  end
+
   always_comb begin
     bit_cmd              = BIT_CMD_RESET;
     bit_cmd.div_en       = drive_next.div_en;

@@ -91,8 +91,12 @@ package fundq_pkg;
     DS_MEASURE_WAIT
   } ds_state_e;
 
-  // Commands from the control to every bit. The control sends each as it will stand
-  // in the next cycle, so the bit's input register holds it in step with the control.
+  // Commands from the control to every bit. The control registers each as it will
+  // stand in the next cycle and broadcasts it from that flop across the row, so a bit
+  // acts CMD_LAG cycles after the control's state and the control reads a bit's flag
+  // about a command CMD_LAG + 1 cycles after it.
+  localparam int CMD_LAG = 1;
+
   typedef struct packed {
     logic       div_en;
     logic       fifo_restart;
