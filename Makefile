@@ -6,7 +6,7 @@ SEED ?= 3
 
 .PHONY: all setup lane blocks delay offset logic reset train budget channel test signoff \
 	sim-lane sim-blocks sim-delay cases clean eyes crossed logic-sweep trim-sweep params wires2x \
-	converge segcheck zq-seeds blocks-seeds strobe-seeds leg-iv delay-plot bathtub touchstone flow flow-image training-plot datasheet
+	converge segcheck zq-seeds blocks-seeds strobe-seeds leg-iv delay-plot bathtub touchstone flow flow-bit flow-image training-plot datasheet
 
 all: test
 
@@ -112,6 +112,9 @@ cases:
 
 flow: setup
 	$(PYTHON) -m fundq.flow
+
+flow-bit: setup
+	$(PYTHON) -m fundq.flow --bit
 
 flow-image: setup
 	$(PYTHON) flow/layout_image.py

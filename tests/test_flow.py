@@ -32,10 +32,24 @@ def work_tree(tmp_path, bit_route="route_violations.json", top_route="route_clea
     nicknames = {"bit": "fundq_logic_dq_bit", "top": "fundq_logic"}
     for (level, kind, name), source in files.items():
         folder = tmp_path / kind / "asap7" / nicknames[level] / "base"
-        folder.mkdir(parents=True, exist_ok=True)
         if source:
+            folder.mkdir(parents=True, exist_ok=True)
             shutil.copy(CASES / source, folder / name)
     return tmp_path
+
+
+def bit_tree(tmp_path, **names):
+    """A WORK_HOME as the bit's bench leaves it, with no folder of the top."""
+    top = {key: None for key in ("top_route", "top_slow", "top_fast", "top_stat")}
+    return work_tree(tmp_path, **{**top, **names})
+
+
+def stand_in_flow(tmp_path, recipe):
+    """A FLOW_HOME whose Makefile runs recipe for every target."""
+    home = tmp_path / "flow_home"
+    home.mkdir()
+    (home / "Makefile").write_text(f"%:\n\t{recipe}\n")
+    return home
 
 
 # corner reports
@@ -57,6 +71,16 @@ def test_top_report_reads_its_blocks():
     assert report.blocks["dq_bit"]["count"] == 16
     assert report.blocks["dq_bit"]["pins"][("outputs", "min")] == (592, 640)
     flow.check_block_paths(report, "dq_bit", 16)
+
+
+def test_worst_paths_known_answer():
+    report = flow.parse_corner_report(case("sta_bit_paths.rpt"), "slow", "dq_bit")
+    print(f"flow: the bit's slow paths give {report.paths}")
+    assert report.setup_ns == pytest.approx(-0.068226)
+    assert report.paths["max"] == flow.TimingPath(pytest.approx(-0.068226), "best_len_q[7]$_DFF_PN0_",
+                                                  "centre_q[6]$_DFF_PN0_", "clk_i")
+    assert report.paths["min"] == flow.TimingPath(pytest.approx(0.029203), "cmd_i[14]",
+                                                  "cmd_q[14]$_DFF_PN1_", "clk_i")
 
 
 def test_corner_report_in_nanoseconds():
@@ -318,3 +342,114 @@ def test_run_prints_the_figures(monkeypatch, capsys, tmp_path):
     peak = [line for line in out.splitlines() if line.startswith("peak_memory_gb = ")]
     assert len(peak) == 1 and float(peak[0].split("=")[1]) >= 3.5
     assert "cpu_s = " in out and "wall_s = " in out
+
+
+# the bit's own bench
+
+BIT_FIGURES = ["route_violations", "setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns",
+               "hold_slack_fast_ns", "cells", "instances", "peak_memory_gb", "cpu_s", "wall_s"]
+
+
+def test_figures_of_the_bit_alone(tmp_path):
+    tree = bit_tree(tmp_path)
+    assert not (tree / "reports" / "asap7" / "fundq_logic").exists()
+    found, levels = flow.bit_figures(tree)
+    print(f"flow: the bit alone gives {found}")
+    assert found == {
+        "route_violations": 7,
+        "setup_slack_slow_ns": pytest.approx(0.1205),
+        "setup_slack_fast_ns": pytest.approx(0.35),
+        "hold_slack_slow_ns": pytest.approx(0.01225),
+        "hold_slack_fast_ns": pytest.approx(0.0305),
+        "cells": 1217,
+        "instances": 2345,
+    }
+    assert list(levels) == ["bit"]
+    assert levels["bit"]["paths"]["slow"]["max"].endpoint == "u_zq_cal.code_q[3]"
+
+
+def test_whole_run_needs_the_top(tmp_path):
+    with pytest.raises(flow.FlowError, match="missing") as error:
+        flow.figures(bit_tree(tmp_path))
+    print(f"flow: the whole run's figures from the bit alone fail: {error.value}")
+
+
+@pytest.mark.parametrize("missing", ["bit_route", "bit_slow", "bit_fast", "bit_stat"])
+def test_missing_bit_report_fails(tmp_path, missing):
+    with pytest.raises(flow.FlowError, match="missing") as error:
+        flow.bit_figures(bit_tree(tmp_path, **{missing: None}))
+    print(f"flow: the bit without its {missing} report: {error.value}")
+
+
+def test_bit_reports_swapped_between_corners_fail(tmp_path):
+    with pytest.raises(flow.FlowError, match="names corner") as error:
+        flow.bit_figures(bit_tree(tmp_path, bit_slow="sta_bit_fast.rpt", bit_fast="sta_bit_slow.rpt"))
+    print(f"flow: the bit's swapped reports fail: {error.value}")
+
+
+def test_failed_bit_run_prints_no_figure(monkeypatch, capsys, tmp_path):
+    def broken(folder, threads, timeout_s):
+        raise flow.FlowError("make generate_abstract failed (status 2)")
+
+    monkeypatch.setattr(flow, "run_bit", broken)
+    status = flow.main(["--bit", "--folder", str(tmp_path / "work")])
+    out = capsys.readouterr().out
+    print(f"flow: a failed bit run exits {status} and prints {out.split()}")
+    assert status == 1
+    assert [line.split(" = ")[0] for line in out.splitlines()] == ["cpu_s", "wall_s"]
+
+
+def test_failed_make_of_the_bit_prints_no_figure(monkeypatch, capsys, tmp_path):
+    home = stand_in_flow(tmp_path, "@echo stand-in flow failing $@; exit 2")
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    status = flow.main(["--bit", "--folder", str(tmp_path / "work")])
+    captured = capsys.readouterr()
+    print(f"flow: a failed make exits {status}, prints {captured.out.split()}, logs {captured.err.splitlines()[-1]}")
+    assert status == 1
+    assert "make generate_abstract failed" in captured.err
+    assert [line.split(" = ")[0] for line in captured.out.splitlines()] == ["cpu_s", "wall_s"]
+
+
+def test_bit_run_out_of_time_prints_no_figure(monkeypatch, capsys, tmp_path):
+    home = stand_in_flow(tmp_path, "sleep 60")
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    status = flow.main(["--bit", "--folder", str(tmp_path / "work"), "--timeout", "1"])
+    captured = capsys.readouterr()
+    print(f"flow: a bit run out of time exits {status}, prints {captured.out.split()}")
+    assert status == 1
+    assert "did not finish in time" in captured.err
+    assert [line.split(" = ")[0] for line in captured.out.splitlines()] == ["cpu_s", "wall_s"]
+    wall = float(captured.out.splitlines()[1].split(" = ")[1])
+    assert wall < 40
+
+
+def test_bit_run_prints_exactly_its_figures(monkeypatch, capsys, tmp_path):
+    tree = bit_tree(tmp_path / "work")
+    called = {}
+
+    def fake(folder, threads, timeout_s):
+        called.update(folder=folder, timeout_s=timeout_s)
+        values, levels = flow.bit_figures(tree)
+        return values, levels, {"bit": 2077048}
+
+    def whole(folder, threads, timeout_s):
+        raise AssertionError("the whole flow was run for --bit")
+
+    monkeypatch.setattr(flow, "run_bit", fake)
+    monkeypatch.setattr(flow, "run", whole)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    status = flow.main(["--bit"])
+    captured = capsys.readouterr()
+    print(f"flow: a good bit run exits {status} and prints:\n{captured.out}")
+    assert status == 0
+    assert called == {"folder": str(tmp_path / "signoff" / "flow_bit"), "timeout_s": flow.BIT_TIMEOUT_S}
+    lines = captured.out.splitlines()
+    assert sorted(line.split(" = ")[0] for line in lines) == sorted(BIT_FIGURES)
+    for line in ("route_violations = 7", "setup_slack_slow_ns = 0.120500", "setup_slack_fast_ns = 0.350000",
+                 "hold_slack_slow_ns = 0.012250", "hold_slack_fast_ns = 0.030500", "cells = 1217",
+                 "instances = 2345"):
+        assert line in lines
+    peak = [line for line in lines if line.startswith("peak_memory_gb = ")]
+    assert float(peak[0].split("=")[1]) >= 2.077
+    assert "bit slow setup: worst 0.1205 ns at u_zq_cal.code_q[3]" in captured.err
+    assert "bit fast hold: no path in the report" in captured.err
