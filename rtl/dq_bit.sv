@@ -193,8 +193,6 @@ module dq_bit import fundq_pkg::*; (
   // The centre and the adjuster's code are pipelined, a register a stage, behind the
   // runs, which change only in DS_NEXT. The walk holds its first WALK_HOLD words at
   // code 127, where a centre never is, until the pipeline has settled.
-  localparam int WALK_HOLD = 3;
-
   logic [DELAY_BITS-1:0] run_centre_q;
   logic [DELAY_BITS-1:0] centre_q;
   logic [1:0]            walk_hold_q, walk_hold_d;

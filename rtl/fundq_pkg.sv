@@ -82,6 +82,9 @@ package fundq_pkg;
   localparam int FIFO_START_WORDS   = 2;
   localparam int LATENCY_MIN_BITS   = 64;
   localparam int LATENCY_BITS       = 8;
+  // Words that a bit's walk holds at code 127 while its centre settles. A parameter of
+  // dq_bit itself would be one that the top's black box of the bit lacks.
+  localparam int WALK_HOLD          = 3;
 
   // Offset calibration and deskew states, shared by the control's sequencers and the bits.
   typedef enum logic [1:0] {OFS_IDLE, OFS_SETTLE, OFS_COUNT, OFS_DECIDE} ofs_state_e;
