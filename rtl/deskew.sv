@@ -28,6 +28,12 @@ module deskew import fundq_pkg::*; (
   logic [DELAY_BITS-1:0] code_q, code_d;
   logic [TIME_BITS-1:0]  wait_q, wait_d;
   logic                  fail_q, fail_d;
+
+  // Every wait counts down and ends on a registered flag of a zero count. Synthesis
+  // took a compare of the count with zero from the decrement's borrow, a ripple of 16
+  // half adders in front of the next state and the bits' commands (-73 ps at the slow
+  // corner in the routed layout).
+  logic                  wait_zero_q;
   logic                  done_q, done_d;
 
   always_comb begin
@@ -44,7 +50,6 @@ module deskew import fundq_pkg::*; (
           state_d = DS_START;
           final_d = 1'b0;
           code_d  = '0;
-          wait_d  = '0;
           fail_d  = 1'b0;
         end
       end
@@ -57,24 +62,24 @@ module deskew import fundq_pkg::*; (
       // running strobe would cut a strobe pulse in the line shorter than it carries.
       DS_HOME: begin
         if (at_zero_i) begin
+          wait_d  = TIME_BITS'(DIV_RESTART_CYCLES - 1);
           state_d = DS_RESTART;
         end
       end
 
       // hold div8 in reset after the code write
       DS_RESTART: begin
-        wait_d = wait_q + 1'b1;
-        if (wait_q >= TIME_BITS'(DIV_RESTART_CYCLES - 1)) begin
+        wait_d = wait_q - 1'b1;
+        if (wait_zero_q) begin
           wait_d  = settle_i;
           state_d = DS_SETTLE;
         end
       end
 
-      // SETTLE_WAIT + 1 cycles, counted down to a compare with zero and not up to a
-      // compare with the register, which lies on the path of the bits' commands
+      // SETTLE_WAIT + 1 cycles
       DS_SETTLE: begin
         wait_d = wait_q - 1'b1;
-        if (wait_q == '0) begin
+        if (wait_zero_q) begin
           state_d = DS_LOCK;
         end
       end
@@ -92,12 +97,21 @@ module deskew import fundq_pkg::*; (
 
       // every bit closes or extends its run and steps its code
       DS_NEXT: begin
-        wait_d = '0;
         if (code_q == DELAY_CODE_LAST) begin
-          state_d = DS_WALK;
+          wait_d  = TIME_BITS'(WALK_HOLD - 1);
+          state_d = DS_WALK_HOLD;
         end else begin
           code_d  = code_q + 1'b1;
+          wait_d  = TIME_BITS'(DIV_RESTART_CYCLES - 1);
           state_d = DS_RESTART;
+        end
+      end
+
+      // every bit's pipelined centre settles at code 127
+      DS_WALK_HOLD: begin
+        wait_d = wait_q - 1'b1;
+        if (wait_zero_q) begin
+          state_d = DS_WALK;
         end
       end
 
@@ -105,21 +119,22 @@ module deskew import fundq_pkg::*; (
       DS_WALK: begin
         if (at_centre_i) begin
           final_d = 1'b1;
+          wait_d  = TIME_BITS'(DIV_RESTART_CYCLES - 1);
           state_d = DS_RESTART;
         end
       end
 
       // the final code has had its own restart; measure the latency there
       DS_MEASURE: begin
-        wait_d  = '0;
+        wait_d  = TIME_BITS'(CMD_LAG);
         state_d = DS_MEASURE_WAIT;
       end
 
       // The busy flag answers the bits' state CMD_LAG + 1 cycles back, so its first
       // CMD_LAG cycles here still read the bits before the search began.
       DS_MEASURE_WAIT: begin
-        if (wait_q < TIME_BITS'(CMD_LAG)) begin
-          wait_d = wait_q + 1'b1;
+        if (!wait_zero_q) begin
+          wait_d = wait_q - 1'b1;
         end else if (!measure_busy_i) begin
           fail_d  = !found_i || bad_i || !measured_i;
           state_d = DS_IDLE;
@@ -142,6 +157,7 @@ module deskew import fundq_pkg::*; (
       final_q <= 1'b0;
       code_q  <= '0;
       wait_q  <= '0;
+      wait_zero_q <= 1'b1;
       fail_q  <= 1'b0;
       done_q  <= 1'b0;
     end else begin
@@ -149,6 +165,7 @@ module deskew import fundq_pkg::*; (
       final_q <= final_d;
       code_q  <= code_d;
       wait_q  <= wait_d;
+      wait_zero_q <= wait_d == '0;
       fail_q  <= fail_d;
       done_q  <= done_d;
     end

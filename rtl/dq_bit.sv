@@ -64,29 +64,28 @@ module dq_bit import fundq_pkg::*; (
       cmd_q          <= BIT_CMD_RESET;
       prbs_sent_q    <= 1'b0;
       strobe_sent_q  <= 1'b0;
-      tx_state_q     <= '0;
-      offset_words_q <= '0;
-      deskew_words_q <= '0;
-      min_run_q      <= '0;
-      odd_hold_q     <= 1'b0;
       delay_we_q     <= 1'b0;
       trim_we_q      <= 1'b0;
-      wdata_q        <= '0;
       read_sel_q     <= READ_BIT;
     end else begin
       cmd_q          <= cmd_i;
       prbs_sent_q    <= prbs_sent_i;
       strobe_sent_q  <= strobe_sent_i;
-      tx_state_q     <= tx_state_i;
-      offset_words_q <= offset_words_i;
-      deskew_words_q <= deskew_words_i;
-      min_run_q      <= min_run_i;
-      odd_hold_q     <= odd_hold_i;
       delay_we_q     <= delay_we_i;
       trim_we_q      <= trim_we_i;
-      wdata_q        <= wdata_i;
       read_sel_q     <= read_sel_i;
     end
+  end
+
+  // Data and settings reload every cycle, reset or not, so they need no reset. A
+  // reset flop maps to a set-reset cell and an inverter on its output.
+  always_ff @(posedge clk_i) begin
+    tx_state_q     <= tx_state_i;
+    offset_words_q <= offset_words_i;
+    deskew_words_q <= deskew_words_i;
+    min_run_q      <= min_run_i;
+    odd_hold_q     <= odd_hold_i;
+    wdata_q        <= wdata_i;
   end
 
   // The write side is held in reset while div8 is, because ck8 does not run then
@@ -191,11 +190,9 @@ module dq_bit import fundq_pkg::*; (
   endfunction
 
   // The centre and the adjuster's code are pipelined, a register a stage, behind the
-  // runs, which change only in DS_NEXT. The walk holds its first WALK_HOLD words at
-  // code 127, where a centre never is, until the pipeline has settled.
-  logic [DELAY_BITS-1:0] run_centre_q;
+  // runs, which change only in DS_NEXT. Deskew holds the bits at code 127, where a
+  // centre never is, for WALK_HOLD words before the walk, until the stages have settled.
   logic [DELAY_BITS-1:0] centre_q;
-  logic [1:0]            walk_hold_q, walk_hold_d;
   logic                  found;
 
   assign found = best_len_q != '0 && best_len_q >= {1'b0, min_run_q};
@@ -233,10 +230,9 @@ module dq_bit import fundq_pkg::*; (
   logic [1:0][DELAY_BITS:0]     side_sum_q, side_sum_d;
   logic                         new_best;
   logic signed [DELAY_BITS+1:0] side_split_q;
-  logic                         both_found_q;
   logic signed [DELAY_BITS+4:0] dca_step;
   logic                         sides_found_q;
-  logic [DCA_BITS-1:0]          dca_trained_q;
+  logic [DCA_BITS-1:0]          dca_trained;
   logic [DCA_BITS-1:0]          dca_q, dca_d;
 
   assign new_best = (even_bad_q || odd_bad_q) && run_len_q > best_len_q && !run_edge_q;
@@ -246,26 +242,28 @@ module dq_bit import fundq_pkg::*; (
   // the half codes, rounded, and stops at the ends of its range.
   assign dca_step = ($signed(side_split_q) * 5 + 4) >>> 3;
 
-  // split, then scaled and clamped
+  always_comb begin
+    if (dca_step > 12'sd7) begin
+      dca_trained = 4'd15;
+    end else if (dca_step < -12'sd8) begin
+      dca_trained = 4'd0;
+    end else begin
+      dca_trained = DCA_BITS'(dca_step + 12'sd8);
+    end
+  end
+
+  // the split, then its range flag
+  always_ff @(posedge clk_i) begin
+    side_split_q <= $signed({1'b0, side_sum_q[1]}) - $signed({1'b0, side_sum_q[0]});
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      side_split_q  <= '0;
-      both_found_q  <= 1'b0;
       sides_found_q <= 1'b0;
-      dca_trained_q <= DCA_MID;
     end else begin
-      side_split_q <= $signed({1'b0, side_sum_q[1]}) - $signed({1'b0, side_sum_q[0]});
-      both_found_q <= side_found_q[0] && side_found_q[1];
       // A split of more than a whole range beyond the adjuster's pairs one slicer's run with the
       // other's in the next UI, so the bit then keeps its own centre and the adjuster stays at mid-scale.
-      sides_found_q <= both_found_q && dca_step <= 12'sd15 && dca_step >= -12'sd16;
-      if (dca_step > 12'sd7) begin
-        dca_trained_q <= 4'd15;
-      end else if (dca_step < -12'sd8) begin
-        dca_trained_q <= 4'd0;
-      end else begin
-        dca_trained_q <= DCA_BITS'(dca_step + 12'sd8);
-      end
+      sides_found_q <= side_found_q[0] && side_found_q[1] && dca_step <= 12'sd15 && dca_step >= -12'sd16;
     end
   end
 
@@ -287,7 +285,6 @@ module dq_bit import fundq_pkg::*; (
     side_primed_d  = side_primed_q;
     side_bad_d     = side_bad_q;
     dca_d        = dca_q;
-    walk_hold_d  = walk_hold_q;
 
     // A forced code, refused while deskew runs and while trained: a jump under the
     // running strobe can cut a pulse in the line, and nothing would restart div8.
@@ -377,21 +374,16 @@ module dq_bit import fundq_pkg::*; (
         if (delay_q != DELAY_CODE_LAST) begin
           delay_d = delay_q + 1'b1;
         end
-        walk_hold_d = 2'(WALK_HOLD);
       end
 
       // Step down from 127 to the centre one code a word. A jump of the code under the
       // running strobe would cut a strobe pulse in the line shorter than it carries.
       DS_WALK: begin
-        if (walk_hold_q != '0) begin
-          walk_hold_d = walk_hold_q - 1'b1;
-        end else begin
-          if (delay_q != centre_q) begin
-            delay_d = delay_q - 1'b1;
-          end
-          if (!odd_hold_q && sides_found_q) begin
-            dca_d = dca_trained_q;
-          end
+        if (delay_q != centre_q) begin
+          delay_d = delay_q - 1'b1;
+        end
+        if (!odd_hold_q && sides_found_q) begin
+          dca_d = dca_trained;
         end
       end
 
@@ -496,9 +488,6 @@ module dq_bit import fundq_pkg::*; (
       run_edge_q   <= 1'b0;
       best_start_q <= '0;
       best_len_q   <= '0;
-      run_centre_q <= '0;
-      centre_q     <= '0;
-      walk_hold_q  <= '0;
       side_hist_q    <= '0;
       side_primed_q  <= 1'b0;
       side_bad_q     <= '0;
@@ -519,7 +508,6 @@ module dq_bit import fundq_pkg::*; (
       skip_q       <= 1'b0;
       traffic_q    <= 1'b0;
       checked_q    <= '0;
-      rdata_q      <= '0;
       at_centre_q  <= 1'b0;
       at_zero_q    <= 1'b0;
       ds_counted_q <= 1'b0;
@@ -530,7 +518,6 @@ module dq_bit import fundq_pkg::*; (
       locked_q     <= 1'b0;
       clean_q      <= 1'b0;
       shifted_q    <= 1'b0;
-      errors_q     <= '0;
     end else begin
       count_q      <= count_d;
       even_bad_q   <= even_bad_d;
@@ -540,9 +527,6 @@ module dq_bit import fundq_pkg::*; (
       run_edge_q   <= run_edge_d;
       best_start_q <= best_start_d;
       best_len_q   <= best_len_d;
-      run_centre_q <= centre_of(best_start_q, best_len_q);
-      centre_q     <= (!odd_hold_q && sides_found_q) ? side_sum_q[0][DELAY_BITS:1] : run_centre_q;
-      walk_hold_q  <= walk_hold_d;
       side_hist_q    <= side_hist_d;
       side_primed_q  <= side_primed_d;
       side_bad_q     <= side_bad_d;
@@ -566,7 +550,6 @@ module dq_bit import fundq_pkg::*; (
         latency_q <= (latency >= 7'(LATENCY_MIN_BITS)) ? {1'b0, latency}
                                                        : {1'b0, latency} + LATENCY_BITS'(PRBS_PERIOD);
       end
-      rdata_q      <= read_data;
       // loaded from the next values, so the control reads them without a cycle's lag
       at_centre_q  <= delay_d == centre_q;
       at_zero_q    <= delay_d == '0;
@@ -579,8 +562,13 @@ module dq_bit import fundq_pkg::*; (
       locked_q     <= locked;
       clean_q      <= checked && !err_even_any && !err_odd_any;
       shifted_q    <= clean_minus || clean_plus;
-      errors_q     <= count_bit ? 5'(err_even) + 5'(err_odd) : '0;
     end
+  end
+
+  always_ff @(posedge clk_i) begin
+    centre_q <= (!odd_hold_q && sides_found_q) ? side_sum_q[0][DELAY_BITS:1] : centre_of(best_start_q, best_len_q);
+    rdata_q  <= read_data;
+    errors_q <= count_bit ? 5'(err_even) + 5'(err_odd) : '0;
   end
 
   assign delay_code_o   = delay_q;

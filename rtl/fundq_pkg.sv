@@ -82,8 +82,7 @@ package fundq_pkg;
   localparam int FIFO_START_WORDS   = 2;
   localparam int LATENCY_MIN_BITS   = 64;
   localparam int LATENCY_BITS       = 8;
-  // Words that a bit's walk holds at code 127 while its centre settles. A parameter of
-  // dq_bit itself would be one that the top's black box of the bit lacks.
+  // words at code 127 while each bit's pipelined centre settles
   localparam int WALK_HOLD          = 3;
 
   // Offset calibration and deskew states, shared by the control's sequencers and the bits.
@@ -91,7 +90,7 @@ package fundq_pkg;
 
   typedef enum logic [3:0] {
     DS_IDLE, DS_START, DS_HOME, DS_RESTART, DS_SETTLE, DS_LOCK, DS_CHECK, DS_NEXT, DS_WALK, DS_MEASURE,
-    DS_MEASURE_WAIT
+    DS_MEASURE_WAIT, DS_WALK_HOLD
   } ds_state_e;
 
   // Commands from the control to every bit. The control registers each as it will
