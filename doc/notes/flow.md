@@ -37,6 +37,18 @@ The nicknames are `fundq_logic_dq_bit` and `fundq_logic`. A report must name its
 
 A missing report, a line that does not parse, a report without one of its lines, a model check that fails, a flow that fails, a time-out (45 minutes for the whole run) and a SIGTERM all fail the bench with exit status 1, and it then prints no figure but `cpu_s` and `wall_s`. `tests/test_flow.py` holds the parsers' cases (`tests/cases/flow/`).
 
+The bench also logs on stderr, for each level and corner, the worst path at max and at min that `report_checks` lists in the report: its slack, endpoint, startpoint and path group. These lines are for people and fail nothing, but a run of a planted fault is recorded with them.
+
+## The bit's own bench
+
+`make flow-bit` (or `python3 -m fundq.flow --bit`) builds and times dq_bit alone, as the whole flow builds it, in `build/flow_bit` (or `$SIGNOFF_DIR/flow_bit`), which it empties first. It is the bench that the planted faults of the flow rerun, because it takes about 6 to 7 minutes against the whole flow's 13 to 15.
+
+1. The flow's make with `DESIGN_CONFIG=flow/dq_bit/config.mk` and the target `generate_abstract`, which is what the block rule of `make build_macros` runs. It takes the bit from synthesis to its routed, extracted layout.
+2. The bit's two models, each in an abstract session of its own, with the same model check as the whole flow.
+3. `flow/corner_sta.tcl` on the bit at the slow and the fast corner.
+
+It prints the bit's own figures, read as in the table above from the bit's folders alone: `route_violations`, `setup_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_slow_ns`, `hold_slack_fast_ns`, `cells`, `instances`, `peak_memory_gb`, `cpu_s` and `wall_s`. It fails as the whole flow's bench does, with a bound of 20 minutes. In `signoff/fundq.toml` it is the bench `flow_bit`, with the rows `flow_bit_violations` (at most 0) and `flow_bit_setup_slow`, `flow_bit_setup_fast`, `flow_bit_hold_slow` and `flow_bit_hold_fast` (at least 0 ns), each at tt only, since the bench times the kit's slow and fast Liberty itself. The whole flow's rows stay on the bench `flow`.
+
 ## Floorplan
 
 | level | die, um | placement |
@@ -102,7 +114,7 @@ The bench sets `TMPDIR=/tmp` for Yosys, whose abc is known to hang without it wh
 
 ## Results
 
-The flat flow (runs 1 to 6, 40,511 cells and 47,086 instances at the last) took 70 to 83 minutes and 17,000 to 22,000 CPU s on 8 threads, 50 to 58 minutes of it detailed routing, and up to 15 GB. The hierarchical runs below are numbered on from those. Every run was made in a scratch copy of the tree, run 7 on a stand-in of the bit (the committed logic of that time, with the g_bit loop's strobe FIFO, PRBS7 checker and ck8 reset synchroniser wrapped into a dq_bit with registered inputs and outputs), runs 8 to 14 on the logic of 6e2406d (16 dq_bit and the control), run 15 on that of aaaee64, and runs 16 and 17 in clones of c3735f3, side by side on the same 8 cores. Times are the bench's own (`wall_s`, `cpu_s`), or the flow's logs where a run was stopped.
+The flat flow (runs 1 to 6, 40,511 cells and 47,086 instances at the last) took 70 to 83 minutes and 17,000 to 22,000 CPU s on 8 threads, 50 to 58 minutes of it detailed routing, and up to 15 GB. The hierarchical runs below are numbered on from those. Every run was made in a scratch copy of the tree, run 7 on a stand-in of the bit (the committed logic of that time, with the g_bit loop's strobe FIFO, PRBS7 checker and ck8 reset synchroniser wrapped into a dq_bit with registered inputs and outputs), runs 8 to 14 on the logic of 6e2406d (16 dq_bit and the control), run 15 on that of aaaee64, and runs 16 and 17 in clones of c3735f3, side by side on the same 8 cores. Runs 22 to 28 are the bit's bench alone (`python3 -m fundq.flow --bit --threads 8`), made one after the other in clones: run 22 of 0948477, alone on the machine, runs 23 to 25 of 0a14cb4 (the command broadcast registered in the control, the adjuster's arithmetic pipelined in the bit) and runs 26 to 28 of 391bf00 (deskew's waits ending on a registered zero flag, the bit's data registers without reset), each beside a whole flow run on the same 8 cores. Times are the bench's own (`wall_s`, `cpu_s`), or the flow's logs where a run was stopped.
 
 | run | settings | bit | top | figures |
 |---|---|---|---|---|
@@ -121,6 +133,13 @@ The flat flow (runs 1 to 6, 40,511 cells and 47,086 instances at the last) took 
 | 19, fault, in a patched clone of 90f5f67, beside run 18 | run 18's with `tests/faults/flow_no_fast_hold.patch` | 2,574 cells, 3,612 instances, 2.9 GB | 5,872 cells, 7,646 instances, 6.5 GB | 0 route violations; setup -0.127 ns slow, +0.271 ns fast; hold +0.024 ns slow, +0.004 ns fast |
 | 20, fault, in a patched clone of 2b1b80b, beside run 21 | the committed files (the strobe history cut to eight words) with `tests/faults/flow_no_fast_hold.patch` | 2,561 cells, 3,578 instances, 4.4 GB | 5,872 cells, 7,637 instances, 6.4 GB | 0 route violations; setup -0.089 ns slow, +0.277 ns fast; hold +0.020 ns slow in the bit, +0.008 ns fast at the top |
 | 21, fault, in a patched clone of 2b1b80b, beside run 20 | the committed files with `tests/faults/flow_no_cts_repair.patch` | 2,561 cells, 3,522 instances, 3.0 GB | 5,872 cells, 7,425 instances, 6.4 GB | 0 route violations; setup -0.074 ns slow in the bit, -0.107 ns at the top, +0.254 ns fast; hold -0.158 ns slow, -0.050 ns fast (top) |
+| 22, bit alone in a clone of 0948477 | the committed files, on the logic with the odd-edge adjuster | 2,954 cells, 4,089 instances, 353 s, 1,017 CPU s, 3.15 GB (detailed routing 149 s) | not built | 0 route violations; setup -0.068 ns slow, +0.367 ns fast; hold +0.029 ns slow, +0.016 ns fast |
+| 23, fault, bit alone in a patched clone of 0a14cb4 | the committed files with `tests/faults/flow_no_fast_hold.patch` | 3,036 cells, 4,151 instances, 415 s, 1,561 CPU s, 9.69 GB (detailed routing 238 s) | not built | 0 route violations; setup +0.060 ns slow, +0.348 ns fast; hold +0.025 ns slow, +0.0126 ns fast |
+| 24, fault, bit alone in a patched clone of 0a14cb4 | the committed files with `tests/faults/flow_no_cts_repair.patch` | 3,036 cells, 4,085 instances, 420 s, 1,290 CPU s, 4.92 GB | not built | 0 route violations; setup -0.0187 ns slow, +0.408 ns fast; hold +0.004 ns slow, +0.011 ns fast |
+| 25, bit alone in a clone of 0a14cb4 | the committed files | 3,036 cells, 4,160 instances, 379 s, 1,007 CPU s, 4.65 GB | not built | 0 route violations; setup +0.070 ns slow, +0.393 ns fast; hold +0.024 ns slow, +0.017 ns fast |
+| 26, fault, bit alone in a patched clone of 391bf00 | the committed files with `tests/faults/flow_no_cts_repair.patch` | 2,938 cells, 3,880 instances, 370 s, 1,308 CPU s, 6.45 GB | not built | 0 route violations; setup -0.0064 ns slow, +0.412 ns fast; hold +0.007 ns slow, +0.013 ns fast |
+| 27, bit alone in a clone of 391bf00 | the committed files | 2,938 cells, 3,947 instances, 306 s, 870 CPU s, 3.08 GB | not built | 0 route violations; setup +0.061 ns slow, +0.411 ns fast; hold +0.025 ns slow, +0.015 ns fast |
+| 28, fault, bit alone in a patched clone of 391bf00 | the committed files with `tests/faults/flow_no_fast_hold.patch` | 2,938 cells, 3,941 instances, 324 s, 951 CPU s, 3.99 GB | not built | 0 route violations; setup +0.061 ns slow, +0.394 ns fast; hold +0.023 ns slow, +0.0124 ns fast |
 
 Run 15 is the last run of the bench alone on the machine. It meets the budgets of wall time (893 s against 900, with nothing to spare), memory (6.5 GB against 8) and cells (2,500 and 6,340 against 2,500 and 7,000), but not of CPU (4,155 s against 4,000). Run 14, on the logic before, took 783 s and 3,515 CPU s. Detailed routing of the top is over two thirds of the CPU: its first pass leaves about 3,000 violations, mostly on M2 to M4 in the control, and the passes after it cost as much again or more.
 
@@ -139,6 +158,20 @@ The report of run 14 also lists a few nets over the 320 ps slew limit (at most 3
 
 In run 11 the bit failed too, by 26 ps at `at_centre_o` from `run_len_q[6]` (an adder chain and a compare of 1.3 ns); the setup margin of 50 ps at the repair met it in runs 12 and 14 (+17 ps), and with the centre registered the bit has +61 ps in run 15. `doc/logic_layout.png` shows run 15's top.
 
+The bit's bench logs the worst path of each side of each report. In the table, a flop's name is the one that Yosys gives it, and the path group is `clk_i` unless named.
+
+| run | setup, slow | hold, slow | setup, fast | hold, fast |
+|---|---|---|---|---|
+| 22 | -68.2 ps at `centre_q[6]$_DFF_PN0_` from `best_len_q[7]$_DFF_PN0_` | +29.2 ps at `cmd_q[14]$_DFF_PN1_` from `cmd_i[14]` | +367.1 ps at `u_rst_ck8_sync.stage_q[0]$_DFF_PN0_` from `rst_ni` (path delay) | +16.0 ps at `u_fifo.g_sync[1].u_sync.stage_q[1]$_DFF_PN0_` from the stage before |
+| 23 | +60.3 ps at `u_offset.bal_q[10]$_DFFE_PN0P_` from `u_fifo.rdata_o[0]$_DFFE_PN0P_` | +25.2 ps at `wdata_q[0]$_DFF_PN0_` from `wdata_i[0]` | +348.4 ps at `u_fifo.state_q[0]$_DFF_PN1_` from `rst_ni` (path delay) | +12.6 ps at `u_fifo.g_sync[1].u_sync.stage_q[1]$_DFF_PN0_` from the stage before |
+| 24 | -18.7 ps at `u_offset.bal_q[21]$_DFFE_PN0P_` from `u_fifo.rdata_o[3]$_DFFE_PN0P_` | +3.9 ps at `deskew_words_q[4]$_DFF_PN0_` from `deskew_words_i[4]` | +407.6 ps at `u_fifo.state_q[0]$_DFF_PN1_` from `rst_ni` (path delay) | +11.2 ps at `u_fifo.g_sync[2].u_sync.stage_q[1]$_DFF_PN0_` from the stage before |
+| 25 | +69.8 ps at `u_offset.bal_q[10]$_DFFE_PN0P_` from `u_fifo.rdata_o[0]$_DFFE_PN0P_` | +23.9 ps at `offset_words_q[6]$_DFF_PN0_` from `offset_words_i[6]` | +393.4 ps at `u_fifo.state_q[0]$_DFF_PN1_` from `rst_ni` (path delay) | +16.8 ps at `strobed_q[4]$_DFF_PN0_` from `strobed_q[3]$_DFF_PN0_` |
+| 26 | -6.4 ps at `u_offset.bal_q[21]$_DFFE_PN0P_` from `u_fifo.rdata_o[1]$_DFFE_PN0P_` | +7.4 ps at `cmd_q[11]$_DFF_PN0_` from `cmd_i[11]` | +411.9 ps at `u_rst_ck8_sync.stage_q[0]$_DFF_PN0_` from `rst_ni` (path delay) | +13.4 ps at `sent_q[10]$_DFF_PN0_` from `sent_q[9]$_DFF_PN0_` |
+| 27 | +61.2 ps at `u_offset.bal_q[10]$_DFFE_PN0P_` from `u_fifo.rdata_o[0]$_DFFE_PN0P_` | +24.7 ps at `tx_state_q[4]$_DFF_P_` from `tx_state_i[4]` | +411.4 ps at `u_fifo.state_q[0]$_DFF_PN1_` from `rst_ni` (path delay) | +15.4 ps at `u_fifo.g_sync[2].u_sync.stage_q[1]$_DFF_PN0_` from the stage before |
+| 28 | +61.1 ps at `u_offset.bal_q[10]$_DFFE_PN0P_` from `u_fifo.rdata_o[0]$_DFFE_PN0P_` | +22.9 ps at `tx_state_q[5]$_DFF_P_` from `tx_state_i[5]` | +394.3 ps at `u_fifo.state_q[0]$_DFF_PN1_` from `rst_ni` (path delay) | +12.4 ps at `sent_q[10]$_DFF_PN0_` from `sent_q[9]$_DFF_PN0_` |
+
+Run 22 misses setup at the slow corner in the bit, on the deskew centre's path from the best run length through a ripple of half adders (1,469.6 ps of arrival against 1,401.4 ps required). The logic of 8791a7f puts a register after each stage of the centre's arithmetic, and from run 25 on every row of the bit's bench is met. The bit alone took 306 to 420 s and 870 to 1,561 CPU s, of which the flow's make of the bit was 293 to 407 s. The model sessions and the timing steps take about 3 s each. The 9.69 GB of run 23 is the detailed router's, on the same 8 threads as in the other runs. The whole flow was not run on 0a14cb4 or 391bf00 for these notes.
+
 ## The planted fault
 
 `tests/faults/flow_no_fast_hold.patch` sets `CORNERS = slow` in both configurations: every OpenROAD step of either level then loads the slow Liberty alone, and the repair at the clock tree never sees the fast corner. The bench still writes the bit's model at both corners, each in a session of its own, and its own timing step still reads the fast Liberty at each level, so the patched flow runs to its figures instead of failing for want of a fast model.
@@ -152,6 +185,19 @@ Both catches are a picosecond or two: a change of placement or routing can turn 
 That happened with the FIFO's skip at wake. On the logic of 90f5f67 and of 2b1b80b the patched flow gave +0.004 and +0.008 ns of fast hold at the top (runs 19 and 20): the repair at the slow corner, with its 15 ps hold margin, leaves no fast-corner hold failure on these netlists for the fast corner's own repair to mend. The fault stays in `signoff/fundq.toml` and is listed as a miss in `signoff/pending`.
 
 The second planted fault, `tests/faults/flow_no_cts_repair.patch`, sets `SKIP_CTS_REPAIR_TIMING = 1` at both levels, as a run cut short to save flow time would. The repair at the clock tree is then skipped at either level, and with the incremental repair after global routing already off nothing repairs hold. Run 21 printed `hold_slack_fast_ns = -0.050` and -0.158 ns at the slow corner at the top, a catch of tens of picoseconds rather than one or two.
+
+Both faults now point at the bit's own bench, whose rerun costs about 6 minutes instead of the whole flow's 13 or more. Each patch changes both configurations, and the bit's bench reads only `flow/dq_bit/config.mk`. Each was run with `python3 -m fundq.flow --bit --threads 8` in a patched clone, one run after the other, against the bench without a fault on the same commit (runs 23 to 28 in Results). Neither was run through `signoff` itself.
+
+| fault | commit | figure, patched | figure, unpatched | worst endpoint, patched | verdict |
+|---|---|---|---|---|---|
+| `flow_no_cts_repair` | 0a14cb4 | `setup_slack_slow_ns = -0.018747` (run 24) | +0.069764 (run 25) | `u_offset.bal_q[21]$_DFFE_PN0P_` from `u_fifo.rdata_o[3]$_DFFE_PN0P_` on `clk_i` | caught |
+| `flow_no_cts_repair` | 391bf00 | `setup_slack_slow_ns = -0.006409` (run 26) | +0.061225 (run 27) | `u_offset.bal_q[21]$_DFFE_PN0P_` from `u_fifo.rdata_o[1]$_DFFE_PN0P_` on `clk_i` | caught |
+| `flow_no_fast_hold` | 0a14cb4 | `hold_slack_fast_ns = 0.012601` (run 23) | +0.016788 (run 25) | `u_fifo.g_sync[1].u_sync.stage_q[1]$_DFF_PN0_` from the stage before, on `clk_i` | missed |
+| `flow_no_fast_hold` | 391bf00 | `hold_slack_fast_ns = 0.012431` (run 28) | +0.015424 (run 27) | `sent_q[10]$_DFF_PN0_` from `sent_q[9]$_DFF_PN0_` on `clk_i` | missed |
+
+Without the repair at the clock tree the bit's hold is still met (+3.9 and +7.4 ps at the slow corner, on the command and configuration inputs), but its longest paths, from the strobe FIFO's read data into the offset balance, are not resized or buffered for setup and lose the 50 ps margin that the repair works to. The `[[fault]]` entry of `flow_no_cts_repair` therefore fails `spec:flow_bit_setup_slow`. The catch is 6 to 19 ps, so you must rerun the patched bench whenever the logic or the flow changes.
+
+With the fast corner left out, the bit's repair at the slow corner inserted 67 and 59 hold buffers against 73 and 62 with both corners, and its 15 ps margin leaves the fast corner's hold 12 ps positive. In the whole flow's fault runs 13 and 17 the bit's fast hold was positive too (+19 and +18 ps). The entry of `flow_no_fast_hold` fails `spec:flow_bit_hold_fast`, the row it aims at, and stays in `signoff/fundq.toml` as a listed miss in `signoff/pending`.
 
 ## Failures met
 
