@@ -172,6 +172,8 @@ The bit's bench logs the worst path of each side of each report. In the table, a
 
 Run 22 misses setup at the slow corner in the bit, on the deskew centre's path from the best run length through a ripple of half adders (1,469.6 ps of arrival against 1,401.4 ps required). The logic of 8791a7f puts a register after each stage of the centre's arithmetic, and from run 25 on every row of the bit's bench is met. The bit alone took 306 to 420 s and 870 to 1,561 CPU s, of which the flow's make of the bit was 293 to 407 s. The model sessions and the timing steps take about 3 s each. The 9.69 GB of run 23 is the detailed router's, on the same 8 threads as in the other runs. The whole flow was not run on 0a14cb4 or 391bf00 for these notes.
 
+`signoff sim signoff/fundq.toml flow_bit --corner tt`, run once in a clone of 9c5340f (the logic of 391bf00) with no other flow seen on the machine, printed the figures of run 27 to the last digit in 233 s and 680 CPU s (3.1 GB) and met the five rows of the bit. The faults were not run through signoff, and neither was the whole configuration.
+
 ## The planted fault
 
 `tests/faults/flow_no_fast_hold.patch` sets `CORNERS = slow` in both configurations: every OpenROAD step of either level then loads the slow Liberty alone, and the repair at the clock tree never sees the fast corner. The bench still writes the bit's model at both corners, each in a session of its own, and its own timing step still reads the fast Liberty at each level, so the patched flow runs to its figures instead of failing for want of a fast model.
