@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was given, with the specification, to reviewers who had no part in it. They worked concrete cases through it by reading and hand calculation, without simulation, and reported only faults that they could show. The plan was fixed before any design work, and a second reading of the plan added the cases R1 to R5. The table keeps each fault with its severity, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``. The second table keeps the faults that the review of the first lane (L1 to L11) and the review of the changed plan (P1 to P5) found, the third those of the review of the trained lane (T1 to T16) and of the plan changed after it (Q1 to Q5), and the fourth those of the review of the logic, the flat flow and the plan for a hierarchical flow (S1 to S6, H1 to H6, V1, V2, X1 and X2).
+The plan of the slice was given, with the specification, to reviewers who had no part in it. They worked concrete cases through it by reading and hand calculation, without simulation, and reported only faults that they could show. The plan was fixed before any design work, and a second reading of the plan added the cases R1 to R5. The table keeps each fault with its severity, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``. The second table keeps the faults that the review of the first lane (L1 to L11) and the review of the changed plan (P1 to P5) found, the third those of the review of the trained lane (T1 to T16) and of the plan changed after it (Q1 to Q5), and the fourth those of the review of the logic, the flat flow and the plan for a hierarchical flow (S1 to S6, H1 to H6, V1, V2, X1 and X2), and the fifth those of the review of the strobe path on mismatch draws, the receive centring and CI's cost (M1 to M6, C1 to C5) that are built so far.
 
 Severity: *high* breaks a binding row or the data, *medium* costs margin or hides a fault from a check, *low* costs effort.
 
@@ -382,7 +382,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
    * - H5
      - A registered boundary breaks deskew's one-cycle handshakes.
      - high
-     - The control sends each command as it will stand in the next cycle and the bits register their flags from the state they answer; each bit keeps its own history of the transmit flag.
+     - The control registers each command as it will stand in the next cycle, so every bit acts a fixed cycle after the control, and the bits register their flags from the state they answer, which the control reads a fixed two cycles after each command; each bit keeps its own history of the transmit flag.
      - logic bench (every case trains and checks traffic); the trained codes unchanged at tt, ss and ff (logic notes)
    * - H6
      - The flow's two-corner session writes the fast block model with slow clock-to-output delays.
@@ -410,3 +410,22 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - Restore demux8's load clearance at 2x.
      - demux8 samples div8's early word clock ck8e on the rising strobe (demux8 notes): blocks at ss with wirescale 2 on seed 1 (margin 26.25 ps) and the held-out seed 3 (24.75 ps), 0 of 10 training checks failed; the 16 seeds at 2x not run, item blocks_seeds_2x
 
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M5
+     - The layout's planted faults reran the whole flow, 6,082 and 5,756 CPU s beside the flow's own 5,696 in CI, and CI took 69 minutes on 8 cores against 50.
+     - low
+     - A bench of the bit's own flow (``flow_bit``: synthesis to the routed bit, its two models, timing at slow and fast) with rows that name the bit; both layout faults point at its rows.
+     - ``flow_bit`` bench and its rows in ``signoff/fundq.toml``; the patched runs of each fault in the flow notes (The planted fault); the CI log, which prints every bench's CPU
+   * - C3
+     - Registering the broadcast alone cannot close the bit's own slow setup, which failed by 68 ps inside registered boundaries.
+     - high
+     - The command broadcast registered in the control; the adjuster's arithmetic a register a stage, with deskew holding the bits at code 127 while it settles; deskew's waits on a registered zero flag; the bit's data registers without reset (2,938 cells against 3,000).
+     - flow bench on 391bf00 (flow notes): slow setup +11.2 ps at the top and +61.2 ps in the bit, 0 route violations; ``flow_bit`` bench; logic bench, reset test and ``make train`` (logic notes, The command broadcast and the adjuster's arithmetic)

@@ -3,7 +3,7 @@ Logic registers and sequences
 
 The logic of the slice (``rtl/``) runs on the 750 MHz word clock ``clk_i``. It is built as 16 bit slices (``dq_bit``) and one control (``fundq_logic``). A bit slice holds what exists once a DQ bit: its strobe FIFO from its own ``ck8`` into the word clock, the PRBS7 checker of its two slicers, the offset search of its two slicers, its deskew runs, and its own registers (its delay code, deskew result and trims). The control holds the register block, one PRBS7 generator shared by the 16 DQ bits (each bit reads the sequence 8 bits further on), the 16:8 serializers on ``clk_fast_i``, the sequencers for ZQ calibration, offset calibration, deskew and idle and wake, and the error count.
 
-Every signal between the control and a bit is registered at the bit's edge, in and out. The control sends each command as it will stand in the next cycle, so the bit's input register holds it in step with the control's own state, and the bit returns flags from registers loaded with their next values where the control reads them in the cycle of the command. Every output to the analog side comes from a flop, never from a decode of a state, because a decode that glitches while the strobe runs can clear div8 or the gate (``python3 -m fundq.outputs`` checks this on the synthesised netlist).
+Every signal between the control and a bit is registered at the bit's edge, in and out. The control registers each command as it will stand in the next cycle and broadcasts it from that flop across the row, so every bit acts one cycle after the control's own state. The bit returns flags from registers loaded with their next values, and the control reads each two cycles after the command that it answers. Every output to the analog side comes from a flop, never from a decode of a state, because a decode that glitches while the strobe runs can clear div8 or the gate (``python3 -m fundq.outputs`` checks this on the synthesised netlist).
 
 You drive the logic through a plain register port: ``reg_we_i`` writes ``reg_wdata_i`` to ``reg_addr_i`` on a rising edge of ``clk_i``, and ``reg_rdata_o`` shows the register at ``reg_addr_i`` three cycles later (the address is registered twice and the read data once, and a bit's register comes through the bit's own input and output registers). Held on one address, it shows that register's value of the cycle before each edge, or of the cycle two before for a bit's register. A write to a bit's register (BIT_b, TRIM_b) takes effect a cycle later than one to the control's.
 

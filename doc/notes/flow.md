@@ -140,13 +140,16 @@ The flat flow (runs 1 to 6, 40,511 cells and 47,086 instances at the last) took 
 | 26, fault, bit alone in a patched clone of 391bf00 | the committed files with `tests/faults/flow_no_cts_repair.patch` | 2,938 cells, 3,880 instances, 370 s, 1,308 CPU s, 6.45 GB | not built | 0 route violations; setup -0.0064 ns slow, +0.412 ns fast; hold +0.007 ns slow, +0.013 ns fast |
 | 27, bit alone in a clone of 391bf00 | the committed files | 2,938 cells, 3,947 instances, 306 s, 870 CPU s, 3.08 GB | not built | 0 route violations; setup +0.061 ns slow, +0.411 ns fast; hold +0.025 ns slow, +0.015 ns fast |
 | 28, fault, bit alone in a patched clone of 391bf00 | the committed files with `tests/faults/flow_no_fast_hold.patch` | 2,938 cells, 3,941 instances, 324 s, 951 CPU s, 3.99 GB | not built | 0 route violations; setup +0.061 ns slow, +0.394 ns fast; hold +0.023 ns slow, +0.0124 ns fast |
+| 29, `python3 -m fundq.flow --threads 8` in a clone of 0db9dd4, beside runs 23 to 25 | the committed files, the command broadcast registered in the control and the adjuster's arithmetic pipelined in the bit | 3,036 cells, 4,160 instances, 4.6 GB | 6,205 cells, 8,286 instances, 6.5 GB | 1,393 s, 5,556 CPU s; 0 route violations; setup +0.070 ns slow in the bit, -0.0725 ns at the top, +0.274 ns fast; hold +0.024 ns slow, +0.012 ns fast (top) |
+| 30, `python3 -m fundq.flow --threads 8` in a clone of 391bf00, beside runs 26 to 28 | the committed files, deskew's waits on a registered zero flag and the bit's data registers without reset | 2,938 cells, 3,947 instances, 3.1 GB | 6,238 cells, 8,265 instances, 6.4 GB | 1,210 s, 5,211 CPU s; 0 route violations; setup +0.061 ns slow in the bit, +0.0112 ns at the top, +0.269 ns fast (top); hold +0.025 ns slow (bit), +0.0097 ns fast (top) |
 
 Run 15 is the last run of the bench alone on the machine. It meets the budgets of wall time (893 s against 900, with nothing to spare), memory (6.5 GB against 8) and cells (2,500 and 6,340 against 2,500 and 7,000), but not of CPU (4,155 s against 4,000). Run 14, on the logic before, took 783 s and 3,515 CPU s. Detailed routing of the top is over two thirds of the CPU: its first pass leaves about 3,000 violations, mostly on M2 to M4 in the control, and the passes after it cost as much again or more.
 
-Its slack at the slow corner fails at the top, on paths of the logic that the repair at the clock tree could not mend, and which of them fails moves from run to run by a few tens of picoseconds:
+Up to run 29 its slack at the slow corner failed at the top, on paths of the logic that the repair at the clock tree could not mend, and which of them failed moved from run to run by a few tens of picoseconds. Run 30 meets every row at both levels, its worst slow setup +11.2 ps on the bits' reset from `u_rst_sync.stage_q[1]` to `g_bit[15].u_bit`, timed against one word period without clock latency (Clocks and constraints).
 
 | run | endpoint | slack, slow | path |
 |---|---|---|---|
+| 29 | `bit_cmd_q[14]`, `bit_cmd_q[15]` (the command flop), `u_deskew.fail_o`, `u_deskew.done_o` | -72.5 ps, -63.0 ps, -52.2 ps, -37.7 ps | from `u_deskew.wait_q[1]` through a ripple of 16 half adders and inverters (about 700 ps), the decrement's borrow that synthesis took for the compare of the count with zero, then deskew's next state, all inside the control; the broadcast across the row met. Fixed in the logic (logic notes): every wait of deskew ends on a registered flag of a zero count |
 | 16 | `g_bit[14].u_bit`, `g_bit[15].u_bit`, `g_bit[13].u_bit` (command inputs) | -167.6 ps, -167.0 ps, -165.3 ps | from `u_deskew.wait_q[1]` through deskew's next state and the next drive of the slice to the bits' command inputs across the row, on nets up to 449 ps of slew against 320; the paths of runs 14 and 15 below met |
 | 15 | `u_regs.vref_code_o[2]`, `[3]`, `[1]` | -52.2 ps, -51.1 ps, -50.1 ps | from `u_zq_cal.swap_o` through a ripple of half adders and a net buffered as a chain of 5 buffers into the register's next value (1.23 ns of path) |
 | 14 | `u_regs.reg_rdata_o[4]`, `u_regs.reg_rdata_o[5]` | -37.0 ps, -29.1 ps | from `u_regs.read_addr2_q[0]`, the read mux's bit select, which fans out across the whole row of bits; the repair buffers it as a chain of 15 buffers (over 500 ps) |
@@ -170,7 +173,7 @@ The bit's bench logs the worst path of each side of each report. In the table, a
 | 27 | +61.2 ps at `u_offset.bal_q[10]$_DFFE_PN0P_` from `u_fifo.rdata_o[0]$_DFFE_PN0P_` | +24.7 ps at `tx_state_q[4]$_DFF_P_` from `tx_state_i[4]` | +411.4 ps at `u_fifo.state_q[0]$_DFF_PN1_` from `rst_ni` (path delay) | +15.4 ps at `u_fifo.g_sync[2].u_sync.stage_q[1]$_DFF_PN0_` from the stage before |
 | 28 | +61.1 ps at `u_offset.bal_q[10]$_DFFE_PN0P_` from `u_fifo.rdata_o[0]$_DFFE_PN0P_` | +22.9 ps at `tx_state_q[5]$_DFF_P_` from `tx_state_i[5]` | +394.3 ps at `u_fifo.state_q[0]$_DFF_PN1_` from `rst_ni` (path delay) | +12.4 ps at `sent_q[10]$_DFF_PN0_` from `sent_q[9]$_DFF_PN0_` |
 
-Run 22 misses setup at the slow corner in the bit, on the deskew centre's path from the best run length through a ripple of half adders (1,469.6 ps of arrival against 1,401.4 ps required). The logic of 8791a7f puts a register after each stage of the centre's arithmetic, and from run 25 on every row of the bit's bench is met. The bit alone took 306 to 420 s and 870 to 1,561 CPU s, of which the flow's make of the bit was 293 to 407 s. The model sessions and the timing steps take about 3 s each. The 9.69 GB of run 23 is the detailed router's, on the same 8 threads as in the other runs. The whole flow was not run on 0a14cb4 or 391bf00 for these notes.
+Run 22 misses setup at the slow corner in the bit, on the deskew centre's path from the best run length through a ripple of half adders (1,469.6 ps of arrival against 1,401.4 ps required). The logic of 8791a7f puts a register after each stage of the centre's arithmetic, and from run 25 on every row of the bit's bench is met. The bit alone took 306 to 420 s and 870 to 1,561 CPU s, of which the flow's make of the bit was 293 to 407 s. The model sessions and the timing steps take about 3 s each. The 9.69 GB of run 23 is the detailed router's, on the same 8 threads as in the other runs. The whole flow was run on 0db9dd4 (run 29, the bit as in 0a14cb4) and on 391bf00 (run 30).
 
 `signoff sim signoff/fundq.toml flow_bit --corner tt`, run once in a clone of 9c5340f (the logic of 391bf00) with no other flow seen on the machine, printed the figures of run 27 to the last digit in 233 s and 680 CPU s (3.1 GB) and met the five rows of the bit. The faults were not run through signoff, and neither was the whole configuration.
 

@@ -101,3 +101,20 @@ Fix: once trained, the read side is never restarted. Each bit keeps a history of
 The first hierarchical run of the flow (flow notes) left two setup failures at the slow corner. In the bit, -26 ps ran from the deskew run registers through the centre's adder and the compare with the next delay code into the at-centre flag: the centre is now registered with the run it belongs to, and the flag and the walk compare with that flop. It lags a new widest run by one cycle only in the step from the last sweep code into the walk, where the code is 127 and a centre never is, so the flag reads as before. In the control, -84 ps of recovery ran from the one reset synchroniser of the 1.5 GHz domain to the 17 serializers' fast flops across the row: the serializers now leave reset one fast cycle after another, along a chain of 17 flops behind the synchroniser. Equal synchronisers for each serializer would have been merged into one by synthesis. The logic bench (77 checks, no failure), the reset test and the unit benches pass after both changes.
 
 Runs 14 and 15 of the flow (flow notes) left three more paths at the slow corner, each mended in the logic: the read mux's bit select fanned out from the second address register over the bits' 352 read wires (-37 ps at `reg_rdata_o`), so the slot and the kind of a bit register are now decoded a cycle ahead into registered one-hot selects; the receive path's start compared the wait with an adder of SETTLE_WAIT in front of the bits' next div_en (-20 ps), so the sum is registered, and deskew's settle counts down to zero; and the Vref code's flop took the next ZQ codes behind ZQ's result adder (-52 ps), so it now takes the registered codes, a cycle later. The run after these (run 16, c3735f3) met all three and failed instead by -168 ps on the commands from deskew's next state to the bits across the row, which stays open (`signoff/pending`, flow_setup_slow). Each change left the logic bench at 77 checks with no failure and every trained code at tt unchanged.
+
+## The command broadcast and the adjuster's arithmetic
+
+Flow run 16 (flow notes) failed setup at the slow corner by -168 ps at the top, on the commands from deskew's next state to the bits across the row, and a flow run of 73ae673 failed by -68 ps inside the bit, most likely on the adjuster's arithmetic. Both are mended in the logic.
+
+| path | fix |
+|---|---|
+| a sequencer's next state to the 16 bits' command inputs, with nets up to 449 ps of slew across the row | the control registers each command as it will stand in the next cycle and broadcasts it from that flop (`bit_cmd_q`), so the wire has a whole word cycle; the bits act `CMD_LAG` = 1 cycle after the control's state, and the control reads a flag about a command two cycles after it |
+| the PRBS window to the bits' checkers, also across the row | taken two words ahead and registered in the control, so each bit's `tx_state_q` holds exactly the word it held before |
+| the adjuster's arithmetic at the end of the walk (the run sums' difference, times 5/8, the range compare, then the centre's mux) | the difference is registered, then the range flag, then the centre; the runs change only in DS_NEXT, and deskew holds the bits at code 127, where a centre never is, for `WALK_HOLD` = 3 words (DS_WALK_HOLD) before the walk |
+| deskew's wait count to the new command flop, -73 ps in the flow run of 0db9dd4 | synthesis took the compare of the count with zero from the decrement's borrow, a ripple of 16 half adders; every wait of deskew now counts down and ends on a registered flag of a zero count, with the same cycles as before |
+
+Every flag that the control reads is registered from the bit's own state, so a flag read a cycle later than before still answers the right command, except the latency search's busy flag. That flag is also raised by the measure command itself, and in DS_MEASURE_WAIT the control would read the bits of the cycle before the command, see them idle and end deskew with a stale latency. DS_MEASURE_WAIT therefore ignores busy for its first `CMD_LAG` cycles. With that wait taken out, `make train` (seed 3, typical parameters) ended with deskew_fail = 1 and slip 0 on every bit.
+
+The pipeline added 24 flops to a bit that already stood at 2,954 cells, and the bit synthesised to 3,036 cells against its budget of 3,000 (the flow run of 0db9dd4). A flop with an asynchronous reset maps to the kit's set-reset cell, whose only output is inverted, so it costs a cell more than a plain flop. The bit's registers that reload every cycle from defined values (its copies of the control's settings, the PRBS window and the write data, the read data, the split, the centre and the error count) now have no reset, and the bit synthesises to 2,938 cells. The reset test reads every output with reset held and the clocks running, and again after release, and found no unknown output.
+
+On the final logic, the logic bench gave 96 checks and no failure (`make logic`, typical parameters), the reset test 0 unknown outputs, and the unit benches and the check that every analog output comes from a flop passed; the wake still takes 24.0 ns. Cold training takes 11.71 µs instead of 11.53 µs at tt (11.70 instead of 11.51 at ss, 11.72 instead of 11.53 at ff), from the extra cycle of every handshake and the hold before the walk. `make train` (seed 3) on the tt, ss and ff parameter files committed in 13a1cee left the lane's bit (bit 0) at delay codes 21, 34 and 21 as before, with ZQ 22/24, 56/50 and 8/7 and Vref 32 unchanged. Its odd slicer's trim moved by one step at ss (-12 to -11) and ff (-6 to -7), its adjuster code by one at tt (10 to 9) and ff (10 to 9), and other bits' codes by one, or between runs one UI apart, as the widest-run rule allows (The lane's bit trained one UI later at tt). Each comparison now falls a cycle later against the model's seeded slicer noise, as after the earlier sequencing repairs.
