@@ -423,7 +423,7 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - The layout's planted faults reran the whole flow, 6,082 and 5,756 CPU s beside the flow's own 5,696 in CI, and CI took 69 minutes on 8 cores against 50.
      - low
      - A bench of the bit's own flow (``flow_bit``: synthesis to the routed bit, its two models, timing at slow and fast) with rows that name the bit; both layout faults point at its rows.
-     - ``flow_bit`` bench and its rows in ``signoff/fundq.toml``; the patched runs of each fault in the flow notes (The planted fault); the CI log, which prints every bench's CPU
+     - ``flow_bit`` bench and its rows in ``signoff/fundq.toml``; the patched runs of each fault in the flow notes (The planted fault); the clean-clone CI of e6558f4: the two layout faults 1,409 and 1,024 CPU s (5,714 and 5,612 in that of fc3adf4), 23,769 CPU s in all against 31,542, 57.3 minutes against 50 (``signoff/pending``, ci_time)
    * - C3
      - Registering the broadcast alone cannot close the bit's own slow setup, which failed by 68 ps inside registered boundaries.
      - high

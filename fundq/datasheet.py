@@ -26,6 +26,7 @@ SOURCE = {
     "logic": "model: Verilator bench of the logic around the real-number model",
     "reset": "RTL: zero-delay simulation in Icarus",
     "flow": "layout: OpenROAD-flow-scripts on the kit's standard cells",
+    "flow_bit": "layout: the bit's part of the same flow alone",
 }
 
 # figures that the benches print beside their rows, shown for each corner
@@ -149,7 +150,7 @@ def row_lines(rows, values, commands, logs, pending):
     for row in rows:
         unit = f" {row.unit}" if row.unit else ""
         for corner in row.corners:
-            where = "tt" if row.bench in ("logic", "reset", "flow") else corner
+            where = "tt" if row.bench in ("logic", "reset", "flow", "flow_bit") else corner
             value = wires2x.worst(row, values.get((row.name, corner), []))
             about = row.about + (" (stretch row, gates nothing)" if row.stretch else "")
             if value is None:

@@ -44,28 +44,31 @@ Every figure below is schematic (ngspice on the kit's models, with estimated wir
 
 ### Latest CI run
 
-The last `.ci/run` (`signoff run signoff/fundq.toml`) ran on a clean clone of fc3adf4 with an empty HOME and ended SIGNOFF FAIL. The lane at ff trained a slip of 13 while its words fitted at 15 (0 errors there), because the slice model still clocked div8 and demux8 ahead of the new odd-edge adjuster; the model is mended in 820cafe (odd-edge notes), on which the lane at ff, rerun alone, compared 256 bits with no error at a trained and found slip of 15. No whole CI run of 820cafe or later was made. Apart from that lane, every row passed or stands open in `signoff/pending`: the flow's setup at the slow corner (-0.088 ns) and the new receiver mask at ss (0.399 UI against 0.5). Four of the five planted faults were caught, and flow_no_fast_hold stays a listed miss. The run took about 79 minutes on 8 cores (spec 38.6, faults 35.3) and 31,542 CPU s, with `make strobe-seeds` beside it for its first minutes and the ff lane of 820cafe for its last 25.
+The last `.ci/run` (`signoff run signoff/fundq.toml`) ran on a clean clone of e6558f4 with an empty HOME, alone on 8 cores, and exited 0 with SIGNOFF OPEN. Every row passed but the receiver mask at ss (0.399 UI against 0.5, in `signoff/pending`), so spec passed 37 of 38 items. Four of the five planted faults were caught, and flow_no_fast_hold stays a listed miss. The flow's setup at the slow corner is met at both levels. The run took 3,440 s, or 57.3 minutes (tests 1.5, spec 40.4, faults 15.4), and 23,769 CPU s over its 25 bench runs, which it prints bench by bench at its end. That is over the architecture's 50 minutes (`signoff/pending`, ci_time).
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, 254 bits or more | bench lane; tt and ss from the CI of fc3adf4, ff from `signoff sim signoff/fundq.toml lane --corner ff` on 820cafe |
+| PRBS7 errors / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, 254 bits or more | bench lane, CI of e6558f4 |
 | trained slip / found slip | 14 / 14 | 14 / 14 | 15 / 15 | equal | same runs |
 | eye height / width at zero height | 181.6 mV / 0.82 UI | 164.3 mV / 0.81 UI | 194.0 mV / 0.82 UI | 100 mV and 0.5 UI at ss | same runs |
 | eye width at 100 mV, best phase | 0.55 UI | 0.50 UI | 0.58 UI | (reported) | same runs |
-| receiver mask, 100 mV box at the trained instant, even / odd slicer | 0.416 / 0.483 UI | 0.399 / 0.432 UI | 0.507 / 0.530 UI | 0.5 UI at ss, listed in `signoff/pending` | same runs (lane notes, Receiver mask) |
+| receiver mask, 100 mV box at the trained instant, even / odd slicer | 0.417 / 0.433 UI | 0.399 / 0.432 UI | 0.507 / 0.488 UI | 0.5 UI at ss, listed in `signoff/pending` | same runs (lane notes, Receiver mask) |
 | energy per bit | 0.401 pJ | 0.361 pJ | 0.452 pJ | 1.2 pJ at tt | same runs |
 | model against lane, eye height / width | 1.4 % / 0.5 % | 4.8 % / 0.6 % | 0.2 % / 0.5 % | 20 % | same runs |
-| failed training checks, cold training, wake | 0 of 10, 11.53 µs, 24 ns | 0 of 10, 11.51 µs, 24 ns | 0 of 10, 11.53 µs, 24 ns | 0, 40 µs, 40 ns | bench blocks (model), CI of fc3adf4 |
-| lane bit's delay code / adjuster code | 21 / 10 | 34 / 9 | 21 / 10 | | bench blocks (model), CI of fc3adf4 |
-| serializer jitter p-p, lane's draw | 3.08 ps | 3.58 ps | 2.60 ps | 4 ps (architecture) | bench blocks, CI of fc3adf4 |
-| div8 ck8 delay / demux8 margin | 35.1 / 47.25 ps | 48.6 / 38.25 ps | 27.1 / 47.25 ps | | bench blocks, 2 ps search (47.25 ps is the search's bound), CI of fc3adf4 |
-| strobe delay range, largest step, duty-cycle error | 245.5 ps, 3.59 ps, 1.33 ps | 320.2 ps, 4.20 ps, 1.24 ps | 201.4 ps, 3.33 ps, 1.21 ps | 100 ps, 5 ps, 3 ps | bench delay, CI of fc3adf4 |
-| timing margin at 1e-12, estimate | 0.569 UI | 0.533 UI | 0.569 UI | 0.25 UI, gates nothing | bench blocks, model's statistical eye, CI of fc3adf4 |
-| flow: route violations, setup slow / fast, hold slow / fast | 0, -0.088 / +0.276 ns, +0.029 / +0.014 ns | | | 0, 0 ns | bench flow, CI of fc3adf4; slow setup listed in `signoff/pending` |
-| flow: cells dq_bit / control, peak memory, wall time | 2,954 / 5,947, 6.6 GB, 1,704 s and 5,514 CPU s | | | 2,500 / 7,000, 8 GB, 15 minutes (architecture), listed in `signoff/pending` | same run |
-| logic bench | 96 checks, 0 failures | | | 0 failures | bench logic (model), CI of fc3adf4 |
+| failed training checks, cold training, wake | 0 of 10, 11.71 µs, 24 ns | 0 of 10, 11.70 µs, 24 ns | 0 of 10, 11.72 µs, 24 ns | 0, 40 µs, 40 ns | bench blocks (model), CI of e6558f4 |
+| lane bit's delay code / adjuster code | 21 / 9 | 34 / 9 | 21 / 9 | | bench blocks (model), CI of e6558f4 |
+| serializer jitter p-p, lane's draw | 3.08 ps | 3.58 ps | 2.60 ps | 4 ps (architecture) | bench blocks, CI of e6558f4 |
+| demux8 margin | 47.25 ps | 38.25 ps | 47.25 ps | | bench blocks, 2 ps search (47.25 ps is the search's bound), CI of e6558f4 |
+| timing margin at 1e-12, estimate | 0.569 UI | 0.533 UI | 0.569 UI | 0.25 UI, gates nothing | bench blocks, model's statistical eye, CI of e6558f4 |
+| flow: route violations, setup slow / fast, hold slow / fast | 0, +0.011 / +0.269 ns, +0.025 / +0.010 ns | | | 0, 0 ns | bench flow, CI of e6558f4 |
+| flow: cells dq_bit / control, peak memory, wall time and CPU | 2,938 / 6,238, 6.5 GB, 1,790 s and 5,622 CPU s | | | 3,000 / 7,000, 8 GB, 15 minutes and 4,000 CPU s (architecture), time and CPU listed in `signoff/pending` | same run, beside the other benches |
+| flow_bit: route violations, setup slow / fast, hold slow / fast | 0, +0.061 / +0.411 ns, +0.025 / +0.015 ns | | | 0, 0 ns | bench flow_bit, CI of e6558f4 (483 s, 1,083 CPU s, 3.1 GB) |
+| layout faults on the bit's bench | flow_no_cts_repair caught (-0.0064 ns slow setup in the bit), flow_no_fast_hold missed (+0.0124 ns fast hold) | | | | flow notes, runs 26 and 28 on 391bf00; CI of e6558f4 (1,409 and 1,024 CPU s) |
+| logic bench | 96 checks, 0 failures | | | 0 failures | bench logic (model), CI of e6558f4 |
 
-The tables below and `doc/datasheet.md` are from the clean-clone CI run of 4f8c165, before the strobe tree, the complement-mux serializer, the odd-edge adjuster and the retimed demux8, except where the run column names another.
+The lane's bit trained to the same delay codes as in the CI run of fc3adf4 (and the ff lane of 820cafe), and its errors, eyes, slips and energy are the same to the digit. Its adjuster code came out one lower at tt and ff (10 to 9), because the registered broadcast moved the cycle in which training checks each code against the model's slicer noise (logic notes), and the odd slicer's box at the trained instant moved with it: 0.483 to 0.433 UI at tt and 0.530 to 0.488 UI at ff. Neither is a row, and the centring of each slicer on its box is open (`signoff/pending`, receive_centring). The CI of fc3adf4 took about 79 minutes and 31,542 CPU s, two thirds of its faults phase the two layout faults on the whole flow (5,714 and 5,612 CPU s).
+
+`doc/datasheet.md` and its plots come from the CI run of e6558f4 (`make datasheet`). The tables below are from the clean-clone CI run of 4f8c165, before the strobe tree, the complement-mux serializer, the odd-edge adjuster and the retimed demux8, except where the run column names another.
 
 ### Release run
 
@@ -126,19 +129,20 @@ That `.ci/run` took 69 minutes on 8 cores with no other simulation beside it (te
 
 ### The logic's layout
 
-The logic is 16 bit slices (`rtl/dq_bit.sv`) and one control (`rtl/fundq_logic.sv`), registered at every bit's edge in and out, with every output to the analog side from a flop. `make flow`, the sign-off's bench `flow`, runs OpenROAD-flow-scripts' own hierarchical build on asap7: dq_bit is hardened once on M2 to M5, its timing model written at the slow and the fast corner each in a session of its own, and the control is built around 16 instances of it in one row in the order of the pads, with the bit's models in both corners' Liberty lists. Each level is timed at each corner with a 5 % derate, and each figure is the worse of the two levels.
+The logic is 16 bit slices (`rtl/dq_bit.sv`) and one control (`rtl/fundq_logic.sv`), registered at every bit's edge in and out, with every output to the analog side from a flop. The control registers each command before it crosses the row, so the bits act a cycle after the control's state. `make flow`, the sign-off's bench `flow`, runs OpenROAD-flow-scripts' own hierarchical build on asap7: dq_bit is hardened once on M2 to M5, its timing model written at the slow and the fast corner each in a session of its own, and the control is built around 16 instances of it in one row in the order of the pads, with the bit's models in both corners' Liberty lists. Each level is timed at each corner with a 5 % derate, and each figure is the worse of the two levels. `make flow-bit`, the bench `flow_bit`, runs the bit's part alone, and the layout's planted faults run on it.
 
-| figure | CI run of 4f8c165 | limit |
+| figure | CI run of e6558f4 | limit |
 |---|---|---|
 | route violations, both levels | 0 | 0 |
-| setup slack, slow / fast | -0.091 ns (top) / +0.275 ns | 0 ns, slow listed in `signoff/pending` |
-| hold slack, slow / fast | +0.023 ns / +0.018 ns | 0 ns |
-| cells, dq_bit / control | 2,561 / 5,872 | 2,500 / 7,000 (architecture), dq_bit listed in `signoff/pending` |
-| instances, dq_bit / top | 3,576 / 7,656 | |
-| peak memory | 6.6 GB | 8 GB (architecture) |
-| wall time and CPU | 1,621 s and 5,696 CPU s beside the other benches; 893 s and 4,155 CPU s alone (run 15 of the flow notes, aaaee64) | 15 minutes and 4,000 CPU s (architecture), listed in `signoff/pending` |
+| setup slack, slow / fast | +0.011 ns (top) / +0.269 ns | 0 ns |
+| hold slack, slow / fast | +0.025 ns / +0.010 ns | 0 ns |
+| the bit alone (flow_bit): setup slow / fast, hold slow / fast | +0.061 / +0.411 ns, +0.025 / +0.015 ns | 0 ns |
+| cells, dq_bit / control | 2,938 / 6,238 | 3,000 / 7,000 (architecture) |
+| instances, dq_bit / top | 3,947 / 8,265 | |
+| peak memory | 6.5 GB | 8 GB (architecture) |
+| wall time and CPU | 1,790 s and 5,622 CPU s beside the other benches; 893 s and 4,155 CPU s alone (run 15 of the flow notes, aaaee64) | 15 minutes and 4,000 CPU s (architecture), listed in `signoff/pending` |
 
-The top's slow setup miss runs from deskew's wait count through the next state of its sequencer to the bits' command inputs across the row (flow notes, run 16). `doc/logic_layout.png` shows run 15's routed top with its 16 bits (`make flow-image`). `make lvs` of the flow is left out, because it fails as installed.
+The top's worst slow setup is the bits' reset from `u_rst_sync` to `g_bit[15]`, timed against one word period, and the bit's is the offset search's balance (flow notes, run 30). `doc/logic_layout.png` shows run 30's routed top with its 16 bits (`make flow-image`). `make lvs` of the flow is left out, because it fails as installed.
 
 ### Doubled wire loads
 
@@ -146,7 +150,7 @@ The top's slow setup miss runs from deskew's wait count through the next state o
 
 ![eye at ss](doc/eye_ss.png)
 
-The eyes at tt and ss (`doc/eye_tt.png`, `doc/eye_ss.png`) are v(pad) - v(vref) of the two counted segments of the lane runs of the clean-clone run of 4f8c165, the same to the byte as those of 4c874a6 (schematic, 256 bits in the eye), folded on the eye centre by `fundq/plots.py`, which `make datasheet` runs on the run's folders. The datasheet also shows the channel's loss, the model's bathtub, a training trace, the legs' V/I with and without their diode and the delay line's code sweep.
+The eyes at tt and ss (`doc/eye_tt.png`, `doc/eye_ss.png`) are v(pad) - v(vref) of the two counted segments of the lane runs of the clean-clone CI run of e6558f4 (schematic, 256 bits in the eye), folded on the eye centre by `fundq/plots.py`, which `make datasheet` runs on the run's folders. The datasheet also shows the channel's loss, the model's bathtub, a training trace, the legs' V/I with and without their diode and the delay line's code sweep.
 
 The eye width at 100 mV is printed beside the row's width at zero height and judges nothing. The energy splits as the lane's log prints it, one line a supply. The crossed corners are in `doc/crossed_corners.md`, and what is not met or not built stands in `signoff/pending`.
 
@@ -182,6 +186,7 @@ The eye width at 100 mV is printed beside the row's width at zero height and jud
 | `make strobe-seeds SEEDS_CORNER=ss` | the delay bench and the strobe path's characterisation on each of the offset bench's 16 mismatch seeds, one make target a run under `build/strobe_seeds/ss/` (`make -j3` runs three at once, `JOB="srun -n1"` puts each run behind a scheduler's prefix); writes `doc/strobe_seeds_ss.md` with each draw's steps and duty-cycle errors and the worst of each (5,678 CPU s at ss) |
 | `make zq-seeds` | ZQ calibration and the impedance at the trained codes over the offset bench's 16 mismatch seeds at tt, ss and ff; writes `doc/zq_seeds.md` |
 | `make flow` | the logic through OpenROAD-flow-scripts' hierarchical build on asap7: dq_bit hardened once, then the control around 16 of it, each level timed at the slow and fast corners with a 5 % derate; prints route violations, the worst setup and hold slack of either level at each corner, each level's cells and instances and the peak memory (about 15 minutes on 8 cores, under 7 GB; bench `flow` of the sign-off) |
+| `make flow-bit` | dq_bit's part of the same flow alone, from synthesis to its routed layout and its two timing models, timed at the slow and fast corners; prints the bit's route violations, slacks, cells, instances and peak memory (about 5 minutes on 8 cores; bench `flow_bit` of the sign-off, on which the layout's planted faults run) |
 | `make flow-image` | draws the routed top of the last `make flow`, with its 16 bits, into `doc/logic_layout.png` |
 | `make datasheet` | writes `doc/datasheet.md` from the last `signoff run` of this commit and remakes its plots from that run's folders |
 | `make bathtub` | the model's statistical eye at tt and ss against sampling phase, written to `doc/bathtub.png` (estimate) |

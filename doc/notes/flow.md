@@ -175,6 +175,8 @@ The bit's bench logs the worst path of each side of each report. In the table, a
 
 Run 22 misses setup at the slow corner in the bit, on the deskew centre's path from the best run length through a ripple of half adders (1,469.6 ps of arrival against 1,401.4 ps required). The logic of 8791a7f puts a register after each stage of the centre's arithmetic, and from run 25 on every row of the bit's bench is met. The bit alone took 306 to 420 s and 870 to 1,561 CPU s, of which the flow's make of the bit was 293 to 407 s. The model sessions and the timing steps take about 3 s each. The 9.69 GB of run 23 is the detailed router's, on the same 8 threads as in the other runs. The whole flow was run on 0db9dd4 (run 29, the bit as in 0a14cb4) and on 391bf00 (run 30).
 
+In the clean-clone CI of e6558f4 (the logic of 391bf00), the flow bench printed run 30's figures to the digit in 1,790 s and 5,622 CPU s beside the other benches, and the bit's bench run 27's in 483 s and 1,083 CPU s. The faults phase reran the bit's bench under each layout fault and printed runs 26 and 28's figures: flow_no_cts_repair was caught at `setup_slack_slow_ns = -0.006409` (548 s, 1,409 CPU s) and flow_no_fast_hold missed at `hold_slack_fast_ns = 0.012431` (424 s, 1,024 CPU s).
+
 `signoff sim signoff/fundq.toml flow_bit --corner tt`, run once in a clone of 9c5340f (the logic of 391bf00) with no other flow seen on the machine, printed the figures of run 27 to the last digit in 233 s and 680 CPU s (3.1 GB) and met the five rows of the bit. The faults were not run through signoff, and neither was the whole configuration.
 
 ## The planted fault
