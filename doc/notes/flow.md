@@ -208,6 +208,10 @@ With the fast corner left out, the bit's repair at the slow corner inserted 67 a
 
 ## Failures met
 
+### A localparam of the bit taken for a parameter at the top
+
+Met in the first whole-flow run of 8791a7f: the top stopped in Yosys's canonicalize step with `Module dq_bit referenced in module fundq_logic in cell g_bit[15].u_bit does not have a parameter named WALK_HOLD`. Cause: read_slang elaborates the top with dq_bit's RTL and names the bit's module-level localparam on each instance, while the bit stands as a black box at the top, which has no such parameter. Fix (0db9dd4): the constant is in `fundq_pkg`, and dq_bit declares no localparam of its own (those inside its submodules are not seen at the top).
+
 ### The block's folders named after an empty nickname
 
 Met in run 7: `No rule to make target '.../results/asap7/_dq_bit/base/dq_bit.lef'`. Cause: the flow builds the block's paths from the top's DESIGN_NICKNAME when it reads the configuration, before it gives the nickname its default. Fix: the top's configuration sets DESIGN_NICKNAME = fundq_logic.
