@@ -104,13 +104,13 @@ Runs 14 and 15 of the flow (flow notes) left three more paths at the slow corner
 
 ## The command broadcast and the adjuster's arithmetic
 
-Flow run 16 (flow notes) failed setup at the slow corner by -168 ps at the top, on the commands from deskew's next state to the bits across the row, and a flow run of 73ae673 failed by -68 ps inside the bit, most likely on the adjuster's arithmetic. Both are mended in the logic.
+Flow run 16 (flow notes) failed setup at the slow corner by -168 ps at the top, on the commands from deskew's next state to the bits across the row, and a flow run of 73ae673 failed by -68 ps inside the bit. The bit's own bench named that path on the same logic (flow notes, run 22): `centre_q[6]` from `best_len_q[7]`, the centre's adder ripple behind the next run's length, with the adjuster's range flag on the centre's mux. Both are mended in the logic.
 
 | path | fix |
 |---|---|
 | a sequencer's next state to the 16 bits' command inputs, with nets up to 449 ps of slew across the row | the control registers each command as it will stand in the next cycle and broadcasts it from that flop (`bit_cmd_q`), so the wire has a whole word cycle; the bits act `CMD_LAG` = 1 cycle after the control's state, and the control reads a flag about a command two cycles after it |
 | the PRBS window to the bits' checkers, also across the row | taken two words ahead and registered in the control, so each bit's `tx_state_q` holds exactly the word it held before |
-| the adjuster's arithmetic at the end of the walk (the run sums' difference, times 5/8, the range compare, then the centre's mux) | the difference is registered, then the range flag, then the centre; the runs change only in DS_NEXT, and deskew holds the bits at code 127, where a centre never is, for `WALK_HOLD` = 3 words (DS_WALK_HOLD) before the walk |
+| the centre and the adjuster's arithmetic at the end of the sweep (the centre's adder on the next run's start and length; the run sums' difference, times 5/8 and the range compare into the centre's mux) | the centre is taken from the registered run, and the difference is registered, then the range flag, then the centre; the runs change only in DS_NEXT, and deskew holds the bits at code 127, where a centre never is, for `WALK_HOLD` = 3 words (DS_WALK_HOLD) before the walk |
 | deskew's wait count to the new command flop, -73 ps in the flow run of 0db9dd4 | synthesis took the compare of the count with zero from the decrement's borrow, a ripple of 16 half adders; every wait of deskew now counts down and ends on a registered flag of a zero count, with the same cycles as before |
 
 Every flag that the control reads is registered from the bit's own state, so a flag read a cycle later than before still answers the right command, except the latency search's busy flag. That flag is also raised by the measure command itself, and in DS_MEASURE_WAIT the control would read the bits of the cycle before the command, see them idle and end deskew with a stale latency. DS_MEASURE_WAIT therefore ignores busy for its first `CMD_LAG` cycles. With that wait taken out, `make train` (seed 3, typical parameters) ended with deskew_fail = 1 and slip 0 on every bit.
