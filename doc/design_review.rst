@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was given, with the specification, to reviewers who had no part in it. They worked concrete cases through it by reading and hand calculation, without simulation, and reported only faults that they could show. The plan was fixed before any design work, and a second reading of the plan added the cases R1 to R5. The table keeps each fault with its severity, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``. The second table keeps the faults that the review of the first lane (L1 to L11) and the review of the changed plan (P1 to P5) found, the third those of the review of the trained lane (T1 to T16) and of the plan changed after it (Q1 to Q5), and the fourth those of the review of the logic, the flat flow and the plan for a hierarchical flow (S1 to S6, H1 to H6, V1, V2, X1 and X2), and the fifth those of the review of the strobe path on mismatch draws, the receive centring and CI's cost (M1 to M6, C1 to C5) that are built so far.
+The plan of the slice was given, with the specification, to reviewers who had no part in it. They worked concrete cases through it by reading and hand calculation, without simulation, and reported only faults that they could show. The plan was fixed before any design work, and a second reading of the plan added the cases R1 to R5. The table keeps each fault with its severity, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``. The second table keeps the faults that the review of the first lane (L1 to L11) and the review of the changed plan (P1 to P5) found, the third those of the review of the trained lane (T1 to T16) and of the plan changed after it (Q1 to Q5), and the fourth those of the review of the logic, the flat flow and the plan for a hierarchical flow (S1 to S6, H1 to H6, V1, V2, X1 and X2), and the fifth those of the review of the strobe path on mismatch draws, the receive centring and CI's cost (M1 to M6, C1 to C5) that are built so far, with D1 on the documents.
 
 Severity: *high* breaks a binding row or the data, *medium* costs margin or hides a fault from a check, *low* costs effort.
 
@@ -429,3 +429,8 @@ Severity: *high* breaks a binding row or the data, *medium* costs margin or hide
      - high
      - The command broadcast registered in the control; the adjuster's arithmetic a register a stage, with deskew holding the bits at code 127 while it settles; deskew's waits on a registered zero flag; the bit's data registers without reset (2,938 cells against 3,000).
      - flow bench on 391bf00 (flow notes): slow setup +11.2 ps at the top and +61.2 ps in the bit, 0 route violations; ``flow_bit`` bench; logic bench, reset test and ``make train`` (logic notes, The command broadcast and the adjuster's arithmetic)
+   * - D1
+     - Read as pull-down only, the README's driver fails 100 mV at ss; its eye figures omit the neighbours' aligned switching.
+     - medium
+     - README: the push-pull driver; README and datasheet: the aligned neighbours.
+     - ``tests/test_datasheet.py``; the README's words untested

@@ -213,6 +213,9 @@ def document(commit, report, rows_body, printed_body, corners_body, plots_body, 
              "that corner, and the layout figures from the logic's routed layout. A lane run of a few hundred bits "
              "proves no low error rate, and the 1e-12 margin is an estimate from the model's statistical eye.",
              "",
+             "The lane bench sends PRBS7 on the victim bit, with PRBS9 and PRBS11 neighbours, their edges aligned with the "
+             "victim's at the pads. Neighbours that switch mid-UI lower the eye.",
+             "",
              "## Corners",
              "",
              markdown(["corner", "process", "VDD", "temperature", "R scale", "C scale"], corners_body),

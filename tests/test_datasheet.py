@@ -65,3 +65,10 @@ def test_missing_logs_fail(tmp_path):
     print("datasheet: a spec folder without logs")
     with pytest.raises(datasheet.WiresError):
         datasheet.bench_logs(tmp_path)
+
+
+def test_the_sheet_names_the_neighbours_phase():
+    print("datasheet: the lane's neighbours behind the eye figures")
+    text = datasheet.document("0" * 40, {"verdict": "OPEN"}, [], [], [], [], ["tt"])
+    assert "PRBS9 and PRBS11 neighbours, their edges aligned with the victim's at the pads" in text
+    assert "Neighbours that switch mid-UI lower the eye." in text

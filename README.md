@@ -1,6 +1,6 @@
 # fundq-slice
 
-fundq-slice is the DQ slice of a 12 Gb/s-per-pin point-to-point memory interface in pseudo-open-drain (POD) signalling, on the ASAP7 predictive FinFET kit at 0.7 V. One slice carries 16 DQ bits and a forwarded differential DQS strobe over 35 mm of package and board trace. The transmitter pulls the pad down through 40 Ω and the far end terminates to VDDQ through 60 Ω, so a bit swings from 700 mV to 280 mV around a reference of 490 mV.
+fundq-slice is the DQ slice of a 12 Gb/s-per-pin point-to-point memory interface in pseudo-open-drain (POD) signalling, on the ASAP7 predictive FinFET kit at 0.7 V. One slice carries 16 DQ bits and a forwarded differential DQS strobe over 35 mm of package and board trace. The transmitter drives push-pull through 40 Ω (pre-driver en_pu0 to en_pu5 and en_pd0 to en_pd5 high, leg 6 off, on DQ and on both DQS drivers), and the far end terminates to VDDQ through 60 Ω, so a bit swings from 700 mV to 280 mV around a reference of 490 mV. With the transmitter's pull-up legs off, the eye at the slow corner fails the specification's 100 mV, and Vref code 32 no longer sits at the eye's middle.
 
 The driver is the heart of the design. Every pull-down and pull-up leg carries a diode-connected device across its triode device, behind the leg's own data switch, so the leg's impedance stays flat over 0.2 to 0.8 VDDQ while a disabled leg draws nothing. The same legs, four pull-ups at a time, are the on-die termination at the receiving end.
 
@@ -9,7 +9,7 @@ The slice trains itself. The logic (`rtl/`) calibrates the driver and terminatio
 ## Block diagram
 
 ```
- 16:8 bytes (1.5 GHz) -> ser2to1 -> ser4to1 main --> predriver -> driver (6 of 7 legs, 40 ohm) -> pad
+ 16:8 bytes (1.5 GHz) -> ser2to1 -> ser4to1 main --> predriver -> driver (6 of 7 legs push-pull, 40 ohm) -> pad
                                  \-> ser4to1 post --/  (0 to 2 legs take the inverse of the previous bit)
  pad -> channel (35 mm, dq0 dq1 dq2 coupled, DQS pair) -> pad -> driver as ODT (4 pull-up legs, 60 ohm)
  pad -> slicer (rising strobe)  -> demux8 --\
@@ -48,9 +48,9 @@ The last `.ci/run` (`signoff run signoff/fundq.toml`) ran on a clean clone of e6
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, 254 bits or more | bench lane, CI of e6558f4 |
+| PRBS7 errors / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, 254 bits or more | bench lane, CI of e6558f4, PRBS9 and PRBS11 neighbours, their edges aligned with the victim's at the pads |
 | trained slip / found slip | 14 / 14 | 14 / 14 | 15 / 15 | equal | same runs |
-| eye height / width at zero height | 181.6 mV / 0.82 UI | 164.3 mV / 0.81 UI | 194.0 mV / 0.82 UI | 100 mV and 0.5 UI at ss | same runs |
+| eye height / width at zero height | 181.6 mV / 0.82 UI | 164.3 mV / 0.81 UI | 194.0 mV / 0.82 UI | 100 mV and 0.5 UI at ss | same runs. Neighbours that switch mid-UI lower the eye. |
 | eye width at 100 mV, best phase | 0.55 UI | 0.50 UI | 0.58 UI | (reported) | same runs |
 | receiver mask, 100 mV box at the trained instant, even / odd slicer | 0.417 / 0.433 UI | 0.399 / 0.432 UI | 0.507 / 0.488 UI | 0.5 UI at ss, listed in `signoff/pending` | same runs (lane notes, Receiver mask) |
 | energy per bit | 0.401 pJ | 0.361 pJ | 0.452 pJ | 1.2 pJ at tt | same runs |
@@ -78,7 +78,7 @@ The lane's bit trained to the same delay codes as in the CI run of fc3adf4 (and 
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, 254 bits or more | bench lane, two segments of 15.8 ns, 416 bits sent, mismatch draw, trained codes, 1.25 ps step |
+| PRBS7 errors / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, 254 bits or more | bench lane, two segments of 15.8 ns, 416 bits sent, mismatch draw, trained codes, 1.25 ps step, PRBS7 neighbours at offsets of 42 and 85 bits, their edges aligned with the victim's at the pads |
 | eye at the slicer input, height | 175.3 mV | 158.6 mV | 188.6 mV | 100 mV at ss | same run, 256 UI folded |
 | eye at the slicer input, width at zero height | 0.81 UI | 0.79 UI | 0.81 UI | 0.5 UI at ss | same run |
 | eye width at 100 mV of height | 0.55 UI | 0.48 UI | 0.60 UI | (reported) | same run |

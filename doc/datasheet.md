@@ -6,6 +6,8 @@ fundq-slice is the DQ slice of a 12 Gb/s-per-pin POD memory interface on ASAP7 a
 
 Each figure below names where it comes from. Schematic figures come from ngspice on the kit's models with estimated wire loads, model figures from the real-number model with parameters characterised at that corner, and the layout figures from the logic's routed layout. A lane run of a few hundred bits proves no low error rate, and the 1e-12 margin is an estimate from the model's statistical eye.
 
+The lane bench sends PRBS7 on the victim bit, with PRBS9 and PRBS11 neighbours, their edges aligned with the victim's at the pads. Neighbours that switch mid-UI lower the eye.
+
 ## Corners
 
 | corner | process | VDD | temperature | R scale | C scale |
